@@ -1,0 +1,74 @@
+#------------------------------------------------------------------------------
+# waves.py  reading ngspice output and timing edges
+#------------------------------------------------------------------------------
+import pathlib
+import re
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A figure can't be measured from what the simulation wrote."""
+
+
+# ngspice wrdata with wr_singlescale and wr_vecnames
+def read_wrdata(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing data file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+# name = value lines of a log, every name required
+def read_figures(path, names):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing log {path}")
+    found = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in path.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed value in '{line}'") from None
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+# Threshold crossings, linearly interpolated
+def crossings(time, value, threshold, edge="rise"):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - threshold
+    if edge == "rise":
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# Mean frequency over the whole edges from start on
+def frequency(time, value, threshold, start=0.0, edge="rise", least_cycles=5):
+    edges = crossings(time, value, threshold, edge)
+    edges = edges[edges >= start]
+    if len(edges) < least_cycles + 1:
+        raise MeasureError(f"{len(edges)} edges after {start:g} s, fewer than {least_cycles + 1}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
