@@ -22,7 +22,7 @@ set target [file join $outdir $cell.spice]
 file delete -force $target
 set status [catch {
     exec xschem -n -s -q -x --rcfile $rcfile \
-        --tcl {set undo_type memory; set top_is_subckt 1} \
+        --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file normalize [file dirname $schematic]]" \
         -o $outdir $schematic 2>@1
 } output]
 if {$status || ![file exists $target]} {
