@@ -1,0 +1,104 @@
+* divider ratios 10 to 18 at 990 MHz
+*------------------------------------------------------------------------------
+* divider.sp  divider ratio count behind the output buffer
+*------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+.param frequency = 990e6
+.param period    = {1/frequency}
+.param edge      = {0.25*period}
+.param level     = 1.2
+.param ratio     = 10
+.param bit0      = {vdd*(ratio - 2*floor(ratio/2))}
+.param bit1      = {vdd*(floor(ratio/2) - 2*floor(ratio/4))}
+.param bit2      = {vdd*(floor(ratio/4) - 2*floor(ratio/8))}
+.param bit3      = {vdd*(floor(ratio/8) - 2*floor(ratio/16))}
+.param bit4      = {vdd*(floor(ratio/16) - 2*floor(ratio/32))}
+
+*------------------------------------------------------------------------------
+* Circuit
+*------------------------------------------------------------------------------
+xbuffer  osc osc_b vreg enable clk_out clk_div vdd_buffer 0 output_buffer
+xdivider clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd_divider 0 divider
+cfabric  clk_out 0 200f
+* pfd input: a kit flip-flop clock pin
+xpfd     feedback vdd_divider vdd_divider 0 0 vdd_divider vdd_divider pfd_q sky130_fd_sc_hd__dfrtp_1
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+vbuffer    vdd_buffer  0 dc {vdd}
+vdivider   vdd_divider 0 dc {vdd}
+vregulated vreg        0 dc {level}
+
+* ring outputs, complementary, trapezoidal edges of a quarter period
+vosc     osc_source   0 pulse(0 {level} 0 {edge} {edge} {period/2 - edge} {period})
+vosc_b   osc_b_source 0 pulse({level} 0 0 {edge} {edge} {period/2 - edge} {period})
+rosc     osc_source   osc   500
+rosc_b   osc_b_source osc_b 500
+
+renable  vdd_buffer enable 1k
+vreset   reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
+rreset   reset_source reset_b 1k
+vratio0  ratio0 0 dc {bit0}
+vratio1  ratio1 0 dc {bit1}
+vratio2  ratio2 0 dc {bit2}
+vratio3  ratio3 0 dc {bit3}
+vratio4  ratio4 0 dc {bit4}
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.option method=trap
+* 20 ps steps: 50 a cycle at 990 MHz
+alterparam ratio=10
+reset
+tran 0.1n 68n 0 20p
+wrdata divider_10.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=11
+reset
+tran 0.1n 73n 0 20p
+wrdata divider_11.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=12
+reset
+tran 0.1n 77n 0 20p
+wrdata divider_12.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=13
+reset
+tran 0.1n 82n 0 20p
+wrdata divider_13.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=14
+reset
+tran 0.1n 87n 0 20p
+wrdata divider_14.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=15
+reset
+tran 0.1n 91n 0 20p
+wrdata divider_15.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=16
+reset
+tran 0.1n 96n 0 20p
+wrdata divider_16.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=17
+reset
+tran 0.1n 101n 0 20p
+wrdata divider_17.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+
+alterparam ratio=18
+reset
+tran 0.1n 105n 0 20p
+wrdata divider_18.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+.endc
+.end

@@ -1,0 +1,111 @@
+#------------------------------------------------------------------------------
+# loop.py  lock, phase error and power of the closed loop
+#------------------------------------------------------------------------------
+"""Judges the closed loop from loop.dat in a run folder.
+
+The deck writes time, v(ref), v(xpll.feedback), v(clk_out), v(xpll.vctrl),
+v(vdd) and i(vsupply). The phase error of a reference cycle is the time of
+the nearest feedback rising edge less that of the reference rising edge, both
+at half the supply: positive when the feedback lags. The loop is locked when
+the last LEAST_CYCLES or more reference cycles all stay within THRESHOLD_S and
+clk_out runs at TARGET_HZ within FREQUENCY_TOLERANCE over the last
+WINDOW_S. THRESHOLD_S is a tenth of the 1 ns start error and of the phase
+detector's 1 ns window flag, and 9% of a 900 MHz cycle; the static offset of
+the pump and the phase detector's reset is expected to be a few tens of ps.
+"""
+import pathlib
+import sys
+
+import numpy as np
+
+from measure.waves import MeasureError, crossings, read_wrdata
+
+DATA = "loop.dat"
+TARGET_HZ = 900e6
+FREQUENCY_TOLERANCE = 1e-3
+THRESHOLD_S = 100e-12
+LEAST_CYCLES = 16
+WINDOW_S = 0.5e-6
+COLUMNS = {"ref": "v(ref)", "feedback": "v(xpll.feedback)", "clk_out": "v(clk_out)",
+           "vctrl": "v(xpll.vctrl)", "vdd": "v(vdd)", "current": "i(vsupply)"}
+
+
+# Nearest feedback edge to each reference edge, NaN where none lies within half a period
+def phase_errors(reference_edges, feedback_edges, period):
+    errors = np.full(len(reference_edges), np.nan)
+    if len(feedback_edges) == 0:
+        return errors
+    after = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, len(feedback_edges) - 1)
+    before = after - 1
+    nearest = np.where(np.abs(feedback_edges[after] - reference_edges)
+                       < np.abs(feedback_edges[before] - reference_edges), after, before)
+    difference = feedback_edges[nearest] - reference_edges
+    inside = np.abs(difference) < period / 2
+    errors[inside] = difference[inside]
+    return errors
+
+
+def judge(data):
+    missing = [column for column in COLUMNS.values() if column not in data]
+    if "time" not in data or missing:
+        raise MeasureError(f"{DATA} lacks {', '.join(missing or ['time'])}")
+    time = data["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{DATA}: time does not increase")
+    half_supply = float(np.mean(data[COLUMNS["vdd"]])) / 2
+    if half_supply <= 0:
+        raise MeasureError(f"{DATA}: no supply")
+
+    reference_edges = crossings(time, data[COLUMNS["ref"]], half_supply, "rise")
+    if len(reference_edges) < LEAST_CYCLES + 2:
+        raise MeasureError(f"{len(reference_edges)} reference edges, fewer than {LEAST_CYCLES + 2}")
+    period = float(np.median(np.diff(reference_edges)))
+    # a reference edge needs half a period after it to find its feedback edge
+    reference_edges = reference_edges[reference_edges <= time[-1] - period / 2]
+    feedback_edges = crossings(time, data[COLUMNS["feedback"]], half_supply, "rise")
+    errors = phase_errors(reference_edges, feedback_edges, period)
+
+    # last run of reference cycles inside the threshold
+    inside = np.abs(errors) < THRESHOLD_S  # NaN compares false
+    outside = np.nonzero(~inside)[0]
+    first_locked = outside[-1] + 1 if len(outside) else 0
+    locked_cycles = len(errors) - first_locked
+
+    window = time >= time[-1] - WINDOW_S
+    output_edges = crossings(time[window], data[COLUMNS["clk_out"]][window], half_supply, "rise")
+    if len(output_edges) < 2:
+        raise MeasureError(f"{len(output_edges)} clk_out edges in the last {WINDOW_S * 1e6:g} us")
+    frequency = (len(output_edges) - 1) / (output_edges[-1] - output_edges[0])
+    on_frequency = abs(frequency / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE
+
+    power = -np.trapezoid(data[COLUMNS["vdd"]][window] * data[COLUMNS["current"]][window],
+                          time[window]) / (time[window][-1] - time[window][0])
+    final = errors[-LEAST_CYCLES:]
+    # time from the first reference edge, or the time simulated when not locked
+    locked = locked_cycles >= LEAST_CYCLES and on_frequency
+    start = reference_edges[first_locked] if locked else time[-1]
+    return {
+        "locked": int(locked),
+        "lock_time_us": (start - reference_edges[0]) * 1e6,
+        "locked_cycles": locked_cycles,
+        "phase_error_ps": float(np.mean(final)) * 1e12 if np.all(np.isfinite(final)) else period * 1e12,
+        "phase_error_initial_ps": errors[0] * 1e12 if np.isfinite(errors[0]) else period * 1e12,
+        "frequency_mhz": frequency / 1e6,
+        "power_mw": power * 1e3,
+        "vctrl_v": float(np.mean(data[COLUMNS["vctrl"]][window])),
+    }
+
+
+def main(folder):
+    figures = judge(read_wrdata(pathlib.Path(folder) / DATA))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m measure.loop RUN_FOLDER")
+    try:
+        main(sys.argv[1])
+    except MeasureError as error:
+        sys.exit(f"measure.loop: {error}")

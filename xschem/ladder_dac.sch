@@ -1,0 +1,436 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ladder_dac.sch  tap ladder, 16:1 mux and precharge buffer} 0 -200 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -300 40 0 0 {name=p1 lab=dac0}
+C {devices/ipin.sym} -300 80 0 0 {name=p2 lab=dac1}
+C {devices/ipin.sym} -300 120 0 0 {name=p3 lab=dac2}
+C {devices/ipin.sym} -300 160 0 0 {name=p4 lab=dac3}
+C {devices/ipin.sym} -300 200 0 0 {name=p5 lab=enable}
+C {devices/ipin.sym} -300 240 0 0 {name=p6 lab=precharge}
+C {devices/ipin.sym} -300 280 0 0 {name=p7 lab=bias}
+C {devices/opin.sym} -300 320 0 0 {name=p8 lab=v_high}
+C {devices/opin.sym} -300 360 0 0 {name=p9 lab=v_dac}
+C {devices/iopin.sym} -300 400 0 0 {name=p10 lab=vctrl}
+C {devices/iopin.sym} -300 440 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -300 480 0 0 {name=p12 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RTOP W=1 L=433.91 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=tap15}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+T {top of ladder and filter resistor, with CF a pole below 100 kHz} 40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RL15 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l4 lab=tap15}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=tap14}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 360 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=RL14 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l7 lab=tap14}
+C {devices/lab_pin.sym} 640 30 0 1 {name=l8 lab=tap13}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l9 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 680 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=RL13 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 -30 0 1 {name=l10 lab=tap13}
+C {devices/lab_pin.sym} 960 30 0 1 {name=l11 lab=tap12}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l12 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1000 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RL12 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=tap12}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l14 lab=tap11}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l15 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1320 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RL11 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l16 lab=tap11}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=l17 lab=tap10}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 0 0 0 {name=RL10 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l19 lab=tap10}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l20 lab=tap9}
+C {devices/lab_pin.sym} 1900 0 0 0 {name=l21 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1960 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2240 0 0 0 {name=RL9 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2240 -30 0 1 {name=l22 lab=tap9}
+C {devices/lab_pin.sym} 2240 30 0 1 {name=l23 lab=tap8}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l24 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 2280 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RL8 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l25 lab=tap8}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l26 lab=tap7}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 40 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=RL7 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l28 lab=tap7}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l29 lab=tap6}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l30 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 360 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 200 0 0 {name=RL6 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 170 0 1 {name=l31 lab=tap6}
+C {devices/lab_pin.sym} 640 230 0 1 {name=l32 lab=tap5}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l33 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 680 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 200 0 0 {name=RL5 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 170 0 1 {name=l34 lab=tap5}
+C {devices/lab_pin.sym} 960 230 0 1 {name=l35 lab=tap4}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l36 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1000 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RL4 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 170 0 1 {name=l37 lab=tap4}
+C {devices/lab_pin.sym} 1280 230 0 1 {name=l38 lab=tap3}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l39 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1320 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RL3 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 170 0 1 {name=l40 lab=tap3}
+C {devices/lab_pin.sym} 1600 230 0 1 {name=l41 lab=tap2}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l42 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1640 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 200 0 0 {name=RL2 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l43 lab=tap2}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l44 lab=tap1}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l45 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 1960 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2240 200 0 0 {name=RL1 W=1 L=36.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2240 170 0 1 {name=l46 lab=tap1}
+C {devices/lab_pin.sym} 2240 230 0 1 {name=l47 lab=tap0}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l48 lab=vss}
+T {one 0.02 VDD step, 36 mV at 1.8 V} 2280 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RBOT W=1 L=887.92 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 370 0 1 {name=l49 lab=tap0}
+C {devices/lab_pin.sym} 0 430 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l51 lab=vss}
+T {bottom 0.47 VDD of ladder} 40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=CF L=10 W=10 nf=1 mult=19 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l53 lab=tap15}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l55 lab=vss}
+T {MOS cap, inverted at 1.3 V, sets the supply filter pole} 40 645 0 0 0.2 0.2 {}
+T {The ladder and its filter stay on in standby. Their time constant is about 2 us,} 0 -160 0 0 0.3 0.3 {}
+T {so a ladder switched off would make wake precharge and the first band decisions wrong.} 0 -130 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 0 800 0 0 {name=XI0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -40 800 0 0 {name=l56 lab=dac0}
+C {devices/lab_pin.sym} 40 800 0 1 {name=l57 lab=dac0_b}
+T {complement for the PMOS tree} 40 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 320 800 0 0 {name=XI1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l58 lab=dac1}
+C {devices/lab_pin.sym} 360 800 0 1 {name=l59 lab=dac1_b}
+T {complement for the PMOS tree} 360 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 640 800 0 0 {name=XI2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l60 lab=dac2}
+C {devices/lab_pin.sym} 680 800 0 1 {name=l61 lab=dac2_b}
+T {complement for the PMOS tree} 680 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 960 800 0 0 {name=XI3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l62 lab=dac3}
+C {devices/lab_pin.sym} 1000 800 0 1 {name=l63 lab=dac3_b}
+T {complement for the PMOS tree} 1000 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MX0_0 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l64 lab=mux1_0}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l65 lab=dac0}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l66 lab=tap0}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l67 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 40 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1000 0 0 {name=MX0_1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1030 0 1 {name=l68 lab=mux1_0}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=l69 lab=dac0_b}
+C {devices/lab_pin.sym} 340 970 0 1 {name=l70 lab=tap1}
+C {devices/lab_pin.sym} 340 1000 0 1 {name=l71 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 360 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1000 0 0 {name=MX0_2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1030 0 1 {name=l72 lab=mux1_1}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l73 lab=dac0}
+C {devices/lab_pin.sym} 660 970 0 1 {name=l74 lab=tap2}
+C {devices/lab_pin.sym} 660 1000 0 1 {name=l75 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 680 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1000 0 0 {name=MX0_3 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l76 lab=mux1_1}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l77 lab=dac0_b}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l78 lab=tap3}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l79 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1000 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1000 0 0 {name=MX0_4 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1030 0 1 {name=l80 lab=mux1_2}
+C {devices/lab_pin.sym} 1260 1000 0 0 {name=l81 lab=dac0}
+C {devices/lab_pin.sym} 1300 970 0 1 {name=l82 lab=tap4}
+C {devices/lab_pin.sym} 1300 1000 0 1 {name=l83 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1320 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MX0_5 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l84 lab=mux1_2}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l85 lab=dac0_b}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l86 lab=tap5}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l87 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1640 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1000 0 0 {name=MX0_6 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1030 0 1 {name=l88 lab=mux1_3}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l89 lab=dac0}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l90 lab=tap6}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l91 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1960 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1000 0 0 {name=MX0_7 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1030 0 1 {name=l92 lab=mux1_3}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l93 lab=dac0_b}
+C {devices/lab_pin.sym} 2260 970 0 1 {name=l94 lab=tap7}
+C {devices/lab_pin.sym} 2260 1000 0 1 {name=l95 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 2280 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MX0_8 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l96 lab=mux1_4}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=dac0}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l98 lab=tap8}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 40 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1200 0 0 {name=MX0_9 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1230 0 1 {name=l100 lab=mux1_4}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l101 lab=dac0_b}
+C {devices/lab_pin.sym} 340 1170 0 1 {name=l102 lab=tap9}
+C {devices/lab_pin.sym} 340 1200 0 1 {name=l103 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 360 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1200 0 0 {name=MX0_10 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l104 lab=mux1_5}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l105 lab=dac0}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l106 lab=tap10}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l107 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 680 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1200 0 0 {name=MX0_11 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l108 lab=mux1_5}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l109 lab=dac0_b}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l110 lab=tap11}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l111 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1000 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1200 0 0 {name=MX0_12 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1230 0 1 {name=l112 lab=mux1_6}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l113 lab=dac0}
+C {devices/lab_pin.sym} 1300 1170 0 1 {name=l114 lab=tap12}
+C {devices/lab_pin.sym} 1300 1200 0 1 {name=l115 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1320 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MX0_13 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l116 lab=mux1_6}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l117 lab=dac0_b}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l118 lab=tap13}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l119 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1640 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1200 0 0 {name=MX0_14 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1230 0 1 {name=l120 lab=mux1_7}
+C {devices/lab_pin.sym} 1900 1200 0 0 {name=l121 lab=dac0}
+C {devices/lab_pin.sym} 1940 1170 0 1 {name=l122 lab=tap14}
+C {devices/lab_pin.sym} 1940 1200 0 1 {name=l123 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1960 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1200 0 0 {name=MX0_15 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1230 0 1 {name=l124 lab=mux1_7}
+C {devices/lab_pin.sym} 2220 1200 0 0 {name=l125 lab=dac0_b}
+C {devices/lab_pin.sym} 2260 1170 0 1 {name=l126 lab=tap15}
+C {devices/lab_pin.sym} 2260 1200 0 1 {name=l127 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 2280 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MX1_0 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l128 lab=mux2_0}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l129 lab=dac1}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l130 lab=mux1_0}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l131 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 40 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1600 0 0 {name=MX1_1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1630 0 1 {name=l132 lab=mux2_0}
+C {devices/lab_pin.sym} 300 1600 0 0 {name=l133 lab=dac1_b}
+C {devices/lab_pin.sym} 340 1570 0 1 {name=l134 lab=mux1_1}
+C {devices/lab_pin.sym} 340 1600 0 1 {name=l135 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 360 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1600 0 0 {name=MX1_2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1630 0 1 {name=l136 lab=mux2_1}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l137 lab=dac1}
+C {devices/lab_pin.sym} 660 1570 0 1 {name=l138 lab=mux1_2}
+C {devices/lab_pin.sym} 660 1600 0 1 {name=l139 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 680 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1600 0 0 {name=MX1_3 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l140 lab=mux2_1}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l141 lab=dac1_b}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l142 lab=mux1_3}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l143 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1000 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1600 0 0 {name=MX1_4 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1630 0 1 {name=l144 lab=mux2_2}
+C {devices/lab_pin.sym} 1260 1600 0 0 {name=l145 lab=dac1}
+C {devices/lab_pin.sym} 1300 1570 0 1 {name=l146 lab=mux1_4}
+C {devices/lab_pin.sym} 1300 1600 0 1 {name=l147 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1320 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=MX1_5 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1630 0 1 {name=l148 lab=mux2_2}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l149 lab=dac1_b}
+C {devices/lab_pin.sym} 1620 1570 0 1 {name=l150 lab=mux1_5}
+C {devices/lab_pin.sym} 1620 1600 0 1 {name=l151 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1640 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1600 0 0 {name=MX1_6 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1630 0 1 {name=l152 lab=mux2_3}
+C {devices/lab_pin.sym} 1900 1600 0 0 {name=l153 lab=dac1}
+C {devices/lab_pin.sym} 1940 1570 0 1 {name=l154 lab=mux1_6}
+C {devices/lab_pin.sym} 1940 1600 0 1 {name=l155 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1960 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1600 0 0 {name=MX1_7 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1630 0 1 {name=l156 lab=mux2_3}
+C {devices/lab_pin.sym} 2220 1600 0 0 {name=l157 lab=dac1_b}
+C {devices/lab_pin.sym} 2260 1570 0 1 {name=l158 lab=mux1_7}
+C {devices/lab_pin.sym} 2260 1600 0 1 {name=l159 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 2280 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MX2_0 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l160 lab=mux3_0}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l161 lab=dac2}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l162 lab=mux2_0}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l163 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 40 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 2000 0 0 {name=MX2_1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 2030 0 1 {name=l164 lab=mux3_0}
+C {devices/lab_pin.sym} 300 2000 0 0 {name=l165 lab=dac2_b}
+C {devices/lab_pin.sym} 340 1970 0 1 {name=l166 lab=mux2_1}
+C {devices/lab_pin.sym} 340 2000 0 1 {name=l167 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 360 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 2000 0 0 {name=MX2_2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 2030 0 1 {name=l168 lab=mux3_1}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=l169 lab=dac2}
+C {devices/lab_pin.sym} 660 1970 0 1 {name=l170 lab=mux2_2}
+C {devices/lab_pin.sym} 660 2000 0 1 {name=l171 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 680 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2000 0 0 {name=MX2_3 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 2030 0 1 {name=l172 lab=mux3_1}
+C {devices/lab_pin.sym} 940 2000 0 0 {name=l173 lab=dac2_b}
+C {devices/lab_pin.sym} 980 1970 0 1 {name=l174 lab=mux2_3}
+C {devices/lab_pin.sym} 980 2000 0 1 {name=l175 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 1000 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MX3_0 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l176 lab=v_dac}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l177 lab=dac3}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l178 lab=mux3_0}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l179 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 40 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 2200 0 0 {name=MX3_1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 2230 0 1 {name=l180 lab=v_dac}
+C {devices/lab_pin.sym} 300 2200 0 0 {name=l181 lab=dac3_b}
+C {devices/lab_pin.sym} 340 2170 0 1 {name=l182 lab=mux3_1}
+C {devices/lab_pin.sym} 340 2200 0 1 {name=l183 lab=tap15}
+T {low threshold, well on the filtered top tap keeps ripple out} 360 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RHIGH W=1 L=1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l184 lab=tap12}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l185 lab=v_high}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l186 lab=vss}
+T {short link from tap 12 to the window output} 40 2445 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 0 2600 0 0 {name=XNAND VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -60 2580 0 0 {name=l187 lab=precharge}
+C {devices/lab_pin.sym} -60 2620 0 0 {name=l188 lab=enable}
+C {devices/lab_pin.sym} 60 2600 0 1 {name=l189 lab=active_b}
+T {buffer on only in precharge} 40 2645 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 320 2600 0 0 {name=XINV VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l190 lab=active_b}
+C {devices/lab_pin.sym} 360 2600 0 1 {name=l191 lab=active}
+T {buffer on only in precharge} 360 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MNB L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l192 lab=bias}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l193 lab=bias}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l194 lab=vss}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l195 lab=vss}
+T {bias diode, low overdrive for tail headroom} 40 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2800 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2770 0 1 {name=l196 lab=tail_gate}
+C {devices/lab_pin.sym} 300 2800 0 0 {name=l197 lab=active}
+C {devices/lab_pin.sym} 340 2830 0 1 {name=l198 lab=bias}
+C {devices/lab_pin.sym} 340 2800 0 1 {name=l199 lab=vss}
+T {connects the tail mirror in precharge} 360 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2800 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 2770 0 1 {name=l200 lab=tail_gate}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l201 lab=active_b}
+C {devices/lab_pin.sym} 660 2830 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 660 2800 0 1 {name=l203 lab=vss}
+T {tail off outside precharge} 680 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2800 0 0 {name=MNT L=1 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2770 0 1 {name=l204 lab=tail}
+C {devices/lab_pin.sym} 940 2800 0 0 {name=l205 lab=tail_gate}
+C {devices/lab_pin.sym} 980 2830 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l207 lab=vss}
+T {three fingers of MNB, 30 uA for the slew} 1000 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 2800 0 0 {name=MN1 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2770 0 1 {name=l208 lab=left}
+C {devices/lab_pin.sym} 1260 2800 0 0 {name=l209 lab=v_dac}
+C {devices/lab_pin.sym} 1300 2830 0 1 {name=l210 lab=tail}
+C {devices/lab_pin.sym} 1300 2800 0 1 {name=l211 lab=vss}
+T {low threshold keeps the tail in saturation at the lowest tap} 1320 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2800 0 0 {name=MN2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2770 0 1 {name=l212 lab=right}
+C {devices/lab_pin.sym} 1580 2800 0 0 {name=l213 lab=vctrl}
+C {devices/lab_pin.sym} 1620 2830 0 1 {name=l214 lab=tail}
+C {devices/lab_pin.sym} 1620 2800 0 1 {name=l215 lab=vss}
+T {low threshold keeps the tail in saturation at the lowest tap} 1640 2845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=MP1 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l216 lab=left}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l217 lab=left}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l219 lab=vdd}
+T {long, so drain voltage moves the ratio little} 40 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 3000 0 0 {name=MP2 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 3030 0 1 {name=l220 lab=right}
+C {devices/lab_pin.sym} 300 3000 0 0 {name=l221 lab=right}
+C {devices/lab_pin.sym} 340 2970 0 1 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 340 3000 0 1 {name=l223 lab=vdd}
+T {long, so drain voltage moves the ratio little} 360 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 3000 0 0 {name=MP3 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 3030 0 1 {name=l224 lab=sink_top}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=l225 lab=right}
+C {devices/lab_pin.sym} 660 2970 0 1 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 660 3000 0 1 {name=l227 lab=vdd}
+T {long, copies the right branch to the sink mirror} 680 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 3000 0 0 {name=MN4 L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 2970 0 1 {name=l228 lab=sink_top}
+C {devices/lab_pin.sym} 940 3000 0 0 {name=l229 lab=sink_top}
+C {devices/lab_pin.sym} 980 3030 0 1 {name=l230 lab=sink_gate}
+C {devices/lab_pin.sym} 980 3000 0 1 {name=l231 lab=vss}
+T {level shift gives MP3 the drain voltage of MP2} 1000 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 3000 0 0 {name=MN3 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2970 0 1 {name=l232 lab=sink_gate}
+C {devices/lab_pin.sym} 1260 3000 0 0 {name=l233 lab=sink_gate}
+C {devices/lab_pin.sym} 1300 3030 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 1300 3000 0 1 {name=l235 lab=vss}
+T {sink diode, output mirrors it by ten} 1320 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MPU L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3030 0 1 {name=l236 lab=left}
+C {devices/lab_pin.sym} 1580 3000 0 0 {name=l237 lab=active}
+C {devices/lab_pin.sym} 1620 2970 0 1 {name=l238 lab=vdd}
+C {devices/lab_pin.sym} 1620 3000 0 1 {name=l239 lab=vdd}
+T {source gate to the rail outside precharge} 1640 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 3000 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2970 0 1 {name=l240 lab=sink_gate}
+C {devices/lab_pin.sym} 1900 3000 0 0 {name=l241 lab=active_b}
+C {devices/lab_pin.sym} 1940 3030 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 1940 3000 0 1 {name=l243 lab=vss}
+T {sink gate to ground outside precharge} 1960 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MPO L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l244 lab=source_drain}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l245 lab=left}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l246 lab=vdd}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l247 lab=vdd}
+T {ten fingers of MP1, 300 uA slews 30 pF by 1.4 V in 0.15 us} 40 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 3200 0 0 {name=MPS L=0.15 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 3230 0 1 {name=l248 lab=vctrl}
+C {devices/lab_pin.sym} 300 3200 0 0 {name=l249 lab=active_b}
+C {devices/lab_pin.sym} 340 3170 0 1 {name=l250 lab=source_drain}
+C {devices/lab_pin.sym} 340 3200 0 1 {name=l251 lab=vdd}
+T {regular threshold switch, 25 mV at 300 uA} 360 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3200 0 0 {name=MNSW L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 3170 0 1 {name=l252 lab=vctrl}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l253 lab=active}
+C {devices/lab_pin.sym} 660 3230 0 1 {name=l254 lab=sink_drain}
+C {devices/lab_pin.sym} 660 3200 0 1 {name=l255 lab=vss}
+T {regular threshold switch} 680 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 3200 0 0 {name=MNOUT L=1 W=80 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 3170 0 1 {name=l256 lab=sink_drain}
+C {devices/lab_pin.sym} 940 3200 0 0 {name=l257 lab=sink_gate}
+C {devices/lab_pin.sym} 980 3230 0 1 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 980 3200 0 1 {name=l259 lab=vss}
+T {ten fingers of MN3} 1000 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 3200 0 0 {name=MNK L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 3170 0 1 {name=l260 lab=source_drain}
+C {devices/lab_pin.sym} 1260 3200 0 0 {name=l261 lab=active_b}
+C {devices/lab_pin.sym} 1300 3230 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 1300 3200 0 1 {name=l263 lab=vss}
+T {grounds the stack node so MPS is reverse biased when off} 1320 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3200 0 0 {name=MPK L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3230 0 1 {name=l264 lab=sink_drain}
+C {devices/lab_pin.sym} 1580 3200 0 0 {name=l265 lab=active}
+C {devices/lab_pin.sym} 1620 3170 0 1 {name=l266 lab=vdd}
+C {devices/lab_pin.sym} 1620 3200 0 1 {name=l267 lab=vdd}
+T {lifts the stack node so MNSW is reverse biased when off} 1640 3245 0 0 0.2 0.2 {}
