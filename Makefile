@@ -9,7 +9,7 @@ CORNER   ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist test loop sim signoff clean
+.PHONY: all netlist test loop loop-behavioural sim signoff clean
 
 all: netlist
 
@@ -26,6 +26,13 @@ test: netlist
 # Locked loop at one corner
 loop: netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Behavioural loop, a bench aid
+loop-behavioural:
+	mkdir -p build/loop_behavioural
+	cp spice/didfabricpll.spice benches/aids/behavioural.spice benches/loop_behavioural.sp build/loop_behavioural/
+	cd build/loop_behavioural && ngspice -b loop_behavioural.sp -o loop_behavioural.log
+	$(PYTHON) -m measure.loop build/loop_behavioural
 
 # One bench at one corner
 sim: netlist

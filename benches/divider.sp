@@ -28,9 +28,10 @@ xpfd     feedback vdd_divider vdd_divider 0 0 vdd_divider vdd_divider pfd_q sky1
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
-vbuffer    vdd_buffer  0 dc {vdd}
-vdivider   vdd_divider 0 dc {vdd}
-vregulated vreg        0 dc {level}
+* supplies ramp up from zero, so no operating point is solved
+vbuffer    vdd_buffer  0 pwl(0 0 1n {vdd})
+vdivider   vdd_divider 0 pwl(0 0 1n {vdd})
+vregulated vreg        0 pwl(0 0 1n {level})
 
 * ring outputs, complementary, trapezoidal edges of a quarter period
 vosc     osc_source   0 pulse(0 {level} 0 {edge} {edge} {period/2 - edge} {period})
@@ -39,7 +40,8 @@ rosc     osc_source   osc   500
 rosc_b   osc_b_source osc_b 500
 
 renable  vdd_buffer enable 1k
-vreset   reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
+* reset held for five input cycles after the supplies are up
+vreset   reset_source 0 pwl(0 0 6n 0 6.1n {vdd})
 rreset   reset_source reset_b 1k
 vratio0  ratio0 0 dc {bit0}
 vratio1  ratio1 0 dc {bit1}
@@ -58,47 +60,47 @@ set wr_vecnames
 * 20 ps steps: 50 a cycle at 990 MHz
 alterparam ratio=10
 reset
-tran 0.1n 68n 0 20p
-wrdata divider_10.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 72n 0 20p uic
+wrdata divider_10.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=11
 reset
-tran 0.1n 73n 0 20p
-wrdata divider_11.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 77n 0 20p uic
+wrdata divider_11.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=12
 reset
-tran 0.1n 77n 0 20p
-wrdata divider_12.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 81n 0 20p uic
+wrdata divider_12.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=13
 reset
-tran 0.1n 82n 0 20p
-wrdata divider_13.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 86n 0 20p uic
+wrdata divider_13.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=14
 reset
-tran 0.1n 87n 0 20p
-wrdata divider_14.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 91n 0 20p uic
+wrdata divider_14.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=15
 reset
-tran 0.1n 91n 0 20p
-wrdata divider_15.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 95n 0 20p uic
+wrdata divider_15.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=16
 reset
-tran 0.1n 96n 0 20p
-wrdata divider_16.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 100n 0 20p uic
+wrdata divider_16.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=17
 reset
-tran 0.1n 101n 0 20p
-wrdata divider_17.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 105n 0 20p uic
+wrdata divider_17.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 
 alterparam ratio=18
 reset
-tran 0.1n 105n 0 20p
-wrdata divider_18.dat v(clk_div) v(feedback) i(vbuffer) i(vdivider) i(vregulated)
+tran 0.1n 109n 0 20p uic
+wrdata divider_18.dat v(clk_div) v(feedback) v(reset_b) i(vbuffer) i(vdivider) i(vregulated)
 .endc
 .end

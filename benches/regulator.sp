@@ -11,10 +11,10 @@
 .include header.spice
 .include cells.spice
 
-.param vcontrol = 1.15
+.param vcontrol = 1.19
 .param step     = 0.025
-.param code0    = 0
-.param code1    = 1
+.param code0    = 1
+.param code1    = 0
 .param code2    = 1
 
 *------------------------------------------------------------------------------
@@ -81,10 +81,10 @@ option method=trap
 tran 20p 40n 0 20p
 let threshold  = @vprobe[dc] / 2
 let step_value = (@vhigh[dc] - @vlow[dc]) / 2
-meas tran low_first  when v(low_osc)=$&threshold  rise=5
-meas tran low_last   when v(low_osc)=$&threshold  rise=25
-meas tran high_first when v(high_osc)=$&threshold rise=5
-meas tran high_last  when v(high_osc)=$&threshold rise=25
+meas tran low_first  when v(low_osc)=$&threshold  rise=4
+meas tran low_last   when v(low_osc)=$&threshold  rise=20
+meas tran high_first when v(high_osc)=$&threshold rise=4
+meas tran high_last  when v(high_osc)=$&threshold rise=20
 meas tran low_current  avg i(vlow)  from=$&low_first  to=$&low_last
 meas tran high_current avg i(vhigh) from=$&high_first to=$&high_last
 * frozen ring current, then the make-up
@@ -282,9 +282,7 @@ alter vsupply ac = 1
 ac dec 20 1k 100meg
 let supply_db  = db(v(vreg) / v(vdd))
 let supply_deg = 180 / pi * cph(v(vreg) / v(vdd))
-let ring_supply_real = real(i(vprobe) / v(vdd))
-let ring_supply_imag = imag(i(vprobe) / v(vdd))
-wrdata regulator_supply.dat supply_db supply_deg ring_supply_real ring_supply_imag
+wrdata regulator_supply.dat supply_db supply_deg
 
 * VCTRL to VREG
 alter vsupply ac = 0

@@ -7,10 +7,10 @@
 .include header.spice
 .include cells.spice
 
-.param vcontrol = 1.15
+.param vcontrol = 1.19
 .param tone     = 0.025
-.param code0    = 0
-.param code1    = 1
+.param code0    = 1
+.param code1    = 0
 .param code2    = 1
 
 *------------------------------------------------------------------------------

@@ -8,19 +8,26 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xvco vctrl band0 band1 band2 enable bias osc osc_b vreg vdd 0 vco
+xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
 xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
+
 xloop_filter vctrl r_select0 r_select1 precharge vdd 0 loop_filter
+
+xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
+* pump, comparator and ladder bias inputs, diode voltage at 10 uA
+rpump_load       i_pump 0 60k
+rcomparator_load i_comparator 0 60k
+rbuffer_load     i_buffer 0 60k
 
 * Starts each run from a defined ring edge
 .ic v(xvco.xring.ring_a)=0
 
 * Second buffer from clean VREG-level inputs, for its own delay sensitivity
 xclean_buffer clean_osc clean_osc_b clean_vreg enable clk_clean clean_div vdd 0 output_buffer
-cclean_fabric clk_clean 0 200f
+cclean_fabric  clk_clean 0 200f
 cclean_divider clean_div 0 10f
 
 *------------------------------------------------------------------------------
@@ -30,7 +37,6 @@ vsupply     vdd 0 dc {vdd} sin({vdd} 0.025 20meg 0)
 * pump output impedance, estimated
 vcontrol    control_source 0 dc {0.64 * vdd}
 rcontrol    control_source vctrl 1meg
-ibias       vdd bias dc 10u
 
 * Logic inputs ride on the rippled supply as the PLL's own logic does
 renable     vdd enable 1k
@@ -76,7 +82,7 @@ let last_control = 0
 * frequency of band 4 at mid-window
 alter vband2 dc = supply
 alter vcontrol dc = control
-tran 10p 40n 15n 10p
+tran 10p 50n 15n 10p
 meas tran probe_start when v(clk_out)=$&supply/2 rise=2
 meas tran probe_stop when v(clk_out)=$&supply/2 rise=12
 let measured = 10 / (probe_stop - probe_start)
@@ -91,7 +97,7 @@ alter vband0 dc = supply * (band - 2 * floor(band / 2))
 alter vband1 dc = supply * (floor(band / 2) - 2 * floor(band / 4))
 alter vband2 dc = supply * floor(band / 4)
 if band ne 4
-  tran 10p 40n 15n 10p
+  tran 10p 50n 15n 10p
   meas tran probe_start when v(clk_out)=$&supply/2 rise=2
   meas tran probe_stop when v(clk_out)=$&supply/2 rise=12
   let measured = 10 / (probe_stop - probe_start)
@@ -103,7 +109,7 @@ foreach attempt 1 2
   let last_measured = measured
   let control = control * (target / measured) ^ (1 / slope)
   alter vcontrol dc = control
-  tran 10p 40n 15n 10p
+  tran 10p 50n 15n 10p
   meas tran probe_start when v(clk_out)=$&supply/2 rise=2
   meas tran probe_stop when v(clk_out)=$&supply/2 rise=12
   let measured = 10 / (probe_stop - probe_start)

@@ -23,10 +23,19 @@ def rising_edges(time, value):
     return crossings(time, value, 0.5 * (low + high), "rise")
 
 
+# Feedback edges after the reset release, less the start-up edges
+def counted_edges(time, feedback, reset_b, start_edges=START_EDGES):
+    release = rising_edges(time, reset_b)
+    if len(release) == 0:
+        raise MeasureError("reset_b is never released")
+    edges = rising_edges(time, feedback)
+    return edges[edges > release[-1]][start_edges:]
+
+
 # Input rising edges within each feedback period
-def period_counts(time, clock, feedback, start_edges=START_EDGES):
+def period_counts(time, clock, feedback, reset_b):
     clock_edges = rising_edges(time, clock)
-    feedback_edges = rising_edges(time, feedback)[start_edges:]
+    feedback_edges = counted_edges(time, feedback, reset_b)
     return [int(np.count_nonzero((clock_edges > first) & (clock_edges <= second)))
             for first, second in zip(feedback_edges, feedback_edges[1:])]
 
@@ -39,8 +48,8 @@ def worst_count(ratio, counts, least_periods=LEAST_PERIODS):
 
 
 # Mean supply current in mA over the counted feedback periods
-def supply_ma(time, current, feedback, start_edges=START_EDGES):
-    edges = rising_edges(time, feedback)[start_edges:]
+def supply_ma(time, current, feedback, reset_b):
+    edges = counted_edges(time, feedback, reset_b)
     if len(edges) < 2:
         raise MeasureError("no whole feedback period to average the supply current over")
     window = (time >= edges[0]) & (time <= edges[-1])
@@ -62,13 +71,14 @@ def measure(folder):
         time = column(data, "time", path)
         clock = column(data, "v(clk_div)", path)
         feedback = column(data, "v(feedback)", path)
-        count = worst_count(ratio, period_counts(time, clock, feedback))
+        reset_b = column(data, "v(reset_b)", path)
+        count = worst_count(ratio, period_counts(time, clock, feedback, reset_b))
         figures[f"count_{ratio}"] = count
         figures["miscounts"] += count != ratio
         if ratio == CURRENT_RATIO:
-            figures["buffer_ma"] = supply_ma(time, column(data, "i(vbuffer)", path), feedback)
-            figures["buffer_vreg_ma"] = supply_ma(time, column(data, "i(vregulated)", path), feedback)
-            figures["divider_ma"] = supply_ma(time, column(data, "i(vdivider)", path), feedback)
+            figures["buffer_ma"] = supply_ma(time, column(data, "i(vbuffer)", path), feedback, reset_b)
+            figures["buffer_vreg_ma"] = supply_ma(time, column(data, "i(vregulated)", path), feedback, reset_b)
+            figures["divider_ma"] = supply_ma(time, column(data, "i(vdivider)", path), feedback, reset_b)
     return figures
 
 

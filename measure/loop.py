@@ -49,9 +49,12 @@ def judge(data):
     missing = [column for column in COLUMNS.values() if column not in data]
     if "time" not in data or missing:
         raise MeasureError(f"{DATA} lacks {', '.join(missing or ['time'])}")
+    if np.any(np.diff(data["time"]) < 0):
+        raise MeasureError(f"{DATA}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints
+    keep = np.append(np.diff(data["time"]) > 0, True)
+    data = {name: values[keep] for name, values in data.items()}
     time = data["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{DATA}: time does not increase")
     half_supply = float(np.mean(data[COLUMNS["vdd"]])) / 2
     if half_supply <= 0:
         raise MeasureError(f"{DATA}: no supply")

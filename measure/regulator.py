@@ -15,8 +15,8 @@ WINDOW = 200e-9
 
 DEVICE_FIGURES = ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 OPERATING_POINT = [
-    "running_current", "running_resistance", "frozen_current", "load_makeup",
-    "v_vreg", "v_replica", "m7_id", "gate_wire", "replica_wire", "control_resistance", "control_cap",
+    "running_current", "running_resistance", "load_makeup",
+    "v_vreg", "v_replica", "gate_wire", "replica_wire", "control_resistance", "control_cap",
 ] + [f"{device}_{figure}" for device in equation.TOPOLOGY for figure in DEVICE_FIGURES]
 
 
@@ -53,7 +53,7 @@ def pole_frequency(frequency, gain_db):
 
 
 def phase_lag_deg(frequency, phase_deg, at):
-    """Phase lag in degrees at one frequency, from an unwrapped phase in degrees."""
+    """Phase lag in degrees at one frequency, the phase unwrapped first."""
     unwrapped = np.degrees(np.unwrap(np.radians(np.asarray(phase_deg, dtype=float))))
     return -value_at(frequency, unwrapped, at)
 
@@ -150,7 +150,7 @@ def main(argv):
         return 2
     try:
         figures = measure(argv[1])
-    except (MeasureError, ValueError) as error:
+    except (MeasureError, ValueError, KeyError) as error:
         print(f"measure.regulator: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -32,6 +32,8 @@ def edge_clock(rise_shift, fall_shift, periods=4, supply=1.8, step=5e-12):
     return {"time": time, "v(clk_out)": value, "v(clk_clean)": value, "v(vdd)": np.full_like(time, supply)}
 
 
+# Eq. (2) of "A Study on Phase-Noise and Jitter due to the Power Supply Noise
+# of the CMOS Ring Oscillator": each sideband is k_p/2 of the carrier
 @pytest.mark.parametrize("beta", [0.05, 0.02])
 def test_narrowband_relation(beta):
     dbc, carrier = sideband.sideband_dbc(modulated_square(beta))

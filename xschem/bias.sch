@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=enable}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
 T {drives only switch gates} 360 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 L=2.0 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=follower_gate}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=reference}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 300 200 0 0 {name=l14 lab=follower_gate}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l15 lab=reference}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l16 lab=vss}
 T {low-threshold follower keeps MP2 out of triode at 1.71 V} 360 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 200 0 0 {name=R1 W=1 L=510.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 200 0 0 {name=R1 W=0.69 L=351 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 170 0 1 {name=l17 lab=reference}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l19 lab=vss}

@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 820 990 0 1 {name=l89 lab=clk_out}
 C {devices/lab_pin.sym} 780 960 0 0 {name=l90 lab=pull_up}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 820 960 0 1 {name=l92 lab=vdd}
-T {80 ps rise into 200 fF, falls with vdd} 840 1000 0 0 0.2 0.2 {}
+T {rise delay falls with vdd and offsets the pull-down} 840 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l93 lab=clk_out}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l94 lab=enable_b}

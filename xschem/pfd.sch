@@ -150,23 +150,23 @@ C {devices/lab_pin.sym} 220 770 0 0 {name=l82 lab=down_state}
 C {devices/lab_pin.sym} 220 810 0 0 {name=l83 lab=down_late}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l84 lab=wide}
 T {high while either pulse outlasts its delay} 330 815 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 600 750 0 0 {name=xerror VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_1.sym} 600 750 0 0 {name=xoutside VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 540 730 0 0 {name=l85 lab=clear}
-C {devices/lab_pin.sym} 540 770 0 0 {name=l86 lab=error_b}
-C {devices/lab_pin.sym} 660 750 0 0 {name=l87 lab=error}
-T {error latch, reset half} 630 815 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 900 750 0 0 {name=xerror_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 540 770 0 0 {name=l86 lab=inside_window}
+C {devices/lab_pin.sym} 660 750 0 0 {name=l87 lab=outside_window}
+T {window latch, cleared each cycle} 630 815 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 900 750 0 0 {name=xinside VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 840 730 0 0 {name=l88 lab=wide}
-C {devices/lab_pin.sym} 840 770 0 0 {name=l89 lab=error}
-C {devices/lab_pin.sym} 960 750 0 0 {name=l90 lab=error_b}
-T {error latch, set half; low while wide is high} 930 815 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 840 770 0 0 {name=l89 lab=outside_window}
+C {devices/lab_pin.sym} 960 750 0 0 {name=l90 lab=inside_window}
+T {window latch, set half; low while wide is high} 930 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1200 750 0 0 {name=xref_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 750 0 0 {name=l91 lab=ref}
 C {devices/lab_pin.sym} 1240 750 0 0 {name=l92 lab=ref_b}
 T {falling ref edge clocks the register} 1230 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 1500 750 0 0 {name=xwindow VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1410 740 0 0 {name=l93 lab=ref_b}
-C {devices/lab_pin.sym} 1410 760 0 0 {name=l94 lab=error_b}
+C {devices/lab_pin.sym} 1410 760 0 0 {name=l94 lab=inside_window}
 C {devices/lab_pin.sym} 1590 740 0 0 {name=l95 lab=in_window}
 T {one settled result for each ref cycle} 1530 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1800 750 0 0 {name=xclear_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

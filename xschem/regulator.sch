@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 1040 -30 0 1 {name=l9 lab=mirror}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l10 lab=replica}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l11 lab=tail_replica}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l12 lab=vss}
-T {replica pair, about a tenth of the gm sets k} 1060 -10 0 0 0.2 0.2 {}
+T {replica pair, about an eighth of the gm sets k} 1060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 0 {name=M4 L=0.6 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l13 lab=gate}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l14 lab=vctrl}
@@ -83,12 +83,12 @@ C {devices/lab_pin.sym} 1360 320 0 0 {name=l46 lab=bias}
 C {devices/lab_pin.sym} 1400 350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1400 320 0 1 {name=l48 lab=vss}
 T {main tail, 18 units of the bias} 1420 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M13 L=1 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M13 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l49 lab=tail_replica}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l50 lab=bias}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l52 lab=vss}
-T {replica tail, 4 units to match the replica pair overdrive} 340 470 0 0 0.2 0.2 {}
+T {replica tail, 8 units set k near 0.12} 340 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 450 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 640 480 0 0 {name=l54 lab=enable}

@@ -64,193 +64,201 @@ C {devices/lab_pin.sym} 620 200 0 0 {name=l29 lab=v_high}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l30 lab=tail_high}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l31 lab=vss}
 T {large area for offset, weak inversion for gain} 680 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 200 0 0 {name=RA_high W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 170 0 1 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 960 230 0 1 {name=l33 lab=pre_n_high}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l34 lab=vss}
-T {load drop of 0.5 V tracks the bias current} 1000 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RB_high W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1280 170 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l36 lab=pre_p_high}
-C {devices/lab_pin.sym} 1260 200 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 200 0 0 {name=CT_high model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 170 0 1 {name=l32 lab=tail_high}
+C {devices/lab_pin.sym} 960 230 0 1 {name=l33 lab=vss}
+T {holds the tail, so one input cannot pull the other through it} 1000 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RA_high W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 170 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 1280 230 0 1 {name=l35 lab=pre_n_high}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l36 lab=vss}
 T {load drop of 0.5 V tracks the bias current} 1320 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RB_high W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 170 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1600 230 0 1 {name=l38 lab=pre_p_high}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l39 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 1640 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=ML0_high L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l38 lab=latch_tail_high}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=clock}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l40 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l40 lab=latch_tail_high}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l41 lab=clock}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l43 lab=vss}
 T {latch tail, fast decision} 40 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=ML1_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 370 0 1 {name=l42 lab=x_high}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l43 lab=pre_p_high}
-C {devices/lab_pin.sym} 340 430 0 1 {name=l44 lab=latch_tail_high}
-C {devices/lab_pin.sym} 340 400 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 340 370 0 1 {name=l44 lab=x_high}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l45 lab=pre_p_high}
+C {devices/lab_pin.sym} 340 430 0 1 {name=l46 lab=latch_tail_high}
+C {devices/lab_pin.sym} 340 400 0 1 {name=l47 lab=vss}
 T {latch input, its offset is divided by the preamp gain} 360 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=ML2_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 370 0 1 {name=l46 lab=y_high}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l47 lab=pre_n_high}
-C {devices/lab_pin.sym} 660 430 0 1 {name=l48 lab=latch_tail_high}
-C {devices/lab_pin.sym} 660 400 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 660 370 0 1 {name=l48 lab=y_high}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l49 lab=pre_n_high}
+C {devices/lab_pin.sym} 660 430 0 1 {name=l50 lab=latch_tail_high}
+C {devices/lab_pin.sym} 660 400 0 1 {name=l51 lab=vss}
 T {latch input, its offset is divided by the preamp gain} 680 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=ML3_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 370 0 1 {name=l50 lab=set_b_high}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l51 lab=reset_b_high}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l52 lab=x_high}
-C {devices/lab_pin.sym} 980 400 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 980 370 0 1 {name=l52 lab=set_b_high}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l53 lab=reset_b_high}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l54 lab=x_high}
+C {devices/lab_pin.sym} 980 400 0 1 {name=l55 lab=vss}
 T {cross-coupled pair} 1000 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=ML4_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l54 lab=reset_b_high}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l55 lab=set_b_high}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l56 lab=y_high}
-C {devices/lab_pin.sym} 1300 400 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1300 370 0 1 {name=l56 lab=reset_b_high}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l57 lab=set_b_high}
+C {devices/lab_pin.sym} 1300 430 0 1 {name=l58 lab=y_high}
+C {devices/lab_pin.sym} 1300 400 0 1 {name=l59 lab=vss}
 T {cross-coupled pair} 1320 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=ML5_high L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l58 lab=set_b_high}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l59 lab=reset_b_high}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l60 lab=vdd}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l60 lab=set_b_high}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l61 lab=reset_b_high}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l63 lab=vdd}
 T {cross-coupled pair} 1640 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 400 0 0 {name=ML6_high L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 430 0 1 {name=l62 lab=reset_b_high}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l63 lab=set_b_high}
-C {devices/lab_pin.sym} 1940 370 0 1 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 1940 400 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 1940 430 0 1 {name=l64 lab=reset_b_high}
+C {devices/lab_pin.sym} 1900 400 0 0 {name=l65 lab=set_b_high}
+C {devices/lab_pin.sym} 1940 370 0 1 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 1940 400 0 1 {name=l67 lab=vdd}
 T {cross-coupled pair} 1960 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=ML7_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=set_b_high}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l67 lab=clock}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l68 lab=vdd}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l68 lab=set_b_high}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l69 lab=clock}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l71 lab=vdd}
 T {reset while the clock is low} 40 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=ML8_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 630 0 1 {name=l70 lab=reset_b_high}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l71 lab=clock}
-C {devices/lab_pin.sym} 340 570 0 1 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 340 600 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l72 lab=reset_b_high}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l73 lab=clock}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 340 600 0 1 {name=l75 lab=vdd}
 T {reset while the clock is low} 360 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 600 0 0 {name=ML9_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 630 0 1 {name=l74 lab=x_high}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l75 lab=clock}
-C {devices/lab_pin.sym} 660 570 0 1 {name=l76 lab=vdd}
-C {devices/lab_pin.sym} 660 600 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l76 lab=x_high}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l77 lab=clock}
+C {devices/lab_pin.sym} 660 570 0 1 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 660 600 0 1 {name=l79 lab=vdd}
 T {reset while the clock is low} 680 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=ML10_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l78 lab=y_high}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l79 lab=clock}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} 980 600 0 1 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l80 lab=y_high}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l81 lab=clock}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l83 lab=vdd}
 T {reset while the clock is low} 1000 645 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1280 600 0 0 {name=XSET_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 580 0 0 {name=l82 lab=set_b_high}
-C {devices/lab_pin.sym} 1220 620 0 0 {name=l83 lab=hold_b_high}
-C {devices/lab_pin.sym} 1340 600 0 1 {name=l84 lab=above_high}
+C {devices/lab_pin.sym} 1220 580 0 0 {name=l84 lab=set_b_high}
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l85 lab=hold_b_high}
+C {devices/lab_pin.sym} 1340 600 0 1 {name=l86 lab=above_high}
 T {holds the decision} 1320 645 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1600 600 0 0 {name=XRST_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 580 0 0 {name=l85 lab=reset_b_high}
-C {devices/lab_pin.sym} 1540 620 0 0 {name=l86 lab=above_high}
-C {devices/lab_pin.sym} 1660 600 0 1 {name=l87 lab=hold_b_high}
+C {devices/lab_pin.sym} 1540 580 0 0 {name=l87 lab=reset_b_high}
+C {devices/lab_pin.sym} 1540 620 0 0 {name=l88 lab=above_high}
+C {devices/lab_pin.sym} 1660 600 0 1 {name=l89 lab=hold_b_high}
 T {holds the decision} 1640 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MT_dac L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l88 lab=tail_dac}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l89 lab=tail_gate}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l90 lab=tail_dac}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l91 lab=tail_gate}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l93 lab=vss}
 T {copy of the bias diode, 10 uA} 40 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 800 0 0 {name=MA_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 770 0 1 {name=l92 lab=pre_n_dac}
-C {devices/lab_pin.sym} 300 800 0 0 {name=l93 lab=vctrl}
-C {devices/lab_pin.sym} 340 830 0 1 {name=l94 lab=tail_dac}
-C {devices/lab_pin.sym} 340 800 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 340 770 0 1 {name=l94 lab=pre_n_dac}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l95 lab=vctrl}
+C {devices/lab_pin.sym} 340 830 0 1 {name=l96 lab=tail_dac}
+C {devices/lab_pin.sym} 340 800 0 1 {name=l97 lab=vss}
 T {large area for offset, weak inversion for gain} 360 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 800 0 0 {name=MB_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 770 0 1 {name=l96 lab=pre_p_dac}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l97 lab=v_dac}
-C {devices/lab_pin.sym} 660 830 0 1 {name=l98 lab=tail_dac}
-C {devices/lab_pin.sym} 660 800 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 660 770 0 1 {name=l98 lab=pre_p_dac}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l99 lab=v_dac}
+C {devices/lab_pin.sym} 660 830 0 1 {name=l100 lab=tail_dac}
+C {devices/lab_pin.sym} 660 800 0 1 {name=l101 lab=vss}
 T {large area for offset, weak inversion for gain} 680 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 800 0 0 {name=RA_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 770 0 1 {name=l100 lab=vdd}
-C {devices/lab_pin.sym} 960 830 0 1 {name=l101 lab=pre_n_dac}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l102 lab=vss}
-T {load drop of 0.5 V tracks the bias current} 1000 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 800 0 0 {name=RB_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1280 770 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 1280 830 0 1 {name=l104 lab=pre_p_dac}
-C {devices/lab_pin.sym} 1260 800 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 800 0 0 {name=CT_dac model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 770 0 1 {name=l102 lab=tail_dac}
+C {devices/lab_pin.sym} 960 830 0 1 {name=l103 lab=vss}
+T {holds the tail, so one input cannot pull the other through it} 1000 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 800 0 0 {name=RA_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 770 0 1 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 1280 830 0 1 {name=l105 lab=pre_n_dac}
+C {devices/lab_pin.sym} 1260 800 0 0 {name=l106 lab=vss}
 T {load drop of 0.5 V tracks the bias current} 1320 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 800 0 0 {name=RB_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=l108 lab=pre_p_dac}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l109 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 1640 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=ML0_dac L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l106 lab=latch_tail_dac}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l107 lab=clock}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l108 lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l110 lab=latch_tail_dac}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l111 lab=clock}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l113 lab=vss}
 T {latch tail, fast decision} 40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 1000 0 0 {name=ML1_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 970 0 1 {name=l110 lab=x_dac}
-C {devices/lab_pin.sym} 300 1000 0 0 {name=l111 lab=pre_p_dac}
-C {devices/lab_pin.sym} 340 1030 0 1 {name=l112 lab=latch_tail_dac}
-C {devices/lab_pin.sym} 340 1000 0 1 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 340 970 0 1 {name=l114 lab=x_dac}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=l115 lab=pre_p_dac}
+C {devices/lab_pin.sym} 340 1030 0 1 {name=l116 lab=latch_tail_dac}
+C {devices/lab_pin.sym} 340 1000 0 1 {name=l117 lab=vss}
 T {latch input, its offset is divided by the preamp gain} 360 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=ML2_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 970 0 1 {name=l114 lab=y_dac}
-C {devices/lab_pin.sym} 620 1000 0 0 {name=l115 lab=pre_n_dac}
-C {devices/lab_pin.sym} 660 1030 0 1 {name=l116 lab=latch_tail_dac}
-C {devices/lab_pin.sym} 660 1000 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 660 970 0 1 {name=l118 lab=y_dac}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l119 lab=pre_n_dac}
+C {devices/lab_pin.sym} 660 1030 0 1 {name=l120 lab=latch_tail_dac}
+C {devices/lab_pin.sym} 660 1000 0 1 {name=l121 lab=vss}
 T {latch input, its offset is divided by the preamp gain} 680 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=ML3_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l118 lab=set_b_dac}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l119 lab=reset_b_dac}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l120 lab=x_dac}
-C {devices/lab_pin.sym} 980 1000 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l122 lab=set_b_dac}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l123 lab=reset_b_dac}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l124 lab=x_dac}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l125 lab=vss}
 T {cross-coupled pair} 1000 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=ML4_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 970 0 1 {name=l122 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1260 1000 0 0 {name=l123 lab=set_b_dac}
-C {devices/lab_pin.sym} 1300 1030 0 1 {name=l124 lab=y_dac}
-C {devices/lab_pin.sym} 1300 1000 0 1 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 1300 970 0 1 {name=l126 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1260 1000 0 0 {name=l127 lab=set_b_dac}
+C {devices/lab_pin.sym} 1300 1030 0 1 {name=l128 lab=y_dac}
+C {devices/lab_pin.sym} 1300 1000 0 1 {name=l129 lab=vss}
 T {cross-coupled pair} 1320 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=ML5_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l126 lab=set_b_dac}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l127 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=l128 lab=vdd}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l130 lab=set_b_dac}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l131 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l133 lab=vdd}
 T {cross-coupled pair} 1640 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 1000 0 0 {name=ML6_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 1030 0 1 {name=l130 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1900 1000 0 0 {name=l131 lab=set_b_dac}
-C {devices/lab_pin.sym} 1940 970 0 1 {name=l132 lab=vdd}
-C {devices/lab_pin.sym} 1940 1000 0 1 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 1940 1030 0 1 {name=l134 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l135 lab=set_b_dac}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l137 lab=vdd}
 T {cross-coupled pair} 1960 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=ML7_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l134 lab=set_b_dac}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l135 lab=clock}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l136 lab=vdd}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l138 lab=set_b_dac}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l139 lab=clock}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l141 lab=vdd}
 T {reset while the clock is low} 40 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 1200 0 0 {name=ML8_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1230 0 1 {name=l138 lab=reset_b_dac}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l139 lab=clock}
-C {devices/lab_pin.sym} 340 1170 0 1 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 340 1200 0 1 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 340 1230 0 1 {name=l142 lab=reset_b_dac}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l143 lab=clock}
+C {devices/lab_pin.sym} 340 1170 0 1 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 340 1200 0 1 {name=l145 lab=vdd}
 T {reset while the clock is low} 360 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=ML9_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1230 0 1 {name=l142 lab=x_dac}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l143 lab=clock}
-C {devices/lab_pin.sym} 660 1170 0 1 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 660 1200 0 1 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l146 lab=x_dac}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l147 lab=clock}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l149 lab=vdd}
 T {reset while the clock is low} 680 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=ML10_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l146 lab=y_dac}
-C {devices/lab_pin.sym} 940 1200 0 0 {name=l147 lab=clock}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l150 lab=y_dac}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l151 lab=clock}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l153 lab=vdd}
 T {reset while the clock is low} 1000 1245 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1280 1200 0 0 {name=XSET_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 1180 0 0 {name=l150 lab=set_b_dac}
-C {devices/lab_pin.sym} 1220 1220 0 0 {name=l151 lab=hold_b_dac}
-C {devices/lab_pin.sym} 1340 1200 0 1 {name=l152 lab=above_dac}
+C {devices/lab_pin.sym} 1220 1180 0 0 {name=l154 lab=set_b_dac}
+C {devices/lab_pin.sym} 1220 1220 0 0 {name=l155 lab=hold_b_dac}
+C {devices/lab_pin.sym} 1340 1200 0 1 {name=l156 lab=above_dac}
 T {holds the decision} 1320 1245 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1600 1200 0 0 {name=XRST_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 1180 0 0 {name=l153 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1540 1220 0 0 {name=l154 lab=above_dac}
-C {devices/lab_pin.sym} 1660 1200 0 1 {name=l155 lab=hold_b_dac}
+C {devices/lab_pin.sym} 1540 1180 0 0 {name=l157 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1540 1220 0 0 {name=l158 lab=above_dac}
+C {devices/lab_pin.sym} 1660 1200 0 1 {name=l159 lab=hold_b_dac}
 T {holds the decision} 1640 1245 0 0 0.2 0.2 {}

@@ -1,0 +1,139 @@
+* loop.sp  whole transistor loop at N = 18, lock from a 1 ns error
+*------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+.include didfabricpll.spice
+
+*------------------------------------------------------------------------------
+* Circuit
+*------------------------------------------------------------------------------
+xpll ref clk_out vreg in_window above_high above_dac
++ ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
++ dac0 dac1 dac2 dac3 enable precharge strobe reset_b vdd 0 didfabricpll
+* fabric load
+cload clk_out 0 200f
+* one ring node starts low, off the ring's metastable point
+.ic v(xpll.xvco.xring.ring_a)=0
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+vsupply vdd 0 dc {vdd}
+* 50 MHz reference, 100 ps edges through 50 ohm; the control step sets its
+* first edge 1 ns before the divider's
+vreference reference_source 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
+rreference reference_source ref 50
+* N = 18 (10010), r_select 3, dac 8; the control step sets the band
+vratio4 ratio4 0 dc {vdd}
+vratio3 ratio3 0 dc 0
+vratio2 ratio2 0 dc 0
+vratio1 ratio1 0 dc {vdd}
+vratio0 ratio0 0 dc 0
+vband2 band2_source 0 dc {vdd}
+vband1 band1_source 0 dc 0
+vband0 band0_source 0 dc {vdd}
+rband2 band2_source band2 1k
+rband1 band1_source band1 1k
+rband0 band0_source band0 1k
+vr_select1 r_select1 0 dc {vdd}
+vr_select0 r_select0 0 dc {vdd}
+vdac3 dac3 0 dc {vdd}
+vdac2 dac2 0 dc 0
+vdac1 dac1 0 dc 0
+vdac0 dac0 0 dc 0
+venable enable 0 dc {vdd}
+vprecharge precharge 0 dc 0
+vstrobe strobe 0 dc 0
+* divider held in reset for 20 ns, for good in the probes
+vreset reset_source 0 pulse(0 {vdd} 20n 100p 100p 1 2)
+rreset reset_source reset_b 1k
+* control voltage preset at the operating point; the switch opens at 1 ps,
+* and stays shut through the probes
+.model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+vpreset preset_source 0 dc {0.63 * vdd}
+vpreset_hold preset_hold 0 pulse(1 0 1p 1p 1p 1 2)
+spreset preset_source xpll.vctrl preset_hold 0 preset_switch
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+* Band choice: the band whose window (taps 5 and 12) holds 900 MHz, from
+* 40 ns open-loop probes at both taps, starting at band 5 (tt). The lock
+* voltage is interpolated as f ~ VCTRL^S and preset. A 30 ns run finds the
+* divider's first edge; the reference then starts 1 ns ahead of it.
+.control
+set num_threads=1
+option method=trap
+save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+let supply = @vsupply[dc]
+let half_supply = supply / 2
+let target = 900e6
+let band = 5
+let moves = 0
+let searching = 1
+let low_voltage = (0.47 + 0.02 * 5) * supply
+let high_voltage = (0.47 + 0.02 * 12) * supply
+let low_frequency = 0
+let high_frequency = 0
+let found = 0
+alter @vpreset_hold[pulse] = [ 1 0 1 1p 1p 1 2 ]
+alter @vreset[pulse] = [ 0 $&supply 1 100p 100p 1 2 ]
+while searching > 0
+  alter vband0 dc = supply * (band - 2 * floor(band / 2))
+  alter vband1 dc = supply * (floor(band / 2) - 2 * floor(band / 4))
+  alter vband2 dc = supply * floor(band / 4)
+  alter vpreset dc = low_voltage
+  tran 20p 40n 0 20p
+  meas tran probe_start when v(clk_out)=$&half_supply rise=4
+  meas tran probe_stop when v(clk_out)=$&half_supply rise=20
+  let low_frequency = 16 / (probe_stop - probe_start)
+  alter vpreset dc = high_voltage
+  tran 20p 40n 0 20p
+  meas tran probe_start when v(clk_out)=$&half_supply rise=4
+  meas tran probe_stop when v(clk_out)=$&half_supply rise=20
+  let high_frequency = 16 / (probe_stop - probe_start)
+  echo probe band $&band low_mhz $&low_frequency high_mhz $&high_frequency
+  let searching = 0
+  let found = 1
+  if high_frequency < target
+    let found = 0
+    let band = band + 1
+    let searching = 1
+  end
+  if low_frequency > target
+    let found = 0
+    let band = band - 1
+    let searching = 1
+  end
+  let moves = moves + 1
+  if moves > 3
+    let searching = 0
+  end
+  if band > 7
+    let band = 7
+    let searching = 0
+  end
+  if band < 0
+    let band = 0
+    let searching = 0
+  end
+end
+let exponent = ln(high_frequency / low_frequency) / ln(high_voltage / low_voltage)
+let lock_voltage = low_voltage * exp(ln(target / low_frequency) / exponent)
+echo band = $&band
+echo band_found = $&found
+echo vctrl_preset_v = $&lock_voltage
+alter vpreset dc = lock_voltage
+alter @vpreset_hold[pulse] = [ 1 0 1p 1p 1p 1 2 ]
+alter @vreset[pulse] = [ 0 $&supply 20n 100p 100p 1 2 ]
+* first divider edge, reference held off
+tran 20p 50n 0 20p
+meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
+let reference_delay = divider_start - 1n - 50p
+alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
+tran 20p 2.5u 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+.endc
+.end

@@ -1,0 +1,109 @@
+* spur bench, pump ripple: PFD, pump, filter and comparators in lock
+*------------------------------------------------------------------------------
+* spur.sp  VCTRL ripple in lock for N = 10 to 18
+*------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+*------------------------------------------------------------------------------
+* Parameters
+*------------------------------------------------------------------------------
+.param ratio=10 skew=0 period=20n
+.param control_start={0.64*vdd}
+
+*------------------------------------------------------------------------------
+* Circuit
+*------------------------------------------------------------------------------
+xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0 charge_pump
+* the pump's output current is read through vmeter
+vmeter vctrl vctrl_filter 0
+xloop_filter vctrl_filter r_select0 r_select1 precharge vdd 0 loop_filter
+xwindow_comparator vctrl v_high v_dac strobe enable i_comparator above_high above_dac vdd 0 window_comparator
+xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd 0 ladder_dac
+xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
+* regulator input pair of the vco, estimated from its gate area
+cvco_input vctrl 0 50f
+* logic inputs, estimated
+cin_window  in_window  0 5f
+cabove_high above_high 0 5f
+cabove_dac  above_dac  0 5f
+* regulator bias input, diode voltage at 10 uA
+rregulator_load i_regulator 0 60k
+
+.ic v(vctrl)={control_start} v(vctrl_filter)={control_start} v(xloop_filter.c1_top)={control_start}
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+* Ratio bits and filter setting follow N; the DAC holds the code captured at
+* lock (tap 8, just below VCTRL); strobe is low as in lock.
+vsupply    vdd 0 dc {vdd}
+venable    enable_source 0 dc {vdd}
+renable    enable_source enable 1k
+vprecharge precharge_source 0 dc 0
+rprecharge precharge_source precharge 1k
+vstrobe    strobe_source 0 dc 0
+rstrobe    strobe_source strobe 1k
+vratio0    ratio0_source 0 dc {vdd*(ratio - 2*floor(ratio/2))}
+rratio0    ratio0_source ratio0 1k
+vratio1    ratio1_source 0 dc {vdd*(floor(ratio/2) - 2*floor(ratio/4))}
+rratio1    ratio1_source ratio1 1k
+vratio2    ratio2_source 0 dc {vdd*(floor(ratio/4) - 2*floor(ratio/8))}
+rratio2    ratio2_source ratio2 1k
+vratio3    ratio3_source 0 dc {vdd*(floor(ratio/8) - 2*floor(ratio/16))}
+rratio3    ratio3_source ratio3 1k
+vratio4    ratio4_source 0 dc {vdd*floor(ratio/16)}
+rratio4    ratio4_source ratio4 1k
+vselect0   select0_source 0 dc {vdd*((ratio >= 12 && ratio < 14) || ratio >= 16 ? 1 : 0)}
+rselect0   select0_source r_select0 1k
+vselect1   select1_source 0 dc {vdd*(ratio >= 14 ? 1 : 0)}
+rselect1   select1_source r_select1 1k
+vdac0      dac0_source 0 dc 0
+rdac0      dac0_source dac0 1k
+vdac1      dac1_source 0 dc 0
+rdac1      dac1_source dac1 1k
+vdac2      dac2_source 0 dc 0
+rdac2      dac2_source dac2 1k
+vdac3      dac3_source 0 dc {vdd}
+rdac3      dac3_source dac3 1k
+* reference and divider output, 100 ps edges through 100 ohm
+vref       ref_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+rref       ref_source ref 100
+vfeedback  feedback_source 0 pulse(0 {vdd} {5n+skew} 100p 100p {period/2-100p} {period})
+rfeedback  feedback_source feedback 100
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+* For each N a first run at zero skew measures the net charge a cycle, and
+* the feedback edge is then moved by the static phase offset that cancels
+* it, as the loop does in lock. The second run is recorded over its last 3
+* cycles, each from the middle of one reference cycle to the next.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+let offset = 0
+let current = 0
+foreach n 10 11 12 13 14 15 16 17 18
+  alterparam ratio = $n
+  alterparam skew = 0
+  reset
+  tran 10p 75n 0 200p
+  meas tran charge integ i(vmeter) from=35n to=75n
+  let current = $n * 0.9e-6
+  let offset = -charge / (2 * current)
+  alterparam skew = $&offset
+  reset
+  tran 10p 95n 0 200p
+  meas tran charge_left integ i(vmeter) from=35n to=95n
+  meas tran window_flag find v(in_window) at=90n
+  echo "skew_n$n = $&offset"
+  echo "charge_left_n$n = $&charge_left"
+  echo "in_window_n$n = $&window_flag"
+  wrdata spur_n{$n}.dat v(vctrl) i(vmeter) v(up) v(down) v(vdd)
+end
+.endc
+.end
