@@ -31,7 +31,7 @@ loop: netlist
 loop-behavioural:
 	mkdir -p build/loop_behavioural
 	cp spice/didfabricpll.spice benches/aids/behavioural.spice benches/loop_behavioural.sp build/loop_behavioural/
-	cd build/loop_behavioural && ngspice -b loop_behavioural.sp -o loop_behavioural.log
+	cd build/loop_behavioural && ngspice -b loop_behavioural.sp -o loop.log
 	$(PYTHON) -m measure.loop build/loop_behavioural
 
 # One bench at one corner

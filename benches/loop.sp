@@ -127,7 +127,7 @@ alter vpreset dc = lock_voltage
 alter @vpreset_hold[pulse] = [ 1 0 1p 1p 1p 1 2 ]
 alter @vreset[pulse] = [ 0 $&supply 20n 100p 100p 1 2 ]
 * first divider edge, reference held off
-tran 20p 50n 0 20p
+tran 20p 70n 0 20p
 meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
 let reference_delay = divider_start - 1n - 50p
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]

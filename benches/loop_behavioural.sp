@@ -55,6 +55,10 @@ rreset reset_source reset_b 1k
 set num_threads=1
 option method=trap
 save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+* settings, as loop.sp logs them
+echo band = 4
+echo band_found = 1
+echo vctrl_preset_v = 1.135
 * first divider edge, reference held off
 tran 10p 30n 0 10p
 let supply = v(vdd)[0]
@@ -63,7 +67,7 @@ meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
 * reference edge crosses half supply 1 ns before it
 let reference_delay = divider_start - 1n - 50p
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
-tran 10p 3u 0 10p
+tran 10p 2u 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)

@@ -22,6 +22,9 @@
 *------------------------------------------------------------------------------
 xdut vctrl band0 band1 band2 enable bias osc osc_b vreg vdd 0 vco
 
+* bias cell, with the other blocks' outputs left open
+xbias enable i_pump bias i_comparator i_buffer vdd 0 bias
+
 * next stage, with the fabric load and the divider input
 xbuffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
 cclk_out clk_out 0 200f
@@ -53,7 +56,6 @@ vhigh        high 0 dc {vcontrol + step}
 * Sources
 *------------------------------------------------------------------------------
 vsupply  vdd 0 dc {vdd} ac 0
-ibias    vdd bias dc 10u
 vcontrol control_source 0 dc {vcontrol} ac 0
 rcontrol control_source vctrl 10k
 cfilter  vctrl 0 30p
@@ -91,7 +93,7 @@ meas tran high_current avg i(vhigh) from=$&high_first to=$&high_last
 op
 let running_current    = -(tran1.low_current + tran1.high_current) / 2
 let running_resistance = 2 * tran1.step_value / (tran1.low_current - tran1.high_current)
-let ring_mhz           = 40e-6 / (tran1.high_last - tran1.high_first + tran1.low_last - tran1.low_first)
+let ring_mhz           = 32e-6 / (tran1.high_last - tran1.high_first + tran1.low_last - tran1.low_first)
 let frozen_current     = -i(vprobe)
 let load_makeup        = running_current - frozen_current
 print running_current running_resistance ring_mhz frozen_current load_makeup
@@ -282,7 +284,9 @@ alter vsupply ac = 1
 ac dec 20 1k 100meg
 let supply_db  = db(v(vreg) / v(vdd))
 let supply_deg = 180 / pi * cph(v(vreg) / v(vdd))
-wrdata regulator_supply.dat supply_db supply_deg
+let bias_real  = real(v(bias) / v(vdd))
+let bias_imag  = imag(v(bias) / v(vdd))
+wrdata regulator_supply.dat supply_db supply_deg bias_real bias_imag
 
 * VCTRL to VREG
 alter vsupply ac = 0

@@ -18,6 +18,9 @@
 *------------------------------------------------------------------------------
 xdut vctrl band0 band1 band2 enable bias osc osc_b vreg vdd 0 vco
 
+* bias cell, with the other blocks' outputs left open
+xbias enable i_pump bias i_comparator i_buffer vdd 0 bias
+
 * next stage, with the fabric load and the divider input
 xbuffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
 cclk_out clk_out 0 200f
@@ -28,7 +31,6 @@ cclk_div clk_div 0 10f
 *------------------------------------------------------------------------------
 vsupply  supply_mid 0 dc {vdd} sin({vdd} {tone} 20meg)
 vtone    vdd supply_mid dc 0 sin(0 {tone} 100meg)
-ibias    vdd bias dc 10u
 vcontrol control_source 0 dc {vcontrol}
 rcontrol control_source vctrl 10k
 cfilter  vctrl 0 30p

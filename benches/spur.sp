@@ -76,34 +76,43 @@ rfeedback  feedback_source feedback 100
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* For each N a first run at zero skew measures the net charge a cycle, and
-* the feedback edge is then moved by the static phase offset that cancels
-* it, as the loop does in lock. The second run is recorded over its last 3
-* cycles, each from the middle of one reference cycle to the next.
+* For each N a run at zero skew measures the net charge of two cycles, and
+* a second run moves the feedback edge by the static phase offset that would
+* cancel it at the nominal pump current, by 10 ps at least so that the two
+* runs differ by more than the numerical noise. Both runs are kept, so that the
+* measurement can interpolate both to zero net charge, as the loop holds it in
+* lock. Cycles are counted from the middle of one reference cycle to the next.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
 let offset = 0
-let current = 0
+let minimum = 10e-12
 foreach n 10 11 12 13 14 15 16 17 18
   alterparam ratio = $n
   alterparam skew = 0
   reset
-  tran 10p 75n 0 200p
-  meas tran charge integ i(vmeter) from=35n to=75n
-  let current = $n * 0.9e-6
-  let offset = -charge / (2 * current)
+  tran 10p 65n 0 200p
+  let running = integ(i(vmeter))
+  meas tran charge_start find running at=25n
+  meas tran charge_stop find running at=65n
+  let offset = (charge_start - charge_stop) / (2 * $n * 0.9e-6)
+  if abs(offset) < minimum
+    if offset < 0
+      let offset = -minimum
+    else
+      let offset = minimum
+    end
+  end
+  wrdata spur_n{$n}_zero.dat v(vctrl) i(vmeter) v(vdd)
   alterparam skew = $&offset
   reset
-  tran 10p 95n 0 200p
-  meas tran charge_left integ i(vmeter) from=35n to=95n
-  meas tran window_flag find v(in_window) at=90n
+  tran 10p 65n 0 200p
+  meas tran window_flag find v(in_window) at=64n
+  wrdata spur_n{$n}_offset.dat v(vctrl) i(vmeter) v(vdd)
   echo "skew_n$n = $&offset"
-  echo "charge_left_n$n = $&charge_left"
   echo "in_window_n$n = $&window_flag"
-  wrdata spur_n{$n}.dat v(vctrl) i(vmeter) v(up) v(down) v(vdd)
 end
 .endc
 .end

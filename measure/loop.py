@@ -1,10 +1,11 @@
 #------------------------------------------------------------------------------
 # loop.py  lock, phase error and power of the closed loop
 #------------------------------------------------------------------------------
-"""Judges the closed loop from loop.dat in a run folder.
+"""Judges the closed loop from loop.dat and loop.log in a run folder.
 
 The deck writes time, v(ref), v(xpll.feedback), v(clk_out), v(xpll.vctrl),
-v(vdd) and i(vsupply). The phase error of a reference cycle is the time of
+v(vdd) and i(vsupply), and logs the band it chose (band, band_found) and the
+VCTRL preset (vctrl_preset_v). The phase error of a reference cycle is the time of
 the nearest feedback rising edge less that of the reference rising edge, both
 at half the supply: positive when the feedback lags. The loop is locked when
 the last LEAST_CYCLES or more reference cycles all stay within THRESHOLD_S and
@@ -18,9 +19,11 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, read_wrdata
+from measure.waves import MeasureError, crossings, read_figures, read_wrdata
 
 DATA = "loop.dat"
+LOG = "loop.log"
+SETTINGS = ["band", "band_found", "vctrl_preset_v"]
 TARGET_HZ = 900e6
 FREQUENCY_TOLERANCE = 1e-3
 THRESHOLD_S = 100e-12
@@ -100,8 +103,10 @@ def judge(data):
 
 
 def main(folder):
-    figures = judge(read_wrdata(pathlib.Path(folder) / DATA))
-    for name, value in figures.items():
+    folder = pathlib.Path(folder)
+    settings = read_figures(folder / LOG, SETTINGS)
+    figures = judge(read_wrdata(folder / DATA))
+    for name, value in {**settings, **figures}.items():
         print(f"{name} = {value:.6g}")
 
 

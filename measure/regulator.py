@@ -129,7 +129,8 @@ def measure(folder):
         figures[f"ripple_{tone / 1e6:.0f}mhz_db"] = ripple_ratio_db(time, tones["v(vreg)"], tones["v(vdd)"], tone)
 
     parameters = regulator_parameters(op, ring_capacitance(ring))
-    model_db = 20 * np.log10(np.abs(equation.supply_gain(parameters, supply["frequency"])))
+    bias = supply["bias_real"] + 1j * supply["bias_imag"]
+    model_db = 20 * np.log10(np.abs(equation.supply_gain(parameters, supply["frequency"], bias)))
     figures["equation_error_db"], _ = equation_error_db(supply["frequency"], supply["supply_db"], model_db)
     sweep = np.logspace(3, 10, 701)
     crossover, margin = equation.phase_margin(sweep, equation.loop_gain(parameters, sweep))

@@ -23,8 +23,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-# Driven nodes: the supply, the control source behind its resistance, and ground
-KNOWN = ("vdd", "control", "ground", "test")
+# Driven nodes: the supply, the control source behind its resistance, the bias
+# cell's output (the tails' gate), ground and the loop-cut test source
+KNOWN = ("vdd", "control", "bias", "ground", "test")
 
 # Transistors of the regulator: drain, gate, source, body (schematic names in brackets)
 TOPOLOGY = {
@@ -38,8 +39,8 @@ TOPOLOGY = {
     "m8": ("replica", "gate", "vdd", "vdd"),                    # 1/M replica pass device
     "m9": ("replica", "replica", "ground", "ground"),           # replica load
     "m10": ("ground", "vreg", "ground", "ground"),              # C_decap
-    "m12": ("tail_main", "ground", "ground", "ground"),         # main tail, gate on the bias diode
-    "m13": ("tail_replica", "ground", "ground", "ground"),      # replica tail
+    "m12": ("tail_main", "bias", "ground", "ground"),           # main tail
+    "m13": ("tail_replica", "bias", "ground", "ground"),        # replica tail
     "m14": ("gate", "ground", "vdd", "vdd"),                    # standby pull-up, gate on enable
 }
 
@@ -160,12 +161,13 @@ class _Network:
         return np.linalg.solve(self.matrix, self.source[..., None])[..., 0]
 
 
-def _solve(regulator, frequency, supply, control, cut=False):
+def _solve(regulator, frequency, supply, control, bias=0.0, cut=False):
     """Node voltages per frequency. With cut, the pass gates hang on a unit test source instead of X,
     and X keeps a copy of their load to ground."""
     s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
     nodes = regulator.nodes()
-    net = _Network(nodes, s, {"vdd": supply, "control": control, "ground": 0.0, "test": 1.0 if cut else 0.0})
+    known = {"vdd": supply, "control": control, "bias": bias, "ground": 0.0, "test": 1.0 if cut else 0.0}
+    net = _Network(nodes, s, known)
     for name, device in regulator.devices.items():
         gate = device.gate
         if cut and name in ("m7", "m8"):
@@ -181,9 +183,9 @@ def _solve(regulator, frequency, supply, control, cut=False):
     return nodes, net.solve()
 
 
-def supply_gain(regulator, frequency):
-    """VREG/VDD, complex, at each frequency in Hz."""
-    nodes, voltages = _solve(regulator, frequency, supply=1.0, control=0.0)
+def supply_gain(regulator, frequency, bias=0.0):
+    """VREG/VDD, complex, at each frequency in Hz; bias is the bias node's own ripple per volt of VDD."""
+    nodes, voltages = _solve(regulator, frequency, supply=1.0, control=0.0, bias=bias)
     return voltages[:, nodes.index("vreg")]
 
 

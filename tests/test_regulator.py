@@ -55,6 +55,14 @@ def test_output_pole_at_known_frequency():
     assert bench.pole_frequency(frequency, response) == pytest.approx(10e6, rel=0.01)
 
 
+def test_bias_ripple_enters_through_the_tail():
+    # A tail of gm 1 mS on the bias ripple sinks current from a 1 mS node: VREG/VDD = -bias
+    regulator = equation.Regulator({"m12": equation.Device("vreg", "bias", "ground", "ground", gm=1e-3)},
+                                   conductances=[("vreg", "ground", 1e-3)])
+    assert equation.supply_gain(regulator, [1e3], bias=0.1)[0] == pytest.approx(-0.1, rel=1e-9)
+    assert equation.supply_gain(regulator, [1e3])[0] == pytest.approx(0.0, abs=1e-12)
+
+
 def test_loop_gain_of_plain_regulator():
     # Cut at the pass gate: T(0) = A_a A_o = 100 * 5e-3 / 2.2e-3
     frequency = np.logspace(3, 10, 141)

@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l44 lab=down_source}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l46 lab=gate_n0}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l47 lab=vss}
-T {1 down units; long for output resistance over the vctrl range} 1230 295 0 0 0.2 0.2 {}
+T {weight 1; long for output resistance over the vctrl range} 1230 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mp_pass0_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l48 lab=pmos_bias}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l49 lab=gate_p0}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l61 lab=up_source}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l62 lab=gate_p0}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l63 lab=vdd}
-T {1 up units; long for output resistance over the vctrl range} 30 545 0 0 0.2 0.2 {}
+T {weight 1; long for output resistance over the vctrl range} 30 545 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 300 500 0 0 {name=xselect1_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 480 0 0 {name=l64 lab=ratio1}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l65 lab=enable}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1820 470 0 0 {name=l81 lab=down_source}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l83 lab=gate_n1}
 C {devices/lab_pin.sym} 1820 500 0 0 {name=l84 lab=vss}
-T {2 down units; long for output resistance over the vctrl range} 1830 545 0 0 0.2 0.2 {}
+T {weight 2; long for output resistance over the vctrl range} 1830 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=Mp_pass1_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 470 0 0 {name=l85 lab=pmos_bias}
 C {devices/lab_pin.sym} 2120 530 0 0 {name=l86 lab=gate_p1}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 620 720 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l98 lab=up_source}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l99 lab=gate_p1}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l100 lab=vdd}
-T {2 up units; long for output resistance over the vctrl range} 630 795 0 0 0.2 0.2 {}
+T {weight 2; long for output resistance over the vctrl range} 630 795 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 900 750 0 0 {name=xselect2_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 840 730 0 0 {name=l101 lab=ratio2}
 C {devices/lab_pin.sym} 840 770 0 0 {name=l102 lab=enable}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l118 lab=down_source}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l120 lab=gate_n2}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l121 lab=vss}
-T {4 down units; long for output resistance over the vctrl range} 30 1045 0 0 0.2 0.2 {}
+T {weight 4; long for output resistance over the vctrl range} 30 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mp_pass2_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l122 lab=pmos_bias}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l123 lab=gate_p2}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l134 lab=vdd}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l135 lab=up_source}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l136 lab=gate_p2}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l137 lab=vdd}
-T {4 up units; long for output resistance over the vctrl range} 1230 1045 0 0 0.2 0.2 {}
+T {weight 4; long for output resistance over the vctrl range} 1230 1045 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1500 1000 0 0 {name=xselect3_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1440 980 0 0 {name=l138 lab=ratio3}
 C {devices/lab_pin.sym} 1440 1020 0 0 {name=l139 lab=enable}
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 620 1220 0 0 {name=l155 lab=down_source}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l157 lab=gate_n3}
 C {devices/lab_pin.sym} 620 1250 0 0 {name=l158 lab=vss}
-T {8 down units; long for output resistance over the vctrl range} 630 1295 0 0 0.2 0.2 {}
+T {weight 8; long for output resistance over the vctrl range} 630 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=Mp_pass3_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 0 {name=l159 lab=pmos_bias}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l160 lab=gate_p3}
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 1820 1220 0 0 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 1820 1280 0 0 {name=l172 lab=up_source}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l173 lab=gate_p3}
 C {devices/lab_pin.sym} 1820 1250 0 0 {name=l174 lab=vdd}
-T {8 up units; long for output resistance over the vctrl range} 1830 1295 0 0 0.2 0.2 {}
+T {weight 8; long for output resistance over the vctrl range} 1830 1295 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 2100 1250 0 0 {name=xselect4_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l175 lab=ratio4}
 C {devices/lab_pin.sym} 2040 1270 0 0 {name=l176 lab=enable}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 1220 1470 0 0 {name=l192 lab=down_source}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l193 lab=vss}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l194 lab=gate_n4}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l195 lab=vss}
-T {16 down units; long for output resistance over the vctrl range} 1230 1545 0 0 0.2 0.2 {}
+T {weight 16; long for output resistance over the vctrl range} 1230 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=Mp_pass4_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1470 0 0 {name=l196 lab=pmos_bias}
 C {devices/lab_pin.sym} 1520 1530 0 0 {name=l197 lab=gate_p4}
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 20 1720 0 0 {name=l208 lab=vdd}
 C {devices/lab_pin.sym} 20 1780 0 0 {name=l209 lab=up_source}
 C {devices/lab_pin.sym} -20 1750 0 0 {name=l210 lab=gate_p4}
 C {devices/lab_pin.sym} 20 1750 0 0 {name=l211 lab=vdd}
-T {16 up units; long for output resistance over the vctrl range} 30 1795 0 0 0.2 0.2 {}
+T {weight 16; long for output resistance over the vctrl range} 30 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1750 0 0 {name=Mup_on L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1720 0 0 {name=l212 lab=up_source}
 C {devices/lab_pin.sym} 320 1780 0 0 {name=l213 lab=vctrl}

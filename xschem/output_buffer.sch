@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=enable}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
 T {static, minimum} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MRa1 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MRa1 L=0.15 W=1.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=ring_a_b}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=osc}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
@@ -37,31 +37,31 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=osc}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l15 lab=vreg}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vreg}
 T {trip near vreg/2 keeps the duty cycle} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MRa3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MRa3 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=gated_a}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ring_a_b}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
 T {enable gate in the vreg domain} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MRa4 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MRa4 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l21 lab=gated_a}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l22 lab=enable_b}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l24 lab=vss}
 T {enable gate in the vreg domain} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 240 0 0 {name=MRa5 L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 240 0 0 {name=MRa5 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l25 lab=stack_a}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l26 lab=enable_b}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l27 lab=vreg}
 C {devices/lab_pin.sym} 420 240 0 1 {name=l28 lab=vreg}
-T {series pair, 4x for rise time} 440 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 240 0 0 {name=MRa6 L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {series pair, 3x the pull-down for rise time} 440 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 240 0 0 {name=MRa6 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l29 lab=gated_a}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l30 lab=ring_a_b}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l31 lab=stack_a}
 C {devices/lab_pin.sym} 820 240 0 1 {name=l32 lab=vreg}
-T {series pair, 4x for rise time} 840 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 240 0 0 {name=MRb1 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {series pair, 3x the pull-down for rise time} 840 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 240 0 0 {name=MRb1 L=0.15 W=1.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l33 lab=ring_b_b}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l34 lab=osc_b}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l35 lab=vss}
@@ -73,30 +73,30 @@ C {devices/lab_pin.sym} 1580 240 0 0 {name=l38 lab=osc_b}
 C {devices/lab_pin.sym} 1620 210 0 1 {name=l39 lab=vreg}
 C {devices/lab_pin.sym} 1620 240 0 1 {name=l40 lab=vreg}
 T {trip near vreg/2 keeps the duty cycle} 1640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MRb3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MRb3 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l41 lab=gated_b}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l42 lab=ring_b_b}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l44 lab=vss}
 T {enable gate in the vreg domain} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 480 0 0 {name=MRb4 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 480 0 0 {name=MRb4 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l45 lab=gated_b}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l46 lab=enable_b}
 C {devices/lab_pin.sym} 420 510 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l48 lab=vss}
 T {enable gate in the vreg domain} 440 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 480 0 0 {name=MRb5 L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 480 0 0 {name=MRb5 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 510 0 1 {name=l49 lab=stack_b}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l50 lab=enable_b}
 C {devices/lab_pin.sym} 820 450 0 1 {name=l51 lab=vreg}
 C {devices/lab_pin.sym} 820 480 0 1 {name=l52 lab=vreg}
-T {series pair, 4x for rise time} 840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MRb6 L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {series pair, 3x the pull-down for rise time} 840 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MRb6 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 510 0 1 {name=l53 lab=gated_b}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l54 lab=ring_b_b}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l55 lab=stack_b}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l56 lab=vreg}
-T {series pair, 4x for rise time} 1240 520 0 0 0.2 0.2 {}
+T {series pair, 3x the pull-down for rise time} 1240 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 480 0 0 {name=MP1 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l57 lab=pull_down}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l58 lab=gated_a}
@@ -109,25 +109,25 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l62 lab=gated_a}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l63 lab=vreg}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l64 lab=vreg}
 T {drives the 12 um pull-down gate} 40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 720 0 0 {name=ML1 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 720 0 0 {name=ML1 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l65 lab=pull_up}
 C {devices/lab_pin.sym} 380 720 0 0 {name=l66 lab=gated_a}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 420 720 0 1 {name=l68 lab=vss}
 T {LVT beats the latch from vreg = 0.85 V at ss_hot} 440 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 720 0 0 {name=ML2 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 720 0 0 {name=ML2 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 690 0 1 {name=l69 lab=pull_up_b}
 C {devices/lab_pin.sym} 780 720 0 0 {name=l70 lab=ring_a_b}
 C {devices/lab_pin.sym} 820 750 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l72 lab=vss}
 T {LVT beats the latch from vreg = 0.85 V at ss_hot} 840 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=ML3 L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=ML3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l73 lab=pull_up}
 C {devices/lab_pin.sym} 1180 720 0 0 {name=l74 lab=pull_up_b}
 C {devices/lab_pin.sym} 1220 690 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1220 720 0 1 {name=l76 lab=vdd}
 T {weak latch, flips at 0.85 V gate drive} 1240 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 720 0 0 {name=ML4 L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 720 0 0 {name=ML4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 750 0 1 {name=l77 lab=pull_up_b}
 C {devices/lab_pin.sym} 1580 720 0 0 {name=l78 lab=pull_up}
 C {devices/lab_pin.sym} 1620 690 0 1 {name=l79 lab=vdd}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 380 960 0 0 {name=l86 lab=pull_down}
 C {devices/lab_pin.sym} 420 990 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 420 960 0 1 {name=l88 lab=vss}
 T {vreg gate drive, fall delay rises with vdd} 440 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 960 0 0 {name=MD2 L=0.15 W=16.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 960 0 0 {name=MD2 L=0.15 W=20.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 990 0 1 {name=l89 lab=clk_out}
 C {devices/lab_pin.sym} 780 960 0 0 {name=l90 lab=pull_up}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l91 lab=vdd}
@@ -157,25 +157,25 @@ C {devices/lab_pin.sym} 1180 960 0 0 {name=l94 lab=enable_b}
 C {devices/lab_pin.sym} 1220 990 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 1 {name=l96 lab=vss}
 T {parks clk_out low without vreg} 1240 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MV1 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MV1 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l97 lab=divide}
 C {devices/lab_pin.sym} 1580 960 0 0 {name=l98 lab=gated_b}
 C {devices/lab_pin.sym} 1620 990 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l100 lab=vss}
 T {LVT beats the latch from vreg = 0.85 V at ss_hot} 1640 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MV2 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MV2 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l101 lab=divide_b}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 lab=ring_b_b}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 lab=vss}
 T {LVT beats the latch from vreg = 0.85 V at ss_hot} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MV3 L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MV3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l105 lab=divide}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l106 lab=divide_b}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l108 lab=vdd}
 T {weak latch, flips at 0.85 V gate drive} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MV4 L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MV4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l109 lab=divide_b}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l110 lab=divide}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l111 lab=vdd}

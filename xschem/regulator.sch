@@ -11,37 +11,37 @@ C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=bias}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=vreg}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1 L=0.5 W=18 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1 L=0.5 W=27 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l1 lab=mirror}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=vreg}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=tail_main}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l4 lab=vss}
 T {main pair, nine tenths of the input gm} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M2 L=0.5 W=18 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M2 L=0.5 W=27 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 -30 0 1 {name=l5 lab=gate}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l6 lab=vctrl}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l7 lab=tail_main}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l8 lab=vss}
 T {main pair, low threshold for headroom at high VCTRL} 700 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=M3 L=0.6 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=M3 L=0.6 W=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l9 lab=mirror}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l10 lab=replica}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l11 lab=tail_replica}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l12 lab=vss}
-T {replica pair, about an eighth of the gm sets k} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 0 {name=M4 L=0.6 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {replica pair, about a tenth of the gm sets k} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 0 {name=M4 L=0.6 W=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l13 lab=gate}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l14 lab=vctrl}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l15 lab=tail_replica}
 C {devices/lab_pin.sym} 1400 0 0 1 {name=l16 lab=vss}
 T {replica pair, high overdrive for a wide linear range} 1420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 160 0 0 {name=M5 L=0.5 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 160 0 0 {name=M5 L=0.5 W=45 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l18 lab=mirror}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l19 lab=mirror}
 C {devices/lab_pin.sym} 320 160 0 1 {name=l20 lab=vdd}
 T {load on VDD so the gate tracks the supply} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 160 0 0 {name=M6 L=0.5 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 160 0 0 {name=M6 L=0.5 W=45 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 130 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 640 160 0 0 {name=l22 lab=mirror}
 C {devices/lab_pin.sym} 680 190 0 1 {name=l23 lab=gate}
@@ -77,18 +77,18 @@ C {devices/lab_pin.sym} 1000 320 0 0 {name=l42 lab=bias}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1040 320 0 1 {name=l44 lab=vss}
 T {diode for the 10 uA bias input} 1060 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 320 0 0 {name=M12 L=1 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 320 0 0 {name=M12 L=1 W=2 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 290 0 1 {name=l45 lab=tail_main}
 C {devices/lab_pin.sym} 1360 320 0 0 {name=l46 lab=bias}
 C {devices/lab_pin.sym} 1400 350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1400 320 0 1 {name=l48 lab=vss}
-T {main tail, 18 units of the bias} 1420 310 0 0 0.2 0.2 {}
+T {main tail, 27 units of the bias} 1420 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M13 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l49 lab=tail_replica}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l50 lab=bias}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l52 lab=vss}
-T {replica tail, 8 units set k near 0.12} 340 470 0 0 0.2 0.2 {}
+T {replica tail, 8 units set k near 0.09} 340 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 450 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 640 480 0 0 {name=l54 lab=enable}

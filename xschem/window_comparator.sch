@@ -144,121 +144,137 @@ C {devices/lab_pin.sym} 940 600 0 0 {name=l81 lab=clock}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l83 lab=vdd}
 T {reset while the clock is low} 1000 645 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1280 600 0 0 {name=XSET_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 580 0 0 {name=l84 lab=set_b_high}
-C {devices/lab_pin.sym} 1220 620 0 0 {name=l85 lab=hold_b_high}
-C {devices/lab_pin.sym} 1340 600 0 1 {name=l86 lab=above_high}
-T {holds the decision} 1320 645 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1600 600 0 0 {name=XRST_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 580 0 0 {name=l87 lab=reset_b_high}
-C {devices/lab_pin.sym} 1540 620 0 0 {name=l88 lab=above_high}
-C {devices/lab_pin.sym} 1660 600 0 1 {name=l89 lab=hold_b_high}
-T {holds the decision} 1640 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MT_dac L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l90 lab=tail_dac}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l91 lab=tail_gate}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l93 lab=vss}
-T {copy of the bias diode, 10 uA} 40 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 800 0 0 {name=MA_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 770 0 1 {name=l94 lab=pre_n_dac}
-C {devices/lab_pin.sym} 300 800 0 0 {name=l95 lab=vctrl}
-C {devices/lab_pin.sym} 340 830 0 1 {name=l96 lab=tail_dac}
-C {devices/lab_pin.sym} 340 800 0 1 {name=l97 lab=vss}
-T {large area for offset, weak inversion for gain} 360 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 800 0 0 {name=MB_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 770 0 1 {name=l98 lab=pre_p_dac}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l99 lab=v_dac}
-C {devices/lab_pin.sym} 660 830 0 1 {name=l100 lab=tail_dac}
-C {devices/lab_pin.sym} 660 800 0 1 {name=l101 lab=vss}
-T {large area for offset, weak inversion for gain} 680 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 800 0 0 {name=CT_dac model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 770 0 1 {name=l102 lab=tail_dac}
-C {devices/lab_pin.sym} 960 830 0 1 {name=l103 lab=vss}
-T {holds the tail, so one input cannot pull the other through it} 1000 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 800 0 0 {name=RA_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1280 770 0 1 {name=l104 lab=vdd}
-C {devices/lab_pin.sym} 1280 830 0 1 {name=l105 lab=pre_n_dac}
-C {devices/lab_pin.sym} 1260 800 0 0 {name=l106 lab=vss}
-T {load drop of 0.5 V tracks the bias current} 1320 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 800 0 0 {name=RB_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 770 0 1 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 1600 830 0 1 {name=l108 lab=pre_p_dac}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l109 lab=vss}
-T {load drop of 0.5 V tracks the bias current} 1640 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=ML0_dac L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l110 lab=latch_tail_dac}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l111 lab=clock}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l112 lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l113 lab=vss}
-T {latch tail, fast decision} 40 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1000 0 0 {name=ML1_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 970 0 1 {name=l114 lab=x_dac}
-C {devices/lab_pin.sym} 300 1000 0 0 {name=l115 lab=pre_p_dac}
-C {devices/lab_pin.sym} 340 1030 0 1 {name=l116 lab=latch_tail_dac}
-C {devices/lab_pin.sym} 340 1000 0 1 {name=l117 lab=vss}
-T {latch input, its offset is divided by the preamp gain} 360 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=ML2_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 970 0 1 {name=l118 lab=y_dac}
-C {devices/lab_pin.sym} 620 1000 0 0 {name=l119 lab=pre_n_dac}
-C {devices/lab_pin.sym} 660 1030 0 1 {name=l120 lab=latch_tail_dac}
-C {devices/lab_pin.sym} 660 1000 0 1 {name=l121 lab=vss}
-T {latch input, its offset is divided by the preamp gain} 680 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=ML3_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l122 lab=set_b_dac}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l123 lab=reset_b_dac}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l124 lab=x_dac}
-C {devices/lab_pin.sym} 980 1000 0 1 {name=l125 lab=vss}
-T {cross-coupled pair} 1000 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=ML4_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 970 0 1 {name=l126 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1260 1000 0 0 {name=l127 lab=set_b_dac}
-C {devices/lab_pin.sym} 1300 1030 0 1 {name=l128 lab=y_dac}
-C {devices/lab_pin.sym} 1300 1000 0 1 {name=l129 lab=vss}
-T {cross-coupled pair} 1320 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=ML5_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l130 lab=set_b_dac}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l131 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=l132 lab=vdd}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=l133 lab=vdd}
-T {cross-coupled pair} 1640 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1000 0 0 {name=ML6_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 1030 0 1 {name=l134 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1900 1000 0 0 {name=l135 lab=set_b_dac}
-C {devices/lab_pin.sym} 1940 970 0 1 {name=l136 lab=vdd}
-C {devices/lab_pin.sym} 1940 1000 0 1 {name=l137 lab=vdd}
-T {cross-coupled pair} 1960 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=ML7_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l138 lab=set_b_dac}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l139 lab=clock}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l141 lab=vdd}
-T {reset while the clock is low} 40 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1200 0 0 {name=ML8_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1230 0 1 {name=l142 lab=reset_b_dac}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l143 lab=clock}
-C {devices/lab_pin.sym} 340 1170 0 1 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 340 1200 0 1 {name=l145 lab=vdd}
-T {reset while the clock is low} 360 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=ML9_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1230 0 1 {name=l146 lab=x_dac}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l147 lab=clock}
-C {devices/lab_pin.sym} 660 1170 0 1 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 660 1200 0 1 {name=l149 lab=vdd}
-T {reset while the clock is low} 680 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=ML10_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l150 lab=y_dac}
-C {devices/lab_pin.sym} 940 1200 0 0 {name=l151 lab=clock}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l153 lab=vdd}
-T {reset while the clock is low} 1000 1245 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1280 1200 0 0 {name=XSET_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 1180 0 0 {name=l154 lab=set_b_dac}
-C {devices/lab_pin.sym} 1220 1220 0 0 {name=l155 lab=hold_b_dac}
-C {devices/lab_pin.sym} 1340 1200 0 1 {name=l156 lab=above_dac}
-T {holds the decision} 1320 1245 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1600 1200 0 0 {name=XRST_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 1180 0 0 {name=l157 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1540 1220 0 0 {name=l158 lab=above_dac}
-C {devices/lab_pin.sym} 1660 1200 0 1 {name=l159 lab=hold_b_dac}
-T {holds the decision} 1640 1245 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1280 600 0 0 {name=XSI_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 600 0 0 {name=l84 lab=set_b_high}
+C {devices/lab_pin.sym} 1320 600 0 1 {name=l85 lab=set_high}
+T {equal loads on both latch nodes, no memory of the last decision} 1320 645 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1600 600 0 0 {name=XRI_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 600 0 0 {name=l86 lab=reset_b_high}
+C {devices/lab_pin.sym} 1640 600 0 1 {name=l87 lab=reset_high}
+T {equal loads on both latch nodes, no memory of the last decision} 1640 645 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1920 600 0 0 {name=XSET_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 580 0 0 {name=l88 lab=reset_high}
+C {devices/lab_pin.sym} 1860 620 0 0 {name=l89 lab=hold_b_high}
+C {devices/lab_pin.sym} 1980 600 0 1 {name=l90 lab=above_high}
+T {holds the decision until the next strobe} 1960 645 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2240 600 0 0 {name=XRST_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2180 580 0 0 {name=l91 lab=set_high}
+C {devices/lab_pin.sym} 2180 620 0 0 {name=l92 lab=above_high}
+C {devices/lab_pin.sym} 2300 600 0 1 {name=l93 lab=hold_b_high}
+T {holds the decision until the next strobe} 2280 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MT_dac L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l94 lab=tail_dac}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l95 lab=tail_gate}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l97 lab=vss}
+T {copy of the bias diode, 10 uA} 40 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1000 0 0 {name=MA_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 970 0 1 {name=l98 lab=pre_n_dac}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=l99 lab=vctrl}
+C {devices/lab_pin.sym} 340 1030 0 1 {name=l100 lab=tail_dac}
+C {devices/lab_pin.sym} 340 1000 0 1 {name=l101 lab=vss}
+T {large area for offset, weak inversion for gain} 360 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1000 0 0 {name=MB_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 970 0 1 {name=l102 lab=pre_p_dac}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l103 lab=v_dac}
+C {devices/lab_pin.sym} 660 1030 0 1 {name=l104 lab=tail_dac}
+C {devices/lab_pin.sym} 660 1000 0 1 {name=l105 lab=vss}
+T {large area for offset, weak inversion for gain} 680 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1000 0 0 {name=CT_dac model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 970 0 1 {name=l106 lab=tail_dac}
+C {devices/lab_pin.sym} 960 1030 0 1 {name=l107 lab=vss}
+T {holds the tail, so one input cannot pull the other through it} 1000 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1000 0 0 {name=RA_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 970 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1280 1030 0 1 {name=l109 lab=pre_n_dac}
+C {devices/lab_pin.sym} 1260 1000 0 0 {name=l110 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 1320 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RB_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=l112 lab=pre_p_dac}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l113 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 1640 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML0_dac L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l114 lab=latch_tail_dac}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l115 lab=clock}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l117 lab=vss}
+T {latch tail, fast decision} 40 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=ML1_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1170 0 1 {name=l118 lab=x_dac}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l119 lab=pre_p_dac}
+C {devices/lab_pin.sym} 340 1230 0 1 {name=l120 lab=latch_tail_dac}
+C {devices/lab_pin.sym} 340 1200 0 1 {name=l121 lab=vss}
+T {latch input, its offset is divided by the preamp gain} 360 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=ML2_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l122 lab=y_dac}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l123 lab=pre_n_dac}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l124 lab=latch_tail_dac}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l125 lab=vss}
+T {latch input, its offset is divided by the preamp gain} 680 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=ML3_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l126 lab=set_b_dac}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l127 lab=reset_b_dac}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l128 lab=x_dac}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l129 lab=vss}
+T {cross-coupled pair} 1000 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1200 0 0 {name=ML4_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1170 0 1 {name=l130 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l131 lab=set_b_dac}
+C {devices/lab_pin.sym} 1300 1230 0 1 {name=l132 lab=y_dac}
+C {devices/lab_pin.sym} 1300 1200 0 1 {name=l133 lab=vss}
+T {cross-coupled pair} 1320 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=ML5_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l134 lab=set_b_dac}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l135 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l137 lab=vdd}
+T {cross-coupled pair} 1640 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1200 0 0 {name=ML6_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1230 0 1 {name=l138 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1900 1200 0 0 {name=l139 lab=set_b_dac}
+C {devices/lab_pin.sym} 1940 1170 0 1 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 1940 1200 0 1 {name=l141 lab=vdd}
+T {cross-coupled pair} 1960 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=ML7_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l142 lab=set_b_dac}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l143 lab=clock}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l145 lab=vdd}
+T {reset while the clock is low} 40 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1400 0 0 {name=ML8_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1430 0 1 {name=l146 lab=reset_b_dac}
+C {devices/lab_pin.sym} 300 1400 0 0 {name=l147 lab=clock}
+C {devices/lab_pin.sym} 340 1370 0 1 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 340 1400 0 1 {name=l149 lab=vdd}
+T {reset while the clock is low} 360 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=ML9_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1430 0 1 {name=l150 lab=x_dac}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l151 lab=clock}
+C {devices/lab_pin.sym} 660 1370 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 660 1400 0 1 {name=l153 lab=vdd}
+T {reset while the clock is low} 680 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1400 0 0 {name=ML10_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1430 0 1 {name=l154 lab=y_dac}
+C {devices/lab_pin.sym} 940 1400 0 0 {name=l155 lab=clock}
+C {devices/lab_pin.sym} 980 1370 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 980 1400 0 1 {name=l157 lab=vdd}
+T {reset while the clock is low} 1000 1445 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1280 1400 0 0 {name=XSI_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 1400 0 0 {name=l158 lab=set_b_dac}
+C {devices/lab_pin.sym} 1320 1400 0 1 {name=l159 lab=set_dac}
+T {equal loads on both latch nodes, no memory of the last decision} 1320 1445 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1600 1400 0 0 {name=XRI_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 1400 0 0 {name=l160 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1640 1400 0 1 {name=l161 lab=reset_dac}
+T {equal loads on both latch nodes, no memory of the last decision} 1640 1445 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1920 1400 0 0 {name=XSET_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 1380 0 0 {name=l162 lab=reset_dac}
+C {devices/lab_pin.sym} 1860 1420 0 0 {name=l163 lab=hold_b_dac}
+C {devices/lab_pin.sym} 1980 1400 0 1 {name=l164 lab=above_dac}
+T {holds the decision until the next strobe} 1960 1445 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2240 1400 0 0 {name=XRST_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2180 1380 0 0 {name=l165 lab=set_dac}
+C {devices/lab_pin.sym} 2180 1420 0 0 {name=l166 lab=above_dac}
+C {devices/lab_pin.sym} 2300 1400 0 1 {name=l167 lab=hold_b_dac}
+T {holds the decision until the next strobe} 2280 1445 0 0 0.2 0.2 {}

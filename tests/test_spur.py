@@ -1,0 +1,148 @@
+#------------------------------------------------------------------------------
+# test_spur.py  reference spur from ripple and ring gain
+#------------------------------------------------------------------------------
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from measure import spur, waves
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+SUPPLY = 1.8
+GAIN = 1.2e9
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.12e")
+
+
+# Ring of every band linear in VCTRL with one gain, bands 12% apart
+def gain_sweep(step=5e-12, slowest=None):
+    time = np.arange(0.0, 8 * spur.BAND_TIME, step)
+    band = np.minimum((time // spur.BAND_TIME).astype(int), 7)
+    into = (time - band * spur.BAND_TIME) / spur.BAND_TIME
+    ramp = np.where(band % 2 == 0, into, 1 - into)
+    control = SUPPLY * (0.55 + 0.18 * ramp)
+    centre = 400e6 * 1.12 ** band
+    frequency = centre + GAIN * (control - 0.64 * SUPPLY)
+    if slowest is not None:
+        frequency[band == 0] = slowest
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    ring = 0.5 * SUPPLY * (1 + np.tanh(6 * np.sin(phase)))
+    return {"time": time, "v(osc)": ring, "v(vctrl)": control, "v(vdd)": np.full_like(time, SUPPLY)}
+
+
+# VCTRL ripple at the reference, with a net charge a cycle in the current
+def pump_record(amplitude, net_charge, step=20e-12):
+    time = np.arange(0.0, 75e-9 + step / 2, step)
+    angle = 2 * np.pi * spur.REFERENCE * time
+    control = 1.15 + amplitude * np.cos(angle + 0.4) + 3e3 * time
+    current = net_charge * spur.REFERENCE + 2e-6 * np.sin(angle)
+    return {"time": time, "v(vctrl)": control, "i(vmeter)": current, "v(vdd)": np.full_like(time, SUPPLY)}
+
+
+# A run folder with the given ripple amplitude for each N
+def run_folder(folder, amplitudes):
+    write(folder / "spur_gain.dat", gain_sweep())
+    lines = []
+    for ratio in spur.RATIOS:
+        amplitude = amplitudes[ratio]
+        write(folder / f"spur_n{ratio}_zero.dat", pump_record(1.2 * amplitude, 0.3e-15))
+        write(folder / f"spur_n{ratio}_offset.dat", pump_record(0.8 * amplitude, -0.3e-15))
+        lines.append(f"skew_n{ratio} = 2.0e-11")
+    (folder / "spur.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def expected_dbc(amplitude):
+    return 20 * np.log10(GAIN * amplitude / (2 * spur.REFERENCE))
+
+
+@pytest.mark.parametrize("amplitude", [50e-6, 100e-6])
+def test_sinusoidal_ripple_gives_its_amplitude(amplitude):
+    record = pump_record(amplitude, 0.0)
+    phasor = spur.fundamental(record["time"], record["v(vctrl)"], *spur.RECORD)
+    assert abs(phasor) == pytest.approx(amplitude, rel=0.01)
+
+
+def test_twice_the_ripple_is_six_db():
+    low = spur.sideband_dbc(GAIN, 50e-6)
+    high = spur.sideband_dbc(GAIN, 100e-6)
+    assert low == pytest.approx(expected_dbc(50e-6), abs=1e-9)
+    assert high - low == pytest.approx(6.02, abs=0.01)
+
+
+def test_net_charge_and_excursion():
+    record = pump_record(0.0, 0.3e-15)
+    net, excursion = spur.charge(record["time"], record["i(vmeter)"], *spur.RECORD)
+    assert net == pytest.approx(0.3e-15, rel=0.01)
+    assert excursion == pytest.approx(2 * 2e-6 / (np.pi * spur.REFERENCE), rel=0.02)
+
+
+def test_balance_interpolates_to_zero_net_charge():
+    lock = spur.balanced((1.2e-4 + 0j, 0.3e-15, 1e-15), (0.8e-4 + 0j, -0.3e-15, 3e-15), (0.0, 20e-12))
+    assert lock["ripple"] == pytest.approx(1.0e-4)
+    assert lock["excursion"] == pytest.approx(3e-15)
+    assert lock["skew"] == pytest.approx(10e-12)
+
+
+def test_gain_of_every_band_is_found():
+    curves, supply = spur.band_curves(gain_sweep())
+    for ratio in spur.RATIOS:
+        band, control, gain = spur.gain_at(curves, supply, ratio * spur.REFERENCE)
+        assert gain == pytest.approx(GAIN, rel=0.02)
+        assert 0.57 * supply < control < 0.71 * supply
+
+
+def test_band_too_slow_for_a_curve_is_left_out():
+    curves, supply = spur.band_curves(gain_sweep(slowest=100e6))
+    assert 0 not in curves
+    band, _, gain = spur.gain_at(curves, supply, 500e6)
+    assert band > 0 and gain == pytest.approx(GAIN, rel=0.02)
+
+
+def test_frequency_out_of_every_band_fails():
+    curves, supply = spur.band_curves(gain_sweep())
+    with pytest.raises(waves.MeasureError):
+        spur.gain_at(curves, supply, 3e9)
+
+
+@pytest.mark.parametrize("worst_ratio", [10, 18])
+def test_whole_folder_picks_the_worst_ratio(tmp_path, worst_ratio):
+    amplitudes = {ratio: 20e-6 + 2e-6 * ratio for ratio in spur.RATIOS}
+    amplitudes[worst_ratio] = 300e-6
+    result = spur.figures(run_folder(tmp_path, amplitudes))
+    assert result["worst_n"] == worst_ratio
+    assert result["spur_dbc"] == pytest.approx(expected_dbc(300e-6), abs=0.2)
+
+
+@pytest.mark.parametrize("values, key", [({10: -40.0, 11: -35.0}, 11), ({10: -35.0, 11: -40.0}, 10)])
+def test_worst_in_both_orders(values, key):
+    assert spur.worst(values) == (key, -35.0)
+
+
+def test_missing_folder_fails(tmp_path):
+    assert spur.main(["spur", str(tmp_path / "none")]) == 1
+
+
+def test_missing_skew_fails(tmp_path):
+    run_folder(tmp_path, {ratio: 50e-6 for ratio in spur.RATIOS})
+    (tmp_path / "spur.log").write_text("skew_n10 = 1e-11\n")
+    with pytest.raises(waves.MeasureError):
+        spur.figures(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    run_folder(tmp_path, {ratio: 50e-6 for ratio in spur.RATIOS})
+    shutil.copy(CASES / "spur_garbled.dat", tmp_path / "spur_n14_offset.dat")
+    assert spur.main(["spur", str(tmp_path)]) == 1
+
+
+def test_short_record_fails():
+    record = pump_record(50e-6, 0.0)
+    with pytest.raises(waves.MeasureError):
+        spur.fundamental(record["time"], record["v(vctrl)"], 35e-9, 95e-9)

@@ -14,15 +14,15 @@ The error amplifier is a single stage with two NMOS input pairs into one PMOS
 mirror. The main pair (M1, M2) compares VREG with VCTRL and the replica pair
 (M3, M4) compares the replica node with VCTRL, so the output X is driven by
 (1 - k)(VREG - VCTRL) + k(V_replica - VCTRL). The weight k is the replica
-pair's share of the input transconductance, 0.10 to 0.13 over the corners.
+pair's share of the input transconductance, about 0.09 over the corners.
 The mirror refers X to VDD, and the pass gates' own C_GS goes to VDD, so the
 gate follows supply ripple. C_GS of the two pass devices is about 0.85 pF,
-while the gate's capacitance to ground C_X stays near 20 fF.
+while the gate's capacitance to ground C_X stays near 25 fF.
 
 With a fast replica loop the control response has a pole at
-1/(2 pi k r_vco C_decap), which k keeps above 40 MHz. The bias input sinks
-10 uA into a diode (M11) that sets both tails. With enable low the tails are
-cut and M14 pulls the pass gates to VDD.
+1/(2 pi k r_vco C_decap), which k keeps above 50 MHz. The bias input sinks
+10 uA into a diode (M11) that sets both tails, which take 350 uA together.
+With enable low the tails are cut and M14 pulls the pass gates to VDD.
 
 ## 2. Devices
 
@@ -30,21 +30,22 @@ The sizes below are those of `xschem/regulator.sch`.
 
 | Device | Role | Type | W/L (um) | Fingers |
 |---|---|---|---|---|
-| M1, M2 | main input pair | nfet_01v8_lvt | 18 / 0.5 | 2 |
-| M3, M4 | replica input pair | nfet_01v8_lvt | 1 / 0.6 | 1 |
-| M5, M6 | mirror load on VDD | pfet_01v8_lvt | 30 / 0.5 | 3 |
+| M1, M2 | main input pair | nfet_01v8_lvt | 27 / 0.5 | 3 |
+| M3, M4 | replica input pair | nfet_01v8_lvt | 1.2 / 0.6 | 1 |
+| M5, M6 | mirror load on VDD | pfet_01v8_lvt | 45 / 0.5 | 5 |
 | M7 | pass device | pfet_01v8_lvt | 320 / 0.5 | 32 |
 | M8 | replica pass device, 1/8 | pfet_01v8_lvt | 40 / 0.5 | 4 |
 | M9 | replica load | nfet_01v8_lvt | 1.25 / 0.5 | 1 |
 | M10 | C_decap | nfet_01v8 | 2700 / 4 | 50 |
-| M11, M12, M13 | bias diode, tails (18 and 8 units) | nfet_01v8 | 2 / 1 | 1 |
+| M11, M12, M13 | bias diode, tails (27 and 8 units) | nfet_01v8 | 2 / 1 | 1 |
 | M14 to M17 | standby pull-up, tail cut-off, enable inverter | 1.8 V | minimum | 1 |
 
 ## 3. Testbench
 
 The `regulator` bench runs `vco` with the output buffer as its load, band 5,
 and VCTRL at 1.19 V behind 10 kohm and 30 pF, which puts the ring near
-900 MHz at typical. The bias current comes from a bench source.
+900 MHz at typical. The bias cell supplies the bias current, so its own
+supply sensitivity is part of the result.
 
 `benches/regulator.sp` takes the small-signal figures. The .ac analysis
 linearises the circuit with the ring frozen at its metastable point, where it
@@ -82,6 +83,7 @@ replica node of their Eq. (3) to (5). Each amplifier transistor is kept as
 its gm, gds, gmbs and capacitances, overlap included, because the
 low-frequency rejection is a small difference of large terms. The ring enters
 as r_vco of its running average and the frozen ring's capacitance, and VCTRL
-as a node with the bench's source resistance and capacitance. The closed form
-of Eq. (1) is kept for the plain regulator and is checked against the nodal
-solution in `tests/test_regulator.py`.
+as a node with the bench's source resistance and capacitance. The bias cell's
+output ripple, taken from the same .ac run, drives the tails' gates. The
+closed form of Eq. (1) is kept for the plain regulator and is checked against
+the nodal solution in `tests/test_regulator.py`.
