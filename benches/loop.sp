@@ -59,8 +59,9 @@ spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 *------------------------------------------------------------------------------
 * Band choice: the band whose window (taps 5 and 12) holds 900 MHz, from
 * 40 ns open-loop probes at both taps, starting at band 5 (tt). The lock
-* voltage is interpolated as f ~ VCTRL^S and preset. A 30 ns run finds the
-* divider's first edge; the reference then starts 1 ns ahead of it.
+* voltage is interpolated as f ~ VCTRL^S, probed once more, refined the same
+* way and preset. A 70 ns run finds the divider's first edge; the reference
+* then starts 1 ns ahead of it.
 .control
 set num_threads=1
 option method=trap
@@ -120,6 +121,18 @@ while searching > 0
 end
 let exponent = ln(high_frequency / low_frequency) / ln(high_voltage / low_voltage)
 let lock_voltage = low_voltage * exp(ln(target / low_frequency) / exponent)
+* one more probe at that voltage, then the same law to the nearer side
+alter vpreset dc = lock_voltage
+tran 20p 40n 0 20p
+meas tran probe_start when v(clk_out)=$&half_supply rise=4
+meas tran probe_stop when v(clk_out)=$&half_supply rise=20
+let middle_frequency = 16 / (probe_stop - probe_start)
+if middle_frequency < target
+  let exponent = ln(high_frequency / middle_frequency) / ln(high_voltage / lock_voltage)
+else
+  let exponent = ln(middle_frequency / low_frequency) / ln(lock_voltage / low_voltage)
+end
+let lock_voltage = lock_voltage * exp(ln(target / middle_frequency) / exponent)
 echo band = $&band
 echo band_found = $&found
 echo vctrl_preset_v = $&lock_voltage

@@ -34,6 +34,7 @@ foreach {source target} [list $env(SIGNOFF_HEADER) header.spice \
 }
 
 # Decks
+cd $rundir
 set cpu 0.0
 foreach deck $decks {
     set source [file join $root benches $deck.sp]

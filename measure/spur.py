@@ -16,7 +16,7 @@ BAND_SETTLE = 6e-9
 BAND_MARGIN = 1e-9
 LEAST_CYCLES = 10
 WINDOW = (0.57, 0.71)
-RECORD = (25e-9, 65e-9)
+RECORD = (25e-9, 45e-9)
 SAMPLES = 4000
 
 
@@ -83,19 +83,6 @@ def pump_run(data, record=RECORD):
     return phasor, net, excursion
 
 
-# Both runs taken to zero net charge, as the loop holds them in lock
-def balanced(first, second, skews):
-    (phasor_a, net_a, excursion_a), (phasor_b, net_b, excursion_b) = first, second
-    if net_a == net_b:
-        raise waves.MeasureError("both runs carry the same net charge, so no offset balances them")
-    weight = -net_a / (net_b - net_a)
-    if not -1.0 <= weight <= 2.0:
-        raise waves.MeasureError(f"balance lies far outside the two runs (weight {weight:.2f})")
-    mix = lambda a, b: a + weight * (b - a)
-    return {"ripple": abs(mix(phasor_a, phasor_b)), "excursion": max(excursion_a, excursion_b),
-            "skew": mix(*skews), "net": (net_a, net_b)}
-
-
 # Ring frequency against VCTRL, one quadratic a band
 def band_curves(data):
     columns(data, ("v(osc)", "v(vctrl)", "v(vdd)"))
@@ -147,15 +134,15 @@ def figures(folder):
     logged = waves.read_figures(folder / "spur.log", [f"skew_n{ratio}" for ratio in RATIOS])
     result, spurs = {}, {}
     for ratio in RATIOS:
-        first = pump_run(waves.read_wrdata(folder / f"spur_n{ratio}_zero.dat"))
-        second = pump_run(waves.read_wrdata(folder / f"spur_n{ratio}_offset.dat"))
-        lock = balanced(first, second, (0.0, logged[f"skew_n{ratio}"]))
+        phasor, net, excursion = pump_run(waves.read_wrdata(folder / f"spur_n{ratio}.dat"))
+        ripple = abs(phasor)
         band, control, gain = gain_at(curves, supply, ratio * REFERENCE)
-        spurs[ratio] = sideband_dbc(gain, lock["ripple"])
+        spurs[ratio] = sideband_dbc(gain, ripple)
         result[f"spur_n{ratio}_dbc"] = spurs[ratio]
-        result[f"ripple_n{ratio}_uv"] = lock["ripple"] * 1e6
-        result[f"charge_n{ratio}_fc"] = lock["excursion"] * 1e15
-        result[f"offset_n{ratio}_ps"] = lock["skew"] * 1e12
+        result[f"ripple_n{ratio}_uv"] = ripple * 1e6
+        result[f"charge_n{ratio}_fc"] = excursion * 1e15
+        result[f"net_charge_n{ratio}_fc"] = net * 1e15
+        result[f"offset_n{ratio}_ps"] = logged[f"skew_n{ratio}"] * 1e12
         result[f"kvco_n{ratio}_mhz_per_v"] = gain / 1e6
         result[f"band_n{ratio}"] = band
         result[f"vctrl_n{ratio}_v"] = control

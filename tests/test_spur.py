@@ -51,8 +51,7 @@ def run_folder(folder, amplitudes):
     lines = []
     for ratio in spur.RATIOS:
         amplitude = amplitudes[ratio]
-        write(folder / f"spur_n{ratio}_zero.dat", pump_record(1.2 * amplitude, 0.3e-15))
-        write(folder / f"spur_n{ratio}_offset.dat", pump_record(0.8 * amplitude, -0.3e-15))
+        write(folder / f"spur_n{ratio}.dat", pump_record(amplitude, 0.02e-15))
         lines.append(f"skew_n{ratio} = 2.0e-11")
     (folder / "spur.log").write_text("\n".join(lines) + "\n")
     return folder
@@ -81,13 +80,6 @@ def test_net_charge_and_excursion():
     net, excursion = spur.charge(record["time"], record["i(vmeter)"], *spur.RECORD)
     assert net == pytest.approx(0.3e-15, rel=0.01)
     assert excursion == pytest.approx(2 * 2e-6 / (np.pi * spur.REFERENCE), rel=0.02)
-
-
-def test_balance_interpolates_to_zero_net_charge():
-    lock = spur.balanced((1.2e-4 + 0j, 0.3e-15, 1e-15), (0.8e-4 + 0j, -0.3e-15, 3e-15), (0.0, 20e-12))
-    assert lock["ripple"] == pytest.approx(1.0e-4)
-    assert lock["excursion"] == pytest.approx(3e-15)
-    assert lock["skew"] == pytest.approx(10e-12)
 
 
 def test_gain_of_every_band_is_found():
@@ -138,7 +130,7 @@ def test_missing_skew_fails(tmp_path):
 
 def test_garbled_record_fails(tmp_path):
     run_folder(tmp_path, {ratio: 50e-6 for ratio in spur.RATIOS})
-    shutil.copy(CASES / "spur_garbled.dat", tmp_path / "spur_n14_offset.dat")
+    shutil.copy(CASES / "spur_garbled.dat", tmp_path / "spur_n14.dat")
     assert spur.main(["spur", str(tmp_path)]) == 1
 
 
