@@ -14,6 +14,8 @@ xpll ref clk_out vreg in_window above_high above_dac
 cload clk_out 0 200f
 * one ring node starts low, off the ring's metastable point
 .ic v(xpll.xvco.xring.ring_a)=0
+* phase detector flops start cleared: the operating point may leave one set
+.ic v(xpll.xpfd.up_state)=0 v(xpll.xpfd.down_state)=0
 
 *------------------------------------------------------------------------------
 * Sources
@@ -44,14 +46,14 @@ vdac0 dac0 0 dc 0
 venable enable 0 dc {vdd}
 vprecharge precharge 0 dc 0
 vstrobe strobe 0 dc 0
-* divider held in reset for 20 ns, for good in the probes
-vreset reset_source 0 pulse(0 {vdd} 20n 100p 100p 1 2)
+* divider held in reset through the probes, then for 20 ns
+vreset reset_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rreset reset_source reset_b 1k
-* control voltage preset at the operating point; the switch opens at 1 ps,
-* and stays shut through the probes
+* control voltage preset and held until 1 ns before the first reference
+* edge; shut through the probes
 .model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
 vpreset preset_source 0 dc {0.63 * vdd}
-vpreset_hold preset_hold 0 pulse(1 0 1p 1p 1p 1 2)
+vpreset_hold preset_hold 0 pulse(1 0 1 1p 1p 1 2)
 spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 
 *------------------------------------------------------------------------------
@@ -74,11 +76,16 @@ let moves = 0
 let searching = 1
 let low_voltage = (0.47 + 0.02 * 5) * supply
 let high_voltage = (0.47 + 0.02 * 12) * supply
+* declared before the first run: a vector made after a run lives in that
+* run's plot and is gone after the next
 let low_frequency = 0
 let high_frequency = 0
+let middle_frequency = 0
+let exponent = 0
+let lock_voltage = 0
 let found = 0
-alter @vpreset_hold[pulse] = [ 1 0 1 1p 1p 1 2 ]
-alter @vreset[pulse] = [ 0 $&supply 1 100p 100p 1 2 ]
+let reference_delay = 0
+let hold_end = 0
 while searching > 0
   alter vband0 dc = supply * (band - 2 * floor(band / 2))
   alter vband1 dc = supply * (floor(band / 2) - 2 * floor(band / 4))
@@ -137,13 +144,14 @@ echo band = $&band
 echo band_found = $&found
 echo vctrl_preset_v = $&lock_voltage
 alter vpreset dc = lock_voltage
-alter @vpreset_hold[pulse] = [ 1 0 1p 1p 1p 1 2 ]
 alter @vreset[pulse] = [ 0 $&supply 20n 100p 100p 1 2 ]
 * first divider edge, reference held off
 tran 20p 70n 0 20p
 meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
 let reference_delay = divider_start - 1n - 50p
+let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
+alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
 tran 20p 2.5u 0 20p
 set wr_singlescale
 set wr_vecnames

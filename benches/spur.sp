@@ -31,13 +31,14 @@ cabove_dac  above_dac  0 5f
 * regulator bias input, diode voltage at 10 uA
 rregulator_load i_regulator 0 60k
 
+* VCTRL starts mid-window for every N, since the ripple hardly depends on it
 .ic v(vctrl)={control_start} v(vctrl_filter)={control_start} v(xloop_filter.c1_top)={control_start}
 
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
-* Ratio bits and filter setting follow N; the DAC holds the code captured at
-* lock (tap 8, just below VCTRL); strobe is low as in lock.
+* Ratio bits and filter setting follow N. The DAC holds the code captured at
+* lock (tap 8, just below VCTRL), and strobe is low as in lock.
 vsupply    vdd 0 dc {vdd}
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
@@ -101,14 +102,14 @@ foreach n 10 11 12 13 14 15 16 17 18
   alterparam ratio = $n
   alterparam skew = 0
   reset
-  tran 10p 45n 0 200p
+  tran 10p 46n 0 200p
   let running = integ(i(vmeter))
   meas tran charge_start find running at=25n
   meas tran charge_stop find running at=45n
   let offset = (charge_start - charge_stop) / ($n * 0.9e-6)
   alterparam skew = $&offset
   reset
-  tran 10p 45n 0 200p
+  tran 10p 46n 0 200p
   meas tran window_flag find v(in_window) at=44n
   wrdata spur_n{$n}.dat v(vctrl) i(vmeter) v(vdd)
   echo "skew_n$n = $&offset"

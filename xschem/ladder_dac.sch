@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 0 370 0 1 {name=l49 lab=tap0}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l51 lab=vss}
 T {bottom 0.47 VDD of ladder} 40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=CF L=10 W=10 nf=1 mult=19 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=CF L=10 W=10 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l53 lab=tap15}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l54 lab=vss}
@@ -311,138 +311,142 @@ C {devices/lab_pin.sym} 0 2370 0 1 {name=l184 lab=tap12}
 C {devices/lab_pin.sym} 0 2430 0 1 {name=l185 lab=v_high}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l186 lab=vss}
 T {short link from tap 12 to the window output} 40 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2400 0 0 {name=CHIGH L=12 W=10 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2370 0 1 {name=l187 lab=vss}
-C {devices/lab_pin.sym} 300 2400 0 0 {name=l188 lab=v_high}
-C {devices/lab_pin.sym} 340 2430 0 1 {name=l189 lab=vss}
-C {devices/lab_pin.sym} 340 2400 0 1 {name=l190 lab=vss}
-T {MOS cap holds tap 12 against comparator input coupling} 360 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2400 0 0 {name=CDAC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=l187 lab=v_dac}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=l188 lab=vss}
+T {holds v_dac against comparator kicks, small for mux settling} 360 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2400 0 0 {name=CHIGH L=12 W=10 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 2370 0 1 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l190 lab=v_high}
+C {devices/lab_pin.sym} 660 2430 0 1 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 660 2400 0 1 {name=l192 lab=vss}
+T {MOS cap holds tap 12 against comparator input coupling} 680 2445 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 0 2600 0 0 {name=XNAND VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -60 2580 0 0 {name=l191 lab=precharge}
-C {devices/lab_pin.sym} -60 2620 0 0 {name=l192 lab=enable}
-C {devices/lab_pin.sym} 60 2600 0 1 {name=l193 lab=active_b}
+C {devices/lab_pin.sym} -60 2580 0 0 {name=l193 lab=precharge}
+C {devices/lab_pin.sym} -60 2620 0 0 {name=l194 lab=enable}
+C {devices/lab_pin.sym} 60 2600 0 1 {name=l195 lab=active_b}
 T {buffer on only in precharge} 40 2645 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 320 2600 0 0 {name=XINV VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 280 2600 0 0 {name=l194 lab=active_b}
-C {devices/lab_pin.sym} 360 2600 0 1 {name=l195 lab=active}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l196 lab=active_b}
+C {devices/lab_pin.sym} 360 2600 0 1 {name=l197 lab=active}
 T {buffer on only in precharge} 360 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MNB L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l196 lab=bias}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l197 lab=bias}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l198 lab=vss}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l198 lab=bias}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l199 lab=bias}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l200 lab=vss}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l201 lab=vss}
 T {bias diode, low overdrive for tail headroom} 40 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 2800 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2770 0 1 {name=l200 lab=tail_gate}
-C {devices/lab_pin.sym} 300 2800 0 0 {name=l201 lab=active}
-C {devices/lab_pin.sym} 340 2830 0 1 {name=l202 lab=bias}
-C {devices/lab_pin.sym} 340 2800 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 340 2770 0 1 {name=l202 lab=tail_gate}
+C {devices/lab_pin.sym} 300 2800 0 0 {name=l203 lab=active}
+C {devices/lab_pin.sym} 340 2830 0 1 {name=l204 lab=bias}
+C {devices/lab_pin.sym} 340 2800 0 1 {name=l205 lab=vss}
 T {connects the tail mirror in precharge} 360 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 2800 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 2770 0 1 {name=l204 lab=tail_gate}
-C {devices/lab_pin.sym} 620 2800 0 0 {name=l205 lab=active_b}
-C {devices/lab_pin.sym} 660 2830 0 1 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 660 2800 0 1 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 660 2770 0 1 {name=l206 lab=tail_gate}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l207 lab=active_b}
+C {devices/lab_pin.sym} 660 2830 0 1 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 660 2800 0 1 {name=l209 lab=vss}
 T {tail off outside precharge} 680 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2800 0 0 {name=MPT L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2830 0 1 {name=l208 lab=tail}
-C {devices/lab_pin.sym} 940 2800 0 0 {name=l209 lab=active}
-C {devices/lab_pin.sym} 980 2770 0 1 {name=l210 lab=vdd}
-C {devices/lab_pin.sym} 980 2800 0 1 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 980 2830 0 1 {name=l210 lab=tail}
+C {devices/lab_pin.sym} 940 2800 0 0 {name=l211 lab=active}
+C {devices/lab_pin.sym} 980 2770 0 1 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l213 lab=vdd}
 T {tail to the rail when off, so VCTRL cannot couple to v_dac through the pair} 1000 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 2800 0 0 {name=MNT L=1 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2770 0 1 {name=l212 lab=tail}
-C {devices/lab_pin.sym} 1260 2800 0 0 {name=l213 lab=tail_gate}
-C {devices/lab_pin.sym} 1300 2830 0 1 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 1300 2800 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 1300 2770 0 1 {name=l214 lab=tail}
+C {devices/lab_pin.sym} 1260 2800 0 0 {name=l215 lab=tail_gate}
+C {devices/lab_pin.sym} 1300 2830 0 1 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 1300 2800 0 1 {name=l217 lab=vss}
 T {three fingers of MNB, 30 uA for the slew} 1320 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2800 0 0 {name=MN1 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2770 0 1 {name=l216 lab=left}
-C {devices/lab_pin.sym} 1580 2800 0 0 {name=l217 lab=v_dac}
-C {devices/lab_pin.sym} 1620 2830 0 1 {name=l218 lab=tail}
-C {devices/lab_pin.sym} 1620 2800 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1620 2770 0 1 {name=l218 lab=left}
+C {devices/lab_pin.sym} 1580 2800 0 0 {name=l219 lab=v_dac}
+C {devices/lab_pin.sym} 1620 2830 0 1 {name=l220 lab=tail}
+C {devices/lab_pin.sym} 1620 2800 0 1 {name=l221 lab=vss}
 T {low threshold keeps the tail in saturation at the lowest tap} 1640 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2800 0 0 {name=MN2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2770 0 1 {name=l220 lab=right}
-C {devices/lab_pin.sym} 1900 2800 0 0 {name=l221 lab=vctrl}
-C {devices/lab_pin.sym} 1940 2830 0 1 {name=l222 lab=tail}
-C {devices/lab_pin.sym} 1940 2800 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1940 2770 0 1 {name=l222 lab=right}
+C {devices/lab_pin.sym} 1900 2800 0 0 {name=l223 lab=vctrl}
+C {devices/lab_pin.sym} 1940 2830 0 1 {name=l224 lab=tail}
+C {devices/lab_pin.sym} 1940 2800 0 1 {name=l225 lab=vss}
 T {low threshold keeps the tail in saturation at the lowest tap} 1960 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=MP1 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=l224 lab=left}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l225 lab=left}
-C {devices/lab_pin.sym} 20 2970 0 1 {name=l226 lab=vdd}
-C {devices/lab_pin.sym} 20 3000 0 1 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l226 lab=left}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l227 lab=left}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l229 lab=vdd}
 T {long, so drain voltage moves the ratio little} 40 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 3000 0 0 {name=MP2 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 3030 0 1 {name=l228 lab=right}
-C {devices/lab_pin.sym} 300 3000 0 0 {name=l229 lab=right}
-C {devices/lab_pin.sym} 340 2970 0 1 {name=l230 lab=vdd}
-C {devices/lab_pin.sym} 340 3000 0 1 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 340 3030 0 1 {name=l230 lab=right}
+C {devices/lab_pin.sym} 300 3000 0 0 {name=l231 lab=right}
+C {devices/lab_pin.sym} 340 2970 0 1 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 340 3000 0 1 {name=l233 lab=vdd}
 T {long, so drain voltage moves the ratio little} 360 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 3000 0 0 {name=MP3 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 3030 0 1 {name=l232 lab=sink_top}
-C {devices/lab_pin.sym} 620 3000 0 0 {name=l233 lab=right}
-C {devices/lab_pin.sym} 660 2970 0 1 {name=l234 lab=vdd}
-C {devices/lab_pin.sym} 660 3000 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 660 3030 0 1 {name=l234 lab=sink_top}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=l235 lab=right}
+C {devices/lab_pin.sym} 660 2970 0 1 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} 660 3000 0 1 {name=l237 lab=vdd}
 T {long, copies the right branch to the sink mirror} 680 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 3000 0 0 {name=MN4 L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 2970 0 1 {name=l236 lab=sink_top}
-C {devices/lab_pin.sym} 940 3000 0 0 {name=l237 lab=sink_top}
-C {devices/lab_pin.sym} 980 3030 0 1 {name=l238 lab=sink_gate}
-C {devices/lab_pin.sym} 980 3000 0 1 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 980 2970 0 1 {name=l238 lab=sink_top}
+C {devices/lab_pin.sym} 940 3000 0 0 {name=l239 lab=sink_top}
+C {devices/lab_pin.sym} 980 3030 0 1 {name=l240 lab=sink_gate}
+C {devices/lab_pin.sym} 980 3000 0 1 {name=l241 lab=vss}
 T {level shift gives MP3 the drain voltage of MP2} 1000 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 3000 0 0 {name=MN3 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2970 0 1 {name=l240 lab=sink_gate}
-C {devices/lab_pin.sym} 1260 3000 0 0 {name=l241 lab=sink_gate}
-C {devices/lab_pin.sym} 1300 3030 0 1 {name=l242 lab=vss}
-C {devices/lab_pin.sym} 1300 3000 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 1300 2970 0 1 {name=l242 lab=sink_gate}
+C {devices/lab_pin.sym} 1260 3000 0 0 {name=l243 lab=sink_gate}
+C {devices/lab_pin.sym} 1300 3030 0 1 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 1300 3000 0 1 {name=l245 lab=vss}
 T {sink diode, output mirrors it by ten} 1320 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MPU L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3030 0 1 {name=l244 lab=left}
-C {devices/lab_pin.sym} 1580 3000 0 0 {name=l245 lab=active}
-C {devices/lab_pin.sym} 1620 2970 0 1 {name=l246 lab=vdd}
-C {devices/lab_pin.sym} 1620 3000 0 1 {name=l247 lab=vdd}
+C {devices/lab_pin.sym} 1620 3030 0 1 {name=l246 lab=left}
+C {devices/lab_pin.sym} 1580 3000 0 0 {name=l247 lab=active}
+C {devices/lab_pin.sym} 1620 2970 0 1 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 1620 3000 0 1 {name=l249 lab=vdd}
 T {source gate to the rail outside precharge} 1640 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 3000 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2970 0 1 {name=l248 lab=sink_gate}
-C {devices/lab_pin.sym} 1900 3000 0 0 {name=l249 lab=active_b}
-C {devices/lab_pin.sym} 1940 3030 0 1 {name=l250 lab=vss}
-C {devices/lab_pin.sym} 1940 3000 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 1940 2970 0 1 {name=l250 lab=sink_gate}
+C {devices/lab_pin.sym} 1900 3000 0 0 {name=l251 lab=active_b}
+C {devices/lab_pin.sym} 1940 3030 0 1 {name=l252 lab=vss}
+C {devices/lab_pin.sym} 1940 3000 0 1 {name=l253 lab=vss}
 T {sink gate to ground outside precharge} 1960 3045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MPO L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l252 lab=source_drain}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l253 lab=left}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l254 lab=vdd}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l255 lab=vdd}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l254 lab=source_drain}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l255 lab=left}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l256 lab=vdd}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l257 lab=vdd}
 T {ten fingers of MP1, 300 uA slews 30 pF by 1.4 V in 0.15 us} 40 3245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 3200 0 0 {name=MPS L=0.15 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 3230 0 1 {name=l256 lab=vctrl}
-C {devices/lab_pin.sym} 300 3200 0 0 {name=l257 lab=active_b}
-C {devices/lab_pin.sym} 340 3170 0 1 {name=l258 lab=source_drain}
-C {devices/lab_pin.sym} 340 3200 0 1 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 340 3230 0 1 {name=l258 lab=vctrl}
+C {devices/lab_pin.sym} 300 3200 0 0 {name=l259 lab=active_b}
+C {devices/lab_pin.sym} 340 3170 0 1 {name=l260 lab=source_drain}
+C {devices/lab_pin.sym} 340 3200 0 1 {name=l261 lab=vdd}
 T {regular threshold switch, 25 mV at 300 uA} 360 3245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 3200 0 0 {name=MNSW L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 3170 0 1 {name=l260 lab=vctrl}
-C {devices/lab_pin.sym} 620 3200 0 0 {name=l261 lab=active}
-C {devices/lab_pin.sym} 660 3230 0 1 {name=l262 lab=sink_drain}
-C {devices/lab_pin.sym} 660 3200 0 1 {name=l263 lab=vss}
+C {devices/lab_pin.sym} 660 3170 0 1 {name=l262 lab=vctrl}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l263 lab=active}
+C {devices/lab_pin.sym} 660 3230 0 1 {name=l264 lab=sink_drain}
+C {devices/lab_pin.sym} 660 3200 0 1 {name=l265 lab=vss}
 T {regular threshold switch} 680 3245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 3200 0 0 {name=MNOUT L=1 W=80 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 3170 0 1 {name=l264 lab=sink_drain}
-C {devices/lab_pin.sym} 940 3200 0 0 {name=l265 lab=sink_gate}
-C {devices/lab_pin.sym} 980 3230 0 1 {name=l266 lab=vss}
-C {devices/lab_pin.sym} 980 3200 0 1 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 980 3170 0 1 {name=l266 lab=sink_drain}
+C {devices/lab_pin.sym} 940 3200 0 0 {name=l267 lab=sink_gate}
+C {devices/lab_pin.sym} 980 3230 0 1 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 980 3200 0 1 {name=l269 lab=vss}
 T {ten fingers of MN3} 1000 3245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 3200 0 0 {name=MNK L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 3170 0 1 {name=l268 lab=source_drain}
-C {devices/lab_pin.sym} 1260 3200 0 0 {name=l269 lab=active_b}
-C {devices/lab_pin.sym} 1300 3230 0 1 {name=l270 lab=vss}
-C {devices/lab_pin.sym} 1300 3200 0 1 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 1300 3170 0 1 {name=l270 lab=source_drain}
+C {devices/lab_pin.sym} 1260 3200 0 0 {name=l271 lab=active_b}
+C {devices/lab_pin.sym} 1300 3230 0 1 {name=l272 lab=vss}
+C {devices/lab_pin.sym} 1300 3200 0 1 {name=l273 lab=vss}
 T {grounds the stack node so MPS is reverse biased when off} 1320 3245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 3200 0 0 {name=MPK L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3230 0 1 {name=l272 lab=sink_drain}
-C {devices/lab_pin.sym} 1580 3200 0 0 {name=l273 lab=active}
-C {devices/lab_pin.sym} 1620 3170 0 1 {name=l274 lab=vdd}
-C {devices/lab_pin.sym} 1620 3200 0 1 {name=l275 lab=vdd}
+C {devices/lab_pin.sym} 1620 3230 0 1 {name=l274 lab=sink_drain}
+C {devices/lab_pin.sym} 1580 3200 0 0 {name=l275 lab=active}
+C {devices/lab_pin.sym} 1620 3170 0 1 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 1620 3200 0 1 {name=l277 lab=vdd}
 T {lifts the stack node so MNSW is reverse biased when off} 1640 3245 0 0 0.2 0.2 {}

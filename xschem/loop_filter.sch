@@ -119,13 +119,13 @@ C {devices/lab_pin.sym} 1220 530 0 0 {name=l64 lab=tap3}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l65 lab=tap3_on}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l66 lab=vss}
 T {complement half of the pass gate} 1230 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=Mbypass_p L=0.15 W=10.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=Mbypass_p L=0.15 W=20.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=l67 lab=c1_top}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l68 lab=vctrl}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l69 lab=precharge_b}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l70 lab=vdd}
-T {lets the precharge buffer reach C1 directly} 1530 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=Mbypass_n L=0.15 W=5.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {wide so the precharge buffer, not this gate, sets the time} 1530 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=Mbypass_n L=0.15 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 470 0 0 {name=l71 lab=c1_top}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l72 lab=vctrl}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l73 lab=precharge}

@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 1580 480 0 0 {name=l58 lab=gated_a}
 C {devices/lab_pin.sym} 1620 510 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 480 0 1 {name=l60 lab=vss}
 T {drives the 12 um pull-down gate} 1640 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=MP2 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=MP2 L=0.35 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l61 lab=pull_down}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l62 lab=gated_a}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l63 lab=vreg}

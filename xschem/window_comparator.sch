@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=tail_gate}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l23 lab=vss}
 T {copy of the bias diode, 10 uA} 40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=MA_high L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MA_high L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 170 0 1 {name=l24 lab=pre_n_high}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l25 lab=vctrl}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l26 lab=tail_high}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l27 lab=vss}
 T {large area for offset, weak inversion for gain} 360 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 200 0 0 {name=MB_high L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MB_high L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l28 lab=pre_p_high}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l29 lab=v_high}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l30 lab=tail_high}
@@ -78,203 +78,259 @@ C {devices/lab_pin.sym} 1600 170 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=l38 lab=pre_p_high}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l39 lab=vss}
 T {load drop of 0.5 V tracks the bias current} 1640 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=ML0_high L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l40 lab=latch_tail_high}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l41 lab=clock}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l43 lab=vss}
-T {latch tail, fast decision} 40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=ML1_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 370 0 1 {name=l44 lab=x_high}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l45 lab=pre_p_high}
-C {devices/lab_pin.sym} 340 430 0 1 {name=l46 lab=latch_tail_high}
-C {devices/lab_pin.sym} 340 400 0 1 {name=l47 lab=vss}
-T {latch input, its offset is divided by the preamp gain} 360 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=ML2_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 370 0 1 {name=l48 lab=y_high}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l49 lab=pre_n_high}
-C {devices/lab_pin.sym} 660 430 0 1 {name=l50 lab=latch_tail_high}
-C {devices/lab_pin.sym} 660 400 0 1 {name=l51 lab=vss}
-T {latch input, its offset is divided by the preamp gain} 680 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=ML3_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 370 0 1 {name=l52 lab=set_b_high}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l53 lab=reset_b_high}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l54 lab=x_high}
-C {devices/lab_pin.sym} 980 400 0 1 {name=l55 lab=vss}
-T {cross-coupled pair} 1000 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=ML4_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l56 lab=reset_b_high}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l57 lab=set_b_high}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l58 lab=y_high}
-C {devices/lab_pin.sym} 1300 400 0 1 {name=l59 lab=vss}
-T {cross-coupled pair} 1320 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=ML5_high L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l60 lab=set_b_high}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l61 lab=reset_b_high}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l62 lab=vdd}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l63 lab=vdd}
-T {cross-coupled pair} 1640 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 400 0 0 {name=ML6_high L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 430 0 1 {name=l64 lab=reset_b_high}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l65 lab=set_b_high}
-C {devices/lab_pin.sym} 1940 370 0 1 {name=l66 lab=vdd}
-C {devices/lab_pin.sym} 1940 400 0 1 {name=l67 lab=vdd}
-T {cross-coupled pair} 1960 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=ML7_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l68 lab=set_b_high}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l69 lab=clock}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l70 lab=vdd}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l71 lab=vdd}
-T {reset while the clock is low} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=ML8_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 630 0 1 {name=l72 lab=reset_b_high}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l73 lab=clock}
-C {devices/lab_pin.sym} 340 570 0 1 {name=l74 lab=vdd}
-C {devices/lab_pin.sym} 340 600 0 1 {name=l75 lab=vdd}
-T {reset while the clock is low} 360 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 600 0 0 {name=ML9_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 630 0 1 {name=l76 lab=x_high}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l77 lab=clock}
-C {devices/lab_pin.sym} 660 570 0 1 {name=l78 lab=vdd}
-C {devices/lab_pin.sym} 660 600 0 1 {name=l79 lab=vdd}
-T {reset while the clock is low} 680 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=ML10_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l80 lab=y_high}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l81 lab=clock}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l82 lab=vdd}
-C {devices/lab_pin.sym} 980 600 0 1 {name=l83 lab=vdd}
-T {reset while the clock is low} 1000 645 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1280 600 0 0 {name=XSI_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 600 0 0 {name=l84 lab=set_b_high}
-C {devices/lab_pin.sym} 1320 600 0 1 {name=l85 lab=set_high}
-T {equal loads on both latch nodes, no memory of the last decision} 1320 645 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 600 0 0 {name=XRI_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 600 0 0 {name=l86 lab=reset_b_high}
-C {devices/lab_pin.sym} 1640 600 0 1 {name=l87 lab=reset_high}
-T {equal loads on both latch nodes, no memory of the last decision} 1640 645 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1920 600 0 0 {name=XSET_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1860 580 0 0 {name=l88 lab=reset_high}
-C {devices/lab_pin.sym} 1860 620 0 0 {name=l89 lab=hold_b_high}
-C {devices/lab_pin.sym} 1980 600 0 1 {name=l90 lab=above_high}
-T {holds the decision until the next strobe} 1960 645 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 2240 600 0 0 {name=XRST_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2180 580 0 0 {name=l91 lab=set_high}
-C {devices/lab_pin.sym} 2180 620 0 0 {name=l92 lab=above_high}
-C {devices/lab_pin.sym} 2300 600 0 1 {name=l93 lab=hold_b_high}
-T {holds the decision until the next strobe} 2280 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MT_dac L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l94 lab=tail_dac}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l95 lab=tail_gate}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l96 lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l97 lab=vss}
-T {copy of the bias diode, 10 uA} 40 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1000 0 0 {name=MA_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 970 0 1 {name=l98 lab=pre_n_dac}
-C {devices/lab_pin.sym} 300 1000 0 0 {name=l99 lab=vctrl}
-C {devices/lab_pin.sym} 340 1030 0 1 {name=l100 lab=tail_dac}
-C {devices/lab_pin.sym} 340 1000 0 1 {name=l101 lab=vss}
-T {large area for offset, weak inversion for gain} 360 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1000 0 0 {name=MB_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 970 0 1 {name=l102 lab=pre_p_dac}
-C {devices/lab_pin.sym} 620 1000 0 0 {name=l103 lab=v_dac}
-C {devices/lab_pin.sym} 660 1030 0 1 {name=l104 lab=tail_dac}
-C {devices/lab_pin.sym} 660 1000 0 1 {name=l105 lab=vss}
-T {large area for offset, weak inversion for gain} 680 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1000 0 0 {name=CT_dac model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 970 0 1 {name=l106 lab=tail_dac}
-C {devices/lab_pin.sym} 960 1030 0 1 {name=l107 lab=vss}
-T {holds the tail, so one input cannot pull the other through it} 1000 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1000 0 0 {name=RA_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1280 970 0 1 {name=l108 lab=vdd}
-C {devices/lab_pin.sym} 1280 1030 0 1 {name=l109 lab=pre_n_dac}
-C {devices/lab_pin.sym} 1260 1000 0 0 {name=l110 lab=vss}
-T {load drop of 0.5 V tracks the bias current} 1320 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RB_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 970 0 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 1600 1030 0 1 {name=l112 lab=pre_p_dac}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l113 lab=vss}
-T {load drop of 0.5 V tracks the bias current} 1640 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML0_dac L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l114 lab=latch_tail_dac}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l115 lab=clock}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l116 lab=vss}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l117 lab=vss}
-T {latch tail, fast decision} 40 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=ML1_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1170 0 1 {name=l118 lab=x_dac}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l119 lab=pre_p_dac}
-C {devices/lab_pin.sym} 340 1230 0 1 {name=l120 lab=latch_tail_dac}
-C {devices/lab_pin.sym} 340 1200 0 1 {name=l121 lab=vss}
-T {latch input, its offset is divided by the preamp gain} 360 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=ML2_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1170 0 1 {name=l122 lab=y_dac}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l123 lab=pre_n_dac}
-C {devices/lab_pin.sym} 660 1230 0 1 {name=l124 lab=latch_tail_dac}
-C {devices/lab_pin.sym} 660 1200 0 1 {name=l125 lab=vss}
-T {latch input, its offset is divided by the preamp gain} 680 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=ML3_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l126 lab=set_b_dac}
-C {devices/lab_pin.sym} 940 1200 0 0 {name=l127 lab=reset_b_dac}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l128 lab=x_dac}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l129 lab=vss}
-T {cross-coupled pair} 1000 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1200 0 0 {name=ML4_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1170 0 1 {name=l130 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1260 1200 0 0 {name=l131 lab=set_b_dac}
-C {devices/lab_pin.sym} 1300 1230 0 1 {name=l132 lab=y_dac}
-C {devices/lab_pin.sym} 1300 1200 0 1 {name=l133 lab=vss}
-T {cross-coupled pair} 1320 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=ML5_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l134 lab=set_b_dac}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l135 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l136 lab=vdd}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l137 lab=vdd}
-T {cross-coupled pair} 1640 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1200 0 0 {name=ML6_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 1230 0 1 {name=l138 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1900 1200 0 0 {name=l139 lab=set_b_dac}
-C {devices/lab_pin.sym} 1940 1170 0 1 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 1940 1200 0 1 {name=l141 lab=vdd}
-T {cross-coupled pair} 1960 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=ML7_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l142 lab=set_b_dac}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l143 lab=clock}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l145 lab=vdd}
-T {reset while the clock is low} 40 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1400 0 0 {name=ML8_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1430 0 1 {name=l146 lab=reset_b_dac}
-C {devices/lab_pin.sym} 300 1400 0 0 {name=l147 lab=clock}
-C {devices/lab_pin.sym} 340 1370 0 1 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 340 1400 0 1 {name=l149 lab=vdd}
-T {reset while the clock is low} 360 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=ML9_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1430 0 1 {name=l150 lab=x_dac}
-C {devices/lab_pin.sym} 620 1400 0 0 {name=l151 lab=clock}
-C {devices/lab_pin.sym} 660 1370 0 1 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 660 1400 0 1 {name=l153 lab=vdd}
-T {reset while the clock is low} 680 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1400 0 0 {name=ML10_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1430 0 1 {name=l154 lab=y_dac}
-C {devices/lab_pin.sym} 940 1400 0 0 {name=l155 lab=clock}
-C {devices/lab_pin.sym} 980 1370 0 1 {name=l156 lab=vdd}
-C {devices/lab_pin.sym} 980 1400 0 1 {name=l157 lab=vdd}
-T {reset while the clock is low} 1000 1445 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1280 1400 0 0 {name=XSI_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 1400 0 0 {name=l158 lab=set_b_dac}
-C {devices/lab_pin.sym} 1320 1400 0 1 {name=l159 lab=set_dac}
-T {equal loads on both latch nodes, no memory of the last decision} 1320 1445 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 1400 0 0 {name=XRI_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 1400 0 0 {name=l160 lab=reset_b_dac}
-C {devices/lab_pin.sym} 1640 1400 0 1 {name=l161 lab=reset_dac}
-T {equal loads on both latch nodes, no memory of the last decision} 1640 1445 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1920 1400 0 0 {name=XSET_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1860 1380 0 0 {name=l162 lab=reset_dac}
-C {devices/lab_pin.sym} 1860 1420 0 0 {name=l163 lab=hold_b_dac}
-C {devices/lab_pin.sym} 1980 1400 0 1 {name=l164 lab=above_dac}
-T {holds the decision until the next strobe} 1960 1445 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 2240 1400 0 0 {name=XRST_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2180 1380 0 0 {name=l165 lab=set_dac}
-C {devices/lab_pin.sym} 2180 1420 0 0 {name=l166 lab=above_dac}
-C {devices/lab_pin.sym} 2300 1400 0 1 {name=l167 lab=hold_b_dac}
-T {holds the decision until the next strobe} 2280 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MT2_high L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 170 0 1 {name=l40 lab=tail2_high}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l41 lab=tail_gate}
+C {devices/lab_pin.sym} 1940 230 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1940 200 0 1 {name=l43 lab=vss}
+T {copy of the bias diode, 10 uA} 1960 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 200 0 0 {name=MC_high L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 170 0 1 {name=l44 lab=amp_n_high}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l45 lab=pre_p_high}
+C {devices/lab_pin.sym} 2260 230 0 1 {name=l46 lab=tail2_high}
+C {devices/lab_pin.sym} 2260 200 0 1 {name=l47 lab=vss}
+T {offset divided by the first-stage gain} 2280 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MD_high L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l48 lab=amp_p_high}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l49 lab=pre_n_high}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l50 lab=tail2_high}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l51 lab=vss}
+T {offset divided by the first-stage gain} 40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 400 0 0 {name=RC_high W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l52 lab=vdd}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l53 lab=amp_n_high}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l54 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 360 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 400 0 0 {name=RD_high W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 370 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 640 430 0 1 {name=l56 lab=amp_p_high}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l57 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 680 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML0_high L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l58 lab=latch_tail_high}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l59 lab=clock}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l61 lab=vss}
+T {latch tail, fast decision} 40 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=ML1_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l62 lab=x_high}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l63 lab=amp_p_high}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l64 lab=latch_tail_high}
+C {devices/lab_pin.sym} 340 600 0 1 {name=l65 lab=vss}
+T {latch input, its offset is divided by both preamp gains} 360 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=ML2_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 570 0 1 {name=l66 lab=y_high}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l67 lab=amp_n_high}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l68 lab=latch_tail_high}
+C {devices/lab_pin.sym} 660 600 0 1 {name=l69 lab=vss}
+T {latch input, its offset is divided by both preamp gains} 680 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=ML3_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l70 lab=set_b_high}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l71 lab=reset_b_high}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l72 lab=x_high}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l73 lab=vss}
+T {cross-coupled pair} 1000 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=ML4_high L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=l74 lab=reset_b_high}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l75 lab=set_b_high}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l76 lab=y_high}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l77 lab=vss}
+T {cross-coupled pair} 1320 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=ML5_high L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l78 lab=set_b_high}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l79 lab=reset_b_high}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l81 lab=vdd}
+T {cross-coupled pair} 1640 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=ML6_high L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 630 0 1 {name=l82 lab=reset_b_high}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l83 lab=set_b_high}
+C {devices/lab_pin.sym} 1940 570 0 1 {name=l84 lab=vdd}
+C {devices/lab_pin.sym} 1940 600 0 1 {name=l85 lab=vdd}
+T {cross-coupled pair} 1960 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=ML7_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l86 lab=set_b_high}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l87 lab=clock}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l89 lab=vdd}
+T {reset while the clock is low} 40 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 800 0 0 {name=ML8_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 830 0 1 {name=l90 lab=reset_b_high}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l91 lab=clock}
+C {devices/lab_pin.sym} 340 770 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 340 800 0 1 {name=l93 lab=vdd}
+T {reset while the clock is low} 360 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 800 0 0 {name=ML9_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 830 0 1 {name=l94 lab=x_high}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l95 lab=clock}
+C {devices/lab_pin.sym} 660 770 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 660 800 0 1 {name=l97 lab=vdd}
+T {reset while the clock is low} 680 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=ML10_high L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l98 lab=y_high}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l99 lab=clock}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 980 800 0 1 {name=l101 lab=vdd}
+T {reset while the clock is low} 1000 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1280 800 0 0 {name=XSI_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l102 lab=set_b_high}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l103 lab=set_high}
+T {equal loads on both latch nodes, no memory of the last decision} 1320 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1600 800 0 0 {name=XRI_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 800 0 0 {name=l104 lab=reset_b_high}
+C {devices/lab_pin.sym} 1640 800 0 1 {name=l105 lab=reset_high}
+T {equal loads on both latch nodes, no memory of the last decision} 1640 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1920 800 0 0 {name=XSET_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 780 0 0 {name=l106 lab=reset_high}
+C {devices/lab_pin.sym} 1860 820 0 0 {name=l107 lab=hold_b_high}
+C {devices/lab_pin.sym} 1980 800 0 1 {name=l108 lab=above_high}
+T {holds the decision until the next strobe} 1960 845 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2240 800 0 0 {name=XRST_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2180 780 0 0 {name=l109 lab=set_high}
+C {devices/lab_pin.sym} 2180 820 0 0 {name=l110 lab=above_high}
+C {devices/lab_pin.sym} 2300 800 0 1 {name=l111 lab=hold_b_high}
+T {holds the decision until the next strobe} 2280 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MT_dac L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l112 lab=tail_dac}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l113 lab=tail_gate}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l115 lab=vss}
+T {copy of the bias diode, 10 uA} 40 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=MA_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1170 0 1 {name=l116 lab=pre_n_dac}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l117 lab=vctrl}
+C {devices/lab_pin.sym} 340 1230 0 1 {name=l118 lab=tail_dac}
+C {devices/lab_pin.sym} 340 1200 0 1 {name=l119 lab=vss}
+T {large area for offset, weak inversion for gain} 360 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=MB_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l120 lab=pre_p_dac}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l121 lab=v_dac}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l122 lab=tail_dac}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l123 lab=vss}
+T {large area for offset, weak inversion for gain} 680 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=CT_dac model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1170 0 1 {name=l124 lab=tail_dac}
+C {devices/lab_pin.sym} 960 1230 0 1 {name=l125 lab=vss}
+T {holds the tail, so one input cannot pull the other through it} 1000 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1200 0 0 {name=RA_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 1170 0 1 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 1280 1230 0 1 {name=l127 lab=pre_n_dac}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l128 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 1320 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RB_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1600 1230 0 1 {name=l130 lab=pre_p_dac}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l131 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 1640 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=MT2_dac L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1170 0 1 {name=l132 lab=tail2_dac}
+C {devices/lab_pin.sym} 1900 1200 0 0 {name=l133 lab=tail_gate}
+C {devices/lab_pin.sym} 1940 1230 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 1940 1200 0 1 {name=l135 lab=vss}
+T {copy of the bias diode, 10 uA} 1960 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1200 0 0 {name=MC_dac L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1170 0 1 {name=l136 lab=amp_n_dac}
+C {devices/lab_pin.sym} 2220 1200 0 0 {name=l137 lab=pre_p_dac}
+C {devices/lab_pin.sym} 2260 1230 0 1 {name=l138 lab=tail2_dac}
+C {devices/lab_pin.sym} 2260 1200 0 1 {name=l139 lab=vss}
+T {offset divided by the first-stage gain} 2280 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MD_dac L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l140 lab=amp_p_dac}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l141 lab=pre_n_dac}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l142 lab=tail2_dac}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l143 lab=vss}
+T {offset divided by the first-stage gain} 40 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 1400 0 0 {name=RC_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l145 lab=amp_n_dac}
+C {devices/lab_pin.sym} 300 1400 0 0 {name=l146 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 360 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 1400 0 0 {name=RD_dac W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 1370 0 1 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 640 1430 0 1 {name=l148 lab=amp_p_dac}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l149 lab=vss}
+T {load drop of 0.5 V tracks the bias current} 680 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=ML0_dac L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l150 lab=latch_tail_dac}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l151 lab=clock}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l152 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l153 lab=vss}
+T {latch tail, fast decision} 40 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1600 0 0 {name=ML1_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1570 0 1 {name=l154 lab=x_dac}
+C {devices/lab_pin.sym} 300 1600 0 0 {name=l155 lab=amp_p_dac}
+C {devices/lab_pin.sym} 340 1630 0 1 {name=l156 lab=latch_tail_dac}
+C {devices/lab_pin.sym} 340 1600 0 1 {name=l157 lab=vss}
+T {latch input, its offset is divided by both preamp gains} 360 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1600 0 0 {name=ML2_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1570 0 1 {name=l158 lab=y_dac}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l159 lab=amp_n_dac}
+C {devices/lab_pin.sym} 660 1630 0 1 {name=l160 lab=latch_tail_dac}
+C {devices/lab_pin.sym} 660 1600 0 1 {name=l161 lab=vss}
+T {latch input, its offset is divided by both preamp gains} 680 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=ML3_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l162 lab=set_b_dac}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l163 lab=reset_b_dac}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l164 lab=x_dac}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l165 lab=vss}
+T {cross-coupled pair} 1000 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1600 0 0 {name=ML4_dac L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1570 0 1 {name=l166 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1260 1600 0 0 {name=l167 lab=set_b_dac}
+C {devices/lab_pin.sym} 1300 1630 0 1 {name=l168 lab=y_dac}
+C {devices/lab_pin.sym} 1300 1600 0 1 {name=l169 lab=vss}
+T {cross-coupled pair} 1320 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=ML5_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1630 0 1 {name=l170 lab=set_b_dac}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l171 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1620 1570 0 1 {name=l172 lab=vdd}
+C {devices/lab_pin.sym} 1620 1600 0 1 {name=l173 lab=vdd}
+T {cross-coupled pair} 1640 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1600 0 0 {name=ML6_dac L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1630 0 1 {name=l174 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1900 1600 0 0 {name=l175 lab=set_b_dac}
+C {devices/lab_pin.sym} 1940 1570 0 1 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 1940 1600 0 1 {name=l177 lab=vdd}
+T {cross-coupled pair} 1960 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=ML7_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l178 lab=set_b_dac}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l179 lab=clock}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l180 lab=vdd}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l181 lab=vdd}
+T {reset while the clock is low} 40 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1800 0 0 {name=ML8_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1830 0 1 {name=l182 lab=reset_b_dac}
+C {devices/lab_pin.sym} 300 1800 0 0 {name=l183 lab=clock}
+C {devices/lab_pin.sym} 340 1770 0 1 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 340 1800 0 1 {name=l185 lab=vdd}
+T {reset while the clock is low} 360 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1800 0 0 {name=ML9_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1830 0 1 {name=l186 lab=x_dac}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l187 lab=clock}
+C {devices/lab_pin.sym} 660 1770 0 1 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 660 1800 0 1 {name=l189 lab=vdd}
+T {reset while the clock is low} 680 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=ML10_dac L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1830 0 1 {name=l190 lab=y_dac}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l191 lab=clock}
+C {devices/lab_pin.sym} 980 1770 0 1 {name=l192 lab=vdd}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l193 lab=vdd}
+T {reset while the clock is low} 1000 1845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1280 1800 0 0 {name=XSI_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 1800 0 0 {name=l194 lab=set_b_dac}
+C {devices/lab_pin.sym} 1320 1800 0 1 {name=l195 lab=set_dac}
+T {equal loads on both latch nodes, no memory of the last decision} 1320 1845 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1600 1800 0 0 {name=XRI_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 1800 0 0 {name=l196 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1640 1800 0 1 {name=l197 lab=reset_dac}
+T {equal loads on both latch nodes, no memory of the last decision} 1640 1845 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1920 1800 0 0 {name=XSET_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 1780 0 0 {name=l198 lab=reset_dac}
+C {devices/lab_pin.sym} 1860 1820 0 0 {name=l199 lab=hold_b_dac}
+C {devices/lab_pin.sym} 1980 1800 0 1 {name=l200 lab=above_dac}
+T {holds the decision until the next strobe} 1960 1845 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2240 1800 0 0 {name=XRST_dac VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2180 1780 0 0 {name=l201 lab=set_dac}
+C {devices/lab_pin.sym} 2180 1820 0 0 {name=l202 lab=above_dac}
+C {devices/lab_pin.sym} 2300 1800 0 1 {name=l203 lab=hold_b_dac}
+T {holds the decision until the next strobe} 2280 1845 0 0 0.2 0.2 {}
