@@ -51,9 +51,10 @@ foreach deck $decks {
     set text [read $handle]
     close $handle
     # ngspice can exit 0 after a failed analysis or measure
-    foreach pattern {{*Error*} {*error:*} {*failed*} {*Timestep too small*} {*singular matrix*}} {
-        if {[string match -nocase $pattern $text]} {
-            fail "$deck: ngspice reported a failure, see $log"
+    foreach pattern {{^\s*error\M} {\merror:} {timestep too small} {singular matrix}
+                     {simulations? aborted} {^\s*meas\S*\s.*failed} {is not available}} {
+        if {[regexp -nocase -line -- $pattern $text line]} {
+            fail "$deck: ngspice reported a failure ($line), see $log"
         }
     }
     if {$status} { fail "$deck: ngspice exited with an error: $result" }

@@ -1,0 +1,68 @@
+#------------------------------------------------------------------------------
+# test_runner.py  bench runner failure handling
+#------------------------------------------------------------------------------
+import os
+import pathlib
+import shutil
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def project(tmp_path, deck):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "measure").mkdir()
+    shutil.copy(ROOT / "benches" / "run.tcl", root / "benches")
+    (root / "spice" / "didfabricpll.spice").write_text("* top\n")
+    shutil.copy(CASES / f"runner_{deck}.sp", root / "benches" / "case.sp")
+    (root / "measure" / "__init__.py").write_text("")
+    (root / "measure" / "case.py").write_text("print('figure = 1')\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text("* header\n")
+    (run / "cells.spice").write_text("* cells\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(run / "header.spice"),
+               SIGNOFF_NETLIST=str(run / "cells.spice"))
+    return root, env
+
+
+def runner(root, env, *args):
+    return subprocess.run(["tclsh", "benches/run.tcl", *args], cwd=root, env=env,
+                          capture_output=True, text=True)
+
+
+def test_clean_deck_prints_figures_and_cpu(tmp_path):
+    root, env = project(tmp_path, "clean")
+    result = runner(root, env, "case")
+    assert result.returncode == 0, result.stderr
+    assert "figure = 1" in result.stdout
+    assert "cpu_s = " in result.stdout
+
+
+def test_ngspice_error_fails(tmp_path):
+    root, env = project(tmp_path, "error")
+    result = runner(root, env, "case")
+    assert result.returncode != 0
+    assert "figure = 1" not in result.stdout
+
+
+def test_missing_deck_fails(tmp_path):
+    root, env = project(tmp_path, "clean")
+    result = runner(root, env, "case", "absent")
+    assert result.returncode != 0
+
+
+def test_missing_header_fails(tmp_path):
+    root, env = project(tmp_path, "clean")
+    env.pop("SIGNOFF_HEADER")
+    result = runner(root, env, "case")
+    assert result.returncode != 0
+
+
+def test_missing_vector_fails(tmp_path):
+    root, env = project(tmp_path, "missing_vector")
+    result = runner(root, env, "case")
+    assert result.returncode != 0
