@@ -14,8 +14,9 @@ xpll ref clk_out vreg in_window above_high above_dac
 cload clk_out 0 200f
 * one ring node starts low, off the ring's metastable point
 .ic v(xpll.xvco.xring.ring_a)=0
-* phase detector flops start cleared: the operating point may leave one set
-.ic v(xpll.xpfd.up_state)=0 v(xpll.xpfd.down_state)=0
+* phase detector starts cleared: its reset held low in the operating point,
+* which may otherwise leave a flip-flop set
+.ic v(xpll.xpfd.reset_b)=0
 
 *------------------------------------------------------------------------------
 * Sources

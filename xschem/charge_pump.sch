@@ -374,25 +374,25 @@ C {devices/lab_pin.sym} 1520 1780 0 0 {name=l229 lab=vss}
 C {devices/lab_pin.sym} 1480 1750 0 0 {name=l230 lab=gate_enabled}
 C {devices/lab_pin.sym} 1520 1750 0 0 {name=l231 lab=vss}
 T {24 units so the output covers the full pump current} 1530 1795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1750 0 0 {name=Mamp_in L=1.0 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1750 0 0 {name=Mamp_in L=2.0 W=16.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1720 0 0 {name=l232 lab=amp_mirror}
 C {devices/lab_pin.sym} 1820 1780 0 0 {name=l233 lab=amp_tail}
 C {devices/lab_pin.sym} 1780 1750 0 0 {name=l234 lab=vctrl}
 C {devices/lab_pin.sym} 1820 1750 0 0 {name=l235 lab=vss}
-T {low threshold keeps the tail in saturation at vctrl 0.9 V} 1830 1795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1750 0 0 {name=Mamp_follow L=1.0 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {large for offset, which charges the up node at each pulse; low threshold for the tail at vctrl 0.9 V} 1830 1795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1750 0 0 {name=Mamp_follow L=2.0 W=16.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1720 0 0 {name=l236 lab=dummy}
 C {devices/lab_pin.sym} 2120 1780 0 0 {name=l237 lab=amp_tail}
 C {devices/lab_pin.sym} 2080 1750 0 0 {name=l238 lab=dummy}
 C {devices/lab_pin.sym} 2120 1750 0 0 {name=l239 lab=vss}
 T {matched to the input device} 2130 1795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=Mamp_load L=1.0 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=Mamp_load L=2.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l240 lab=vdd}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l241 lab=amp_mirror}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l242 lab=amp_mirror}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l243 lab=vdd}
 T {wide and low threshold for headroom at vctrl 1.4 V} 30 2045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2000 0 0 {name=Mamp_out L=1.0 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2000 0 0 {name=Mamp_out L=2.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1970 0 0 {name=l244 lab=vdd}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l245 lab=dummy}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l246 lab=amp_mirror}

@@ -39,81 +39,81 @@ C {sky130_stdcells/clkdlybuf4s15_1.sym} 1200 0 0 0 {name=xreset2 VGND=vss VNB=vs
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l14 lab=reset_mid}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l15 lab=reset_b}
 T {second half, 0.2 to 0.4 ns in all} 1230 65 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1500 0 0 0 {name=xup_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1500 0 0 0 {name=xup_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l16 lab=up_state}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l17 lab=up_state_b}
 T {first stage of the true output} 1530 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mup_pass_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mup_pass_n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l18 lab=up_state}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l19 lab=up_pass}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l21 lab=vss}
 T {always-on pass gate matches one inverter delay} 1830 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=Mup_pass_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=Mup_pass_p L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l22 lab=up_state}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l23 lab=up_pass}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l25 lab=vdd}
 T {always-on pass gate, complement half} 2130 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=Mup_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=Mup_p L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l27 lab=up}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l28 lab=up_state_b}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l29 lab=vdd}
-T {weak pull-up delays the dummy switch opening} 30 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mup_n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up delays the dummy switch opening; 1 um against mismatch} 30 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mup_n L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l30 lab=up}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l32 lab=up_state_b}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l33 lab=vss}
 T {strong pull-down closes the dummy switch early} 330 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=Mup_b_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=Mup_b_p L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l35 lab=up_b}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l36 lab=up_pass}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l37 lab=vdd}
 T {weak pull-up, vctrl switch opens late} 630 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=Mup_b_n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=Mup_b_n L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l38 lab=up_b}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l40 lab=up_pass}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l41 lab=vss}
 T {strong pull-down, vctrl switch closes early} 930 295 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1200 250 0 0 {name=xdown_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1200 250 0 0 {name=xdown_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 250 0 0 {name=l42 lab=down_state}
 C {devices/lab_pin.sym} 1240 250 0 0 {name=l43 lab=down_state_b}
 T {first stage of the true output} 1230 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mdown_pass_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mdown_pass_n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l44 lab=down_state}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l45 lab=down_pass}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l47 lab=vss}
 T {always-on pass gate matches one inverter delay} 1530 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=Mdown_pass_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=Mdown_pass_p L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l48 lab=down_state}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=l49 lab=down_pass}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l51 lab=vdd}
 T {always-on pass gate, complement half} 1830 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=Mdown_p L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=Mdown_p L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 220 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 2120 280 0 0 {name=l53 lab=down}
 C {devices/lab_pin.sym} 2080 250 0 0 {name=l54 lab=down_state_b}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=l55 lab=vdd}
 T {strong pull-up closes the vctrl switch early} 2130 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mdown_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mdown_n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l56 lab=down}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l58 lab=down_state_b}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l59 lab=vss}
 T {weak pull-down opens the vctrl switch late} 30 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=Mdown_b_p L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=Mdown_b_p L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 320 530 0 0 {name=l61 lab=down_b}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l62 lab=down_pass}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l63 lab=vdd}
 T {strong pull-up, dummy switch closes early} 330 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mdown_b_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mdown_b_n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l64 lab=down_b}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l66 lab=down_pass}

@@ -15,8 +15,9 @@ that unit j is switched in for band <= j: band 0 has all seven units and is
 the slowest, band 7 has none. The units are graded for equal steps of about
 20% in frequency, which leaves more than 24% of overlap between adjacent
 bands at every corner. The on-resistance of each switch times its unit is
-near 10 ps. With no unit switched in, a node holds about 160 fF, so that a
-further 15 fF of wiring lowers the frequency by 8 to 9%.
+near 15 ps, and the switches are kept narrow because their off-state
+junctions load band 7. With no unit switched in, a node holds 150 to 158 fF,
+so that a further 15 fF of wiring lowers the frequency by 8 to 9%.
 
 The first stage has an NMOS foot gated by enable and a small PMOS that holds
 its output at VREG while enable is low. The ring then stops with defined node
@@ -49,49 +50,53 @@ The main devices are listed below (W and L in um).
 | C1 to C21 | band units 0 to 6 of each node | cap_mim_m3_1 | 7.32 down to 3.97, square | 1 |
 | M9 to M14 | output inverters | LVT pairs | NMOS 2 to 2.5 / 0.15, PMOS 4 to 5 / 0.35 | 1 |
 | M15, M16 | always-on transmission gate to osc_b | LVT pair | NMOS 1 / 0.15, PMOS 2 / 0.35 | 1 |
-| M17 to M37 | unit switches | nfet_01v8 | 11.2 down to 3.4 / 0.15 | 1 |
+| M17 to M37 | unit switches | nfet_01v8 | 7.8 down to 2.4 / 0.15 | 1 |
 
 ## 3. Measured figures
 
 The figures below are from the schematic with its estimated wire loads, in
 the `oscillator` bench (vco with the regulator, output_buffer with 200 fF,
-ladder_dac precharging VCTRL to tap 5 or tap 12, bias). They were run outside
-`signoff` with the regulator's decoupling MOS as an 80 pF capacitor, because
-that device has no model bin at its drawn size.
+ladder_dac precharging VCTRL to tap 5 or tap 12, bias), run by `signoff sim`
+at each corner.
 
 | Corner | low_mhz | high_mhz | overlap_pct | Adjacent band ratios | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 280.5 | 1573 | 28.7 | 1.185 to 1.213 | 134 |
-| ss_hot | 187.2 | 1108 | 24.9 | 1.206 to 1.217 | 129 |
-| ff_cold | 436.6 | 2198 | 28.9 | 1.160 to 1.205 | 117 |
+| tt | 264.3 | 1553 | 28.6 | 1.193 to 1.217 | 95 |
+| ss_hot | 177.9 | 1103 | 24.7 | 1.213 to 1.224 | 125 |
+| ff_cold | 410.1 | 2168 | 30.0 | 1.167 to 1.210 | 127 |
 
-The ring alone, with VREG from a source, gives the current, the dynamic
-resistance r_vco = dVREG/dI and the gain below at tt. The current hardly
+The ring alone, driven from a VREG source in a deck outside the benches with
+the same ngspice start-up file, gives the current, the dynamic resistance r_vco = dVREG/dI and the gain below at tt. The current hardly
 depends on the band.
 
 | VREG (V) | I(VREG) (mA) | r_vco (ohm) | K_vco (GHz/V), band 0 to band 7 | Exponent S |
 |---|---|---|---|---|
-| 1.026 | 0.50 to 0.54 | 551 to 586 | 0.66 to 2.21 | 2.2 to 2.5 |
-| 1.278 | 1.01 to 1.08 | 413 to 429 | 0.65 to 2.08 | 1.7 to 1.9 |
+| 1.026 | 0.47 to 0.52 | 580 to 617 | 0.62 to 2.19 | 2.2 to 2.5 |
+| 1.278 | 0.96 to 1.03 | 427 to 444 | 0.63 to 2.10 | 1.7 to 1.9 |
 
 The `sideband` bench holds VCTRL through loop_filter (setting of N = 16 to
 18) and finds the band and VCTRL for 900 MHz, then puts a 25 mV, 20 MHz tone
-on VDD. Its figures, from the same kind of run, are below. The buffer's own
-sensitivity is measured on a second output_buffer driven by clean inputs.
+on VDD. Its figures, from `signoff sim` at each corner, are below. The
+buffer's own sensitivity is measured on a second output_buffer driven by
+clean inputs.
 
 | Corner | Band | VCTRL (V) | sideband_dbc | buffer_ps_per_v | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 5 | 1.135 | -37.0 | 38.2 | 113 |
-| ss_hot | 7 | 1.078 | -36.3 | 36.3 | 114 |
-| ff_cold | 3 | 1.166 | -37.3 | 40.5 | 123 |
+| tt | 5 | 1.152 | -36.2 | 43.0 | 103 |
+| ss_hot | 7 | 1.082 | -35.0 | 29.3 | 93 |
+| ff_cold | 3 | 1.191 | -35.6 | 40.7 | 111 |
 
 ## 4. Limitations
 
 The tuning exponent S is 1.7 to 2.5, above the 0.94 to 1.4 that the loop was
 planned with, because VREG runs close to the PMOS threshold. At the band and
-VREG that give 900 MHz in the sideband bench, the ring alone has K_vco of 1.58
-to 1.62 GHz/V at the three corners (1.3 to 1.9 GHz/V over the bands that reach
-900 MHz at tt, and 2.6 GHz/V at ss and -40 C), against the planned 0.68 to
+VREG that give 900 MHz in the sideband bench, the ring alone has K_vco of 1.57
+to 1.60 GHz/V at the three corners (1.3 to 1.9 GHz/V over the bands that reach
+900 MHz at tt, and 2.5 GHz/V at ss and -40 C), against the planned 0.68 to
 1.1 GHz/V. A poly resistor in series with each stage output lowers S to about
 1.5, but costs about 20% more ring current and most of the frequency margin of
 band 7 at ss_hot, so it is not used.
+
+The sideband is 0 to 1.2 dB inside the -35 dBc design target. The buffer's
+delay sensitivity alone would give about -50 dBc, so nearly all of it comes
+through VREG, and it scales with K_vco.
