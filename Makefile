@@ -9,9 +9,17 @@ CORNER   ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist test loop loop-behavioural sim signoff clean
+.PHONY: all setup netlist test loop loop-behavioural sim signoff clean
 
 all: netlist
+
+# Python packages and the time command, once a machine
+setup: build/setup.done
+
+build/setup.done:
+	command -v /usr/bin/time >/dev/null || { apt-get update -q && apt-get install -y -q time; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib cocotb pytest
+	mkdir -p build && touch $@
 
 # Schematics to SPICE
 netlist: $(NETLISTS)
@@ -20,11 +28,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	tclsh tools/netlist.tcl $< build/xschem
 
 # Measurement tests
-test: netlist
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # Locked loop at one corner
-loop: netlist
+loop: setup netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Behavioural loop, a bench aid
@@ -35,10 +43,10 @@ loop-behavioural:
 	$(PYTHON) -m measure.loop build/loop_behavioural
 
 # One bench at one corner
-sim: netlist
+sim: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: setup netlist
 	signoff run $(CONFIG)
 
 clean:
