@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, read_wrdata
+from measure.waves import MeasureError, crossings, read_wrdata, run
 
 RATIOS = range(10, 19)
 START_EDGES = 1
@@ -83,17 +83,7 @@ def measure(folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m measure.divider RUN_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(argv[1])
-    except MeasureError as error:
-        print(f"measure.divider: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run(argv, "measure.divider", measure)
 
 
 if __name__ == "__main__":

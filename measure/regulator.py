@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, read_figures, read_wrdata
+from measure.waves import MeasureError, crossings, read_figures, read_wrdata, run
 from model import regulator as equation
 
 BAND = (1e3, 100e6)
@@ -146,17 +146,7 @@ def measure(folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m measure.regulator RUN_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(argv[1])
-    except (MeasureError, ValueError, KeyError) as error:
-        print(f"measure.regulator: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run(argv, "measure.regulator", measure)
 
 
 if __name__ == "__main__":

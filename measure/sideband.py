@@ -100,12 +100,7 @@ def measure(folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m measure.sideband RUNDIR", file=sys.stderr)
-        return 2
-    for name, value in measure(argv[1]).items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return waves.run(argv, "measure.sideband", measure)
 
 
 if __name__ == "__main__":

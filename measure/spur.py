@@ -154,17 +154,7 @@ def figures(folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m measure.spur RUN_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        result = figures(argv[1])
-    except waves.MeasureError as error:
-        print(f"spur: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waves.run(argv, "measure.spur", figures)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 import pathlib
 import re
+import sys
 
 import numpy as np
 
@@ -72,3 +73,19 @@ def frequency(time, value, threshold, start=0.0, edge="rise", least_cycles=5):
     if len(edges) < least_cycles + 1:
         raise MeasureError(f"{len(edges)} edges after {start:g} s, fewer than {least_cycles + 1}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# Command line of a bench measurement: one run folder in, figures out
+def run(argv, module, measure):
+    if len(argv) != 2:
+        print(f"usage: python3 -m {module} RUN_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(argv[1])
+    except (MeasureError, ValueError, KeyError) as error:
+        print(f"{module}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+

@@ -111,5 +111,4 @@ def test_garbled_run_fails(tmp_path):
 
 
 def test_main_exits_non_zero_on_empty_folder(tmp_path):
-    with pytest.raises(waves.MeasureError):
-        oscillator.main(["oscillator", str(tmp_path)])
+    assert oscillator.main(["oscillator", str(tmp_path)]) == 1

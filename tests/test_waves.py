@@ -64,3 +64,13 @@ def test_read_figures(tmp_path):
     assert waves.read_figures(path, ["vmax", "freq"]) == {"vmax": 1.799861, "freq": 7.1e8}
     with pytest.raises(waves.MeasureError):
         waves.read_figures(path, ["vmax", "vmin"])
+
+
+def test_run_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
+    assert waves.run(["bench", str(tmp_path)], "measure.case", lambda folder: {"gain_db": -38.81}) == 0
+    assert capsys.readouterr().out == "gain_db = -38.81\n"
+
+    def broken(folder):
+        raise waves.MeasureError("no data")
+    assert waves.run(["bench", str(tmp_path)], "measure.case", broken) == 1
+    assert waves.run(["bench"], "measure.case", broken) == 2
