@@ -152,4 +152,10 @@ written.
      - Each band's drift over temperature and supply is measured at fixed
        process, and the window is set so that a band chosen at one extreme
        still locks at the other.
-     - Pending: the drift run and its row.
+     - The drift was measured with bench ``oscillator`` at tt with the
+       temperature and supply moved (schematic, ``signoff sim``): at the
+       same VREG the ring runs 15 to 22% slower at 125 °C and 1.71 V than at
+       −40 °C and 1.89 V, band 0 to band 5. With VREG limited to 1.41 V at
+       1.71 V, a band captured above about tap 10 at −40 °C and 1.89 V can't
+       hold lock at the other extreme. The acceptance rule and its row are
+       pending with ``pll_control``.

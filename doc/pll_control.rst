@@ -55,3 +55,9 @@ self-checking bench.
    * - S3
      - in_window is sampled once a ref cycle as the registered flag of the
        pfd, which any wide up or down pulse clears for that cycle.
+   * - S4
+     - A band is accepted only with VCTRL at or below tap 9 (0.65 VDD), so
+       that the 15 to 22% slowing of the ring from −40 °C and 1.89 V to
+       125 °C and 1.71 V at tt (bench ``oscillator``, schematic) leaves VREG
+       within its 1.41 V limit at 1.71 V. Between taps 5 and 9 each band
+       still tunes 27 to 35%, above the band step of 1.17 to 1.26.
