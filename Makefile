@@ -24,8 +24,9 @@ build/setup.done:
 # Schematics to SPICE
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
-	tclsh tools/netlist.tcl $< build/xschem
+# a leaf's netlist holds its sub-schematics, so any schematic change re-netlists
+build/xschem/%.spice: $(SCHEMATICS) $(wildcard xschem/*.sym)
+	tclsh tools/netlist.tcl xschem/$*.sch build/xschem
 
 # Measurement tests
 test: setup netlist

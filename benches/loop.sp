@@ -1,4 +1,6 @@
-* loop.sp  whole transistor loop at N = 18, lock from a 1 ns error
+* loop bench: whole transistor loop at N = 18, started 1 ns off phase
+*------------------------------------------------------------------------------
+* loop.sp  whole transistor loop at N = 18
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -26,27 +28,29 @@ vsupply vdd 0 dc {vdd}
 * first edge 1 ns before the divider's
 vreference reference_source 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
 rreference reference_source ref 50
-* N = 18 (10010), r_select 3, dac 8; the control step sets the band
-vratio4 ratio4 0 dc {vdd}
-vratio3 ratio3 0 dc 0
-vratio2 ratio2 0 dc 0
-vratio1 ratio1 0 dc {vdd}
-vratio0 ratio0 0 dc 0
+* N = 18 (10010), r_select 3, dac 8 through 1 kohm; the control step sets
+* the band
+vlogic logic_high 0 dc {vdd}
+rratio4 ratio4 logic_high 1k
+rratio3 ratio3 0 1k
+rratio2 ratio2 0 1k
+rratio1 ratio1 logic_high 1k
+rratio0 ratio0 0 1k
 vband2 band2_source 0 dc {vdd}
 vband1 band1_source 0 dc 0
 vband0 band0_source 0 dc {vdd}
 rband2 band2_source band2 1k
 rband1 band1_source band1 1k
 rband0 band0_source band0 1k
-vr_select1 r_select1 0 dc {vdd}
-vr_select0 r_select0 0 dc {vdd}
-vdac3 dac3 0 dc {vdd}
-vdac2 dac2 0 dc 0
-vdac1 dac1 0 dc 0
-vdac0 dac0 0 dc 0
-venable enable 0 dc {vdd}
-vprecharge precharge 0 dc 0
-vstrobe strobe 0 dc 0
+rr_select1 r_select1 logic_high 1k
+rr_select0 r_select0 logic_high 1k
+rdac3 dac3 logic_high 1k
+rdac2 dac2 0 1k
+rdac1 dac1 0 1k
+rdac0 dac0 0 1k
+renable enable logic_high 1k
+rprecharge precharge 0 1k
+rstrobe strobe 0 1k
 * divider held in reset through the probes, then for 20 ns
 vreset reset_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rreset reset_source reset_b 1k
@@ -61,13 +65,14 @@ spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 * Analysis
 *------------------------------------------------------------------------------
 * Band choice: the band whose window (taps 5 and 12) holds 900 MHz, from
-* 40 ns open-loop probes at both taps, starting at band 5 (tt). The lock
-* voltage is interpolated as f ~ VCTRL^S, probed once more, refined the same
-* way and preset. A 70 ns run finds the divider's first edge; the reference
-* then starts 1 ns ahead of it.
+* 40 ns open-loop probes at both taps (8 cycles from the 3rd edge, 275 MHz at
+* least), starting at band 5 (tt). The lock voltage is interpolated as
+* f ~ VCTRL^S, probed once more, refined the same way and preset. A 70 ns run
+* finds the divider's first edge; the reference then starts 1 ns ahead of it.
 .control
 set num_threads=1
 option method=trap
+option klu
 save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
 let supply = @vsupply[dc]
 let half_supply = supply / 2
@@ -93,14 +98,14 @@ while searching > 0
   alter vband2 dc = supply * floor(band / 4)
   alter vpreset dc = low_voltage
   tran 20p 40n 0 20p
-  meas tran probe_start when v(clk_out)=$&half_supply rise=4
-  meas tran probe_stop when v(clk_out)=$&half_supply rise=20
-  let low_frequency = 16 / (probe_stop - probe_start)
+  meas tran probe_start when v(clk_out)=$&half_supply rise=3
+  meas tran probe_stop when v(clk_out)=$&half_supply rise=11
+  let low_frequency = 8 / (probe_stop - probe_start)
   alter vpreset dc = high_voltage
   tran 20p 40n 0 20p
-  meas tran probe_start when v(clk_out)=$&half_supply rise=4
-  meas tran probe_stop when v(clk_out)=$&half_supply rise=20
-  let high_frequency = 16 / (probe_stop - probe_start)
+  meas tran probe_start when v(clk_out)=$&half_supply rise=3
+  meas tran probe_stop when v(clk_out)=$&half_supply rise=11
+  let high_frequency = 8 / (probe_stop - probe_start)
   echo probe band $&band low_mhz $&low_frequency high_mhz $&high_frequency
   let searching = 0
   let found = 1
@@ -132,9 +137,9 @@ let lock_voltage = low_voltage * exp(ln(target / low_frequency) / exponent)
 * one more probe at that voltage, then the same law to the nearer side
 alter vpreset dc = lock_voltage
 tran 20p 40n 0 20p
-meas tran probe_start when v(clk_out)=$&half_supply rise=4
-meas tran probe_stop when v(clk_out)=$&half_supply rise=20
-let middle_frequency = 16 / (probe_stop - probe_start)
+meas tran probe_start when v(clk_out)=$&half_supply rise=3
+meas tran probe_stop when v(clk_out)=$&half_supply rise=11
+let middle_frequency = 8 / (probe_stop - probe_start)
 if middle_frequency < target
   let exponent = ln(high_frequency / middle_frequency) / ln(high_voltage / lock_voltage)
 else
@@ -153,7 +158,7 @@ let reference_delay = divider_start - 1n - 50p
 let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
-tran 20p 2.5u 0 20p
+tran 20p 1.6u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)

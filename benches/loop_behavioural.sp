@@ -1,7 +1,10 @@
-* loop_behavioural.sp  behavioural loop at N = 18, lock from a 1 ns error
+* loop aid: behavioural loop at N = 18, started 1 ns off phase
 *------------------------------------------------------------------------------
-* Bench aid, not a signoff bench: the same sources, start and measurement as
-* loop.sp on the behavioural stand-ins, to check the bench before transistors.
+* loop_behavioural.sp  behavioural loop at N = 18
+*------------------------------------------------------------------------------
+* Bench aid, not a signoff bench: the reference, divider start and
+* measurement of loop.sp on the behavioural stand-ins (band 4, VCTRL preset
+* by .ic), to check the bench and its timing before transistors.
 .param vdd=1.8
 .include didfabricpll.spice
 .include behavioural.spice

@@ -5,21 +5,24 @@
 
 The deck writes time, v(ref), v(xpll.feedback), v(clk_out), v(xpll.vctrl),
 v(vdd) and i(vsupply), and logs the band it chose (band, band_found) and the
-VCTRL preset (vctrl_preset_v). The phase error of a reference cycle is the time of
-the nearest feedback rising edge less that of the reference rising edge, both
-at half the supply: positive when the feedback lags. The loop is locked when
-the last LEAST_CYCLES or more reference cycles all stay within THRESHOLD_S and
-clk_out runs at TARGET_HZ within FREQUENCY_TOLERANCE over the last
-WINDOW_S. THRESHOLD_S is a tenth of the 1 ns start error and of the phase
-detector's 1 ns window flag, and 9% of a 900 MHz cycle; the static offset of
-the pump and the phase detector's reset is expected to be a few tens of ps.
+VCTRL preset (vctrl_preset_v). The phase error of a reference cycle is the
+time of the nearest feedback rising edge less that of the reference rising
+edge, both at half the supply: positive when the feedback lags. The loop is
+locked when the last LEAST_CYCLES or more reference cycles all stay within
+THRESHOLD_S and clk_out runs at TARGET_HZ within FREQUENCY_TOLERANCE over the
+last WINDOW_S, where the supply power is averaged too. THRESHOLD_S is a tenth
+of the 1 ns start error and of the phase detector's 1 ns window flag, and 9%
+of a 900 MHz cycle; the static offset of the pump and the phase detector's
+reset is expected to be a few tens of ps. The lock time counts from the first
+reference edge; phase_error_ps is the mean of the last LEAST_CYCLES errors,
+and a cycle with no feedback edge within half a period counts as a period.
 """
 import pathlib
 import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, read_figures, read_wrdata
+from measure.waves import MeasureError, crossings, read_figures, read_wrdata, run
 
 DATA = "loop.dat"
 LOG = "loop.log"
@@ -102,18 +105,15 @@ def judge(data):
     }
 
 
-def main(folder):
+def measure(folder):
     folder = pathlib.Path(folder)
     settings = read_figures(folder / LOG, SETTINGS)
-    figures = judge(read_wrdata(folder / DATA))
-    for name, value in {**settings, **figures}.items():
-        print(f"{name} = {value:.6g}")
+    return {**settings, **judge(read_wrdata(folder / DATA))}
+
+
+def main(argv):
+    return run(argv, "measure.loop", measure)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m measure.loop RUN_FOLDER")
-    try:
-        main(sys.argv[1])
-    except MeasureError as error:
-        sys.exit(f"measure.loop: {error}")
+    sys.exit(main(sys.argv))

@@ -86,6 +86,6 @@ def run(argv, module, measure):
         print(f"{module}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
