@@ -51,11 +51,11 @@ by the testbenches. The ring and the regulator are described in
 ## 3. Results
 
 All figures below are from the schematics with junction areas from the kit's
-symbols and estimated wire loads. They were made by `signoff sim` of each
-bench at each corner, at commit d766b43, before the loop bench was committed;
-the circuits have not changed since. The corners are tt (1.80 V, 27 °C),
-ss_hot (ss, 1.71 V, 125 °C, high R and C) and ff_cold (ff, 1.89 V, −40 °C,
-low R and C).
+symbols and estimated wire loads. Unless a table says otherwise they were made
+by the CI run of `signoff run` on commit d79e925 (SIGNOFF OPEN, every failure
+on the open list); the commits after it change documents and the open list
+only. The corners are tt (1.80 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R
+and C) and ff_cold (ff, 1.89 V, −40 °C, low R and C).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -68,6 +68,10 @@ low R and C).
 | sideband_stretch (dBc) | ≤ −40 | −36.2 (missed) | −35.0 (missed) | −35.6 (missed) | sideband |
 | divider_ratios (miscounts) | 0 | 0 | 0 | 0 | divider |
 | reference_spur (dBc) | ≤ −33 | −64.8 | −66.9 | −64.6 | spur |
+| reference_spur_mismatch (dBc), worst of 10 seeds | ≤ −33 | −42.3 | | | spur |
+| lock_typical | 1 | 1 | | | loop |
+| lock_corners | 1 | 1 | 1 | no value | loop |
+| power (mW) | ≤ 14 | 3.94 | | | loop |
 
 The design review's figures from the same runs are given below.
 
@@ -81,39 +85,48 @@ The design review's figures from the same runs are given below.
 | least of the 7 band overlaps (%) | 28.6 | 24.7 | 29.95 | oscillator |
 
 The oscillator bench was also run at the two crossings of the ranges, by
-`signoff sim` with the corner's temperature moved (`--at temp=...`), at the
-same commit. Both meet the oscillator rows, as given below.
+`signoff sim` with the corner's temperature moved (`--at temp=...`), on
+commit d766b43, whose circuits are those of the CI run. Both meet the
+oscillator rows, as given below.
 
 | Crossing | low_mhz | high_mhz | overlap_pct |
 |---|---|---|---|
 | ss, 1.71 V, −40 °C, high R and C | 155.5 | 1351 | 44.8 |
 | ff, 1.89 V, 125 °C, low R and C | 374.0 | 1617 | 17.4 |
 
-The whole transistor loop at N = 18 (bench `loop`, schematic, `signoff sim`
-at tt) locked from a 1 ns phase error, as given below. The bench picks the
+The whole transistor loop at N = 18 (bench `loop`, schematic) locked from a
+1 ns phase error at tt and at ss_hot, as given below. The bench picks the
 band by short open-loop probes at both window taps, presets VCTRL near its
 lock value, and starts the reference 1 ns ahead of the divider's first edge.
+At ff_cold the operating point of the whole loop failed gmin and source
+stepping, and the transient operating point had not finished when the
+bench's 45-minute limit ended the run, so that corner has no value.
 
-| Figure | Value |
-|---|---|
-| locked | 1 |
-| band, VCTRL at lock | 5, 1.152 V |
-| lock time, phase error within 100 ps | 0.24 µs |
-| phase error, mean of the last 16 cycles | +23.4 ps |
-| clk_out | 899.97 MHz |
-| power at 900 MHz (limit 14 mW) | 3.94 mW |
-| CPU time | 1087 s |
+| Figure | tt | ss_hot |
+|---|---|---|
+| locked | 1 | 1 |
+| band, VCTRL at lock | 5, 1.152 V | 6, 1.200 V |
+| lock time, phase error within 100 ps | 0.24 µs | 0.54 µs |
+| phase error, mean of the last 16 cycles | +23.4 ps | −17.5 ps |
+| clk_out | 899.97 MHz | 899.95 MHz |
+| power at 900 MHz (limit 14 mW at tt) | 3.94 mW | 3.50 mW |
+| CPU time | 972 s | 929 s |
 
 The CPU time of each block bench is given below in seconds (`cpu_s`, the
 ngspice processes of one corner).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator | 95 | 124 | 126 |
-| regulator | 37 | 37 | 45 |
-| sideband | 112 | 88 | 108 |
-| divider | 99 | 85 | 94 |
-| spur | 101 | 113 | 119 |
+| oscillator | 118 | 117 | 119 |
+| regulator | 36 | 33 | 36 |
+| sideband | 107 | 103 | 115 |
+| divider | 104 | 102 | 115 |
+| spur | 110 | 105 | 118 |
+| loop | 972 | 929 | stopped at 45 minutes |
+
+Each mismatch sample of the spur bench took 100 to 126 s. The whole CI run
+took about 55 minutes on 8 cores, with the loop at ff_cold as its critical
+path.
 
 ## 4. Open items and known limits
 
@@ -123,8 +136,8 @@ prints. The main items are below.
 - The control logic (pll_control), the phase-domain model, the layout and
   the stock flow are not built, so the bandwidth, phase margin, relock,
   jitter, model agreement, logic and flow rows are open.
-- The loop has been run on transistors at tt only. Lock at ss_hot and
-  ff_cold (row lock_corners) is open.
+- The whole loop locks at tt and ss_hot, but its operating point does not
+  converge at ff_cold, so lock_corners is open.
 - The ring's tuning exponent S is 1.7 to 2.5, not the planned 0.94 to 1.4,
   so K_vco at 900 MHz is about 1.6 GHz/V against the planned 0.68 to
   1.1 GHz/V. The loop's crossover is therefore higher than planned. The
@@ -137,7 +150,9 @@ prints. The main items are below.
   (`doc/pll_control.rst`).
 - The sideband stretch goal of −40 dBc is missed at every corner.
 - The planted fault with the ring's PMOS bodies on VDD is not caught by the
-  sideband row (see `signoff/pending`).
+  sideband row. With it the sideband is −35.8, −41.6 and −39.4 dBc at tt,
+  ss_hot and ff_cold, so the body path partly cancels the VREG path rather
+  than adding to it.
 
 ## 5. Set-up and use
 
