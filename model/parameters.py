@@ -1,0 +1,92 @@
+#------------------------------------------------------------------------------
+# parameters.py  measured block figures that the loop model reads
+#------------------------------------------------------------------------------
+"""Named block figures of one corner, as the block benches measure them.
+
+The phase-domain model (model.loop, model.noise) reads only these. Each field
+comes from a simulation of one block at the corner, never from the whole
+loop whose response the model predicts. SI units throughout; frequencies in
+Hz, not rad/s.
+"""
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Band:
+    """Tuning curve of one band: clk_out frequency against VCTRL, VCTRL rising."""
+
+    number: int
+    vctrl_v: np.ndarray
+    frequency_hz: np.ndarray
+
+
+@dataclass(frozen=True)
+class Response:
+    """Complex small-signal transfer over frequency (output over input)."""
+
+    frequency_hz: np.ndarray
+    gain: np.ndarray
+
+
+@dataclass(frozen=True)
+class Filter:
+    """Series R and C1 with shunt C2, one r_select setting."""
+
+    resistance_ohm: float
+    c1_f: float
+    c2_f: float
+
+
+# Injection points of a noise source, and the unit of its one-sided PSD
+NOISE_KINDS = {
+    "vco_phase": "rad^2/Hz of the free-running clk_out phase",
+    "control_voltage": "V^2/Hz in series with the filter resistor",
+    "pump_current": "A^2/Hz into the filter node, averaged over a cycle",
+    "regulator_voltage": "V^2/Hz at VREG, referred from the regulator's own devices",
+    "reference_phase": "rad^2/Hz at the phase detector input, reference side",
+}
+
+
+@dataclass(frozen=True)
+class NoiseSource:
+    """One device noise source, as a one-sided PSD over offset frequency."""
+
+    name: str
+    kind: str
+    frequency_hz: np.ndarray
+    psd: np.ndarray
+
+    def __post_init__(self):
+        if self.kind not in NOISE_KINDS:
+            raise ValueError(f"unknown noise kind {self.kind}")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """Everything the loop model takes from one corner's block benches."""
+
+    name: str
+    vdd_v: float
+    temp_c: float
+    reference_hz: float
+    bands: tuple                      # Band, band 0 to 7
+    window_v: tuple                   # VCTRL at taps 5 and 12
+    accept_v: float                   # VCTRL at tap 9, the band acceptance limit
+    dac_step_v: float                 # one ladder step
+    pump_up_a: dict                   # N -> up current, pump into the filter
+    pump_down_a: dict                 # N -> down current, magnitude
+    filters: dict                     # r_select setting 0 to 3 -> Filter
+    setting: dict                     # N -> r_select setting
+    control_to_vreg: Response         # VCTRL -> VREG
+    supply_to_vreg: Response          # VDD -> VREG, VCTRL as in lock
+    loop_delay_s: float               # reference edge to pump current, plus divider latency
+    regulator_wake_s: float           # enable to VREG settled, transistor start-up transient
+    precharge_s: float                # DAC code to VCTRL settled through the precharge path
+    buffer_s_per_v: float = 0.0       # output buffer delay sensitivity to VDD
+    supply_to_control: Response = None  # VDD -> VCTRL through the filter and pump, if measured
+    noise: tuple = field(default_factory=tuple)  # NoiseSource
+
+    def ratios(self):
+        return sorted(self.pump_up_a)
