@@ -1,0 +1,104 @@
+#------------------------------------------------------------------------------
+# test_model_sideband.py  supply tone sideband by phase modulation
+#------------------------------------------------------------------------------
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model import loop, sideband, sizing
+from model.loop import ModelError
+from model.parameters import Response
+
+FREQUENCY = np.logspace(3, 9, 121)
+
+
+def corner_with(supply_gain, buffer_s_per_v=0.0, unit_current=0.43e-6, control=None):
+    corner = sizing.planning_corner(unit_current_a=unit_current)
+    gain = np.broadcast_to(np.asarray(supply_gain, dtype=complex), FREQUENCY.shape)
+    return dataclasses.replace(corner, supply_to_vreg=Response(FREQUENCY, gain), buffer_s_per_v=buffer_s_per_v,
+                               supply_to_control=control)
+
+
+def gain_900(corner, band):
+    return loop.setting(corner, 18, band).gain_hz_per_v
+
+
+def test_open_loop_modulation_index_by_hand():
+    # a loop a thousand times slower leaves a 20 MHz tone unshaped
+    corner = corner_with(0.01, unit_current=0.43e-9)
+    fit = loop.fit_regulator(corner.control_to_vreg)
+    setting = loop.setting(corner, 18, 5, fit)
+    regulated, buffer = sideband.modulation(setting, fit, corner, np.array([20e6]), 0.025)
+    beta = gain_900(corner, 5) * 0.025 * 0.01 / 20e6
+    assert abs(regulated[0]) == pytest.approx(beta, rel=1e-3)
+    assert buffer[0] == 0
+
+
+def test_buffer_term_adds_in_quadrature_or_in_line_by_its_phase():
+    corner = corner_with(0.01, buffer_s_per_v=43e-12, unit_current=0.43e-9)
+    fit = loop.fit_regulator(corner.control_to_vreg)
+    setting = loop.setting(corner, 18, 5, fit)
+    tone = np.array([20e6])
+    regulated, buffer = sideband.modulation(setting, fit, corner, tone, 0.025)
+    assert buffer[0] == pytest.approx(-2 * math.pi * 900e6 * 43e-12 * 0.025)
+    # an in-phase ripple integrates to a quadrature phase
+    assert abs(regulated[0] + buffer[0]) == pytest.approx(math.hypot(abs(regulated[0]), abs(buffer[0])), rel=1e-3)
+    lagging = corner_with(-0.01j, buffer_s_per_v=43e-12, unit_current=0.43e-9)
+    regulated, buffer = sideband.modulation(setting, fit, lagging, tone, 0.025)
+    assert abs(regulated[0] + buffer[0]) == pytest.approx(abs(regulated[0]) + abs(buffer[0]), rel=1e-3)
+    leading = corner_with(0.01j, buffer_s_per_v=43e-12, unit_current=0.43e-9)
+    regulated, buffer = sideband.modulation(setting, fit, leading, tone, 0.025)
+    assert abs(regulated[0] + buffer[0]) == pytest.approx(abs(regulated[0]) - abs(buffer[0]), rel=1e-3)
+
+
+def test_sideband_level_is_half_beta_in_dbc():
+    corner = corner_with(0.01, unit_current=0.43e-9)
+    result = sideband.sideband(corner)
+    beta = gain_900(corner, 6) * 0.025 * 0.01 / 20e6
+    assert result.judged_band == 6
+    assert result.judged_dbc == pytest.approx(20 * math.log10(beta / 2), abs=0.02)
+    # open loop the sideband falls as 1/f_m, so the lowest tone is the worst
+    assert result.worst_hz == pytest.approx(1e6)
+    assert result.sideband_dbc[0] - result.sideband_dbc[-1] == pytest.approx(40, abs=0.1)
+
+
+def test_loop_shapes_the_tones_inside_its_bandwidth():
+    open_loop = sideband.sideband(corner_with(0.01, unit_current=0.43e-9))
+    closed = sideband.sideband(corner_with(0.01))
+    at = np.searchsorted(closed.frequency_hz, 1e6)
+    assert closed.sideband_dbc[at] < open_loop.sideband_dbc[at] - 3
+    assert closed.judged_dbc == pytest.approx(open_loop.judged_dbc, abs=1.0)
+    assert closed.worst_dbc < open_loop.worst_dbc - 3
+
+
+@pytest.mark.parametrize("bump", [8e6, 60e6])
+def test_worst_tone_is_found_where_the_rejection_is_poor(bump):
+    dense = np.logspace(3, 9, 1201)
+    gain = 1e-3 * (1 + 200 * np.exp(-np.log(dense / bump) ** 2 / 0.02))
+    corner = dataclasses.replace(corner_with(0.0), supply_to_vreg=Response(dense, gain + 0j))
+    assert sideband.sideband(corner).worst_hz == pytest.approx(bump, rel=0.03)
+
+
+def test_control_path_adds_through_the_regulator():
+    plain = sideband.sideband(corner_with(1e-4))
+    control = Response(FREQUENCY, np.full(FREQUENCY.shape, 0.01 + 0j))
+    both = sideband.sideband(corner_with(1e-4, control=control))
+    regulator = 1 / (1 + 1j * 20e6 / 70e6)
+    expected = plain.judged_dbc + 20 * math.log10(abs(1 + 100 * regulator))
+    assert both.judged_dbc == pytest.approx(expected, abs=0.05)
+
+
+def test_garbled_responses_are_refused():
+    narrow = Response(np.logspace(3, 7.5, 20), np.full(20, 0.01 + 0j))
+    with pytest.raises(ModelError, match="cover"):
+        sideband.sideband(dataclasses.replace(corner_with(0.01), supply_to_vreg=narrow))
+    broken = np.full(FREQUENCY.shape, 0.01 + 0j)
+    broken[50] = np.nan
+    with pytest.raises(ModelError, match="not finite"):
+        sideband.sideband(corner_with(broken))
+    with pytest.raises(ModelError, match="missing"):
+        sideband.sideband(dataclasses.replace(corner_with(0.01), supply_to_vreg=None))
+    with pytest.raises(ModelError):
+        sideband.sideband(corner_with(0.01), amplitude_v=math.nan)
