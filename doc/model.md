@@ -199,3 +199,10 @@ With Iu tracking R, 0.42 to 0.58 µA meets both rows, and 0.42 to 0.45 µA
 keeps 55°. A shunt capacitor of C1/30 lets 0.49 to 0.52 µA meet both rows
 with at least 55.7° without tracking, but raises the reference spur by about
 3.5 dB for the same pump charge per cycle.
+
+A lower unit current suppresses less of the filter resistor's noise. On the
+planning corner (`model.sizing.planning_corner`, 27 °C, K of 1.7 GHz/V in the
+worst band at 900 MHz), `model.noise.jitter` at commit 07bf2f2 gives 3.2 ps
+for the resistor at 0.9 µA and 4.6 ps at 0.43 µA, against its 3.0 ps share of
+the jitter budget. This is a model estimate from device noise, not a
+measurement.
