@@ -6,6 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/didfabricpll.toml
 CORNER   ?= tt
 
+# one BLAS thread a process: the benches and tests run side by side
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
