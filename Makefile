@@ -52,3 +52,18 @@ signoff: setup netlist
 
 clean:
 	rm -rf build
+
+# Control logic: self-checking bench around the plant model
+.PHONY: logic reset-test logic-lint
+logic: setup
+	$(PYTHON) benches/logic/run.py
+
+# Reset test of the control logic in Icarus
+reset-test:
+	tclsh benches/logic/reset.tcl
+
+# Lint and generic synthesis of the control logic
+logic-lint:
+	verilator --lint-only -Wall rtl/pll_control.sv
+	mkdir -p build/synth
+	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang ../../rtl/pll_control.sv; synth -top pll_control; check -assert"

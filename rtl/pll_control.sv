@@ -1,0 +1,620 @@
+//------------------------------------------------------------------------------
+// pll_control.sv  sequencer, band search, lock detection and registers
+//------------------------------------------------------------------------------
+// The reference clock is called reference_clock because ref is a SystemVerilog
+// keyword. Every output to the analog blocks comes straight from a flip-flop.
+module pll_control #(
+    parameter int SETTLE_CYCLES    = 1024,  // ladder filter, 8 slow-corner time constants
+    parameter int WAKE_CYCLES      = 20,    // bias, regulator and precharge
+    parameter int DWELL_CYCLES     = 64,
+    parameter int AGREE_STROBES    = 8,
+    parameter int DECISION_STROBES = 32,
+    parameter int DAC_SETTLE       = 2,
+    parameter int LOCK_CYCLES      = 16,
+    parameter int UNLOCK_CYCLES    = 4,
+    parameter int ACQUIRE_CYCLES   = 128,
+    parameter int ACQUIRE_TRIES    = 3
+) (
+    input  logic       reference_clock,
+    input  logic       reset_n,
+    input  logic       standby,
+
+    // analog status
+    input  logic       in_window,
+    input  logic       above_high,
+    input  logic       above_dac,
+
+    // register port
+    input  logic [2:0] address,
+    input  logic [7:0] write_data,
+    input  logic       write_enable,
+    output logic [7:0] read_data,
+
+    // codes and controls of the analog blocks
+    output logic [4:0] ratio,
+    output logic [2:0] band,
+    output logic [1:0] r_select,
+    output logic [3:0] dac,
+    output logic       enable,
+    output logic       precharge,
+    output logic       strobe,
+    output logic       reset_b,
+    output logic       locked
+);
+
+    //--------------------------------------------------------------------------
+    // Constants
+    //--------------------------------------------------------------------------
+    localparam logic [2:0] BAND_MID      = 3'd4;
+    localparam logic [2:0] BAND_TOP      = 3'd7;
+    localparam logic [3:0] TAP_LOW       = 4'd5;   // window bottom, 0.57 VDD
+    localparam logic [3:0] TAP_PRECHARGE = 4'd7;   // middle of taps 5 to 9
+    localparam logic [3:0] TAP_ACCEPT    = 4'd9;   // acceptance limit, 0.65 VDD
+    localparam logic [4:0] RATIO_MIN     = 5'd10;
+    localparam logic [4:0] RATIO_MAX     = 5'd18;
+    localparam logic [4:0] RATIO_RESET   = 5'd18;
+
+    localparam logic [2:0] ADDRESS_CONTROL = 3'd0;
+    localparam logic [2:0] ADDRESS_RATIO   = 3'd1;
+    localparam logic [2:0] ADDRESS_BAND    = 3'd2;
+    localparam logic [2:0] ADDRESS_DAC     = 3'd3;
+    localparam logic [2:0] ADDRESS_STATUS  = 3'd4;
+    localparam logic [2:0] ADDRESS_CAPTURE = 3'd5;
+
+    typedef enum logic [3:0] {
+        STANDBY       = 4'd0,
+        SETTLE        = 4'd1,
+        WAKE          = 4'd2,
+        DWELL         = 4'd3,
+        WINDOW_CHECK  = 4'd4,
+        ACCEPT_CHECK  = 4'd5,
+        ACQUIRE       = 4'd6,
+        ACQUIRE_CHECK = 4'd7,
+        CAPTURE       = 4'd8,
+        LOCKED        = 4'd9,
+        RECOVER       = 4'd10,
+        FAIL          = 4'd11
+    } state_t;
+
+    // strobe classes
+    localparam logic [1:0] INSIDE = 2'd0;
+    localparam logic [1:0] ABOVE  = 2'd1;   // VCTRL high: faster band
+    localparam logic [1:0] BELOW  = 2'd2;   // VCTRL low: slower band
+
+    // search directions
+    localparam logic [1:0] NONE   = 2'd0;
+    localparam logic [1:0] FASTER = 2'd1;
+    localparam logic [1:0] SLOWER = 2'd2;
+
+    //--------------------------------------------------------------------------
+    // Reset and input synchronisers
+    //--------------------------------------------------------------------------
+    logic [1:0] reset_sync;
+    logic       resetting_n;
+
+    always_ff @(posedge reference_clock or negedge reset_n)
+        if (!reset_n) reset_sync <= 2'b00;
+        else          reset_sync <= {reset_sync[0], 1'b1};
+
+    assign resetting_n = reset_sync[1];
+
+    logic [1:0] standby_sync, high_sync, dac_sync;
+    logic       standby_synced, high_synced, dac_synced, in_window_sample;
+
+    // in_window is launched by the pfd on the falling reference edge, so one
+    // register samples it once a cycle without a second stage.
+    always_ff @(posedge reference_clock or negedge resetting_n)
+        if (!resetting_n) begin
+            standby_sync     <= 2'b00;
+            high_sync        <= 2'b00;
+            dac_sync         <= 2'b00;
+            in_window_sample <= 1'b0;
+        end else begin
+            standby_sync     <= {standby_sync[0], standby};
+            high_sync        <= {high_sync[0], above_high};
+            dac_sync         <= {dac_sync[0], above_dac};
+            in_window_sample <= in_window;
+        end
+
+    assign standby_synced = standby_sync[1];
+    assign high_synced    = high_sync[1];
+    assign dac_synced     = dac_sync[1];
+
+    //--------------------------------------------------------------------------
+    // Registers
+    //--------------------------------------------------------------------------
+    state_t     state_q, state_d;
+    logic       run_q;                           // control enable
+    logic       band_override_q, dac_override_q;
+    logic [2:0] manual_band_q;
+    logic [3:0] manual_dac_q;
+    logic [4:0] ratio_q;
+    logic       lost_lock_q, cal_fail_q, bad_write_q;
+    logic       valid_q, search_request_q;
+    logic [2:0] capture_band_q;
+    logic [3:0] capture_code_q;
+
+    logic       write_control, write_ratio, write_band, write_dac, write_status;
+    logic       write_refused, calibrate, ratio_accepted;
+
+    assign write_control  = write_enable && address == ADDRESS_CONTROL;
+    assign write_ratio    = write_enable && address == ADDRESS_RATIO;
+    assign write_band     = write_enable && address == ADDRESS_BAND;
+    assign write_dac      = write_enable && address == ADDRESS_DAC;
+    assign write_status   = write_enable && address == ADDRESS_STATUS;
+    assign calibrate      = write_control && write_data[1];
+    assign ratio_accepted = write_ratio && write_data[4:0] >= RATIO_MIN
+                            && write_data[4:0] <= RATIO_MAX && write_data[7:5] == 3'b000;
+    assign write_refused  = write_enable && ((write_ratio && !ratio_accepted)
+                            || address == ADDRESS_CAPTURE || address > ADDRESS_CAPTURE);
+
+    always_comb begin
+        case (address)
+            ADDRESS_CONTROL: read_data = {4'b0000, dac_override_q, band_override_q, 1'b0, run_q};
+            ADDRESS_RATIO:   read_data = {3'b000, ratio_q};
+            ADDRESS_BAND:    read_data = {5'b00000, band};
+            ADDRESS_DAC:     read_data = {4'b0000, dac};
+            ADDRESS_STATUS:  read_data = {state_q, bad_write_q, cal_fail_q, lost_lock_q, locked};
+            ADDRESS_CAPTURE: read_data = {valid_q, capture_band_q, capture_code_q};
+            default:         read_data = 8'h00;
+        endcase
+    end
+
+    //--------------------------------------------------------------------------
+    // Sequencer datapath
+    //--------------------------------------------------------------------------
+    logic [10:0] timer_q, timer_d;
+    logic [4:0]  lock_count_q, lock_count_d;
+    logic [2:0]  unlock_count_q, unlock_count_d;
+    logic [5:0]  results_q, results_d;
+    logic [3:0]  agree_q, agree_d;
+    logic [1:0]  last_class_q, last_class_d;
+    logic [1:0]  direction_q, direction_d;
+    logic [1:0]  tries_q, tries_d;
+    logic [1:0]  bit_q, bit_d;
+    logic        waiting_q, waiting_d;
+    logic [2:0]  band_q, band_d;
+    logic [3:0]  dac_q, dac_d;
+    logic [3:0]  code_q, code_d;
+    logic        strobe_q, strobe_d, strobe_late_q, result_q;
+    logic        fail_d, lost_d, valid_d, captured_d;
+
+    logic        off_request, restart_search, checking, strobing;
+    logic [1:0]  result_class;
+    logic        lock_seen, lock_lost;
+    logic [3:0]  agree_next;
+    logic [2:0]  start_band;
+
+    assign off_request    = standby_synced || !run_q;
+    assign restart_search = calibrate || ratio_accepted;
+
+    // a result is the comparator latch two cycles after its strobe
+    always_comb begin
+        if (state_q == ACCEPT_CHECK)
+            result_class = (high_synced || dac_synced) ? ABOVE : INSIDE;
+        else if (high_synced)
+            result_class = ABOVE;
+        else if (!dac_synced)
+            result_class = BELOW;
+        else
+            result_class = INSIDE;
+    end
+
+    assign agree_next = (results_q == 6'd0 || result_class != last_class_q) ? 4'd1 : agree_q + 4'd1;
+    assign lock_seen  = in_window_sample && lock_count_q == LOCK_CYCLES[4:0] - 5'd1;
+    assign lock_lost  = !in_window_sample && unlock_count_q == UNLOCK_CYCLES[2:0] - 3'd1;
+    assign checking   = state_q == WINDOW_CHECK || state_q == ACCEPT_CHECK
+                        || state_q == ACQUIRE_CHECK || state_q == RECOVER;
+    assign start_band = band_override_q ? manual_band_q : BAND_MID;
+
+    always_comb begin
+        state_d        = state_q;
+        timer_d        = (timer_q != 11'd0) ? timer_q - 11'd1 : 11'd0;
+        lock_count_d   = in_window_sample ? lock_count_q + 5'd1 : 5'd0;
+        unlock_count_d = in_window_sample ? 3'd0 : unlock_count_q + 3'd1;
+        results_d      = results_q;
+        agree_d        = agree_q;
+        last_class_d   = last_class_q;
+        direction_d    = direction_q;
+        tries_d        = tries_q;
+        bit_d          = bit_q;
+        waiting_d      = waiting_q;
+        band_d         = band_q;
+        dac_d          = dac_q;
+        code_d         = code_q;
+        strobing       = 1'b0;
+        fail_d         = 1'b0;
+        lost_d         = 1'b0;
+        valid_d        = valid_q;
+        captured_d     = 1'b0;
+
+        // per-check tallies
+        if (checking && result_q) begin
+            results_d    = results_q + 6'd1;
+            agree_d      = agree_next;
+            last_class_d = result_class;
+        end
+
+        case (state_q)
+            // ladder filter settling after reset (S1), everything off
+            SETTLE:
+                if (timer_q == 11'd0) begin
+                    state_d = STANDBY;
+                end
+
+            STANDBY:
+                if (!off_request) begin
+                    state_d = WAKE;
+                    timer_d = WAKE_CYCLES[10:0] - 11'd1;
+                    if (band_override_q)
+                        band_d = manual_band_q;
+                    else if (valid_q && !search_request_q)
+                        band_d = capture_band_q;
+                    else
+                        band_d = BAND_MID;
+                    if (dac_override_q)
+                        dac_d = manual_dac_q;
+                    else if (valid_q && !search_request_q)
+                        dac_d = capture_code_q;
+                    else
+                        dac_d = TAP_PRECHARGE;
+                end
+
+            // enable and precharge; the divider starts on the exit edge
+            WAKE:
+                if (timer_q == 11'd0) begin
+                    if (band_override_q || (valid_q && !search_request_q)) begin
+                        state_d = ACQUIRE;
+                        timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
+                        tries_d = 2'd0;
+                        dac_d   = TAP_LOW;
+                    end else begin
+                        state_d     = DWELL;
+                        timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+                        direction_d = NONE;
+                        band_d      = start_band;
+                        dac_d       = TAP_LOW;
+                    end
+                end
+
+            // band search: settle in the band, then judge the window
+            DWELL:
+                if (timer_q == 11'd0) begin
+                    state_d   = WINDOW_CHECK;
+                    timer_d   = DAC_SETTLE[10:0];
+                    results_d = 6'd0;
+                end
+
+            WINDOW_CHECK: begin
+                strobing = 1'b1;
+                if (result_q && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
+                    // step, or fail on a reversal or an end band
+                    if (result_class == ABOVE ? (band_q == BAND_TOP || direction_q == SLOWER)
+                                              : (band_q == 3'd0 || direction_q == FASTER)) begin
+                        state_d = FAIL;
+                        fail_d  = 1'b1;
+                    end else begin
+                        state_d     = DWELL;
+                        timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+                        direction_d = result_class == ABOVE ? FASTER : SLOWER;
+                        band_d      = result_class == ABOVE ? band_q + 3'd1 : band_q - 3'd1;
+                    end
+                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
+                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                    // inside, or on a window edge within the noise
+                    state_d   = ACCEPT_CHECK;
+                    timer_d   = DAC_SETTLE[10:0];
+                    results_d = 6'd0;
+                    dac_d     = TAP_ACCEPT;
+                end
+            end
+
+            // acceptance rule S4: VCTRL at or below tap 9
+            ACCEPT_CHECK: begin
+                strobing = 1'b1;
+                if (result_q && agree_next == AGREE_STROBES[3:0] && result_class == ABOVE) begin
+                    if (band_q == BAND_TOP || direction_q == SLOWER) begin
+                        state_d = FAIL;
+                        fail_d  = 1'b1;
+                    end else begin
+                        state_d     = DWELL;
+                        timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+                        direction_d = FASTER;
+                        band_d      = band_q + 3'd1;
+                        dac_d       = TAP_LOW;
+                    end
+                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
+                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                    state_d = ACQUIRE;
+                    timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
+                    tries_d = 2'd0;
+                    dac_d   = TAP_LOW;
+                end
+            end
+
+            // lock detection, comparators quiet until a timeout
+            ACQUIRE:
+                if (lock_seen) begin
+                    state_d = CAPTURE;
+                    bit_d   = 2'd3;
+                    code_d  = 4'd0;
+                    dac_d   = 4'b1000;
+                    timer_d = DAC_SETTLE[10:0];
+                    waiting_d = 1'b0;
+                end else if (timer_q == 11'd0) begin
+                    state_d   = ACQUIRE_CHECK;
+                    timer_d   = DAC_SETTLE[10:0];
+                    results_d = 6'd0;
+                    tries_d   = tries_q + 2'd1;
+                end
+
+            ACQUIRE_CHECK: begin
+                strobing = 1'b1;
+                if (lock_seen) begin
+                    state_d   = CAPTURE;
+                    bit_d     = 2'd3;
+                    code_d    = 4'd0;
+                    dac_d     = 4'b1000;
+                    timer_d   = DAC_SETTLE[10:0];
+                    waiting_d = 1'b0;
+                end else if (result_q && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
+                    state_d = DWELL;   // replaced by the search start below
+                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
+                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                    if (tries_q == ACQUIRE_TRIES[1:0]) begin
+                        state_d = DWELL;
+                    end else begin
+                        state_d = ACQUIRE;
+                        timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
+                    end
+                end
+            end
+
+            // 4-step successive search on above_dac, tap below VCTRL
+            CAPTURE:
+                if (lock_lost) begin
+                    state_d = RECOVER;
+                    lost_d  = 1'b1;
+                    timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
+                    results_d = 6'd0;
+                    dac_d   = TAP_LOW;
+                end else if (timer_q == 11'd0 && !waiting_q && !strobe_q && !strobe_late_q) begin
+                    strobing  = 1'b1;
+                    waiting_d = 1'b1;
+                end else if (result_q) begin
+                    waiting_d = 1'b0;
+                    if (dac_synced)
+                        code_d = dac_q;
+                    if (bit_q == 2'd0) begin
+                        state_d    = LOCKED;
+                        dac_d      = dac_synced ? dac_q : code_q;
+                        captured_d = 1'b1;
+                        valid_d    = 1'b1;
+                    end else begin
+                        bit_d   = bit_q - 2'd1;
+                        dac_d   = (dac_synced ? dac_q : code_q) | (4'b0001 << (bit_q - 2'd1));
+                        timer_d = DAC_SETTLE[10:0];
+                    end
+                end
+
+            LOCKED:
+                if (lock_lost) begin
+                    state_d   = RECOVER;
+                    lost_d    = 1'b1;
+                    timer_d   = ACQUIRE_CYCLES[10:0] - 11'd1;
+                    results_d = 6'd0;
+                    dac_d     = TAP_LOW;
+                end
+
+            // lost lock: relock in place, or search when VCTRL has left the window
+            RECOVER: begin
+                strobing = 1'b1;
+                if (lock_seen) begin
+                    state_d   = CAPTURE;
+                    bit_d     = 2'd3;
+                    code_d    = 4'd0;
+                    dac_d     = 4'b1000;
+                    timer_d   = DAC_SETTLE[10:0];
+                    waiting_d = 1'b0;
+                end else if (result_q && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
+                    state_d = DWELL;
+                end else if (timer_q == 11'd0) begin
+                    state_d = DWELL;
+                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
+                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                    results_d = 6'd0;
+                end
+            end
+
+            FAIL: ;
+
+            default: state_d = STANDBY;
+        endcase
+
+        // a search started from acquire or recovery, or by a command
+        if ((state_q == ACQUIRE_CHECK || state_q == RECOVER) && state_d == DWELL) begin
+            direction_d = NONE;
+            band_d      = start_band;
+            dac_d       = TAP_LOW;
+            timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+        end
+
+        if (restart_search && state_q >= DWELL && state_q <= RECOVER) begin
+            state_d     = DWELL;
+            direction_d = NONE;
+            band_d      = start_band;
+            dac_d       = TAP_LOW;
+            timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+            captured_d  = 1'b0;
+            lost_d      = 1'b0;
+            fail_d      = 1'b0;
+        end else if (calibrate && state_q == FAIL) begin
+            state_d = STANDBY;
+        end
+
+        // a manual band replaces the search
+        if (band_override_q && state_d == DWELL) begin
+            state_d = ACQUIRE;
+            band_d  = manual_band_q;
+            timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
+            tries_d = 2'd0;
+        end
+
+        // counters run only where they count, and across a timeout check
+        if (!(state_d == ACQUIRE || state_d == ACQUIRE_CHECK || state_d == RECOVER)
+            || (state_d != state_q && !(state_q == ACQUIRE || state_q == ACQUIRE_CHECK)))
+            lock_count_d = 5'd0;
+        if (!(state_d == CAPTURE || state_d == LOCKED))
+            unlock_count_d = 3'd0;
+        if (lock_count_d > LOCK_CYCLES[4:0])
+            lock_count_d = LOCK_CYCLES[4:0];
+
+        if (off_request && state_q != SETTLE)
+            state_d = STANDBY;
+
+        // a search puts the kept band in doubt
+        if (state_d == DWELL && !(state_q == DWELL || state_q == WINDOW_CHECK || state_q == ACCEPT_CHECK))
+            valid_d = 1'b0;
+        if (fail_d || captured_d)
+            valid_d = captured_d;
+        if (ratio_accepted)
+            valid_d = 1'b0;
+
+        // one strobe every other cycle after the DAC has settled; the timer
+        // of recovery is its time-out, and its DAC was set on entry
+        strobe_d = strobing && state_d == state_q && !strobe_q
+                   && (timer_q == 11'd0 || state_q == RECOVER)
+                   && (state_q != CAPTURE || !waiting_q);
+    end
+
+    //--------------------------------------------------------------------------
+    // State, counters and codes
+    //--------------------------------------------------------------------------
+    always_ff @(posedge reference_clock or negedge resetting_n)
+        if (!resetting_n) begin
+            state_q        <= SETTLE;
+            timer_q        <= SETTLE_CYCLES[10:0] - 11'd1;
+            lock_count_q   <= 5'd0;
+            unlock_count_q <= 3'd0;
+            results_q      <= 6'd0;
+            agree_q        <= 4'd0;
+            last_class_q   <= INSIDE;
+            direction_q    <= NONE;
+            tries_q        <= 2'd0;
+            bit_q          <= 2'd0;
+            waiting_q      <= 1'b0;
+            band_q         <= BAND_MID;
+            dac_q          <= TAP_PRECHARGE;
+            code_q         <= 4'd0;
+            strobe_q       <= 1'b0;
+            strobe_late_q  <= 1'b0;
+            result_q       <= 1'b0;
+            valid_q        <= 1'b0;
+            capture_band_q <= BAND_MID;
+            capture_code_q <= TAP_PRECHARGE;
+        end else begin
+            state_q        <= state_d;
+            timer_q        <= timer_d;
+            lock_count_q   <= lock_count_d;
+            unlock_count_q <= unlock_count_d;
+            results_q      <= results_d;
+            agree_q        <= agree_d;
+            last_class_q   <= last_class_d;
+            direction_q    <= direction_d;
+            tries_q        <= tries_d;
+            bit_q          <= bit_d;
+            waiting_q      <= waiting_d;
+            band_q         <= band_d;
+            dac_q          <= dac_d;
+            code_q         <= code_d;
+            strobe_q       <= strobe_d;
+            // results in flight are dropped on a change of state
+            strobe_late_q  <= strobe_q && state_d == state_q;
+            result_q       <= strobe_late_q && state_d == state_q;
+            valid_q        <= valid_d;
+            if (captured_d) begin
+                capture_band_q <= band_q;
+                capture_code_q <= dac_synced ? dac_q : code_q;
+            end
+        end
+
+    //--------------------------------------------------------------------------
+    // Control and status registers
+    //--------------------------------------------------------------------------
+    always_ff @(posedge reference_clock or negedge resetting_n)
+        if (!resetting_n) begin
+            run_q            <= 1'b1;
+            band_override_q  <= 1'b0;
+            dac_override_q   <= 1'b0;
+            manual_band_q    <= BAND_MID;
+            manual_dac_q     <= TAP_PRECHARGE;
+            ratio_q          <= RATIO_RESET;
+            lost_lock_q      <= 1'b0;
+            cal_fail_q       <= 1'b0;
+            bad_write_q      <= 1'b0;
+            search_request_q <= 1'b0;
+        end else begin
+            if (write_control) begin
+                run_q           <= write_data[0];
+                band_override_q <= write_data[2];
+                dac_override_q  <= write_data[3];
+            end
+            if (write_band)     manual_band_q <= write_data[2:0];
+            if (write_dac)      manual_dac_q  <= write_data[3:0];
+            if (ratio_accepted) ratio_q       <= write_data[4:0];
+
+            if (write_status && write_data[1]) lost_lock_q <= 1'b0;
+            else if (lost_d)                   lost_lock_q <= 1'b1;
+            if (write_status && write_data[3]) bad_write_q <= 1'b0;
+            else if (write_refused)            bad_write_q <= 1'b1;
+
+            if (fail_d)
+                cal_fail_q <= 1'b1;
+            else if (state_d == DWELL && state_q != DWELL)
+                cal_fail_q <= 1'b0;
+
+            // a search is owed after a command or a new ratio, until one starts
+            if (state_d == DWELL && !band_override_q)
+                search_request_q <= 1'b0;
+            else if (restart_search)
+                search_request_q <= 1'b1;
+        end
+
+    //--------------------------------------------------------------------------
+    // Outputs
+    //--------------------------------------------------------------------------
+    logic       enable_q, precharge_q, reset_b_q, locked_q;
+    logic [1:0] r_select_q;
+    logic [4:0] ratio_d;
+
+    assign ratio_d = ratio_accepted ? write_data[4:0] : ratio_q;
+
+    always_ff @(posedge reference_clock or negedge resetting_n)
+        if (!resetting_n) begin
+            enable_q    <= 1'b0;
+            precharge_q <= 1'b0;
+            reset_b_q   <= 1'b0;
+            locked_q    <= 1'b0;
+            r_select_q  <= 2'd3;
+        end else begin
+            enable_q    <= !(state_d == STANDBY || state_d == SETTLE || state_d == FAIL);
+            precharge_q <= state_d == WAKE;
+            reset_b_q   <= !(state_d == STANDBY || state_d == SETTLE || state_d == WAKE || state_d == FAIL);
+            locked_q    <= state_d == CAPTURE || state_d == LOCKED;
+            if (ratio_d >= 5'd16)      r_select_q <= 2'd3;
+            else if (ratio_d >= 5'd14) r_select_q <= 2'd2;
+            else if (ratio_d >= 5'd12) r_select_q <= 2'd1;
+            else                       r_select_q <= 2'd0;
+        end
+
+    assign ratio     = ratio_q;
+    assign band      = band_q;
+    assign dac       = dac_q;
+    assign r_select  = r_select_q;
+    assign enable    = enable_q;
+    assign precharge = precharge_q;
+    assign strobe    = strobe_q;
+    assign reset_b   = reset_b_q;
+    assign locked    = locked_q;
+
+endmodule
