@@ -183,7 +183,6 @@ module pll_control #(
     logic [1:0]  result_class;
     logic        lock_seen, lock_lost;
     logic [3:0]  agree_next;
-    logic [2:0]  start_band;
 
     assign off_request    = standby_synced || !run_q;
     assign restart_search = calibrate || ratio_accepted;
@@ -205,7 +204,8 @@ module pll_control #(
     assign lock_lost  = !in_window_sample && unlock_count_q == UNLOCK_CYCLES[2:0] - 3'd1;
     assign checking   = state_q == WINDOW_CHECK || state_q == ACCEPT_CHECK
                         || state_q == ACQUIRE_CHECK || state_q == RECOVER;
-    assign start_band = band_override_q ? manual_band_q : BAND_MID;
+
+    logic        begin_search, begin_acquire, begin_capture, begin_recover, decided, search_started;
 
     always_comb begin
         state_d        = state_q;
@@ -227,8 +227,13 @@ module pll_control #(
         lost_d         = 1'b0;
         valid_d        = valid_q;
         captured_d     = 1'b0;
+        begin_search   = 1'b0;
+        begin_acquire  = 1'b0;
+        begin_capture  = 1'b0;
+        begin_recover  = 1'b0;
 
-        // per-check tallies
+        // per-check tallies; decided is 8 agreeing strobes, or none in 32
+        decided = result_q && (agree_next == AGREE_STROBES[3:0] || results_q + 6'd1 == DECISION_STROBES[5:0]);
         if (checking && result_q) begin
             results_d    = results_q + 6'd1;
             agree_d      = agree_next;
@@ -238,9 +243,8 @@ module pll_control #(
         case (state_q)
             // ladder filter settling after reset (S1), everything off
             SETTLE:
-                if (timer_q == 11'd0) begin
+                if (timer_q == 11'd0)
                     state_d = STANDBY;
-                end
 
             STANDBY:
                 if (!off_request) begin
@@ -263,18 +267,10 @@ module pll_control #(
             // enable and precharge; the divider starts on the exit edge
             WAKE:
                 if (timer_q == 11'd0) begin
-                    if (band_override_q || (valid_q && !search_request_q)) begin
-                        state_d = ACQUIRE;
-                        timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
-                        tries_d = 2'd0;
-                        dac_d   = TAP_LOW;
-                    end else begin
-                        state_d     = DWELL;
-                        timer_d     = DWELL_CYCLES[10:0] - 11'd1;
-                        direction_d = NONE;
-                        band_d      = start_band;
-                        dac_d       = TAP_LOW;
-                    end
+                    if (band_override_q || (valid_q && !search_request_q))
+                        begin_acquire = 1'b1;
+                    else
+                        begin_search = 1'b1;
                 end
 
             // band search: settle in the band, then judge the window
@@ -287,7 +283,7 @@ module pll_control #(
 
             WINDOW_CHECK: begin
                 strobing = 1'b1;
-                if (result_q && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
+                if (decided && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
                     // step, or fail on a reversal or an end band
                     if (result_class == ABOVE ? (band_q == BAND_TOP || direction_q == SLOWER)
                                               : (band_q == 3'd0 || direction_q == FASTER)) begin
@@ -299,8 +295,7 @@ module pll_control #(
                         direction_d = result_class == ABOVE ? FASTER : SLOWER;
                         band_d      = result_class == ABOVE ? band_q + 3'd1 : band_q - 3'd1;
                     end
-                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
-                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                end else if (decided) begin
                     // inside, or on a window edge within the noise
                     state_d   = ACCEPT_CHECK;
                     timer_d   = DAC_SETTLE[10:0];
@@ -312,7 +307,7 @@ module pll_control #(
             // acceptance rule S4: VCTRL at or below tap 9
             ACCEPT_CHECK: begin
                 strobing = 1'b1;
-                if (result_q && agree_next == AGREE_STROBES[3:0] && result_class == ABOVE) begin
+                if (decided && agree_next == AGREE_STROBES[3:0] && result_class == ABOVE) begin
                     if (band_q == BAND_TOP || direction_q == SLOWER) begin
                         state_d = FAIL;
                         fail_d  = 1'b1;
@@ -323,24 +318,15 @@ module pll_control #(
                         band_d      = band_q + 3'd1;
                         dac_d       = TAP_LOW;
                     end
-                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
-                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
-                    state_d = ACQUIRE;
-                    timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
-                    tries_d = 2'd0;
-                    dac_d   = TAP_LOW;
+                end else if (decided) begin
+                    begin_acquire = 1'b1;
                 end
             end
 
             // lock detection, comparators quiet until a timeout
             ACQUIRE:
                 if (lock_seen) begin
-                    state_d = CAPTURE;
-                    bit_d   = 2'd3;
-                    code_d  = 4'd0;
-                    dac_d   = 4'b1000;
-                    timer_d = DAC_SETTLE[10:0];
-                    waiting_d = 1'b0;
+                    begin_capture = 1'b1;
                 end else if (timer_q == 11'd0) begin
                     state_d   = ACQUIRE_CHECK;
                     timer_d   = DAC_SETTLE[10:0];
@@ -348,21 +334,16 @@ module pll_control #(
                     tries_d   = tries_q + 2'd1;
                 end
 
+            // timeout: search if VCTRL is out of window, else wait again
             ACQUIRE_CHECK: begin
                 strobing = 1'b1;
                 if (lock_seen) begin
-                    state_d   = CAPTURE;
-                    bit_d     = 2'd3;
-                    code_d    = 4'd0;
-                    dac_d     = 4'b1000;
-                    timer_d   = DAC_SETTLE[10:0];
-                    waiting_d = 1'b0;
-                end else if (result_q && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
-                    state_d = DWELL;   // replaced by the search start below
-                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
-                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                    begin_capture = 1'b1;
+                end else if (decided && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
+                    begin_search = 1'b1;
+                end else if (decided) begin
                     if (tries_q == ACQUIRE_TRIES[1:0]) begin
-                        state_d = DWELL;
+                        begin_search = 1'b1;
                     end else begin
                         state_d = ACQUIRE;
                         timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
@@ -373,11 +354,7 @@ module pll_control #(
             // 4-step successive search on above_dac, tap below VCTRL
             CAPTURE:
                 if (lock_lost) begin
-                    state_d = RECOVER;
-                    lost_d  = 1'b1;
-                    timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
-                    results_d = 6'd0;
-                    dac_d   = TAP_LOW;
+                    begin_recover = 1'b1;
                 end else if (timer_q == 11'd0 && !waiting_q && !strobe_q && !strobe_late_q) begin
                     strobing  = 1'b1;
                     waiting_d = 1'b1;
@@ -389,7 +366,6 @@ module pll_control #(
                         state_d    = LOCKED;
                         dac_d      = dac_synced ? dac_q : code_q;
                         captured_d = 1'b1;
-                        valid_d    = 1'b1;
                     end else begin
                         bit_d   = bit_q - 2'd1;
                         dac_d   = (dac_synced ? dac_q : code_q) | (4'b0001 << (bit_q - 2'd1));
@@ -398,66 +374,73 @@ module pll_control #(
                 end
 
             LOCKED:
-                if (lock_lost) begin
-                    state_d   = RECOVER;
-                    lost_d    = 1'b1;
-                    timer_d   = ACQUIRE_CYCLES[10:0] - 11'd1;
-                    results_d = 6'd0;
-                    dac_d     = TAP_LOW;
-                end
+                if (lock_lost)
+                    begin_recover = 1'b1;
 
             // lost lock: relock in place, or search when VCTRL has left the window
             RECOVER: begin
                 strobing = 1'b1;
-                if (lock_seen) begin
-                    state_d   = CAPTURE;
-                    bit_d     = 2'd3;
-                    code_d    = 4'd0;
-                    dac_d     = 4'b1000;
-                    timer_d   = DAC_SETTLE[10:0];
-                    waiting_d = 1'b0;
-                end else if (result_q && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
-                    state_d = DWELL;
-                end else if (timer_q == 11'd0) begin
-                    state_d = DWELL;
-                end else if (result_q && (agree_next == AGREE_STROBES[3:0]
-                                          || results_q + 6'd1 == DECISION_STROBES[5:0])) begin
+                if (lock_seen)
+                    begin_capture = 1'b1;
+                else if (decided && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE)
+                    begin_search = 1'b1;
+                else if (timer_q == 11'd0)
+                    begin_search = 1'b1;
+                else if (decided)
                     results_d = 6'd0;
-                end
             end
 
-            FAIL: ;
+            FAIL:
+                if (calibrate)
+                    state_d = STANDBY;
 
             default: state_d = STANDBY;
         endcase
 
-        // a search started from acquire or recovery, or by a command
-        if ((state_q == ACQUIRE_CHECK || state_q == RECOVER) && state_d == DWELL) begin
-            direction_d = NONE;
-            band_d      = start_band;
-            dac_d       = TAP_LOW;
-            timer_d     = DWELL_CYCLES[10:0] - 11'd1;
-        end
-
+        // commands restart a running search or loop
         if (restart_search && state_q >= DWELL && state_q <= RECOVER) begin
-            state_d     = DWELL;
-            direction_d = NONE;
-            band_d      = start_band;
-            dac_d       = TAP_LOW;
-            timer_d     = DWELL_CYCLES[10:0] - 11'd1;
-            captured_d  = 1'b0;
-            lost_d      = 1'b0;
-            fail_d      = 1'b0;
-        end else if (calibrate && state_q == FAIL) begin
-            state_d = STANDBY;
+            begin_search  = 1'b1;
+            begin_acquire = 1'b0;
+            begin_capture = 1'b0;
+            begin_recover = 1'b0;
+            captured_d    = 1'b0;
+            fail_d        = 1'b0;
         end
 
         // a manual band replaces the search
-        if (band_override_q && state_d == DWELL) begin
+        if (begin_search && band_override_q) begin
+            begin_search  = 1'b0;
+            begin_acquire = 1'b1;
+            band_d        = manual_band_q;
+        end
+
+        if (begin_search) begin
+            state_d     = DWELL;
+            timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+            direction_d = NONE;
+            band_d      = BAND_MID;
+            dac_d       = TAP_LOW;
+        end
+        if (begin_acquire) begin
             state_d = ACQUIRE;
-            band_d  = manual_band_q;
             timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
             tries_d = 2'd0;
+            dac_d   = TAP_LOW;
+        end
+        if (begin_capture) begin
+            state_d   = CAPTURE;
+            timer_d   = DAC_SETTLE[10:0];
+            bit_d     = 2'd3;
+            code_d    = 4'd0;
+            dac_d     = 4'b1000;
+            waiting_d = 1'b0;
+        end
+        if (begin_recover) begin
+            state_d   = RECOVER;
+            timer_d   = ACQUIRE_CYCLES[10:0] - 11'd1;
+            results_d = 6'd0;
+            dac_d     = TAP_LOW;
+            lost_d    = 1'b1;
         end
 
         // counters run only where they count, and across a timeout check
@@ -473,7 +456,8 @@ module pll_control #(
             state_d = STANDBY;
 
         // a search puts the kept band in doubt
-        if (state_d == DWELL && !(state_q == DWELL || state_q == WINDOW_CHECK || state_q == ACCEPT_CHECK))
+        search_started = begin_search && state_d == DWELL;
+        if (search_started)
             valid_d = 1'b0;
         if (fail_d || captured_d)
             valid_d = captured_d;
@@ -570,11 +554,11 @@ module pll_control #(
 
             if (fail_d)
                 cal_fail_q <= 1'b1;
-            else if (state_d == DWELL && state_q != DWELL)
+            else if (search_started)
                 cal_fail_q <= 1'b0;
 
             // a search is owed after a command or a new ratio, until one starts
-            if (state_d == DWELL && !band_override_q)
+            if (search_started)
                 search_request_q <= 1'b0;
             else if (restart_search)
                 search_request_q <= 1'b1;
