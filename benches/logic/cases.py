@@ -5,7 +5,8 @@ from dataclasses import replace
 
 import cocotb
 
-from harness import ACQUIRE_CYCLES, BAND, CAPTURE, CONTROL, DAC, RATIO, SETTLE_CYCLES, STATES, STATUS, Harness
+from harness import (ACQUIRE_CYCLES, BAND, CAPTURE, CONTROL, DAC, PERIOD_NS, RATIO, SETTLE_CYCLES, STATES, STATUS,
+                     Harness)
 from model.plant import DRIFT_SLOWING, PLANT_CORNERS, TAP_ACCEPT, TAP_HIGH, TAP_LOW
 
 TIMEOUT_US = 2000
@@ -26,8 +27,10 @@ async def wait_locked(h, limit=LOCK_LIMIT):
 # Lock, frequency, acceptance and capture after a search at one ratio
 async def check_lock(h, ratio, label=""):
     mark = h.cycle
-    h.check(f"{label}locks", await wait_locked(h), f"state {h.state}")
+    locked = await wait_locked(h)
     record = h.last
+    h.check(f"{label}locks", locked, f"band {record.band}, VCTRL {h.plant.vctrl:.3f} V, "
+            f"{(h.cycle - mark) * PERIOD_NS * 1e-3:.2f} us, state {h.state}")
     h.check(f"{label}frequency at N x 50 MHz", abs(h.plant.frequency_error(ratio)) < FREQUENCY_TOLERANCE,
             f"{h.plant.frequency / 1e6:.2f} MHz")
     h.check(f"{label}r_select follows N", record.r_select == r_select_for(ratio), record.r_select)
@@ -85,6 +88,26 @@ async def lock_n14(dut):
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def lock_n18(dut):
     await lock_at(dut, 18)
+
+
+async def lock_range(dut, corner):
+    h = Harness(dut, f"lock_range_{corner}", PLANT_CORNERS[corner])
+    await h.start()
+    for ratio in (10, 18):
+        await h.reset()
+        await h.write(RATIO, ratio)
+        await check_lock(h, ratio, f"N = {ratio}: ")
+    h.finish()
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def lock_range_ss_hot(dut):
+    await lock_range(dut, "ss_hot")
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def lock_range_ff_cold(dut):
+    await lock_range(dut, "ff_cold")
 
 
 #------------------------------------------------------------------------------
