@@ -114,6 +114,18 @@ class Harness:
                  if any(record.strobe for record in records[index:index + DWELL_CYCLES])]
         self.check("no decision within 64 cycles of a band change", not early, early[:5])
 
+        # each step one band, faster above tap 12 or tap 9, slower below tap 5
+        wrong = []
+        for index in range(1, len(records)):
+            before, after = records[index - 1], records[index]
+            if before.state not in (STATES["WINDOW_CHECK"], STATES["ACCEPT_CHECK"]) or after.band == before.band:
+                continue
+            cycle, state, dac, above_high, above_dac = [result for result in self.results if result[0] < after.cycle][-1]
+            faster = above_high or (state == STATES["ACCEPT_CHECK"] and above_dac)
+            if after.band - before.band != (1 if faster else -1):
+                wrong.append((after.cycle, before.band, after.band))
+        self.check("search steps one band towards the target", not wrong, wrong[:5])
+
     #--------------------------------------------------------------------------
     # Cycle loop
     #--------------------------------------------------------------------------
