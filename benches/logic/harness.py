@@ -5,6 +5,7 @@ import json
 import os
 from dataclasses import dataclass
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
@@ -120,7 +121,8 @@ class Harness:
             before, after = records[index - 1], records[index]
             if before.state not in (STATES["WINDOW_CHECK"], STATES["ACCEPT_CHECK"]) or after.band == before.band:
                 continue
-            cycle, state, dac, above_high, above_dac = [result for result in self.results if result[0] < after.cycle][-1]
+            earlier = [result for result in self.results if result[0] < after.cycle]
+            _, state, _, above_high, above_dac = earlier[-1]
             faster = above_high or (state == STATES["ACCEPT_CHECK"] and above_dac)
             if after.band - before.band != (1 if faster else -1):
                 wrong.append((after.cycle, before.band, after.band))
@@ -137,7 +139,6 @@ class Harness:
         dut.write_data.value = 0
         dut.reset_n.value = 0
         Clock(dut.reference_clock, PERIOD_NS, unit="ns").start()
-        import cocotb
         cocotb.start_soon(self.loop())
         await self.cycles(reset_cycles)
         dut.reset_n.value = 1
