@@ -319,6 +319,11 @@ top's single net of the same name and number (``ratio[0]`` drives
      - 1
      - lock detect
 
+in_window is not synchronised, because the pfd launches it from a kit
+flip-flop on the falling reference edge, half a period before the logic
+samples it. The stock flow must therefore constrain it as an input that
+arrives 10 ns plus the pfd's clock-to-output delay after the rising edge.
+
 After reset the outputs are ratio 18, band 4, r_select 3, dac 7, and enable,
 precharge, strobe, reset_b and locked low. A write in the two cycles after
 reset_n rises is lost, because the logic is still held in reset by the
