@@ -49,7 +49,8 @@ precharged voltage.
 
 The precharge code is the captured code when a valid capture is kept and no
 search is owed, and tap 7, the middle of the acceptance range, otherwise. The
-band at wake is the captured band, or band 4 for a search.
+band at wake is the captured band, or band 4 for a search. The overrides of
+the control register replace either with the band and dac registers.
 
 2.2 Band search
 ---------------
