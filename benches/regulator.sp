@@ -1,74 +1,127 @@
-* regulator supply rejection and control response, small signal
+* regulator bench: supply rejection and control response with VCTRL as in lock
 *------------------------------------------------------------------------------
-* regulator.sp  supply rejection and control response of the regulator
+* regulator.sp  supply rejection and control response at both window taps
 *------------------------------------------------------------------------------
-* .ac linearises vco at its operating point, where the ring is frozen at its
-* metastable point. The frozen ring draws far less than the running ring's
-* average, which would starve the replica input pair, so iload makes up the
-* difference: a short transient of two rings alone at VCTRL +- step gives the
-* running average and r_vco first. The small signal stays the frozen ring's.
-* regulator_tones.sp checks the same rejection with the ring running.
+* VCTRL is the loop filter node, with the charge pump enabled and idle as in
+* lock (up and down inactive, ratio 18, filter setting for N = 16 to 18). The
+* loop holds VCTRL's DC level through the phase detector, which acts at its
+* bandwidth; here a 1 Gohm resistor from a bench source stands in for that DC
+* action only. It is 200 times the impedance of C1 at 1 kHz, so it has no
+* effect from 1 kHz up. The source is trimmed so that VCTRL sits at the tap
+* despite the pump's leakage.
+*
+* .ac linearises vco with its ring frozen at the metastable point. A Norton
+* make-up from regulator_ring.sp (a current and a resistor on VREG) gives the
+* operating point the running ring's average current and r_vco.
+*
+* The .op prints the lumped figures of the supply equation. The bias cell,
+* and the filter with the pump and their own bias cell, then run alone on
+* their own supply for the equation's inputs from outside the regulator.
 .include header.spice
 .include cells.spice
+.include regulator_ring.inc
 
-.param vcontrol = 1.19
-.param step     = 0.025
-.param code0    = 1
-.param code1    = 0
-.param code2    = 1
+*------------------------------------------------------------------------------
+* Parameters
+*------------------------------------------------------------------------------
+.param tap_low  = {0.57 * vdd}
+.param tap_high = {0.71 * vdd}
+.param hold     = 1g
+.csparam target_low  = {tap_low}
+.csparam target_high = {tap_high}
 
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xdut vctrl band0 band1 band2 enable bias osc osc_b vreg vdd 0 vco
+* regulated ring with its neighbours as in lock, at one tap
+.subckt regulator_tap vctrl vreg vdd vss band=5 makeup_current=0 makeup_resistance=1e12
+xdut    vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss vco
+xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
+cclk_out clk_out vss 200f
+cclk_div clk_div vss 10f
+xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
+xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
++ charge_pump
+xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
+* running ring's average, Norton make-up of the frozen ring
+iload   vreg vss dc {makeup_current}
+rload   vreg vss {makeup_resistance}
+* logic inputs from the logic supply through 1k: enabled, pump idle, N = 18
+renable    vdd enable 1k
+rup        up vss 1k
+rup_b      vdd up_b 1k
+rdown      down vss 1k
+rdown_b    vdd down_b 1k
+rratio0    ratio0 vss 1k
+rratio1    vdd ratio1 1k
+rratio2    ratio2 vss 1k
+rratio3    ratio3 vss 1k
+rratio4    vdd ratio4 1k
+rselect0   vdd r_select0 1k
+rselect1   vdd r_select1 1k
+rprecharge precharge vss 1k
+* band bits, an open pull-up or pull-down where the bit is the other value
+rband0_up   vdd band0 {1k + (1 - (band - 2 * floor(band / 2))) * 1e12}
+rband0_down band0 vss {1k + (band - 2 * floor(band / 2)) * 1e12}
+rband1_up   vdd band1 {1k + (1 - (floor(band / 2) - 2 * floor(band / 4))) * 1e12}
+rband1_down band1 vss {1k + (floor(band / 2) - 2 * floor(band / 4)) * 1e12}
+rband2_up   vdd band2 {1k + (1 - floor(band / 4)) * 1e12}
+rband2_down band2 vss {1k + floor(band / 4) * 1e12}
+.ends regulator_tap
 
-* bias cell, with the other blocks' outputs left open
-xbias enable i_pump bias i_comparator i_buffer vdd 0 bias
+xlow  vctrl_low  vreg_low  vdd 0 regulator_tap band={band_low}
++ makeup_current={makeup_current_low} makeup_resistance={makeup_resistance_low}
+xhigh vctrl_high vreg_high vdd 0 regulator_tap band={band_high}
++ makeup_current={makeup_current_high} makeup_resistance={makeup_resistance_high}
 
-* next stage, with the fabric load and the divider input
-xbuffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
-cclk_out clk_out 0 200f
-cclk_div clk_div 0 10f
+* Outside the regulator, alone: the bias cell into its held regulator
+* output, and at each tap the filter with the idle pump and its own bias cell
+* into a held VCTRL. Each runs from its own supply source.
+xalone_bias alone_enable alone_unused_pump alone_bias alone_unused_comparator
++ alone_unused_buffer alone_vdd 0 bias
+renable_alone alone_vdd alone_enable 1k
 
-* running-current make-up, set by the control block
-iload vreg 0 dc 0
+.subckt neighbours vctrl vdd vss
+xbias   enable i_pump i_regulator i_comparator i_buffer vdd vss bias
+xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
++ charge_pump
+xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
+* regulator bias input, diode voltage at 10 uA
+rregulator i_regulator vss 60k
+renable    vdd enable 1k
+rup        up vss 1k
+rup_b      vdd up_b 1k
+rdown      down vss 1k
+rdown_b    vdd down_b 1k
+rratio0    ratio0 vss 1k
+rratio1    vdd ratio1 1k
+rratio2    ratio2 vss 1k
+rratio3    ratio3 vss 1k
+rratio4    vdd ratio4 1k
+rselect0   vdd r_select0 1k
+rselect1   vdd r_select1 1k
+rprecharge precharge vss 1k
+.ends neighbours
 
-* frozen ring and buffer alone on an ideal VREG, for their admittance
-xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring
-xprobe_buffer probe_osc probe_osc_b probe enable probe_clk probe_div vdd 0 output_buffer
-cprobe_clk    probe_clk 0 200f
-cprobe_div    probe_div 0 10f
-vprobe        probe 0 dc {vcontrol} ac 0
-
-* running rings and buffers alone on ideal VREG steps, for r_vco
-xlow         low band0 band1 band2 start low_osc low_osc_b vdd 0 ring
-xlow_buffer  low_osc low_osc_b low start low_clk low_div vdd 0 output_buffer
-clow_clk     low_clk 0 200f
-clow_div     low_div 0 10f
-vlow         low 0 dc {vcontrol - step}
-xhigh        high band0 band1 band2 start high_osc high_osc_b vdd 0 ring
-xhigh_buffer high_osc high_osc_b high start high_clk high_div vdd 0 output_buffer
-chigh_clk    high_clk 0 200f
-chigh_div    high_div 0 10f
-vhigh        high 0 dc {vcontrol + step}
+xalone_low  alone_vctrl_low  alone_vdd 0 neighbours
+xalone_high alone_vctrl_high alone_vdd 0 neighbours
 
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
-vsupply  vdd 0 dc {vdd} ac 0
-vcontrol control_source 0 dc {vcontrol} ac 0
-rcontrol control_source vctrl 10k
-cfilter  vctrl 0 30p
-venable  enable_source 0 dc {vdd}
-renable  enable_source enable 1k
-vstart   start_source 0 pwl(0 0 1n 0 1.1n {vdd})
-rstart   start_source start 1k
-vband0   band0_source 0 dc {code0 * vdd}
-rband0   band0_source band0 1k
-vband1   band1_source 0 dc {code1 * vdd}
-rband1   band1_source band1 1k
-vband2   band2_source 0 dc {code2 * vdd}
-rband2   band2_source band2 1k
+vsupply    vdd 0 dc {vdd} ac 0
+vhold_low  hold_low 0 dc {tap_low}
+rhold_low  hold_low vctrl_low {hold}
+vhold_high hold_high 0 dc {tap_high}
+rhold_high hold_high vctrl_high {hold}
+* analysis stimulus only, open at DC
+iinject_low  0 vctrl_low dc 0 ac 0
+iinject_high 0 vctrl_high dc 0 ac 0
+
+valone_supply     alone_vdd 0 dc {vdd} ac 0
+valone_bias       alone_bias 0 dc 0.6 ac 0
+valone_vctrl_low  alone_vctrl_low 0 dc {tap_low} ac 0
+valone_vctrl_high alone_vctrl_high 0 dc {tap_high} ac 0
 
 *------------------------------------------------------------------------------
 * Analysis
@@ -77,231 +130,201 @@ rband2   band2_source band2 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
 
-* running ring average over whole cycles
-tran 20p 40n 0 20p
-let threshold  = @vprobe[dc] / 2
-let step_value = (@vhigh[dc] - @vlow[dc]) / 2
-meas tran low_first  when v(low_osc)=$&threshold  rise=4
-meas tran low_last   when v(low_osc)=$&threshold  rise=20
-meas tran high_first when v(high_osc)=$&threshold rise=4
-meas tran high_last  when v(high_osc)=$&threshold rise=20
-meas tran low_current  avg i(vlow)  from=$&low_first  to=$&low_last
-meas tran high_current avg i(vhigh) from=$&high_first to=$&high_last
-* frozen ring current, then the make-up
+* VCTRL trimmed onto the taps against the pump's leakage
 op
-let running_current    = -(tran1.low_current + tran1.high_current) / 2
-let running_resistance = 2 * tran1.step_value / (tran1.low_current - tran1.high_current)
-let ring_mhz           = 32e-6 / (tran1.high_last - tran1.high_first + tran1.low_last - tran1.low_first)
-let frozen_current     = -i(vprobe)
-let load_makeup        = running_current - frozen_current
-print running_current running_resistance ring_mhz frozen_current load_makeup
-alter iload dc = $&load_makeup
-op
+foreach pass 1 2
+  foreach side low high
+    let trimmed = @vhold_{$side}[dc] + target_{$side} - v(vctrl_{$side})
+    alter vhold_{$side} dc = $&trimmed
+  end
+  op
+end
+foreach side low high
+  let vctrl_level = v(vctrl_{$side})
+  let vreg_level = v(vreg_{$side})
+  let replica_level = v(x{$side}.xdut.xregulator.replica)
+  let gate_level = v(x{$side}.xdut.xregulator.gate)
+  let bias_level = v(x{$side}.bias)
+  let hold_offset = @vhold_{$side}[dc] - vctrl_level
+  echo "vctrl_$side = $&vctrl_level"
+  echo "vreg_$side = $&vreg_level"
+  echo "replica_$side = $&replica_level"
+  echo "gate_$side = $&gate_level"
+  echo "bias_$side = $&bias_level"
+  echo "hold_offset_$side = $&hold_offset"
+end
+let bias_level = v(xlow.bias)
+set bias_held = $&bias_level
+echo "* VCTRL hold sources trimmed by regulator.sp" > regulator_hold.inc
+let hold_low = @vhold_low[dc]
+let hold_high = @vhold_high[dc]
+echo ".param hold_low = $&hold_low hold_high = $&hold_high" >> regulator_hold.inc
+let vctrl_held_low = v(vctrl_low)
+let vctrl_held_high = v(vctrl_high)
+set vctrl_low_held = $&vctrl_held_low
+set vctrl_high_held = $&vctrl_held_high
 
-* operating point for the equation
-let v_vreg       = v(vreg)
-let v_replica    = v(xdut.xregulator.replica)
-let m7_id        = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
-let gate_wire    = @c.xdut.xregulator.cw1[capacitance]
-let replica_wire = @c.xdut.xregulator.cw2[capacitance]
-let control_resistance = @rcontrol[resistance]
-let control_cap  = @cfilter[capacitance]
-print v_vreg v_replica m7_id gate_wire replica_wire control_resistance control_cap
-* m1
-let m1_gm       = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let m1_gds      = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[gds]
-let m1_gmbs     = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let m1_cgs      = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[cgs]
-let m1_cgd      = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[cgd]
-let m1_cgb      = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[cgb]
-let m1_cgso     = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[cgso]
-let m1_cgdo     = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[cgdo]
-let m1_cgbo     = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[cgbo]
-let m1_capbd    = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let m1_capbs    = @m.xdut.xregulator.xm1.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print m1_gm m1_gds m1_gmbs m1_cgs m1_cgd m1_cgb m1_cgso m1_cgdo m1_cgbo m1_capbd m1_capbs
-* m2
-let m2_gm       = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let m2_gds      = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
-let m2_gmbs     = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let m2_cgs      = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[cgs]
-let m2_cgd      = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[cgd]
-let m2_cgb      = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[cgb]
-let m2_cgso     = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[cgso]
-let m2_cgdo     = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[cgdo]
-let m2_cgbo     = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[cgbo]
-let m2_capbd    = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let m2_capbs    = @m.xdut.xregulator.xm2.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print m2_gm m2_gds m2_gmbs m2_cgs m2_cgd m2_cgb m2_cgso m2_cgdo m2_cgbo m2_capbd m2_capbs
-* m3
-let m3_gm       = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
-let m3_gds      = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[gds]
-let m3_gmbs     = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let m3_cgs      = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[cgs]
-let m3_cgd      = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[cgd]
-let m3_cgb      = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[cgb]
-let m3_cgso     = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[cgso]
-let m3_cgdo     = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[cgdo]
-let m3_cgbo     = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[cgbo]
-let m3_capbd    = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let m3_capbs    = @m.xdut.xregulator.xm3.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print m3_gm m3_gds m3_gmbs m3_cgs m3_cgd m3_cgb m3_cgso m3_cgdo m3_cgbo m3_capbd m3_capbs
-* m4
-let m4_gm       = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[gm]
-let m4_gds      = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
-let m4_gmbs     = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let m4_cgs      = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs]
-let m4_cgd      = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd]
-let m4_cgb      = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[cgb]
-let m4_cgso     = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso]
-let m4_cgdo     = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
-let m4_cgbo     = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[cgbo]
-let m4_capbd    = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let m4_capbs    = @m.xdut.xregulator.xm4.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print m4_gm m4_gds m4_gmbs m4_cgs m4_cgd m4_cgb m4_cgso m4_cgdo m4_cgbo m4_capbd m4_capbs
-* m5
-let m5_gm       = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
-let m5_gds      = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
-let m5_gmbs     = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-let m5_cgs      = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[cgs]
-let m5_cgd      = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[cgd]
-let m5_cgb      = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[cgb]
-let m5_cgso     = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[cgso]
-let m5_cgdo     = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[cgdo]
-let m5_cgbo     = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[cgbo]
-let m5_capbd    = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let m5_capbs    = @m.xdut.xregulator.xm5.msky130_fd_pr__pfet_01v8_lvt[capbs]
-print m5_gm m5_gds m5_gmbs m5_cgs m5_cgd m5_cgb m5_cgso m5_cgdo m5_cgbo m5_capbd m5_capbs
-* m6
-let m6_gm       = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
-let m6_gds      = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[gds]
-let m6_gmbs     = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-let m6_cgs      = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[cgs]
-let m6_cgd      = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[cgd]
-let m6_cgb      = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[cgb]
-let m6_cgso     = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[cgso]
-let m6_cgdo     = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[cgdo]
-let m6_cgbo     = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[cgbo]
-let m6_capbd    = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let m6_capbs    = @m.xdut.xregulator.xm6.msky130_fd_pr__pfet_01v8_lvt[capbs]
-print m6_gm m6_gds m6_gmbs m6_cgs m6_cgd m6_cgb m6_cgso m6_cgdo m6_cgbo m6_capbd m6_capbs
-* m7
-let m7_gm       = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[gm]
-let m7_gds      = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[gds]
-let m7_gmbs     = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-let m7_cgs      = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[cgs]
-let m7_cgd      = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[cgd]
-let m7_cgb      = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[cgb]
-let m7_cgso     = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[cgso]
-let m7_cgdo     = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[cgdo]
-let m7_cgbo     = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[cgbo]
-let m7_capbd    = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let m7_capbs    = @m.xdut.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[capbs]
-print m7_gm m7_gds m7_gmbs m7_cgs m7_cgd m7_cgb m7_cgso m7_cgdo m7_cgbo m7_capbd m7_capbs
-* m8
-let m8_gm       = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[gm]
-let m8_gds      = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[gds]
-let m8_gmbs     = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-let m8_cgs      = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[cgs]
-let m8_cgd      = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[cgd]
-let m8_cgb      = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[cgb]
-let m8_cgso     = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[cgso]
-let m8_cgdo     = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[cgdo]
-let m8_cgbo     = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[cgbo]
-let m8_capbd    = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let m8_capbs    = @m.xdut.xregulator.xm8.msky130_fd_pr__pfet_01v8_lvt[capbs]
-print m8_gm m8_gds m8_gmbs m8_cgs m8_cgd m8_cgb m8_cgso m8_cgdo m8_cgbo m8_capbd m8_capbs
-* m9
-let m9_gm       = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]
-let m9_gds      = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[gds]
-let m9_gmbs     = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let m9_cgs      = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[cgs]
-let m9_cgd      = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[cgd]
-let m9_cgb      = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[cgb]
-let m9_cgso     = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[cgso]
-let m9_cgdo     = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[cgdo]
-let m9_cgbo     = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[cgbo]
-let m9_capbd    = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let m9_capbs    = @m.xdut.xregulator.xm9.msky130_fd_pr__nfet_01v8_lvt[capbs]
-print m9_gm m9_gds m9_gmbs m9_cgs m9_cgd m9_cgb m9_cgso m9_cgdo m9_cgbo m9_capbd m9_capbs
-* m10
-let m10_gm      = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[gm]
-let m10_gds     = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[gds]
-let m10_gmbs    = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[gmbs]
-let m10_cgs     = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[cgs]
-let m10_cgd     = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[cgd]
-let m10_cgb     = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[cgb]
-let m10_cgso    = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[cgso]
-let m10_cgdo    = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[cgdo]
-let m10_cgbo    = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[cgbo]
-let m10_capbd   = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[capbd]
-let m10_capbs   = @m.xdut.xregulator.xm10.msky130_fd_pr__nfet_01v8[capbs]
-print m10_gm m10_gds m10_gmbs m10_cgs m10_cgd m10_cgb m10_cgso m10_cgdo m10_cgbo m10_capbd m10_capbs
-* m12
-let m12_gm      = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[gm]
-let m12_gds     = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[gds]
-let m12_gmbs    = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[gmbs]
-let m12_cgs     = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[cgs]
-let m12_cgd     = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[cgd]
-let m12_cgb     = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[cgb]
-let m12_cgso    = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[cgso]
-let m12_cgdo    = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[cgdo]
-let m12_cgbo    = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[cgbo]
-let m12_capbd   = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[capbd]
-let m12_capbs   = @m.xdut.xregulator.xm12.msky130_fd_pr__nfet_01v8[capbs]
-print m12_gm m12_gds m12_gmbs m12_cgs m12_cgd m12_cgb m12_cgso m12_cgdo m12_cgbo m12_capbd m12_capbs
-* m13
-let m13_gm      = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[gm]
-let m13_gds     = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[gds]
-let m13_gmbs    = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[gmbs]
-let m13_cgs     = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[cgs]
-let m13_cgd     = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[cgd]
-let m13_cgb     = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[cgb]
-let m13_cgso    = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[cgso]
-let m13_cgdo    = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[cgdo]
-let m13_cgbo    = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[cgbo]
-let m13_capbd   = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[capbd]
-let m13_capbs   = @m.xdut.xregulator.xm13.msky130_fd_pr__nfet_01v8[capbs]
-print m13_gm m13_gds m13_gmbs m13_cgs m13_cgd m13_cgb m13_cgso m13_cgdo m13_cgbo m13_capbd m13_capbs
-* m14
-let m14_gm      = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[gm]
-let m14_gds     = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[gds]
-let m14_gmbs    = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[gmbs]
-let m14_cgs     = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[cgs]
-let m14_cgd     = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[cgd]
-let m14_cgb     = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[cgb]
-let m14_cgso    = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[cgso]
-let m14_cgdo    = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[cgdo]
-let m14_cgbo    = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[cgbo]
-let m14_capbd   = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[capbd]
-let m14_capbs   = @m.xdut.xregulator.xm14.msky130_fd_pr__pfet_01v8[capbs]
-print m14_gm m14_gds m14_gmbs m14_cgs m14_cgd m14_cgb m14_cgso m14_cgdo m14_cgbo m14_capbd m14_capbs
+* Lumped figures of the supply equation. BSIM4's cgs, cgd and cgb are
+* intrinsic and negative; the overlaps come separately.
+foreach side low high
+  set path = x{$side}.xdut.xregulator
+  foreach device m1 m2 m3 m4 m9
+    set model = msky130_fd_pr__nfet_01v8_lvt
+    let {$device}_gm   = @m.{$path}.x{$device}.{$model}[gm]
+    let {$device}_gds  = @m.{$path}.x{$device}.{$model}[gds]
+    let {$device}_gmbs = @m.{$path}.x{$device}.{$model}[gmbs]
+    let {$device}_cgs  = @m.{$path}.x{$device}.{$model}[cgso] - @m.{$path}.x{$device}.{$model}[cgs]
+    let {$device}_cgd  = @m.{$path}.x{$device}.{$model}[cgdo] - @m.{$path}.x{$device}.{$model}[cgd]
+    let {$device}_cgb  = @m.{$path}.x{$device}.{$model}[cgbo] - @m.{$path}.x{$device}.{$model}[cgb]
+    let {$device}_cdb  = @m.{$path}.x{$device}.{$model}[capbd]
+  end
+  foreach device m5 m6 m7 m8
+    set model = msky130_fd_pr__pfet_01v8_lvt
+    let {$device}_gm   = @m.{$path}.x{$device}.{$model}[gm]
+    let {$device}_gds  = @m.{$path}.x{$device}.{$model}[gds]
+    let {$device}_cgs  = @m.{$path}.x{$device}.{$model}[cgso] - @m.{$path}.x{$device}.{$model}[cgs]
+    let {$device}_cgd  = @m.{$path}.x{$device}.{$model}[cgdo] - @m.{$path}.x{$device}.{$model}[cgd]
+    let {$device}_cgb  = @m.{$path}.x{$device}.{$model}[cgbo] - @m.{$path}.x{$device}.{$model}[cgb]
+    let {$device}_cdb  = @m.{$path}.x{$device}.{$model}[capbd]
+  end
+  foreach device m10 m11 m12 m13 m15
+    set model = msky130_fd_pr__nfet_01v8
+    let {$device}_gm   = @m.{$path}.x{$device}.{$model}[gm]
+    let {$device}_gds  = @m.{$path}.x{$device}.{$model}[gds]
+    let {$device}_cgs  = @m.{$path}.x{$device}.{$model}[cgso] - @m.{$path}.x{$device}.{$model}[cgs]
+    let {$device}_cgd  = @m.{$path}.x{$device}.{$model}[cgdo] - @m.{$path}.x{$device}.{$model}[cgd]
+    let {$device}_cgb  = @m.{$path}.x{$device}.{$model}[cgbo] - @m.{$path}.x{$device}.{$model}[cgb]
+    let {$device}_cdb  = @m.{$path}.x{$device}.{$model}[capbd]
+  end
+  set model = msky130_fd_pr__pfet_01v8
+  let m14_gds = @m.{$path}.xm14.{$model}[gds]
+  let m14_cgd = @m.{$path}.xm14.{$model}[cgdo] - @m.{$path}.xm14.{$model}[cgd]
+  let m14_cdb = @m.{$path}.xm14.{$model}[capbd]
 
-* supply to VREG
+  * amplifier: input gm, replica weight k, output conductance G1
+  let gm_amplifier   = m2_gm + m4_gm
+  let replica_weight = m4_gm / gm_amplifier
+  let g_amplifier    = m2_gds + m4_gds + m6_gds + m14_gds
+
+  * Supply and bias feed of the amplifier output, X held on VDD. Each pair's
+  * tail moves with VDD through the drains' gds, and with the bias through
+  * the tail's gm. Unequal drain voltages leave the two halves of a pair
+  * with unequal gds and gm, and the mirror returns (1 + mirror_error) of its
+  * diode's current, so both drives leave a current in X.
+  let mirror_error = (m6_gm - m5_gm - m5_gds - m1_gds - m3_gds) / (m5_gm + m5_gds)
+  let g_feed = 0
+  let g_bias_feed = 0
+  foreach pair 1 2
+    if $pair = 1
+      let diode_gds = m1_gds
+      let output_gds = m2_gds
+      let diode_source = m1_gm + m1_gmbs + m1_gds
+      let output_source = m2_gm + m2_gmbs + m2_gds
+      let tail_gm = m12_gm
+      let tail_gds = m12_gds
+    else
+      let diode_gds = m3_gds
+      let output_gds = m4_gds
+      let diode_source = m3_gm + m3_gmbs + m3_gds
+      let output_source = m4_gm + m4_gmbs + m4_gds
+      let tail_gm = m13_gm
+      let tail_gds = m13_gds
+    end
+    let tail_load = diode_source + output_source + tail_gds
+    let tail_move = (diode_gds + output_gds) / tail_load
+    let difference = diode_gds - output_gds - (diode_source - output_source) * tail_move
+    let common = tail_gds * tail_move
+    let g_feed = g_feed + difference + mirror_error * (common + difference) / 2
+    let tail_move = -tail_gm / tail_load
+    let difference = -(diode_source - output_source) * tail_move
+    let common = -(diode_source + output_source) * tail_move
+    let g_bias_feed = g_bias_feed + difference + mirror_error * (common + difference) / 2
+  end
+
+  * gate node X: to ground, to VCTRL, and to VDD (pass gates, mirror output, pull-up)
+  let c_x         = @c.{$path}.cw1[capacitance] + m2_cdb + m4_cdb
+  let c_x_control = m2_cgd + m4_cgd
+  let c_gs        = m7_cgs + m7_cgb + m8_cgs + m8_cgb + m6_cdb + m6_cgd + m14_cdb + m14_cgd
+
+  * pass device and its 1/M replica
+  let gm_pass          = m7_gm
+  let g_pass           = m7_gds
+  let c_gd             = m7_cgd
+  let c_db             = m7_cdb
+  let gm_replica_pass  = m8_gm
+  let g_replica_pass   = m8_gds
+  let c_replica_gd     = m8_cgd
+  let c_replica_db     = m8_cdb
+  let replica_ratio    = m7_gm / m8_gm
+  let g_replica_load   = m9_gm + m9_gds
+  let c_replica        = @c.{$path}.cw2[capacitance] + m9_cgs + m9_cgb + m9_cdb + m3_cgs + m3_cgb + m3_cgd
+
+  * VREG without the ring: C_decap, main input gate, wire
+  let c_load = m10_cgs + m10_cgd + m10_cgb + m1_cgs + m1_cgb + m1_cgd + @c.x{$side}.xdut.cw_vreg[capacitance]
+  let c_decap = m10_cgs + m10_cgd + m10_cgb
+
+  * bias node: diode, tails' gates, standby switch
+  let g_bias  = m11_gm + m11_gds + m15_gds
+  let c_bias  = m11_cgs + m11_cgb + m11_cdb + m12_cgs + m12_cgb + m12_cgd + m13_cgs + m13_cgb + m13_cgd + m15_cdb
+
+  * VCTRL side of the input pairs; their sources follow VCTRL in band
+  let c_control = m2_cgb + m4_cgb
+
+  foreach figure gm_amplifier replica_weight g_amplifier mirror_error g_feed g_bias_feed c_x c_x_control c_gs gm_pass g_pass c_gd c_db gm_replica_pass g_replica_pass c_replica_gd c_replica_db replica_ratio g_replica_load c_replica c_load c_decap g_bias c_bias c_control
+    let value = {$figure}
+    echo "{$figure}_$side = $&value"
+  end
+  let decap_vth = @m.{$path}.xm10.msky130_fd_pr__nfet_01v8[vth]
+  let decap_overdrive = @m.{$path}.xm10.msky130_fd_pr__nfet_01v8[vgs] - decap_vth
+  echo "decap_overdrive_$side = $&decap_overdrive"
+end
+
+* supply to VREG at both taps
 alter vsupply ac = 1
 ac dec 20 1k 100meg
-let supply_db  = db(v(vreg) / v(vdd))
-let supply_deg = 180 / pi * cph(v(vreg) / v(vdd))
-let bias_real  = real(v(bias) / v(vdd))
-let bias_imag  = imag(v(bias) / v(vdd))
-wrdata regulator_supply.dat supply_db supply_deg bias_real bias_imag
-
-* VCTRL to VREG
+foreach side low high
+  let supply_db  = db(v(vreg_{$side}))
+  let supply_deg = 180 / pi * cph(v(vreg_{$side}))
+  let vctrl_db   = db(v(vctrl_{$side}))
+  wrdata regulator_supply_{$side}.dat supply_db supply_deg vctrl_db
+end
 alter vsupply ac = 0
-alter vcontrol ac = 1
-ac dec 20 1k 1g
-let control_db  = db(v(vreg) / v(vctrl))
-let control_deg = 180 / pi * cph(v(vreg) / v(vctrl))
-wrdata regulator_control.dat control_db control_deg
 
-* frozen ring and buffer admittance
-alter vcontrol ac = 0
-alter vprobe ac = 1
+* VCTRL to VREG at both taps
+alter iinject_low ac = 1
+alter iinject_high ac = 1
+ac dec 20 1k 1g
+foreach side low high
+  let control_db  = db(v(vreg_{$side}) / v(vctrl_{$side}))
+  let control_deg = 180 / pi * cph(v(vreg_{$side}) / v(vctrl_{$side}))
+  wrdata regulator_control_{$side}.dat control_db control_deg
+end
+alter iinject_low ac = 0
+alter iinject_high ac = 0
+
+* outside the regulator: bias feed, VCTRL feed and filter admittance
+alter valone_bias dc = $bias_held
+alter valone_vctrl_low dc = $vctrl_low_held
+alter valone_vctrl_high dc = $vctrl_high_held
+alter valone_supply ac = 1
 ac dec 20 1k 100meg
-let ring_real = real(-i(vprobe) / v(probe))
-let ring_imag = imag(-i(vprobe) / v(probe))
-wrdata regulator_ring.dat ring_real ring_imag
+let bias_feed_real = real(i(valone_bias))
+let bias_feed_imag = imag(i(valone_bias))
+wrdata regulator_bias_feed.dat bias_feed_real bias_feed_imag
+foreach side low high
+  let control_feed_real = real(i(valone_vctrl_{$side}))
+  let control_feed_imag = imag(i(valone_vctrl_{$side}))
+  wrdata regulator_control_feed_{$side}.dat control_feed_real control_feed_imag
+end
+alter valone_supply ac = 0
+alter valone_vctrl_low ac = 1
+alter valone_vctrl_high ac = 1
+ac dec 20 1k 100meg
+foreach side low high
+  let filter_real = real(-i(valone_vctrl_{$side}))
+  let filter_imag = imag(-i(valone_vctrl_{$side}))
+  wrdata regulator_filter_{$side}.dat filter_real filter_imag
+end
 .endc
 .end

@@ -11,13 +11,16 @@ from model import regulator as equation
 
 BAND = (1e3, 100e6)
 TONES = (20e6, 100e6)
-WINDOW = 200e-9
+SETTLE = 40e-9
+WINDOW = 100e-9
+TAPS = {"low": "tap5", "high": "tap12"}
 
-DEVICE_FIGURES = ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
-OPERATING_POINT = [
-    "running_current", "running_resistance", "load_makeup",
-    "v_vreg", "v_replica", "gate_wire", "replica_wire", "control_resistance", "control_cap",
-] + [f"{device}_{figure}" for device in equation.TOPOLOGY for figure in DEVICE_FIGURES]
+RING_FIGURES = ("band", "ring_mhz", "running_current", "r_vco", "frozen_current", "frozen_conductance")
+LEVELS = ("vctrl", "vreg", "replica", "gate", "bias", "hold_offset", "decap_overdrive")
+LUMPED = ("gm_amplifier", "replica_weight", "g_amplifier", "mirror_error", "g_feed", "g_bias_feed", "c_x",
+          "c_x_control", "c_gs", "gm_pass", "g_pass", "c_gd", "c_db", "gm_replica_pass", "g_replica_pass",
+          "c_replica_gd", "c_replica_db", "replica_ratio", "g_replica_load", "c_replica", "c_load", "c_decap",
+          "g_bias", "c_bias", "c_control")
 
 
 # Worst of a range
@@ -59,43 +62,65 @@ def phase_lag_deg(frequency, phase_deg, at):
 
 
 # Tone amplitude over whole periods
-def tone_amplitude(time, value, tone, window=WINDOW):
-    """Complex amplitude of one tone in the last window of a transient, resampled uniformly."""
+def tone_amplitude(time, value, tone, start=SETTLE, window=WINDOW):
+    """Complex amplitude of one tone over a Hann window of whole periods from start, resampled uniformly.
+
+    The Hann window leaves neither DC nor a tone on another whole-period bin in
+    the result, and it keeps the ring's own ripple far above the tones out.
+    """
     time = np.asarray(time, dtype=float)
-    if time[-1] - time[0] < window:
-        raise MeasureError(f"transient of {time[-1] - time[0]:g} s is shorter than the {window:g} s window")
-    points = int(round(window * tone)) * 200
-    uniform = np.linspace(time[-1] - window, time[-1], points, endpoint=False)
+    if time[0] > start or time[-1] < start + window * (1 - 1e-9):
+        raise MeasureError(f"transient of {time[0]:g} to {time[-1]:g} s does not hold {start:g} to "
+                           f"{start + window:g} s")
+    periods = window * tone
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 2:
+        raise MeasureError(f"the {window:g} s window does not hold whole periods of {tone:g} Hz")
+    points = int(round(periods)) * 400
+    uniform = start + window * np.arange(points) / points
     sampled = np.interp(uniform, time, value)
-    return 2.0 * np.mean(sampled * np.exp(-2j * np.pi * tone * uniform))
+    weight = 1 - np.cos(2 * np.pi * np.arange(points) / points)
+    return 2.0 * np.mean(sampled * weight * np.exp(-2j * np.pi * tone * uniform)) / np.mean(weight)
 
 
-def ripple_ratio_db(time, output, supply, tone, window=WINDOW):
+def ripple_ratio_db(time, output, supply, tone, start=SETTLE, window=WINDOW):
     """Output tone over supply tone, in dB."""
-    supply_amplitude = abs(tone_amplitude(time, supply, tone, window))
+    supply_amplitude = abs(tone_amplitude(time, supply, tone, start, window))
     if supply_amplitude == 0:
         raise MeasureError(f"no supply tone at {tone:g} Hz")
-    return 20 * np.log10(abs(tone_amplitude(time, output, tone, window)) / supply_amplitude)
+    return 20 * np.log10(abs(tone_amplitude(time, output, tone, start, window)) / supply_amplitude)
 
 
-# Equation parameters from the operating point
+# Inputs from the blocks around the regulator
+def complex_response(data, name):
+    return data[f"{name}_real"] + 1j * data[f"{name}_imag"]
+
+
 def ring_capacitance(ring):
     """Frozen ring's capacitance seen from VREG, from its admittance below 1 MHz."""
     frequency = ring["frequency"]
     low = frequency <= 1e6
     if low.sum() < 2:
         raise MeasureError("ring admittance has no points below 1 MHz")
-    return float(np.median(ring["ring_imag"][low] / (2 * np.pi * frequency[low])))
+    return float(np.median(ring["admittance_imag"][low] / (2 * np.pi * frequency[low])))
 
 
-def regulator_parameters(op, ring_cap):
-    """The equation's elements from the bench's own operating point and the running ring's r_vco."""
-    if op["running_resistance"] <= 0 or op["control_resistance"] <= 0:
-        raise MeasureError("ring or control source resistance is not positive")
-    return equation.from_operating_point(
-        op, load_conductance=1 / op["running_resistance"], load_cap=ring_cap,
-        control_conductance=1 / op["control_resistance"], control_cap=op["control_cap"],
-        wires=[("gate", op["gate_wire"]), ("replica", op["replica_wire"])])
+def same_grid(reference, *others):
+    """Check that every response was swept on the reference frequencies."""
+    for other in others:
+        if other.shape != reference.shape or not np.allclose(other, reference, rtol=1e-9):
+            raise MeasureError("block responses were not swept on the supply sweep's frequencies")
+
+
+def regulator_model(figures, ring_figures, ring, side):
+    """The closed form's figures at one tap, the ring's C and r_vco added to the regulator's own."""
+    resistance = ring_figures[f"r_vco_{side}"]
+    if resistance <= 0:
+        raise MeasureError(f"r_vco at the {side} tap is not positive")
+    try:
+        return equation.Regulator.from_figures(figures, f"_{side}", g_vco=1 / resistance,
+                                               c_load=figures[f"c_load_{side}"] + ring_capacitance(ring))
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def equation_error_db(frequency, measured_db, model_db, low=BAND[0], high=BAND[1]):
@@ -106,43 +131,99 @@ def equation_error_db(frequency, measured_db, model_db, low=BAND[0], high=BAND[1
 
 def measure(folder):
     folder = pathlib.Path(folder)
-    op = read_figures(folder / "regulator.log", OPERATING_POINT)
-    supply = read_wrdata(folder / "regulator_supply.dat")
-    control = read_wrdata(folder / "regulator_control.dat")
-    ring = read_wrdata(folder / "regulator_ring.dat")
+    names = [f"{name}_{side}" for side in TAPS for name in RING_FIGURES]
+    ring_figures = read_figures(folder / "regulator_ring.log", names)
+    names = [f"{name}_{side}" for side in TAPS for name in LEVELS + LUMPED]
+    op = read_figures(folder / "regulator.log", names)
+    bias = read_wrdata(folder / "regulator_bias_feed.dat")
     tones = read_wrdata(folder / "regulator_tones.dat")
+    time = tones["time"]
 
     figures = {}
-    figures["psr_db"], psr_frequency = worst_db(supply["frequency"], supply["supply_db"])
-    figures["psr_mhz"] = psr_frequency / 1e6
-    figures["psr_20mhz_db"] = value_at(supply["frequency"], supply["supply_db"], 20e6)
-    figures["vctrl_pole_mhz"] = pole_frequency(control["frequency"], control["control_db"]) / 1e6
-    figures["vctrl_phase_deg_2p5mhz"] = phase_lag_deg(control["frequency"], control["control_deg"], 2.5e6)
+    for side, tap in TAPS.items():
+        supply = read_wrdata(folder / f"regulator_supply_{side}.dat")
+        control = read_wrdata(folder / f"regulator_control_{side}.dat")
+        ring = read_wrdata(folder / f"regulator_ring_{side}.dat")
+        ring_feed = read_wrdata(folder / f"regulator_ring_feed_{side}.dat")
+        control_feed = read_wrdata(folder / f"regulator_control_feed_{side}.dat")
+        filter_admittance = read_wrdata(folder / f"regulator_filter_{side}.dat")
+        frequency = supply["frequency"]
+        same_grid(frequency, ring["frequency"], ring_feed["frequency"], control_feed["frequency"],
+                  filter_admittance["frequency"], bias["frequency"])
 
-    time = tones["time"]
-    edges = crossings(time, tones["v(osc)"], 0.5 * np.mean(tones["v(vreg)"][time >= time[-1] - WINDOW]))
-    edges = edges[edges >= time[-1] - WINDOW]
-    if len(edges) < 20:
-        raise MeasureError(f"ring ran {len(edges)} cycles in the tone window, so it is not running")
-    figures["tones_ring_mhz"] = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
-    for tone in TONES:
-        figures[f"ripple_{tone / 1e6:.0f}mhz_db"] = ripple_ratio_db(time, tones["v(vreg)"], tones["v(vdd)"], tone)
+        # .ac with the frozen ring and its make-up
+        psr, psr_frequency = worst_db(frequency, supply["supply_db"])
+        figures[f"psr_db_{tap}"] = psr
+        figures[f"psr_mhz_{tap}"] = psr_frequency / 1e6
+        figures[f"psr_20mhz_db_{tap}"] = value_at(frequency, supply["supply_db"], 20e6)
+        figures[f"vctrl_20mhz_db_{tap}"] = value_at(frequency, supply["vctrl_db"], 20e6)
+        figures[f"vctrl_pole_mhz_{tap}"] = pole_frequency(control["frequency"], control["control_db"]) / 1e6
+        figures[f"vctrl_phase_deg_2p5mhz_{tap}"] = phase_lag_deg(control["frequency"], control["control_deg"],
+                                                                 2.5e6)
 
-    parameters = regulator_parameters(op, ring_capacitance(ring))
-    bias = supply["bias_real"] + 1j * supply["bias_imag"]
-    model_db = 20 * np.log10(np.abs(equation.supply_gain(parameters, supply["frequency"], bias)))
-    figures["equation_error_db"], _ = equation_error_db(supply["frequency"], supply["supply_db"], model_db)
-    sweep = np.logspace(3, 10, 701)
-    crossover, margin = equation.phase_margin(sweep, equation.loop_gain(parameters, sweep))
-    figures["model_crossover_mhz"] = crossover / 1e6
-    figures["model_phase_margin_deg"] = margin
-    figures["replica_weight"] = parameters.replica_weight
-    figures["r_vco_ohm"] = op["running_resistance"]
-    figures["r_vco_frozen_ohm"] = 1 / ring["ring_real"][0]
-    figures["ring_current_ma"] = op["running_current"] * 1e3
-    figures["load_makeup_ma"] = op["load_makeup"] * 1e3
-    figures["replica_offset_mv"] = (op["v_replica"] - op["v_vreg"]) * 1e3
+        # running ring, tones on the supply
+        window = time >= SETTLE
+        edges = crossings(time, tones[f"v(osc_{side})"], 0.5 * np.mean(tones[f"v(vreg_{side})"][window]))
+        edges = edges[edges >= SETTLE]
+        if len(edges) < 20:
+            raise MeasureError(f"the ring at the {side} tap ran {len(edges)} cycles in the tone window")
+        figures[f"tones_ring_mhz_{tap}"] = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+        for tone in TONES:
+            figures[f"ripple_{tone / 1e6:.0f}mhz_db_{tap}"] = ripple_ratio_db(time, tones[f"v(vreg_{side})"],
+                                                                             tones["v(vdd)"], tone)
+        gap = abs(figures[f"psr_20mhz_db_{tap}"] - figures[f"ripple_20mhz_db_{tap}"])
+        figures[f"frozen_running_gap_db_{tap}"] = gap
+
+        # closed form
+        parameters = regulator_model(op, ring_figures, ring, side)
+        model = equation.supply_gain(parameters, frequency,
+                                     bias_feed=complex_response(bias, "bias_feed"),
+                                     control_feed=complex_response(control_feed, "control_feed"),
+                                     control_admittance=complex_response(filter_admittance, "filter"),
+                                     ring_feed=complex_response(ring_feed, "feed"))
+        model_db = 20 * np.log10(np.abs(model))
+        figures[f"equation_error_db_{tap}"], _ = equation_error_db(frequency, supply["supply_db"], model_db)
+        figures[f"equation_psr_db_{tap}"], _ = worst_db(frequency, model_db)
+        sweep = np.logspace(3, 10, 701)
+        control_model = 20 * np.log10(np.abs(equation.control_gain(parameters, sweep)))
+        figures[f"equation_vctrl_pole_mhz_{tap}"] = pole_frequency(sweep, control_model) / 1e6
+        crossover, margin = equation.phase_margin(sweep, equation.loop_gain(parameters, sweep))
+        figures[f"model_crossover_mhz_{tap}"] = crossover / 1e6
+        figures[f"model_phase_margin_deg_{tap}"] = margin
+
+        figures[f"replica_weight_{tap}"] = parameters.replica_weight
+        figures[f"r_vco_ohm_{tap}"] = ring_figures[f"r_vco_{side}"]
+        figures[f"band_{tap}"] = ring_figures[f"band_{side}"]
+        figures[f"ring_mhz_{tap}"] = ring_figures[f"ring_mhz_{side}"]
+        figures[f"vctrl_v_{tap}"] = op[f"vctrl_{side}"]
+        figures[f"replica_offset_mv_{tap}"] = (op[f"replica_{side}"] - op[f"vreg_{side}"]) * 1e3
+        figures[f"decap_pf_{tap}"] = op[f"c_decap_{side}"] * 1e12
+        figures[f"decap_overdrive_v_{tap}"] = op[f"decap_overdrive_{side}"]
+
+    figures.update(worst_of_taps(figures))
     return figures
+
+
+def worst_of_taps(figures, taps=tuple(TAPS.values())):
+    """The judged and summary figures, each the worst over the taps.
+
+    psr_db is the .ac worst from 1 kHz to 100 MHz. The frozen ring stands in
+    for the running one only as far as the tones show, so a running-ring
+    ripple above it counts instead.
+    """
+    def each(name):
+        return [figures[f"{name}_{tap}"] for tap in taps]
+
+    rejection = [max(ac, *running) for ac, *running in
+                 zip(each("psr_db"), each("ripple_20mhz_db"), each("ripple_100mhz_db"))]
+    return {
+        "psr_db": max(rejection),
+        "equation_error_db": max(each("equation_error_db")),
+        "vctrl_pole_mhz": min(each("vctrl_pole_mhz")),
+        "vctrl_phase_deg_2p5mhz": max(each("vctrl_phase_deg_2p5mhz")),
+        "frozen_running_gap_db": max(each("frozen_running_gap_db")),
+        "model_phase_margin_deg": min(each("model_phase_margin_deg")),
+    }
 
 
 def main(argv):

@@ -1,204 +1,164 @@
 #------------------------------------------------------------------------------
-# regulator.py  parasitic-aware small-signal equations of the regulator
+# regulator.py  closed-form supply and control transfer of the regulator
 #------------------------------------------------------------------------------
-"""Supply and control transfer of the replica-compensated regulator.
+"""Supply and control transfer of the replica-compensated regulator in closed form.
 
-The plain regulator follows Heo and Jeong, "An Analysis of a VCO Voltage
-Regulator for Reducing the Effect of Power Supply Noise", Eq. (1) and (2),
-which keep the pass device's C_GS5 and C_GD5 and the amplifier output
-capacitance C_X (plain_supply_gain). The replica loop of their Eq. (3) to (5)
-adds the replica node with its 1/M pass device, load and C_rep, and the
-amplifier sums a main and a replica input pair into one mirror, which sets
-the weight k.
+The equations are those of Heo and Jeong, "An Analysis of a VCO Voltage
+Regulator for Reducing the Effect of Power Supply Noise". Eq. (1) and (2) give
+the plain regulator with the pass device's C_GS5, C_GD5 and the output
+capacitance C_X. Eq. (3) to (5) add the replica loop, in which the amplifier
+drives the gate X from (1 - k) VREG + k V_replica and a 1/M replica of the pass
+device drives a small C_rep. Here each stage of Eq. (3) keeps the parasitics of
+Eq. (1), and the replica stage keeps its own gm and g_o, because its drain sits
+at another voltage than VREG.
 
-The regulator is solved by nodal analysis, one KCL row per node and
-frequency, with every transistor of the amplifier kept: the low-frequency
-rejection is a small difference of large terms, which a lumped
-A_a = gm1/G1 misses by several dB. In the terms of Eq. (1), C_GS5 is the
-pass gates' capacitance to their sources and wells, C_GD5 their capacitance
-to the drains, C_X what the amplifier output sees to ground, and C_L the
-decoupling MOS capacitor with the ring's own capacitance.
+Eq. (1) refers all of G1 to VDD, so that X follows the supply exactly. In the
+circuit it does not: the amplifier output carries a supply current of its own
+(g_feed, the mirror output's supply feedthrough) and a current from the bias
+cell's ripple (g_bias_feed). The low-frequency rejection is the pass device's
+g_o less gm times the gate's overshoot of VDD, a small difference of large
+terms, so the equation adds both currents at X (see supply_gain).
+
+The regulator enters only as lumped figures from its operating point
+(Regulator). The blocks around it enter as the Norton currents and
+admittances of their own analyses: the bias cell's feed into the bias node,
+the filter and pump's feed into VCTRL with their admittance, and the ring's
+feed into VREG.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass, fields
 
 import numpy as np
-
-# Driven nodes: the supply, the control source behind its resistance, the bias
-# cell's output (the tails' gate), ground and the loop-cut test source
-KNOWN = ("vdd", "control", "bias", "ground", "test")
-
-# Transistors of the regulator: drain, gate, source, body (schematic names in brackets)
-TOPOLOGY = {
-    "m1": ("mirror", "vreg", "tail_main", "ground"),            # main pair, VREG side
-    "m2": ("gate", "vctrl", "tail_main", "ground"),             # main pair, VCTRL side
-    "m3": ("mirror", "replica", "tail_replica", "ground"),      # replica pair, replica side
-    "m4": ("gate", "vctrl", "tail_replica", "ground"),          # replica pair, VCTRL side
-    "m5": ("mirror", "mirror", "vdd", "vdd"),                   # mirror diode
-    "m6": ("gate", "mirror", "vdd", "vdd"),                     # mirror output onto X
-    "m7": ("vreg", "gate", "vdd", "vdd"),                       # pass device
-    "m8": ("replica", "gate", "vdd", "vdd"),                    # 1/M replica pass device
-    "m9": ("replica", "replica", "ground", "ground"),           # replica load
-    "m10": ("ground", "vreg", "ground", "ground"),              # C_decap
-    "m12": ("tail_main", "bias", "ground", "ground"),           # main tail
-    "m13": ("tail_replica", "bias", "ground", "ground"),        # replica tail
-    "m14": ("gate", "ground", "vdd", "vdd"),                    # standby pull-up, gate on enable
-}
-
-
-@dataclass(frozen=True)
-class Device:
-    """Small-signal transistor: transconductances and reciprocal capacitances between its terminals."""
-
-    drain: str
-    gate: str
-    source: str
-    body: str
-    gm: float = 0.0
-    gds: float = 0.0
-    gmbs: float = 0.0
-    cgs: float = 0.0
-    cgd: float = 0.0
-    cgb: float = 0.0
-    cdb: float = 0.0
-    csb: float = 0.0
 
 
 @dataclass(frozen=True)
 class Regulator:
-    """Transistors plus two-terminal elements (node, node, value)."""
+    """Lumped small-signal figures of the regulator at one operating point (SI units)."""
 
-    devices: dict
-    conductances: list = field(default_factory=list)
-    capacitors: list = field(default_factory=list)
-    transconductances: list = field(default_factory=list)   # (into, plus, minus, gm)
+    gm_amplifier: float       # gm1, input transconductance into X, both pairs
+    replica_weight: float     # k, the replica pair's share of gm1
+    g_amplifier: float        # G1, output conductance at X
+    g_feed: float             # supply current into X per volt, X held on VDD
+    g_bias_feed: float        # current into X per volt of bias-node ripple
+    c_x: float                # C_X, X to ground
+    c_x_control: float        # X to VCTRL, the input pairs' C_GD
+    c_gs: float               # C_GS5, X to VDD: pass gates, mirror output, pull-up
+    gm_pass: float            # gm5
+    g_pass: float             # g_o5
+    c_gd: float               # C_GD5, X to VREG
+    c_db: float               # pass device drain to its well on VDD
+    gm_replica_pass: float    # gm of the 1/M replica pass device
+    g_replica_pass: float     # its g_o
+    c_replica_gd: float       # its C_GD
+    c_replica_db: float       # its drain to well
+    g_replica_load: float     # replica load conductance
+    c_replica: float          # C_rep, replica node to ground
+    g_vco: float              # 1/r_vco of the running ring
+    c_load: float             # C_L: C_decap, ring and input gate on VREG
+    g_bias: float             # bias node conductance (diode)
+    c_bias: float             # bias node capacitance
+    c_control: float          # VCTRL to ground through the input gates
 
-    @property
-    def replica_weight(self):
-        """k, the replica pair's share of the amplifier transconductance."""
-        return self.devices["m4"].gm / (self.devices["m2"].gm + self.devices["m4"].gm)
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if not np.isfinite(value):
+                raise ValueError(f"{item.name} is not finite")
+        for name in ("gm_amplifier", "g_amplifier", "gm_pass", "g_pass", "g_vco", "c_load", "g_bias",
+                     "g_replica_load", "gm_replica_pass"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name} must be positive")
+        if not 0 <= self.replica_weight < 1:
+            raise ValueError("replica_weight must lie in [0, 1)")
 
-    def nodes(self):
-        """Unknown nodes, in order of first appearance."""
-        found = []
-        terminals = [(d.drain, d.gate, d.source, d.body) for d in self.devices.values()]
-        terminals += [element[:2] for element in self.conductances + self.capacitors]
-        terminals += [element[:3] for element in self.transconductances]
-        for group in terminals:
-            for node in group:
-                if node not in KNOWN and node not in found:
-                    found.append(node)
-        return found
+    @classmethod
+    def from_figures(cls, figures, suffix="", **extra):
+        """Build from printed figures named NAME + suffix, with the rest given as keywords."""
+        values = {}
+        missing = []
+        for item in fields(cls):
+            if item.name in extra:
+                values[item.name] = float(extra[item.name])
+            elif item.name + suffix in figures:
+                values[item.name] = float(figures[item.name + suffix])
+            else:
+                missing.append(item.name + suffix)
+        if missing:
+            raise ValueError(f"figures lack {', '.join(missing)}")
+        return cls(**values)
 
 
-def from_operating_point(op, load_conductance, load_cap, control_conductance, control_cap, wires):
-    """The regulator of TOPOLOGY from per-device operating-point figures.
+def _stages(p, s):
+    """Main and replica output stages and the amplifier weights, each as in Eq. (3) with Eq. (1)'s parasitics.
 
-    op maps "m7_gm" and the like to ngspice's BSIM4 values, whose intrinsic
-    capacitances cgs, cgd and cgb are negative off-diagonal terms and exclude
-    the overlaps cgso, cgdo and cgbo. The ring is load_conductance (1/r_vco)
-    and load_cap, the control source is a conductance and capacitance to
-    ground, and wires are (node, capacitance) loads to ground.
+    With X' the gate voltage less VDD:
+      VREG      = S(s) VDD - A_o(s) X'          S = (g_o5 + s(C_GD + C_DB)) / Y_L
+      V_replica = S_rep(s) VDD - A_o,rep(s) X'
+      X'        = w(s) VREG + w_rep(s) V_replica + (terms driven from outside)
+    where w = (gm1 (1 - k) + s C_GD) / Y_X is A_a(s)(1 - k) with the feedforward through C_GD.
     """
-    missing = [f"{name}_{key}" for name in TOPOLOGY for key in ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso",
-                                                               "cgdo", "cgbo", "capbd", "capbs")
-               if f"{name}_{key}" not in op]
-    if missing:
-        raise ValueError(f"operating point lacks {', '.join(missing)}")
-    devices = {}
-    for name, (drain, gate, source, body) in TOPOLOGY.items():
-        value = {key: float(op[f"{name}_{key}"]) for key in
-                 ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")}
-        devices[name] = Device(drain, gate, source, body, gm=value["gm"], gds=value["gds"], gmbs=value["gmbs"],
-                               cgs=value["cgso"] - value["cgs"], cgd=value["cgdo"] - value["cgd"],
-                               cgb=value["cgbo"] - value["cgb"], cdb=value["capbd"], csb=value["capbs"])
-    for device in devices.values():
-        for key in ("gm", "gds", "cgs", "cgd", "cgb", "cdb", "csb"):
-            if not np.isfinite(getattr(device, key)):
-                raise ValueError(f"operating point gives a non-finite {key}")
-    capacitors = [("vreg", "ground", load_cap), ("vctrl", "ground", control_cap)]
-    capacitors += [(node, "ground", value) for node, value in wires]
-    conductances = [("vreg", "ground", load_conductance), ("vctrl", "control", control_conductance)]
-    return Regulator(devices, conductances, capacitors)
+    load = p.g_pass + p.g_vco + s * (p.c_load + p.c_gd + p.c_db)
+    supply = (p.g_pass + s * (p.c_gd + p.c_db)) / load
+    output = (p.gm_pass - s * p.c_gd) / load
+
+    replica_load = p.g_replica_pass + p.g_replica_load + s * (p.c_replica + p.c_replica_gd + p.c_replica_db)
+    replica_supply = (p.g_replica_pass + s * (p.c_replica_gd + p.c_replica_db)) / replica_load
+    replica_output = (p.gm_replica_pass - s * p.c_replica_gd) / replica_load
+
+    gate = p.g_amplifier + s * (p.c_x + p.c_x_control + p.c_gs + p.c_gd + p.c_replica_gd)
+    weight = (p.gm_amplifier * (1 - p.replica_weight) + s * p.c_gd) / gate
+    replica_weight = (p.gm_amplifier * p.replica_weight + s * p.c_replica_gd) / gate
+    return supply, output, replica_supply, replica_output, gate, weight, replica_weight
 
 
-# Nodal analysis
-class _Network:
-    """Y v = i over the unknown nodes, one matrix per frequency."""
+def supply_gain(p, frequency, bias_feed=0.0, control_feed=0.0, control_admittance=np.inf, ring_feed=0.0):
+    """VREG/VDD at each frequency in Hz, complex.
 
-    def __init__(self, nodes, s, known):
-        self.nodes = nodes
-        self.s = s
-        self.known = known
-        self.matrix = np.zeros((s.size, len(nodes), len(nodes)), dtype=complex)
-        self.source = np.zeros((s.size, len(nodes)), dtype=complex)
-
-    def current(self, start, end, admittance, plus, minus):
-        """An element carrying admittance * (v_plus - v_minus) from node start to node end."""
-        for node, leaving in ((start, 1.0), (end, -1.0)):
-            if node in KNOWN:
-                continue
-            row = self.nodes.index(node)
-            for control, sign in ((plus, 1.0), (minus, -1.0)):
-                if control in KNOWN:
-                    self.source[:, row] -= leaving * sign * admittance * self.known[control]
-                else:
-                    self.matrix[:, row, self.nodes.index(control)] += leaving * sign * admittance
-
-    def admittance(self, a, b, y):
-        self.current(a, b, y, a, b)
-
-    def transistor(self, device, gate):
-        """Drain-to-source current gm v_gs + gds v_ds + gmbs v_bs, for either polarity, and its capacitances."""
-        d, s, b = device.drain, device.source, device.body
-        self.current(d, s, device.gm, gate, s)
-        self.current(d, s, device.gds, d, s)
-        self.current(d, s, device.gmbs, b, s)
-        for a, z, c in ((gate, s, device.cgs), (gate, d, device.cgd), (gate, b, device.cgb),
-                        (d, b, device.cdb), (s, b, device.csb)):
-            self.admittance(a, z, self.s * c)
-
-    def solve(self):
-        return np.linalg.solve(self.matrix, self.source[..., None])[..., 0]
-
-
-def _solve(regulator, frequency, supply, control, bias=0.0, cut=False):
-    """Node voltages per frequency. With cut, the pass gates hang on a unit test source instead of X,
-    and X keeps a copy of their load to ground."""
+    bias_feed, control_feed and ring_feed are the Norton currents per volt of
+    VDD that the bias cell, the filter with the pump, and the ring drive into
+    the bias node, VCTRL and VREG; control_admittance is the filter and pump's
+    admittance at VCTRL (infinite for a VCTRL held by an ideal source).
+    """
     s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-    nodes = regulator.nodes()
-    known = {"vdd": supply, "control": control, "bias": bias, "ground": 0.0, "test": 1.0 if cut else 0.0}
-    net = _Network(nodes, s, known)
-    for name, device in regulator.devices.items():
-        gate = device.gate
-        if cut and name in ("m7", "m8"):
-            gate = "test"
-            net.admittance("gate", "ground", s * (device.cgs + device.cgd + device.cgb))
-        net.transistor(device, gate)
-    for a, b, g in regulator.conductances:
-        net.admittance(a, b, g)
-    for a, b, c in regulator.capacitors:
-        net.admittance(a, b, s * c)
-    for into, plus, minus, gm in regulator.transconductances:
-        net.current("ground", into, gm, plus, minus)
-    return nodes, net.solve()
+    supply, output, replica_supply, replica_output, gate, weight, replica_weight = _stages(p, s)
+    load = p.g_pass + p.g_vco + s * (p.c_load + p.c_gd + p.c_db)
+    supply = supply + ring_feed / load
+
+    # bias ripple on the tails' gates
+    bias = bias_feed / (p.g_bias + s * p.c_bias)
+
+    # VCTRL ripple, with X taken to follow VDD in its coupling through C_GD of the inputs
+    control_admittance = np.broadcast_to(np.asarray(control_admittance, dtype=complex), s.shape)
+    held = np.isinf(control_admittance)
+    control = np.zeros_like(s)
+    control[~held] = ((control_feed + s * p.c_x_control) /
+                      (control_admittance + s * (p.c_control + p.c_x_control)))[~held]
+
+    # Gate drive from outside the loop. The mirror output's supply current and
+    # the bias ripple's current are the terms that Eq. (1) lacks: G1 to VDD
+    # alone would hold X on the supply exactly at low frequency.
+    outside = (p.g_feed + p.g_bias_feed * bias
+               - s * (p.c_x + p.c_x_control + p.c_gd + p.c_replica_gd)
+               - (p.gm_amplifier - s * p.c_x_control) * control) / gate
+
+    # Eq. (3), with the gate's own drive added to the numerator
+    numerator = (supply * (1 + replica_weight * replica_output) - replica_weight * output * replica_supply
+                 - output * outside)
+    return numerator / (1 + weight * output + replica_weight * replica_output)
 
 
-def supply_gain(regulator, frequency, bias=0.0):
-    """VREG/VDD, complex, at each frequency in Hz; bias is the bias node's own ripple per volt of VDD."""
-    nodes, voltages = _solve(regulator, frequency, supply=1.0, control=0.0, bias=bias)
-    return voltages[:, nodes.index("vreg")]
+def control_gain(p, frequency):
+    """VREG/VCTRL, complex; with a fast replica loop its pole is near 1/(2 pi k r_vco C_L), Eq. (5)."""
+    s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    _, output, _, replica_output, gate, weight, replica_weight = _stages(p, s)
+    drive = (p.gm_amplifier - s * p.c_x_control) / gate
+    return output * drive / (1 + weight * output + replica_weight * replica_output)
 
 
-def control_gain(regulator, frequency):
-    """VREG/VCTRL at the control node, complex; its pole is near 1/(2 pi k r_vco C_L) with a fast replica loop."""
-    nodes, voltages = _solve(regulator, frequency, supply=0.0, control=1.0)
-    return voltages[:, nodes.index("vreg")] / voltages[:, nodes.index("vctrl")]
-
-
-def loop_gain(regulator, frequency):
+def loop_gain(p, frequency):
     """Return ratio of the loop cut at the pass gates, positive at low frequency."""
-    nodes, voltages = _solve(regulator, frequency, supply=0.0, control=0.0, cut=True)
-    return -voltages[:, nodes.index("gate")]
+    s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    _, output, _, replica_output, _, weight, replica_weight = _stages(p, s)
+    return weight * output + replica_weight * replica_output
 
 
 def phase_margin(frequency, gain):
@@ -216,7 +176,7 @@ def phase_margin(frequency, gain):
     return crossover, 180.0 + np.degrees(phase_at)
 
 
-# Closed form of the plain regulator, Heo and Jeong Eq. (1)
+# Eq. (1) as printed, for the plain regulator
 def plain_supply_gain(frequency, gm1, g1, c_x, c_gs5, c_gd5, gm5, g_o5, g_vco, c_l):
     """VREG/VDD of the regulator without replica, G1 referred to VDD and C_X to ground."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
