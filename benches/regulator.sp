@@ -6,8 +6,8 @@
 * lock (up and down inactive, ratio 18, filter setting for N = 16 to 18). The
 * loop holds VCTRL's DC level through the phase detector, which acts at its
 * bandwidth; here a 1 Gohm resistor from a bench source stands in for that DC
-* action only. It is 200 times the impedance of C1 at 1 kHz, so it has no
-* effect from 1 kHz up. The source is trimmed so that VCTRL sits at the tap
+* action only. It is about 190 times the impedance of C1 at 1 kHz, so it has
+* no effect from 1 kHz up. The source is trimmed so that VCTRL sits at the tap
 * despite the pump's leakage.
 *
 * .ac linearises vco with its ring frozen at the metastable point. A Norton
@@ -40,6 +40,9 @@ xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
 xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
+* comparator and ladder bias inputs, diode voltage at 10 uA
+rcomparator i_comparator vss 60k
+rladder     i_buffer vss 60k
 xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
 + charge_pump
 xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
@@ -77,17 +80,22 @@ xhigh vctrl_high vreg_high vdd 0 regulator_tap band={band_high}
 * Outside the regulator, alone: the bias cell into its held regulator
 * output, and at each tap the filter with the idle pump and its own bias cell
 * into a held VCTRL. Each runs from its own supply source.
-xalone_bias alone_enable alone_unused_pump alone_bias alone_unused_comparator
-+ alone_unused_buffer alone_vdd 0 bias
-renable_alone alone_vdd alone_enable 1k
+xalone_bias alone_enable alone_pump alone_bias alone_comparator alone_ladder alone_vdd 0 bias
+renable_alone     alone_vdd alone_enable 1k
+* pump, comparator and ladder bias inputs, diode voltage at 10 uA
+rpump_alone       alone_pump 0 60k
+rcomparator_alone alone_comparator 0 60k
+rladder_alone     alone_ladder 0 60k
 
 .subckt neighbours vctrl vdd vss
 xbias   enable i_pump i_regulator i_comparator i_buffer vdd vss bias
 xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
 + charge_pump
 xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
-* regulator bias input, diode voltage at 10 uA
-rregulator i_regulator vss 60k
+* regulator, comparator and ladder bias inputs, diode voltage at 10 uA
+rregulator  i_regulator vss 60k
+rcomparator i_comparator vss 60k
+rladder     i_buffer vss 60k
 renable    vdd enable 1k
 rup        up vss 1k
 rup_b      vdd up_b 1k

@@ -28,6 +28,9 @@ xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
 xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
+* comparator and ladder bias inputs, diode voltage at 10 uA
+rcomparator i_comparator vss 60k
+rladder     i_buffer vss 60k
 xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
 + charge_pump
 xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
