@@ -7,22 +7,31 @@ PMOS pass device (M7) drives VREG, which carries the ring, the output buffer's
 VREG-side stage and 83 pF of NMOS decoupling (M10, 50 fingers of L = 4 um).
 A one-eighth copy of the pass device (M8) drives the replica node,
 whose load is an LVT diode (M9) drawing one eighth of the ring and buffer
-current at the same voltage. The replica node has about 25 fF (C_rep), so
+current at the same voltage. The replica node has about 14 fF (C_rep), so
 the replica loop stays fast where C_decap has already slowed the main loop.
 
 The error amplifier is a single stage with two NMOS input pairs into one PMOS
 mirror. The main pair (M1, M2) compares VREG with VCTRL and the replica pair
 (M3, M4) compares the replica node with VCTRL, so the output X is driven by
 (1 - k)(VREG - VCTRL) + k(V_replica - VCTRL). The weight k is the replica
-pair's share of the input transconductance, about 0.09 over the corners.
-The mirror refers X to VDD, and the pass gates' own C_GS goes to VDD, so the
-gate follows supply ripple. C_GS of the two pass devices is about 0.85 pF,
-while the gate's capacitance to ground C_X stays near 25 fF.
+pair's share of the input transconductance, 0.076 to 0.096 over the corners,
+the crossings and both window taps. The mirror refers X to VDD, and the pass
+gates' own C_GS goes to VDD, so the gate follows supply ripple. C_GS at X is
+0.57 to 0.97 pF, while the gate's capacitance to ground C_X stays at 16 to
+19 fF.
 
 With a fast replica loop the control response has a pole at
-1/(2 pi k r_vco C_decap), which k keeps above 50 MHz. The bias input sinks
-10 uA into a diode (M11) that sets both tails, which take 350 uA together.
-With enable low the tails are cut and M14 pulls the pass gates to VDD.
+1/(2 pi k r_vco C_decap), which k keeps at 44 MHz or above, with at most
+4.7° of lag at 2.5 MHz, against the 30 MHz that the PLL's phase margin
+allows. The bias input sinks 10 uA into a diode (M11) that sets both tails,
+which take 350 uA together. With enable low the tails are cut and M14 pulls
+the pass gates to VDD.
+
+C_decap stays in strong inversion over the lock window. Its least overdrive
+is 0.36 V, at the low window tap at the slow, cold crossing (VCTRL =
+0.975 V), where it gives 82.9 pF (section 5). A capacitance sweep of the
+device alone at ss and −40 °C gives 97% at that voltage of its value at
+1.4 V, and 89% only at 0.7 V. Its size, type and bias are therefore kept.
 
 ## 2. Devices
 
@@ -40,50 +49,215 @@ The sizes below are those of `xschem/regulator.sch`.
 | M11, M12, M13 | bias diode, tails (27 and 8 units) | nfet_01v8 | 2 / 1 | 1 |
 | M14 to M17 | standby pull-up, tail cut-off, enable inverter | 1.8 V | minimum | 1 |
 
-## 3. Testbench
+## 3. Supply equation
 
-The `regulator` bench runs `vco` with the output buffer as its load, band 5,
-and VCTRL at 1.19 V behind 10 kohm and 30 pF, which puts the ring near
-900 MHz at typical. The bias cell supplies the bias current, so its own
-supply sensitivity is part of the result.
+`model/regulator.py` gives VREG/VDD in closed form. It follows Heo and Jeong,
+"An Analysis of a VCO Voltage Regulator for Reducing the Effect of Power
+Supply Noise". Eq. (1) and (2) there give the plain regulator with the pass
+device's C_GS5 and C_GD5 and the output capacitance C_X, and Eq. (3) to (5)
+add the replica loop. Here each output stage of Eq. (3) keeps the parasitics
+of Eq. (1), so that
 
-`benches/regulator.sp` takes the small-signal figures. The .ac analysis
-linearises the circuit with the ring frozen at its metastable point, where it
-draws about a third of its running current. A short transient of two rings
-alone at VCTRL +- 25 mV first gives the running average current and r_vco,
-and a bench current sink on VREG makes up the difference, so that the
-operating point carries the running current. The deck then prints the
-operating point of every regulator transistor and runs VDD to VREG from
-1 kHz to 100 MHz, VCTRL to VREG up to 1 GHz, and the frozen ring's own
-admittance.
+    VREG/VDD = [S (1 + w_rep A_o,rep) - w_rep A_o S_rep - A_o F] / (1 + w A_o + w_rep A_o,rep)
 
-`benches/regulator_tones.sp` starts the ring from its enable edge, puts 25 mV
-tones at 20 and 100 MHz on VDD together, and measures the VREG ripple at each
-over the last 200 ns, which hold whole periods of both tones.
+where S and A_o are the main stage's supply and gate gains, S_rep and A_o,rep
+the replica stage's, w and w_rep the amplifier's weights A_a(1 - k) and A_a k
+with the feedforward through C_GD, and F the gate's own drive from outside the
+loop. With the replica pair removed and F reduced to C_X, the expression is
+Eq. (1) exactly, and with a replica scaled exactly from the main stage it is
+Eq. (4). Both are tests in `tests/test_regulator.py`.
 
-`measure/regulator.py` prints the figures in the table below.
+Eq. (1) refers the whole of G1 to VDD, so that X follows the supply exactly
+at low frequency. The closed form of Eq. (1) and (3) with the bench's
+figures missed the .ac by up to 14 dB below 1 MHz in release 0.1, because the
+low-frequency rejection is the pass device's g_o less gm times the gate's
+overshoot of VDD, a small difference of large terms. The term that Eq. (1)
+lacks is the supply feedthrough of the amplifier's mirror output, the current
+that the amplifier drives into X when X is held on VDD. It has two parts.
+
+- g_feed, per volt of VDD. Each pair's tail moves with VDD through the drains'
+  gds, and the two halves of a pair, whose drains sit at different voltages,
+  differ in gds and in gm (by 3% at ss_hot), so the tail motion leaves a
+  current in X.
+- g_bias_feed, per volt of ripple on the bias node. The tails turn the bias
+  ripple into a common-mode current, and the mirror returns (1 + e) of it to X,
+  where e = (gm6 - gm5 - gds5 - gds1 - gds3)/(gm5 + gds5) is the mirror's
+  ratio error with the droop of its diode node. It is −6 to −9% at the
+  corners and −19% at the fast, hot crossing, and it makes the bias cell's
+  ripple worth 2 to 5 dB of the rejection below 1 MHz.
+
+F is the sum of both currents, the current through C_X and the drive of
+VCTRL's ripple, over the admittance at X.
+The replica stage keeps its own gm and g_o, because its drain sits up to
+90 mV from VREG and its supply term is a near cancellation of the same kind.
+Together these reduce the gap to the .ac from 14 dB to 1.2 dB at most.
+
+The regulator enters only as the lumped figures that `benches/regulator.sp`
+prints from its operating point, as listed below. C_GS5 includes the mirror
+output's and the pull-up's drain capacitance to their wells on VDD.
+
+| Figure | Meaning | From the operating point |
+|---|---|---|
+| gm_amplifier | gm1 of the paper, into X | gm2 + gm4 |
+| replica_weight | k | gm4 / (gm2 + gm4) |
+| g_amplifier | G1 | gds2 + gds4 + gds6 + gds14 |
+| g_feed, g_bias_feed | supply and bias feed at X | pairs, tails and mirror, as above |
+| c_x, c_x_control, c_gs | X to ground, to VCTRL, to VDD | junctions, overlaps, wire |
+| gm_pass, g_pass, c_gd, c_db | pass device M7 | gm, gds, C_GD, drain to well |
+| gm_replica_pass, g_replica_pass, c_replica_gd, c_replica_db | replica pass device M8 | as for M7 |
+| replica_ratio | M, printed only | gm7 / gm8 |
+| g_replica_load, c_replica | replica load and C_rep | M9 diode, M3 gate, wire |
+| c_load | C_L without the ring | C_decap, M1 gate, wire |
+| g_bias, c_bias | bias node | M11 diode, tail gates |
+| c_control | VCTRL to ground through the input gates | gate-to-body |
+
+The ring's g_vco is 1/r_vco of the running ring, and its capacitance is added
+to C_L from the frozen ring's admittance. The blocks around the regulator
+enter through their own analyses, never through the regulator's run: the bias
+cell alone gives its current into the held bias node per volt of VDD, the
+filter with the idle pump and their own bias cell give their current into a
+held VCTRL and their admittance there, and the ring alone gives its current
+into a held VREG. Two simplifications are made. The coupling of X onto VCTRL
+through the input pairs' C_GD takes X to follow VDD, and the pairs' sources
+are taken to follow VCTRL, so that only their gate-to-body capacitance loads
+it.
+
+## 4. Testbench
+
+The `regulator` bench runs three decks at the two ends of the lock window,
+VCTRL at tap 5 and tap 12 of the ladder (0.57 and 0.71 VDD). At each tap the
+vco is loaded by the output buffer (200 fF at clk_out), and VCTRL is the loop
+filter node with the charge pump enabled and idle as in lock: up and down
+inactive, ratio 18, filter setting for N = 16 to 18, every logic input from
+VDD or ground through 1 kohm. The bias cell feeds the regulator and the pump.
+The loop holds VCTRL's DC level through the phase detector. In the bench a
+1 Gohm resistor from a source trimmed for the pump's leakage stands in for
+that DC action alone. It is about 190 times the impedance of C1 at 1 kHz, so
+it has no effect from 1 kHz up.
+
+`benches/regulator_ring.sp` runs the ring with its buffer alone from ideal
+VREG sources. A probe in band 5 picks the band that runs nearest 900 MHz at
+each tap, as the loop would hold it in lock. Rings 25 mV either side of the
+tap then give the running average current and r_vco, and the frozen rings
+give the current, admittance and supply feed that the .ac sees.
+
+`benches/regulator.sp` linearises the vco with the ring frozen at its
+metastable point. A Norton make-up on VREG (a resistor and a current source)
+gives the operating point the running ring's average current and r_vco. The
+deck prints the lumped figures of section 3, runs VDD to VREG from 1 kHz to
+100 MHz and VCTRL to VREG up to 1 GHz at both taps, and runs the outside
+blocks alone.
+
+`benches/regulator_tones.sp` starts both rings from a ring-node edge, puts
+25 mV tones at 20 and 100 MHz on VDD together, and measures the VREG ripple
+over a Hann window of 100 ns after 40 ns of settling, which holds whole
+periods of both tones.
+
+`measure/regulator.py` prints the figures below, each for tap 5 and tap 12
+under its own name (for example `psr_db_tap5`), and the worst of the two
+under the bare name.
 
 | Figure | Meaning |
 |---|---|
-| psr_db | largest VREG/VDD from 1 kHz to 100 MHz (.ac) |
-| psr_20mhz_db | VREG/VDD at 20 MHz (.ac) |
-| vctrl_pole_mhz | 3 dB frequency of VREG/VCTRL |
-| vctrl_phase_deg_2p5mhz | phase lag of VREG/VCTRL at 2.5 MHz |
+| psr_db | largest VREG/VDD from 1 kHz to 100 MHz (.ac), or a running-ring tone where larger; judged |
+| psr_20mhz_db, vctrl_20mhz_db | VREG/VDD and VCTRL/VDD at 20 MHz (.ac) |
 | ripple_20mhz_db, ripple_100mhz_db | VREG tone over VDD tone, ring running |
-| equation_error_db | largest gap between .ac and the equation, 1 kHz to 100 MHz |
-| model_phase_margin_deg | main loop phase margin from the equation |
+| frozen_running_gap_db | \|psr_20mhz_db - ripple_20mhz_db\| |
+| equation_error_db | largest gap between .ac and the closed form, 1 kHz to 100 MHz; judged |
+| vctrl_pole_mhz, vctrl_phase_deg_2p5mhz | 3 dB frequency of VREG/VCTRL and its phase lag at 2.5 MHz |
+| model_phase_margin_deg | main loop phase margin from the closed form |
+| band, ring_mhz, r_vco_ohm | ring load at each tap |
+| decap_pf, decap_overdrive_v | C_decap and its gate overdrive |
+| cpu_s | CPU time of the three decks |
 
-## 4. Equation
+## 5. Results
 
-`model/regulator.py` solves the regulator by nodal analysis with the
-elements taken from the bench's own operating point. It extends Eq. (1) and
-(2) of Heo and Jeong, "An Analysis of a VCO Voltage Regulator for Reducing the
-Effect of Power Supply Noise", which keep C_GS5, C_GD5 and C_X, with the
-replica node of their Eq. (3) to (5). Each amplifier transistor is kept as
-its gm, gds, gmbs and capacitances, overlap included, because the
-low-frequency rejection is a small difference of large terms. The ring enters
-as r_vco of its running average and the frozen ring's capacitance, and VCTRL
-as a node with the bench's source resistance and capacitance. The bias cell's
-output ripple, taken from the same .ac run, drives the tails' gates. The
-closed form of Eq. (1) is kept for the plain regulator and is checked against
-the nodal solution in `tests/test_regulator.py`.
+All figures below are from the schematics with junction areas and estimated
+wire loads, made by `signoff sim signoff/didfabricpll.toml regulator` on
+commit 3267a7c, whose circuits and decks are those of this release. Both
+rows are met at every corner. The judged figures are given first.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| supply_rejection, psr_db (dB) | ≤ −25 | −32.93 | −33.45 | −32.43 |
+| supply_equation, equation_error_db (dB) | ≤ 3 | 0.44 | 1.00 | 0.18 |
+| cpu_s (s) | bench budget, about 120 | 105.0 | 84.7 | 156.0 |
+
+The ff_cold run took as many time steps as an earlier run of the same decks
+that took 98 s, so its CPU time reflects the machine's load at the time.
+
+The figures at each tap are given below (tap 5 / tap 12). The frozen ring
+with its make-up gives the running ring's rejection at 20 MHz within 0.24 dB
+at every tap, and the running-ring tones are nowhere larger than the .ac
+worst, so psr_db is the .ac worst.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| psr_db (dB) | −34.64 / −32.93 | −35.13 / −33.45 | −34.06 / −32.43 |
+| at (MHz) | 31.6 / 44.7 | 22.4 / 35.5 | 39.8 / 63.1 |
+| .ac at 20 MHz (dB) | −34.97 / −33.94 | −35.15 / −34.20 | −34.63 / −33.74 |
+| running ring at 20 MHz (dB) | −35.00 / −34.06 | −35.22 / −34.44 | −34.78 / −33.81 |
+| frozen against running, 20 MHz (dB) | 0.03 / 0.12 | 0.07 / 0.24 | 0.15 / 0.07 |
+| running ring at 100 MHz (dB) | −40.01 / −36.29 | −44.06 / −39.52 | −36.94 / −33.83 |
+| VCTRL/VDD at 20 MHz (dB) | −37.04 / −36.91 | −37.80 / −37.40 | −36.26 / −36.31 |
+| equation_error_db (dB) | 0.44 / 0.23 | 1.00 / 1.00 | 0.11 / 0.18 |
+| VCTRL→VREG pole (MHz) | 63.5 / 77.4 | 44.4 / 57.5 | 86.0 / 104.1 |
+| its phase lag at 2.5 MHz (°) | 3.30 / 2.73 | 4.71 / 3.67 | 2.44 / 2.03 |
+| main loop phase margin, closed form (°) | 70.1 / 66.5 | 70.2 / 64.0 | 70.9 / 67.4 |
+| band, ring (MHz) | 7, 1009 / 4, 910 | 7, 728 / 6, 921 | 5, 1021 / 2, 936 |
+| r_vco (ohm) | 475 / 368 | 644 / 481 | 360 / 286 |
+| C_decap (pF), overdrive (V) | 82.7, 0.49 / 84.1, 0.74 | 80.9, 0.53 / 82.9, 0.76 | 83.9, 0.49 / 85.0, 0.75 |
+
+At ss_hot the low tap runs in band 7, the fastest, at 728 MHz, since no band
+reaches 900 MHz there.
+
+The bench was also run once outside CI at the two crossings, by `signoff sim`
+with `--at` on the same commit: ss at 1.71 V and −40 °C (`--corner ss_hot
+--at temp=-40`), and ff at 1.71 V and 125 °C (`--corner ff_cold --at
+vdd=1.71 --at temp=125`). Both rows hold there, as given below (tap 5 /
+tap 12).
+
+| Figure | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|
+| psr_db (dB), judged worst | −30.94 | −32.06 |
+| psr_db by tap (dB) | −30.94 / −32.88 | −33.19 / −32.06 |
+| running ring at 20 MHz (dB) | −31.05 / −33.58 | −33.36 / −33.62 |
+| frozen against running, 20 MHz (dB) | 0.02 / 0.09 | 0.13 / 0.10 |
+| VCTRL/VDD at 20 MHz (dB) | −32.07 / −37.54 | −36.71 / −36.00 |
+| equation_error_db (dB) | 1.08 / 1.23 | 0.46 / 0.41 |
+| VCTRL→VREG pole (MHz) | 58.1 / 77.7 | 47.3 / 68.1 |
+| its phase lag at 2.5 MHz (°) | 3.43 / 2.68 | 4.37 / 3.08 |
+| C_decap (pF), overdrive (V) | 82.9, 0.36 / 84.3, 0.60 | 81.4, 0.56 / 83.2, 0.79 |
+| cpu_s (s) | 107.0 | 94.0 |
+
+## 6. Supply ripple through VCTRL
+
+In the loop VCTRL is a supply path of its own, and it sets the rejection as
+the loop sees it. The loop filter's switches have their wells on VDD. About
+106 fF couples VDD onto the node between R and C1 and about 12 fF onto VCTRL
+itself, and the pump's up switch adds 4 fF (filter and pump alone, tt,
+VCTRL at 1.03 V, scratch deck). VCTRL therefore carries −47 to −50 dB of
+the supply below 1 MHz and −32 to −38 dB at 20 MHz (section 5), which the
+regulator passes to VREG at nearly 0 dB inside its control bandwidth. The closed form without the
+filter and pump's feed puts the regulator's own rejection at −35 to −41 dB at
+its worst and −38 to −41 dB at 20 MHz, against −31 to −35 dB with it, over
+the corners and crossings above. The rows hold with 5.9 dB of margin at the
+slow, cold crossing, but the design target of −35 dB at 20 MHz is missed at
+every corner and crossing but ss_hot's tap 5, by up to 4.0 dB (tap 5 at the
+slow, cold crossing). The remedy lies in the filter and the pump, not in the
+regulator.
+
+## 7. Planted fault
+
+The fault `regulator_decap_vdd` returns the source and drain of M10 to VDD.
+No channel forms under the gate, and the capacitance on VREG falls from about
+83 pF to 15 pF. VREG then carries −19 to −27 dB of the supply at 100 MHz,
+and supply_rejection fails at tt and ss_hot, as given below. The patch was
+applied with `patch -p1` to a copy of commit 3267a7c, netlisted, and run by
+`signoff sim` at each corner (schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| psr_db with the fault (dB) | −23.43 (missed) | −18.91 (missed) | −26.78 (met) |
+| psr_db clean (dB) | −32.93 | −33.45 | −32.43 |
+| C_decap with the fault, tap 5 (pF) | 15.7 | 15.5 | 15.7 |
