@@ -4,11 +4,11 @@
 *------------------------------------------------------------------------------
 * VCTRL is the loop filter node, with the charge pump enabled and idle as in
 * lock (up and down inactive, ratio 18, filter setting for N = 16 to 18). The
-* loop holds VCTRL's DC level through the phase detector, which acts at its
-* bandwidth; here a 1 Gohm resistor from a bench source stands in for that DC
-* action only. It is about 190 times the impedance of C1 at 1 kHz, so it has
-* no effect from 1 kHz up. The source is trimmed so that VCTRL sits at the tap
-* despite the pump's leakage.
+* loop holds VCTRL's DC level through the phase detector. Here a 1 Gohm
+* resistor from a bench source stands in for that DC action only. It is about
+* 190 times the impedance of C1 at 1 kHz, so it has no effect from 1 kHz up.
+* The source is trimmed so that VCTRL sits at the tap despite the pump's
+* leakage.
 *
 * .ac linearises vco with its ring frozen at the metastable point. A Norton
 * make-up from regulator_ring.sp (a current and a resistor on VREG) gives the

@@ -77,8 +77,8 @@ rhold_high hold_high vctrl_high {hold}
 * Analysis
 *------------------------------------------------------------------------------
 * 40 ns for the regulator to settle on the running ring, then 100 ns. The
-* 40 ps step limit gives the ripple within 0.1 dB of a 20 ps limit at half
-* the CPU time.
+* ripple is measured, not the ring's frequency, and a 40 ps step limit gave
+* it within 0.1 dB of a 20 ps limit at tt.
 .control
 set num_threads=1
 set wr_singlescale
