@@ -174,8 +174,10 @@ under the bare name.
 
 All figures below are from the schematics with junction areas and estimated
 wire loads, made by `signoff sim signoff/didfabricpll.toml regulator` on
-commit 3267a7c, whose circuits and decks are those of this release. Both
-rows are met at every corner. The judged figures are given first.
+commit 3267a7c. The commits after it change documents and deck comments
+only, and a repeat at the three corners on commit eef6ef5 gave every figure
+but cpu_s exactly again. Both rows are met at every corner. The judged
+figures are given first.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -183,8 +185,11 @@ rows are met at every corner. The judged figures are given first.
 | supply_equation, equation_error_db (dB) | ≤ 3 | 0.44 | 1.00 | 0.18 |
 | cpu_s (s) | bench budget, about 120 | 105.0 | 84.7 | 156.0 |
 
-The ff_cold run took as many time steps as an earlier run of the same decks
-that took 98 s, so its CPU time reflects the machine's load at the time.
+CPU time depends on the machine's load. The ff_cold run took as many time
+steps as an earlier run of the same analyses that took 98 s, and the repeat
+on eef6ef5, with other simulations running beside it, took 136.9, 95.7 and
+159.7 s at tt, ss_hot and ff_cold. The bench keeps to about two minutes on a
+quiet machine but not under that load.
 
 The figures at each tap are given below (tap 5 / tap 12). The frozen ring
 with its make-up gives the running ring's rejection at 20 MHz within 0.24 dB
