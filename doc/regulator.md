@@ -186,7 +186,8 @@ figures are given first.
 | cpu_s (s) | bench budget, about 120 | 105.0 | 84.7 | 156.0 |
 
 CPU time depends on the machine's load. The ff_cold run took as many time
-steps as an earlier run of the same analyses that took 98 s, and the repeat
+steps as an earlier run on commit 5871022, before the comparator and ladder
+bias loads were added, which took 98 s. The repeat
 on eef6ef5, with other simulations running beside it, took 136.9, 95.7 and
 159.7 s at tt, ss_hot and ff_cold. The bench keeps to about two minutes on a
 quiet machine but not under that load.
