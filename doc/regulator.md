@@ -187,10 +187,10 @@ figures are given first.
 
 CPU time depends on the machine's load. The ff_cold run took as many time
 steps as an earlier run on commit 5871022, before the comparator and ladder
-bias loads were added, which took 98 s. The repeat
-on eef6ef5, with other simulations running beside it, took 136.9, 95.7 and
-159.7 s at tt, ss_hot and ff_cold. The bench keeps to about two minutes on a
-quiet machine but not under that load.
+bias loads were added, which took 98 s. The repeat on eef6ef5, with other
+simulations running beside it, took 136.9, 95.7 and 159.7 s at tt, ss_hot
+and ff_cold. The bench keeps to about two minutes on a quiet machine but not
+under that load.
 
 The figures at each tap are given below (tap 5 / tap 12). The frozen ring
 with its make-up gives the running ring's rejection at 20 MHz within 0.24 dB
