@@ -1,0 +1,125 @@
+* model bench, regulator responses and output noise in lock
+*------------------------------------------------------------------------------
+* regulator.sp  VCTRL and supply to VREG, VREG noise, VCTRL as in lock
+*------------------------------------------------------------------------------
+* .ac linearises the vco at its operating point, where the ring is frozen at
+* its metastable point and draws less than its running average. As in the
+* regulator bench, iload sinks the difference from VREG; the running current
+* comes from ring_load.sp, two rings alone at VCTRL +- 25 mV.
+* VCTRL sits on the filter with the pump, PFD, ladder buffer and comparators
+* as in lock; a 100 Mohm source only sets its DC level.
+.include header.spice
+.include cells.spice
+.include point.spice
+
+*------------------------------------------------------------------------------
+* Circuit
+*------------------------------------------------------------------------------
+xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
+xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+cfabric  clk_out 0 200f
+* divider input, estimated
+cdivider clk_div 0 10f
+
+xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
+xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
++ charge_pump
+xloop_filter vctrl r_select0 r_select1 precharge vdd 0 loop_filter
+xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd 0 ladder_dac
+xwindow_comparator vctrl v_high v_dac strobe enable i_comparator above_high above_dac vdd 0
++ window_comparator
+* logic inputs, estimated
+cin_window  in_window  0 5f
+cabove_high above_high 0 5f
+cabove_dac  above_dac  0 5f
+
+* running-current make-up: the running current until the control block
+* takes the frozen ring's share off
+iload vreg 0 dc {running_current}
+
+* frozen ring and buffer alone on an ideal VREG, for their current
+xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring
+xprobe_buffer probe_osc probe_osc_b probe enable probe_clk probe_div vdd 0 output_buffer
+cprobe_clk    probe_clk 0 200f
+cprobe_div    probe_div 0 10f
+vprobe        probe 0 dc {vcontrol}
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+vsupply    vdd 0 dc {vdd} ac 0
+vcontrol   control_source 0 dc {vcontrol} ac 0
+rcontrol   control_source vctrl 100meg
+venable    enable_source 0 dc {vdd}
+renable    enable_source enable 1k
+vband0     band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
+rband0     band0_source band0 1k
+vband1     band1_source 0 dc {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+rband1     band1_source band1 1k
+vband2     band2_source 0 dc {vdd * floor(band / 4)}
+rband2     band2_source band2 1k
+* PFD idle between reference edges, as in lock
+vref       ref_source 0 dc 0
+rref       ref_source ref 50
+vfeedback  feedback_source 0 dc 0
+rfeedback  feedback_source feedback 50
+* N = 18 and filter setting 3, no precharge, no strobe, DAC at tap 8
+rratio0    ratio0 0 1k
+rratio1    vdd ratio1 1k
+rratio2    ratio2 0 1k
+rratio3    ratio3 0 1k
+rratio4    vdd ratio4 1k
+rselect0   vdd r_select0 1k
+rselect1   vdd r_select1 1k
+rprecharge precharge 0 1k
+rstrobe    strobe 0 1k
+rdac0      dac0 0 1k
+rdac1      dac1 0 1k
+rdac2      dac2 0 1k
+rdac3      vdd dac3 1k
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+
+* frozen ring current, then the make-up
+op
+let frozen_current = -i(vprobe)
+let load_makeup    = @iload[dc] - frozen_current
+echo "regulator_load_makeup = $&load_makeup"
+alter iload dc = $&load_makeup
+op
+let operating_vreg  = v(vreg)
+let operating_vctrl = v(vctrl)
+echo "regulator_vreg = $&operating_vreg"
+echo "regulator_vctrl = $&operating_vctrl"
+
+* supply to VREG and VCTRL
+alter vsupply ac = 1
+ac dec 20 1k 1g
+let supply_vreg_real  = real(v(vreg) / v(vdd))
+let supply_vreg_imag  = imag(v(vreg) / v(vdd))
+let supply_vctrl_real = real(v(vctrl) / v(vdd))
+let supply_vctrl_imag = imag(v(vctrl) / v(vdd))
+wrdata regulator_supply.dat supply_vreg_real supply_vreg_imag supply_vctrl_real supply_vctrl_imag
+
+* VCTRL to VREG
+alter vsupply ac = 0
+alter vcontrol ac = 1
+ac dec 20 1k 1g
+let control_real = real(v(vreg) / v(vctrl))
+let control_imag = imag(v(vreg) / v(vctrl))
+wrdata regulator_control.dat control_real control_imag
+
+* VREG noise, every device's share in V/rtHz
+noise v(vreg) vcontrol dec 10 1k 1g 1
+setplot previous
+wrdata regulator_noise.dat all
+.endc
+.end

@@ -1,0 +1,404 @@
+#------------------------------------------------------------------------------
+# model_blocks.py  block figures that the loop model reads
+#------------------------------------------------------------------------------
+import pathlib
+
+import numpy as np
+from scipy import optimize
+
+from measure import regulator as regulator_figures
+from measure import sideband
+from measure.waves import MeasureError, crossings
+from model.parameters import Band, Filter, Response
+
+RATIOS = range(10, 19)
+BANDS = range(8)
+SETTINGS = range(4)
+LEVELS = 3
+TUNING_CYCLES = 8
+TUNING_SETTLED = 0.005
+
+# r_select setting of each N, as the filter table of the architecture gives it
+SETTING = {10: 0, 11: 0, 12: 1, 13: 1, 14: 2, 15: 2, 16: 3, 17: 3, 18: 3}
+
+# The loop's band. Above it the blocks on VCTRL add a small negative
+# conductance (about -3 uS at 10 MHz), which no series RC can follow.
+FILTER_BAND = (10e3, 10e6)
+FILTER_FIT_ERROR = 0.05
+
+WINDOW_TAPS = (5, 12)
+ACCEPT_TAP = 9
+
+
+def columns(data, names):
+    for name in names:
+        if name not in data:
+            raise MeasureError(f"no column {name}")
+
+
+# Time average between two instants, trapezoidal
+def mean_between(time, value, start, stop):
+    if not stop > start:
+        raise MeasureError("empty averaging window")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+#------------------------------------------------------------------------------
+# Tuning curves
+#------------------------------------------------------------------------------
+def level_frequency(data, start, stop, cycles=TUNING_CYCLES, tolerance=TUNING_SETTLED):
+    """clk_out frequency, VCTRL and VREG over the last whole cycles of one level."""
+    columns(data, ("time", "v(clk_out)", "v(vctrl)", "v(vreg)", "v(vdd)"))
+    time = data["time"]
+    threshold = 0.5 * float(np.mean(data["v(vdd)"]))
+    edges = crossings(time, data["v(clk_out)"], threshold, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising edges between {start:.3g} and {stop:.3g} s, "
+                           f"fewer than {cycles + 1}")
+    half = cycles // 2
+    last = half / (edges[-1] - edges[-1 - half])
+    before = half / (edges[-1 - half] - edges[-1 - cycles])
+    drift = abs(last / before - 1)
+    if drift > tolerance:
+        raise MeasureError(f"frequency still moving by {100 * drift:.2f}% between {start:.3g} and {stop:.3g} s")
+    first = edges[-1 - cycles]
+    return (mean_between(time, data["v(vctrl)"], first, edges[-1]),
+            cycles / (edges[-1] - first),
+            mean_between(time, data["v(vreg)"], first, edges[-1]))
+
+
+def band_curve(number, data, dwells):
+    """Band of one tuning run, whose levels last the given dwell times in turn."""
+    if len(dwells) != LEVELS or min(dwells) <= 0:
+        raise MeasureError(f"band {number}: dwell times {dwells} are not {LEVELS} positive values")
+    bounds = np.concatenate([[0.0], np.cumsum(dwells)])
+    try:
+        points = [level_frequency(data, bounds[level], bounds[level + 1]) for level in range(LEVELS)]
+    except MeasureError as error:
+        raise MeasureError(f"band {number}: {error}") from None
+    vctrl, frequency, vreg = (np.array(values) for values in zip(*points))
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError(f"band {number}: control voltage does not rise over the levels")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"band {number}: frequency does not rise with the control voltage")
+    return Band(number=number, vctrl_v=vctrl, frequency_hz=frequency), vreg
+
+
+def control_for(band, frequency):
+    """VCTRL where a band reaches a frequency, linear in log-log; None outside its points."""
+    low, high = band.frequency_hz[0], band.frequency_hz[-1]
+    if not low <= frequency <= high:
+        return None
+    return float(np.exp(np.interp(np.log(frequency), np.log(band.frequency_hz), np.log(band.vctrl_v))))
+
+
+def operating_band(bands, frequency, window, centre):
+    """Band whose VCTRL at a frequency lies in the window and nearest its centre."""
+    best = None
+    for band in bands:
+        control = control_for(band, frequency)
+        if control is None or not window[0] <= control <= window[1]:
+            continue
+        if best is None or abs(control - centre) < abs(best[1] - centre):
+            best = (band.number, control)
+    if best is None:
+        raise MeasureError(f"no band reaches {frequency / 1e6:.1f} MHz inside the window")
+    return best
+
+
+def gain_at(band, control):
+    """Frequency gain df/dVCTRL of a band at a control voltage, from its log-log slope."""
+    logs = np.log(band.vctrl_v)
+    slopes = np.diff(np.log(band.frequency_hz)) / np.diff(logs)
+    middles = 0.5 * (logs[1:] + logs[:-1])
+    slope = float(np.interp(np.log(control), middles, slopes))
+    frequency = float(np.exp(np.interp(np.log(control), logs, np.log(band.frequency_hz))))
+    return slope * frequency / control
+
+
+#------------------------------------------------------------------------------
+# Pump current and ladder
+#------------------------------------------------------------------------------
+def pump_currents(figures):
+    """Up and down currents per N from pump_up_nN and pump_down_nN."""
+    up, down = {}, {}
+    for ratio in RATIOS:
+        for name, table in ((f"pump_up_n{ratio}", up), (f"pump_down_n{ratio}", down)):
+            if name not in figures:
+                raise MeasureError(f"no value for {name}")
+            value = figures[name]
+            if not np.isfinite(value) or value <= 0:
+                raise MeasureError(f"{name} = {value:g} A, not a positive current")
+            table[ratio] = float(value)
+    return up, down
+
+
+def ladder_taps(figures):
+    """Tap voltages 0 to 15, rising, from ladder_tapK."""
+    taps = []
+    for code in range(16):
+        name = f"ladder_tap{code}"
+        if name not in figures:
+            raise MeasureError(f"no value for {name}")
+        taps.append(figures[name])
+    taps = np.array(taps)
+    if not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
+        raise MeasureError("ladder taps do not rise with the code")
+    return taps
+
+
+def window_from_taps(taps):
+    low, high = WINDOW_TAPS
+    return (float(taps[low]), float(taps[high])), float(taps[ACCEPT_TAP]), float((taps[high] - taps[low]) / (high - low))
+
+
+#------------------------------------------------------------------------------
+# Loop filter
+#------------------------------------------------------------------------------
+def filter_admittance(frequency, resistance, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return s * c2 + s * c1 / (1 + s * resistance * c1)
+
+
+def fit_filter(frequency, admittance, band=FILTER_BAND, tolerance=FILTER_FIT_ERROR):
+    """R, C1 and C2 of Y = sC2 + sC1/(1 + sRC1), fitted in a band; the largest relative error."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 6:
+        raise MeasureError(f"fewer than six admittance points between {band[0]:g} and {band[1]:g} Hz")
+    frequency, admittance = frequency[inside], admittance[inside]
+    omega = 2 * np.pi * frequency
+    total = admittance.imag[0] / omega[0]
+    c2 = admittance.imag[-1] / omega[-1]
+    resistance = 1 / admittance.real[-1] if admittance.real[-1] > 0 else -1
+    if total <= 0 or c2 <= 0 or resistance <= 0 or total <= c2:
+        raise MeasureError("admittance is not that of a series RC with a shunt capacitor")
+
+    def residual(logs):
+        model = filter_admittance(frequency, *np.exp(logs))
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([resistance, total - c2, c2])
+    result = optimize.least_squares(residual, start, x_scale=1.0)
+    resistance, c1, c2 = np.exp(result.x)
+    error = float(np.max(np.abs(filter_admittance(frequency, resistance, c1, c2) - admittance)
+                        / np.abs(admittance)))
+    if error > tolerance:
+        raise MeasureError(f"filter fit misses the admittance by {100 * error:.1f}%")
+    return Filter(resistance_ohm=float(resistance), c1_f=float(c1), c2_f=float(c2)), error
+
+
+def series_noise(frequency, current_density, filter_):
+    """Noise voltage PSD in series with R, from the current density into a held node."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    branch = filter_.resistance_ohm + 1 / (1j * omega * filter_.c1_f)
+    return np.asarray(current_density, dtype=float) ** 2 * np.abs(branch) ** 2
+
+
+#------------------------------------------------------------------------------
+# Regulator
+#------------------------------------------------------------------------------
+def response(data, real, imag):
+    columns(data, ("frequency", real, imag))
+    return Response(frequency_hz=np.asarray(data["frequency"], dtype=float),
+                    gain=np.asarray(data[real]) + 1j * np.asarray(data[imag]))
+
+
+def regulator_summary(control, supply, supply_to_control):
+    """Pole and lag of VCTRL to VREG, worst supply gain, supply onto VCTRL at 20 MHz."""
+    frequency = control.frequency_hz
+    control_db = 20 * np.log10(np.abs(control.gain))
+    control_deg = np.degrees(np.angle(control.gain))
+    supply_db = 20 * np.log10(np.abs(supply.gain))
+    control_path_db = 20 * np.log10(np.abs(supply_to_control.gain))
+    worst, at = regulator_figures.worst_db(supply.frequency_hz, supply_db)
+    return {
+        "vctrl_pole_mhz": regulator_figures.pole_frequency(frequency, control_db) / 1e6,
+        "vctrl_phase_deg_2p5mhz": regulator_figures.phase_lag_deg(frequency, control_deg, 2.5e6),
+        "supply_vreg_worst_db": worst,
+        "supply_vreg_worst_mhz": at / 1e6,
+        "supply_vctrl_20mhz_db": regulator_figures.value_at(supply_to_control.frequency_hz, control_path_db, 20e6),
+    }
+
+
+def read_noise_summary(path):
+    """A .noise summary written by wrdata, every device's part as a column.
+
+    Unlike read_wrdata, a part may be NaN: the kit gives a fully-on switch with
+    no drain current a negative thermal noise at -40 C, whose square root
+    ngspice prints as NaN. The columns that are used are checked where they are
+    used.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing data file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: columns do not match the {len(names)} names")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def device_totals(data):
+    """Names of per-device noise totals in a .noise summary (not their parts)."""
+    names = [name for name in data if name.startswith("onoise.")]
+    return [name for name in names if name.rsplit(".", 1)[0] not in data]
+
+
+def device_noise(data, parts):
+    """Output noise PSD of the devices whose names hold any of the parts."""
+    columns(data, ("frequency",))
+    chosen = [name for name in device_totals(data) if any(part in name for part in parts)]
+    if not chosen:
+        raise MeasureError(f"no noise source named like {', '.join(parts)}")
+    psd = np.sum([np.asarray(data[name]) ** 2 for name in chosen], axis=0)
+    if not np.all(np.isfinite(psd)) or not np.all(np.isfinite(data["frequency"])):
+        raise MeasureError(f"noise of {', '.join(parts)} is not a finite number")
+    return psd, len(chosen)
+
+
+#------------------------------------------------------------------------------
+# Loop delay, pump pulses and clock path
+#------------------------------------------------------------------------------
+def pulse_width(time, value, threshold, after, before):
+    rises = crossings(time, value, threshold, "rise")
+    falls = crossings(time, value, threshold, "fall")
+    rises = rises[(rises > after) & (rises < before)]
+    if not len(rises):
+        raise MeasureError(f"no pulse between {after:.3g} and {before:.3g} s")
+    falls = falls[falls > rises[0]]
+    if not len(falls) or falls[0] > before:
+        raise MeasureError(f"pulse after {rises[0]:.3g} s does not end before {before:.3g} s")
+    return rises[0], falls[0]
+
+
+def pump_pulses(data, period=20e-9):
+    """PFD and pump timing from three cycles: on time, skew late, skew early."""
+    columns(data, ("time", "v(ref)", "v(feedback)", "v(up)", "v(down)", "i(vmeter)", "v(vdd)"))
+    time = data["time"]
+    threshold = 0.5 * float(np.mean(data["v(vdd)"]))
+    references = crossings(time, data["v(ref)"], threshold, "rise")
+    feedbacks = crossings(time, data["v(feedback)"], threshold, "rise")
+    if len(references) != 3 or len(feedbacks) != 3:
+        raise MeasureError(f"{len(references)} reference and {len(feedbacks)} feedback edges, not 3 each")
+    skews = feedbacks - references
+    if abs(skews[0]) > 20e-12 or skews[1] <= 0 or skews[2] >= 0:
+        raise MeasureError("feedback edges are not on time, late and early in turn")
+
+    # zero skew: both pulses, ended by the reset
+    window = (references[0] - 1e-9, references[0] + period / 2)
+    up_on, up_off = pulse_width(time, data["v(up)"], threshold, *window)
+    down_on, down_off = pulse_width(time, data["v(down)"], threshold, *window)
+    later = max(references[0], feedbacks[0])
+
+    # charge of each cycle
+    current = data["i(vmeter)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+
+    def cycle_charge(edge):
+        return float(np.interp(edge + period / 2, time, charge) - np.interp(edge - 2e-9, time, charge))
+
+    charges = [cycle_charge(edge) for edge in references]
+    up_current = (charges[1] - charges[0]) / skews[1]
+    down_current = (charges[0] - charges[2]) / -skews[2]
+    if up_current <= 0 or down_current <= 0:
+        raise MeasureError("pulse charge does not follow the skew")
+
+    # onset of the up current after the late cycle's reference edge
+    plateau = mean_between(time, current, references[1] + 0.6e-9, references[1] + 0.9e-9)
+    if plateau <= 0:
+        raise MeasureError("no up current after the reference edge")
+    onsets = crossings(time, current, 0.5 * plateau, "rise")
+    onsets = onsets[(onsets > references[1]) & (onsets < references[1] + 0.6e-9)]
+    if not len(onsets):
+        raise MeasureError("up current does not reach half its plateau within 0.6 ns")
+    return {
+        "pfd_onset_ns": (onsets[0] - references[1]) * 1e9,
+        "pfd_reset_ns": (0.5 * (up_off + down_off) - later) * 1e9,
+        "pump_on_ns": 0.5 * ((up_off - up_on) + (down_off - down_on)) * 1e9,
+        "pump_on_share": 0.5 * ((up_off - up_on) + (down_off - down_on)) / period,
+        "pump_pulse_up_ua": up_current * 1e6,
+        "pump_pulse_down_ua": down_current * 1e6,
+        "pump_zero_skew_charge_fc": charges[0] * 1e15,
+    }
+
+
+def clock_path(data, period=1 / 900e6):
+    """Buffer delay osc to clk_div, and divider latency clk_div to feedback."""
+    columns(data, ("time", "v(osc)", "v(clk_div)", "v(feedback)", "v(vdd)", "v(reset_b)"))
+    time = data["time"]
+    supply_half = 0.5 * float(np.mean(data["v(vdd)"]))
+    osc_half = 0.5 * (float(np.max(data["v(osc)"])) + float(np.min(data["v(osc)"])))
+    oscs = crossings(time, data["v(osc)"], osc_half, "rise")
+    clocks = crossings(time, data["v(clk_div)"], supply_half, "rise")
+    releases = crossings(time, data["v(reset_b)"], supply_half, "rise")
+    feedbacks = crossings(time, data["v(feedback)"], supply_half, "rise")
+    if not len(releases):
+        raise MeasureError("reset is never released")
+    feedbacks = feedbacks[feedbacks > releases[0]]
+    if not len(feedbacks):
+        raise MeasureError("no feedback edge after reset")
+    delays = []
+    for edge in oscs[oscs > 2 * period]:
+        following = clocks[clocks > edge]
+        if len(following):
+            delays.append(following[0] - edge)
+    if len(delays) < 4:
+        raise MeasureError(f"{len(delays)} buffer edges, fewer than 4")
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.1 * period:
+        raise MeasureError("buffer delay varies by more than a tenth of a period")
+    # A buffer delay over a period would be read one cycle short.
+    if np.mean(delays) >= period:
+        raise MeasureError("buffer delay is not below one period")
+    latencies = []
+    for edge in feedbacks:
+        before = clocks[clocks < edge]
+        if len(before):
+            latencies.append(edge - before[-1])
+    latency = float(np.mean(latencies))
+    if latency > 0.8 * period:
+        raise MeasureError(f"divider latency {latency * 1e12:.0f} ps is too close to a period to assign an edge")
+    return {"buffer_delay_ns": float(np.mean(delays)) * 1e9, "divider_latency_ns": latency * 1e9}
+
+
+def buffer_sensitivity(data):
+    """Output buffer delay sensitivity to VDD, s/V, from the supply tone run."""
+    return sideband.delay_sensitivity(data, node="v(clk_out)")
+
+
+#------------------------------------------------------------------------------
+# Wake and precharge
+#------------------------------------------------------------------------------
+def settling_time(time, value, start, tolerance, final=20e-9, smooth=4e-9):
+    """Time from start until a smoothed waveform stays within tolerance of its final mean."""
+    time = np.asarray(time, dtype=float)
+    step = 0.1e-9
+    uniform = np.arange(time[0], time[-1], step)
+    if time[-1] - start < 2 * final:
+        raise MeasureError("run too short to see the settled value")
+    sampled = np.interp(uniform, time, np.asarray(value, dtype=float))
+    width = max(1, int(round(smooth / step)))
+    smoothed = np.convolve(sampled, np.ones(width) / width, mode="same")
+    smoothed[: width // 2] = sampled[: width // 2]
+    valid = uniform <= uniform[-1] - width * step / 2
+    tail = valid & (uniform >= uniform[-1] - final - width * step / 2)
+    settled = float(np.mean(smoothed[tail]))
+    if np.ptp(smoothed[tail]) > tolerance / 2:
+        raise MeasureError(f"still moving by {np.ptp(smoothed[tail]) * 1e3:.1f} mV at the end of the run")
+    outside = np.nonzero(valid & (uniform >= start) & (np.abs(smoothed - settled) > tolerance))[0]
+    if not len(outside):
+        return 0.0, settled
+    return float(uniform[outside[-1]] + step - start), settled

@@ -1,0 +1,403 @@
+#------------------------------------------------------------------------------
+# bench.py  block figures at the corner, then the loop model
+#------------------------------------------------------------------------------
+"""Model bench: python3 -m model.bench model
+
+Runs the block decks of benches/model in $SIGNOFF_DIR, one ngspice at a
+time, fills a model.parameters.Corner from them and runs the phase-domain
+model on it. Every figure prints as 'name = number' when it is measured, so a
+run that fails part way still shows what it had. Any failed simulation,
+measure or model step ends the run with exit status 1.
+"""
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import dataclasses
+
+import numpy as np
+
+from measure import model_blocks as blocks
+from measure import model_noise as ring
+from measure.waves import MeasureError, crossings, read_figures, read_wrdata
+from model.parameters import Corner, NoiseSource
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+
+REFERENCE_HZ = 50e6
+CARRIER_HZ = 900e6
+CARRIER_RATIO = 18
+RING_NODES = 3
+OFFSETS_HZ = np.logspace(3, 8, 101)
+WAKE_TOLERANCE = 5e-3
+
+# ngspice can exit 0 after a failed analysis or measure
+FAILURE_PATTERNS = [re.compile(pattern, re.IGNORECASE | re.MULTILINE) for pattern in (
+    r"^\s*error\b", r"\berror:", r"timestep too small", r"singular matrix",
+    r"simulation(?:s|\(s\))? aborted", r"^\s*meas\S*\s.*failed", r"is not available")]
+
+
+class BenchError(RuntimeError):
+    """A deck, a measurement or the model could not give its figures."""
+
+
+#------------------------------------------------------------------------------
+# Running decks
+#------------------------------------------------------------------------------
+def log_failure(text):
+    """The first line of an ngspice log that reports a failure, or None."""
+    for pattern in FAILURE_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            start = text.rfind("\n", 0, match.start()) + 1
+            stop = text.find("\n", match.end())
+            return text[start:stop if stop >= 0 else None].strip()
+    return None
+
+
+def run_deck(folder, name, decks=DECKS, simulator="ngspice"):
+    """Runs benches/model/NAME.sp in the run folder; returns its CPU seconds."""
+    source = pathlib.Path(decks) / f"{name}.sp"
+    if not source.is_file():
+        raise BenchError(f"missing deck {source}")
+    shutil.copy(source, folder / f"{name}.sp")
+    for stale in list(folder.glob(f"{name}*.dat")) + [folder / f"{name}.log"]:
+        stale.unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run([simulator, "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"{name}: {simulator} did not start ({error})") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = folder / f"{name}.log"
+    if not log.is_file():
+        raise BenchError(f"{name}: ngspice wrote no log ({result.stderr.strip()})")
+    failure = log_failure(log.read_text(errors="replace"))
+    if failure:
+        raise BenchError(f"{name}: ngspice reported a failure ({failure}), see {log}")
+    if result.returncode:
+        raise BenchError(f"{name}: ngspice exited with status {result.returncode}, see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+class Bench:
+    """One corner's run: the folder, the figures printed so far and the CPU."""
+
+    def __init__(self, folder, out=sys.stdout):
+        self.folder = pathlib.Path(folder)
+        self.out = out
+        self.cpu = {}
+        self.point = {}
+
+    def deck(self, name):
+        self.cpu[name] = run_deck(self.folder, name)
+
+    def show(self, name, value):
+        value = float(value)
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}", file=self.out, flush=True)
+
+    def log_figures(self, deck, names):
+        return read_figures(self.folder / f"{deck}.log", names)
+
+    def data(self, name):
+        return read_wrdata(self.folder / name)
+
+    def write(self, name, text):
+        (self.folder / name).write_text(text)
+
+    def set_point(self, **values):
+        """Adds operating-point parameters to point.spice, which later decks include."""
+        self.point.update(values)
+        self.write("point.spice", "".join(f".param {name} = {value:.8g}\n" for name, value in self.point.items()))
+
+
+def corner_setting(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+#------------------------------------------------------------------------------
+# Block figures of one corner
+#------------------------------------------------------------------------------
+def measure_corner(bench):
+    """Runs every block deck and returns the corner's model.parameters.Corner."""
+    show = bench.show
+
+    # ladder: lock window, acceptance tap, DAC step
+    bench.deck("ladder")
+    taps = blocks.ladder_taps(bench.log_figures("ladder", [f"ladder_tap{code}" for code in range(16)]))
+    window, accept, dac_step = blocks.window_from_taps(taps)
+    show("window_low_v", window[0])
+    show("window_high_v", window[1])
+    show("accept_v", accept)
+    show("dac_step_mv", dac_step * 1e3)
+
+    # tuning curves of the eight bands
+    bench.deck("tuning")
+    dwell_names = [f"tuning_band{band}_dwell{level + 1}" for band in blocks.BANDS for level in range(blocks.LEVELS)]
+    dwells = bench.log_figures("tuning", dwell_names)
+    bands = []
+    for number in blocks.BANDS:
+        times = [dwells[f"tuning_band{number}_dwell{level + 1}"] for level in range(blocks.LEVELS)]
+        band, vreg = blocks.band_curve(number, bench.data(f"tuning_band{number}.dat"), times)
+        bands.append(band)
+        for level in range(blocks.LEVELS):
+            show(f"band{number}_vctrl{level + 1}_v", band.vctrl_v[level])
+            show(f"band{number}_f{level + 1}_mhz", band.frequency_hz[level] / 1e6)
+            show(f"band{number}_vreg{level + 1}_v", vreg[level])
+
+    # operating point at 900 MHz
+    centre = 0.5 * (window[0] + window[1])
+    band_number, control = blocks.operating_band(bands, CARRIER_HZ, (window[0], accept), centre)
+    code = int(np.argmin(np.abs(taps - control)))
+    if code < 1:
+        raise BenchError("the operating point lies at the bottom DAC code")
+    show("operating_band", band_number)
+    show("operating_vctrl_v", control)
+    show("operating_gain_mhz_per_v", blocks.gain_at(bands[band_number], control) / 1e6)
+    bench.set_point(band=band_number, vcontrol=control, ring_period=1 / CARRIER_HZ, dac_code=code,
+                    precharge_start=taps[code - 1])
+
+    # pump current per N, and its noise at N = 18
+    bench.deck("pump")
+    pump_names = [f"pump_{way}_n{ratio}" for ratio in blocks.RATIOS for way in ("up", "down")]
+    pump_up, pump_down = blocks.pump_currents(bench.log_figures("pump", pump_names + ["pump_off"]))
+    for ratio in blocks.RATIOS:
+        show(f"pump_up_n{ratio}_ua", pump_up[ratio] * 1e6)
+        show(f"pump_down_n{ratio}_ua", pump_down[ratio] * 1e6)
+    show("pump_off_pa", bench.log_figures("pump", ["pump_off"])["pump_off"] * 1e12)
+    pump_noise = bench.data("pump_noise.dat")
+
+    # loop filter per setting
+    bench.deck("filter")
+    filters, alone_filters = {}, {}
+    for setting in blocks.SETTINGS:
+        data = bench.data(f"filter_admittance{setting}.dat")
+        frequency = data["frequency"]
+        alone, alone_error = blocks.fit_filter(frequency, data["alone_real"] + 1j * data["alone_imag"])
+        in_lock, lock_error = blocks.fit_filter(frequency, data["lock_real"] + 1j * data["lock_imag"])
+        filters[setting] = in_lock
+        alone_filters[setting] = alone
+        show(f"filter{setting}_r_kohm", alone.resistance_ohm / 1e3)
+        show(f"filter{setting}_c1_pf", alone.c1_f * 1e12)
+        show(f"filter{setting}_c2_pf", alone.c2_f * 1e12)
+        show(f"filter{setting}_lock_r_kohm", in_lock.resistance_ohm / 1e3)
+        show(f"filter{setting}_lock_c1_pf", in_lock.c1_f * 1e12)
+        show(f"filter{setting}_lock_c2_pf", in_lock.c2_f * 1e12)
+        show(f"filter{setting}_fit_error_pct", 100 * max(alone_error, lock_error))
+    carrier_setting = blocks.SETTING[CARRIER_RATIO]
+    resistor = bench.data(f"filter_noise{carrier_setting}.dat")
+    resistor_psd = blocks.series_noise(resistor["frequency"], resistor["onoise_spectrum"],
+                                       alone_filters[carrier_setting])
+
+    # regulator at the operating point, ring load from two running rings
+    bench.deck("ring_load")
+    load = bench.log_figures("ring_load", ["ring_running_current", "ring_running_resistance"])
+    show("ring_current_ma", load["ring_running_current"] * 1e3)
+    show("ring_resistance_ohm", load["ring_running_resistance"])
+    bench.set_point(running_current=load["ring_running_current"])
+    bench.deck("regulator")
+    supply = bench.data("regulator_supply.dat")
+    control_to_vreg = blocks.response(bench.data("regulator_control.dat"), "control_real", "control_imag")
+    supply_to_vreg = blocks.response(supply, "supply_vreg_real", "supply_vreg_imag")
+    supply_to_control = blocks.response(supply, "supply_vctrl_real", "supply_vctrl_imag")
+    for name, value in blocks.regulator_summary(control_to_vreg, supply_to_vreg, supply_to_control).items():
+        show(name, value)
+    regulator_noise = blocks.read_noise_summary(bench.folder / "regulator_noise.dat")
+    regulator_psd, devices = blocks.device_noise(regulator_noise, (".xvco.xregulator.", ".xbias."))
+    show("regulator_noise_devices", devices)
+    for at, label in ((10e3, "10khz"), (1e6, "1mhz")):
+        show(f"regulator_noise_nv_per_rthz_{label}",
+             1e9 * np.sqrt(np.interp(at, regulator_noise["frequency"], regulator_psd)))
+
+    # PFD and pump timing
+    bench.deck("delay")
+    pulses = blocks.pump_pulses(bench.data("delay.dat"))
+    for name, value in pulses.items():
+        show(name, value)
+
+    # impulse sensitivity of ring node b, then its noise at the cycle's points
+    bench.deck("isf")
+    kicks = bench.log_figures("isf", ["isf_kick_start", "isf_kick_spacing", "isf_kick_charge", "isf_kicks"])
+    kicked = bench.data("isf.dat")
+    points, ring_vreg, swing = ring.bias_points(kicked, kicks["isf_kick_start"])
+    bench.write("ring_points.spice", ring.points_text(points))
+    osc_edge = ring.output_ramp(kicked, kicks["isf_kick_start"])
+    bench.set_point(ring_vreg=ring_vreg, osc_edge=osc_edge)
+    bench.deck("ring_noise")
+    capacitance = np.mean([ring.node_capacitance(admittance["frequency"], admittance["admittance_imag"])
+                           for admittance in (bench.data(f"ring_noise_admittance{index}.dat")
+                                              for index in range(ring.BIAS_POINTS))])
+    currents = [bench.data(f"ring_noise_current{index}.dat") for index in range(ring.BIAS_POINTS)]
+    noise_frequency = currents[0]["frequency"]
+    noise_psd = np.array([current["onoise_spectrum"] ** 2 for current in currents])
+    charge_max = capacitance * swing
+    threshold = 0.5 * ring_vreg
+    edges = crossings(kicked["time"], kicked["v(xvco.xring.ring_b)"], threshold, "rise")
+    kick_times = ring.kick_times(kicks["isf_kick_start"], kicks["isf_kick_spacing"], kicks["isf_kicks"])
+    phase, gamma, ring_period, residual = ring.isf(edges, kick_times, kicks["isf_kick_charge"], charge_max)
+    show("ring_node_capacitance_ff", capacitance * 1e15)
+    show("ring_swing_v", swing)
+    show("ring_vreg_v", ring_vreg)
+    show("ring_output_edge_ps", osc_edge * 1e12)
+    show("ring_charge_max_fc", charge_max * 1e15)
+    show("ring_kicked_mhz", 1e-6 / ring_period)
+    show("isf_residual_fs", residual * 1e15)
+    for name, value in ring.isf_summary(gamma).items():
+        show(name, value)
+    average = np.mean(noise_psd, axis=0)
+    white, corner = ring.white_and_flicker(noise_frequency, average)
+    show("ring_white_noise_a2_per_hz", white)
+    show("ring_flicker_corner_mhz", corner / 1e6)
+    ring_noise = {"offset_hz": OFFSETS_HZ, "carrier_hz": 1 / ring_period, "isf_phase": phase, "isf": gamma,
+                  "noise_frequency_hz": noise_frequency,
+                  "noise_psd": ring.cyclic_interpolate(phase, noise_psd),
+                  "charge_max_c": charge_max, "nodes": RING_NODES}
+
+    # loop delay through the output buffer and divider, with the ring's own edges
+    bench.deck("clock_path")
+    path = blocks.clock_path(bench.data("clock_path.dat"))
+    for name, value in path.items():
+        show(name, value)
+    loop_delay = (pulses["pfd_reset_ns"] + path["buffer_delay_ns"] + path["divider_latency_ns"]) * 1e-9
+    show("loop_delay_ns", loop_delay * 1e9)
+    bench.deck("buffer")
+    buffer_s_per_v = blocks.buffer_sensitivity(bench.data("buffer.dat"))
+    show("buffer_ps_per_v", buffer_s_per_v * 1e12)
+
+    # wake from standby and precharge, one DAC step
+    bench.deck("wake")
+    wake = bench.data("wake.dat")
+    enable = crossings(wake["time"], wake["v(enable)"], 0.5 * float(np.max(wake["v(enable)"])), "rise")
+    if not len(enable):
+        raise BenchError("wake run has no enable edge")
+    regulator_wake, vreg_settled = blocks.settling_time(wake["time"], wake["v(vreg)"], enable[0], WAKE_TOLERANCE)
+    precharge, vctrl_settled = blocks.settling_time(wake["time"], wake["v(vctrl)"], enable[0], WAKE_TOLERANCE)
+    show("regulator_wake_us", regulator_wake * 1e6)
+    show("precharge_us", precharge * 1e6)
+    show("wake_vreg_v", vreg_settled)
+    show("wake_vctrl_v", vctrl_settled)
+    show("precharge_error_mv", (vctrl_settled - taps[code]) * 1e3)
+
+    # device noise sources, each as a one-sided PSD at its injection point
+    pump_psd = pulses["pump_on_share"] * pump_noise["onoise_spectrum"] ** 2
+    show("pump_noise_pa_per_rthz_1mhz", 1e12 * np.sqrt(np.interp(1e6, pump_noise["frequency"], pump_psd)))
+    show("filter_noise_nv_per_rthz_1mhz", 1e9 * np.sqrt(np.interp(1e6, resistor["frequency"], resistor_psd)))
+    sources = [
+        NoiseSource("filter_resistor", "control_voltage", resistor["frequency"], resistor_psd),
+        NoiseSource("pump", "pump_current", pump_noise["frequency"], pump_psd),
+        NoiseSource("regulator", "regulator_voltage", regulator_noise["frequency"], regulator_psd),
+        NoiseSource("reference_path", "reference_phase", OFFSETS_HZ,
+                    ring.reference_phase_noise(OFFSETS_HZ, REFERENCE_HZ)),
+    ]
+
+    corner = Corner(
+        name=corner_setting("SIGNOFF_CORNER"),
+        vdd_v=float(corner_setting("SIGNOFF_VDD")),
+        temp_c=float(corner_setting("SIGNOFF_TEMP")),
+        reference_hz=REFERENCE_HZ,
+        bands=tuple(bands),
+        window_v=window,
+        accept_v=accept,
+        dac_step_v=dac_step,
+        pump_up_a=pump_up,
+        pump_down_a=pump_down,
+        filters=filters,
+        setting=dict(blocks.SETTING),
+        control_to_vreg=control_to_vreg,
+        supply_to_vreg=supply_to_vreg,
+        loop_delay_s=loop_delay,
+        regulator_wake_s=regulator_wake,
+        precharge_s=precharge,
+        buffer_s_per_v=buffer_s_per_v,
+        supply_to_control=supply_to_control,
+        noise=tuple(sources),
+    )
+    return corner, ring_noise
+
+
+#------------------------------------------------------------------------------
+# The loop model
+#------------------------------------------------------------------------------
+def run_model(bench, corner, ring_noise):
+    """Bandwidth and margin over N, relock and jitter from the model; the figures."""
+    try:
+        from model import loop
+        from model import noise as noise_model
+    except ImportError as error:
+        raise BenchError(f"the loop model is not available ({error})") from None
+
+    phase_noise = noise_model.ring_phase_noise(**ring_noise)
+    vco = NoiseSource("ring", "vco_phase", ring_noise["offset_hz"], np.asarray(phase_noise, dtype=float))
+    corner = dataclasses.replace(corner, noise=corner.noise + (vco,))
+
+    margins = loop.margins(corner)
+    missing = [ratio for ratio in blocks.RATIOS if ratio not in margins]
+    if missing:
+        raise BenchError(f"the model gave no margins for N = {missing}")
+    for ratio in blocks.RATIOS:
+        bandwidth, margin = margins[ratio]
+        bench.show(f"bandwidth_n{ratio}_mhz", bandwidth / 1e6)
+        bench.show(f"phase_margin_n{ratio}_deg", margin)
+    bench.show("bandwidth_min_mhz", min(margins[ratio][0] for ratio in blocks.RATIOS) / 1e6)
+    bench.show("bandwidth_max_mhz", max(margins[ratio][0] for ratio in blocks.RATIOS) / 1e6)
+    bench.show("phase_margin_deg", min(margins[ratio][1] for ratio in blocks.RATIOS))
+
+    relock = loop.relock(corner)
+    cases = relock if isinstance(relock, dict) else {"wake": relock}
+    if not cases:
+        raise BenchError("the model gave no relock case")
+    for case, seconds in cases.items():
+        bench.show(f"relock_{case}_us", seconds * 1e6)
+    bench.show("relock_us", max(cases.values()) * 1e6)
+
+    jitter = noise_model.jitter(corner)
+    if "total" not in jitter:
+        raise BenchError("the model gave no total jitter")
+    for source, seconds in jitter.items():
+        if source != "total":
+            bench.show(f"jitter_{source}_ps", seconds * 1e12)
+    bench.show("jitter_ps", jitter["total"] * 1e12)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] != "model":
+        print("usage: python3 -m model.bench model", file=sys.stderr)
+        return 2
+    try:
+        folder = pathlib.Path(corner_setting("SIGNOFF_DIR"))
+        folder.mkdir(parents=True, exist_ok=True)
+        for variable, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+            source = pathlib.Path(corner_setting(variable))
+            if not source.is_file():
+                raise BenchError(f"missing {source}")
+            if source.resolve() != (folder / target).resolve():
+                shutil.copy(source, folder / target)
+        bench = Bench(folder)
+        corner, ring_noise = measure_corner(bench)
+        run_model(bench, corner, ring_noise)
+    except (BenchError, MeasureError, KeyError, ValueError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if "bench" in locals():
+            own = resource.getrusage(resource.RUSAGE_SELF)
+            decks = sum(bench.cpu.values())
+            for name, seconds in bench.cpu.items():
+                print(f"cpu_{name}_s = {seconds:.1f}")
+            print(f"cpu_s = {decks + own.ru_utime + own.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
