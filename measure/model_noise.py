@@ -7,7 +7,7 @@ from measure.waves import MeasureError, crossings
 
 RING_NODES = ("a", "b", "c")
 BIAS_POINTS = 12
-DRIFT_DEGREE = 10
+DRIFT_DEGREE = 14
 RECOVERY = 1.5           # periods after a kick left out of the fit
 ISF_NOISE = 0.05         # fit residual against the largest kick response
 SETTLE_BEFORE_KICKS = 4e-9

@@ -202,10 +202,12 @@ def measure_corner(bench):
 
     # regulator at the operating point, ring load from two running rings
     bench.deck("ring_load")
-    load = bench.log_figures("ring_load", ["ring_running_current", "ring_running_resistance"])
+    load = bench.log_figures("ring_load", ["ring_running_current", "ring_running_resistance",
+                                           "ring_frozen_current"])
     show("ring_current_ma", load["ring_running_current"] * 1e3)
+    show("ring_frozen_current_ma", load["ring_frozen_current"] * 1e3)
     show("ring_resistance_ohm", load["ring_running_resistance"])
-    bench.set_point(running_current=load["ring_running_current"])
+    bench.set_point(load_makeup=load["ring_running_current"] - load["ring_frozen_current"])
     bench.deck("regulator")
     supply = bench.data("regulator_supply.dat")
     control_to_vreg = blocks.response(bench.data("regulator_control.dat"), "control_real", "control_imag")
@@ -330,7 +332,17 @@ def measure_corner(bench):
 # The loop model
 #------------------------------------------------------------------------------
 def run_model(bench, corner, ring_noise):
-    """Bandwidth and margin over N, relock and jitter from the model; the figures."""
+    """Bandwidth and margin over N, relock and jitter from the model; the figures.
+
+    The model is called as follows. noise.ring_phase_noise(offset_hz,
+    carrier_hz, isf_phase, isf, noise_frequency_hz, noise_psd, charge_max_c,
+    nodes) returns the free-running phase PSD in rad^2/Hz at offset_hz, where
+    noise_psd[k] is node b's noise current PSD (A^2/Hz over
+    noise_frequency_hz) at the cycle phase isf_phase[k]. loop.margins(corner)
+    returns {N: (unity-gain frequency in Hz, phase margin in degrees)} for
+    N = 10 to 18; loop.relock(corner) returns seconds, or {case: seconds};
+    noise.jitter(corner) returns {source: rms seconds} with a "total".
+    """
     try:
         from model import loop
         from model import noise as noise_model

@@ -1,6 +1,6 @@
 * model bench, output buffer delay sensitivity to the supply
 *------------------------------------------------------------------------------
-* buffer.sp  clk_out edge movement for a 25 mV 20 MHz supply tone
+* buffer.sp  clk_out edge shift from a supply tone
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice

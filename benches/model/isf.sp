@@ -1,6 +1,6 @@
 * model bench, impulse sensitivity of the ring from small charge kicks
 *------------------------------------------------------------------------------
-* isf.sp  30 charge kicks into one ring node, spread over a period
+* isf.sp  charge kicks into one ring node over a period
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -41,6 +41,9 @@ ikick 0 xvco.xring.ring_b pulse(0 {kick_peak} {kick_start} 10p 10p 1p {kick_spac
 
 .ic v(xvco.xring.ring_a)=0
 
+* Tight tolerances, as a netlist option, so that they outlast the reset
+.options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8
+
 * kick parameters for the control block
 vperiod_reader   period_reader   0 dc {ring_period}
 vstart_reader    start_reader    0 dc {kick_start}
@@ -72,7 +75,6 @@ rcontrol control_source vctrl 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * a probe of the running ring sets the kick spacing from its own period
 let period    = @vperiod_reader[dc]

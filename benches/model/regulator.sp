@@ -1,11 +1,11 @@
 * model bench, regulator responses and output noise in lock
 *------------------------------------------------------------------------------
-* regulator.sp  VCTRL and supply to VREG, VREG noise, VCTRL as in lock
+* regulator.sp  regulator responses and output noise, VCTRL as in lock
 *------------------------------------------------------------------------------
 * .ac linearises the vco at its operating point, where the ring is frozen at
 * its metastable point and draws less than its running average. As in the
-* regulator bench, iload sinks the difference from VREG; the running current
-* comes from ring_load.sp, two rings alone at VCTRL +- 25 mV.
+* regulator bench, iload sinks the difference from VREG (load_makeup, from
+* ring_load.sp: two running rings at VCTRL +- 25 mV, less a frozen one).
 * VCTRL sits on the filter with the pump, PFD, ladder buffer and comparators
 * as in lock; a 100 Mohm source only sets its DC level.
 .include header.spice
@@ -34,16 +34,8 @@ cin_window  in_window  0 5f
 cabove_high above_high 0 5f
 cabove_dac  above_dac  0 5f
 
-* running-current make-up: the running current until the control block
-* takes the frozen ring's share off
-iload vreg 0 dc {running_current}
-
-* frozen ring and buffer alone on an ideal VREG, for their current
-xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring
-xprobe_buffer probe_osc probe_osc_b probe enable probe_clk probe_div vdd 0 output_buffer
-cprobe_clk    probe_clk 0 200f
-cprobe_div    probe_div 0 10f
-vprobe        probe 0 dc {vcontrol}
+* running-current make-up
+iload vreg 0 dc {load_makeup}
 
 *------------------------------------------------------------------------------
 * Sources
@@ -86,19 +78,6 @@ rdac3      vdd dac3 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
-
-* frozen ring current, then the make-up
-op
-let frozen_current = -i(vprobe)
-let load_makeup    = @iload[dc] - frozen_current
-echo "regulator_load_makeup = $&load_makeup"
-alter iload dc = $&load_makeup
-op
-let operating_vreg  = v(vreg)
-let operating_vctrl = v(vctrl)
-echo "regulator_vreg = $&operating_vreg"
-echo "regulator_vctrl = $&operating_vctrl"
 
 * supply to VREG and VCTRL
 alter vsupply ac = 1

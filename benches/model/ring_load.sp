@@ -1,6 +1,6 @@
-* model bench, running ring current and dynamic resistance
+* model bench, running and frozen ring current, dynamic resistance
 *------------------------------------------------------------------------------
-* ring_load.sp  ring and buffer current on VREG at two levels
+* ring_load.sp  ring and buffer current on VREG, running and frozen
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -22,12 +22,21 @@ xhigh_buffer high_osc high_osc_b high start high_clk high_div vdd 0 output_buffe
 chigh_clk    high_clk 0 200f
 chigh_div    high_div 0 10f
 
+* a ring and buffer at VCTRL, enabled but frozen at its metastable point, as
+* the .ac of the regulator deck sees it
+xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring
+xprobe_buffer probe_osc probe_osc_b probe enable probe_clk probe_div vdd 0 output_buffer
+cprobe_clk    probe_clk 0 200f
+cprobe_div    probe_div 0 10f
+
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
 vsupply  vdd 0 dc {vdd}
 vlow     low 0 dc {vcontrol - step}
 vhigh    high 0 dc {vcontrol + step}
+vprobe   probe 0 dc {vcontrol}
+renable  vdd enable 1k
 vstart   start_source 0 pwl(0 0 1n 0 1.1n {vdd})
 rstart   start_source start 1k
 vband0   band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
@@ -40,10 +49,14 @@ rband2   band2_source band2 1k
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Average current over 16 whole cycles after 3 cycles of start-up
+* The frozen ring's current at the operating point, then the running rings'
+* average over 16 whole cycles after 3 cycles of start-up
 .control
 set num_threads=1
 option method=trap
+op
+let frozen_current = -i(vprobe)
+echo "ring_frozen_current = $&frozen_current"
 tran 20p 30n 0 20p
 let threshold = (@vlow[dc] + @vhigh[dc]) / 4
 meas tran low_first  when v(low_osc)=$&threshold  rise=4

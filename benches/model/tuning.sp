@@ -38,6 +38,9 @@ rbuffer_load     i_buffer     0 60k
 * one ring node held low at the operating point, so the ring starts at once
 .ic v(xvco.xring.ring_a)=0
 
+* a netlist option, since the deck resets between bands
+.options method=trap
+
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
@@ -65,7 +68,6 @@ rcontrol control_source vctrl 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
 let supply = @vsupply[dc]
 let threshold = supply / 2
 let f1 = 0
