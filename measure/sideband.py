@@ -11,6 +11,9 @@ from measure import waves
 TONE = 20e6
 TONE_VOLTS = 0.025
 LEAST_PERIODS = 2
+# The sideband row is judged at 900 MHz
+CARRIER = 900e6
+CARRIER_TOLERANCE = 0.005
 
 
 # Edges at half the instantaneous supply, as a VDD-powered gate sees them
@@ -31,15 +34,19 @@ def whole_periods(edges, tone=TONE):
     return edges[edges < edges[0] + periods / tone]
 
 
-# Least-squares fit t_n = a + b n + c cos(wt) + d sin(wt)
+# Least-squares fit t_n = a + b n + q n^2 + c cos(wt) + d sin(wt). The
+# quadratic term takes out the slow frequency drift of the settling bench,
+# which would otherwise leak into the tone terms as a floor near -58 dBc.
 def fit_edges(edges, tone=TONE):
     count = np.arange(len(edges))
     angle = 2 * np.pi * tone * edges
-    basis = np.column_stack([np.ones_like(edges), count, np.cos(angle), np.sin(angle)])
-    (offset, period, cosine, sine), *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    basis = np.column_stack([np.ones_like(edges), count, count ** 2.0, np.cos(angle), np.sin(angle)])
+    (offset, slope, drift, cosine, sine), *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    ideal = offset + slope * count + drift * count ** 2.0
+    period = (ideal[-1] - ideal[0]) / (len(edges) - 1)
     if period <= 0:
         raise waves.MeasureError("edges do not advance")
-    return offset + period * count, period, float(np.hypot(cosine, sine))
+    return ideal, period, float(np.hypot(cosine, sine))
 
 
 # Phase-modulation sidebands relative to the carrier, dBc
@@ -87,15 +94,35 @@ def beta_for_dbc(dbc):
     return 2 * 10 ** (dbc / 20)
 
 
+# Carrier within the tolerance of 900 MHz, or no figure
+def check_carrier(frequency, target=CARRIER, tolerance=CARRIER_TOLERANCE):
+    error = frequency / target - 1
+    if not abs(error) <= tolerance:
+        raise waves.MeasureError(f"f0 = {frequency / 1e6:.3f} MHz, {100 * error:+.2f}% from "
+                                 f"{target / 1e6:.0f} MHz, outside {100 * tolerance:.1f}%")
+
+
+# The bench logs the band it chose and whether the band search clamped it
+def check_band(log):
+    figures = waves.read_figures(log, ["band", "band_wanted", "band_clamped"])
+    if figures["band_clamped"] != 0 or figures["band_wanted"] != figures["band"]:
+        raise waves.MeasureError(f"band search clamped: band {figures['band_wanted']:g} wanted, "
+                                 f"band {figures['band']:g} used")
+    return figures["band"]
+
+
 def measure(folder):
     folder = pathlib.Path(folder)
+    band = check_band(folder / "sideband.log")
     data = waves.read_wrdata(folder / "sideband.dat")
     dbc, carrier = sideband_dbc(data)
+    check_carrier(carrier)
     return {
         "sideband_dbc": dbc,
         "f0_mhz": carrier / 1e6,
         "beta_mrad": 1e3 * beta_for_dbc(dbc),
         "buffer_ps_per_v": 1e12 * delay_sensitivity(data),
+        "band": band,
     }
 
 

@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 1720 0 0 1 {name=l24 lab=vreg}
 T {body on vreg keeps supply ripple off the threshold} 1740 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M7 L=0.15 W=24 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l25 lab=enable_source}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l26 lab=enable}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l26 lab=enable_quiet}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l28 lab=vss}
-T {enable foot, wide so the first stage keeps its speed} 340 190 0 0 0.2 0.2 {}
+T {enable foot, wide so the first stage keeps its speed; gate from the quiet driver} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=M8 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l29 lab=ring_a}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l30 lab=enable}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l30 lab=enable_quiet}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l31 lab=vreg}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l32 lab=vreg}
 T {holds the first stage high when disabled, so the ring starts from a defined state} 340 -110 0 0 0.2 0.2 {}
@@ -437,3 +437,24 @@ C {devices/capa.sym} 2750 1400 0 0 {name=cw26 m=1 value=1f}
 C {devices/lab_pin.sym} 2750 1370 0 1 {name=l265 lab=bank_c6}
 C {devices/lab_pin.sym} 2750 1430 0 1 {name=l266 lab=vss}
 T {wire load, estimated} 2600 700 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 2500 500 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 500 0 0 {name=l267 lab=enable}
+C {devices/lab_pin.sym} 2540 500 0 1 {name=l268 lab=enable_quiet}
+T {drives the foot and pull-up gates from the quiet supply, so the tone on VDD does not modulate the foot} 2570 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2800 500 0 0 {name=R1 W=0.69 L=100 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 470 0 1 {name=l269 lab=vdd}
+C {devices/lab_pin.sym} 2800 530 0 1 {name=l270 lab=vdd_quiet}
+C {devices/lab_pin.sym} 2780 500 0 0 {name=l271 lab=vss}
+T {about 290 k; with M38 a 0.3 MHz low-pass, -35 dB at 20 MHz} 2830 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 500 0 0 {name=M38 L=10 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 470 0 1 {name=l272 lab=vss}
+C {devices/lab_pin.sym} 3080 500 0 0 {name=l273 lab=vdd_quiet}
+C {devices/lab_pin.sym} 3120 530 0 1 {name=l274 lab=vss}
+C {devices/lab_pin.sym} 3120 500 0 1 {name=l275 lab=vss}
+T {MOS capacitor of the quiet supply, about 1.7 pF; the buffer draws only its switching charge} 3140 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3500 950 0 0 {name=cw27 m=1 value=10f}
+C {devices/lab_pin.sym} 3500 920 0 1 {name=l276 lab=vdd_quiet}
+C {devices/lab_pin.sym} 3500 980 0 1 {name=l277 lab=vss}
+C {devices/capa.sym} 3500 1100 0 0 {name=cw28 m=1 value=5f}
+C {devices/lab_pin.sym} 3500 1070 0 1 {name=l278 lab=enable_quiet}
+C {devices/lab_pin.sym} 3500 1130 0 1 {name=l279 lab=vss}
