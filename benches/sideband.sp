@@ -113,7 +113,8 @@ let last_control = 0
 alter rband2_high = 1e3
 alter rband2_low = 1e12
 alter vcontrol dc = control
-tran 20p 32n 12n 20p
+* long enough for 12 cycles of band 4 at ss_hot, near 500 MHz
+tran 20p 45n 12n 20p
 meas tran probe_start when v(clk_out)=$&supply/2 rise=2
 meas tran probe_stop when v(clk_out)=$&supply/2 rise=12
 let measured = 10 / (probe_stop - probe_start)
