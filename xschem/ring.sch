@@ -437,10 +437,10 @@ C {devices/capa.sym} 2750 1400 0 0 {name=cw26 m=1 value=1f}
 C {devices/lab_pin.sym} 2750 1370 0 1 {name=l265 lab=bank_c6}
 C {devices/lab_pin.sym} 2750 1430 0 1 {name=l266 lab=vss}
 T {wire load, estimated} 2600 700 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 2500 500 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/buf_4.sym} 2500 500 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 500 0 0 {name=l267 lab=enable}
 C {devices/lab_pin.sym} 2540 500 0 1 {name=l268 lab=enable_quiet}
-T {drives the foot and pull-up gates from the quiet supply, so the tone on VDD does not modulate the foot} 2570 490 0 0 0.2 0.2 {}
+T {drives the foot and pull-up gates from the quiet supply, so the tone on VDD does not modulate the foot; size 4 keeps the start within 0.15 ns of a direct drive} 2570 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2800 500 0 0 {name=R1 W=0.69 L=100 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 470 0 1 {name=l269 lab=vdd}
 C {devices/lab_pin.sym} 2800 530 0 1 {name=l270 lab=vdd_quiet}
