@@ -335,6 +335,35 @@ def pump_pulses(data, period=20e-9):
     }
 
 
+def gated_noise(frequency, psd, on_share, period, offsets, terms=50):
+    """Cycle-average PSD at the offsets of a noise current that reaches the
+    filter only during a pulse of on_share of each period.
+
+    The gate's Fourier coefficients are c_k = d·sinc(k·d), so the average PSD
+    is the sum over k of c_k²·S(|f − k/T|): d²·S(f) for noise slower than a
+    cycle, and d·S for noise white far beyond 1/(d·T). S is log-log between
+    its points and held at its last value above them; k runs to terms/d.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if frequency.shape != psd.shape or frequency.size < 2 or not (np.all(np.isfinite(frequency))
+                                                                  and np.all(np.isfinite(psd))):
+        raise MeasureError("noise spectrum is garbled")
+    if np.any(psd <= 0) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("noise spectrum must be positive over rising frequencies")
+    if not 0 < on_share < 1 or not period > 0:
+        raise MeasureError(f"pulse share {on_share:g} of a {period:g} s period is not usable")
+    if np.any(offsets < frequency[0]) or np.any(offsets > 0.5 / period):
+        raise MeasureError("offsets must lie between the spectrum's first point and half the gate rate")
+    count = int(np.ceil(terms / on_share))
+    harmonics = np.arange(-count, count + 1)
+    weight = (on_share * np.sinc(harmonics * on_share)) ** 2
+    shifted = np.abs(offsets[:, None] - harmonics[None, :] / period)
+    log_psd = np.interp(np.log(np.maximum(shifted, frequency[0])), np.log(frequency), np.log(psd))
+    return np.exp(log_psd) @ weight
+
+
 def clock_path(data, period=1 / 900e6):
     """Buffer delay osc to clk_div, and divider latency clk_div to feedback."""
     columns(data, ("time", "v(osc)", "v(clk_div)", "v(feedback)", "v(vdd)", "v(reset_b)"))

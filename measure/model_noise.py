@@ -168,19 +168,27 @@ def cyclic_interpolate(phase, values):
                      for p in phase])
 
 
-def white_and_flicker(frequency, psd, band=(1e3, 100e6)):
-    """PSD = white + flicker / f, fitted in a band: white, and the corner flicker / white."""
+def noise_levels(frequency, psd, carrier_hz, flicker_band=(10e3, 25e6)):
+    """White level and flicker corner of a node's noise current PSD.
+
+    The white level is the mean PSD from half to three times the carrier,
+    where the ring's first harmonics pick it up. The flicker coefficient is
+    the median of (PSD - white)·f over the jitter band, and the corner is it
+    over the white level.
+    """
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if inside.sum() < 4 or np.any(psd[inside] <= 0):
-        raise MeasureError("too few positive noise points to fit")
-    basis = np.column_stack([np.ones(inside.sum()), 1 / frequency[inside]])
-    weights = 1 / psd[inside]
-    (white, flicker), *_ = np.linalg.lstsq(basis * weights[:, None], np.ones(inside.sum()), rcond=None)
+    if frequency.shape != psd.shape or not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise MeasureError("noise spectrum is garbled")
+    near = (frequency >= carrier_hz / 2) & (frequency <= 3 * carrier_hz)
+    low = (frequency >= flicker_band[0]) & (frequency <= flicker_band[1])
+    if near.sum() < 4 or low.sum() < 4:
+        raise MeasureError("noise spectrum does not cover the carrier and the jitter band")
+    white = float(np.mean(psd[near]))
     if white <= 0:
-        raise MeasureError("no white noise floor in the band")
-    return float(white), float(max(flicker, 0.0) / white)
+        raise MeasureError("no white noise near the carrier")
+    flicker = float(np.median(np.maximum(psd[low] - white, 0.0) * frequency[low]))
+    return white, flicker / white
 
 
 #------------------------------------------------------------------------------

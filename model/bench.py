@@ -10,6 +10,11 @@ run that fails part way still shows what it had. Any failed simulation,
 measure or model step ends the run with exit status 1.
 """
 import os
+
+# One BLAS thread, set before NumPy loads, because signoff runs benches side by side
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+
 import pathlib
 import re
 import resource
@@ -17,13 +22,12 @@ import shutil
 import subprocess
 import sys
 
-import dataclasses
-
 import numpy as np
 
 from measure import model_blocks as blocks
 from measure import model_noise as ring
 from measure.waves import MeasureError, crossings, read_figures, read_wrdata
+from model import loop, noise, relock, sideband
 from model.parameters import Corner, NoiseSource
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -32,8 +36,9 @@ DECKS = ROOT / "benches" / "model"
 REFERENCE_HZ = 50e6
 CARRIER_HZ = 900e6
 CARRIER_RATIO = 18
-RING_NODES = 3
 OFFSETS_HZ = np.logspace(3, 8, 101)
+# the pump's average noise holds below half the reference
+PUMP_OFFSETS_HZ = np.logspace(3, np.log10(REFERENCE_HZ / 2), 81)
 WAKE_TOLERANCE = 5e-3
 
 # ngspice can exit 0 after a failed analysis or measure
@@ -257,21 +262,21 @@ def measure_corner(bench):
     show("isf_residual_fs", residual * 1e15)
     for name, value in ring.isf_summary(gamma).items():
         show(name, value)
-    average = np.mean(noise_psd, axis=0)
-    white, corner = ring.white_and_flicker(noise_frequency, average)
-    show("ring_white_noise_a2_per_hz", white)
-    show("ring_flicker_corner_mhz", corner / 1e6)
-    ring_noise = {"offset_hz": OFFSETS_HZ, "carrier_hz": 1 / ring_period, "isf_phase": phase, "isf": gamma,
-                  "noise_frequency_hz": noise_frequency,
-                  "noise_psd": ring.cyclic_interpolate(phase, noise_psd),
-                  "charge_max_c": charge_max, "nodes": RING_NODES}
+    levels = np.array([ring.noise_levels(noise_frequency, psd, 1 / ring_period) for psd in noise_psd])
+    white, flicker = levels[:, 0], levels[:, 0] * levels[:, 1]
+    show("ring_white_noise_a2_per_hz", np.mean(white))
+    show("ring_flicker_corner_mhz", np.mean(flicker) / np.mean(white) / 1e6)
+    at_kicks = ring.cyclic_interpolate(phase, np.column_stack([white, flicker]))
+    # nodes a and c take node b's figures, the ring's stages being alike
+    ring_nodes = tuple(noise.Node(f"ring_{letter}", gamma, charge_max, at_kicks[:, 0], at_kicks[:, 1] / at_kicks[:, 0])
+                       for letter in ring.RING_NODES)
 
     # loop delay through the output buffer and divider, with the ring's own edges
     bench.deck("clock_path")
     path = blocks.clock_path(bench.data("clock_path.dat"))
     for name, value in path.items():
         show(name, value)
-    loop_delay = (pulses["pfd_reset_ns"] + path["buffer_delay_ns"] + path["divider_latency_ns"]) * 1e-9
+    loop_delay = (pulses["pfd_onset_ns"] + path["buffer_delay_ns"] + path["divider_latency_ns"]) * 1e-9
     show("loop_delay_ns", loop_delay * 1e9)
     bench.deck("buffer")
     buffer_s_per_v = blocks.buffer_sensitivity(bench.data("buffer.dat"))
@@ -292,12 +297,14 @@ def measure_corner(bench):
     show("precharge_error_mv", (vctrl_settled - taps[code]) * 1e3)
 
     # device noise sources, each as a one-sided PSD at its injection point
-    pump_psd = pulses["pump_on_share"] * pump_noise["onoise_spectrum"] ** 2
-    show("pump_noise_pa_per_rthz_1mhz", 1e12 * np.sqrt(np.interp(1e6, pump_noise["frequency"], pump_psd)))
+    pump_psd = blocks.gated_noise(pump_noise["frequency"], pump_noise["onoise_spectrum"] ** 2,
+                                  pulses["pump_on_share"], 1 / REFERENCE_HZ, PUMP_OFFSETS_HZ)
+    show("pump_noise_pa_per_rthz_1mhz", 1e12 * np.sqrt(np.interp(1e6, PUMP_OFFSETS_HZ, pump_psd)))
     show("filter_noise_nv_per_rthz_1mhz", 1e9 * np.sqrt(np.interp(1e6, resistor["frequency"], resistor_psd)))
     sources = [
+        noise.ring_phase_noise(ring_nodes, OFFSETS_HZ),
         NoiseSource("filter_resistor", "control_voltage", resistor["frequency"], resistor_psd),
-        NoiseSource("pump", "pump_current", pump_noise["frequency"], pump_psd),
+        NoiseSource("pump", "pump_current", PUMP_OFFSETS_HZ, pump_psd),
         NoiseSource("regulator", "regulator_voltage", regulator_noise["frequency"], regulator_psd),
         NoiseSource("reference_path", "reference_phase", OFFSETS_HZ,
                     ring.reference_phase_noise(OFFSETS_HZ, REFERENCE_HZ)),
@@ -322,64 +329,105 @@ def measure_corner(bench):
         regulator_wake_s=regulator_wake,
         precharge_s=precharge,
         buffer_s_per_v=buffer_s_per_v,
-        supply_to_control=supply_to_control,
+        # supply_to_vreg was measured with VCTRL on the filter and pump as in
+        # lock, so it holds the path through VCTRL already; giving
+        # supply_to_control as well would count that path twice
+        supply_to_control=None,
         noise=tuple(sources),
     )
-    return corner, ring_noise
+    return corner
 
 
 #------------------------------------------------------------------------------
 # The loop model
 #------------------------------------------------------------------------------
-def run_model(bench, corner, ring_noise):
-    """Bandwidth and margin over N, relock and jitter from the model; the figures.
-
-    The model is called as follows. noise.ring_phase_noise(offset_hz,
-    carrier_hz, isf_phase, isf, noise_frequency_hz, noise_psd, charge_max_c,
-    nodes) returns the free-running phase PSD in rad^2/Hz at offset_hz, where
-    noise_psd[k] is node b's noise current PSD (A^2/Hz over
-    noise_frequency_hz) at the cycle phase isf_phase[k]. loop.margins(corner)
-    returns {N: (unity-gain frequency in Hz, phase margin in degrees)} for
-    N = 10 to 18; loop.relock(corner) returns seconds, or {case: seconds};
-    noise.jitter(corner) returns {source: rms seconds} with a "total".
-    """
+def commit():
+    """Commit of the tree that ran, with '+changes' when it differs from it; 'unknown' outside git."""
     try:
-        from model import loop
-        from model import noise as noise_model
-    except ImportError as error:
-        raise BenchError(f"the loop model is not available ({error})") from None
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    if head.returncode or status.returncode:
+        return "unknown"
+    return head.stdout.strip() + ("+changes" if status.stdout.strip() else "")
 
-    phase_noise = noise_model.ring_phase_noise(**ring_noise)
-    vco = NoiseSource("ring", "vco_phase", ring_noise["offset_hz"], np.asarray(phase_noise, dtype=float))
-    corner = dataclasses.replace(corner, noise=corner.noise + (vco,))
 
-    margins = loop.margins(corner)
-    missing = [ratio for ratio in blocks.RATIOS if ratio not in margins]
-    if missing:
-        raise BenchError(f"the model gave no margins for N = {missing}")
-    for ratio in blocks.RATIOS:
-        bandwidth, margin = margins[ratio]
-        bench.show(f"bandwidth_n{ratio}_mhz", bandwidth / 1e6)
-        bench.show(f"phase_margin_n{ratio}_deg", margin)
-    bench.show("bandwidth_min_mhz", min(margins[ratio][0] for ratio in blocks.RATIOS) / 1e6)
-    bench.show("bandwidth_max_mhz", max(margins[ratio][0] for ratio in blocks.RATIOS) / 1e6)
-    bench.show("phase_margin_deg", min(margins[ratio][1] for ratio in blocks.RATIOS))
+def table(header, names, rows):
+    """CSV text: comment lines, a line of column names, then the rows."""
+    lines = [f"# {line}" for line in header] + [",".join(names)]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
 
-    relock = loop.relock(corner)
-    cases = relock if isinstance(relock, dict) else {"wake": relock}
-    if not cases:
-        raise BenchError("the model gave no relock case")
-    for case, seconds in cases.items():
-        bench.show(f"relock_{case}_us", seconds * 1e6)
-    bench.show("relock_us", max(cases.values()) * 1e6)
 
-    jitter = noise_model.jitter(corner)
-    if "total" not in jitter:
-        raise BenchError("the model gave no total jitter")
-    for source, seconds in jitter.items():
-        if source != "total":
-            bench.show(f"jitter_{source}_ps", seconds * 1e12)
-    bench.show("jitter_ps", jitter["total"] * 1e12)
+def run_model(bench, corner):
+    """Bandwidth and margin over N, relock, jitter and the supply sideband, printed and tabled."""
+    show = bench.show
+    run = f"bench model, corner {corner.name}, commit {commit()}"
+
+    # bandwidth and phase margin at every N, band in the window and pump side
+    sweep = loop.sweep(corner)
+    table_by_ratio = sweep.by_ratio()
+    for ratio in loop.RATIOS:
+        least, largest, margin = table_by_ratio[ratio]
+        show(f"bandwidth_n{ratio}_min_mhz", least / 1e6)
+        show(f"bandwidth_n{ratio}_max_mhz", largest / 1e6)
+        show(f"phase_margin_n{ratio}_deg", margin)
+    show("bandwidth_min_mhz", sweep.least_bandwidth_hz / 1e6)
+    show("bandwidth_max_mhz", sweep.largest_bandwidth_hz / 1e6)
+    show("phase_margin_deg", sweep.least_phase_margin_deg)
+    show("phase_margin_n", sweep.least_phase_margin.ratio)
+    show("phase_margin_band", sweep.least_phase_margin.band)
+    bench.write("model_loop.csv", table(
+        [run, "model: exact sampled loop on the block figures of the corner"],
+        ["n", "band", "vctrl_v", "gain_mhz_per_v", "pump_up", "current_ua", "bandwidth_mhz", "phase_margin_deg"],
+        [(row.ratio, row.band, row.vctrl_v, row.gain_hz_per_v / 1e6, row.pump == "up", row.current_a * 1e6,
+          row.bandwidth_hz / 1e6, row.phase_margin_deg) for row in sweep.rows]))
+
+    # relock with capture and wake at the corner's supply, then the supply-step case
+    wake = relock.relock(corner)
+    show("relock_us", wake.relock_us)
+    show("relock_n", wake.worst.ratio)
+    show("relock_wake_us", wake.wake_s * 1e6)
+    show("relock_settle_us", wake.worst.settle_s * 1e6)
+    step = relock.supply_step_relock(corner)
+    show("relock_supply_step_us", step.relock_us)
+    show("relock_supply_step_n", step.worst.ratio)
+    show("relock_supply_step_error_mv", step.worst.error_v * 1e3)
+
+    # jitter at 900 MHz by source
+    print("note: jitter is an estimate from simulated sensitivities (ISF, .ac) and device noise (.noise), "
+          "not a random jitter of a transient run", file=bench.out, flush=True)
+    jitter = noise.jitter(corner)
+    for source, seconds in jitter.by_source.items():
+        show(f"jitter_{source.replace(' ', '_')}_ps", seconds * 1e12)
+    show("jitter_band", jitter.band)
+    show("jitter_ps", jitter.total_ps)
+    ring_source = next(source for source in corner.noise if source.kind == "vco_phase")
+    names = list(jitter.psd)
+    rows = np.column_stack([jitter.frequency_hz]
+                           + [noise.phase_noise_dbc(jitter.psd[name]) for name in names]
+                           + [noise.phase_noise_dbc(noise.Spectrum(ring_source)(jitter.frequency_hz))])
+    bench.write("model_phase_noise.csv", table(
+        [run, f"model estimate from simulated sensitivities and device noise, N = {noise.RATIO}, "
+              f"band {jitter.band}", "closed-loop L(f) in dBc/Hz by source, and the free-running ring"],
+        ["offset_hz"] + [name.replace(" ", "_") for name in names] + ["ring_free_running"],
+        rows[::8]))
+
+    # supply tone sideband, narrowband phase modulation
+    tone = sideband.sideband(corner)
+    show("sideband_model_dbc", tone.judged_dbc)
+    show("sideband_worst_model_dbc", tone.worst_dbc)
+    show("sideband_worst_tone_mhz", tone.worst_hz / 1e6)
+
+    # tuning curves as measured
+    bench.write("model_tuning.csv", table(
+        [run, "schematic: clk_out frequency against VCTRL, tuning deck",
+         f"lock window {corner.window_v[0]:.4f} to {corner.window_v[1]:.4f} V"],
+        ["band", "vctrl_v", "frequency_mhz"],
+        [(band.number, vctrl, frequency / 1e6) for band in corner.bands
+         for vctrl, frequency in zip(band.vctrl_v, band.frequency_hz)]))
 
 
 def main(argv):
@@ -396,9 +444,8 @@ def main(argv):
             if source.resolve() != (folder / target).resolve():
                 shutil.copy(source, folder / target)
         bench = Bench(folder)
-        corner, ring_noise = measure_corner(bench)
-        run_model(bench, corner, ring_noise)
-    except (BenchError, MeasureError, KeyError, ValueError) as error:
+        run_model(bench, measure_corner(bench))
+    except (BenchError, MeasureError, loop.ModelError, KeyError, ValueError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
     finally:

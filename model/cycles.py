@@ -148,12 +148,21 @@ def initial_vctrl(loop, frequency_error_hz=None, vctrl_v=None):
     return loop.lock_v
 
 
+def edge_error(phase_error_s, period_s):
+    """Error to the nearest reference edge, in (−T/2, T/2]: the pulse width
+    that the tri-state detector shows once it has slipped whole cycles, while
+    the trajectory keeps counting edges from the start."""
+    error = np.asarray(phase_error_s, dtype=float)
+    return error - period_s * np.ceil(error / period_s - 0.5)
+
+
 def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=None, reset_s=0.0, stop_inside=None):
     """Phase error per reference cycle from rest at the initial VCTRL (given, or
     from the frequency error, or the lock voltage), with feedback edge 0 where
     the free-running preset would put it, phase_error_s after reference edge 0.
     With stop_inside = (window, count) the run ends early after count
-    consecutive cycles with |error| below window."""
+    consecutive cycles whose error, taken to the nearest reference edge
+    (see edge_error), is below window."""
     for name, value in (("initial phase error", phase_error_s), ("reset time", reset_s)):
         if not np.isfinite(value):
             raise ModelError(f"{name} is not finite")
@@ -213,7 +222,7 @@ def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=N
             feedback_edges.append(time)
             if len(feedback_edges) <= len(reference_edges):
                 k = len(feedback_edges) - 1
-                run = run + 1 if abs(time - reference_edges[k]) < window else 0
+                run = run + 1 if abs(edge_error(time - reference_edges[k], period)) < window else 0
             down = True
             detector(time)
             continue
@@ -225,7 +234,7 @@ def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=N
             reference_edges.append(time)
             if len(reference_edges) <= len(feedback_edges):
                 k = len(reference_edges) - 1
-                run = run + 1 if abs(feedback_edges[k] - time) < window else 0
+                run = run + 1 if abs(edge_error(feedback_edges[k] - time, period)) < window else 0
             vctrl.append(state[1])
             frequency.append(float(oscillator.frequency(state[None, :])[0]))
             up = True

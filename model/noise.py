@@ -31,7 +31,12 @@ for each node with white current noise S_w and flicker corner f_c,
     S_vco(f) = Σ_nodes (Γ_rms²·S_w + Γ_dc²·S_w·f_c/f) / (q_max²·(2π·f)²),
 
 so L(f) = S_vco/2 falls at 20 dB a decade above the 1/f³ corner
-f_c·Γ_dc²/Γ_rms², and at 30 dB a decade below it.
+f_c·Γ_dc²/Γ_rms², and at 30 dB a decade below it. A node whose noise changes
+over the cycle (cyclostationary, S_w(x) and f_c(x) at the ISF's points x)
+takes the effective ISF Γ·α of Hajimiri and Lee, with α² the noise over its
+reference level, which gives
+
+    Γ_rms²·S_w → mean(Γ²·S_w),   Γ_dc²·S_w·f_c → mean(Γ·√(S_w·f_c))².
 """
 import math
 from dataclasses import dataclass
@@ -168,8 +173,10 @@ class Jitter:
 
 def jitter(corner, ratio=RATIO, required=REQUIRED, lowest_hz=LOWEST_HZ, highest_hz=HIGHEST_HZ):
     """Estimated rms jitter of clk_out at N·f_ref from the corner's noise
-    sources and the filter resistor's 4kTR, worst over the bands that lock
-    there; every kind in required must be among the sources."""
+    sources, worst over the bands that lock there; every kind in required
+    must be among the sources. The filter resistor's 4kTR is added as its own
+    source only when no control_voltage source is given, since a measured one
+    already holds it."""
     check_corner(corner, (ratio,))
     sources = list(corner.noise)
     kinds = {source.kind for source in sources}
@@ -197,8 +204,9 @@ def jitter(corner, ratio=RATIO, required=REQUIRED, lowest_hz=LOWEST_HZ, highest_
         resistor = loop.filter.resistance_ohm
         thermal = NoiseSource("filter resistor", "control_voltage", np.array([lowest_hz, highest_hz]),
                               np.full(2, resistor_noise(resistor, corner.temp_c)))
+        own = [] if "control_voltage" in kinds else [Spectrum(thermal)]
         psd = {spectrum.name: closed_loop(loop, fit, spectrum.kind, spectrum, frequency)
-               for spectrum in spectra + [Spectrum(thermal)]}
+               for spectrum in spectra + own}
         carrier = loop.target_hz
         by_source = {name: integrated_jitter(frequency, values, carrier, lowest_hz, highest_hz)
                      for name, values in psd.items()}
@@ -213,13 +221,14 @@ def jitter(corner, ratio=RATIO, required=REQUIRED, lowest_hz=LOWEST_HZ, highest_
 #------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Node:
-    """One ring node: its ISF over one period, q_max, and its current noise."""
+    """One ring node: its ISF over one period, q_max, and its current noise,
+    either one level for the whole cycle or one at each point of the ISF."""
 
     name: str
     isf: np.ndarray                  # Γ at evenly spaced points of one period
     q_max_c: float
-    white_a2_per_hz: float           # one-sided
-    flicker_corner_hz: float = 0.0
+    white_a2_per_hz: object          # one-sided; a number, or an array like isf
+    flicker_corner_hz: object = 0.0  # a number, or an array like isf
 
 
 def isf_from_kicks(phase_step_rad, kick_charge_c, q_max_c):
@@ -243,6 +252,28 @@ def isf_moments(isf):
     return math.sqrt(float(np.mean(isf ** 2))), float(np.mean(isf))
 
 
+def node_levels(node):
+    """Γ, S_w and S_w·f_c of a node at each ISF point, checked."""
+    isf = np.asarray(node.isf, dtype=float)
+    isf_moments(isf)
+    if not (np.isfinite(node.q_max_c) and node.q_max_c > 0):
+        raise ModelError(f"node {node.name} q_max must be positive")
+    levels = []
+    for label, value in (("white noise", node.white_a2_per_hz), ("flicker corner", node.flicker_corner_hz)):
+        value = np.asarray(value, dtype=float)
+        if value.ndim > 1 or (value.ndim == 1 and value.shape != isf.shape):
+            raise ModelError(f"node {node.name} {label} must be one number or one for each ISF point")
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"node {node.name} {label} is not finite")
+        levels.append(np.broadcast_to(value, isf.shape))
+    white, corner = levels
+    if np.any(white <= 0):
+        raise ModelError(f"node {node.name} white noise must be positive")
+    if np.any(corner < 0):
+        raise ModelError(f"node {node.name} flicker corner must not be negative")
+    return isf, white, white * corner
+
+
 def ring_phase_noise(nodes, frequency_hz, name="ring"):
     """One-sided clk_out phase PSD (rad²/Hz) of the free-running ring, as a vco_phase source."""
     frequency = finite_frequency(frequency_hz)
@@ -250,15 +281,10 @@ def ring_phase_noise(nodes, frequency_hz, name="ring"):
         raise ModelError("the ring needs at least one node")
     psd = np.zeros_like(frequency)
     for node in nodes:
-        rms, dc = isf_moments(node.isf)
-        for label, value in (("q_max", node.q_max_c), ("white noise", node.white_a2_per_hz)):
-            if not (np.isfinite(value) and value > 0):
-                raise ModelError(f"node {node.name} {label} must be positive")
-        if not (np.isfinite(node.flicker_corner_hz) and node.flicker_corner_hz >= 0):
-            raise ModelError(f"node {node.name} flicker corner must not be negative")
-        white = node.white_a2_per_hz
-        psd += (rms ** 2 * white + dc ** 2 * white * node.flicker_corner_hz / frequency) \
-            / (node.q_max_c ** 2 * (2 * np.pi * frequency) ** 2)
+        isf, white, flicker = node_levels(node)
+        upconverted = float(np.mean(isf ** 2 * white))
+        folded = float(np.mean(isf * np.sqrt(flicker))) ** 2
+        psd += (upconverted + folded / frequency) / (node.q_max_c ** 2 * (2 * np.pi * frequency) ** 2)
     return NoiseSource(name, "vco_phase", frequency, psd)
 
 

@@ -25,7 +25,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.cycles import simulate
+from model.cycles import edge_error, simulate
 from model.loop import RATIOS, ModelError, bands_in_window, check_corner, fit_regulator, setting
 
 SYNCHRONISER_CYCLES = 2
@@ -58,9 +58,14 @@ class Relock:
         return self.worst.relock_s * 1e6
 
 
-def lock_cycle(phase_error_s, window_s=WINDOW_S, count=LOCK_CYCLES):
-    """First cycle of the first run of count cycles with |error| inside the window, None if there is none."""
-    inside = np.abs(np.asarray(phase_error_s, dtype=float)) < window_s
+def lock_cycle(phase_error_s, window_s=WINDOW_S, count=LOCK_CYCLES, period_s=None):
+    """First cycle of the first run of count cycles with |error| inside the
+    window, None if there is none. With a period, the error is taken to the
+    nearest reference edge, as the detector sees it after a cycle slip."""
+    error = np.asarray(phase_error_s, dtype=float)
+    if period_s is not None:
+        error = edge_error(error, period_s)
+    inside = np.abs(error) < window_s
     run = 0
     for k, flag in enumerate(inside):
         run = run + 1 if flag else 0
@@ -85,7 +90,7 @@ def settle(loop, error_v, window_s=WINDOW_S, cycles=MAXIMUM_CYCLES):
     first_error = loop.period_s * (loop.target_hz / start_hz - 1)
     trajectory = simulate(loop, cycles, phase_error_s=first_error, vctrl_v=start_v,
                           stop_inside=(window_s, LOCK_CYCLES))
-    first = lock_cycle(trajectory.phase_error_s, window_s)
+    first = lock_cycle(trajectory.phase_error_s, window_s, period_s=loop.period_s)
     if first is None:
         return math.inf
     return (1 + first + LOCK_CYCLES) * loop.period_s

@@ -143,13 +143,35 @@ def test_node_capacitance_from_admittance():
         ring.node_capacitance(frequency, -2 * np.pi * frequency * 205e-15)
 
 
-def test_white_and_flicker_of_a_known_spectrum():
-    frequency = np.logspace(3, 9, 61)
-    white, corner = ring.white_and_flicker(frequency, 4e-23 * (1 + 5e6 / frequency))
-    assert white == pytest.approx(4e-23, rel=1e-3)
-    assert corner == pytest.approx(5e6, rel=1e-3)
+def test_noise_levels_of_a_known_spectrum():
+    frequency = np.logspace(3, 10, 71)
+    white, corner = ring.noise_levels(frequency, 4e-23 * (1 + 5e6 / frequency), 900e6)
+    assert white == pytest.approx(4e-23, rel=0.01)
+    assert corner == pytest.approx(5e6, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(2e-23, 6e-23), (6e-23, 2e-23)])
+def test_noise_levels_take_the_white_level_near_the_carrier(first, second):
+    # a step at 2 GHz: the level from 450 MHz to 2.7 GHz is the mean on a log grid
+    frequency = np.logspace(3, 10, 701)
+    psd = np.where(frequency < 2e9, first, second)
+    white, _ = ring.noise_levels(frequency, psd, 900e6)
+    near = frequency[(frequency >= 450e6) & (frequency <= 2.7e9)]
+    share = np.mean(near >= 2e9)
+    assert white == pytest.approx(first * (1 - share) + second * share, rel=1e-9)
+
+
+def test_noise_levels_refuse_a_short_or_garbled_spectrum():
+    frequency = np.logspace(3, 8, 51)
     with pytest.raises(MeasureError):
-        ring.white_and_flicker(frequency, -np.ones_like(frequency))
+        ring.noise_levels(frequency, np.full(51, 4e-23), 900e6)
+    frequency = np.logspace(3, 10, 71)
+    with pytest.raises(MeasureError):
+        ring.noise_levels(frequency, -np.ones_like(frequency), 900e6)
+    broken = np.full(71, 4e-23)
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        ring.noise_levels(frequency, broken, 900e6)
 
 
 def test_cyclic_interpolation_wraps_round():

@@ -2,16 +2,15 @@
 # test_model_bench.py  deck running and model calls of the model bench
 #------------------------------------------------------------------------------
 import io
+import os
 import pathlib
-import sys
-import types
 
 import numpy as np
 import pytest
 
-import model
-from model import bench
-from model.parameters import Band, Corner, Filter, Response
+from model import bench, loop, noise, relock, sideband
+from model.loop import ModelError
+from model.parameters import Band, Corner, Filter, NoiseSource, Response
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -68,87 +67,114 @@ def test_stale_output_is_removed(tmp_path):
 #------------------------------------------------------------------------------
 # Model calls
 #------------------------------------------------------------------------------
-def small_corner():
+OFFSETS = np.logspace(3, 8, 21)
+
+
+def small_corner(**changes):
     frequency = np.logspace(3, 9, 13)
     flat = Response(frequency, np.ones(13, dtype=complex))
     controls = np.array([1.03, 1.15, 1.28])
-    return Corner(
+    phase = 2 * np.pi * np.arange(30) / 30
+    nodes = [noise.Node(name, 0.1 + np.cos(phase), 250e-15, 4e-23, 1e6) for name in "abc"]
+    sources = (
+        noise.ring_phase_noise(nodes, OFFSETS),
+        NoiseSource("filter_resistor", "control_voltage", OFFSETS, np.full(OFFSETS.shape, 2.5e-16)),
+        NoiseSource("pump", "pump_current", OFFSETS, np.full(OFFSETS.shape, 1e-24)),
+        NoiseSource("regulator", "regulator_voltage", OFFSETS, np.full(OFFSETS.shape, 1e-16)),
+        NoiseSource("reference_path", "reference_phase", OFFSETS, np.full(OFFSETS.shape, 1e-15)),
+    )
+    figures = dict(
         name="tt", vdd_v=1.8, temp_c=27, reference_hz=50e6,
         bands=tuple(Band(band, controls, 400e6 * 1.2 ** band * (controls / 1.15) ** 2) for band in range(8)),
         window_v=(1.026, 1.278), accept_v=1.17, dac_step_v=0.036,
-        pump_up_a={ratio: ratio * 0.88e-6 for ratio in range(10, 19)},
-        pump_down_a={ratio: ratio * 0.89e-6 for ratio in range(10, 19)},
+        pump_up_a={ratio: ratio * 0.44e-6 for ratio in range(10, 19)},
+        pump_down_a={ratio: ratio * 0.45e-6 for ratio in range(10, 19)},
         filters={setting: Filter(15e3, 30e-12, 1.8e-12) for setting in range(4)},
         setting={ratio: 3 for ratio in range(10, 19)},
-        control_to_vreg=flat, supply_to_vreg=flat, loop_delay_s=2e-9,
-        regulator_wake_s=0.1e-6, precharge_s=0.1e-6)
-
-
-RING_NOISE = {"offset_hz": np.logspace(3, 8, 6), "carrier_hz": 900e6, "isf_phase": np.arange(30) / 30,
-              "isf": np.cos(2 * np.pi * np.arange(30) / 30), "noise_frequency_hz": np.logspace(3, 9, 7),
-              "noise_psd": np.full((30, 7), 4e-23), "charge_max_c": 250e-15, "nodes": 3}
-
-
-def fake_model(monkeypatch, margins=None):
-    loop = types.ModuleType("model.loop")
-    loop.margins = lambda corner: margins if margins is not None else {
-        ratio: (1.0e6 + 0.1e6 * (ratio - 10), 60.0 - (ratio - 10)) for ratio in range(10, 19)}
-    loop.relock = lambda corner: {"wake": 2.0e-6, "supply_step": 3.0e-6}
-    noise = types.ModuleType("model.noise")
-    seen = {}
-
-    def ring_phase_noise(**arguments):
-        seen.update(arguments)
-        return np.full(len(arguments["offset_hz"]), 1e-12)
-
-    def jitter(corner):
-        seen["kinds"] = sorted(source.kind for source in corner.noise)
-        return {"ring": 3e-12, "total": 4e-12}
-
-    noise.ring_phase_noise = ring_phase_noise
-    noise.jitter = jitter
-    monkeypatch.setitem(sys.modules, "model.loop", loop)
-    monkeypatch.setitem(sys.modules, "model.noise", noise)
-    monkeypatch.setattr(model, "loop", loop, raising=False)
-    monkeypatch.setattr(model, "noise", noise, raising=False)
-    return seen
+        control_to_vreg=flat, supply_to_vreg=Response(frequency, np.full(13, 0.01, dtype=complex)),
+        loop_delay_s=2e-9, regulator_wake_s=0.1e-6, precharge_s=0.1e-6, noise=sources)
+    figures.update(changes)
+    return Corner(**figures)
 
 
 def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
-def test_model_figures_are_printed(tmp_path, monkeypatch):
-    seen = fake_model(monkeypatch)
+@pytest.fixture(scope="module")
+def printed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
     out = io.StringIO()
-    bench.run_model(bench.Bench(tmp_path, out=out), small_corner(), RING_NOISE)
-    printed = figures(out.getvalue())
-    assert printed["bandwidth_min_mhz"] == pytest.approx(1.0)
-    assert printed["bandwidth_max_mhz"] == pytest.approx(1.8)
-    assert printed["phase_margin_deg"] == pytest.approx(52.0)
-    assert printed["relock_us"] == pytest.approx(3.0)
-    assert printed["jitter_ps"] == pytest.approx(4.0)
-    assert printed["jitter_ring_ps"] == pytest.approx(3.0)
-    assert seen["charge_max_c"] == 250e-15
-    assert "vco_phase" in seen["kinds"]
+    bench.run_model(bench.Bench(folder, out=out), small_corner())
+    return folder, out.getvalue()
 
 
-def test_missing_ratio_in_margins_fails(tmp_path, monkeypatch):
-    fake_model(monkeypatch, margins={ratio: (2e6, 60.0) for ratio in range(10, 18)})
-    with pytest.raises(bench.BenchError):
-        bench.run_model(bench.Bench(tmp_path, out=io.StringIO()), small_corner(), RING_NOISE)
+def test_model_figures_are_the_model_own(printed):
+    _, text = printed
+    values = figures(text)
+    corner = small_corner()
+    sweep = loop.sweep(corner)
+    assert values["bandwidth_min_mhz"] == pytest.approx(sweep.least_bandwidth_hz / 1e6, rel=1e-5)
+    assert values["bandwidth_max_mhz"] == pytest.approx(sweep.largest_bandwidth_hz / 1e6, rel=1e-5)
+    assert values["phase_margin_deg"] == pytest.approx(sweep.least_phase_margin_deg, rel=1e-5)
+    assert values["phase_margin_n"] == sweep.least_phase_margin.ratio
+    for ratio, (least, largest, margin) in sweep.by_ratio().items():
+        assert values[f"bandwidth_n{ratio}_min_mhz"] == pytest.approx(least / 1e6, rel=1e-5)
+        assert values[f"bandwidth_n{ratio}_max_mhz"] == pytest.approx(largest / 1e6, rel=1e-5)
+        assert values[f"phase_margin_n{ratio}_deg"] == pytest.approx(margin, rel=1e-5)
+    assert values["relock_us"] == pytest.approx(relock.relock(corner).relock_us, rel=1e-5)
+    assert values["relock_supply_step_us"] == pytest.approx(relock.supply_step_relock(corner).relock_us, rel=1e-5)
+    assert values["relock_supply_step_error_mv"] < -100
+    jitter = noise.jitter(corner)
+    assert values["jitter_ps"] == pytest.approx(jitter.total_ps, rel=1e-5)
+    for source in ("ring", "filter_resistor", "pump", "regulator", "reference_path"):
+        assert values[f"jitter_{source}_ps"] == pytest.approx(jitter.by_source[source] * 1e12, rel=1e-5)
+    assert "jitter_filter_resistor_ps" in values and "jitter_filter_resistor_ps" != "jitter_filter resistor_ps"
+    tone = sideband.sideband(corner)
+    assert values["sideband_model_dbc"] == pytest.approx(tone.judged_dbc, abs=1e-4)
+    assert values["sideband_worst_model_dbc"] == pytest.approx(tone.worst_dbc, abs=1e-4)
+    assert values["sideband_worst_tone_mhz"] == pytest.approx(tone.worst_hz / 1e6, rel=1e-5)
 
 
-def test_absent_loop_model_fails(tmp_path, monkeypatch):
-    monkeypatch.setitem(sys.modules, "model.loop", None)
-    monkeypatch.delattr(model, "loop", raising=False)
-    with pytest.raises(bench.BenchError):
-        bench.run_model(bench.Bench(tmp_path, out=io.StringIO()), small_corner(), RING_NOISE)
+def test_jitter_is_said_to_be_an_estimate(printed):
+    _, text = printed
+    assert any(line.startswith("note:") and "estimate" in line for line in text.splitlines())
+
+
+def test_tables_for_the_plots_are_left_in_the_run(printed):
+    folder, _ = printed
+    for name, column in (("model_phase_noise.csv", "ring_free_running"), ("model_tuning.csv", "frequency_mhz"),
+                         ("model_loop.csv", "phase_margin_deg")):
+        lines = (folder / name).read_text().splitlines()
+        assert lines[0].startswith("# bench model, corner tt, commit ")
+        names = next(line for line in lines if not line.startswith("#")).split(",")
+        assert column in names
+    tuning = (folder / "model_tuning.csv").read_text().splitlines()
+    assert len([line for line in tuning if not line.startswith("#")]) == 1 + 8 * 3
+
+
+def test_a_corner_missing_a_ratio_fails(tmp_path):
+    corner = small_corner()
+    up = dict(corner.pump_up_a)
+    del up[18]
+    with pytest.raises(ModelError):
+        bench.run_model(bench.Bench(tmp_path, out=io.StringIO()), small_corner(pump_up_a=up))
+
+
+def test_a_corner_without_ring_noise_fails(tmp_path):
+    corner = small_corner()
+    with pytest.raises(ModelError, match="vco_phase"):
+        bench.run_model(bench.Bench(tmp_path, out=io.StringIO()), small_corner(noise=corner.noise[1:]))
 
 
 def test_nonfinite_figure_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.Bench(tmp_path, out=io.StringIO()).show("jitter_ps", float("nan"))
+
+
+def test_bench_runs_with_one_blas_thread():
+    assert os.environ["OPENBLAS_NUM_THREADS"] == "1"
+    assert os.environ["OMP_NUM_THREADS"] == "1"
 
 
 #------------------------------------------------------------------------------

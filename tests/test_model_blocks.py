@@ -294,6 +294,44 @@ def test_pump_pulses_missing_edge_fail():
         blocks.pump_pulses(run)
 
 
+#------------------------------------------------------------------------------
+# Gated pump noise
+#------------------------------------------------------------------------------
+WIDE = np.logspace(3, 11, 81)
+
+
+def test_gated_white_noise_keeps_its_share():
+    # white far beyond the pulse: d·S
+    psd = blocks.gated_noise(WIDE, np.full(WIDE.shape, 4e-24), 0.025, 20e-9, np.array([1e4, 1e6, 2e7]))
+    assert psd == pytest.approx(np.full(3, 0.025 * 4e-24), rel=0.01)
+
+
+def test_gated_slow_noise_keeps_the_share_squared():
+    # noise that has died out well below the reference: d²·S(f)
+    slow = 1e-20 * (1e3 / WIDE) * np.where(WIDE < 5e6, 1.0, (5e6 / WIDE) ** 6)
+    psd = blocks.gated_noise(WIDE, slow, 0.025, 20e-9, np.array([1e4, 1e5]))
+    assert psd == pytest.approx(0.025 ** 2 * np.array([1e-21, 1e-22]), rel=0.02)
+
+
+@pytest.mark.parametrize("share", [0.02, 0.04])
+def test_gated_white_noise_follows_the_share(share):
+    psd = blocks.gated_noise(WIDE, np.full(WIDE.shape, 1e-24), share, 20e-9, np.array([1e5]))
+    assert psd[0] == pytest.approx(share * 1e-24, rel=0.01)
+
+
+@pytest.mark.parametrize("share, offsets", [(0.0, [1e5]), (1.0, [1e5]), (0.03, [1e2]), (0.03, [30e6])])
+def test_gated_noise_refuses_bad_inputs(share, offsets):
+    with pytest.raises(MeasureError):
+        blocks.gated_noise(WIDE, np.full(WIDE.shape, 1e-24), share, 20e-9, np.array(offsets))
+
+
+def test_gated_noise_refuses_a_garbled_spectrum():
+    broken = np.full(WIDE.shape, 1e-24)
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.gated_noise(WIDE, broken, 0.03, 20e-9, np.array([1e5]))
+
+
 def clock_run(delay=0.85e-9, latency=0.34e-9, period=1 / 900e6, ratio=18, step=2e-12):
     time = np.arange(0.0, 26e-9, step)
 

@@ -148,3 +148,9 @@ def test_garbled_trajectories_are_refused():
         cycles.agreement(TIME, broken, TIME, decay(0.1e-6))
     with pytest.raises(ModelError):
         cycles.agreement(TIME[:-1], decay(0.1e-6), TIME, decay(0.1e-6))
+
+
+@pytest.mark.parametrize("error, expected", [(0.4e-9, 0.4e-9), (40.4e-9, 0.4e-9), (-39.6e-9, 0.4e-9),
+                                             (19.0e-9, -1.0e-9), (-21.0e-9, -1.0e-9)])
+def test_edge_error_takes_the_nearest_reference_edge(error, expected):
+    assert cycles.edge_error(error, 20e-9) == pytest.approx(expected, abs=1e-15)

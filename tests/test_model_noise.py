@@ -94,6 +94,37 @@ def test_three_like_nodes_triple_the_ring_noise():
     assert np.allclose(three.psd, 3 * one.psd)
 
 
+def test_cyclostationary_white_noise_weighs_the_isf():
+    phase = 2 * np.pi * np.arange(48) / 48
+    steady = noise.ring_phase_noise([noise.Node("a", np.cos(phase), 50e-15, 2e-24)], OFFSETS)
+    same = noise.ring_phase_noise([noise.Node("a", np.cos(phase), 50e-15, np.full(48, 2e-24))], OFFSETS)
+    assert np.allclose(same.psd, steady.psd, rtol=1e-12)
+    # mean(cos²·(1 + cos 2x / 2)) = 5/8 against 1/2
+    varying = noise.ring_phase_noise(
+        [noise.Node("a", np.cos(phase), 50e-15, 2e-24 * (1 + 0.5 * np.cos(2 * phase)))], OFFSETS)
+    assert np.allclose(varying.psd, 1.25 * steady.psd, rtol=1e-9)
+
+
+def test_cyclostationary_flicker_takes_the_effective_isf_mean():
+    phase = 2 * np.pi * np.arange(48) / 48
+    isf = 0.3 + np.cos(phase)
+    low = np.array([10.0])
+    white = noise.ring_phase_noise([noise.Node("a", isf, 50e-15, 2e-24, 0.0)], low).psd[0]
+    steady = noise.ring_phase_noise([noise.Node("a", isf, 50e-15, 2e-24, 1e6)], low).psd[0] - white
+    # corner (1 + cos x)² makes mean(Γ·√(S·f_c)) = 0.8·√(S·1 MHz) against 0.3·√(S·1 MHz)
+    varying = noise.ring_phase_noise([noise.Node("a", isf, 50e-15, 2e-24, 1e6 * (1 + np.cos(phase)) ** 2)],
+                                     low).psd[0] - white
+    assert varying / steady == pytest.approx((0.8 / 0.3) ** 2, rel=1e-9)
+
+
+def test_noise_levels_of_the_wrong_length_are_refused():
+    phase = 2 * np.pi * np.arange(24) / 24
+    with pytest.raises(ModelError, match="each ISF point"):
+        noise.ring_phase_noise([noise.Node("a", np.cos(phase), 50e-15, np.full(12, 2e-24))], OFFSETS)
+    with pytest.raises(ModelError, match="negative"):
+        noise.ring_phase_noise([noise.Node("a", np.cos(phase), 50e-15, 2e-24, -np.ones(24))], OFFSETS)
+
+
 def test_garbled_isf_is_refused():
     with pytest.raises(ModelError, match="20 kicks"):
         noise.isf_from_kicks(np.ones(12), 1e-15, 1e-13)
@@ -141,6 +172,16 @@ def test_jitter_table_adds_in_power_and_holds_the_resistor():
     assert result.total_s == pytest.approx(math.sqrt(sum(v ** 2 for v in result.by_source.values())), rel=1e-12)
     assert result.band in (4, 5, 6)
     assert 0.1e-12 < result.by_source["filter resistor"] < 20e-12
+
+
+def test_a_measured_control_voltage_source_takes_the_resistor_place():
+    corner = corner_with()
+    measured = NoiseSource("filter_resistor", "control_voltage", OFFSETS, np.full(OFFSETS.shape, 2.5e-16))
+    result = noise.jitter(dataclasses.replace(corner, noise=corner.noise + (measured,)))
+    assert "filter resistor" not in result.by_source
+    # 2.5e-16 V²/Hz is 4kTR of 15 kΩ at 27 °C within 1%, so the two agree
+    assert result.by_source["filter_resistor"] == pytest.approx(noise.jitter(corner).by_source["filter resistor"],
+                                                                rel=0.02)
 
 
 def test_four_times_the_ring_noise_doubles_its_jitter():

@@ -21,6 +21,15 @@ def test_lock_cycle_finds_the_first_full_run():
     assert relock.lock_cycle([1.0e-9] * 20) is None
 
 
+@pytest.mark.parametrize("slips", [2, -3])
+def test_lock_is_seen_after_whole_cycle_slips(slips):
+    # the detector pairs the nearest edges, while the trajectory counts them from the start
+    errors = [slips * PERIOD + 5e-9] * 4 + [slips * PERIOD + 0.3e-9] * 16
+    assert relock.lock_cycle(errors) is None
+    assert relock.lock_cycle(errors, period_s=PERIOD) == 4
+    assert relock.lock_cycle([slips * PERIOD + 1.2e-9] * 20, period_s=PERIOD) is None
+
+
 @pytest.mark.parametrize("wake, precharge", [(0.3e-6, 0.25e-6), (0.25e-6, 0.3e-6)])
 def test_wake_takes_the_longer_of_regulator_and_precharge(wake, precharge):
     corner = dataclasses.replace(sizing.planning_corner(), regulator_wake_s=wake, precharge_s=precharge)
