@@ -19,12 +19,12 @@ C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=enable}
 C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=vctrl}
 C {devices/iopin.sym} -300 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mbias L=4.0 W=1.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mbias L=4.0 W=1.0 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=bias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=bias}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {diode of 8 units takes the 7.2 uA input} 30 45 0 0 0.2 0.2 {}
+T {diode of 15 units takes the 7.2 uA input, so a unit carries 0.48 uA for a 1.2 to 2.2 MHz loop} 30 45 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 300 0 0 0 {name=xenable_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 260 0 0 0 {name=l5 lab=enable}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=enable_b}
