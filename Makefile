@@ -71,3 +71,13 @@ logic-lint:
 	verilator --lint-only -Wall rtl/pll_control.sv
 	mkdir -p build/synth
 	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang ../../rtl/pll_control.sv; synth -top pll_control; check -assert"
+
+# Model bench at every corner, then the plots of doc/plots from its runs
+MODEL_CORNERS := tt ss_hot ff_cold
+MODEL_RUNS    := $(foreach corner,$(MODEL_CORNERS),build/plots/$(corner)/spec/model/$(corner))
+.PHONY: plots
+plots: setup netlist
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/plots/$$corner || echo "model bench at $$corner: a row missed or the run failed"; \
+	done
+	$(PYTHON) tools/model_plots.py --out doc/plots $(MODEL_RUNS)

@@ -47,6 +47,13 @@ FAILURE_PATTERNS = [re.compile(pattern, re.IGNORECASE | re.MULTILINE) for patter
     r"simulation(?:s|\(s\))? aborted", r"^\s*meas\S*\s.*failed", r"is not available")]
 
 
+# A small-signal deck needs a true DC solution: a transient operating point
+# that stands in after gmin and source stepping fail can leave slow nodes
+# (VCTRL on the filter) anywhere
+SMALL_SIGNAL_DECKS = {"ladder", "pump", "filter", "regulator", "ring_noise"}
+TRANSIENT_OPERATING_POINT = re.compile(r"transient op started", re.IGNORECASE)
+
+
 class BenchError(RuntimeError):
     """A deck, a measurement or the model could not give its figures."""
 
@@ -54,9 +61,10 @@ class BenchError(RuntimeError):
 #------------------------------------------------------------------------------
 # Running decks
 #------------------------------------------------------------------------------
-def log_failure(text):
+def log_failure(text, small_signal=False):
     """The first line of an ngspice log that reports a failure, or None."""
-    for pattern in FAILURE_PATTERNS:
+    patterns = FAILURE_PATTERNS + ([TRANSIENT_OPERATING_POINT] if small_signal else [])
+    for pattern in patterns:
         match = pattern.search(text)
         if match:
             start = text.rfind("\n", 0, match.start()) + 1
@@ -65,7 +73,7 @@ def log_failure(text):
     return None
 
 
-def run_deck(folder, name, decks=DECKS, simulator="ngspice"):
+def run_deck(folder, name, decks=DECKS, simulator="ngspice", small_signal=False):
     """Runs benches/model/NAME.sp in the run folder; returns its CPU seconds."""
     source = pathlib.Path(decks) / f"{name}.sp"
     if not source.is_file():
@@ -83,7 +91,7 @@ def run_deck(folder, name, decks=DECKS, simulator="ngspice"):
     log = folder / f"{name}.log"
     if not log.is_file():
         raise BenchError(f"{name}: ngspice wrote no log ({result.stderr.strip()})")
-    failure = log_failure(log.read_text(errors="replace"))
+    failure = log_failure(log.read_text(errors="replace"), small_signal)
     if failure:
         raise BenchError(f"{name}: ngspice reported a failure ({failure}), see {log}")
     if result.returncode:
@@ -101,7 +109,7 @@ class Bench:
         self.point = {}
 
     def deck(self, name):
-        self.cpu[name] = run_deck(self.folder, name)
+        self.cpu[name] = run_deck(self.folder, name, small_signal=name in SMALL_SIGNAL_DECKS)
 
     def show(self, name, value):
         value = float(value)

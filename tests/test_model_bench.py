@@ -36,6 +36,13 @@ def test_failure_lines_are_found(text):
     assert bench.log_failure("figure = 1\n" + text) is not None
 
 
+def test_transient_operating_point_fails_a_small_signal_deck_only():
+    text = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert bench.log_failure(text) is None
+    assert "Transient op" in bench.log_failure(text, small_signal=True)
+    assert "regulator" in bench.SMALL_SIGNAL_DECKS and "isf" not in bench.SMALL_SIGNAL_DECKS
+
+
 def test_clean_deck_runs(tmp_path):
     seconds = bench.run_deck(tmp_path, "runner_clean", decks=CASES)
     assert seconds >= 0

@@ -7,7 +7,10 @@
 * regulator bench, iload sinks the difference from VREG (load_makeup, from
 * ring_load.sp: two running rings at VCTRL +- 25 mV, less a frozen one).
 * VCTRL sits on the filter with the pump, PFD, ladder buffer and comparators
-* as in lock; a 100 Mohm source only sets its DC level.
+* as in lock; a 1 Mohm source only sets its DC level. It shunts the filter
+* below about 5 kHz, under the loop's band, and holds VCTRL within a
+* millivolt of the operating point against the blocks' leakage, which moved
+* it by 40 mV through 100 Mohm at ss_hot.
 .include header.spice
 .include cells.spice
 .include point.spice
@@ -37,12 +40,17 @@ cabove_dac  above_dac  0 5f
 * running-current make-up
 iload vreg 0 dc {load_makeup}
 
+* Straight to gmin stepping: at ss_hot the direct Newton solve of the .noise
+* operating point failed, and the transient operating point that then stood
+* in left the regulator idle, 20 times too quiet.
+.options noopiter
+
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
 vsupply    vdd 0 dc {vdd} ac 0
 vcontrol   control_source 0 dc {vcontrol} ac 0
-rcontrol   control_source vctrl 100meg
+rcontrol   control_source vctrl 1meg
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
 vband0     band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
