@@ -13,6 +13,7 @@ import sys
 
 import matplotlib
 import numpy as np
+from PIL import Image
 
 matplotlib.use("Agg")
 from matplotlib import pyplot as plt  # after the backend is chosen
@@ -54,8 +55,18 @@ def run_of(comments, path):
     return fields["corner"], fields["commit"]
 
 
+def save(figure, path):
+    """PNG in a 64-colour palette, which keeps a plot under 30 kB."""
+    figure.tight_layout()
+    canvas = figure.canvas
+    canvas.draw()
+    image = Image.frombuffer("RGBA", canvas.get_width_height(), canvas.buffer_rgba()).convert("RGB")
+    image.quantize(colors=64).save(path, optimize=True)
+    plt.close(figure)
+
+
 def tuning_plot(runs, out):
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, 8))
     commits = set()
     for folder in runs:
@@ -78,9 +89,7 @@ def tuning_plot(runs, out):
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
     axes.set_title(f"Tuning curves, schematic (bench model, commit {', '.join(sorted(commits))})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "model_tuning.png")
-    plt.close(figure)
+    save(figure, out / "model_tuning.png")
 
 
 def phase_noise_plot(runs, out):
@@ -95,7 +104,7 @@ def phase_noise_plot(runs, out):
         raise PlotError("no run at tt among the run folders")
     comments, table, commit = chosen
     frequency = table["offset_hz"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     sources = [name for name in table if name not in ("offset_hz", "ring_free_running")]
     if not sources:
         raise PlotError("the phase noise table holds no source")
@@ -110,9 +119,7 @@ def phase_noise_plot(runs, out):
     axes.legend(fontsize=6)
     axes.set_title(f"Phase noise by source, model estimate from device noise\n"
                    f"(bench model, corner tt, commit {commit})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "model_phase_noise.png")
-    plt.close(figure)
+    save(figure, out / "model_phase_noise.png")
 
 
 def main(argv):
