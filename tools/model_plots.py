@@ -68,12 +68,13 @@ def save(figure, path):
 def tuning_plot(runs, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, 8))
-    commits = set()
+    commits, corners = set(), []
     for folder in runs:
         path = pathlib.Path(folder) / "model_tuning.csv"
         comments, table = read_table(path)
         corner, commit = run_of(comments, path)
         commits.add(commit)
+        corners.append(corner)
         bands = table["band"].astype(int)
         if sorted(set(bands)) != list(range(8)):
             raise PlotError(f"{path} does not hold bands 0 to 7")
@@ -83,12 +84,13 @@ def tuning_plot(runs, out):
                       marker="o", markersize=3, color=colours[band],
                       label=f"band {band}" if folder == runs[0] else None)
         axes.plot([], [], LINES.get(corner, "-."), color="black", label=corner)
-    axes.axhspan(500, 900, color="0.9", zorder=0)
+    axes.axhspan(500, 900, color="0.9", zorder=0, label="500 to 900 MHz")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("clk_out frequency (MHz)")
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
-    axes.set_title(f"Tuning curves, schematic (bench model, commit {', '.join(sorted(commits))})", fontsize=8)
+    axes.set_title(f"Tuning curves, schematic\n(bench model, corners {', '.join(corners)}, "
+                   f"commit {', '.join(sorted(commits))})", fontsize=8)
     save(figure, out / "model_tuning.png")
 
 

@@ -4,8 +4,9 @@
 
 The model in `model/` predicts the loop's bandwidth, phase margin, lock
 transient, relock time, jitter and supply sideband from named block figures of
-one corner (`model/parameters.py`, class `Corner`). The block benches fill a
-Corner from block simulations at that corner. The model never takes the
+one corner (`model/parameters.py`, class `Corner`). The model bench
+(`python3 -m model.bench model`, section 8) fills a Corner from block
+simulations at that corner and runs the model on it. The model never takes the
 response of the whole transistor loop that it is compared with. SI units
 are used throughout, with frequencies in Hz. The phase error e of a
 reference cycle is the feedback edge time less the reference edge time, in
@@ -20,8 +21,8 @@ The figures that the model reads are listed below.
 | Pump up and down currents per N | pump gain, each side on its own |
 | Filter R, C1, C2 per r_select setting, setting per N | Z(s), resistor noise |
 | VCTRL→VREG response | dc gain, pole and excess delay |
-| VDD→VREG and VDD→VCTRL responses | supply ripple on VREG |
-| Loop delay | reference edge to pump current, divider latency included |
+| VDD→VREG response, and VDD→VCTRL where it is not already in it | supply ripple on VREG |
+| Loop delay | ring output edge to pump current through buffer, divider and PFD |
 | Regulator wake, precharge time, DAC step, lock window | relock |
 | Buffer delay sensitivity | output term of the sideband |
 | Noise sources by kind | jitter |
@@ -35,7 +36,7 @@ The entry points are given below.
 | `cycles.agreement(model_time, model_error, time, error)` | settling, peak and overshoot gaps and model_error_pct |
 | `relock.relock(corner)`, `relock.supply_step_relock(corner)` | relock_us, the worst case and every case |
 | `noise.jitter(corner)` | total rms jitter and a table by source |
-| `noise.ring_phase_noise(nodes, frequency)` | the ring's vco_phase source from its ISF |
+| `noise.ring_phase_noise(nodes, frequency)` | the ring's vco_phase source from its ISF and node noise (`noise.Node`) |
 | `sideband.sideband(corner)` | worst tone and its sideband, and the sideband at 20 MHz |
 
 ## 2. Sampled loop
@@ -83,7 +84,10 @@ The tri-state detector sets UP on a reference edge and DOWN on a feedback
 edge and clears both when both are set. The pump follows after τ with +I_up
 or −I_down, so a pulse is as wide as the phase error and cycle slips are
 handled as the detector does. An optional reset time keeps both sides on and
-gives the static error t_reset·(I_down − I_up)/I_up.
+gives the static error t_reset·(I_down − I_up)/I_up. The trajectory counts
+edges from the start, so after a slip of m cycles e_k settles at m·T. The
+detector's pulses then show the error to the nearest reference edge,
+e_k − T·round(e_k/T), and lock detection uses that.
 
 The run starts at rest at the preset VCTRL, with feedback edge 0 where the
 free-running ring puts it. In its linear region it agrees with the exact
@@ -102,12 +106,14 @@ Band and DAC code are kept through standby. The relock time is
 
 for the synchroniser, the wake with precharge in parallel, the divider's
 first cycle, and lock detect on the reference edge after 16 consecutive
-cycles with |e| < 1 ns (the detector's window flag) starting at cycle k. The
+cycles with an error to the nearest reference edge under 1 ns (the
+detector's window flag) starting at cycle k. The
 cycle simulation starts at V_lock ± one DAC step with
 e_0 = T·(N·f_ref/f(V_lock ± ΔV) − 1), at every N and band in the window, and
-the worst case is returned. The supply-step case reloads a code captured at
-1.89 V at 1.71 V, so ΔV = V_lock·(1.71/1.89 − 1), which is −117 mV at
-1.23 V. It is reported on its own.
+the worst case is returned. This case, with capture and wake at the corner's
+own supply, is the relock row. The supply-step case reloads a code captured
+at 1.89 V at 1.71 V, so ΔV = V_lock·(1.71/1.89 − 1), which is −117 mV at
+1.23 V. It is reported on its own as relock_supply_step_us.
 
 ## 5. Jitter
 
@@ -125,9 +131,14 @@ The open-loop PSDs of the sources are listed below.
 |---|---|
 | vco_phase | S_vco |
 | regulator_voltage | (K_vreg/f)²·S_vreg, with K_vreg = K/(VREG/VCTRL at dc) |
-| control_voltage, and the resistor's 4kTR | abs(K·H·C1/(C1 + C2 + sRC1C2)/f)²·S_v |
+| control_voltage | abs(K·H·C1/(C1 + C2 + sRC1C2)/f)²·S_v |
 | pump_current | abs(K·H·Z/f)²·S_i |
 | reference_phase | N²·abs(X)²·S_ref at the output, taken as already sampled |
+
+The control_voltage source is the noise in series with the filter resistor.
+When the corner gives none, the model adds the resistor's own 4kTR. The bench
+gives the filter's measured series noise, which holds the resistor and its
+switches, and the model then adds nothing.
 
 The rms jitter is √(∫ S_out df)/(2π·f0) from 10 kHz to 25 MHz at N = 18. The
 sources add in power, and the worst band at 900 MHz is reported. A source
@@ -138,14 +149,27 @@ period. For each node with white current noise S_w and flicker corner f_c,
 
     S_vco(f) = Σ_nodes (Γrms²·S_w + Γdc²·S_w·f_c/f) / (q_max²·(2πf)²)    (9)
 
-with L(f) = S_vco/2, and a 1/f³ corner at f_c·Γdc²/Γrms².
+with L(f) = S_vco/2, and a 1/f³ corner at f_c·Γdc²/Γrms². The ring's noise
+changes over its cycle, so S_w(x) and f_c(x) may be given at each point x of
+the ISF. Hajimiri and Lee's effective ISF Γ·α, with α² the noise over a
+reference level, then turns Eq. (9) into
+
+    Γrms²·S_w → mean(Γ²·S_w),   Γdc²·S_w·f_c → mean(Γ·√(S_w·f_c))²      (9a)
+
+The pump's noise reaches the filter only while a pulse is on, a share d of
+each cycle. Its cycle average is Σ_k c_k²·S_i(|f − k·f_ref|) with
+c_k = d·sinc(k·d), which is d²·S_i(f) for noise slower than a cycle and d·S_i
+for noise white far beyond the pulse.
 
 ## 6. Supply sideband
 
 The supply sideband follows Park's narrowband phase modulation, Eq. (2) and
 (7). A supply tone A at f_m puts v_reg = A·H_sup + A·H_ctrl·H_cv on VREG.
-Here H_sup is VDD→VREG with VCTRL held still, and the second term is added
-only when VDD→VCTRL is given. Then
+Here H_sup is VDD→VREG, and the second term, VDD→VCTRL times VCTRL→VREG, is
+added only when VDD→VCTRL is given. The bench measures VDD→VREG with VCTRL
+on the filter and pump as in lock, so H_sup already holds the path through
+VCTRL, and the bench leaves VDD→VCTRL out so that it is not counted twice.
+Then
 
     β = K_vreg·v_reg/(j·f_m)·(1 − Lc/(1 + L)) − 2π·f0·s_buf·A           (10)
     sideband = 20·log10(abs(β)/2) dBc                                   (11)
@@ -168,20 +192,149 @@ figure at 20 MHz (A = 25 mV) are returned.
   continued by their end slopes beyond them.
 - Noise sources are uncorrelated. The pump's current noise is averaged over a
   cycle, and the reference's PSD is that of its sampled edges.
+- The ISF and node noise are those of ring node b in the band that holds
+  900 MHz nearest mid-window. Nodes a and c are taken to be alike, and the
+  other bands to share the same ring noise.
+- The reference path is not simulated. Each edge through the divider's
+  retiming stage and the PFD's input is taken to carry 100 fs rms of white
+  jitter.
 - Supply ripple is small, so the modulation is narrowband (β ≪ 1).
 
-## 8. Planning sweep of the pump current
+## 8. Model bench
+
+The model bench is a command bench (`python3 -m model.bench model`) that
+takes every block of the macro as schematic at the corner. It runs the decks
+of `benches/model` one ngspice at a time in the run folder, fills a Corner
+from them and runs the model. Each figure is printed as it is measured, and a
+failed simulation, measure or model step ends the run with exit status 1. A
+small-signal deck (ladder, pump, filter, regulator, ring noise) also fails
+when ngspice had to stand a transient operating point in for the DC one. The
+bench sets one BLAS thread before NumPy loads. The decks and what the Corner
+takes from each are listed below.
+
+| Deck | Circuit | Figures |
+|---|---|---|
+| ladder | ladder_dac, bias | taps 5, 9 and 12, DAC step |
+| tuning | vco, output_buffer, bias, C2 | f(VCTRL) of each band at taps 5, 8.5 and 12 |
+| pump | charge_pump, bias | up and down current per N, off current, output noise at N = 18 with both sides on |
+| filter | loop_filter alone and with every block on VCTRL | R, C1, C2 per setting (C2 as the loop sees it), series noise of setting 3 |
+| ring_load, regulator | vco and buffer; then every block on VCTRL as in lock | VCTRL→VREG and VDD→VREG, regulator and bias noise at VREG |
+| delay | pfd, charge_pump, loop_filter, bias | PFD onset, pulse width in lock, pulse currents |
+| isf, ring_noise | vco, buffer; ring held at 12 points of its cycle | ISF from 30 kicks of 2 fC, q_max, node noise at each point |
+| clock_path, buffer | output_buffer, divider, a kit flip-flop | buffer delay, divider latency, buffer delay sensitivity |
+| wake | bias, vco, ladder_dac, loop_filter | regulator wake and precharge of one DAC step |
+
+The loop delay is the PFD onset plus the buffer delay and the divider
+latency, from a ring edge to the pump current. VDD→VREG is measured with
+VCTRL on the filter and pump as in lock, so it holds the path through VCTRL,
+and the Corner's VDD→VCTRL is left empty. The node noise at each of the 12
+points is reduced to a white level (its mean from half to three times the
+carrier) and a flicker coefficient (the median of (S − S_w)·f from 10 kHz to
+25 MHz), which Eq. (9a) takes at the ISF's points. The pump's noise is
+averaged over the cycle with the measured pulse share (section 5).
+
+Besides the rows' figures (bandwidth_min_mhz, bandwidth_max_mhz,
+phase_margin_deg, relock_us, jitter_ps) the bench prints bandwidth_nN_min_mhz,
+bandwidth_nN_max_mhz and phase_margin_nN_deg for each N, the N and band of the
+least margin, relock_supply_step_us, jitter_SOURCE_ps for each source,
+sideband_model_dbc at 20 MHz, sideband_worst_model_dbc and
+sideband_worst_tone_mhz, and cpu_s. It leaves model_loop.csv (every N, band
+and pump side), model_phase_noise.csv (closed-loop L(f) by source) and
+model_tuning.csv in its run folder. `make plots` runs the bench at the three
+corners and draws `doc/plots` from those tables with `tools/model_plots.py`.
+
+## 9. Results at the corners
+
+The figures below are model figures on schematic block benches (bench
+`model`, `signoff sim`, commit 9cf7b84, pump input diode of 15 units). Each
+bandwidth and margin is taken over N = 10 to 18, every band that holds N·50
+MHz inside the window and each pump side.
+
+| Corner | Bandwidth (MHz) | Least margin (°) | At N, band | Relock (µs) | Supply step relock (µs) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.31 to 1.98 | 57.6 | 10, 3 | 1.32 | 1.70 | 188 |
+| ss_hot | 1.17 to 1.68 | 56.0 | 10, 5 | 1.66 | 2.34 | 181 |
+| ff_cold | 1.42 to 2.19 | 58.5 | 10, 1 | 1.12 | 1.34 | 257 |
+
+The CPU is that of the decks and the model together (cpu_s), on a machine
+shared with other runs. The rows ask for 1.0 to 3.5 MHz with at least 50° at
+every N, and relock within 5 µs. The relock is worst at N = 10 at tt and ss_hot and at N = 12 at
+ff_cold. The wake takes 0.14 to 0.18 µs of it. The supply-step case, a code
+captured at 1.89 V and reloaded at 1.71 V, precharges VCTRL 109 to 115 mV
+low and relocks within 2.34 µs. Bandwidth and margin at each N are given
+below as least to largest bandwidth in MHz and least margin in degrees.
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 10 | 1.31 to 1.87, 57.6 | 1.17 to 1.66, 56.0 | 1.69 to 2.07, 58.5 |
+| 11 | 1.55 to 1.86, 57.7 | 1.39 to 1.65, 56.0 | 1.68 to 2.05, 58.5 |
+| 12 | 1.32 to 1.88, 58.2 | 1.18 to 1.67, 56.6 | 1.42 to 2.08, 59.1 |
+| 13 | 1.57 to 1.87, 58.2 | 1.40 to 1.66, 56.6 | 1.69 to 2.06, 59.1 |
+| 14 | 1.36 to 1.62, 59.8 | 1.21 to 1.44, 58.8 | 1.46 to 1.78, 59.7 |
+| 15 | 1.35 to 1.90, 58.5 | 1.21 to 1.68, 56.9 | 1.45 to 2.10, 59.5 |
+| 16 | 1.43 to 1.70, 59.8 | 1.27 to 1.50, 58.6 | 1.54 to 1.87, 60.1 |
+| 17 | 1.43 to 1.98, 58.4 | 1.27 to 1.49, 58.7 | 1.53 to 1.86, 60.1 |
+| 18 | 1.42 to 1.98, 58.4 | 1.27 to 1.49, 58.7 | 1.52 to 2.19, 59.5 |
+
+The jitter at 900 MHz is an estimate from simulated sensitivities (ISF,
+.ac) and device noise (.noise), integrated from 10 kHz to 25 MHz, in the
+worst band. The row judges it at tt only. Its sources are given below in ps
+rms beside the architecture's allocation.
+
+| Source | tt (band 6) | ss_hot (band 7) | ff_cold (band 4) | Allocation |
+|---|---|---|---|---|
+| ring | 1.36 | 2.24 | 0.96 | 3.7 |
+| filter resistor | 4.65 | 5.61 | 3.57 | 3.0 |
+| regulator | 2.73 | 3.72 | 1.91 | 2.0 |
+| charge pump | 2.49 | 3.25 | 1.81 | 1.0 |
+| reference path | 0.04 | 0.04 | 0.04 | 1.0 |
+| total | 6.09 | 7.80 | 4.54 | 5.4 (12 at tt) |
+
+The total holds 12 ps with a factor of 2, but the allocation is not kept
+source by source. The filter resistor takes 4.65 ps at tt, as the planning
+estimate of section 10 foresaw for a halved unit current, since a smaller
+pump current suppresses less of the resistor's noise. The pump takes 2.5 ps
+against 1.0 ps. Its output noise at N = 18 with both sides on is 4.0 pA/√Hz
+at 10 MHz and 3.3 pA/√Hz at 1 GHz at tt, and its 0.53 ns pulses pass a
+share of 2.6% of it (0.52 pA/√Hz at 1 MHz after averaging), which in the
+loop's band gives −105 dBc/Hz at 900 MHz.
+The regulator takes 2.7 to 3.7 ps against 2.0 ps from 8 to 11 nV/√Hz at
+VREG at 1 MHz. The ring takes less than its allocation. Its free-running
+L(1 MHz) is −105.8 dBc/Hz at tt, a figure of merit of 165 dB at 1 mW, which
+lies at the limit usually quoted for rings, so its share may be optimistic by
+a few dB. The reference path is 25 times under its allocation because its
+100 fs an edge is an assumption, not a simulation (section 7).
+
+The sideband below is Park's narrowband phase modulation for a 50 mVpp tone
+on VDD at 900 MHz, through the regulator's measured VDD→VREG with the blocks
+on VCTRL as in lock and the output buffer's delay sensitivity.
+
+| Corner | At 20 MHz (dBc) | Worst tone, 1 to 100 MHz (dBc) | At (MHz) | VDD→VCTRL at 20 MHz (dB) |
+|---|---|---|---|---|
+| tt | −28.8 | −16.6 | 2.75 | −31.9 |
+| ss_hot | −30.5 | −16.4 | 1.95 | −32.6 |
+| ff_cold | −28.2 | −18.2 | 2.99 | −30.9 |
+
+The model's figure at 20 MHz is above the −30 dBc row at tt and ff_cold. It
+stands beside the transistor sideband bench, which was not run for this
+document. That bench puts only the vco and the filter on VCTRL, while the
+model's regulator deck adds the pump, the PFD, the ladder's precharge buffer
+and the comparators. There VCTRL carries −31 to −33 dB of the tone at 20 MHz,
+against the −39 dB that the review of release 0.1 found in the sideband
+bench at tt, and the regulator passes it to VREG. Which block adds the
+coupling was not isolated here. The
+tones near the loop bandwidth fare worst, since the loop's error transfer
+peaks there by about 3 dB and β falls as 1/f_m above it.
+
+## 10. Pump unit current
 
 The ring of release 0.1 has K ≈ 1.6 GHz/V at 900 MHz, so the pump's unit
-current Iu is sized again from the model. The sweep below was made by
-`model.sizing.scan` at commit d390684. It is a model run on planned figures,
-not on a corner's benches. It uses the filter table of the architecture,
-K = 1.2 to 2.5 GHz/V at 900 MHz scaled with f, and R and C each at 0.8, 1.0
-and 1.2 of nominal. The regulator pole is 53.7 MHz with 1.37 ns of excess
-delay, which gives the 3.9° at 2.5 MHz that the regulator bench gave at
-ss_hot (schematic, CI run of d79e925). The loop delay is 1 ns. The bias cell
-makes Iu as a voltage over a resistor of the filter's poly, so Iu can track
-R, and both cases are given.
+current Iu was sized again from the model. The planning sweep below was made
+by `model.sizing.scan` at commit d390684. It is a model run on planned
+figures, not on a corner's benches. It uses the filter table of the
+architecture, K = 1.2 to 2.5 GHz/V at 900 MHz scaled with f, and R and C
+each at 0.8, 1.0 and 1.2 of nominal. The regulator pole is 53.7 MHz with
+1.37 ns of excess delay, and the loop delay is 1 ns.
 
 | Iu (µA) | Iu tracks R | C2 | Bandwidth (MHz) | Least phase margin (°) |
 |---|---|---|---|---|
@@ -193,16 +346,42 @@ R, and both cases are given.
 | 0.50 | no | C1/30 | 1.03 to 3.35 | 56.5 |
 | 0.49 | no | C1/40 | 1.02 to 3.37 | 58.2 |
 
-With Iu independent of R, no unit current meets both rows. Bandwidth inside
-1.0 to 3.5 MHz needs 0.50 to 0.56 µA, where the margin is 47.2 to 49.5°.
-With Iu tracking R, 0.42 to 0.58 µA meets both rows, and 0.42 to 0.45 µA
-keeps 55°. A shunt capacitor of C1/30 lets 0.49 to 0.52 µA meet both rows
-with at least 55.7° without tracking, but raises the reference spur by about
-3.5 dB for the same pump charge per cycle.
+The bias cell makes the pump current as Vgs/R on the filter's poly, so Iu
+tracks R. The model bench confirms it: Iu·R of setting 3 is 7.1, 6.4 and
+7.7 mV at tt, ss_hot and ff_cold. The corner runs with the pump's input
+diode of 8 units (Iu = 0.88 µA at tt) are below (model, bench `model`,
+commit bd7c48e).
 
-A lower unit current suppresses less of the filter resistor's noise. On the
-planning corner (`model.sizing.planning_corner`, 27 °C, K of 1.7 GHz/V in the
-worst band at 900 MHz), `model.noise.jitter` at commit 07bf2f2 gives 3.2 ps
-for the resistor at 0.9 µA and 4.6 ps at 0.43 µA, against its 3.0 ps share of
-the jitter budget. This is a model estimate from device noise, not a
-measurement.
+| Corner | Iu (µA) | Bandwidth (MHz) | Least margin (°) | Relock (µs) | Jitter (ps) |
+|---|---|---|---|---|---|
+| tt | 0.88 | 2.26 to 3.36 | 48.7 | 1.08 | 4.82 |
+| ss_hot | 0.67 | 2.00 to 2.81 | 45.6 | 1.32 | 6.24 |
+| ff_cold | 1.13 | 2.47 to 3.77 | 51.5 | 0.92 | 3.52 |
+
+The least margin lies at N = 10 at every corner. The model, run on these
+runs' Corners with every pump current scaled, gave 1.09 to 2.04 MHz and at
+least 57.2° at half the current, 1.15 to 2.16 MHz and 56.4° at 8/15 of it,
+and 1.23 to 2.30 MHz and 55.5° at 8/14 of it. The pump's input diode was
+therefore widened from 8 to 15 units, so each unit carries 8/15 of its share
+of the bias current (0.47 µA at tt), and the unit devices, their matching and
+the amplifier's 24-unit tail are kept. The filter is unchanged. The corner
+runs with the new diode are those of section 9, and the spur bench at tt
+gives −66.9 dBc at N = 18, the worst N (schematic, bench `spur`, commit
+0faea16, mismatch samples not run), against the −33 dBc row.
+
+The planted fault `tests/faults/pump_ratio_bits_swapped.patch` swaps the
+weights of the pump's ratio bits 3 and 4, so N = 16 to 18 get 8 to 10 units
+and N = 10 to 15 get 18 to 23. On a copy with the patch applied the model
+bench gives a least bandwidth of 0.77, 0.69 and 0.85 MHz at tt, ss_hot and
+ff_cold (model, commit 0faea16 at tt and ff_cold, and 326986b at ss_hot,
+whose regulator deck still fed VCTRL through 100 MΩ, which moves the clean
+tree's least bandwidth by under 0.01%), so the fault is aimed at the
+bandwidth_low row. Its least margin, 49.1, 46.0 and 51.9°, misses the
+phase_margin row at tt and ss_hot only.
+
+## 11. Plots
+
+`doc/plots/model_tuning.png` shows the tuning curves of the eight bands at the
+three corners (schematic), and `doc/plots/model_phase_noise.png` the
+closed-loop phase noise by source at tt (model estimate from device noise),
+both from the runs of section 9 by `make plots`.
