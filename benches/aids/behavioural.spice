@@ -41,8 +41,8 @@ adrive [up_d up_b_d down_d down_b_d in_window_d] [up up_b down down_b in_window]
 .subckt charge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 bias enable vctrl vdd vss
 * diode-like bias sink, 0.58 V at 7.2 uA
 rbias bias vss 80k
-* Iu = bias current / 8
-bunit unit vss v = v(bias, vss) / 80k / 8 * logic(v(enable, vss), v(vdd, vss))
+* Iu = bias current / 15
+bunit unit vss v = v(bias, vss) / 80k / 15 * logic(v(enable, vss), v(vdd, vss))
 + * (logic(v(ratio0, vss), v(vdd, vss)) + 2 * logic(v(ratio1, vss), v(vdd, vss))
 + + 4 * logic(v(ratio2, vss), v(vdd, vss)) + 8 * logic(v(ratio3, vss), v(vdd, vss))
 + + 16 * logic(v(ratio4, vss), v(vdd, vss)))
