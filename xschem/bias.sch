@@ -113,3 +113,39 @@ C {devices/lab_pin.sym} 940 800 0 0 {name=l65 lab=pbias}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l67 lab=vdd}
 T {width ratio to MP1 sets 10 uA} 1000 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1200 0 0 {name=cw_i_pump value=10f m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l68 lab=i_pump}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l69 lab=vss}
+T {wire load, estimated} 30 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1200 0 0 {name=cw_i_regulator value=20f m=1}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l70 lab=i_regulator}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l71 lab=vss}
+T {wire load, estimated} 330 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1200 0 0 {name=cw_i_comparator value=10f m=1}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l72 lab=i_comparator}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l73 lab=vss}
+T {wire load, estimated} 630 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1200 0 0 {name=cw_i_buffer value=10f m=1}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l74 lab=i_buffer}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l75 lab=vss}
+T {wire load, estimated} 930 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1200 0 0 {name=cw_pbias value=5f m=1}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l76 lab=pbias}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l77 lab=vss}
+T {wire load, estimated} 1230 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1200 0 0 {name=cw_follower_gate value=2f m=1}
+C {devices/lab_pin.sym} 1500 1170 0 0 {name=l78 lab=follower_gate}
+C {devices/lab_pin.sym} 1500 1230 0 0 {name=l79 lab=vss}
+T {wire load, estimated} 1530 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1200 0 0 {name=cw_reference value=2f m=1}
+C {devices/lab_pin.sym} 1800 1170 0 0 {name=l80 lab=reference}
+C {devices/lab_pin.sym} 1800 1230 0 0 {name=l81 lab=vss}
+T {wire load, estimated} 1830 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 1200 0 0 {name=cw_start value=1f m=1}
+C {devices/lab_pin.sym} 2100 1170 0 0 {name=l82 lab=start}
+C {devices/lab_pin.sym} 2100 1230 0 0 {name=l83 lab=vss}
+T {wire load, estimated} 2130 1245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1400 0 0 {name=cw_enable_b value=2f m=1}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l84 lab=enable_b}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l85 lab=vss}
+T {wire load, estimated} 30 1445 0 0 0.2 0.2 {}

@@ -225,3 +225,16 @@ C {devices/capa.sym} 800 1440 0 0 {name=cw4 m=1 value=1f}
 C {devices/lab_pin.sym} 800 1410 0 0 {name=l143 lab=a0}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l144 lab=vss}
 T {wire load, estimated} 840 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=Ms10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l145 lab=sync_x}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l146 lab=reset_b}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l148 lab=vdd}
+T {asynchronous set of stage 1} 40 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1680 0 0 {name=Ms11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1710 0 1 {name=l149 lab=reset}
+C {devices/lab_pin.sym} 380 1680 0 0 {name=l150 lab=reset_b}
+C {devices/lab_pin.sym} 420 1650 0 1 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 420 1680 0 1 {name=l152 lab=vdd}
+T {asynchronous set of reset} 440 1720 0 0 0.2 0.2 {}
+T {Reset is set at once and released on a clock edge. Without the two set devices, reset and stage 1 are dynamic nodes that float while clk_div stands high, and the whole loop's operating point fails at ff_cold.} 0 1800 0 0 0.2 0.2 {}

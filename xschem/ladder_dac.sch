@@ -450,3 +450,167 @@ C {devices/lab_pin.sym} 1580 3200 0 0 {name=l275 lab=active}
 C {devices/lab_pin.sym} 1620 3170 0 1 {name=l276 lab=vdd}
 C {devices/lab_pin.sym} 1620 3200 0 1 {name=l277 lab=vdd}
 T {lifts the stack node so MNSW is reverse biased when off} 1640 3245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3600 0 0 {name=cw_v_dac value=10f m=1}
+C {devices/lab_pin.sym} 0 3570 0 0 {name=l278 lab=v_dac}
+C {devices/lab_pin.sym} 0 3630 0 0 {name=l279 lab=vss}
+T {wire load, estimated} 30 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 3600 0 0 {name=cw_v_high value=10f m=1}
+C {devices/lab_pin.sym} 300 3570 0 0 {name=l280 lab=v_high}
+C {devices/lab_pin.sym} 300 3630 0 0 {name=l281 lab=vss}
+T {wire load, estimated} 330 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 3600 0 0 {name=cw_vctrl value=10f m=1}
+C {devices/lab_pin.sym} 600 3570 0 0 {name=l282 lab=vctrl}
+C {devices/lab_pin.sym} 600 3630 0 0 {name=l283 lab=vss}
+T {wire load, estimated} 630 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 3600 0 0 {name=cw_tap15 value=10f m=1}
+C {devices/lab_pin.sym} 900 3570 0 0 {name=l284 lab=tap15}
+C {devices/lab_pin.sym} 900 3630 0 0 {name=l285 lab=vss}
+T {wire load, estimated} 930 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 3600 0 0 {name=cw_bias value=5f m=1}
+C {devices/lab_pin.sym} 1200 3570 0 0 {name=l286 lab=bias}
+C {devices/lab_pin.sym} 1200 3630 0 0 {name=l287 lab=vss}
+T {wire load, estimated} 1230 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 3600 0 0 {name=cw_active value=2f m=1}
+C {devices/lab_pin.sym} 1500 3570 0 0 {name=l288 lab=active}
+C {devices/lab_pin.sym} 1500 3630 0 0 {name=l289 lab=vss}
+T {wire load, estimated} 1530 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3600 0 0 {name=cw_active_b value=2f m=1}
+C {devices/lab_pin.sym} 1800 3570 0 0 {name=l290 lab=active_b}
+C {devices/lab_pin.sym} 1800 3630 0 0 {name=l291 lab=vss}
+T {wire load, estimated} 1830 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 3600 0 0 {name=cw_tail_gate value=2f m=1}
+C {devices/lab_pin.sym} 2100 3570 0 0 {name=l292 lab=tail_gate}
+C {devices/lab_pin.sym} 2100 3630 0 0 {name=l293 lab=vss}
+T {wire load, estimated} 2130 3645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3800 0 0 {name=cw_left value=2f m=1}
+C {devices/lab_pin.sym} 0 3770 0 0 {name=l294 lab=left}
+C {devices/lab_pin.sym} 0 3830 0 0 {name=l295 lab=vss}
+T {wire load, estimated} 30 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 3800 0 0 {name=cw_sink_gate value=2f m=1}
+C {devices/lab_pin.sym} 300 3770 0 0 {name=l296 lab=sink_gate}
+C {devices/lab_pin.sym} 300 3830 0 0 {name=l297 lab=vss}
+T {wire load, estimated} 330 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 3800 0 0 {name=cw_source_drain value=2f m=1}
+C {devices/lab_pin.sym} 600 3770 0 0 {name=l298 lab=source_drain}
+C {devices/lab_pin.sym} 600 3830 0 0 {name=l299 lab=vss}
+T {wire load, estimated} 630 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 3800 0 0 {name=cw_sink_drain value=2f m=1}
+C {devices/lab_pin.sym} 900 3770 0 0 {name=l300 lab=sink_drain}
+C {devices/lab_pin.sym} 900 3830 0 0 {name=l301 lab=vss}
+T {wire load, estimated} 930 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 3800 0 0 {name=cw_tap0 value=1f m=1}
+C {devices/lab_pin.sym} 1200 3770 0 0 {name=l302 lab=tap0}
+C {devices/lab_pin.sym} 1200 3830 0 0 {name=l303 lab=vss}
+T {wire load, estimated} 1230 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 3800 0 0 {name=cw_tap1 value=1f m=1}
+C {devices/lab_pin.sym} 1500 3770 0 0 {name=l304 lab=tap1}
+C {devices/lab_pin.sym} 1500 3830 0 0 {name=l305 lab=vss}
+T {wire load, estimated} 1530 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3800 0 0 {name=cw_tap2 value=1f m=1}
+C {devices/lab_pin.sym} 1800 3770 0 0 {name=l306 lab=tap2}
+C {devices/lab_pin.sym} 1800 3830 0 0 {name=l307 lab=vss}
+T {wire load, estimated} 1830 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 3800 0 0 {name=cw_tap3 value=1f m=1}
+C {devices/lab_pin.sym} 2100 3770 0 0 {name=l308 lab=tap3}
+C {devices/lab_pin.sym} 2100 3830 0 0 {name=l309 lab=vss}
+T {wire load, estimated} 2130 3845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 4000 0 0 {name=cw_tap4 value=1f m=1}
+C {devices/lab_pin.sym} 0 3970 0 0 {name=l310 lab=tap4}
+C {devices/lab_pin.sym} 0 4030 0 0 {name=l311 lab=vss}
+T {wire load, estimated} 30 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 4000 0 0 {name=cw_tap5 value=1f m=1}
+C {devices/lab_pin.sym} 300 3970 0 0 {name=l312 lab=tap5}
+C {devices/lab_pin.sym} 300 4030 0 0 {name=l313 lab=vss}
+T {wire load, estimated} 330 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 4000 0 0 {name=cw_tap6 value=1f m=1}
+C {devices/lab_pin.sym} 600 3970 0 0 {name=l314 lab=tap6}
+C {devices/lab_pin.sym} 600 4030 0 0 {name=l315 lab=vss}
+T {wire load, estimated} 630 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 4000 0 0 {name=cw_tap7 value=1f m=1}
+C {devices/lab_pin.sym} 900 3970 0 0 {name=l316 lab=tap7}
+C {devices/lab_pin.sym} 900 4030 0 0 {name=l317 lab=vss}
+T {wire load, estimated} 930 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 4000 0 0 {name=cw_tap8 value=1f m=1}
+C {devices/lab_pin.sym} 1200 3970 0 0 {name=l318 lab=tap8}
+C {devices/lab_pin.sym} 1200 4030 0 0 {name=l319 lab=vss}
+T {wire load, estimated} 1230 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 4000 0 0 {name=cw_tap9 value=1f m=1}
+C {devices/lab_pin.sym} 1500 3970 0 0 {name=l320 lab=tap9}
+C {devices/lab_pin.sym} 1500 4030 0 0 {name=l321 lab=vss}
+T {wire load, estimated} 1530 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 4000 0 0 {name=cw_tap10 value=1f m=1}
+C {devices/lab_pin.sym} 1800 3970 0 0 {name=l322 lab=tap10}
+C {devices/lab_pin.sym} 1800 4030 0 0 {name=l323 lab=vss}
+T {wire load, estimated} 1830 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 4000 0 0 {name=cw_tap11 value=1f m=1}
+C {devices/lab_pin.sym} 2100 3970 0 0 {name=l324 lab=tap11}
+C {devices/lab_pin.sym} 2100 4030 0 0 {name=l325 lab=vss}
+T {wire load, estimated} 2130 4045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 4200 0 0 {name=cw_tap12 value=1f m=1}
+C {devices/lab_pin.sym} 0 4170 0 0 {name=l326 lab=tap12}
+C {devices/lab_pin.sym} 0 4230 0 0 {name=l327 lab=vss}
+T {wire load, estimated} 30 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 4200 0 0 {name=cw_tap13 value=1f m=1}
+C {devices/lab_pin.sym} 300 4170 0 0 {name=l328 lab=tap13}
+C {devices/lab_pin.sym} 300 4230 0 0 {name=l329 lab=vss}
+T {wire load, estimated} 330 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 4200 0 0 {name=cw_tap14 value=1f m=1}
+C {devices/lab_pin.sym} 600 4170 0 0 {name=l330 lab=tap14}
+C {devices/lab_pin.sym} 600 4230 0 0 {name=l331 lab=vss}
+T {wire load, estimated} 630 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 4200 0 0 {name=cw_mux1_0 value=1f m=1}
+C {devices/lab_pin.sym} 900 4170 0 0 {name=l332 lab=mux1_0}
+C {devices/lab_pin.sym} 900 4230 0 0 {name=l333 lab=vss}
+T {wire load, estimated} 930 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 4200 0 0 {name=cw_mux1_1 value=1f m=1}
+C {devices/lab_pin.sym} 1200 4170 0 0 {name=l334 lab=mux1_1}
+C {devices/lab_pin.sym} 1200 4230 0 0 {name=l335 lab=vss}
+T {wire load, estimated} 1230 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 4200 0 0 {name=cw_mux1_2 value=1f m=1}
+C {devices/lab_pin.sym} 1500 4170 0 0 {name=l336 lab=mux1_2}
+C {devices/lab_pin.sym} 1500 4230 0 0 {name=l337 lab=vss}
+T {wire load, estimated} 1530 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 4200 0 0 {name=cw_mux1_3 value=1f m=1}
+C {devices/lab_pin.sym} 1800 4170 0 0 {name=l338 lab=mux1_3}
+C {devices/lab_pin.sym} 1800 4230 0 0 {name=l339 lab=vss}
+T {wire load, estimated} 1830 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 4200 0 0 {name=cw_mux1_4 value=1f m=1}
+C {devices/lab_pin.sym} 2100 4170 0 0 {name=l340 lab=mux1_4}
+C {devices/lab_pin.sym} 2100 4230 0 0 {name=l341 lab=vss}
+T {wire load, estimated} 2130 4245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 4400 0 0 {name=cw_mux1_5 value=1f m=1}
+C {devices/lab_pin.sym} 0 4370 0 0 {name=l342 lab=mux1_5}
+C {devices/lab_pin.sym} 0 4430 0 0 {name=l343 lab=vss}
+T {wire load, estimated} 30 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 4400 0 0 {name=cw_mux1_6 value=1f m=1}
+C {devices/lab_pin.sym} 300 4370 0 0 {name=l344 lab=mux1_6}
+C {devices/lab_pin.sym} 300 4430 0 0 {name=l345 lab=vss}
+T {wire load, estimated} 330 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 4400 0 0 {name=cw_mux1_7 value=1f m=1}
+C {devices/lab_pin.sym} 600 4370 0 0 {name=l346 lab=mux1_7}
+C {devices/lab_pin.sym} 600 4430 0 0 {name=l347 lab=vss}
+T {wire load, estimated} 630 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 4400 0 0 {name=cw_mux2_0 value=1f m=1}
+C {devices/lab_pin.sym} 900 4370 0 0 {name=l348 lab=mux2_0}
+C {devices/lab_pin.sym} 900 4430 0 0 {name=l349 lab=vss}
+T {wire load, estimated} 930 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 4400 0 0 {name=cw_mux2_1 value=1f m=1}
+C {devices/lab_pin.sym} 1200 4370 0 0 {name=l350 lab=mux2_1}
+C {devices/lab_pin.sym} 1200 4430 0 0 {name=l351 lab=vss}
+T {wire load, estimated} 1230 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 4400 0 0 {name=cw_mux2_2 value=1f m=1}
+C {devices/lab_pin.sym} 1500 4370 0 0 {name=l352 lab=mux2_2}
+C {devices/lab_pin.sym} 1500 4430 0 0 {name=l353 lab=vss}
+T {wire load, estimated} 1530 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 4400 0 0 {name=cw_mux2_3 value=1f m=1}
+C {devices/lab_pin.sym} 1800 4370 0 0 {name=l354 lab=mux2_3}
+C {devices/lab_pin.sym} 1800 4430 0 0 {name=l355 lab=vss}
+T {wire load, estimated} 1830 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 4400 0 0 {name=cw_mux3_0 value=1f m=1}
+C {devices/lab_pin.sym} 2100 4370 0 0 {name=l356 lab=mux3_0}
+C {devices/lab_pin.sym} 2100 4430 0 0 {name=l357 lab=vss}
+T {wire load, estimated} 2130 4445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 4600 0 0 {name=cw_mux3_1 value=1f m=1}
+C {devices/lab_pin.sym} 0 4570 0 0 {name=l358 lab=mux3_1}
+C {devices/lab_pin.sym} 0 4630 0 0 {name=l359 lab=vss}
+T {wire load, estimated} 30 4645 0 0 0.2 0.2 {}

@@ -61,42 +61,6 @@ C {devices/lab_pin.sym} 780 240 0 0 {name=l30 lab=ring_a_b}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l31 lab=stack_a}
 C {devices/lab_pin.sym} 820 240 0 1 {name=l32 lab=vreg}
 T {series pair, 3x the pull-down for rise time} 840 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 240 0 0 {name=MRb1 L=0.15 W=1.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l33 lab=ring_b_b}
-C {devices/lab_pin.sym} 1180 240 0 0 {name=l34 lab=osc_b}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 1220 240 0 1 {name=l36 lab=vss}
-T {trip near vreg/2 keeps the duty cycle} 1240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=MRb2 L=0.35 W=2.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l37 lab=ring_b_b}
-C {devices/lab_pin.sym} 1580 240 0 0 {name=l38 lab=osc_b}
-C {devices/lab_pin.sym} 1620 210 0 1 {name=l39 lab=vreg}
-C {devices/lab_pin.sym} 1620 240 0 1 {name=l40 lab=vreg}
-T {trip near vreg/2 keeps the duty cycle} 1640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MRb3 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l41 lab=gated_b}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l42 lab=ring_b_b}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l44 lab=vss}
-T {enable gate in the vreg domain} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 480 0 0 {name=MRb4 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 450 0 1 {name=l45 lab=gated_b}
-C {devices/lab_pin.sym} 380 480 0 0 {name=l46 lab=enable_b}
-C {devices/lab_pin.sym} 420 510 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 420 480 0 1 {name=l48 lab=vss}
-T {enable gate in the vreg domain} 440 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 480 0 0 {name=MRb5 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 510 0 1 {name=l49 lab=stack_b}
-C {devices/lab_pin.sym} 780 480 0 0 {name=l50 lab=enable_b}
-C {devices/lab_pin.sym} 820 450 0 1 {name=l51 lab=vreg}
-C {devices/lab_pin.sym} 820 480 0 1 {name=l52 lab=vreg}
-T {series pair, 3x the pull-down for rise time} 840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MRb6 L=0.35 W=6.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 510 0 1 {name=l53 lab=gated_b}
-C {devices/lab_pin.sym} 1180 480 0 0 {name=l54 lab=ring_b_b}
-C {devices/lab_pin.sym} 1220 450 0 1 {name=l55 lab=stack_b}
-C {devices/lab_pin.sym} 1220 480 0 1 {name=l56 lab=vreg}
-T {series pair, 3x the pull-down for rise time} 1240 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 480 0 0 {name=MP1 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l57 lab=pull_down}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l58 lab=gated_a}
@@ -157,30 +121,18 @@ C {devices/lab_pin.sym} 1180 960 0 0 {name=l94 lab=enable_b}
 C {devices/lab_pin.sym} 1220 990 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 1 {name=l96 lab=vss}
 T {parks clk_out low without vreg} 1240 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MV1 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MV1 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l97 lab=divide}
-C {devices/lab_pin.sym} 1580 960 0 0 {name=l98 lab=gated_b}
+C {devices/lab_pin.sym} 1580 960 0 0 {name=l98 lab=osc_b}
 C {devices/lab_pin.sym} 1620 990 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l100 lab=vss}
-T {LVT beats the latch from vreg = 0.85 V at ss_hot} 1640 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MV2 L=0.15 W=6.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l101 lab=divide_b}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 lab=ring_b_b}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 lab=vss}
-T {LVT beats the latch from vreg = 0.85 V at ss_hot} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MV3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {LVT, driven by the ring itself, wins from osc_b = 0.7 V} 1640 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MV3 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l105 lab=divide}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l106 lab=divide_b}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l106 lab=osc_b}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l108 lab=vdd}
-T {weak latch, flips at 0.85 V gate drive} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MV4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l109 lab=divide_b}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l110 lab=divide}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l112 lab=vdd}
-T {weak latch, flips at 0.85 V gate drive} 840 1240 0 0 0.2 0.2 {}
+T {weak while osc_b is high, so MV1 wins} 440 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MV5 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l113 lab=clk_div}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l114 lab=divide}
@@ -225,10 +177,6 @@ C {devices/capa.sym} 400 1680 0 0 {name=cw5 m=1 value=5f}
 C {devices/lab_pin.sym} 400 1650 0 0 {name=l137 lab=clk_out}
 C {devices/lab_pin.sym} 400 1710 0 0 {name=l138 lab=vss}
 T {wire load, estimated} 440 1720 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1680 0 0 {name=cw6 m=1 value=1f}
-C {devices/lab_pin.sym} 800 1650 0 0 {name=l139 lab=ring_b_b}
-C {devices/lab_pin.sym} 800 1710 0 0 {name=l140 lab=vss}
-T {wire load, estimated} 840 1720 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1680 0 0 {name=cw7 m=1 value=1f}
 C {devices/lab_pin.sym} 1200 1650 0 0 {name=l141 lab=divide}
 C {devices/lab_pin.sym} 1200 1710 0 0 {name=l142 lab=vss}
@@ -237,3 +185,4 @@ C {devices/capa.sym} 1600 1680 0 0 {name=cw8 m=1 value=5f}
 C {devices/lab_pin.sym} 1600 1650 0 0 {name=l143 lab=clk_div}
 C {devices/lab_pin.sym} 1600 1710 0 0 {name=l144 lab=vss}
 T {wire load, estimated} 1640 1720 0 0 0.2 0.2 {}
+T {The divider branch is a ratioed level shifter driven by osc_b alone, with no vreg-domain gate in front of it, so clk_div keeps toggling down to vreg = 0.7 V at ss, 1.71 V and -40 C, below the lowest precharge tap.} 0 1800 0 0 0.2 0.2 {}

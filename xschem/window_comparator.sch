@@ -334,3 +334,95 @@ C {devices/lab_pin.sym} 2180 1780 0 0 {name=l201 lab=set_dac}
 C {devices/lab_pin.sym} 2180 1820 0 0 {name=l202 lab=above_dac}
 C {devices/lab_pin.sym} 2300 1800 0 1 {name=l203 lab=hold_b_dac}
 T {holds the decision until the next strobe} 2280 1845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2200 0 0 {name=cw_vctrl value=5f m=1}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l204 lab=vctrl}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l205 lab=vss}
+T {wire load, estimated} 30 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2200 0 0 {name=cw_above_high value=10f m=1}
+C {devices/lab_pin.sym} 300 2170 0 0 {name=l206 lab=above_high}
+C {devices/lab_pin.sym} 300 2230 0 0 {name=l207 lab=vss}
+T {wire load, estimated} 330 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2200 0 0 {name=cw_above_dac value=10f m=1}
+C {devices/lab_pin.sym} 600 2170 0 0 {name=l208 lab=above_dac}
+C {devices/lab_pin.sym} 600 2230 0 0 {name=l209 lab=vss}
+T {wire load, estimated} 630 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2200 0 0 {name=cw_clock value=3f m=1}
+C {devices/lab_pin.sym} 900 2170 0 0 {name=l210 lab=clock}
+C {devices/lab_pin.sym} 900 2230 0 0 {name=l211 lab=vss}
+T {wire load, estimated} 930 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2200 0 0 {name=cw_clock_b value=2f m=1}
+C {devices/lab_pin.sym} 1200 2170 0 0 {name=l212 lab=clock_b}
+C {devices/lab_pin.sym} 1200 2230 0 0 {name=l213 lab=vss}
+T {wire load, estimated} 1230 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2200 0 0 {name=cw_tail_gate value=2f m=1}
+C {devices/lab_pin.sym} 1500 2170 0 0 {name=l214 lab=tail_gate}
+C {devices/lab_pin.sym} 1500 2230 0 0 {name=l215 lab=vss}
+T {wire load, estimated} 1530 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2200 0 0 {name=cw_bias value=5f m=1}
+C {devices/lab_pin.sym} 1800 2170 0 0 {name=l216 lab=bias}
+C {devices/lab_pin.sym} 1800 2230 0 0 {name=l217 lab=vss}
+T {wire load, estimated} 1830 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 2200 0 0 {name=cw_pre_n_high value=1f m=1}
+C {devices/lab_pin.sym} 2100 2170 0 0 {name=l218 lab=pre_n_high}
+C {devices/lab_pin.sym} 2100 2230 0 0 {name=l219 lab=vss}
+T {wire load, estimated} 2130 2245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2400 0 0 {name=cw_pre_p_high value=1f m=1}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l220 lab=pre_p_high}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l221 lab=vss}
+T {wire load, estimated} 30 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2400 0 0 {name=cw_amp_n_high value=1f m=1}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l222 lab=amp_n_high}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=l223 lab=vss}
+T {wire load, estimated} 330 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2400 0 0 {name=cw_amp_p_high value=1f m=1}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l224 lab=amp_p_high}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=l225 lab=vss}
+T {wire load, estimated} 630 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2400 0 0 {name=cw_set_b_high value=1f m=1}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=l226 lab=set_b_high}
+C {devices/lab_pin.sym} 900 2430 0 0 {name=l227 lab=vss}
+T {wire load, estimated} 930 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2400 0 0 {name=cw_reset_b_high value=1f m=1}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l228 lab=reset_b_high}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l229 lab=vss}
+T {wire load, estimated} 1230 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2400 0 0 {name=cw_x_high value=1f m=1}
+C {devices/lab_pin.sym} 1500 2370 0 0 {name=l230 lab=x_high}
+C {devices/lab_pin.sym} 1500 2430 0 0 {name=l231 lab=vss}
+T {wire load, estimated} 1530 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2400 0 0 {name=cw_y_high value=1f m=1}
+C {devices/lab_pin.sym} 1800 2370 0 0 {name=l232 lab=y_high}
+C {devices/lab_pin.sym} 1800 2430 0 0 {name=l233 lab=vss}
+T {wire load, estimated} 1830 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 2400 0 0 {name=cw_pre_n_dac value=1f m=1}
+C {devices/lab_pin.sym} 2100 2370 0 0 {name=l234 lab=pre_n_dac}
+C {devices/lab_pin.sym} 2100 2430 0 0 {name=l235 lab=vss}
+T {wire load, estimated} 2130 2445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2600 0 0 {name=cw_pre_p_dac value=1f m=1}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=l236 lab=pre_p_dac}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=l237 lab=vss}
+T {wire load, estimated} 30 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2600 0 0 {name=cw_amp_n_dac value=1f m=1}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l238 lab=amp_n_dac}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l239 lab=vss}
+T {wire load, estimated} 330 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2600 0 0 {name=cw_amp_p_dac value=1f m=1}
+C {devices/lab_pin.sym} 600 2570 0 0 {name=l240 lab=amp_p_dac}
+C {devices/lab_pin.sym} 600 2630 0 0 {name=l241 lab=vss}
+T {wire load, estimated} 630 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2600 0 0 {name=cw_set_b_dac value=1f m=1}
+C {devices/lab_pin.sym} 900 2570 0 0 {name=l242 lab=set_b_dac}
+C {devices/lab_pin.sym} 900 2630 0 0 {name=l243 lab=vss}
+T {wire load, estimated} 930 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2600 0 0 {name=cw_reset_b_dac value=1f m=1}
+C {devices/lab_pin.sym} 1200 2570 0 0 {name=l244 lab=reset_b_dac}
+C {devices/lab_pin.sym} 1200 2630 0 0 {name=l245 lab=vss}
+T {wire load, estimated} 1230 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2600 0 0 {name=cw_x_dac value=1f m=1}
+C {devices/lab_pin.sym} 1500 2570 0 0 {name=l246 lab=x_dac}
+C {devices/lab_pin.sym} 1500 2630 0 0 {name=l247 lab=vss}
+T {wire load, estimated} 1530 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2600 0 0 {name=cw_y_dac value=1f m=1}
+C {devices/lab_pin.sym} 1800 2570 0 0 {name=l248 lab=y_dac}
+C {devices/lab_pin.sym} 1800 2630 0 0 {name=l249 lab=vss}
+T {wire load, estimated} 1830 2645 0 0 0.2 0.2 {}
