@@ -24,12 +24,12 @@ cload clk_out 0 200f
 * Sources
 *------------------------------------------------------------------------------
 vsupply vdd 0 dc {vdd}
-* 50 MHz reference, 100 ps edges through 50 ohm; the control step sets its
+* 50 MHz reference, 100 ps edges through 50 ohm; the control block sets its
 * first edge 1 ns before the divider's
 vreference reference_source 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
 rreference reference_source ref 50
-* N = 18 (10010), r_select 3, dac 8 through 1 kohm; the control step sets
-* the band
+* logic inputs through 1 kohm: N = 18 (10010), r_select 3, strobe low; the
+* control block sets band and DAC code
 vlogic logic_high 0 dc {vdd}
 rratio4 ratio4 logic_high 1k
 rratio3 ratio3 0 1k
@@ -44,69 +44,104 @@ rband1 band1_source band1 1k
 rband0 band0_source band0 1k
 rr_select1 r_select1 logic_high 1k
 rr_select0 r_select0 logic_high 1k
-rdac3 dac3 logic_high 1k
-rdac2 dac2 0 1k
-rdac1 dac1 0 1k
-rdac0 dac0 0 1k
+vdac3 dac3_source 0 dc 0
+vdac2 dac2_source 0 dc {vdd}
+vdac1 dac1_source 0 dc 0
+vdac0 dac0_source 0 dc {vdd}
+rdac3 dac3_source dac3 1k
+rdac2 dac2_source dac2 1k
+rdac1 dac1_source dac1 1k
+rdac0 dac0_source dac0 1k
 renable enable logic_high 1k
-rprecharge precharge 0 1k
 rstrobe strobe 0 1k
-* divider held in reset through the probes, then for 20 ns
+* divider held in reset through the probes; the control block releases it
 vreset reset_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rreset reset_source reset_b 1k
-* control voltage preset and held until 1 ns before the first reference
-* edge; shut through the probes
+* precharge for the band probes: the ladder's buffer holds VCTRL at the DAC
+* tap and the filter's R is bypassed
+vprecharge precharge_source 0 dc {vdd}
+rprecharge precharge_source precharge 1k
+* Lock preset, a bench aid: VCTRL is set through a switch until 1 ns before
+* the first reference edge. The IP's own precharge path lands on a DAC tap,
+* up to half a 36 mV step (3% in frequency) from the lock voltage; from such
+* a preset (+3.2% at tt) the loop took 1.12 us to lock instead of 0.24 us,
+* and the frequency error swamped the 1 ns phase step.
 .model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
 vpreset preset_source 0 dc {0.63 * vdd}
-vpreset_hold preset_hold 0 pulse(1 0 1 1p 1p 1 2)
+vpreset_hold preset_hold 0 pulse(0 0 1 1p 1p 1 2)
 spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Band choice: the band whose window (taps 5 and 12) holds 900 MHz, from
-* 40 ns open-loop probes at both taps (8 cycles from the 3rd edge, 275 MHz at
-* least), starting at band 5 (tt). The lock voltage is interpolated as
-* f ~ VCTRL^S, probed once more, refined the same way and preset. A 70 ns run
-* finds the divider's first edge; the reference then starts 1 ns ahead of it.
+* Band choice: the band whose window (DAC taps 5 and 12) holds 900 MHz, from
+* 40 ns open-loop probes with VCTRL precharged to both taps (8 cycles from the
+* 3rd edge, 275 MHz at least). The first band is guessed from the supply,
+* since the fast corner runs at 1.89 V and the slow one at 1.71 V. The lock
+* voltage follows from f ~ VCTRL^S between the probes; one more probe there,
+* with precharge off and the preset switch on, refines it the same way. A
+* 70 ns run at the preset times the preset frequency and the divider's
+* first edge; the reference then starts 1 ns ahead of that edge.
 .control
 set num_threads=1
 option method=trap
 option klu
 save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+define bit(code, weight) floor(code / weight) - 2 * floor(code / (2 * weight))
 let supply = @vsupply[dc]
 let half_supply = supply / 2
 let target = 900e6
 let band = 5
-let moves = 0
-let searching = 1
-let low_voltage = (0.47 + 0.02 * 5) * supply
-let high_voltage = (0.47 + 0.02 * 12) * supply
+if supply > 1.85
+  let band = 4
+end
+if supply < 1.75
+  let band = 6
+end
 * declared before the first run: a vector made after a run lives in that
 * run's plot and is gone after the next
+let moves = 0
+let searching = 1
+let code = 5
 let low_frequency = 0
 let high_frequency = 0
-let middle_frequency = 0
+let low_voltage = 0
+let high_voltage = 0
 let exponent = 0
 let lock_voltage = 0
 let found = 0
+let preset_frequency = 0
+let preset_voltage = 0
+let middle_frequency = 0
 let reference_delay = 0
 let hold_end = 0
 while searching > 0
-  alter vband0 dc = supply * (band - 2 * floor(band / 2))
-  alter vband1 dc = supply * (floor(band / 2) - 2 * floor(band / 4))
-  alter vband2 dc = supply * floor(band / 4)
-  alter vpreset dc = low_voltage
+  alter vband0 dc = supply * bit(band, 1)
+  alter vband1 dc = supply * bit(band, 2)
+  alter vband2 dc = supply * bit(band, 4)
+  let code = 5
+  alter vdac0 dc = supply * bit(code, 1)
+  alter vdac1 dc = supply * bit(code, 2)
+  alter vdac2 dc = supply * bit(code, 4)
+  alter vdac3 dc = supply * bit(code, 8)
   tran 20p 40n 0 20p
   meas tran probe_start when v(clk_out)=$&half_supply rise=3
   meas tran probe_stop when v(clk_out)=$&half_supply rise=11
+  meas tran probe_voltage avg v(xpll.vctrl) from=20n to=40n
   let low_frequency = 8 / (probe_stop - probe_start)
-  alter vpreset dc = high_voltage
+  let low_voltage = probe_voltage
+  let code = 12
+  alter vdac0 dc = supply * bit(code, 1)
+  alter vdac1 dc = supply * bit(code, 2)
+  alter vdac2 dc = supply * bit(code, 4)
+  alter vdac3 dc = supply * bit(code, 8)
   tran 20p 40n 0 20p
   meas tran probe_start when v(clk_out)=$&half_supply rise=3
   meas tran probe_stop when v(clk_out)=$&half_supply rise=11
+  meas tran probe_voltage avg v(xpll.vctrl) from=20n to=40n
   let high_frequency = 8 / (probe_stop - probe_start)
-  echo probe band $&band low_mhz $&low_frequency high_mhz $&high_frequency
+  let high_voltage = probe_voltage
+  echo probe band $&band low_v $&low_voltage low_mhz $&low_frequency high_v $&high_voltage high_mhz $&high_frequency
   let searching = 0
   let found = 1
   if high_frequency < target
@@ -134,7 +169,14 @@ while searching > 0
 end
 let exponent = ln(high_frequency / low_frequency) / ln(high_voltage / low_voltage)
 let lock_voltage = low_voltage * exp(ln(target / low_frequency) / exponent)
-* one more probe at that voltage, then the same law to the nearer side
+echo band = $&band
+echo band_found = $&found
+alter vband0 dc = supply * bit(band, 1)
+alter vband1 dc = supply * bit(band, 2)
+alter vband2 dc = supply * bit(band, 4)
+* switch preset from here on, precharge off
+alter vprecharge dc = 0
+alter @vpreset_hold[pulse] = [ 1 0 1 1p 1p 1 2 ]
 alter vpreset dc = lock_voltage
 tran 20p 40n 0 20p
 meas tran probe_start when v(clk_out)=$&half_supply rise=3
@@ -146,19 +188,23 @@ else
   let exponent = ln(middle_frequency / low_frequency) / ln(lock_voltage / low_voltage)
 end
 let lock_voltage = lock_voltage * exp(ln(target / middle_frequency) / exponent)
-echo band = $&band
-echo band_found = $&found
-echo vctrl_preset_v = $&lock_voltage
 alter vpreset dc = lock_voltage
+* preset frequency and first divider edge, reference held off
 alter @vreset[pulse] = [ 0 $&supply 20n 100p 100p 1 2 ]
-* first divider edge, reference held off
 tran 20p 70n 0 20p
+meas tran preset_start when v(clk_out)=$&half_supply rise=3
+meas tran preset_stop when v(clk_out)=$&half_supply rise=11
+meas tran preset_average avg v(xpll.vctrl) from=5n to=20n
 meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
+let preset_frequency = 8 / (preset_stop - preset_start) / 1e6
+let preset_voltage = preset_average
+echo vctrl_preset_v = $&preset_voltage
+echo preset_frequency_mhz = $&preset_frequency
 let reference_delay = divider_start - 1n - 50p
 let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
-tran 20p 1.6u 0 20p
+tran 20p 1.2u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)

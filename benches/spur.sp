@@ -22,17 +22,21 @@ xloop_filter vctrl_filter r_select0 r_select1 precharge vdd 0 loop_filter
 xwindow_comparator vctrl v_high v_dac strobe enable i_comparator above_high above_dac vdd 0 window_comparator
 xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd 0 ladder_dac
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
-* regulator input pair of the vco, estimated from its gate area
-cvco_input vctrl 0 50f
+* next stages: the vco on VCTRL, running in band 5, and its output buffer
+xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
+xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+cfabric clk_out 0 200f
+* divider clock input, estimated from its input inverter's gates
+cdivider clk_div 0 5f
 * logic inputs, estimated
 cin_window  in_window  0 5f
 cabove_high above_high 0 5f
 cabove_dac  above_dac  0 5f
-* regulator bias input, diode voltage at 10 uA
-rregulator_load i_regulator 0 60k
 
-* VCTRL starts mid-window for every N, since the ripple hardly depends on it
+* VCTRL starts mid-window for every N, since the ripple hardly depends on it;
+* one ring node starts low, off the ring's metastable point
 .ic v(vctrl)={control_start} v(vctrl_filter)={control_start} v(xloop_filter.c1_top)={control_start}
+.ic v(xvco.xring.ring_a)=0
 
 *------------------------------------------------------------------------------
 * Sources
@@ -68,6 +72,13 @@ vdac2      dac2_source 0 dc 0
 rdac2      dac2_source dac2 1k
 vdac3      dac3_source 0 dc {vdd}
 rdac3      dac3_source dac3 1k
+* band 5 (101), near 900 MHz mid-window at tt
+vband0     band0_source 0 dc {vdd}
+rband0     band0_source band0 1k
+vband1     band1_source 0 dc 0
+rband1     band1_source band1 1k
+vband2     band2_source 0 dc {vdd}
+rband2     band2_source band2 1k
 * Timestep grid, bench only: a breakpoint every 40 ps from 0.2 ns before to
 * 1.2 ns after each reference edge. Without it the steps that cross the pump
 * pulses leave 0.15 fC of numerical error in the net charge of a cycle.

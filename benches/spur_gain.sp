@@ -10,9 +10,10 @@
 *------------------------------------------------------------------------------
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-* output buffer input, estimated
-cosc   osc   0 10f
-cosc_b osc_b 0 10f
+xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+cfabric clk_out 0 200f
+* divider clock input, estimated from its input inverter's gates
+cdivider clk_div 0 5f
 * other bias outputs into diode loads at about 10 uA
 rpump_load       i_pump       0 60k
 rcomparator_load i_comparator 0 60k

@@ -4,18 +4,22 @@
 """Judges the closed loop from loop.dat and loop.log in a run folder.
 
 The deck writes time, v(ref), v(xpll.feedback), v(clk_out), v(xpll.vctrl),
-v(vdd) and i(vsupply), and logs the band it chose (band, band_found) and the
-VCTRL preset (vctrl_preset_v). The phase error of a reference cycle is the
-time of the nearest feedback rising edge less that of the reference rising
-edge, both at half the supply: positive when the feedback lags. The loop is
-locked when the last LEAST_CYCLES or more reference cycles all stay within
-THRESHOLD_S and clk_out runs at TARGET_HZ within FREQUENCY_TOLERANCE over the
-last WINDOW_S, where the supply power is averaged too. THRESHOLD_S is a tenth
-of the 1 ns start error and of the phase detector's 1 ns window flag, and 9%
-of a 900 MHz cycle; the static offset of the pump and the phase detector's
-reset is expected to be a few tens of ps. The lock time counts from the first
-reference edge; phase_error_ps is the mean of the last LEAST_CYCLES errors,
-and a cycle with no feedback edge within half a period counts as a period.
+v(vdd) and i(vsupply), and logs the band it chose (band, band_found), the
+preset VCTRL (vctrl_preset_v) and the open-loop clk_out frequency there
+(preset_frequency_mhz). The phase error of a
+reference cycle is the time of the nearest feedback rising edge less that of
+the reference rising edge, both at half the supply: positive when the
+feedback lags. The loop is locked when the last LEAST_CYCLES or more
+reference cycles all stay within THRESHOLD_S and clk_out runs at TARGET_HZ
+within FREQUENCY_TOLERANCE over the last WINDOW_S, where the supply power is
+averaged too. THRESHOLD_S is a tenth of the 1 ns start error and of the phase
+detector's 1 ns window flag, and 9% of a 900 MHz cycle; the static offset of
+the pump and the phase detector's reset is expected to be a few tens of ps.
+The lock time counts from the first reference edge; phase_error_ps is the
+mean of the last LEAST_CYCLES errors, and a cycle with no feedback edge within
+half a period counts as a period. The initial errors (phase at the first
+reference edge, frequency of the preset against TARGET_HZ) and every cycle's
+phase error go to PHASES, the start of a comparison with the loop model.
 """
 import pathlib
 import sys
@@ -26,7 +30,8 @@ from measure.waves import MeasureError, crossings, read_figures, read_wrdata, ru
 
 DATA = "loop.dat"
 LOG = "loop.log"
-SETTINGS = ["band", "band_found", "vctrl_preset_v"]
+PHASES = "loop_phase.dat"
+SETTINGS = ["band", "band_found", "vctrl_preset_v", "preset_frequency_mhz"]
 TARGET_HZ = 900e6
 FREQUENCY_TOLERANCE = 1e-3
 THRESHOLD_S = 100e-12
@@ -51,7 +56,8 @@ def phase_errors(reference_edges, feedback_edges, period):
     return errors
 
 
-def judge(data):
+# Reference edges, their phase errors and VCTRL there, from a checked loop.dat
+def cycles(data):
     missing = [column for column in COLUMNS.values() if column not in data]
     if "time" not in data or missing:
         raise MeasureError(f"{DATA} lacks {', '.join(missing or ['time'])}")
@@ -72,7 +78,21 @@ def judge(data):
     # a reference edge needs half a period after it to find its feedback edge
     reference_edges = reference_edges[reference_edges <= time[-1] - period / 2]
     feedback_edges = crossings(time, data[COLUMNS["feedback"]], half_supply, "rise")
-    errors = phase_errors(reference_edges, feedback_edges, period)
+    return {
+        "data": data,
+        "half_supply": half_supply,
+        "period": period,
+        "reference_edges": reference_edges,
+        "errors": phase_errors(reference_edges, feedback_edges, period),
+        "vctrl": np.interp(reference_edges, time, data[COLUMNS["vctrl"]]),
+    }
+
+
+def judge(data):
+    found = cycles(data)
+    data, half_supply, period = found["data"], found["half_supply"], found["period"]
+    reference_edges, errors = found["reference_edges"], found["errors"]
+    time = data["time"]
 
     # last run of reference cycles inside the threshold
     inside = np.abs(errors) < THRESHOLD_S  # NaN compares false
@@ -105,10 +125,26 @@ def judge(data):
     }
 
 
+# Initial errors and one line a reference cycle, for the comparison with the model
+def write_phases(path, found, figures):
+    lines = [f"# {name} = {figures[name]:.6g}" for name in
+             ("phase_error_initial_ps", "frequency_error_initial_pct", "vctrl_preset_v", "vctrl_v")]
+    lines.append("cycle reference_edge_s phase_error_s vctrl_v")
+    for cycle, (edge, error, vctrl) in enumerate(zip(found["reference_edges"], found["errors"], found["vctrl"])):
+        lines.append(f"{cycle} {edge:.6e} {error:.6e} {vctrl:.6f}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
 def measure(folder):
     folder = pathlib.Path(folder)
     settings = read_figures(folder / LOG, SETTINGS)
-    return {**settings, **judge(read_wrdata(folder / DATA))}
+    if settings["preset_frequency_mhz"] <= 0:
+        raise MeasureError(f"{LOG}: no preset frequency")
+    data = read_wrdata(folder / DATA)
+    figures = {**settings, **judge(data)}
+    figures["frequency_error_initial_pct"] = (settings["preset_frequency_mhz"] * 1e6 / TARGET_HZ - 1) * 100
+    write_phases(folder / PHASES, cycles(data), figures)
+    return figures
 
 
 def main(argv):

@@ -127,13 +127,45 @@ def run_measure(folder):
     return subprocess.run([sys.executable, "-m", "measure.loop", str(folder)], capture_output=True, text=True)
 
 
+SETTINGS = "band = 5\nband_found = 1\nvctrl_preset_v = 1.14\npreset_frequency_mhz = 918\n"
+
+
 def test_figures_print_with_the_settings(tmp_path):
     write_run(tmp_path, decaying())
-    (tmp_path / loop.LOG).write_text("band = 5\nband_found = 1\nvctrl_preset_v = 1.14\n")
+    (tmp_path / loop.LOG).write_text(SETTINGS)
     result = run_measure(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "band = 5" in result.stdout
     assert "locked = 1" in result.stdout
+    # 918 MHz against 900 MHz
+    assert "frequency_error_initial_pct = 2\n" in result.stdout
+
+
+def test_initial_frequency_error_has_its_sign(tmp_path):
+    write_run(tmp_path, decaying())
+    (tmp_path / loop.LOG).write_text(SETTINGS.replace("918", "882"))
+    figures = loop.measure(tmp_path)
+    assert figures["frequency_error_initial_pct"] == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_phase_file_holds_every_cycle(tmp_path):
+    write_run(tmp_path, decaying())
+    (tmp_path / loop.LOG).write_text(SETTINGS)
+    figures = loop.measure(tmp_path)
+    lines = (tmp_path / loop.PHASES).read_text().splitlines()
+    notes = [line for line in lines if line.startswith("#")]
+    assert "# frequency_error_initial_pct = 2" in notes
+    assert "# vctrl_preset_v = 1.14" in notes
+    table = np.loadtxt(tmp_path / loop.PHASES, skiprows=len(notes) + 1)
+    # reference edges every 20 ns from 20 ns, the last half a period before the end
+    assert len(table) == 59
+    assert table[:, 0] == pytest.approx(np.arange(59))
+    assert table[:, 1] == pytest.approx(FIRST_EDGE + REFERENCE_PERIOD * np.arange(59), abs=1e-12)
+    # error of each cycle: 40 ps plus the decaying 1 ns, feedback lagging
+    expected = 40e-12 + 1e-9 * np.exp(-(table[:, 1] + table[:, 2] - FIRST_EDGE) / 0.1e-6)
+    assert table[:, 2] == pytest.approx(expected, abs=2e-12)
+    assert table[0, 2] * 1e12 == pytest.approx(figures["phase_error_initial_ps"], abs=0.01)
+    assert table[:, 3] == pytest.approx(1.15)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -141,7 +173,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
     # data without its log
     write_run(tmp_path, decaying())
     assert run_measure(tmp_path).returncode != 0
-    (tmp_path / loop.LOG).write_text("band = 5\nband_found = 1\nvctrl_preset_v = 1.14\n")
+    # log without the preset frequency
+    (tmp_path / loop.LOG).write_text(SETTINGS.replace("preset_frequency_mhz = 918\n", ""))
+    assert run_measure(tmp_path).returncode != 0
+    (tmp_path / loop.LOG).write_text(SETTINGS)
     (tmp_path / loop.DATA).write_text(" time v(ref)\n 0 0.0\n 1e-9 garbled\n 2e-9 1.8\n")
     garbled = run_measure(tmp_path)
     assert garbled.returncode != 0
