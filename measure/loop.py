@@ -6,20 +6,20 @@
 The deck writes time, v(ref), v(xpll.feedback), v(clk_out), v(xpll.vctrl),
 v(vdd) and i(vsupply), and logs the band it chose (band, band_found), the
 preset VCTRL (vctrl_preset_v) and the open-loop clk_out frequency there
-(preset_frequency_mhz). The phase error of a
-reference cycle is the time of the nearest feedback rising edge less that of
-the reference rising edge, both at half the supply: positive when the
-feedback lags. The loop is locked when the last LEAST_CYCLES or more
-reference cycles all stay within THRESHOLD_S and clk_out runs at TARGET_HZ
-within FREQUENCY_TOLERANCE over the last WINDOW_S, where the supply power is
-averaged too. THRESHOLD_S is a tenth of the 1 ns start error and of the phase
-detector's 1 ns window flag, and 9% of a 900 MHz cycle; the static offset of
-the pump and the phase detector's reset is expected to be a few tens of ps.
-The lock time counts from the first reference edge; phase_error_ps is the
-mean of the last LEAST_CYCLES errors, and a cycle with no feedback edge within
-half a period counts as a period. The initial errors (phase at the first
-reference edge, frequency of the preset against TARGET_HZ) and every cycle's
-phase error go to PHASES, the start of a comparison with the loop model.
+(preset_frequency_mhz). The phase error of a reference cycle is the time of
+the nearest feedback rising edge less that of the reference rising edge, both
+at half the supply: positive when the feedback lags. The loop is locked when
+the last LEAST_CYCLES or more reference cycles all stay within THRESHOLD_S and
+clk_out runs at TARGET_HZ within FREQUENCY_TOLERANCE over the last WINDOW_S,
+where the supply power is averaged too. THRESHOLD_S is a tenth of the 1 ns
+start error and of the phase detector's 1 ns window flag, and 9% of a 900 MHz
+cycle; the static offset of the pump and the phase detector's reset is
+expected to be a few tens of ps. The lock time counts from the first
+reference edge; phase_error_ps is the mean of the last LEAST_CYCLES errors,
+and a cycle with no feedback edge within half a period counts as a period.
+The initial errors (phase at the first reference edge, frequency of the
+preset against TARGET_HZ) and every cycle's phase error go to PHASES, for the
+comparison with the loop model.
 """
 import pathlib
 import sys

@@ -181,3 +181,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled = run_measure(tmp_path)
     assert garbled.returncode != 0
     assert "measure.loop" in garbled.stderr
+
+
+def test_zero_preset_frequency_fails(tmp_path):
+    write_run(tmp_path, decaying())
+    (tmp_path / loop.LOG).write_text(SETTINGS.replace("918", "0"))
+    with pytest.raises(waves.MeasureError):
+        loop.measure(tmp_path)
