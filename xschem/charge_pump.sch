@@ -377,7 +377,7 @@ T {24 units so the output covers the full pump current} 1530 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1750 0 0 {name=Mamp_in L=2.0 W=16.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1720 0 0 {name=l232 lab=amp_mirror}
 C {devices/lab_pin.sym} 1820 1780 0 0 {name=l233 lab=amp_tail}
-C {devices/lab_pin.sym} 1780 1750 0 0 {name=l234 lab=vctrl}
+C {devices/lab_pin.sym} 1780 1750 0 0 {name=l234 lab=vctrl_filtered}
 C {devices/lab_pin.sym} 1820 1750 0 0 {name=l235 lab=vss}
 T {large for offset, which charges the up node at each pulse; low threshold for the tail at vctrl 0.9 V} 1830 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1750 0 0 {name=Mamp_follow L=2.0 W=16.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -414,3 +414,17 @@ C {devices/capa.sym} 1500 2000 0 0 {name=cw_down_source value=5f m=1}
 C {devices/lab_pin.sym} 1500 1970 0 0 {name=l254 lab=down_source}
 C {devices/lab_pin.sym} 1500 2030 0 0 {name=l255 lab=vss}
 T {wire load, estimated} 1530 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1800 2000 0 0 {name=Rinput W=0.69 L=172.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1970 0 0 {name=l256 lab=vctrl}
+C {devices/lab_pin.sym} 1800 2030 0 0 {name=l257 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l258 lab=vss}
+T {about 500 k; with Cinput a 0.1 us low-pass into Mamp_in} 1830 2045 0 0 0.2 0.2 {}
+T {The amplifier reads VCTRL through this low-pass. On VCTRL itself the gate-drain capacitance of Mamp_in, whose drain follows VDD through the mirror diode, put the supply tone on VCTRL. The dummy needs VCTRL only at the pace of the loop.} 1830 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=Cinput model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1970 0 1 {name=l259 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 2100 2030 0 1 {name=l260 lab=vss}
+T {0.1 pF, the gate alone follows its tail} 2130 2045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2250 0 0 {name=cw_vctrl_filtered value=2f m=1}
+C {devices/lab_pin.sym} 0 2220 0 0 {name=l261 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 0 2280 0 0 {name=l262 lab=vss}
+T {wire load, estimated} 30 2295 0 0 0.2 0.2 {}

@@ -321,12 +321,12 @@ C {devices/lab_pin.sym} 620 2400 0 0 {name=l190 lab=v_high}
 C {devices/lab_pin.sym} 660 2430 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 660 2400 0 1 {name=l192 lab=vss}
 T {MOS cap holds tap 12 against comparator input coupling} 680 2445 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 0 2600 0 0 {name=XNAND VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 0 2600 0 0 {name=XNAND VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 2580 0 0 {name=l193 lab=precharge}
 C {devices/lab_pin.sym} -60 2620 0 0 {name=l194 lab=enable}
 C {devices/lab_pin.sym} 60 2600 0 1 {name=l195 lab=active_b}
-T {buffer on only in precharge} 40 2645 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 320 2600 0 0 {name=XINV VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {buffer on only in precharge; quiet supply, so the off gate of MPS is quiet} 40 2645 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 320 2600 0 0 {name=XINV VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=l196 lab=active_b}
 C {devices/lab_pin.sym} 360 2600 0 1 {name=l197 lab=active}
 T {buffer on only in precharge} 360 2645 0 0 0.2 0.2 {}
@@ -351,9 +351,9 @@ T {tail off outside precharge} 680 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2800 0 0 {name=MPT L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2830 0 1 {name=l210 lab=tail}
 C {devices/lab_pin.sym} 940 2800 0 0 {name=l211 lab=active}
-C {devices/lab_pin.sym} 980 2770 0 1 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 980 2800 0 1 {name=l213 lab=vdd}
-T {tail to the rail when off, so VCTRL cannot couple to v_dac through the pair} 1000 2845 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 2770 0 1 {name=l212 lab=vdd_quiet}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l213 lab=vdd_quiet}
+T {tail to the quiet rail when off, so VCTRL cannot couple to v_dac through the pair} 1000 2845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 2800 0 0 {name=MNT L=1 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2770 0 1 {name=l214 lab=tail}
 C {devices/lab_pin.sym} 1260 2800 0 0 {name=l215 lab=tail_gate}
@@ -424,8 +424,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 3200 0 0 {name=MPS L=0.15 W=40 nf=4 mult=1 mo
 C {devices/lab_pin.sym} 340 3230 0 1 {name=l258 lab=vctrl}
 C {devices/lab_pin.sym} 300 3200 0 0 {name=l259 lab=active_b}
 C {devices/lab_pin.sym} 340 3170 0 1 {name=l260 lab=source_drain}
-C {devices/lab_pin.sym} 340 3200 0 1 {name=l261 lab=vdd}
-T {regular threshold switch, 25 mV at 300 uA} 360 3245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 3200 0 1 {name=l261 lab=vdd_quiet}
+T {regular threshold switch, 25 mV at 300 uA; drain on VCTRL, so its well is on the quiet supply} 360 3245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 3200 0 0 {name=MNSW L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 3170 0 1 {name=l262 lab=vctrl}
 C {devices/lab_pin.sym} 620 3200 0 0 {name=l263 lab=active}
@@ -447,9 +447,9 @@ T {grounds the stack node so MPS is reverse biased when off} 1320 3245 0 0 0.2 0
 C {sky130_fd_pr/pfet_01v8.sym} 1600 3200 0 0 {name=MPK L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 3230 0 1 {name=l274 lab=sink_drain}
 C {devices/lab_pin.sym} 1580 3200 0 0 {name=l275 lab=active}
-C {devices/lab_pin.sym} 1620 3170 0 1 {name=l276 lab=vdd}
-C {devices/lab_pin.sym} 1620 3200 0 1 {name=l277 lab=vdd}
-T {lifts the stack node so MNSW is reverse biased when off} 1640 3245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 3170 0 1 {name=l276 lab=vdd_quiet}
+C {devices/lab_pin.sym} 1620 3200 0 1 {name=l277 lab=vdd_quiet}
+T {lifts the stack node so MNSW is reverse biased when off, from the quiet supply} 1640 3245 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 3600 0 0 {name=cw_v_dac value=10f m=1}
 C {devices/lab_pin.sym} 0 3570 0 0 {name=l278 lab=v_dac}
 C {devices/lab_pin.sym} 0 3630 0 0 {name=l279 lab=vss}
@@ -614,3 +614,19 @@ C {devices/capa.sym} 0 4600 0 0 {name=cw_mux3_1 value=1f m=1}
 C {devices/lab_pin.sym} 0 4570 0 0 {name=l358 lab=mux3_1}
 C {devices/lab_pin.sym} 0 4630 0 0 {name=l359 lab=vss}
 T {wire load, estimated} 30 4645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 4900 0 0 {name=Rquiet W=0.69 L=100 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 4870 0 0 {name=l360 lab=vdd}
+C {devices/lab_pin.sym} 0 4930 0 0 {name=l361 lab=vdd_quiet}
+C {devices/lab_pin.sym} -20 4900 0 0 {name=l362 lab=vss}
+T {about 290 k; with Mquiet a 0.3 MHz low-pass, -35 dB at 20 MHz} 30 4945 0 0 0.2 0.2 {}
+T {The output switch's well, its gate drivers and the off-state pull-ups sit on this filtered supply. On raw VDD the off switch MPS (drain junction and gate overlap) put the supply tone on VCTRL.} 30 4970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 4900 0 0 {name=Mquiet L=10 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4870 0 0 {name=l363 lab=vss}
+C {devices/lab_pin.sym} 280 4900 0 0 {name=l364 lab=vdd_quiet}
+C {devices/lab_pin.sym} 320 4930 0 0 {name=l365 lab=vss}
+C {devices/lab_pin.sym} 320 4900 0 0 {name=l366 lab=vss}
+T {MOS capacitor of the quiet supply, about 1.7 pF; the gates draw only their switching charge} 330 4945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 4900 0 0 {name=cw_quiet value=10f m=1}
+C {devices/lab_pin.sym} 600 4870 0 0 {name=l367 lab=vdd_quiet}
+C {devices/lab_pin.sym} 600 4930 0 0 {name=l368 lab=vss}
+T {wire load, estimated} 630 4945 0 0 0.2 0.2 {}

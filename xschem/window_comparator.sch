@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=l23 lab=vss}
 T {copy of the bias diode, 10 uA} 40 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MA_high L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 170 0 1 {name=l24 lab=pre_n_high}
-C {devices/lab_pin.sym} 300 200 0 0 {name=l25 lab=vctrl}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l25 lab=vctrl_filtered}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l26 lab=tail_high}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l27 lab=vss}
 T {large area for offset, weak inversion for gain} 360 245 0 0 0.2 0.2 {}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 20 1200 0 1 {name=l115 lab=vss}
 T {copy of the bias diode, 10 uA} 40 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=MA_dac L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1170 0 1 {name=l116 lab=pre_n_dac}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l117 lab=vctrl}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l117 lab=vctrl_filtered}
 C {devices/lab_pin.sym} 340 1230 0 1 {name=l118 lab=tail_dac}
 C {devices/lab_pin.sym} 340 1200 0 1 {name=l119 lab=vss}
 T {large area for offset, weak inversion for gain} 360 1245 0 0 0.2 0.2 {}
@@ -426,3 +426,17 @@ C {devices/capa.sym} 1800 2600 0 0 {name=cw_y_dac value=1f m=1}
 C {devices/lab_pin.sym} 1800 2570 0 0 {name=l248 lab=y_dac}
 C {devices/lab_pin.sym} 1800 2630 0 0 {name=l249 lab=vss}
 T {wire load, estimated} 1830 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 2800 0 0 {name=Rinput W=0.69 L=172.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2770 0 0 {name=l250 lab=vctrl}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=l251 lab=vctrl_filtered}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l252 lab=vss}
+T {about 500 k; with Cinput and the input gates a 0.15 us low-pass} 30 2845 0 0 0.2 0.2 {}
+T {Both VCTRL inputs sit behind this low-pass. On VCTRL itself the gate-drain capacitance of MA_high and MA_dac, whose drains follow VDD through their resistor loads, put the supply tone on VCTRL. The strobes, a reference period apart, see VCTRL 0.15 us late, and its kickback is filtered too.} 30 2870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2800 0 0 {name=Cinput model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2770 0 1 {name=l253 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 300 2830 0 1 {name=l254 lab=vss}
+T {0.1 pF, holds the input against kickback} 330 2845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2800 0 0 {name=cw_vctrl_filtered value=2f m=1}
+C {devices/lab_pin.sym} 600 2770 0 0 {name=l255 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 600 2830 0 0 {name=l256 lab=vss}
+T {wire load, estimated} 630 2845 0 0 0.2 0.2 {}
