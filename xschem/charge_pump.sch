@@ -348,13 +348,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 1750 0 0 {name=Mup_on L=0.15 W=2.0 nf=1 mult=
 C {devices/lab_pin.sym} 320 1720 0 0 {name=l212 lab=up_source}
 C {devices/lab_pin.sym} 320 1780 0 0 {name=l213 lab=vctrl}
 C {devices/lab_pin.sym} 280 1750 0 0 {name=l214 lab=up_b}
-C {devices/lab_pin.sym} 320 1750 0 0 {name=l215 lab=vdd}
-T {up current to vctrl} 330 1795 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 1750 0 0 {name=l215 lab=vdd_quiet}
+T {up current to vctrl; drain on VCTRL, so its well is on the quiet supply} 330 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=Mup_off L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1720 0 0 {name=l216 lab=up_source}
 C {devices/lab_pin.sym} 620 1780 0 0 {name=l217 lab=dummy}
 C {devices/lab_pin.sym} 580 1750 0 0 {name=l218 lab=up}
-C {devices/lab_pin.sym} 620 1750 0 0 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 620 1750 0 0 {name=l219 lab=vdd_quiet}
 T {same size as its twin so the node sees one load} 630 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=Mdown_on L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l220 lab=vctrl}
@@ -428,3 +428,18 @@ C {devices/capa.sym} 0 2250 0 0 {name=cw_vctrl_filtered value=2f m=1}
 C {devices/lab_pin.sym} 0 2220 0 0 {name=l261 lab=vctrl_filtered}
 C {devices/lab_pin.sym} 0 2280 0 0 {name=l262 lab=vss}
 T {wire load, estimated} 30 2295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 2250 0 0 {name=Rquiet W=0.69 L=100 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 300 2280 0 0 {name=l264 lab=vdd_quiet}
+C {devices/lab_pin.sym} 280 2250 0 0 {name=l265 lab=vss}
+T {about 290 k; with Mquiet a 0.3 MHz low-pass for the up switches' well} 330 2295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2250 0 0 {name=Mquiet L=10 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2220 0 0 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 580 2250 0 0 {name=l267 lab=vdd_quiet}
+C {devices/lab_pin.sym} 620 2280 0 0 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 620 2250 0 0 {name=l269 lab=vss}
+T {MOS capacitor of the quiet supply, about 1.7 pF; the well only leaks from it} 630 2295 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2250 0 0 {name=cw_quiet value=10f m=1}
+C {devices/lab_pin.sym} 900 2220 0 0 {name=l270 lab=vdd_quiet}
+C {devices/lab_pin.sym} 900 2280 0 0 {name=l271 lab=vss}
+T {wire load, estimated} 930 2295 0 0 0.2 0.2 {}

@@ -630,3 +630,9 @@ C {devices/capa.sym} 600 4900 0 0 {name=cw_quiet value=10f m=1}
 C {devices/lab_pin.sym} 600 4870 0 0 {name=l367 lab=vdd_quiet}
 C {devices/lab_pin.sym} 600 4930 0 0 {name=l368 lab=vss}
 T {wire load, estimated} 630 4945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 4900 0 0 {name=MPR L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 4930 0 1 {name=l369 lab=right}
+C {devices/lab_pin.sym} 880 4900 0 0 {name=l370 lab=active}
+C {devices/lab_pin.sym} 920 4870 0 1 {name=l371 lab=vdd_quiet}
+C {devices/lab_pin.sym} 920 4900 0 1 {name=l372 lab=vdd_quiet}
+T {holds the drain of MN2 on the quiet rail when off; left floating near VDD it coupled the tone through MN2 onto VCTRL} 940 4945 0 0 0.2 0.2 {}
