@@ -71,19 +71,19 @@ C {devices/lab_pin.sym} 640 320 0 0 {name=l38 lab=vreg}
 C {devices/lab_pin.sym} 680 350 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 680 320 0 1 {name=l40 lab=vss}
 T {about 80 pF decap in 50 fingers} 700 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=M11 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=M11 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l41 lab=bias}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l42 lab=bias}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1040 320 0 1 {name=l44 lab=vss}
-T {diode for the 10 uA bias input} 1060 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 320 0 0 {name=M12 L=1 W=2 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
+T {diode for the 10 uA bias input; units of 4/2 um, four times the gate area at the same W/L, so the mirror's gates filter the bias cell's supply ripple} 1060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 320 0 0 {name=M12 L=2 W=4 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 290 0 1 {name=l45 lab=tail_main}
 C {devices/lab_pin.sym} 1360 320 0 0 {name=l46 lab=bias}
 C {devices/lab_pin.sym} 1400 350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1400 320 0 1 {name=l48 lab=vss}
 T {main tail, 27 units of the bias} 1420 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M13 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M13 L=2 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l49 lab=tail_replica}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l50 lab=bias}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l51 lab=vss}
