@@ -1,6 +1,6 @@
-* divider count behind the output buffer at the lowest precharge VREG
+* divider count and clk_out behind the output buffer at the lowest precharge VREG
 *------------------------------------------------------------------------------
-* divider_low.sp  buffer and divider at the lowest precharge tap
+* divider_low.sp  buffer, divider and clk_out at the lowest tap
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -10,7 +10,8 @@
 *------------------------------------------------------------------------------
 * The ladder's buffer precharges VCTRL to DAC tap 0 (0.47 VDD), the lowest
 * voltage that precharge can set, and the ring runs in band 7, its fastest,
-* so that the buffer sees the fastest edges at the lowest VREG.
+* so that the buffer sees the fastest edges at the lowest VREG. clk_out drives
+* the fabric's 200 fF and must toggle there with a sound duty cycle.
 xbias     enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 xladder   dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd 0 ladder_dac
 xfilter   vctrl r_select0 r_select1 precharge vdd 0 loop_filter
@@ -64,6 +65,6 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 tran 20p 300n 0 20p
-wrdata divider_low.dat v(osc) v(clk_div) v(feedback) v(reset_b) v(vreg) v(vctrl) v(vdd)
+wrdata divider_low.dat v(osc) v(clk_div) v(clk_out) v(feedback) v(reset_b) v(vreg) v(vctrl) v(vdd)
 .endc
 .end
