@@ -1,9 +1,12 @@
 *------------------------------------------------------------------------------
 * didfabricpll.spice  PLL level above the nine leaf cells
 *------------------------------------------------------------------------------
-* Release 0.1 has no control logic: ratio, band, r_select and dac codes and
-* the controls are ports, preset by the benches. The leaves come from the
-* schematic netlists (cells.spice in a bench folder).
+* The codes and controls are driven by pll_control (rtl/pll_control.sv):
+* each port here is the logic's port of the same name, bit i of a bus as
+* name followed by i (ratio[4:0] to ratio4 ... ratio0), and in_window,
+* above_high and above_dac return to it. The analog benches drive the codes
+* from sources in the logic's supply through 1 kohm, as its flip-flops would.
+* The leaves come from the schematic netlists (cells.spice in a bench folder).
 .subckt didfabricpll ref clk_out vreg in_window above_high above_dac
 + ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
 + dac0 dac1 dac2 dac3 enable precharge strobe reset_b vdd vss
