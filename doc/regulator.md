@@ -21,15 +21,19 @@ gates' own C_GS goes to VDD, so the gate follows supply ripple. C_GS at X is
 19 fF.
 
 With a fast replica loop the control response has a pole at
-1/(2 pi k r_vco C_decap), which k keeps at 44 MHz or above, with at most
-4.7° of lag at 2.5 MHz, against the 30 MHz that the PLL's phase margin
+1/(2 pi k r_vco C_decap), which k keeps at 45 MHz or above, with at most
+4.6° of lag at 2.5 MHz, against the 30 MHz that the PLL's phase margin
 allows. The bias input sinks 10 uA into a diode (M11) that sets both tails,
-which take 350 uA together. With enable low the tails are cut and M14 pulls
-the pass gates to VDD.
+which take 350 uA together. The diode and the 35 tail units are devices of
+4/2 um, four times the gate area of a 2/1 um unit at the same W/L, so the
+bias node carries 1.6 to 1.8 pF against the diode's 70 to 130 uS. Its
+corner of 6.5 to 12 MHz filters the ripple that the bias cell passes from
+its own supply (regulator bench, commit 04e3723). With enable low the tails
+are cut and M14 pulls the pass gates to VDD.
 
 C_decap stays in strong inversion over the lock window. Its least overdrive
 is 0.36 V, at the low window tap at the slow, cold crossing (VCTRL =
-0.975 V), where it gives 82.9 pF (section 5). A capacitance sweep of the
+0.975 V), where it gives 82.8 pF (section 5). A capacitance sweep of the
 device alone at ss and −40 °C gives 97% at that voltage of its value at
 1.4 V, and 89% only at 0.7 V. Its size, type and bias are therefore kept.
 
@@ -46,7 +50,7 @@ The sizes below are those of `xschem/regulator.sch`.
 | M8 | replica pass device, 1/8 | pfet_01v8_lvt | 40 / 0.5 | 4 |
 | M9 | replica load | nfet_01v8_lvt | 1.25 / 0.5 | 1 |
 | M10 | C_decap | nfet_01v8 | 2700 / 4 | 50 |
-| M11, M12, M13 | bias diode, tails (27 and 8 units) | nfet_01v8 | 2 / 1 | 1 |
+| M11, M12, M13 | bias diode, tails (27 and 8 units) | nfet_01v8 | 4 / 2 | 1 |
 | M14 to M17 | standby pull-up, tail cut-off, enable inverter | 1.8 V | minimum | 1 |
 
 ## 3. Supply equation
@@ -80,17 +84,21 @@ that the amplifier drives into X when X is held on VDD. It has two parts.
   differ in gds and in gm (by 3% at ss_hot), so the tail motion leaves a
   current in X.
 - g_bias_feed, per volt of ripple on the bias node. The tails turn the bias
-  ripple into a common-mode current, and the mirror returns (1 + e) of it to X,
-  where e = (gm6 - gm5 - gds5 - gds1 - gds3)/(gm5 + gds5) is the mirror's
-  ratio error with the droop of its diode node. It is −6 to −9% at the
-  corners and −19% at the fast, hot crossing, and it makes the bias cell's
-  ripple worth 2 to 5 dB of the rejection below 1 MHz.
+  ripple into a common-mode current, and the mirror returns (1 + e) of it to
+  X, where e = (gm6 - gm5 - gds5 - gds1 - gds3)/(gm5 + gds5) is the mirror's
+  ratio error with the droop of its diode node. It is −6 to −10% at the
+  corners and the slow, cold crossing and −12 to −19% at the fast, hot
+  crossing. The bias cell's ripple raises the closed form's worst rejection
+  below 1 MHz by 1.1 to 4.6 dB at the corners and the slow, cold crossing and
+  by 4.3 and 7.5 dB at the two taps of the fast, hot one (closed form with and
+  without that term, regulator bench, commit 04e3723).
 
 F is the sum of both currents, the current through C_X and the drive of
 VCTRL's ripple, over the admittance at X.
 The replica stage keeps its own gm and g_o, because its drain sits up to
 90 mV from VREG and its supply term is a near cancellation of the same kind.
-Together these reduce the gap to the .ac from 14 dB to 1.2 dB at most.
+Together these reduce the gap to the .ac from 14 dB to 1.3 dB at most
+(section 5).
 
 The regulator enters only as the lumped figures that `benches/regulator.sp`
 prints from its operating point, as listed below. C_GS5 includes the mirror
@@ -174,96 +182,121 @@ under the bare name.
 
 All figures below are from the schematics with junction areas and estimated
 wire loads, made by `signoff sim signoff/didfabricpll.toml regulator` on
-commit 3267a7c. The commits after it change documents and deck comments
-only, and a repeat at the three corners on commit eef6ef5 gave every figure
-but cpu_s exactly again. Both rows are met at every corner. The judged
-figures are given first.
+commit 04e3723. That commit carries the bias mirror of section 1, the quiet
+neighbours of VCTRL described in "Ring oscillator and band bank", Section 4.5,
+and the output buffer's clk_out front end of commit 30ff596. Both rows are met
+at every corner. The judged figures are given first, beside those of commit
+3267a7c, which had neither the bias mirror nor the quiet neighbours.
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| supply_rejection, psr_db (dB) | ≤ −25 | −32.93 | −33.45 | −32.43 |
-| supply_equation, equation_error_db (dB) | ≤ 3 | 0.44 | 1.00 | 0.18 |
-| cpu_s (s) | bench budget, about 120 | 105.0 | 84.7 | 156.0 |
+| Row | Limit | tt | ss_hot | ff_cold | tt, ss_hot, ff_cold on 3267a7c |
+|---|---|---|---|---|---|
+| supply_rejection, psr_db (dB) | ≤ −25 | −36.92 | −37.02 | −36.44 | −32.93, −33.45, −32.43 |
+| supply_equation, equation_error_db (dB) | ≤ 3 | 1.04 | 1.27 | 0.53 | 0.44, 1.00, 0.18 |
+| cpu_s (s) | bench budget, about 120 | 78.0 | 71.8 | 113.5 | 105.0, 84.7, 156.0 |
 
-CPU time depends on the machine's load. The ff_cold run took as many time
-steps as an earlier run on commit 5871022, before the comparator and ladder
-bias loads were added, which took 98 s. The repeat on eef6ef5, with other
-simulations running beside it, took 136.9, 95.7 and 159.7 s at tt, ss_hot
-and ff_cold. The bench keeps to about two minutes on a quiet machine but not
-under that load.
+CPU time depends on the machine's load; these runs shared the machine with
+other simulations.
 
-The figures at each tap are given below (tap 5 / tap 12). The frozen ring
-with its make-up gives the running ring's rejection at 20 MHz within 0.24 dB
-at every tap, and the running-ring tones are nowhere larger than the .ac
-worst, so psr_db is the .ac worst.
+The figures at each tap are given below (tap 5 / tap 12). The frozen ring with
+its make-up gives the running ring's rejection at 20 MHz within 0.29 dB at
+every tap, and the running-ring tones are nowhere larger than the .ac worst,
+so psr_db is the .ac worst.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| psr_db (dB) | −34.64 / −32.93 | −35.13 / −33.45 | −34.06 / −32.43 |
-| at (MHz) | 31.6 / 44.7 | 22.4 / 35.5 | 39.8 / 63.1 |
-| .ac at 20 MHz (dB) | −34.97 / −33.94 | −35.15 / −34.20 | −34.63 / −33.74 |
-| running ring at 20 MHz (dB) | −35.00 / −34.06 | −35.22 / −34.44 | −34.78 / −33.81 |
-| frozen against running, 20 MHz (dB) | 0.03 / 0.12 | 0.07 / 0.24 | 0.15 / 0.07 |
-| running ring at 100 MHz (dB) | −40.01 / −36.29 | −44.06 / −39.52 | −36.94 / −33.83 |
-| VCTRL/VDD at 20 MHz (dB) | −37.04 / −36.91 | −37.80 / −37.40 | −36.26 / −36.31 |
-| equation_error_db (dB) | 0.44 / 0.23 | 1.00 / 1.00 | 0.11 / 0.18 |
-| VCTRL→VREG pole (MHz) | 63.5 / 77.4 | 44.4 / 57.5 | 86.0 / 104.1 |
-| its phase lag at 2.5 MHz (°) | 3.30 / 2.73 | 4.71 / 3.67 | 2.44 / 2.03 |
-| main loop phase margin, closed form (°) | 70.1 / 66.5 | 70.2 / 64.0 | 70.9 / 67.4 |
+| psr_db (dB) | −40.45 / −36.92 | −40.94 / −37.02 | −39.95 / −36.44 |
+| at (MHz) | 56.2 / 63.1 | 39.8 / 50.1 | 63.1 / 79.4 |
+| .ac at 20 MHz (dB) | −41.86 / −39.78 | −41.92 / −40.60 | −41.57 / −39.41 |
+| running ring at 20 MHz (dB) | −42.16 / −39.66 | −42.12 / −40.66 | −41.76 / −39.48 |
+| frozen against running, 20 MHz (dB) | 0.29 / 0.12 | 0.21 / 0.06 | 0.19 / 0.07 |
+| running ring at 100 MHz (dB) | −42.34 / −38.22 | −44.67 / −39.99 | −40.69 / −36.65 |
+| VCTRL/VDD at 20 MHz (dB) | −46.59 / −46.15 | −47.74 / −47.21 | −45.56 / −45.16 |
+| equation_error_db (dB) | 1.04 / 0.76 | 1.27 / 1.08 | 0.53 / 0.36 |
+| VCTRL→VREG pole (MHz) | 64.3 / 77.0 | 45.4 / 57.4 | 86.0 / 103.5 |
+| its phase lag at 2.5 MHz (°) | 3.23 / 2.73 | 4.57 / 3.66 | 2.42 / 2.04 |
+| main loop phase margin, closed form (°) | 70.1 / 66.9 | 70.2 / 64.7 | 71.4 / 67.8 |
 | band, ring (MHz) | 7, 1009 / 4, 910 | 7, 728 / 6, 921 | 5, 1021 / 2, 936 |
-| r_vco (ohm) | 475 / 368 | 644 / 481 | 360 / 286 |
-| C_decap (pF), overdrive (V) | 82.7, 0.49 / 84.1, 0.74 | 80.9, 0.53 / 82.9, 0.76 | 83.9, 0.49 / 85.0, 0.75 |
+| r_vco (ohm) | 467 / 371 | 635 / 480 | 362 / 289 |
+| C_decap (pF), overdrive (V) | 82.7, 0.49 / 84.1, 0.74 | 80.9, 0.53 / 82.9, 0.76 | 83.9, 0.49 / 85.0, 0.76 |
 
 At ss_hot the low tap runs in band 7, the fastest, at 728 MHz, since no band
 reaches 900 MHz there.
 
-The bench was also run once outside CI at the two crossings, by `signoff sim`
-with `--at` on the same commit: ss at 1.71 V and −40 °C (`--corner ss_hot
---at temp=-40`), and ff at 1.71 V and 125 °C (`--corner ff_cold --at
-vdd=1.71 --at temp=125`). Both rows hold there, as given below (tap 5 /
-tap 12).
+The bench was also run at the two crossings by `signoff sim` with `--at` on
+the same commit: ss at 1.71 V and −40 °C (`--corner ss_hot --at temp=-40`),
+and ff at 1.71 V and 125 °C (`--corner ff_cold --at vdd=1.71 --at temp=125`).
+Both rows hold there, as given below (tap 5 / tap 12).
 
 | Figure | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C |
 |---|---|---|
-| psr_db (dB), judged worst | −30.94 | −32.06 |
-| psr_db by tap (dB) | −30.94 / −32.88 | −33.19 / −32.06 |
-| running ring at 20 MHz (dB) | −31.05 / −33.58 | −33.36 / −33.62 |
-| frozen against running, 20 MHz (dB) | 0.02 / 0.09 | 0.13 / 0.10 |
-| VCTRL/VDD at 20 MHz (dB) | −32.07 / −37.54 | −36.71 / −36.00 |
-| equation_error_db (dB) | 1.08 / 1.23 | 0.46 / 0.41 |
-| VCTRL→VREG pole (MHz) | 58.1 / 77.7 | 47.3 / 68.1 |
-| its phase lag at 2.5 MHz (°) | 3.43 / 2.68 | 4.37 / 3.08 |
-| C_decap (pF), overdrive (V) | 82.9, 0.36 / 84.3, 0.60 | 81.4, 0.56 / 83.2, 0.79 |
-| cpu_s (s) | 107.0 | 94.0 |
+| psr_db (dB), judged worst | −38.55 | −35.06 |
+| psr_db by tap (dB) | −42.46 / −38.55 | −38.34 / −35.06 |
+| at (MHz) | 50.1 / 63.1 | 0.001 / 56.2 |
+| .ac at 20 MHz (dB) | −43.24 / −40.38 | −39.13 / −39.88 |
+| running ring at 20 MHz (dB) | −43.52 / −40.47 | −39.30 / −39.76 |
+| frozen against running, 20 MHz (dB) | 0.28 / 0.09 | 0.17 / 0.12 |
+| running ring at 100 MHz (dB) | −44.08 / −39.40 | −43.27 / −37.42 |
+| VCTRL/VDD at 20 MHz (dB) | −48.78 / −48.61 | −45.37 / −44.78 |
+| equation_error_db (dB) | 0.99 / 0.70 | 0.59 / 0.80 |
+| VCTRL→VREG pole (MHz) | 59.0 / 77.5 | 47.8 / 67.5 |
+| its phase lag at 2.5 MHz (°) | 3.36 / 2.67 | 4.23 / 3.08 |
+| band, ring (MHz) | 7, 720 / 6, 1068 | 6, 853 / 4, 915 |
+| C_decap (pF), overdrive (V) | 82.8, 0.36 / 84.3, 0.60 | 81.4, 0.56 / 83.2, 0.79 |
+| cpu_s (s) | 103.6 | 80.0 |
+
+At the fast, hot crossing the low tap's worst lies at the bottom of the sweep,
+1 kHz, where the rejection is the pass device's g_o less gm times the gate's
+overshoot of VDD (section 3). The decoupling capacitor's least overdrive is
+0.36 V, at the low tap at the slow, cold crossing, where it still gives
+82.8 pF.
 
 ## 6. Supply ripple through VCTRL
 
 In the loop VCTRL is a supply path of its own, and it sets the rejection as
-the loop sees it. The loop filter's switches have their wells on VDD. About
-106 fF couples VDD onto the node between R and C1 and about 12 fF onto VCTRL
-itself, and the pump's up switch adds 4 fF (filter and pump alone, tt,
-VCTRL at 1.03 V, scratch deck). VCTRL therefore carries −47 to −50 dB of
-the supply below 1 MHz and −32 to −38 dB at 20 MHz (section 5), which the
-regulator passes to VREG at nearly 0 dB inside its control bandwidth. The closed form without the
-filter and pump's feed puts the regulator's own rejection at −35 to −41 dB at
-its worst and −38 to −41 dB at 20 MHz, against −31 to −35 dB with it, over
-the corners and crossings above. The rows hold with 5.9 dB of margin at the
-slow, cold crossing, but the design target of −35 dB at 20 MHz is missed at
-every corner and crossing but ss_hot's tap 5, by up to 4.0 dB (tap 5 at the
-slow, cold crossing). The remedy lies in the filter and the pump, not in the
-regulator.
+the loop sees it. In release 0.1 the loop filter's switch wells and the pump's
+up switch and amplifier input coupled VDD onto it, so that in this bench,
+which carries the filter and the pump, VCTRL carried −32 to −38 dB of the
+supply at 20 MHz (commit 3267a7c). The regulator passes VCTRL to VREG at
+nearly 0 dB inside its control bandwidth. With the filter's wells and the
+pump's up-switch well on filtered supplies and the pump amplifier's input
+behind a low-pass, VCTRL carries −44.8 to −48.8 dB at 20 MHz over the corners
+and crossings (section 5).
+
+The rest of VCTRL's tone is now the regulator's own. The input pairs'
+gate-drain capacitance from X, which follows VDD, onto VCTRL is 7.2 to 7.4 fF
+(c_x_control, tt), and C2 is only 1.5 pF. The worst of the closed form with
+the filter and pump's feed left out differs from the full one by at most
+0.1 dB over the corners and crossings, except at the low tap of the fast, hot
+crossing (0.8 dB). The scratch decks of "Ring oscillator and band bank",
+Section 4.2, show the same at tt: the tone on the regulator's supply alone
+puts −46.1 dB on VCTRL, and −41.7 dB on VREG, against −47.5 dB on VREG with
+VCTRL held by 1 nF. The regulator's coupling onto VCTRL therefore nearly
+doubles the ripple that its supply rejection leaves on VREG at 20 MHz. A
+cascode on the input pairs' drains would keep X off VCTRL; it was not tried.
+
+The design targets of the architecture, −32 dB from 1 kHz to 100 MHz and
+−35 dB at 20 MHz, are met at every corner and crossing: the worst is −35.06 dB
+(tap 12 at the fast, hot crossing), and at 20 MHz −39.13 dB (tap 5 at the same
+crossing).
 
 ## 7. Planted fault
 
-The fault `regulator_decap_vdd` returns the source and drain of M10 to VDD.
-No channel forms under the gate, and the capacitance on VREG falls from about
-83 pF to 15 pF. VREG then carries −19 to −27 dB of the supply at 100 MHz,
-and supply_rejection fails at tt and ss_hot, as given below. The patch was
-applied with `patch -p1` to a copy of commit 3267a7c, netlisted, and run by
-`signoff sim` at each corner (schematic).
+The fault `regulator_decap_vdd` returns the source and drain of M10 to VDD. No
+channel forms under the gate, and the capacitance on VREG falls from about
+83 pF to 15 pF. VREG then carries −18 to −27 dB of the supply at 100 MHz, and
+supply_rejection fails at tt and ss_hot, as given below. The patch was applied
+with `patch -p1` to a copy of commit 04e3723, netlisted with `make netlist`,
+and run by `signoff sim` at each corner (schematic). The equation's row fails
+with it, since the closed form takes C_decap in strong inversion.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| psr_db with the fault (dB) | −23.43 (missed) | −18.91 (missed) | −26.78 (met) |
-| psr_db clean (dB) | −32.93 | −33.45 | −32.43 |
-| C_decap with the fault, tap 5 (pF) | 15.7 | 15.5 | 15.7 |
+| psr_db with the fault (dB) | −22.87 (missed) | −18.37 (missed) | −26.55 (met) |
+| psr_db clean (dB) | −36.92 | −37.02 | −36.44 |
+| equation_error_db with the fault (dB) | 8.22 (missed) | 9.48 (missed) | 7.59 (missed) |
+| C_decap with the fault, tap 5 / tap 12 (pF) | 15.7 / 14.8 | 15.6 / 14.7 | 15.7 / 14.8 |
+
+With the fault the worst of psr_db lies at 100 MHz at tap 5 at every corner,
+where the .ac and the running ring's tone agree within 0.02 dB. On commit
+3267a7c, before the bias mirror and the quiet neighbours, the fault read
+−23.43, −18.91 and −26.78 dB.
