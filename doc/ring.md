@@ -120,159 +120,284 @@ logic would.
 
 The deck first finds the band and VCTRL that give 900 MHz: band 4 at
 mid-window gives the band, and three steps on ln f against ln VCTRL give
-VCTRL. The final run settles 50 ns and keeps three tone periods at 20 ps
-steps, which read the sideband within 0.05 dB of 11 ps steps (scratch deck,
-tt). `measure/sideband.py` fits the edge times with an offset, a period, a
-slow frequency drift and the tone, and reads each sideband as beta/2 of the
-carrier, after Eq. (2) of "A Study on Phase-Noise and Jitter due to the
-Power Supply Noise of the CMOS Ring Oscillator" (narrowband phase
-modulation). The drift term takes out the bench's own settling, which
-otherwise read as a floor of -58 dBc with no tone; with it the floor is
--72 dBc at 11 ps steps and -68 dBc at 20 ps steps (scratch decks, tt). The
-run fails, with no figure, when f0 is more than 0.5% from 900 MHz or when
-the band search had to clamp the band to 0 or 7, which the deck logs as
-band_clamped = 1. A second output_buffer driven by clean 900 MHz inputs
-gives the buffer's own delay sensitivity, buffer_ps_per_v.
+VCTRL. The final run settles 50 ns and records three tone periods at 20 ps
+steps, of which the measurement fits the two whole periods that the edges
+span; 20 ps steps read the sideband within 0.05 dB of 11 ps steps (scratch
+decks, tt). `measure/sideband.py` fits the edge times with an offset, a
+period, a slow frequency drift and the tone, and reads each sideband as beta/2
+of the carrier, after Eq. (2) of "A Study on Phase-Noise and Jitter due to the
+Power Supply Noise of the CMOS Ring Oscillator" (narrowband phase modulation).
+The drift term takes out the bench's own settling, which otherwise read as a
+floor of -58 dBc with no tone; with it the floor is -72 dBc at 11 ps steps and
+-68 dBc at 20 ps steps (scratch decks, tt). The run fails, with no figure,
+when f0 is more than 0.5% from 900 MHz or when the band search had to clamp
+the band to 0 or 7, which the deck logs as band_clamped = 1. A second
+output_buffer driven by clean 900 MHz inputs gives the buffer's own delay
+sensitivity, buffer_ps_per_v. It shares the bench's enable net with the
+measured path, and its activity raises the judged sideband by 0.6 dB at tt and
+by 2.0 dB at the slow, cold crossing, where f0 lies 3.1 MHz from its 900 MHz
+(scratch decks of Sections 4.2 and 4.4, commit 04e3723); the bench reads high
+by that much.
 
 ### 4.2 Sideband by path
 
 Each path was measured alone at tt with a scratch copy of the bench in which
 every block's supply and logic inputs come from a source of their own, the
-tone on one group and the others quiet (scratch decks outside the
-repository, schematic, band 5, VCTRL 1.152 V, 11 ps steps, 100 ns of
-settling and four tone periods, f0 = 900.7 MHz). The paths add as phasors:
-their sum agrees with the run with the tone on every group to within 0.1 dB,
-before and after the mends. The table gives the larger sideband of each path
-alone, the phase of its upper sideband on the rising edges, and the tone
-that the path puts on VCTRL. "Before" is the ring and loop_filter of
-release 0.1 (commit ef2ae43) and "after" those of commit 9167bed; every
-other block is the same in both. With the size-4 foot driver of commit
-1e98835 the whole bench and the foot alone read the same, -33.9 and
--72.5 dBc.
+tone on one group and the others quiet (scratch decks outside the repository,
+schematic, band 5, VCTRL from 1.152 V through 1 Mohm, 11 ps steps, 100 ns of
+settling and a record of four tone periods, of which the fit uses the three
+whole periods that the edges span). The groups are the regulator's supply, the
+ring's VDD with its band inputs (the band decoder, whose supply also feeds the
+foot driver's filter), the ring's enable input (the foot), output_buffer, each
+of the four blocks on VCTRL, and bias.
 
-| Path | Before (dBc) | Phase (deg) | VCTRL (dB) | After (dBc) | Phase (deg) | VCTRL (dB) |
+Every run carries the bench's own floor, the sideband that the deck reads with
+no tone, as a phasor that is the same in every run. The table therefore gives
+each path net of that floor, as the larger of its four sidebands (upper and
+lower, on rising and on falling edges). Net of the floor the paths add as
+phasors: their sum agrees with the run with the tone on every group to within
+0.04 dB on each of the four sidebands, in all three columns. Without the floor
+taken off the sum agreed to within 0.2 dB in the first two columns, but after
+all mends the nine copies of the -72 dBc floor move it by 1.6 dB.
+
+The three columns are the blocks of release 0.1 (ring and loop_filter of
+commit ef2ae43, f0 = 900.7 MHz), the first mends of Section 4.3 (ring and
+loop_filter of commit 9167bed, every other block as in release 0.1, f0 =
+900.7 MHz), and all mends (commit 04e3723, f0 = 901.3 MHz). Commit 04e3723
+carries the mends of Section 4.5, the output_buffer's clk_out front end of
+commit 30ff596, and the changes made in between to the pump's unit current and
+to the wire loads of bias, ladder_dac and window_comparator. The phase is that
+of the path's upper sideband on rising edges, and VCTRL and VREG give the tone
+that the path puts there, relative to the tone on VDD, after all mends.
+
+| Path | Release 0.1 (dBc) | First mends (dBc) | All mends (dBc) | Phase (deg) | VCTRL (dB) | VREG (dB) |
 |---|---|---|---|---|---|---|
-| whole bench | -30.5 | -89 | -31.9 | -33.9 | -84 | -34.3 |
-| VCTRL network, sum of the four below | -32.5 | | | -35.0 | | |
-| loop_filter's switch wells and drivers | -44.6 | -105 | -44.2 | -75.6 (floor) | | -81.6 |
-| ladder_dac, buffer off | -40.9 | -98 | -40.7 | -40.9 | -98 | -40.7 |
-| window_comparator, biased | -45.1 | -115 | -44.7 | -45.0 | -115 | -44.7 |
-| charge_pump, up and down inactive | -49.8 | -96 | -49.4 | -49.8 | -96 | -49.4 |
-| VREG alone (regulator's supply) | -42.2 | -70 | -46.9 | -42.2 | -70 | -46.9 |
-| ring foot (enable input) | -48.5 | -91 | -94 | -72.2 (floor) | | -92 |
-| band decoder (ring's VDD, band inputs) | -49.7 | +82 | -92 | -49.7 | +83 | -92 |
-| output_buffer | -51.0 | +6 | -95 | -51.0 | +6 | -95 |
-| bias | -53.3 | +26 | -48.9 | -53.3 | +26 | -48.9 |
-| no tone (floor) | -72.3 | | | -72.5 | | |
+| whole, tone on every group | -30.5 | -33.9 | -43.4 | -50 | -46.3 | -41.3 |
+| VCTRL network, sum of the four below | -32.5 | -34.9 | -62.2 | -168 | -62.2 | |
+| loop_filter's switch wells and drivers | -44.4 | -83.0 | -80.5 | 179 | -81.4 | -80.8 |
+| ladder_dac, buffer off | -40.9 | -40.8 | -70.5 | -116 | -70.2 | -70.2 |
+| window_comparator, biased | -44.9 | -44.9 | -69.7 | 157 | -69.7 | -69.8 |
+| charge_pump, up and down inactive | -49.7 | -49.7 | -72.7 | -176 | -72.6 | -72.5 |
+| VREG alone (regulator's supply) | -42.2 | -42.2 | -41.7 | -71 | -46.1 | -41.7 |
+| ring foot (enable input) | -48.4 | -98.5 | -91.7 | | -105.9 | -97.1 |
+| band decoder (ring's VDD, band inputs) | -49.8 | -49.8 | -49.9 | 88 | -103.1 | -79.3 |
+| output_buffer | -50.4 | -50.4 | -52.6 | 5 | -106.5 | -72.7 |
+| bias | -54.3 | -54.2 | -62.4 | -110 | -64.6 | -62.3 |
+| no tone (floor, as read) | -72.3 | -72.5 | -71.9 | | | |
 
-Most of the sideband reaches the ring through VREG, but most of VREG's
-ripple comes from VCTRL and not from the regulator's own supply rejection:
-the regulator passes VCTRL to VREG at about 0 dB at 20 MHz, and C2 is only
-1.5 pF, so a few femtofarads from VDD onto VCTRL matter. In release 0.1 the
-four blocks on VCTRL gave -32.5 dBc together, against -42.2 dBc from the
-regulator with a quiet VCTRL. The largest single coupling is ladder_dac's
-output switch (its 40 um PMOS has its drain on VCTRL, its well on VDD and its
-off gate driven from VDD). The foot added -48.5 dBc in phase with the VREG
-path. The band decoder's path is opposite in sign, likely because a higher
-VDD lowers the on-resistance of the unit switches and so slows the ring,
-while it raises VREG and speeds the ring; it takes about 2 dB off and is
-left on VDD.
-The output buffer and the bias contribute -51 and -53 dBc.
+With the size-4 foot driver of commit 1e98835 the whole bench and the foot
+alone read -33.9 and -72.5 dBc (as read, floor included). The bench itself
+reads -42.9 dBc at tt on commit 04e3723 (Section 4.4), 0.5 dB above the
+scratch deck with the tone on every group, which reads -43.4 dBc with the
+bench's 20 ps steps, 50 ns of settling and record as well. The gap is the
+bench's second output_buffer (Section 4.1): added to the scratch deck on an
+enable net shared with the other blocks, as in the bench, it raises the
+sideband to -42.8 dBc.
+
+In release 0.1 most of the sideband came from VCTRL's neighbours: the four
+blocks on VCTRL gave -32.5 dBc together, against -42.2 dBc from the
+regulator's own supply, since the regulator passes VCTRL to VREG at about 0 dB
+at 20 MHz and C2 is only 1.5 pF. The largest single coupling was ladder_dac's
+output switch (its 40 um PMOS has its drain on VCTRL, and its well and off
+gate sat on VDD). The first mends took the filter's and the foot's paths below
+the floor (Section 4.3), and the mends of Section 4.5 took ladder_dac,
+window_comparator and charge_pump to -70 to -73 dBc each, so that the four
+blocks on VCTRL now give -62.2 dBc together.
+
+After all mends most of the sideband comes through VREG from the regulator's
+own supply. That path alone gives -41.7 dBc, more than the whole, and it
+brings VCTRL's tone with it: with the tone on the regulator's supply alone
+VCTRL carries -46.1 dB, nearly all of the -46.3 dB that it carries with the
+tone on every group. Its likely route is the gate-drain capacitance of the
+regulator's input pairs, 7.2 fF from X, which follows VDD, onto VCTRL
+(regulator bench, tt, commit 04e3723). In a scratch copy with VCTRL held by 1
+nF the regulator's path falls to -47.4 dBc and its VREG tone from -41.7 to
+-47.5 dB, so the regulator's own coupling onto VCTRL nearly doubles the ripple
+that its supply rejection leaves on VREG.
+
+The band decoder's path is nearly opposite to the VREG path (88 against
+-71 degrees), likely because a higher VDD lowers the on-resistance of the unit
+switches and so slows the ring, while it raises VREG and speeds the ring. It
+takes 3.8 dB off the VREG path and is left on VDD. The output buffer's path
+lies at 5 degrees on rising edges and puts 2.0 dB back there; on falling edges
+it is -60.4 dBc, and the whole deck reads -45.6 dBc. The other paths move the
+sum by 0.4 dB or less each and by 0.1 dB together. The bias path fell from
+-54.2 to -62.4 dBc, and the tone that it puts on VCTRL from -48.8 to -64.6 dB.
+With VCTRL held by 1 nF and the tone on every group, the sideband reads
+-45.9 dBc.
 
 ### 4.3 Mends in the ring and the filter
 
 The loop filter's bypass PMOS has its drain on VCTRL, and in release 0.1 its
-well and the inverter that holds its gate off sat on raw VDD. The wells of
-all five PMOS switches and the nine cells that drive them now sit on VDD
-filtered inside the filter by 290 kohm of xhigh poly and a 1.7 pF MOS
-capacitor, which takes the filter's path from -44.6 dBc to below the floor.
-The switches see the same DC levels as before, so R, C1, C2 and the four
-settings are unchanged. The foot's gate drive of Section 1 takes the foot's
-path from -48.5 dBc to the floor. Together they take the sideband at tt from
--30.5 to -33.9 dBc (scratch decks).
+well and the inverter that holds its gate off sat on raw VDD. The wells of all
+five PMOS switches and the nine cells that drive them now sit on VDD filtered
+inside the filter by 290 kohm of xhigh poly and a 1.7 pF MOS capacitor, which
+takes the filter's path from -44.4 dBc to below the floor. The switches see
+the same DC levels as before, so R, C1, C2 and the four settings are
+unchanged. The foot's gate drive of Section 1 takes the foot's path from
+-48.4 dBc to below the floor. Together they take the sideband at tt from -30.5
+to -33.9 dBc (scratch decks of Section 4.2, commit 9167bed).
 
 ### 4.4 Sideband at the corners
 
 The figures below are from `signoff sim` of the `sideband` bench on commit
-1e98835 (schematic). The "before" column is the same deck and measurement on
-the ring and loop_filter of release 0.1 (commit ef2ae43), run as a scratch
-copy with each corner's header from signoff. The release 0.1 bench, which
-held VCTRL with loop_filter alone, had read -36.2, -35.0 and -35.6 dBc (CI
-run of d79e925).
+04e3723 (schematic). The crossings were run the same way with `--at`, as for
+the regulator: ss at 1.71 V and -40 °C (`--corner ss_hot --at temp=-40`) and
+ff at 1.71 V and 125 °C (`--corner ff_cold --at vdd=1.71 --at temp=125`).
+Band, VCTRL, f0_mhz and buffer_ps_per_v are those of commit 04e3723. The
+column for the first mends is the same bench on commit 1e98835, and the column
+for release 0.1 the same deck and measurement on the ring and loop_filter of
+commit ef2ae43, run as a scratch copy with each corner's header from signoff.
+The release 0.1 bench, which held VCTRL with loop_filter alone, had read
+-36.2, -35.0 and -35.6 dBc (CI run of d79e925). The crossings were run on
+commit 04e3723, and the slow, cold one also on commit f7ab7d4 (below).
 
-| Corner | Band | VCTRL (V) | f0_mhz | Before (dBc) | sideband_dbc | buffer_ps_per_v | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 5 | 1.153 | 900.33 | -30.5 | -33.7 | 41.8 | 137 |
-| ss_hot | 7 | 1.082 | 900.89 | -29.8 | -33.0 | 29.8 | 138 |
-| ff_cold | 3 | 1.192 | 899.63 | -29.8 | -32.5 | 38.8 | 127 |
+| Corner | Band | VCTRL (V) | f0_mhz | Release 0.1 (dBc) | First mends (dBc) | sideband_dbc (dBc) | buffer_ps_per_v | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 1.152 | 900.70 | -30.5 | -33.7 | -42.9 | 30.9 | 99 |
+| ss_hot | 7 | 1.083 | 901.35 | -29.8 | -33.0 | -40.7 | 22.4 | 93 |
+| ff_cold | 3 | 1.191 | 899.98 | -29.8 | -32.5 | -42.1 | 23.6 | 116 |
+| ss, 1.71 V, -40 °C | 7 | 1.039 | 903.13 | | | -34.8 | 114.5 | 127 |
+| ff, 1.71 V, 125 °C | 5 | 1.094 | 900.47 | | | -44.4 | 10.6 | 117 |
 
-With VCTRL's real neighbours, release 0.1 missed the -30 dBc row at ss_hot
-and ff_cold. With the mends of Section 4.3 the row holds at every corner by
-2.5 to 3.7 dB, and the -40 dBc stretch goal is missed at every corner. No
-band was clamped; at ss_hot band 4 ran at 509 MHz in the search, and the
-band estimate would ask for band 8, and fail, below about 475 MHz. The CPU
-times were taken on a machine shared by several benches.
+The -30 dBc row holds at every corner and at both crossings, by 4.8 to
+14.4 dB. The -40 dBc stretch goal is met at the three corners, by 0.7 dB at
+ss_hot, and missed at the slow, cold crossing by 5.2 dB. No band was clamped.
+The CPU times were taken on a machine shared by several benches.
 
-### 4.5 Mends proposed outside the ring and the filter
+The slow, cold crossing was split by path in the same way as Section 4.2
+(scratch decks with that corner's header, band 7, VCTRL from 1.039 V, 20 ps
+steps, 100 ns of settling and a record of four tone periods, f0 = 903.6 MHz),
+with the four blocks on VCTRL rippled together. Net of the floor the paths add
+to the run with the tone on every group within 0.05 dB, as given below.
 
-The remaining large paths run through ladder_dac, window_comparator,
-charge_pump and the regulator, which this note does not change. Three mends
-were tried on scratch copies of their netlists at tt, on top of the mends of
-Section 4.3 (scratch decks, schematic, same conditions as Section 4.2).
+| Path | Sideband (dBc) | Phase (deg) | VCTRL (dB) | VREG (dB) |
+|---|---|---|---|---|
+| whole, tone on every group | -36.8 | -54 | -48.3 | -42.8 |
+| VCTRL network, the four blocks together | -59.0 | -167 | -63.2 | -63.6 |
+| VREG alone (regulator's supply) | -39.5 | -79 | -47.0 | -43.6 |
+| ring foot (enable input) | -98.4 | | -100.2 | -101.5 |
+| band decoder (ring's VDD, band inputs) | -76.4 | | -100.2 | -102.8 |
+| output_buffer | -42.5 | 3 | -100.4 | -70.5 |
+| bias | -56.4 | -104 | -58.6 | -60.4 |
+| no tone (floor, as read) | -66.7 | | | |
 
-| Mend tried | Path alone (dBc) | Whole bench (dBc) |
-|---|---|---|
-| none (commit 9167bed) | | -33.9 |
-| ladder_dac: output switch's well, its gate drivers and the off-state tail pull-up on VDD filtered by 290 kohm and 1.7 pF | -40.9 to -60.1 | |
-| window_comparator: 100 kohm and 1 pF in series with its VCTRL input | -45.0 to -74 | |
-| both of the above | | -39.4 |
-| and charge_pump: 100 kohm and 1 pF in series with its amplifier's VCTRL input | -49.8 to -64.9 | -41.2 |
+In band 7 no unit is switched in, so the band decoder's cancelling path is
+gone, and the ring's gain is higher (the bench's search slope S is 2.86,
+against 2.08 at tt). The VREG path is 2.2 dB larger than at tt, and the output
+buffer's path is 10 dB larger, in line with buffer_ps_per_v of 114.5 ps/V,
+against 30.9 ps/V at tt and the 60 ps/V that the architecture allots to the
+buffer. The two lie 82 degrees apart and give -36.8 dBc together in the
+scratch deck. The same bench on commit f7ab7d4, whose circuits differ from
+04e3723 only in output_buffer, read -35.2 dBc there with buffer_ps_per_v of
+75.5 ps/V, so the crossing missed the stretch goal before the new clk_out
+front end as well.
 
-With all three the rest is the regulator's own path (-42.2 dBc, VREG ripple
--42.3 dB) together with the bias and the output buffer, and the stretch goal
-is reached at tt by 1.2 dB. An RC on the comparator's input also filters the
-kickback of its strobes. Its time constant of 0.1 us is short against the
-eight agreeing strobes that a band decision takes. The pump's amplifier only
-needs VCTRL at the pace of the loop.
+The bench reads 2.0 dB more at this crossing than the scratch deck with the
+tone on every group, which reads -36.8 dBc with the bench's step, settling and
+record too. The gap is the bench's second output_buffer, driven from clean
+900.0 MHz inputs, while f0 lies 3.1 MHz above it: added to the scratch deck on
+an enable net shared with the other blocks, as in the bench, it raises the
+sideband to -34.75 dBc, while the shared enable net alone leaves it at
+-36.8 dBc. Since the supply and ground are ideal sources, the enable net is
+the only node through which it reaches the measured path. The bench with no
+tone reads -48.5 dBc at this crossing, against -67 dBc for the scratch deck.
+Without that artifact the sideband at the crossing is -36.8 dBc, which still
+misses the stretch goal by 3.2 dB.
+
+### 4.5 Mends outside the ring and the filter
+
+The mends that an earlier version of this section proposed, after scratch
+trials that reached -41.2 dBc at tt, were made in the blocks themselves and
+merged in commit f7ab7d4. They are listed below with the path of each block
+alone after the first mends and after all mends (Section 4.2, net of the
+floor).
+
+| Block | Mend | Commits | First mends (dBc) | All mends (dBc) |
+|---|---|---|---|---|
+| ladder_dac | output switch's well, the NAND and inverter that hold its gate off, and the off-state pull-ups on VDD filtered by 290 kohm and 1.7 pF inside the ladder; the pair's right branch held on that rail when off | aea9378, 672d9f5 | -40.8 | -70.5 |
+| window_comparator | both VCTRL input gates behind 500 kohm and 0.1 pF, a 0.15 us low-pass | aea9378 | -44.9 | -69.7 |
+| charge_pump | the dummy amplifier's VCTRL input behind 500 kohm and 0.1 pF; the up switches' well on VDD filtered by 290 kohm and 1.7 pF | aea9378, 672d9f5 | -49.7 | -72.7 |
+| regulator | bias diode and tails in units of 4/2 um, whose gates filter the bias cell's supply ripple; figures of the bias path | c86e28d | -54.2 | -62.4 |
+
+The RC on the comparators' inputs also filters the kickback of their strobes,
+and its time constant is short against the eight agreeing strobes that a band
+decision takes. The pump's amplifier only needs VCTRL at the pace of the loop.
+With these mends the sideband at tt went from -33.9 to -43.4 dBc in the
+scratch decks and from -33.7 to -42.9 dBc in the bench.
 
 ### 4.6 Open-loop sideband against tone frequency
 
-The same scratch deck with the tone on every group, tt, band 5 and VCTRL
-1.152 V, commit 9167bed, 20 ps steps, gives the open-loop sideband below for
-a 50 mVpp tone. The loop is not closed here; the phase-domain model adds the
-loop's rejection below its bandwidth. The 1 and 2 MHz runs keep two tone
-periods.
+The scratch deck of Section 4.2 with the tone on every group, tt, band 5,
+VCTRL from 1.152 V, commit 04e3723, 20 ps steps and 50 ns of settling, gives
+the open-loop sideband below for a 50 mVpp tone. The fit uses two whole tone
+periods from 1 to 20 MHz, four at 50 MHz and nine at 100 MHz. The loop is not
+closed in this deck. Beside it are the 1/fm estimate, K_vco times the VREG
+tone present in the deck over the tone frequency with K_vco = 1.6 GHz/V from
+Section 5, and the phase-domain model of `signoff sim
+signoff/didfabricpll.toml model --corner tt` on the same commit, in band 5,
+without and with the loop's error transfer (Eq. (10) of the model document).
+The model bench prints sideband_model_dbc = -39.5 dBc, its worst band at
+20 MHz (band 6), and sideband_worst_model_dbc = -23.8 dBc at
+sideband_worst_tone_mhz = 1.32 MHz; the band 5 figures were read from the same
+run by the model's own functions at these tones.
 
-| Tone (MHz) | Sideband (dBc) | VCTRL tone (dB) | VREG tone (dB) | 1/fm estimate (dBc) |
-|---|---|---|---|---|
-| 1 | -24.7 | -50.0 | -44.6 | -18.6 |
-| 2 | -23.3 | -44.5 | -41.6 | -21.6 |
-| 5 | -24.9 | -37.9 | -36.2 | -24.2 |
-| 7 | -26.3 | -36.3 | -34.7 | -25.6 |
-| 20 | -33.9 | -34.2 | -32.6 | -32.6 |
-| 50 | -40.4 | -34.3 | -33.3 | -41.3 |
-| 100 | -45.9 | -34.5 | -38.0 | -52.4 |
+| Tone (MHz) | Sideband (dBc) | VCTRL tone (dB) | VREG tone (dB) | 1/fm estimate (dBc) | Model, open loop (dBc) | Model, closed loop (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | -30.6 | -54.3 | -46.2 | -20.2 | -20.0 | -23.9 |
+| 2 | -31.8 | -52.9 | -45.6 | -25.6 | -25.5 | -25.0 |
+| 5 | -35.5 | -49.7 | -44.1 | -32.0 | -32.1 | -30.4 |
+| 7 | -37.9 | -48.8 | -43.5 | -34.4 | -34.4 | -33.1 |
+| 20 | -43.4 | -46.2 | -41.2 | -41.2 | -41.2 | -41.0 |
+| 50 | -48.9 | -45.4 | -39.2 | -47.2 | -45.6 | -45.6 |
+| 100 | -54.1 | -45.2 | -40.5 | -54.5 | -48.5 | -48.5 |
 
-The estimate is K_vco times the VREG tone actually present in the bench over
-the tone frequency, with K_vco = 1.6 GHz/V from Section 5, and it holds to
-about 1 dB from 5 to 50 MHz. At 100 MHz the falling edges read -45.9 dBc and
-the rising edges -67 dBc, so a path that does not fall as 1/fm, such as the
-output buffer's own delay on VDD (about -50 dBc from buffer_ps_per_v), sets
-the figure there. Below 5 MHz the regulator rejects more of the
-tone, and the band decoder's path, which sees the whole tone on VDD and is
-opposite in sign, is likely the reason the sideband falls below the
-estimate; that was not run by path. A 7 MHz tone gives -26.3 dBc open-loop,
-above the -30 dBc that the row asks at 20 MHz, and the loop, whose bandwidth
-is near 2 MHz, removes little of it.
+The estimate and the model's open loop agree with each other to within 0.2 dB
+up to 20 MHz, since the model's VDD→VREG, from the regulator deck with VCTRL
+on the filter and pump, matches the VREG tone in the scratch deck; at 50 MHz
+the model's buffer term puts them 1.6 dB apart. Both lie above the transistor
+deck, by 2.2 dB at 20 MHz and by 10.4 to 10.6 dB at 1 MHz. The difference is
+the band decoder's path, which the model leaves out: it sees the whole tone on
+VDD, falls as 1/fm like the VREG path, and is nearly opposite to it. At 2 MHz
+it reads -29.9 dBc alone at 79 degrees (scratch deck with the tone on the
+ring's VDD and band inputs alone), more than the whole deck's -31.8 dBc, and
+the regulator's supply alone reads -29.0 dBc at -40 degrees. With the tone on
+every group but the decoder's the deck reads -25.1 dBc at 2 MHz, within 0.5 dB
+of the estimate and the model's open loop (scratch decks). Below 5 MHz the
+regulator rejects more of the tone, so the decoder's share grows as the tone
+falls. At 100 MHz the falling edges read -54.1 dBc and the rising edges
+-55.9 dBc, near the estimate. The model reads 6 dB more there, where its sum
+depends on the phase between its buffer term (33 ps/V in the model run) and
+its VREG term, which was not checked against the transistor deck path by path.
+
+The loop, whose bandwidth is 1.3 to 1.9 MHz at tt in the model, removes little
+of the tone at 5 MHz and above, and near its bandwidth its error transfer
+peaks. The specification judges the 20 MHz tone only; the model's closed-loop
+worst of -23.8 dBc near 1.3 MHz lacks the decoder's path, and no closed-loop
+transistor run at tones near the loop bandwidth was made.
 
 ### 4.7 Planted fault
 
-With the ring PMOS bodies on VDD (`tests/faults/ring_pmos_body_vdd.patch`)
-applied to a scratch copy of commit 1e98835, the sideband deck reads -39.2 dBc
-at tt against -33.7 dBc without the fault (schematic). The body path is
-opposite in sign to the VREG path, as the band decoder's is, so the fault
-lowers the sideband, and the -30 dBc row holds; the fault stays a listed
-miss.
+With the ring PMOS bodies on VDD (`tests/faults/ring_pmos_body_vdd.patch`,
+applied with `patch -p1` to a scratch copy of commit 04e3723, `make netlist`,
+then `signoff sim` of the sideband bench, schematic), the sideband reads as
+given below.
+
+| Corner | Clean (dBc) | With the fault (dBc) | Fault minus clean, rising edges (dBc) | Its phase (deg) |
+|---|---|---|---|---|
+| tt | -42.9 | -31.7 | -30.1 | 88 |
+| ss_hot | -40.7 | -34.6 | -31.4 | 89 |
+| ff_cold | -42.1 | -34.4 | -31.8 | 89 |
+
+The difference of the two runs' upper sidebands, taken as phasors, is the body
+path: about -30 to -32 dBc, nearly opposite to the clean paths (-52 to
+-70 degrees). Before the mends of Section 4.5 the clean sideband was of the
+same size and the fault lowered it (-39.2 dBc at tt against -33.7 dBc clean,
+commit 1e98835). Now the body path dominates and the fault raises the sideband
+by 6 to 11 dB, but the clean paths still take 1.5 to 3.2 dB off it, and the
+-30 dBc row holds by 1.7 dB at tt. The bench does not catch the fault at the
+-30 dBc row, and it stays a listed miss; the -40 dBc stretch goal, which gates
+nothing, is missed with it at every corner.
 
 ## 5. Limitations
 
@@ -280,16 +405,31 @@ The tuning exponent S is 1.7 to 2.5, above the 0.94 to 1.4 that the loop was
 planned with, because VREG runs close to the PMOS threshold. At the band and
 VREG that give 900 MHz in the sideband bench, the ring alone has K_vco of 1.57
 to 1.60 GHz/V at the three corners (1.3 to 1.9 GHz/V over the bands that reach
-900 MHz at tt, and 2.5 GHz/V at ss and -40 C), against the planned 0.68 to
+900 MHz at tt, and 2.5 GHz/V at ss and -40 °C), against the planned 0.68 to
 1.1 GHz/V. A poly resistor in series with each stage output lowers S to about
 1.5, but costs about 20% more ring current and most of the frequency margin of
 band 7 at ss_hot, so it is not used.
 
-The sideband meets the -30 dBc row by 2.5 to 3.7 dB and misses the -40 dBc
-stretch goal. Its largest remaining paths are the couplings of ladder_dac,
-window_comparator and charge_pump onto VCTRL, which the regulator passes to
-VREG, and the regulator's own supply rejection; Section 4.5 gives the mends
-tried for the first three. It scales with K_vco. The band decoder's path
-lowers the sideband by cancelling part of the VREG path, and a fault of the
-same sign (Section 4.7) lowers it further, so the bench cannot catch such a
-fault.
+The sideband meets the -30 dBc row at the three corners and both crossings and
+the -40 dBc stretch goal at the three corners (Section 4.4), on commit
+04e3723. It misses the stretch goal at the slow, cold crossing (ss, 1.71 V,
+-40 °C), by 5.2 dB in the bench and by 3.2 dB without the bench's second
+buffer. The largest remaining path is the regulator's own: the ripple that its
+supply rejection leaves on VREG, nearly doubled by the tone that its input
+pairs put on VCTRL (Section 4.2). At the slow, cold crossing the output
+buffer's delay on VDD comes next, at 114.5 ps/V in the bench's clean buffer
+against the architecture's 60 ps/V, and band 7 has no band decoder path to
+cancel part of the VREG path. Neither was mended here. The likely mends are a
+cascode on the drains of the regulator's input pairs, so that X does not drive
+VCTRL through their gate-drain capacitance, and a clk_out front end whose
+delay moves less with VDD at low VREG and cold; neither was tried. The
+sideband scales with K_vco.
+
+The band decoder's path lowers the sideband by cancelling part of the VREG
+path, and at 2 MHz it is as large as the VREG path. The phase-domain model
+leaves it out, so below 7 MHz its open-loop figure lies 3.4 to 10.6 dB above
+the transistor deck (Section 4.6), and its closed-loop worst tone of -23.8 dBc
+near 1.3 MHz is likely too high by a similar amount. No closed-loop transistor
+run at such tones was made. A fault of the same sign as the decoder's path
+(Section 4.7) raises the sideband but keeps it under the -30 dBc row, so the
+bench cannot catch such a fault.
