@@ -201,7 +201,7 @@ at 20 MHz and C2 is only 1.5 pF. The largest single coupling was ladder_dac's
 output switch (its 40 um PMOS has its drain on VCTRL, and its well and off
 gate sat on VDD). The first mends took the filter's and the foot's paths below
 the floor (Section 4.3), and the mends of Section 4.5 took ladder_dac,
-window_comparator and charge_pump to -70 to -73 dBc each, so that the four
+window_comparator and charge_pump to -69.7 to -72.7 dBc each, so that the four
 blocks on VCTRL now give -62.2 dBc together.
 
 After all mends most of the sideband comes through VREG from the regulator's
@@ -241,8 +241,8 @@ to -33.9 dBc (scratch decks of Section 4.2, commit 9167bed).
 ### 4.4 Sideband at the corners
 
 The figures below are from `signoff sim` of the `sideband` bench on commit
-04e3723 (schematic). The crossings were run the same way with `--at`, as for
-the regulator: ss at 1.71 V and -40 °C (`--corner ss_hot --at temp=-40`) and
+04e3723 (schematic). The crossings were run the same way with `--at`, as in
+"Regulator", Section 5: ss at 1.71 V and -40 °C (`--corner ss_hot --at temp=-40`) and
 ff at 1.71 V and 125 °C (`--corner ff_cold --at vdd=1.71 --at temp=125`).
 Band, VCTRL, f0_mhz and buffer_ps_per_v are those of commit 04e3723. The
 column for the first mends is the same bench on commit 1e98835, and the column
@@ -336,7 +336,8 @@ closed in this deck. Beside it are the 1/fm estimate, K_vco times the VREG
 tone present in the deck over the tone frequency with K_vco = 1.6 GHz/V from
 Section 5, and the phase-domain model of `signoff sim
 signoff/didfabricpll.toml model --corner tt` on the same commit, in band 5,
-without and with the loop's error transfer (Eq. (10) of the model document).
+without and with the loop's error transfer (Eq. (10) of
+"Phase-domain model", Section 6).
 The model bench prints sideband_model_dbc = -39.5 dBc, its worst band at
 20 MHz (band 6), and sideband_worst_model_dbc = -23.8 dBc at
 sideband_worst_tone_mhz = 1.32 MHz; the band 5 figures were read from the same
