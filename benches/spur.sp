@@ -8,8 +8,8 @@
 *------------------------------------------------------------------------------
 * Parameters
 *------------------------------------------------------------------------------
-.param ratio=10 skew=0 period=20n
 .param control_start={0.64*vdd}
+.csparam supply={vdd}
 
 *------------------------------------------------------------------------------
 * Circuit
@@ -37,12 +37,16 @@ cabove_dac  above_dac  0 5f
 * one ring node starts low, off the ring's metastable point
 .ic v(vctrl)={control_start} v(vctrl_filter)={control_start} v(xloop_filter.c1_top)={control_start}
 .ic v(xvco.xring.ring_a)=0
+* Both PFD flip-flops start reset, as between edges in lock: the operating
+* point alone can settle either one set, and at one mismatch sample it did.
+.ic v(xpfd.reset_b)=0
 
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
-* Ratio bits and filter setting follow N. The DAC holds the code captured at
-* lock (tap 8, just below VCTRL), and strobe is low as in lock.
+* Ratio bits and filter setting start at N = 10 and follow N from the control
+* block. The DAC holds the code captured at lock (tap 8, just below VCTRL),
+* and strobe is low as in lock.
 vsupply    vdd 0 dc {vdd}
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
@@ -50,19 +54,19 @@ vprecharge precharge_source 0 dc 0
 rprecharge precharge_source precharge 1k
 vstrobe    strobe_source 0 dc 0
 rstrobe    strobe_source strobe 1k
-vratio0    ratio0_source 0 dc {vdd*(ratio - 2*floor(ratio/2))}
+vratio0    ratio0_source 0 dc 0
 rratio0    ratio0_source ratio0 1k
-vratio1    ratio1_source 0 dc {vdd*(floor(ratio/2) - 2*floor(ratio/4))}
+vratio1    ratio1_source 0 dc {vdd}
 rratio1    ratio1_source ratio1 1k
-vratio2    ratio2_source 0 dc {vdd*(floor(ratio/4) - 2*floor(ratio/8))}
+vratio2    ratio2_source 0 dc 0
 rratio2    ratio2_source ratio2 1k
-vratio3    ratio3_source 0 dc {vdd*(floor(ratio/8) - 2*floor(ratio/16))}
+vratio3    ratio3_source 0 dc {vdd}
 rratio3    ratio3_source ratio3 1k
-vratio4    ratio4_source 0 dc {vdd*floor(ratio/16)}
+vratio4    ratio4_source 0 dc 0
 rratio4    ratio4_source ratio4 1k
-vselect0   select0_source 0 dc {vdd*((ratio >= 12 && ratio < 14) || ratio >= 16 ? 1 : 0)}
+vselect0   select0_source 0 dc 0
 rselect0   select0_source r_select0 1k
-vselect1   select1_source 0 dc {vdd*(ratio >= 14 ? 1 : 0)}
+vselect1   select1_source 0 dc 0
 rselect1   select1_source r_select1 1k
 vdac0      dac0_source 0 dc 0
 rdac0      dac0_source dac0 1k
@@ -79,52 +83,187 @@ vband1     band1_source 0 dc 0
 rband1     band1_source band1 1k
 vband2     band2_source 0 dc {vdd}
 rband2     band2_source band2 1k
-* Timestep grid, bench only: a breakpoint every 40 ps from 0.2 ns before to
-* 1.2 ns after each reference edge. Without it the steps that cross the pump
-* pulses leave 0.15 fC of numerical error in the net charge of a cycle.
-vgrid grid 0 pwl(0 0 4.80n 0 4.84n 1 4.88n 0 4.92n 1 4.96n 0 5.00n 1 5.04n 0 5.08n 1
-+ 5.12n 0 5.16n 1 5.20n 0 5.24n 1 5.28n 0 5.32n 1 5.36n 0 5.40n 1
-+ 5.44n 0 5.48n 1 5.52n 0 5.56n 1 5.60n 0 5.64n 1 5.68n 0 5.72n 1
-+ 5.76n 0 5.80n 1 5.84n 0 5.88n 1 5.92n 0 5.96n 1 6.00n 0 6.04n 1
-+ 6.08n 0 6.12n 1 6.16n 0 6.20n 1
-+ 20n 0) r=0
-rgrid grid 0 1k
+* Timestep grid, bench only: a breakpoint every 40 ps from 0.2 ns before the
+* earlier of the two edges to 1.2 ns after the later one, in sources of four
+* corners each that the control block places for each run's skew. Without it
+* the steps that cross the pump pulses scatter the net charge of a cycle by
+* about 0.2 fC.
+vgrid0   grid0   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid0   grid0   0 1k
+vgrid1   grid1   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid1   grid1   0 1k
+vgrid2   grid2   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid2   grid2   0 1k
+vgrid3   grid3   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid3   grid3   0 1k
+vgrid4   grid4   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid4   grid4   0 1k
+vgrid5   grid5   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid5   grid5   0 1k
+vgrid6   grid6   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid6   grid6   0 1k
+vgrid7   grid7   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid7   grid7   0 1k
+vgrid8   grid8   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid8   grid8   0 1k
+vgrid9   grid9   0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid9   grid9   0 1k
+vgrid10  grid10  0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid10  grid10  0 1k
+vgrid11  grid11  0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid11  grid11  0 1k
+vgrid12  grid12  0 pulse(0 1 1 40p 40p 40p 20n)
+rgrid12  grid12  0 1k
 * reference and divider output, 100 ps edges through 100 ohm
-vref       ref_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+vref       ref_source 0 pulse(0 {vdd} 11n 100p 100p 9.9n 20n)
 rref       ref_source ref 100
-vfeedback  feedback_source 0 pulse(0 {vdd} {5n+skew} 100p 100p {period/2-100p} {period})
+vfeedback  feedback_source 0 pulse(0 {vdd} 11n 100p 100p 9.9n 20n)
 rfeedback  feedback_source feedback 100
 
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* For each N a run at zero skew measures the net charge of one cycle, and a
-* second run moves the feedback edge by the static phase offset that cancels
-* it, as the loop holds it in lock. Each run settles for one cycle from the
-* first edge and records the next, from the middle of one reference cycle to
-* the middle of the next.
+* Each run starts from the operating point, lets the ring start for 10 ns and
+* records one reference cycle, from 1 ns before the edge at 11 ns to 30 ns.
+* A cycle is balanced when its net charge is within 5% of the uncompensated
+* charge or 0.05 fC, whichever is larger; the phase of the free-running ring
+* at the reference edge alone scatters a cycle's charge by about 0.015 fC rms.
+* The first balanced run of each N is its record, since a balanced pulse
+* before it would leave almost nothing in its cycle.
+*
+* The skew comes from the pump itself. N = 10 starts at zero skew and then
+* tries 60 ps toward balance, about the offset at typical, and the secant of
+* the two runs gives the pump current. Later corrections take the secant of
+* the last two runs at the same N, or else the last current found, scaled by
+* N. Each later N starts from the previous N's skew.
+*
+* The grid holds the steps across the pulses, so the truncation error
+* estimate elsewhere, set mostly by the running ring, is allowed twice the
+* default overestimate. At tt this moved the worst figure by 0.1 dB and the
+* others by at most 1.1 dB, within the 1 to 2 dB that single cycles scatter
+* with the ring's phase, and cut a quarter of the CPU time.
+.options trtol=14
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-let offset = 0
+
+* settings
+let share = 0.05
+let least_charge = 0.05e-15
+let probe = 60p
+let most_runs = 5
+let widest_skew = 0.6n
+let edge = 11n
+let grid_sources = 13
+let grid_tile = 160p
+
+* carried from one N to the next
+let skew = 0
+let current = 0
+let rated = 1
+
 foreach n 10 11 12 13 14 15 16 17 18
-  alterparam ratio = $n
-  alterparam skew = 0
-  reset
-  tran 10p 46n 0 200p
-  let running = integ(i(vmeter))
-  meas tran charge_start find running at=25n
-  meas tran charge_stop find running at=45n
-  let offset = (charge_start - charge_stop) / ($n * 0.9e-6)
-  alterparam skew = $&offset
-  reset
-  tran 10p 46n 0 200p
-  meas tran window_flag find v(in_window) at=44n
-  wrdata spur_n{$n}.dat v(vctrl) i(vmeter) v(vdd)
-  echo "skew_n$n = $&offset"
-  echo "in_window_n$n = $&window_flag"
+  let ratio = $n
+
+  * ratio bits and filter setting
+  let level = supply*(ratio - 2*floor(ratio/2))
+  alter vratio0 dc = $&level
+  let level = supply*(floor(ratio/2) - 2*floor(ratio/4))
+  alter vratio1 dc = $&level
+  let level = supply*(floor(ratio/4) - 2*floor(ratio/8))
+  alter vratio2 dc = $&level
+  let level = supply*(floor(ratio/8) - 2*floor(ratio/16))
+  alter vratio3 dc = $&level
+  let level = supply*floor(ratio/16)
+  alter vratio4 dc = $&level
+  let level = supply*(((ratio ge 12) & (ratio lt 14)) | (ratio ge 16))
+  alter vselect0 dc = $&level
+  let level = supply*(ratio ge 14)
+  alter vselect1 dc = $&level
+
+  let runs = 0
+  let recorded = 0
+  while recorded eq 0
+    if runs ge most_runs
+      echo "unbalanced_n$n = $&charge"
+      break
+    end
+    if abs(skew) gt widest_skew
+      echo "skew_beyond_range_n$n = $&skew"
+      break
+    end
+
+    * feedback edge and timestep grid
+    let delay = edge + skew
+    alter @vfeedback[pulse] = [ 0 $&supply $&delay 100p 100p 9.9n 20n ]
+    let grid_start = edge - 0.2n
+    if skew lt 0
+      let grid_start = grid_start + skew
+    end
+    let grid_span = 1.4n + abs(skew)
+    let k = 0
+    while k lt grid_sources
+      let corner = grid_start + k*grid_tile
+      if k*grid_tile ge grid_span
+        let corner = 1
+      end
+      set index = $&k
+      alter @vgrid{$index}[pulse] = [ 0 1 $&corner 40p 40p 40p 20n ]
+      let k = k + 1
+    end
+
+    * one run; its figures go back to the constant plot, which holds the
+    * loop's state from one transient to the next
+    tran 10p 30n 0 200p
+    let running = integ(i(vmeter))
+    meas tran charge_start find running at=10n
+    let charge = running[length(running)-1] - charge_start
+    wrdata spur_n{$n}.dat v(vctrl) i(vmeter) v(vdd)
+    set charge_value = "$&charge"
+    setplot const
+    let charge = $charge_value
+    let runs = runs + 1
+    echo "run_n$n skew $&skew charge $&charge"
+
+    * secant of the last two runs at this N
+    if runs ge 2
+      let rise = charge - charge_last
+      let step = skew - skew_last
+      if (abs(rise) gt least_charge) & (abs(step) gt 1p)
+        if rise/step gt 0
+          let current = rise/step
+          let rated = ratio
+        end
+      end
+    end
+    let present = current*ratio/rated
+    let uncompensated = charge - present*skew
+    let bound = share*abs(uncompensated)
+    if bound lt least_charge
+      let bound = least_charge
+    end
+
+    if abs(charge) le bound
+      echo "skew_n$n = $&skew"
+      echo "current_n$n = $&present"
+      echo "runs_n$n = $&runs"
+      let recorded = 1
+    else
+      let skew_last = skew
+      let charge_last = charge
+      if present gt 0
+        let skew = skew - charge/present
+      else
+        if charge gt 0
+          let skew = skew - probe
+        else
+          let skew = skew + probe
+        end
+      end
+    end
+  end
 end
 .endc
 .end

@@ -50,13 +50,15 @@ rcontrol control_source vctrl 1k
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* At most 20 ps a step: 50 steps a cycle up to 1 GHz.
+* At most 30 ps a step, 37 steps a cycle at 900 MHz. The gain is a difference
+* of frequencies: against 20 ps steps it moved by less than 0.6% at tt, and
+* the band and control voltage chosen for each N not at all.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 20p 320n 0 20p
+tran 30p 320n 0 30p
 wrdata spur_gain.dat v(osc) v(vctrl) v(vdd)
 .endc
 .end

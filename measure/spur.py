@@ -16,8 +16,13 @@ BAND_SETTLE = 6e-9
 BAND_MARGIN = 1e-9
 LEAST_CYCLES = 10
 WINDOW = (0.57, 0.71)
-RECORD = (25e-9, 45e-9)
+RECORD = (10e-9, 30e-9)
 SAMPLES = 4000
+END_SPAN = 1e-9
+
+# balance of the recorded cycle, as the deck holds it
+SHARE = 0.05
+LEAST_CHARGE = 0.05e-15
 
 
 # Narrowband FM: each sideband is half the peak phase deviation
@@ -41,31 +46,42 @@ def columns(data, names):
             raise waves.MeasureError(f"no column {name}")
 
 
+def whole_cycles(start, stop, reference=REFERENCE):
+    cycles = (stop - start) * reference
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise waves.MeasureError(f"{cycles:g} reference cycles in the record, not a whole number")
+    return int(round(cycles))
+
+
 # Uniform resampling over whole reference cycles
 def resample(time, value, start, stop):
-    if time[0] > start or time[-1] < stop:
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise waves.MeasureError(f"data spans {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
     grid = np.linspace(start, stop, SAMPLES, endpoint=False)
     return grid, np.interp(grid, time, value)
 
 
-# Complex amplitude of the reference fundamental, fitted with a linear drift
+# Complex amplitude of the reference fundamental over whole cycles, less the
+# straight line between the record's ends. A line fitted by least squares
+# takes part of the pump pulse's harmonics with it and reads several dB low;
+# the line through the ends leaves any periodic ripple whole. Each end level
+# is the mean over the nanosecond before it, about one ring period, so that
+# the ring's kick on VCTRL does not tilt the line.
 def fundamental(time, value, start, stop, reference=REFERENCE):
-    cycles = (stop - start) * reference
-    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
-        raise waves.MeasureError(f"{cycles:g} reference cycles in the record, not a whole number")
+    whole_cycles(start, stop, reference)
     grid, sampled = resample(time, value, start, stop)
-    angle = 2 * np.pi * reference * grid
-    basis = np.column_stack([np.ones_like(grid), (grid - start) * reference, np.cos(angle), np.sin(angle)])
-    (_, _, cosine, sine), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
-    return cosine - 1j * sine
+    if time[0] > start - END_SPAN:
+        raise waves.MeasureError(f"data start at {time[0]:g} s, after {start - END_SPAN:g} s")
+    first, last = (np.mean(np.interp(np.linspace(end - END_SPAN, end, 101), time, value)) for end in (start, stop))
+    line = first + (last - first) * (grid - start) / (stop - start)
+    return 2 * np.mean((sampled - line) * np.exp(-2j * np.pi * reference * grid))
 
 
 # Net charge and the largest within-cycle excursion of the running charge
 def charge(time, current, start, stop, reference=REFERENCE):
+    cycles = whole_cycles(start, stop, reference)
     running = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
     grid, sampled = resample(time, running, start, stop)
-    cycles = int(round((stop - start) * reference))
     excursions = []
     for part in np.array_split(np.arange(len(grid)), cycles):
         piece = sampled[part]
@@ -75,12 +91,26 @@ def charge(time, current, start, stop, reference=REFERENCE):
     return net / cycles, max(excursions)
 
 
-# Ripple phasor and charges of one pump run
-def pump_run(data, record=RECORD):
+# Largest net charge a balanced cycle may keep
+def balance_bound(uncompensated):
+    return max(SHARE * abs(uncompensated), LEAST_CHARGE)
+
+
+# Ripple phasor and charges of one pump run, with its balance checked. The
+# uncompensated charge is the run's own less what the skew added through the
+# pump current.
+def pump_run(data, skew, current, record=RECORD):
     columns(data, ("v(vctrl)", "i(vmeter)"))
+    if not current >= 0:
+        raise waves.MeasureError(f"pump current {current:g} A is not positive")
     phasor = fundamental(data["time"], data["v(vctrl)"], *record)
     net, excursion = charge(data["time"], data["i(vmeter)"], *record)
-    return phasor, net, excursion
+    uncompensated = net - current * skew
+    bound = balance_bound(uncompensated)
+    if abs(net) > bound:
+        raise waves.MeasureError(f"net charge {net * 1e15:.4f} fC a cycle, beyond the {bound * 1e15:.4f} fC "
+                                 f"of a balanced cycle ({uncompensated * 1e15:.4f} fC uncompensated)")
+    return phasor, net, excursion, uncompensated
 
 
 # Ring frequency against VCTRL, one quadratic a band
@@ -131,10 +161,16 @@ def gain_at(curves, supply, target, window=WINDOW):
 def figures(folder):
     folder = pathlib.Path(folder)
     curves, supply = band_curves(waves.read_wrdata(folder / "spur_gain.dat"))
-    logged = waves.read_figures(folder / "spur.log", [f"skew_n{ratio}" for ratio in RATIOS])
+    names = [f"{name}_n{ratio}" for ratio in RATIOS for name in ("skew", "current", "runs")]
+    logged = waves.read_figures(folder / "spur.log", names)
     result, spurs = {}, {}
     for ratio in RATIOS:
-        phasor, net, excursion = pump_run(waves.read_wrdata(folder / f"spur_n{ratio}.dat"))
+        data = waves.read_wrdata(folder / f"spur_n{ratio}.dat")
+        skew, current = logged[f"skew_n{ratio}"], logged[f"current_n{ratio}"]
+        try:
+            phasor, net, excursion, uncompensated = pump_run(data, skew, current)
+        except waves.MeasureError as error:
+            raise waves.MeasureError(f"N = {ratio}: {error}") from None
         ripple = abs(phasor)
         band, control, gain = gain_at(curves, supply, ratio * REFERENCE)
         spurs[ratio] = sideband_dbc(gain, ripple)
@@ -142,7 +178,10 @@ def figures(folder):
         result[f"ripple_n{ratio}_uv"] = ripple * 1e6
         result[f"charge_n{ratio}_fc"] = excursion * 1e15
         result[f"net_charge_n{ratio}_fc"] = net * 1e15
-        result[f"offset_n{ratio}_ps"] = logged[f"skew_n{ratio}"] * 1e12
+        result[f"uncompensated_n{ratio}_fc"] = uncompensated * 1e15
+        result[f"offset_n{ratio}_ps"] = skew * 1e12
+        result[f"pump_current_n{ratio}_ua"] = current * 1e6
+        result[f"runs_n{ratio}"] = logged[f"runs_n{ratio}"]
         result[f"kvco_n{ratio}_mhz_per_v"] = gain / 1e6
         result[f"band_n{ratio}"] = band
         result[f"vctrl_n{ratio}_v"] = control
@@ -150,6 +189,7 @@ def figures(folder):
     result["spur_dbc"] = value
     result["worst_n"] = ratio
     result["charge_fc"] = max(result[f"charge_n{ratio}_fc"] for ratio in RATIOS)
+    result["runs"] = sum(logged[f"runs_n{ratio}"] for ratio in RATIOS)
     return result
 
 
