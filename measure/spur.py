@@ -161,8 +161,13 @@ def gain_at(curves, supply, target, window=WINDOW):
 def figures(folder):
     folder = pathlib.Path(folder)
     curves, supply = band_curves(waves.read_wrdata(folder / "spur_gain.dat"))
+    log = folder / "spur.log"
+    if log.is_file():
+        for line in log.read_text().splitlines():
+            if line.startswith(("unbalanced_n", "skew_beyond_range_n")):
+                raise waves.MeasureError(f"the deck gave up balancing: {line.strip()}")
     names = [f"{name}_n{ratio}" for ratio in RATIOS for name in ("skew", "current", "runs")]
-    logged = waves.read_figures(folder / "spur.log", names)
+    logged = waves.read_figures(log, names)
     result, spurs = {}, {}
     for ratio in RATIOS:
         data = waves.read_wrdata(folder / f"spur_n{ratio}.dat")

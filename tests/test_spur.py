@@ -185,6 +185,14 @@ def test_whole_folder_with_an_unbalanced_run_fails(tmp_path):
     assert spur.main(["spur", str(tmp_path)]) == 1
 
 
+def test_deck_that_gave_up_balancing_fails(tmp_path):
+    run_folder(tmp_path, {ratio: 50e-6 for ratio in spur.RATIOS})
+    log = tmp_path / "spur.log"
+    log.write_text(log.read_text() + "unbalanced_n16 = 1.2e-16\n")
+    with pytest.raises(waves.MeasureError, match="unbalanced_n16"):
+        spur.figures(tmp_path)
+
+
 def test_missing_folder_fails(tmp_path):
     assert spur.main(["spur", str(tmp_path / "none")]) == 1
 
