@@ -133,9 +133,9 @@ rfeedback  feedback_source feedback 100
 *
 * The skew comes from the pump itself. N = 10 starts at zero skew and then
 * tries 60 ps toward balance, about the offset at typical, and the secant of
-* the two runs gives the pump current. Later corrections take the secant of
-* the last two runs at the same N, or else the last current found, scaled by
-* N. Each later N starts from the previous N's skew.
+* the two runs gives the pump current. Later corrections take the last
+* current found, scaled by N; a secant over more than 40 ps replaces it. Each
+* later N starts from the previous N's skew.
 *
 * The grid holds the steps across the pulses, so the truncation error
 * estimate elsewhere, set mostly by the running ring, is allowed twice the
@@ -153,6 +153,7 @@ option method=trap
 let share = 0.05
 let least_charge = 0.05e-15
 let probe = 60p
+let least_secant_step = 40p
 let most_runs = 5
 let widest_skew = 0.6n
 let edge = 11n
@@ -227,11 +228,12 @@ foreach n 10 11 12 13 14 15 16 17 18
     let runs = runs + 1
     echo "run_n$n skew $&skew charge $&charge"
 
-    * secant of the last two runs at this N
+    * secant of the last two runs at this N, over a step wide enough that the
+    * ring's few hundredths of a fC do not spoil it
     if runs ge 2
       let rise = charge - charge_last
       let step = skew - skew_last
-      if (abs(rise) gt least_charge) & (abs(step) gt 1p)
+      if (abs(rise) gt least_charge) & (abs(step) gt least_secant_step)
         if rise/step gt 0
           let current = rise/step
           let rated = ratio
