@@ -129,7 +129,9 @@ rfeedback  feedback_source feedback 100
 * charge or 0.05 fC, whichever is larger; the phase of the free-running ring
 * at the reference edge alone scatters a cycle's charge by about 0.015 fC rms.
 * The first balanced run of each N is its record, since a balanced pulse
-* before it would leave almost nothing in its cycle.
+* before it would leave almost nothing in its cycle. The recorded cycle also
+* takes a few hundredths of a fC from the ring's start-up, which the skew then
+* balances: cycles that follow in a longer run sit 0.05 to 0.1 fC off balance.
 *
 * The skew comes from the pump itself. N = 10 starts at zero skew and then
 * tries 60 ps toward balance, about the offset at typical, and the secant of
