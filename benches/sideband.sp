@@ -31,8 +31,10 @@ xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 * Starts each run from a defined ring edge
 .ic v(xvco.xring.ring_a)=0
 
-* Second buffer from clean VREG-level inputs, for its own delay sensitivity
-xclean_buffer clean_osc clean_osc_b clean_vreg enable clk_clean clean_div vdd 0 output_buffer
+* Second buffer from clean VREG-level inputs, for its own delay sensitivity.
+* Its enable is a net of its own, as from a separate logic output: on the
+* IP's enable it would load that net and reach the measured path.
+xclean_buffer clean_osc clean_osc_b clean_vreg clean_enable clk_clean clean_div vdd 0 output_buffer
 cclean_fabric  clk_clean 0 200f
 cclean_divider clean_div 0 10f
 
@@ -83,6 +85,7 @@ vclean      clean_source 0 pulse(0 1.15 0 30p 30p 525.6p 1.1111n)
 rclean      clean_source clean_osc 100
 vclean_b    clean_b_source 0 pulse(1.15 0 0 30p 30p 525.6p 1.1111n)
 rclean_b    clean_b_source clean_osc_b 100
+rclean_enable vdd clean_enable 1k
 
 *------------------------------------------------------------------------------
 * Analysis
