@@ -67,12 +67,12 @@ C {devices/lab_pin.sym} 1180 240 0 0 {name=l34 lab=osc_buffered}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l35 lab=shifter_foot}
 C {devices/lab_pin.sym} 1220 240 0 1 {name=l36 lab=vss}
 T {slow enough to track the pull-down path} 1240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=ML2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=ML2 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 210 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l38 lab=osc_buffered}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l39 lab=pull_up}
 C {devices/lab_pin.sym} 1620 240 0 1 {name=l40 lab=vdd}
-T {nearly off with osc_buffered high, so ML1 wins} 1640 280 0 0 0.2 0.2 {}
+T {nearly off with osc_buffered high, so ML1 wins; returns MD2's gate to vdd within half a period} 1640 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=ME3 L=0.15 W=10.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l41 lab=shifter_foot}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l42 lab=enable}
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 780 480 0 0 {name=l50 lab=pull_down}
 C {devices/lab_pin.sym} 820 510 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 480 0 1 {name=l52 lab=vss}
 T {vreg gate drive, fall delay rises with vdd} 840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MD2 L=0.15 W=20.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MD2 L=0.15 W=40.0 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l54 lab=pull_up}
 C {devices/lab_pin.sym} 1220 510 0 1 {name=l55 lab=clk_out}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l56 lab=vdd}
-T {rise delay falls with vdd and offsets the pull-down} 1240 520 0 0 0.2 0.2 {}
+T {wide, so its rise, earlier at higher vdd, is short enough for the shifter to offset} 1240 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l57 lab=clk_out}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l58 lab=enable_b}
@@ -167,6 +167,7 @@ C {devices/capa.sym} 400 1440 0 0 {name=cw8 m=1 value=5f}
 C {devices/lab_pin.sym} 400 1410 0 0 {name=l97 lab=clk_div}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l98 lab=vss}
 T {wire load, estimated} 440 1480 0 0 0.2 0.2 {}
-T {Both clk_out edges pass three vreg inverters and one vreg-gated NMOS (ML1 into pull_up, MD1 into clk_out), so they slow together at low vreg; clk_out keeps a duty cycle of 46 to 57% from vreg = 0.77 to 1.46 V at every corner.} 0 1680 0 0 0.2 0.2 {}
-T {The level shifter is ratioed: ML2 sees osc_buffered on its gate, so it is nearly off while ML1 pulls down, and no latch has to be overpowered at 0.8 V gate drive. Enable acts only on the vdd side (ME3, ML5, MD3), because a vreg-domain gate lacks drive at ss, 1.71 V and -40 C.} 0 1760 0 0 0.2 0.2 {}
-T {The divider branch is a ratioed level shifter driven by osc_b alone, with no vreg-domain gate in front of it, so clk_div keeps toggling down to vreg = 0.7 V at ss, 1.71 V and -40 C, below the lowest precharge tap.} 0 1840 0 0 0.2 0.2 {}
+T {Both clk_out edges pass three vreg inverters and one vreg-gated NMOS (ML1 into pull_up, MD1 into clk_out), so they slow together at low vreg; clk_out keeps a duty cycle of 48 to 52% at the lowest precharge tap and 48 to 54% at 900 MHz.} 0 1680 0 0 0.2 0.2 {}
+T {The rise of clk_out is the shifter's fight (ML1 against ML2, later at higher vdd) followed by MD2's rise (earlier at higher vdd). MD2 is wide so that its share stays short and the two nearly cancel, also at ss, 1.71 V and -40 C, where the standard PMOS has little overdrive.} 0 1760 0 0 0.2 0.2 {}
+T {The level shifter is ratioed: ML2 sees osc_buffered on its gate, so it is nearly off while ML1 pulls down, and no latch has to be overpowered at 0.8 V gate drive. Enable acts only on the vdd side (ME3, ML5, MD3), because a vreg-domain gate lacks drive at ss, 1.71 V and -40 C.} 0 1840 0 0 0.2 0.2 {}
+T {The divider branch is a ratioed level shifter driven by osc_b alone, with no vreg-domain gate in front of it, so clk_div keeps toggling down to vreg = 0.7 V at ss, 1.71 V and -40 C, below the lowest precharge tap.} 0 1920 0 0 0.2 0.2 {}
