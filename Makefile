@@ -81,3 +81,9 @@ plots: setup netlist
 	  signoff sim $(CONFIG) model --corner $$corner --out build/plots/$$corner || echo "model bench at $$corner: a row missed or the run failed"; \
 	done
 	$(PYTHON) tools/model_plots.py --out doc/plots $(MODEL_RUNS)
+
+# Lock transient plot of doc/plots from a loop bench run at tt
+LOOP_RUN ?= build/signoff/didfabricpll.sim.loop/spec/loop/tt
+.PHONY: loop-plot
+loop-plot: setup
+	$(PYTHON) tools/loop_plot.py --out doc/plots $(LOOP_RUN)

@@ -81,7 +81,9 @@ spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 * voltage follows from f ~ VCTRL^S between the probes; one more probe there,
 * with precharge off and the preset switch on, refines it the same way. A
 * 70 ns run at the preset times the preset frequency and the divider's
-* first edge; the reference then starts 1 ns ahead of that edge.
+* first edge; the reference then starts 1 ns ahead of that edge. The closed
+* run lasts 1.8 us: at ss_hot the phase error falls under 100 ps only after
+* 1.2 us, and lock asks 16 cycles more.
 .control
 set num_threads=1
 option method=trap
@@ -204,7 +206,7 @@ let reference_delay = divider_start - 1n - 50p
 let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
-tran 20p 1.2u 0 20p
+tran 20p 1.8u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)

@@ -18,8 +18,9 @@ expected to be a few tens of ps. The lock time counts from the first
 reference edge; phase_error_ps is the mean of the last LEAST_CYCLES errors,
 and a cycle with no feedback edge within half a period counts as a period.
 The initial errors (phase at the first reference edge, frequency of the
-preset against TARGET_HZ) and every cycle's phase error go to PHASES, for the
-comparison with the loop model.
+preset against TARGET_HZ), the times of the first reference edge and of the
+end of the run (from the ring's start at t = 0), and every cycle's phase
+error go to PHASES, for the comparison with the loop model.
 """
 import pathlib
 import sys
@@ -129,10 +130,46 @@ def judge(data):
 def write_phases(path, found, figures):
     lines = [f"# {name} = {figures[name]:.6g}" for name in
              ("phase_error_initial_ps", "frequency_error_initial_pct", "vctrl_preset_v", "vctrl_v")]
+    lines.append(f"# reference_start_ns = {found['reference_edges'][0] * 1e9:.6f}")
+    lines.append(f"# run_stop_ns = {found['data']['time'][-1] * 1e9:.6f}")
     lines.append("cycle reference_edge_s phase_error_s vctrl_v")
     for cycle, (edge, error, vctrl) in enumerate(zip(found["reference_edges"], found["errors"], found["vctrl"])):
         lines.append(f"{cycle} {edge:.6e} {error:.6e} {vctrl:.6f}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_phases(path):
+    """Initial figures and the per-cycle table of a PHASES file: cycle, time
+    from the first reference edge, phase error and VCTRL."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    notes = {}
+    for line in lines:
+        if line.startswith("# "):
+            name, _, value = line[2:].partition(" = ")
+            try:
+                notes[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed line '{line}'") from None
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if not rows or rows[0].split() != ["cycle", "reference_edge_s", "phase_error_s", "vctrl_v"]:
+        raise MeasureError(f"{path}: no column names")
+    try:
+        table = np.array([[float(value) for value in row.split()] for row in rows[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of four columns")
+    if np.any(table[:, 0] != np.arange(len(table))) or np.any(np.diff(table[:, 1]) <= 0):
+        raise MeasureError(f"{path}: cycles are not in order")
+    missing = [name for name in ("phase_error_initial_ps", "frequency_error_initial_pct", "reference_start_ns",
+                                 "run_stop_ns") if name not in notes]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return {"notes": notes, "time_s": table[:, 1] - table[0, 1], "phase_error_s": table[:, 2],
+            "vctrl_v": table[:, 3]}
 
 
 def measure(folder):
@@ -143,6 +180,7 @@ def measure(folder):
     data = read_wrdata(folder / DATA)
     figures = {**settings, **judge(data)}
     figures["frequency_error_initial_pct"] = (settings["preset_frequency_mhz"] * 1e6 / TARGET_HZ - 1) * 100
+
     write_phases(folder / PHASES, cycles(data), figures)
     return figures
 

@@ -1,13 +1,16 @@
 #------------------------------------------------------------------------------
 # bench.py  block figures at the corner, then the loop model
 #------------------------------------------------------------------------------
-"""Model bench: python3 -m model.bench model
+"""Model and loop benches: python3 -m model.bench model | loop
 
-Runs the block decks of benches/model in $SIGNOFF_DIR, one ngspice at a
-time, fills a model.parameters.Corner from them and runs the phase-domain
-model on it. Every figure prints as 'name = number' when it is measured, so a
-run that fails part way still shows what it had. Any failed simulation,
-measure or model step ends the run with exit status 1.
+model runs the block decks of benches/model in $SIGNOFF_DIR, one ngspice at
+a time, fills a model.parameters.Corner from them and runs the phase-domain
+model on it. loop runs the whole transistor loop (benches/loop.sp, judged by
+measure.loop), then the block decks that the model of its phase step needs
+at the loop's band, and compares the model's phase error per reference cycle
+with the transistors'. Every figure prints as 'name = number' when it is
+measured, so a run that fails part way still shows what it had. Any failed
+simulation, measure or model step ends the run with exit status 1.
 """
 import os
 
@@ -24,14 +27,19 @@ import sys
 
 import numpy as np
 
+from measure import loop as loop_figures
+from measure import loop_blocks as step_blocks
 from measure import model_blocks as blocks
 from measure import model_noise as ring
 from measure.waves import MeasureError, crossings, read_figures, read_wrdata
-from model import loop, noise, relock, sideband
-from model.parameters import Corner, NoiseSource
+from model import cycles, loop, noise, relock, sideband
+from model.parameters import Corner, LoopBlocks, NoiseSource
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
+LOOP_DECKS = ROOT / "benches"
+MODES = ("model", "loop")
+DRIFT_SHOWN_S = (20e-9, 100e-9, 500e-9)
 
 REFERENCE_HZ = 50e6
 CARRIER_HZ = 900e6
@@ -108,8 +116,8 @@ class Bench:
         self.cpu = {}
         self.point = {}
 
-    def deck(self, name):
-        self.cpu[name] = run_deck(self.folder, name, small_signal=name in SMALL_SIGNAL_DECKS)
+    def deck(self, name, decks=DECKS):
+        self.cpu[name] = run_deck(self.folder, name, decks=decks, small_signal=name in SMALL_SIGNAL_DECKS)
 
     def show(self, name, value):
         value = float(value)
@@ -438,22 +446,199 @@ def run_model(bench, corner):
          for vctrl, frequency in zip(band.vctrl_v, band.frequency_hz)]))
 
 
+#------------------------------------------------------------------------------
+# Loop bench: whole transistor loop, then the model of its phase step
+#------------------------------------------------------------------------------
+def run_transistor_loop(bench):
+    """benches/loop.sp and its figures, printed as measure.loop gives them."""
+    bench.deck("loop", decks=LOOP_DECKS)
+    figures = loop_figures.measure(bench.folder)
+    for name, value in figures.items():
+        bench.show(name, value)
+    if figures["band_found"] != 1:
+        raise BenchError("the loop deck found no band that holds 900 MHz in the window")
+    return figures
+
+
+def measure_step_blocks(bench, band_number, run_stop_s):
+    """Block decks at the loop's band and N = 18: the LoopBlocks of the corner.
+
+    The ISF, ring noise, output buffer, ladder, wake and the other bands of
+    the model bench bear on no figure of a phase step, so they are not run.
+    The ring's drift after its start is followed to run_stop_s, the end of
+    the loop bench's run.
+    """
+    show = bench.show
+    ratio = CARRIER_RATIO
+
+    # tuning curve of the loop's band, lock point on it
+    bench.set_point(band=band_number, ring_period=1 / CARRIER_HZ)
+    bench.deck("band")
+    dwells = bench.log_figures("band", [f"band_dwell{level + 1}" for level in range(step_blocks.BAND_LEVELS)])
+    data = bench.data("band.dat")
+    band, vreg, ends = step_blocks.band_levels(band_number, data, [dwells[f"band_dwell{level + 1}"]
+                                                                  for level in range(step_blocks.BAND_LEVELS)])
+    for level in range(step_blocks.BAND_LEVELS):
+        show(f"band_vctrl{level + 1}_v", band.vctrl_v[level])
+        show(f"band_f{level + 1}_mhz", band.frequency_hz[level] / 1e6)
+        show(f"band_vreg{level + 1}_v", vreg[level])
+    tuning = loop.Tuning(band)
+    if not band.frequency_hz[0] <= CARRIER_HZ <= band.frequency_hz[-1]:
+        raise BenchError(f"band {band_number} does not hold {CARRIER_HZ / 1e6:g} MHz between its levels")
+    lock_v = tuning.vctrl(CARRIER_HZ)
+    ring_vreg = float(np.interp(lock_v, band.vctrl_v, vreg))
+    nearest = int(np.argmin(np.abs(band.vctrl_v - lock_v)))
+    osc_edge = ring.output_ramp(data, ends[nearest])
+    show("lock_vctrl_v", lock_v)
+    show("lock_gain_mhz_per_v", float(tuning.gain(lock_v)) / 1e6)
+    show("ring_vreg_v", ring_vreg)
+    show("ring_output_edge_ps", osc_edge * 1e12)
+    bench.set_point(vcontrol=lock_v, ring_vreg=ring_vreg, osc_edge=osc_edge)
+
+    # loop filter of N = 18 with every block on VCTRL
+    bench.deck("filter")
+    setting = blocks.SETTING[ratio]
+    admittance = bench.data(f"filter_admittance{setting}.dat")
+    filter_, error = blocks.fit_filter(admittance["frequency"],
+                                       admittance["lock_real"] + 1j * admittance["lock_imag"])
+    show("filter_lock_r_kohm", filter_.resistance_ohm / 1e3)
+    show("filter_lock_c1_pf", filter_.c1_f * 1e12)
+    show("filter_lock_c2_pf", filter_.c2_f * 1e12)
+    show("filter_fit_error_pct", 100 * error)
+
+    # regulator VCTRL to VREG at the lock point, ring load from two running rings
+    bench.deck("ring_load")
+    load = bench.log_figures("ring_load", ["ring_running_current", "ring_frozen_current"])
+    bench.set_point(load_makeup=load["ring_running_current"] - load["ring_frozen_current"])
+    bench.deck("regulator")
+    control_to_vreg = blocks.response(bench.data("regulator_control.dat"), "control_real", "control_imag")
+    fit = loop.fit_regulator(control_to_vreg)
+    show("regulator_dc_gain", fit.dc_gain)
+    show("regulator_pole_mhz", fit.pole_hz / 1e6)
+    show("regulator_delay_ns", fit.delay_s * 1e9)
+
+    # pump charge per cycle against skew, and its timing
+    bench.deck("charge")
+    skews = list(bench.log_figures("charge", [f"charge_skew{index + 1}"
+                                              for index in range(step_blocks.CHARGE_SKEWS)]).values())
+    data = bench.data("charge.dat")
+    measured, charges = step_blocks.charge_cycles(data, skews)
+    for index, (skew, charge) in enumerate(zip(measured, charges)):
+        show(f"charge_skew{index + 1}_ps", skew * 1e12)
+        show(f"charge{index + 1}_fc", charge * 1e15)
+    gain = step_blocks.pump_gain(measured, charges)
+    timing = step_blocks.pump_timing(data, skews)
+    show("pump_up_ua", gain["up_a"] * 1e6)
+    show("pump_down_ua", gain["down_a"] * 1e6)
+    show("pump_offset_charge_fc", gain["offset_charge_c"] * 1e15)
+    show("pump_charge_residual_fc", gain["residual_c"] * 1e15)
+    show("pump_static_error_ps", -gain["offset_charge_c"] / (gain["up_a"] if gain["offset_charge_c"] < 0
+                                                             else gain["down_a"]) * 1e12)
+    show("pfd_onset_ns", timing["onset_s"] * 1e9)
+    show("pump_overlap_ns", timing["overlap_s"] * 1e9)
+
+    # ring frequency from its start at the lock voltage
+    bench.set_point(drift_stop=run_stop_s)
+    bench.deck("drift")
+    drift_time, drift_hz, preset_drift = step_blocks.ring_drift(bench.data("drift.dat"), CARRIER_HZ, run_stop_s)
+    show("drift_preset_mhz", preset_drift / 1e6)
+    for at in DRIFT_SHOWN_S:
+        show(f"drift_{at * 1e9:.0f}ns_mhz", np.interp(at, drift_time, drift_hz) / 1e6)
+    show("drift_end_mhz", drift_hz[-1] / 1e6)
+
+    # buffer delay and divider latency, with the ring's own edges
+    bench.deck("clock_path")
+    path = blocks.clock_path(bench.data("clock_path.dat"))
+    for name, value in path.items():
+        show(name, value)
+    loop_delay = timing["onset_s"] + (path["buffer_delay_ns"] + path["divider_latency_ns"]) * 1e-9
+    show("loop_delay_ns", loop_delay * 1e9)
+
+    return LoopBlocks(
+        ratio=ratio,
+        reference_hz=REFERENCE_HZ,
+        band=band,
+        filter=filter_,
+        up_a=gain["up_a"],
+        down_a=gain["down_a"],
+        offset_charge_c=gain["offset_charge_c"],
+        overlap_s=timing["overlap_s"],
+        control_to_vreg=control_to_vreg,
+        loop_delay_s=loop_delay,
+        drift_time_s=drift_time,
+        drift_hz=drift_hz,
+        preset_drift_hz=preset_drift,
+    )
+
+
+def compare_step(bench, step, transistors):
+    """The model's phase error per cycle from the loop's initial errors, its gaps to the transistors'."""
+    show = bench.show
+    notes = transistors["notes"]
+    first_error = transistors["phase_error_s"][0]
+    if abs(first_error * 1e12 - notes["phase_error_initial_ps"]) > 0.01:
+        raise BenchError("the phase file's first error is not the loop's initial phase error")
+    frequency_error = notes["frequency_error_initial_pct"] / 100 * step.ratio * step.reference_hz
+    count = len(transistors["phase_error_s"])
+    model = cycles.phase_step(step, count, first_error, frequency_error, notes["reference_start_ns"] * 1e-9)
+    setting, _ = cycles.step_setting(step)
+    show("model_lock_vctrl_v", setting.lock_v)
+    show("model_start_vctrl_v", model.vctrl_v[0])
+    figures = cycles.agreement(model.time_s, model.phase_error_s, transistors["time_s"],
+                               transistors["phase_error_s"])
+    show("settling_threshold_ps", cycles.SETTLE_THRESHOLD_S * 1e12)
+    for part in ("settling", "peak", "overshoot"):
+        unit, scale = ("us", 1e6) if part == "settling" else ("ps", 1e12)
+        for name, key in ((f"{part}_model_{unit}", f"{part}_model_s"),
+                          (f"{part}_transistors_{unit}", f"{part}_reference_s"), (f"{part}_gap_pct", f"{part}_gap_pct")):
+            value = figures[key] * (scale if key.endswith("_s") else 1)
+            if np.isfinite(value):
+                show(name, value)
+    if not np.isfinite(figures["model_error_pct"]):
+        raise BenchError("the model's phase error does not settle under the threshold inside the run")
+    show("model_error_pct", figures["model_error_pct"])
+
+    rows = np.column_stack([np.arange(count), model.time_s, model.phase_error_s, model.vctrl_v,
+                            transistors["time_s"], transistors["phase_error_s"], transistors["vctrl_v"]])
+    bench.write("loop_model.csv", table(
+        [f"bench loop, corner {corner_setting('SIGNOFF_CORNER')}, commit {commit()}",
+         f"band {step.band.number}, N = {step.ratio}; model on block figures of the corner, "
+         "transistors from the whole schematic loop"],
+        ["cycle", "model_time_s", "model_error_s", "model_vctrl_v", "time_s", "error_s", "vctrl_v"], rows))
+    return figures
+
+
+def run_loop(bench):
+    """Whole transistor loop, the step model's block decks, and the comparison."""
+    figures = run_transistor_loop(bench)
+    transistors = loop_figures.read_phases(bench.folder / loop_figures.PHASES)
+    step = measure_step_blocks(bench, int(figures["band"]), transistors["notes"]["run_stop_ns"] * 1e-9)
+    compare_step(bench, step, transistors)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "model":
-        print("usage: python3 -m model.bench model", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MODES:
+        print("usage: python3 -m model.bench model|loop", file=sys.stderr)
         return 2
+    mode = argv[1]
     try:
         folder = pathlib.Path(corner_setting("SIGNOFF_DIR"))
         folder.mkdir(parents=True, exist_ok=True)
-        for variable, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        copies = [("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")]
+        for variable, target in copies:
             source = pathlib.Path(corner_setting(variable))
             if not source.is_file():
                 raise BenchError(f"missing {source}")
             if source.resolve() != (folder / target).resolve():
                 shutil.copy(source, folder / target)
+        if mode == "loop":
+            shutil.copy(ROOT / "spice" / "didfabricpll.spice", folder / "didfabricpll.spice")
         bench = Bench(folder)
-        run_model(bench, measure_corner(bench))
-    except (BenchError, MeasureError, loop.ModelError, KeyError, ValueError) as error:
+        if mode == "model":
+            run_model(bench, measure_corner(bench))
+        else:
+            run_loop(bench)
+    except (BenchError, MeasureError, loop.ModelError, KeyError, ValueError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
     finally:
@@ -462,6 +647,8 @@ def main(argv):
             decks = sum(bench.cpu.values())
             for name, seconds in bench.cpu.items():
                 print(f"cpu_{name}_s = {seconds:.1f}")
+            if mode == "loop":
+                print(f"cpu_blocks_s = {decks - bench.cpu.get('loop', 0.0):.1f}")
             print(f"cpu_s = {decks + own.ru_utime + own.ru_stime:.1f}")
     return 0
 

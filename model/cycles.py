@@ -30,7 +30,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import linalg
 
-from model.loop import ModelError, impulse_response
+from model.loop import ModelError, Setting, Tuning, finite, fit_regulator, impulse_response
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(8)
 PIECES_PER_PERIOD = 8
@@ -96,22 +96,52 @@ class _Network:
         return states[..., 1] if self.follows else states[..., 2]
 
 
+class Drift:
+    """Extra clk_out frequency against time, linear between its points and
+    held beyond them; time is from reference edge 0."""
+
+    def __init__(self, time_s, delta_hz):
+        time = finite("drift time", time_s)
+        delta = finite("drift frequency", delta_hz)
+        if time.shape != delta.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+            raise ModelError("a drift needs at least two points at rising times, one frequency for each")
+        self.time, self.delta = time, delta
+        self.slope = np.diff(delta) / np.diff(time)
+        self.cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (delta[1:] + delta[:-1]) * np.diff(time))])
+
+    def frequency(self, time):
+        return np.interp(time, self.time, self.delta)
+
+    def integral(self, time):
+        """∫ Δf dt from the first point to time, in cycles."""
+        time = np.asarray(time, dtype=float)
+        index = np.clip(np.searchsorted(self.time, time) - 1, 0, len(self.slope) - 1)
+        offset = time - self.time[index]
+        inside = self.cumulative[index] + self.delta[index] * offset + 0.5 * self.slope[index] * offset ** 2
+        before = self.delta[0] * (time - self.time[0])
+        after = self.cumulative[-1] + self.delta[-1] * (time - self.time[-1])
+        return np.where(time < self.time[0], before, np.where(time > self.time[-1], after, inside))
+
+
 class _Oscillator:
     """Phase of clk_out in cycles over a piece of constant pump current."""
 
-    def __init__(self, loop):
+    def __init__(self, loop, drift=None):
         self.network = _Network(loop)
         self.tuning = loop.tuning
         self.piece = loop.period_s / PIECES_PER_PERIOD
+        self.drift = drift
 
-    def frequency(self, states):
+    def frequency(self, states, time=None):
         frequency = self.tuning.frequency(self.network.regulated(states))
+        if self.drift is not None and time is not None:
+            frequency = frequency + self.drift.frequency(time)
         if np.any(frequency <= 0):
             raise ModelError("VCTRL left the tuning curve: clk_out frequency reached zero")
         return frequency
 
-    def advance(self, start, current, step):
-        """Cycles of clk_out phase gained over step seconds."""
+    def advance(self, start, current, step, time=0.0):
+        """Cycles of clk_out phase gained over step seconds from time."""
         if step <= 0:
             return 0.0
         count = max(1, math.ceil(step / self.piece))
@@ -119,15 +149,18 @@ class _Oscillator:
         half = step / count / 2
         times = (edges[:-1, None] + half * (NODES[None, :] + 1)).ravel()
         weights = np.tile(WEIGHTS * half, count)
-        return float(weights @ self.frequency(self.network.states(start, current, times)))
+        gained = float(weights @ self.frequency(self.network.states(start, current, times)))
+        if self.drift is not None:
+            gained += float(self.drift.integral(time + step) - self.drift.integral(time))
+        return gained
 
-    def crossing(self, start, current, phase, target, span):
+    def crossing(self, start, current, phase, target, span, time=0.0):
         """Time within span at which the phase reaches target, by Newton steps on the exact integral."""
-        step = (target - phase) / float(self.frequency(start[None, :])[0])
+        step = (target - phase) / float(self.frequency(start[None, :], time)[0])
         step = min(max(step, 0.0), span)
         for _ in range(50):
-            gained = self.advance(start, current, step)
-            rate = float(self.frequency(self.network.states(start, current, [step]))[0])
+            gained = self.advance(start, current, step, time)
+            rate = float(self.frequency(self.network.states(start, current, [step]), time + step)[0])
             correction = (target - phase - gained) / rate
             step = min(max(step + correction, 0.0), span)
             if abs(correction) < 1e-18:
@@ -156,29 +189,42 @@ def edge_error(phase_error_s, period_s):
     return error - period_s * np.ceil(error / period_s - 0.5)
 
 
-def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=None, reset_s=0.0, stop_inside=None):
+def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=None, reset_s=0.0, stop_inside=None,
+             overlap_charge_c=None, drift=None):
     """Phase error per reference cycle from rest at the initial VCTRL (given, or
     from the frequency error, or the lock voltage), with feedback edge 0 where
     the free-running preset would put it, phase_error_s after reference edge 0.
     With stop_inside = (window, count) the run ends early after count
     consecutive cycles whose error, taken to the nearest reference edge
-    (see edge_error), is below window."""
+    (see edge_error), is below window. overlap_charge_c, when given, is the
+    net charge of the reset overlap (the pump's charge at zero skew), spread
+    over reset_s in place of (I_up − I_down)·reset_s. drift, a Drift, adds
+    to the ring's frequency a term that depends on time alone."""
     for name, value in (("initial phase error", phase_error_s), ("reset time", reset_s)):
         if not np.isfinite(value):
             raise ModelError(f"{name} is not finite")
+    if reset_s < 0:
+        raise ModelError("reset time must not be negative")
+    overlap_a = loop.up_a - loop.down_a
+    if overlap_charge_c is not None:
+        if not np.isfinite(overlap_charge_c):
+            raise ModelError("overlap charge is not finite")
+        if not reset_s > 0:
+            raise ModelError("an overlap charge needs a reset time to spread it over")
+        overlap_a = overlap_charge_c / reset_s
     start_v = initial_vctrl(loop, frequency_error_hz, vctrl_v)
     if not np.isfinite(start_v):
         raise ModelError("initial VCTRL is not finite")
     if cycles < 1:
         raise ModelError("at least one cycle must be simulated")
-    oscillator = _Oscillator(loop)
+    oscillator = _Oscillator(loop, drift)
     network = oscillator.network
     period, ratio = loop.period_s, loop.ratio
 
     # at rest, with the phase of the free-running preset
     state = np.full(len(network.b), start_v)
     time = min(0.0, phase_error_s) - period / 4
-    phase = (time - phase_error_s) * float(oscillator.frequency(state[None, :])[0])
+    phase = -oscillator.advance(state, 0.0, phase_error_s - time, time)
     current = 0.0
     up = down = False
     pending = []           # (time, order, current) of the pump after the delay
@@ -197,7 +243,7 @@ def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=N
         if up and down:
             up = down = False
             if reset_s > 0:
-                schedule(now + loop.delay_s, loop.up_a - loop.down_a)
+                schedule(now + loop.delay_s, overlap_a)
                 schedule(now + loop.delay_s + reset_s, 0.0)
             else:
                 schedule(now + loop.delay_s, 0.0)
@@ -214,9 +260,9 @@ def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=N
         next_event = min(next_reference, pending[0][0] if pending else math.inf)
         span = next_event - time
         target = len(feedback_edges) * ratio
-        gained = oscillator.advance(state, current, span)
+        gained = oscillator.advance(state, current, span, time)
         if phase + gained >= target:
-            step = oscillator.crossing(state, current, phase, target, span)
+            step = oscillator.crossing(state, current, phase, target, span, time)
             state = network.states(state, current, [step])[0]
             time, phase = time + step, target
             feedback_edges.append(time)
@@ -236,7 +282,7 @@ def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=N
                 k = len(reference_edges) - 1
                 run = run + 1 if abs(edge_error(feedback_edges[k] - time, period)) < window else 0
             vctrl.append(state[1])
-            frequency.append(float(oscillator.frequency(state[None, :])[0]))
+            frequency.append(float(oscillator.frequency(state[None, :], time)[0]))
             up = True
             detector(time)
     else:
@@ -245,6 +291,38 @@ def simulate(loop, cycles, phase_error_s=0.0, frequency_error_hz=None, vctrl_v=N
     reference_edges = np.array(reference_edges[:cycles])
     return Trajectory(reference_edges, np.array(feedback_edges[:cycles]) - reference_edges,
                       np.array(vctrl[:cycles]), np.array(frequency[:cycles]))
+
+
+def step_setting(blocks):
+    """Setting of the loop bench's N and band from its block figures, and the regulator fit."""
+    fit = fit_regulator(blocks.control_to_vreg)
+    Tuning(blocks.band)
+    finite("offset charge", blocks.offset_charge_c)
+    finite("overlap time", blocks.overlap_s, positive=True)
+    loop = Setting(blocks.ratio, blocks.reference_hz, blocks.up_a, blocks.down_a, blocks.filter, blocks.band,
+                   fit.pole_hz, blocks.loop_delay_s + fit.delay_s)
+    return loop, fit
+
+
+def phase_step(blocks, cycles, phase_error_s, frequency_error_hz, reference_start_s):
+    """The model's answer to the loop bench's start: phase error per reference
+    cycle, with the pump's zero-skew charge delivered while both sides are on
+    and the ring's drift after its start.
+
+    reference_start_s, the first reference edge, counts from the ring's
+    start, as the drift does. The initial frequency error was timed in the
+    loop bench's preset window, where the drift was preset_drift_hz, so the
+    initial VCTRL is where the tuning curve gives the preset frequency less
+    that.
+    """
+    loop, _ = step_setting(blocks)
+    finite("reference start", reference_start_s)
+    finite("initial frequency error", frequency_error_hz)
+    finite("preset drift", blocks.preset_drift_hz)
+    drift = Drift(np.asarray(blocks.drift_time_s, dtype=float) - reference_start_s, blocks.drift_hz)
+    preset_hz = loop.target_hz + frequency_error_hz - blocks.preset_drift_hz
+    return simulate(loop, cycles, phase_error_s=phase_error_s, vctrl_v=loop.tuning.vctrl(preset_hz),
+                    reset_s=blocks.overlap_s, overlap_charge_c=blocks.offset_charge_c, drift=drift)
 
 
 def step_response(loop, cycles, phase_error_s, current_a=None):
@@ -286,10 +364,13 @@ def settling_time(time_s, phase_error_s, threshold_s=SETTLE_THRESHOLD_S):
 def agreement(model_time_s, model_error_s, reference_time_s, reference_error_s, threshold_s=SETTLE_THRESHOLD_S):
     """Gaps between a model trajectory and a reference one, in percent.
 
-    Settling time is to threshold_s. The peak is the largest |error|, and the
-    overshoot the largest excursion opposite in sign to the first sample; the
-    overshoot gap is taken relative to the reference's peak, so that a small
-    overshoot does not blow up. model_error_pct is the largest of the three.
+    Settling time is to threshold_s, the peak is the largest |error|, and the
+    overshoot the largest excursion opposite in sign to the first sample.
+    Each gap is relative to the reference's own figure, the overshoot's to
+    the reference's overshoot or to threshold_s where that is larger, since
+    an overshoot under the settling threshold is part of the settled error.
+    A model that is 20% slower or overshoots 20% more thus shows a 20% gap.
+    model_error_pct is the largest of the three.
     """
     settle_reference = settling_time(reference_time_s, reference_error_s, threshold_s)
     settle_model = settling_time(model_time_s, model_error_s, threshold_s)
@@ -302,10 +383,12 @@ def agreement(model_time_s, model_error_s, reference_time_s, reference_error_s, 
         figures[name] = (float(np.max(np.abs(error))), float(max(0.0, np.max(-sign * error))))
     peak_model, overshoot_model = figures["model"]
     peak_reference, overshoot_reference = figures["reference"]
+    if np.sign(model_error_s[0]) != np.sign(reference_error_s[0]):
+        raise ModelError("the trajectories start on opposite sides")
     gaps = {
         "settling_gap_pct": abs(settle_model - settle_reference) / settle_reference * 100,
         "peak_gap_pct": abs(peak_model - peak_reference) / peak_reference * 100,
-        "overshoot_gap_pct": abs(overshoot_model - overshoot_reference) / peak_reference * 100,
+        "overshoot_gap_pct": abs(overshoot_model - overshoot_reference) / max(overshoot_reference, threshold_s) * 100,
     }
     return {
         "settling_model_s": settle_model,

@@ -90,3 +90,23 @@ class Corner:
 
     def ratios(self):
         return sorted(self.pump_up_a)
+
+
+@dataclass(frozen=True)
+class LoopBlocks:
+    """What the model of the loop bench's phase step takes from block decks
+    at the loop's corner, band and N."""
+
+    ratio: int
+    reference_hz: float
+    band: Band                        # tuning curve of the loop's band
+    filter: Filter                    # the loop's setting, with every block on VCTRL
+    up_a: float                       # pump charge per second of late feedback
+    down_a: float                     # pump charge per second of early feedback, magnitude
+    offset_charge_c: float            # pump charge of a cycle at zero skew
+    overlap_s: float                  # up and down both on at zero skew
+    control_to_vreg: Response         # VCTRL -> VREG, every block on VCTRL
+    loop_delay_s: float               # PFD onset, buffer delay and divider latency
+    drift_time_s: np.ndarray          # from the ring's start, VCTRL held at lock
+    drift_hz: np.ndarray              # clk_out frequency less N·f_ref then
+    preset_drift_hz: float            # the same over the loop bench's preset window

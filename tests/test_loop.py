@@ -156,6 +156,8 @@ def test_phase_file_holds_every_cycle(tmp_path):
     notes = [line for line in lines if line.startswith("#")]
     assert "# frequency_error_initial_pct = 2" in notes
     assert "# vctrl_preset_v = 1.14" in notes
+    assert "# reference_start_ns = 20.000000" in notes
+    assert any(line.startswith("# run_stop_ns = 1199.99") for line in notes)
     table = np.loadtxt(tmp_path / loop.PHASES, skiprows=len(notes) + 1)
     # reference edges every 20 ns from 20 ns, the last half a period before the end
     assert len(table) == 59

@@ -188,7 +188,8 @@ def test_bench_runs_with_one_blas_thread():
 # Command line
 #------------------------------------------------------------------------------
 def test_wrong_bench_name_is_refused():
-    assert bench.main(["bench.py", "loop"]) == 2
+    assert bench.main(["bench.py", "spur"]) == 2
+    assert bench.main(["bench.py"]) == 2
 
 
 def test_missing_run_folder_fails(monkeypatch):

@@ -114,16 +114,56 @@ def test_settling_gap_fails_a_wide_miss_only(slower, fails):
     assert (figures["model_error_pct"] > 20) is fails
 
 
-@pytest.mark.parametrize("extra, fails", [(0.3e-9, True), (0.1e-9, False)])
-def test_overshoot_gap_counts_against_the_step(extra, fails):
-    reference = decay(0.1e-6, ring=2 * np.pi * 2e6)
-    # deeper undershoot between 120 and 200 ns, where the reference is negative
-    hump = np.where((TIME > 110e-9) & (TIME < 210e-9), np.sin(np.pi * (TIME - 110e-9) / 100e-9), 0.0)
-    model = reference - extra * hump
-    figures = cycles.agreement(TIME, model, TIME, reference)
-    expected = (np.max(-model) - np.max(-reference)) / 1e-9 * 100
-    assert figures["overshoot_gap_pct"] == pytest.approx(expected, rel=1e-9)
+def ringing(time, scale=1.0):
+    """A loop-like phase step: 1 ns decaying with a 2 MHz ring and a slow tail, time stretched by scale."""
+    t = np.asarray(time) / scale
+    return 1e-9 * (np.exp(-t / 0.12e-6) * np.cos(2 * np.pi * 2e6 * t) * 1.08 - 0.08 * np.exp(-t / 0.4e-6))
+
+
+@pytest.mark.parametrize("slower, fails", [(1.25, True), (1.10, False), (0.75, True), (0.90, False)])
+def test_a_stretched_ringing_step_fails_a_wide_miss_only(slower, fails):
+    time = np.arange(120) * PERIOD
+    figures = cycles.agreement(time, ringing(time, slower), time, ringing(time))
+    assert figures["settling_gap_pct"] == pytest.approx(abs(slower - 1) * 100, rel=0.03)
+    assert figures["peak_gap_pct"] == pytest.approx(0, abs=1e-9)
     assert (figures["model_error_pct"] > 20) is fails
+
+
+@pytest.mark.parametrize("deeper, fails", [(1.25, True), (1.10, False), (0.75, True), (0.90, False)])
+def test_overshoot_gap_counts_against_the_reference_overshoot(deeper, fails):
+    time = np.arange(120) * PERIOD
+    reference = ringing(time)
+    # the first undershoot lobe alone, made deeper or shallower
+    lobe = (time > 60e-9) & (time < 320e-9)
+    model = np.where(lobe, deeper * reference, reference)
+    figures = cycles.agreement(time, model, time, reference)
+    assert np.max(-reference) > 2 * cycles.SETTLE_THRESHOLD_S
+    assert figures["overshoot_gap_pct"] == pytest.approx(abs(deeper - 1) * 100, rel=1e-9)
+    assert (figures["model_error_pct"] > 20) is fails
+
+
+@pytest.mark.parametrize("first, fails", [(1.25e-9, True), (1.10e-9, False)])
+def test_peak_gap_counts_against_the_reference_peak(first, fails):
+    time = np.arange(120) * PERIOD
+    reference = ringing(time)
+    model = reference.copy()
+    model[0] = first
+    figures = cycles.agreement(time, model, time, reference)
+    assert figures["peak_gap_pct"] == pytest.approx((first / reference[0] - 1) * 100, rel=1e-9)
+    assert (figures["model_error_pct"] > 20) is fails
+
+
+def test_small_overshoot_is_judged_against_the_threshold():
+    reference = decay(0.05e-6) - 20e-12 * np.sin(np.pi * np.clip(TIME / 1e-6, 0, 1))
+    model = decay(0.05e-6)
+    figures = cycles.agreement(TIME, model, TIME, reference)
+    # 20 ps of overshoot missed, against the 100 ps threshold
+    assert figures["overshoot_gap_pct"] == pytest.approx(20e-12 / cycles.SETTLE_THRESHOLD_S * 100, rel=0.01)
+
+
+def test_trajectories_starting_on_opposite_sides_are_refused():
+    with pytest.raises(ModelError, match="opposite"):
+        cycles.agreement(TIME, -decay(0.1e-6), TIME, decay(0.1e-6))
 
 
 def test_agreement_is_symmetric_in_which_trajectory_lags():
@@ -154,3 +194,19 @@ def test_garbled_trajectories_are_refused():
                                              (19.0e-9, -1.0e-9), (-21.0e-9, -1.0e-9)])
 def test_edge_error_takes_the_nearest_reference_edge(error, expected):
     assert cycles.edge_error(error, 20e-9) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("charge", [-0.5e-15, 0.5e-15])
+def test_overlap_charge_sets_the_static_error(charge):
+    up, down = 8e-6, 10e-6
+    run = cycles.simulate(make(up, down), 400, phase_error_s=0.0, reset_s=0.5e-9, overlap_charge_c=charge)
+    # the active side's charge balances the overlap's
+    expected = -charge / up if charge < 0 else -charge / down
+    assert run.phase_error_s[-1] == pytest.approx(expected, rel=0.02)
+
+
+def test_overlap_charge_needs_a_reset_time():
+    with pytest.raises(ModelError, match="reset time"):
+        cycles.simulate(make(), 10, overlap_charge_c=1e-15)
+    with pytest.raises(ModelError, match="not finite"):
+        cycles.simulate(make(), 10, reset_s=0.5e-9, overlap_charge_c=math.nan)

@@ -1,0 +1,110 @@
+* model bench, pump charge per reference cycle against phase error
+*------------------------------------------------------------------------------
+* charge.sp  PFD and pump charge per cycle at seven skews
+*------------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+.include point.spice
+
+*------------------------------------------------------------------------------
+* Parameters
+*------------------------------------------------------------------------------
+* Each skew of the feedback edge against the reference edge is held for two
+* cycles, and the second is measured: the pump's slow recovery current after
+* a pulse carries into the next cycle, so the first cycle of a skew brings
+* the previous skew's tail. Feedback late is positive (up pumps).
+.param period = 20n
+.param start  = 10n
+.param skew1  = 0
+.param skew2  = 0.1n
+.param skew3  = 0.4n
+.param skew4  = 1n
+.param skew5  = -0.1n
+.param skew6  = -0.4n
+.param skew7  = -1n
+
+*------------------------------------------------------------------------------
+* Circuit
+*------------------------------------------------------------------------------
+xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
++ charge_pump
+* the pump's output current is read through vmeter
+vmeter vctrl vctrl_filter 0
+xloop_filter vctrl_filter r_select0 r_select1 precharge vdd 0 loop_filter
+xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
+* regulator input pair of the vco and the comparator inputs, estimated
+cvctrl_load vctrl_filter 0 0.2p
+* logic input, estimated
+cin_window in_window 0 5f
+* other bias outputs into diode loads at about 10 uA
+rregulator_load  i_regulator  0 60k
+rcomparator_load i_comparator 0 60k
+rbuffer_load     i_buffer     0 60k
+
+* VCTRL at the band's lock voltage
+.ic v(vctrl)={vcontrol} v(vctrl_filter)={vcontrol} v(xloop_filter.c1_top)={vcontrol}
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+vsupply    vdd 0 dc {vdd}
+venable    enable_source 0 dc {vdd}
+renable    enable_source enable 1k
+* N = 18 and filter setting 3, no precharge
+rratio0    ratio0 0 1k
+rratio1    vdd ratio1 1k
+rratio2    ratio2 0 1k
+rratio3    ratio3 0 1k
+rratio4    vdd ratio4 1k
+rselect0   vdd r_select0 1k
+rselect1   vdd r_select1 1k
+rprecharge precharge 0 1k
+* reference and divider output, 100 ps edges through 50 ohm, 14 cycles
+vref       ref_source 0 pulse(0 {vdd} {start} 100p 100p {period/2 - 100p} {period})
+rref       ref_source ref 50
+vfeedback  feedback_source 0 pwl(
++ {start + 0*period + skew1} 0 {start + 0*period + skew1 + 100p} {vdd} {start + 0.5*period} {vdd} {start + 0.5*period + 100p} 0
++ {start + 1*period + skew1} 0 {start + 1*period + skew1 + 100p} {vdd} {start + 1.5*period} {vdd} {start + 1.5*period + 100p} 0
++ {start + 2*period + skew2} 0 {start + 2*period + skew2 + 100p} {vdd} {start + 2.5*period} {vdd} {start + 2.5*period + 100p} 0
++ {start + 3*period + skew2} 0 {start + 3*period + skew2 + 100p} {vdd} {start + 3.5*period} {vdd} {start + 3.5*period + 100p} 0
++ {start + 4*period + skew3} 0 {start + 4*period + skew3 + 100p} {vdd} {start + 4.5*period} {vdd} {start + 4.5*period + 100p} 0
++ {start + 5*period + skew3} 0 {start + 5*period + skew3 + 100p} {vdd} {start + 5.5*period} {vdd} {start + 5.5*period + 100p} 0
++ {start + 6*period + skew4} 0 {start + 6*period + skew4 + 100p} {vdd} {start + 6.5*period} {vdd} {start + 6.5*period + 100p} 0
++ {start + 7*period + skew4} 0 {start + 7*period + skew4 + 100p} {vdd} {start + 7.5*period} {vdd} {start + 7.5*period + 100p} 0
++ {start + 8*period + skew5} 0 {start + 8*period + skew5 + 100p} {vdd} {start + 8.5*period} {vdd} {start + 8.5*period + 100p} 0
++ {start + 9*period + skew5} 0 {start + 9*period + skew5 + 100p} {vdd} {start + 9.5*period} {vdd} {start + 9.5*period + 100p} 0
++ {start + 10*period + skew6} 0 {start + 10*period + skew6 + 100p} {vdd} {start + 10.5*period} {vdd} {start + 10.5*period + 100p} 0
++ {start + 11*period + skew6} 0 {start + 11*period + skew6 + 100p} {vdd} {start + 11.5*period} {vdd} {start + 11.5*period + 100p} 0
++ {start + 12*period + skew7} 0 {start + 12*period + skew7 + 100p} {vdd} {start + 12.5*period} {vdd} {start + 12.5*period + 100p} 0
++ {start + 13*period + skew7} 0 {start + 13*period + skew7 + 100p} {vdd} {start + 13.5*period} {vdd} {start + 13.5*period + 100p} 0)
+rfeedback  feedback_source feedback 50
+
+* skews for the control block
+vskew1_reader skew1_reader 0 dc {skew1}
+vskew2_reader skew2_reader 0 dc {skew2}
+vskew3_reader skew3_reader 0 dc {skew3}
+vskew4_reader skew4_reader 0 dc {skew4}
+vskew5_reader skew5_reader 0 dc {skew5}
+vskew6_reader skew6_reader 0 dc {skew6}
+vskew7_reader skew7_reader 0 dc {skew7}
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+* Gear with 40 ps steps, as in delay.sp, since trapezoidal steps ring on the
+* pump current after each switch edge
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+let skew = 0
+foreach index 1 2 3 4 5 6 7
+  let skew = @vskew{$index}_reader[dc]
+  echo "charge_skew$index = $&skew"
+end
+tran 10p 290n 0 40p
+wrdata charge.dat v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)
+.endc
+.end
