@@ -210,3 +210,36 @@ def test_overlap_charge_needs_a_reset_time():
         cycles.simulate(make(), 10, overlap_charge_c=1e-15)
     with pytest.raises(ModelError, match="not finite"):
         cycles.simulate(make(), 10, reset_s=0.5e-9, overlap_charge_c=math.nan)
+
+
+#------------------------------------------------------------------------------
+# Ring drift
+#------------------------------------------------------------------------------
+def test_drift_integral_is_exact_for_a_ramp():
+    drift = cycles.Drift([0.0, 1e-6], [0.0, 2e6])
+    assert drift.frequency(0.5e-6) == pytest.approx(1e6)
+    assert drift.integral(0.5e-6) == pytest.approx(0.5 * 1e6 * 0.5e-6)
+    # held beyond its points
+    assert drift.integral(2e-6) == pytest.approx(1.0 + 2e6 * 1e-6)
+    assert drift.integral(-1e-6) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("offset", [2e6, -2e6])
+def test_a_constant_drift_is_a_frequency_error(offset):
+    # a straight tuning curve, so that a shift of frequency and of VCTRL are alike
+    setting = make()
+    drift = cycles.Drift([-1e-6, 10e-6], [offset, offset])
+    drifting = cycles.simulate(setting, 200, drift=drift)
+    shifted = cycles.simulate(setting, 200, vctrl_v=setting.tuning.vctrl(900e6 + offset))
+    assert np.max(np.abs(drifting.phase_error_s - shifted.phase_error_s)) < 1e-13
+    # the loop takes the drift out by moving VCTRL the other way
+    assert drifting.vctrl_v[-1] == pytest.approx(setting.tuning.vctrl(900e6 - offset), abs=1e-5)
+
+
+def test_garbled_drift_is_refused():
+    with pytest.raises(ModelError):
+        cycles.Drift([0.0, 1e-6, 0.5e-6], [0.0, 1e6, 2e6])
+    with pytest.raises(ModelError):
+        cycles.Drift([0.0, 1e-6], [0.0, math.nan])
+    with pytest.raises(ModelError):
+        cycles.Drift([0.0], [0.0])

@@ -6,7 +6,10 @@ The model in `model/` predicts the loop's bandwidth, phase margin, lock
 transient, relock time, jitter and supply sideband from named block figures of
 one corner (`model/parameters.py`, class `Corner`). The model bench
 (`python3 -m model.bench model`, section 8) fills a Corner from block
-simulations at that corner and runs the model on it. The model never takes the
+simulations at that corner and runs the model on it. The loop bench
+(`python3 -m model.bench loop`, section 12) runs the whole transistor loop,
+fills a `LoopBlocks` from block simulations at the loop's band and N, and
+compares the model's lock transient with the transistors'. The model never takes the
 response of the whole transistor loop that it is compared with. SI units
 are used throughout, with frequencies in Hz. The phase error e of a
 reference cycle is the feedback edge time less the reference edge time, in
@@ -33,6 +36,7 @@ The entry points are given below.
 |---|---|
 | `loop.sweep(corner)` | least and largest bandwidth, least phase margin, a row per N, band and pump side |
 | `cycles.simulate(loop.setting(corner, N, band), cycles, phase_error_s, vctrl_v=...)` | phase error, VCTRL and clk_out frequency per reference cycle |
+| `cycles.phase_step(blocks, cycles, phase_error_s, frequency_error_hz, reference_start_s)` | the loop bench's start from a LoopBlocks, as `cycles.simulate` gives it |
 | `cycles.agreement(model_time, model_error, time, error)` | settling, peak and overshoot gaps and model_error_pct |
 | `relock.relock(corner)`, `relock.supply_step_relock(corner)` | relock_us, the worst case and every case |
 | `noise.jitter(corner)` | total rms jitter and a table by source |
@@ -92,11 +96,30 @@ e_k − T·round(e_k/T), and lock detection uses that.
 The run starts at rest at the preset VCTRL, with feedback edge 0 where the
 free-running ring puts it. In its linear region it agrees with the exact
 sampled step response e_k = e_0 − Σ_(j<k) h[k−j]·e_j to 0.5% of the step
-in the model's tests. Two trajectories are compared by the settling time to 100 ps
-(last crossing interpolated in log|e|), the peak |e| and the overshoot
-opposite to the first error. Each gap is relative to the reference
-trajectory's figure, and the overshoot gap is taken against the reference's
-peak. model_error_pct is the largest of the three gaps.
+in the model's tests.
+
+Two effects that the loop bench's transistors show are optional inputs. The
+pump's net charge at zero skew, Q0, can be given in place of
+(I_up − I_down)·t_reset, and is then delivered while both sides are on, so
+the loop settles at the static error −Q0/I_up (Q0 < 0) or −Q0/I_down. A drift
+Δf(t), a clk_out frequency that depends on time alone, can be added to the
+tuning curve,
+
+    f = f_band(V_reg) + Δf(t)                                          (6a)
+
+and its integral, taken exactly for a drift that is linear between its
+points, adds to the phase.
+
+Two trajectories are compared by three figures: the settling time to 100 ps
+(the last crossing interpolated in log|e|, from the first sample), the peak
+|e|, and the overshoot, the largest excursion opposite in sign to the first
+error. Each gap is relative to the reference trajectory's own figure, the
+overshoot's to the reference's overshoot or to 100 ps where that is larger,
+since an overshoot under the settling threshold is part of the settled error.
+A model that settles 20% later or overshoots 20% more thus shows a 20% gap.
+model_error_pct is the largest of the three gaps. The reference must settle
+inside its run, and the two must start on the same side, or the comparison
+fails.
 
 ## 4. Relock
 
