@@ -348,13 +348,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 1750 0 0 {name=Mup_on L=0.15 W=2.0 nf=1 mult=
 C {devices/lab_pin.sym} 320 1720 0 0 {name=l212 lab=up_source}
 C {devices/lab_pin.sym} 320 1780 0 0 {name=l213 lab=vctrl}
 C {devices/lab_pin.sym} 280 1750 0 0 {name=l214 lab=up_b}
-C {devices/lab_pin.sym} 320 1750 0 0 {name=l215 lab=vdd}
-T {up current to vctrl} 330 1795 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 1750 0 0 {name=l215 lab=vdd_quiet}
+T {up current to vctrl; drain on VCTRL, so its well is on the quiet supply} 330 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=Mup_off L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1720 0 0 {name=l216 lab=up_source}
 C {devices/lab_pin.sym} 620 1780 0 0 {name=l217 lab=dummy}
 C {devices/lab_pin.sym} 580 1750 0 0 {name=l218 lab=up}
-C {devices/lab_pin.sym} 620 1750 0 0 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 620 1750 0 0 {name=l219 lab=vdd_quiet}
 T {same size as its twin so the node sees one load} 630 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=Mdown_on L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l220 lab=vctrl}
@@ -377,7 +377,7 @@ T {24 units so the output covers the full pump current} 1530 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1750 0 0 {name=Mamp_in L=2.0 W=16.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1720 0 0 {name=l232 lab=amp_mirror}
 C {devices/lab_pin.sym} 1820 1780 0 0 {name=l233 lab=amp_tail}
-C {devices/lab_pin.sym} 1780 1750 0 0 {name=l234 lab=vctrl}
+C {devices/lab_pin.sym} 1780 1750 0 0 {name=l234 lab=vctrl_filtered}
 C {devices/lab_pin.sym} 1820 1750 0 0 {name=l235 lab=vss}
 T {large for offset, which charges the up node at each pulse; low threshold for the tail at vctrl 0.9 V} 1830 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1750 0 0 {name=Mamp_follow L=2.0 W=16.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -414,3 +414,32 @@ C {devices/capa.sym} 1500 2000 0 0 {name=cw_down_source value=5f m=1}
 C {devices/lab_pin.sym} 1500 1970 0 0 {name=l254 lab=down_source}
 C {devices/lab_pin.sym} 1500 2030 0 0 {name=l255 lab=vss}
 T {wire load, estimated} 1530 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1800 2000 0 0 {name=Rinput W=0.69 L=172.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1970 0 0 {name=l256 lab=vctrl}
+C {devices/lab_pin.sym} 1800 2030 0 0 {name=l257 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l258 lab=vss}
+T {about 500 k; with Cinput a 0.1 us low-pass into Mamp_in} 1830 2045 0 0 0.2 0.2 {}
+T {The amplifier reads VCTRL through this low-pass. On VCTRL itself the gate-drain capacitance of Mamp_in, whose drain follows VDD through the mirror diode, put the supply tone on VCTRL. The dummy needs VCTRL only at the pace of the loop.} 1830 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=Cinput model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1970 0 1 {name=l259 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 2100 2030 0 1 {name=l260 lab=vss}
+T {0.1 pF, the gate alone follows its tail} 2130 2045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2250 0 0 {name=cw_vctrl_filtered value=2f m=1}
+C {devices/lab_pin.sym} 0 2220 0 0 {name=l261 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 0 2280 0 0 {name=l262 lab=vss}
+T {wire load, estimated} 30 2295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 2250 0 0 {name=Rquiet W=0.69 L=100 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 300 2280 0 0 {name=l264 lab=vdd_quiet}
+C {devices/lab_pin.sym} 280 2250 0 0 {name=l265 lab=vss}
+T {about 290 k; with Mquiet a 0.3 MHz low-pass for the up switches' well} 330 2295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2250 0 0 {name=Mquiet L=10 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2220 0 0 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 580 2250 0 0 {name=l267 lab=vdd_quiet}
+C {devices/lab_pin.sym} 620 2280 0 0 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 620 2250 0 0 {name=l269 lab=vss}
+T {MOS capacitor of the quiet supply, about 1.7 pF; the well only leaks from it} 630 2295 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2250 0 0 {name=cw_quiet value=10f m=1}
+C {devices/lab_pin.sym} 900 2220 0 0 {name=l270 lab=vdd_quiet}
+C {devices/lab_pin.sym} 900 2280 0 0 {name=l271 lab=vss}
+T {wire load, estimated} 930 2295 0 0 0.2 0.2 {}
