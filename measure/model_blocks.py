@@ -210,6 +210,37 @@ def response(data, real, imag):
                     gain=np.asarray(data[real]) + 1j * np.asarray(data[imag]))
 
 
+REGULATOR_ANALYSES = ("op", "supply", "control", "noise")
+REGULATOR_POINT_NAMES = (["regulator_point_vctrl", "regulator_point_vreg"]
+                         + [f"regulator_pass_{analysis}" for analysis in REGULATOR_ANALYSES])
+
+
+def regulator_point(figures, spread=0.01, offset=0.05):
+    """VCTRL, VREG and pass current of the regulator deck's operating point.
+
+    Every analysis solves its own operating point, and a solver that fails
+    over to another method can land elsewhere, so each analysis's pass
+    current must lie within spread of the plain op's; VREG must follow VCTRL
+    within offset, or the regulator was not regulating.
+    """
+    values = {name: figures.get(name) for name in REGULATOR_POINT_NAMES}
+    missing = [name for name, value in values.items() if value is None or not np.isfinite(value)]
+    if missing:
+        raise MeasureError(f"regulator operating point lacks {', '.join(missing)}")
+    current = values["regulator_pass_op"]
+    if current <= 0:
+        raise MeasureError("regulator pass device carries no current")
+    for analysis in REGULATOR_ANALYSES[1:]:
+        other = values[f"regulator_pass_{analysis}"]
+        if abs(other / current - 1) > spread:
+            raise MeasureError(f"the {analysis} analysis solved another operating point: pass current "
+                               f"{other * 1e3:.4g} mA against {current * 1e3:.4g} mA")
+    vctrl, vreg = values["regulator_point_vctrl"], values["regulator_point_vreg"]
+    if abs(vreg - vctrl) > offset:
+        raise MeasureError(f"VREG {vreg:.4f} V does not follow VCTRL {vctrl:.4f} V")
+    return {"regulator_point_vctrl_v": vctrl, "regulator_point_vreg_v": vreg, "regulator_pass_ma": current * 1e3}
+
+
 def regulator_summary(control, supply, supply_to_control):
     """Pole and lag of VCTRL to VREG, worst supply gain, supply onto VCTRL at 20 MHz."""
     frequency = control.frequency_hz

@@ -147,6 +147,14 @@ def corner_setting(name):
     return value
 
 
+def regulator_deck(bench):
+    """The regulator deck, its operating point shown and checked across its analyses."""
+    bench.deck("regulator")
+    point = blocks.regulator_point(bench.log_figures("regulator", blocks.REGULATOR_POINT_NAMES))
+    for name, value in point.items():
+        bench.show(name, value)
+
+
 #------------------------------------------------------------------------------
 # Block figures of one corner
 #------------------------------------------------------------------------------
@@ -229,7 +237,7 @@ def measure_corner(bench):
     show("ring_frozen_current_ma", load["ring_frozen_current"] * 1e3)
     show("ring_resistance_ohm", load["ring_running_resistance"])
     bench.set_point(load_makeup=load["ring_running_current"] - load["ring_frozen_current"])
-    bench.deck("regulator")
+    regulator_deck(bench)
     supply = bench.data("regulator_supply.dat")
     control_to_vreg = blocks.response(bench.data("regulator_control.dat"), "control_real", "control_imag")
     supply_to_vreg = blocks.response(supply, "supply_vreg_real", "supply_vreg_imag")
@@ -510,7 +518,7 @@ def measure_step_blocks(bench, band_number, run_stop_s):
     bench.deck("ring_load")
     load = bench.log_figures("ring_load", ["ring_running_current", "ring_frozen_current"])
     bench.set_point(load_makeup=load["ring_running_current"] - load["ring_frozen_current"])
-    bench.deck("regulator")
+    regulator_deck(bench)
     control_to_vreg = blocks.response(bench.data("regulator_control.dat"), "control_real", "control_imag")
     fit = loop.fit_regulator(control_to_vreg)
     show("regulator_dc_gain", fit.dc_gain)

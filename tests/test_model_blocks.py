@@ -197,6 +197,44 @@ def test_regulator_summary_of_single_poles():
     assert summary["supply_vctrl_20mhz_db"] == pytest.approx(-30, abs=0.01)
 
 
+def regulator_point_figures(**changes):
+    figures = {"regulator_point_vctrl": 1.0836, "regulator_point_vreg": 1.0805, "regulator_pass_op": 0.64e-3,
+               "regulator_pass_supply": 0.64e-3, "regulator_pass_control": 0.64e-3, "regulator_pass_noise": 0.64e-3}
+    figures.update(changes)
+    return figures
+
+
+def test_regulator_point_of_agreeing_analyses():
+    point = blocks.regulator_point(regulator_point_figures())
+    assert point == {"regulator_point_vctrl_v": 1.0836, "regulator_point_vreg_v": 1.0805,
+                     "regulator_pass_ma": pytest.approx(0.64)}
+
+
+@pytest.mark.parametrize("name", ["regulator_pass_supply", "regulator_pass_control", "regulator_pass_noise"])
+@pytest.mark.parametrize("scale", [2.5, 0.4])
+def test_regulator_point_of_another_solution_fails(name, scale):
+    # the .noise operating point once settled at 2.5 times the pass current
+    with pytest.raises(MeasureError, match="another operating point"):
+        blocks.regulator_point(regulator_point_figures(**{name: 0.64e-3 * scale}))
+
+
+@pytest.mark.parametrize("vreg", [1.0836 - 0.2, 1.0836 + 0.2])
+def test_regulator_point_off_vctrl_fails(vreg):
+    with pytest.raises(MeasureError, match="does not follow"):
+        blocks.regulator_point(regulator_point_figures(regulator_point_vreg=vreg))
+
+
+def test_regulator_point_missing_or_garbled_fails():
+    figures = regulator_point_figures()
+    del figures["regulator_pass_noise"]
+    with pytest.raises(MeasureError, match="lacks regulator_pass_noise"):
+        blocks.regulator_point(figures)
+    with pytest.raises(MeasureError, match="lacks"):
+        blocks.regulator_point(regulator_point_figures(regulator_point_vreg=float("nan")))
+    with pytest.raises(MeasureError, match="no current"):
+        blocks.regulator_point(regulator_point_figures(regulator_pass_op=0.0))
+
+
 def test_response_needs_its_columns():
     with pytest.raises(MeasureError):
         blocks.response({"frequency": FREQUENCY, "control_real": FREQUENCY}, "control_real", "control_imag")

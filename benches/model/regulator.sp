@@ -43,7 +43,14 @@ iload vreg 0 dc {load_makeup}
 * Straight to gmin stepping: at ss_hot the direct Newton solve of the .noise
 * operating point failed, and the transient operating point that then stood
 * in left the regulator idle, 20 times too quiet.
-.options noopiter
+* 1 pS from every node to ground (gshunt), and VCTRL and VREG started at the
+* operating VCTRL. The .noise operating point, whose devices carry their
+* inner drain and source nodes, failed dynamic gmin stepping at ss_hot
+* without them, and true gmin stepping then settled with the ring off its
+* metastable point and 2.5 times the pass current. The control block prints
+* the pass current of every analysis, and the bench checks they agree.
+.options noopiter gshunt=1e-12
+.nodeset v(vctrl)={vcontrol} v(vreg)={vcontrol}
 
 *------------------------------------------------------------------------------
 * Sources
@@ -87,9 +94,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* operating point, pass current of each analysis
+op
+let point_vctrl = v(vctrl)
+let point_vreg = v(vreg)
+let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "regulator_point_vctrl = $&point_vctrl"
+echo "regulator_point_vreg = $&point_vreg"
+echo "regulator_pass_op = $&pass"
+
 * supply to VREG and VCTRL
 alter vsupply ac = 1
 ac dec 20 1k 1g
+let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "regulator_pass_supply = $&pass"
 let supply_vreg_real  = real(v(vreg) / v(vdd))
 let supply_vreg_imag  = imag(v(vreg) / v(vdd))
 let supply_vctrl_real = real(v(vctrl) / v(vdd))
@@ -100,12 +118,16 @@ wrdata regulator_supply.dat supply_vreg_real supply_vreg_imag supply_vctrl_real 
 alter vsupply ac = 0
 alter vcontrol ac = 1
 ac dec 20 1k 1g
+let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "regulator_pass_control = $&pass"
 let control_real = real(v(vreg) / v(vctrl))
 let control_imag = imag(v(vreg) / v(vctrl))
 wrdata regulator_control.dat control_real control_imag
 
 * VREG noise, every device's share in V/rtHz
 noise v(vreg) vcontrol dec 10 1k 1g 1
+let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "regulator_pass_noise = $&pass"
 setplot previous
 wrdata regulator_noise.dat all
 .endc
