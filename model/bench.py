@@ -24,6 +24,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -114,6 +115,7 @@ class Bench:
         self.folder = pathlib.Path(folder)
         self.out = out
         self.cpu = {}
+        self.model_cpu = 0.0
         self.point = {}
 
     def deck(self, name, decks=DECKS):
@@ -588,12 +590,14 @@ def compare_step(bench, step, transistors):
         raise BenchError("the phase file's first error is not the loop's initial phase error")
     frequency_error = notes["frequency_error_initial_pct"] / 100 * step.ratio * step.reference_hz
     count = len(transistors["phase_error_s"])
+    started = time.process_time()
     model = cycles.phase_step(step, count, first_error, frequency_error, notes["reference_start_ns"] * 1e-9)
     setting, _ = cycles.step_setting(step)
-    show("model_lock_vctrl_v", setting.lock_v)
-    show("model_start_vctrl_v", model.vctrl_v[0])
     figures = cycles.agreement(model.time_s, model.phase_error_s, transistors["time_s"],
                                transistors["phase_error_s"])
+    bench.model_cpu += time.process_time() - started
+    show("model_lock_vctrl_v", setting.lock_v)
+    show("model_start_vctrl_v", model.vctrl_v[0])
     show("settling_threshold_ps", cycles.SETTLE_THRESHOLD_S * 1e12)
     for part in ("settling", "peak", "overshoot"):
         unit, scale = ("us", 1e6) if part == "settling" else ("ps", 1e12)
@@ -643,7 +647,12 @@ def main(argv):
             shutil.copy(ROOT / "spice" / "didfabricpll.spice", folder / "didfabricpll.spice")
         bench = Bench(folder)
         if mode == "model":
-            run_model(bench, measure_corner(bench))
+            corner = measure_corner(bench)
+            started = time.process_time()
+            try:
+                run_model(bench, corner)
+            finally:
+                bench.model_cpu += time.process_time() - started
         else:
             run_loop(bench)
     except (BenchError, MeasureError, loop.ModelError, KeyError, ValueError, OSError) as error:
@@ -657,6 +666,7 @@ def main(argv):
                 print(f"cpu_{name}_s = {seconds:.1f}")
             if mode == "loop":
                 print(f"cpu_blocks_s = {decks - bench.cpu.get('loop', 0.0):.1f}")
+            print(f"cpu_model_s = {bench.model_cpu:.1f}")
             print(f"cpu_s = {decks + own.ru_utime + own.ru_stime:.1f}")
     return 0
 
