@@ -31,7 +31,7 @@ def run_folder(root, corner="tt", bench="loop", names=NAMES):
 def test_plot_of_a_run(tmp_path):
     out = tmp_path / "plots"
     assert plot.main(["--out", str(out), str(run_folder(tmp_path))]) == 0
-    assert 5e3 < (out / "loop_lock_tt.png").stat().st_size < 60e3
+    assert 5e3 < (out / "loop_lock.png").stat().st_size < 60e3
 
 
 def test_missing_run_or_table_fails(tmp_path):

@@ -4,8 +4,9 @@
 """python3 tools/loop_plot.py [--out DIR] RUN
 
 RUN is a run folder of the loop bench, holding loop_model.csv. Writes
-loop_lock_CORNER.png into DIR: the phase error of each reference cycle and
-VCTRL at each reference edge, transistors against the model.
+loop_lock.png into DIR, titled with the run's bench, corner and commit: the
+phase error of each reference cycle and VCTRL at each reference edge,
+transistors against the model.
 """
 import argparse
 import pathlib
@@ -53,7 +54,7 @@ def lock_plot(folder, out):
     control.grid(True, linewidth=0.4)
     phase.set_title(f"Lock transient at N = 18, schematic against model\n"
                     f"(bench loop, corner {corner}, commit {commit})", fontsize=8)
-    name = f"loop_lock_{corner}.png"
+    name = "loop_lock.png"
     save(figure, out / name)
     return out / name
 
