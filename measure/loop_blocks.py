@@ -41,14 +41,23 @@ def band_levels(number, data, dwells):
 #------------------------------------------------------------------------------
 # Pump charge against skew
 #------------------------------------------------------------------------------
-def charge_cycles(data, skews, period=20e-9):
+def cycle_period(references):
+    """Reference period: the median spacing, which the repeated skews make exact."""
+    spacing = np.diff(references)
+    if not len(spacing) or not np.all(spacing > 0):
+        raise MeasureError("reference edges are too few or out of order")
+    return float(np.median(spacing))
+
+
+def charge_cycles(data, skews, period=None):
     """Skew and pump charge of the last cycle of each skew of the charge deck.
 
     The deck holds each of the given skews for CHARGE_REPEATS cycles. A
     cycle's charge is the pump's current into the filter integrated from a
     quarter period before its reference edge to three quarters after, so the
     cycles tile the run; the slow recovery current after a pulse is counted
-    in whichever cycle it falls.
+    in whichever cycle it falls. The period is the reference edges' median
+    spacing unless given.
     """
     for name in ("time", "v(ref)", "v(feedback)", "i(vmeter)", "v(vdd)"):
         if name not in data:
@@ -63,6 +72,7 @@ def charge_cycles(data, skews, period=20e-9):
     count = CHARGE_SKEWS * CHARGE_REPEATS
     if len(references) != count or len(feedbacks) != count:
         raise MeasureError(f"{len(references)} reference and {len(feedbacks)} feedback edges, not {count} each")
+    period = cycle_period(references) if period is None else period
     if time[-1] < references[-1] + 0.75 * period:
         raise MeasureError("the run ends before the last cycle does")
     measured = feedbacks - references
@@ -111,7 +121,7 @@ def pump_gain(skews, charges, linearity=CHARGE_LINEARITY):
     return {"up_a": up, "down_a": down, "offset_charge_c": offset, "residual_c": residual}
 
 
-def pump_timing(data, skews, period=20e-9):
+def pump_timing(data, skews, period=None):
     """Onset of the up current after the reference edge, from the 1 ns late
     cycle, and the time both sides are on at zero skew."""
     for name in ("time", "v(ref)", "v(up)", "v(down)", "i(vmeter)", "v(vdd)"):
@@ -123,6 +133,7 @@ def pump_timing(data, skews, period=20e-9):
     references = crossings(time, data["v(ref)"], threshold, "rise")
     if len(references) != CHARGE_SKEWS * CHARGE_REPEATS:
         raise MeasureError(f"{len(references)} reference edges, not {CHARGE_SKEWS * CHARGE_REPEATS}")
+    period = cycle_period(references) if period is None else period
     last = references[CHARGE_REPEATS - 1::CHARGE_REPEATS]
     zero = np.nonzero(np.abs(skews) < SKEW_TOLERANCE)[0]
     late = np.nonzero(skews > 0.5e-9)[0]

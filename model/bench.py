@@ -197,7 +197,7 @@ def measure_corner(bench):
     show("operating_vctrl_v", control)
     show("operating_gain_mhz_per_v", blocks.gain_at(bands[band_number], control) / 1e6)
     bench.set_point(band=band_number, vcontrol=control, ring_period=1 / CARRIER_HZ, dac_code=code,
-                    precharge_start=taps[code - 1])
+                    precharge_start=taps[code - 1], filter_vctrl=centre)
 
     # pump current per N, and its noise at N = 18
     bench.deck("pump")
@@ -503,9 +503,9 @@ def measure_step_blocks(bench, band_number, run_stop_s):
     show("lock_gain_mhz_per_v", float(tuning.gain(lock_v)) / 1e6)
     show("ring_vreg_v", ring_vreg)
     show("ring_output_edge_ps", osc_edge * 1e12)
-    bench.set_point(vcontrol=lock_v, ring_vreg=ring_vreg, osc_edge=osc_edge)
+    bench.set_point(vcontrol=lock_v, ring_vreg=ring_vreg, osc_edge=osc_edge, filter_vctrl=lock_v)
 
-    # loop filter of N = 18 with every block on VCTRL
+    # loop filter of N = 18 with every block on VCTRL, at the lock voltage
     bench.deck("filter")
     setting = blocks.SETTING[ratio]
     admittance = bench.data(f"filter_admittance{setting}.dat")
@@ -527,7 +527,7 @@ def measure_step_blocks(bench, band_number, run_stop_s):
     show("regulator_pole_mhz", fit.pole_hz / 1e6)
     show("regulator_delay_ns", fit.delay_s * 1e9)
 
-    # pump charge per cycle against skew, and its timing
+    # pump charge per cycle against skew, and its timing, every VCTRL block on
     bench.deck("charge")
     skews = list(bench.log_figures("charge", [f"charge_skew{index + 1}"
                                               for index in range(step_blocks.CHARGE_SKEWS)]).values())

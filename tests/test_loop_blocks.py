@@ -60,11 +60,19 @@ def test_band_levels_refuse_a_falling_curve_and_wrong_dwells():
 #------------------------------------------------------------------------------
 # Pump charge against skew
 #------------------------------------------------------------------------------
-def charge_run(up=8e-6, down=9e-6, offset=-0.4e-15, dead=0.0, step=5e-12, skews=SKEWS):
-    """A PFD and pump whose late pulse carries up·(e − dead), early −down·(|e| − dead), and the overlap offset."""
-    time = np.arange(0.0, START + 14 * PERIOD + 5e-9, step)
-    references = START + PERIOD * np.arange(14)
-    feedbacks = references + np.repeat(skews, 2)
+def charge_run(up=8e-6, down=9e-6, offset=-0.4e-15, dead=0.0, step=5e-12, skews=SKEWS, period=PERIOD,
+               feedback_in_step=False):
+    """A PFD and pump whose late pulse carries up·(e − dead), early −down·(|e| − dead), and the overlap offset.
+
+    The reference edges are periodic and the feedback carries the skews, or,
+    with feedback_in_step, the other way round, as when the feedback follows a ring.
+    """
+    time = np.arange(0.0, START + 14 * period + 5e-9, step)
+    grid = START + period * np.arange(14)
+    if feedback_in_step:
+        references, feedbacks = grid - np.repeat(skews, 2), grid
+    else:
+        references, feedbacks = grid, grid + np.repeat(skews, 2)
     current = np.zeros(time.shape)
     up_logic = np.zeros(time.shape)
     down_logic = np.zeros(time.shape)
@@ -81,7 +89,7 @@ def charge_run(up=8e-6, down=9e-6, offset=-0.4e-15, dead=0.0, step=5e-12, skews=
     def clock(edges):
         value = np.zeros(time.shape)
         for edge in edges:
-            value[(time >= edge) & (time < edge + PERIOD / 2)] = SUPPLY
+            value[(time >= edge) & (time < edge + period / 2)] = SUPPLY
         return value
 
     return {"time": time, "v(ref)": clock(references), "v(feedback)": clock(feedbacks), "v(up)": up_logic,
@@ -98,6 +106,25 @@ def test_charge_per_skew_gives_both_slopes_and_the_offset(up, down):
     assert gain["up_a"] == pytest.approx(up, rel=0.01)
     assert gain["down_a"] == pytest.approx(down, rel=0.01)
     assert gain["offset_charge_c"] == pytest.approx(-0.4e-15, abs=0.02e-15)
+
+
+@pytest.mark.parametrize("period", [20.12e-9, 19.9e-9])
+def test_charge_with_the_feedback_in_step_and_another_period(period):
+    data = charge_run(skews=SKEWS, period=period, feedback_in_step=True, step=1e-12)
+    skews, charges = loop_blocks.charge_cycles(data, SKEWS)
+    assert skews == pytest.approx(SKEWS, abs=2 * 5e-12)
+    expected = -0.4e-15 + np.where(SKEWS > 0, 8e-6, 9e-6) * SKEWS
+    assert charges == pytest.approx(expected, abs=0.03e-15)
+    assert loop_blocks.pump_timing(data, SKEWS)["overlap_s"] == pytest.approx(OVERLAP, abs=10e-12)
+
+
+def test_cycle_period_is_the_median_spacing_and_refuses_garbled_edges():
+    edges = 10e-9 + 20.1e-9 * np.arange(14) - np.repeat(SKEWS, 2)
+    assert loop_blocks.cycle_period(edges) == pytest.approx(20.1e-9)
+    with pytest.raises(MeasureError):
+        loop_blocks.cycle_period(edges[:1])
+    with pytest.raises(MeasureError):
+        loop_blocks.cycle_period(edges[::-1])
 
 
 def test_pump_timing_reads_onset_and_overlap():

@@ -33,17 +33,26 @@ xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enabl
 vmeter vctrl vctrl_filter 0
 xloop_filter vctrl_filter r_select0 r_select1 precharge vdd 0 loop_filter
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
-* regulator input pair of the vco and the comparator inputs, estimated
-cvctrl_load vctrl_filter 0 0.2p
-* logic input, estimated
-cin_window in_window 0 5f
-* other bias outputs into diode loads at about 10 uA
-rregulator_load  i_regulator  0 60k
-rcomparator_load i_comparator 0 60k
-rbuffer_load     i_buffer     0 60k
 
-* VCTRL at the band's lock voltage
+* Every block on VCTRL as in the loop bench, the ring running in the loop's
+* band. Through the bias cell the running ring moves the pump's zero-skew
+* charge: at ff_cold it was -0.43 fC with a capacitor in place of the vco,
+* and -0.53 fC with the ring running, as the whole loop shows.
+xvco vctrl_filter band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
+xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+cfabric clk_out 0 200f
+xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl_filter vdd 0 ladder_dac
+xwindow_comparator vctrl_filter v_high v_dac strobe enable i_comparator above_high above_dac vdd 0
++ window_comparator
+* logic inputs and divider input, estimated
+cin_window  in_window  0 5f
+cabove_high above_high 0 5f
+cabove_dac  above_dac  0 5f
+cdivider    clk_div    0 10f
+
+* VCTRL at the band's lock voltage, one ring node low to start the ring
 .ic v(vctrl)={vcontrol} v(vctrl_filter)={vcontrol} v(xloop_filter.c1_top)={vcontrol}
+.ic v(xvco.xring.ring_a)=0
 
 *------------------------------------------------------------------------------
 * Sources
@@ -51,7 +60,8 @@ rbuffer_load     i_buffer     0 60k
 vsupply    vdd 0 dc {vdd}
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
-* N = 18 and filter setting 3, no precharge
+* N = 18 and filter setting 3, no precharge, no strobe, DAC code 12 as the
+* loop bench leaves it after its band probes
 rratio0    ratio0 0 1k
 rratio1    vdd ratio1 1k
 rratio2    ratio2 0 1k
@@ -60,6 +70,17 @@ rratio4    vdd ratio4 1k
 rselect0   vdd r_select0 1k
 rselect1   vdd r_select1 1k
 rprecharge precharge 0 1k
+rstrobe    strobe 0 1k
+rdac0      dac0 0 1k
+rdac1      dac1 0 1k
+rdac2      vdd dac2 1k
+rdac3      vdd dac3 1k
+vband0     band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
+rband0     band0_source band0 1k
+vband1     band1_source 0 dc {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+rband1     band1_source band1 1k
+vband2     band2_source 0 dc {vdd * floor(band / 4)}
+rband2     band2_source band2 1k
 * reference and divider output, 100 ps edges through 50 ohm, 14 cycles
 vref       ref_source 0 pulse(0 {vdd} {start} 100p 100p {period/2 - 100p} {period})
 rref       ref_source ref 50

@@ -5,10 +5,12 @@
 * Two copies of the filter are measured at once: one alone, for the block's
 * own R, C1, C2 and resistor noise, and one with every block that hangs on
 * VCTRL in lock (pump, vco, comparators, ladder buffer), whose capacitance
-* adds to C2 as the loop sees it. Test sources hold both at mid-window
-* (tap 8.5), where the pass gates are biased as in lock.
+* adds to C2 as the loop sees it. Test sources hold both at filter_vctrl,
+* mid-window for the model bench and the lock voltage for the loop bench,
+* since the pass gates' share of R follows VCTRL (3% over 115 mV at ff_cold).
 .include header.spice
 .include cells.spice
+.include point.spice
 
 *------------------------------------------------------------------------------
 * Parameters
@@ -21,12 +23,12 @@
 *------------------------------------------------------------------------------
 * filter alone; hsense turns its current into a voltage for .noise
 xalone alone r_select0 r_select1 precharge vdd 0 loop_filter
-valone alone 0 dc {0.64 * vdd} ac 1
+valone alone 0 dc {filter_vctrl} ac 1
 hsense sense 0 valone 1
 
 * filter in lock
 xloop_filter vctrl r_select0 r_select1 precharge vdd 0 loop_filter
-vlock        vctrl 0 dc {0.64 * vdd} ac 1
+vlock        vctrl 0 dc {filter_vctrl} ac 1
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
 + charge_pump
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
