@@ -232,6 +232,12 @@ from them and runs the model. Each figure is printed as it is measured, and a
 failed simulation, measure or model step ends the run with exit status 1. A
 small-signal deck (ladder, pump, filter, regulator, ring noise) also fails
 when ngspice had to stand a transient operating point in for the DC one. The
+regulator deck puts 1 pS from every node to ground and starts VCTRL and VREG
+at the operating VCTRL, since its .noise operating point, whose devices carry
+their inner drain and source nodes, otherwise settled at ss_hot with the ring
+off its metastable point. It prints the pass device's current after each of
+its analyses, and the bench fails when one differs from the plain operating
+point's by more than 1% or when VREG lies more than 50 mV from VCTRL. The
 bench sets one BLAS thread before NumPy loads. The decks and what the Corner
 takes from each are listed below.
 
