@@ -17,11 +17,12 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 all: netlist
 
-# Python packages and the time command, once a machine
+# Python packages, the time command and Icarus, once a machine
 setup: build/setup.done
 
 build/setup.done:
 	command -v /usr/bin/time >/dev/null || { apt-get update -q && apt-get install -y -q time; }
+	command -v iverilog >/dev/null || { apt-get update -q && apt-get install -y -q iverilog; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib cocotb pytest
 	mkdir -p build && touch $@
 
