@@ -414,3 +414,110 @@ phase_margin row at tt and ss_hot only.
 three corners (schematic), and `doc/plots/model_phase_noise.png` the
 closed-loop phase noise by source at tt (model estimate from device noise),
 both from the runs of section 9 by `make plots`.
+
+## 12. Loop against the model
+
+The loop bench (`python3 -m model.bench loop`, bench `loop`) runs the whole
+transistor loop of `benches/loop.sp` at N = 18 and then the model of the same
+start. The deck picks the band whose window holds 900 MHz from open-loop
+probes, presets VCTRL through a bench switch to the lock voltage found from
+the probes, times the preset frequency and the first divider edge, and starts
+the reference 1 ns ahead of that edge. The closed run lasts 1.8 µs.
+`measure.loop` judges lock (the last 16 or more reference cycles within
+100 ps, clk_out within 0.1% of 900 MHz over the last 0.5 µs) and writes the
+phase error of every reference cycle. The bench then runs the block decks
+below at the loop's band and lock voltage, fills a `LoopBlocks` from them and
+runs `cycles.phase_step` from the loop's measured initial phase and frequency
+errors and the time of its first reference edge, which are the only figures
+that the model takes from the transistor loop. The comparison follows
+section 3, and model_error_pct is the row's figure.
+
+The block decks of the loop bench and the figures that the model takes from
+each are listed below.
+
+| Deck | Circuit | Figures |
+|---|---|---|
+| band | vco, output_buffer, bias, C2 | f(VCTRL) of the loop's band at five levels, lock voltage, VREG |
+| filter | loop_filter alone and with every block on VCTRL, held at the lock voltage | R, C1, C2 of setting 3 as the loop sees them |
+| ring_load, regulator | vco and buffer; then every block on VCTRL at the lock voltage | VCTRL→VREG dc gain, pole and excess delay |
+| charge | pfd, charge_pump, loop_filter, bias, with the vco (ring running), ladder_dac and window_comparator on VCTRL | charge per cycle at 0, ±0.1, ±0.4 and ±1 ns skew: up and down slopes, zero-skew charge Q0, overlap, PFD onset |
+| drift | vco, output_buffer, bias, from the ring's start at the lock voltage to the end of the loop's run | clk_out frequency against time, Eq. (6a) |
+| clock_path | output_buffer, divider | buffer delay and divider latency |
+
+The filter deck holds VCTRL at the lock voltage because the pass gates'
+share of R follows VCTRL, by 3.4% between 1.21 V and 1.095 V at ff_cold. The
+charge deck runs the ring and takes the DAC code that the loop bench leaves
+(12), because through the bias cell the running ring moves the zero-skew
+charge. At ff_cold it was −0.43 fC with a capacitor in place of the vco and
+−0.43 to −0.53 fC with the ring running, depending on the DAC code and on
+which ring node starts low (scratch runs of the charge deck on the cells of
+commit 188ab50, which later commits leave unchanged).
+
+The loop's start and lock at each corner are given below, the final phase
+error being the mean of the last 16 cycles (schematic, bench loop, commit
+named in the next table).
+
+| Corner | Band | Lock VCTRL (V) | Initial phase error (ps) | Initial frequency error (%) | Lock time (µs) | Final phase error (ps) | Locked |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 1.152 | 999.6 | 0.0802 | 0.64 | 21.0 | 1 |
+| ss_hot | 6 | 1.201 | 999.1 | 0.0120 | 1.10 | −41.6 | 1 |
+| ff_cold | 4 | 1.095 | 1000.6 | 0.0073 | 0.32 | 43.1 | 1 |
+
+The transistors and the model compare as follows. T is the schematic loop,
+M the model on the block figures of the same run; the gaps are relative to
+the transistors' figure (section 3). The ss_hot and ff_cold runs name commit
+5be5a9c with an uncommitted edit of this document, and commit b43aeb5
+differs from 5be5a9c in this document only.
+
+| Corner | Run | Settling T / M (µs) | Peak T / M (ps) | Overshoot T / M (ps) | Gaps settling, peak, overshoot (%) | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | bench loop, tt, commit b43aeb5 | 0.621 / 0.663 | 999.6 / 999.6 | 233.6 / 231.2 | 6.7, 0.0, 1.0 | 6.7 |
+| ss_hot | bench loop, ss_hot, commit 5be5a9c | 1.093 / 1.112 | 999.1 / 999.1 | 241.5 / 229.6 | 1.7, 0.0, 4.9 | 4.9 |
+| ff_cold | bench loop, ff_cold, commit 5be5a9c | 0.307 / 0.349 | 1000.6 / 1000.6 | 125.2 / 133.6 | 14.0, 0.0, 6.7 | 14.0 |
+
+The peak is the initial error in both trajectories, so its gap is zero by
+construction, and the settling time and the overshoot carry the comparison.
+The row allows 20%. At ff_cold the transistor undershoot of 125 ps lies just
+past the 100 ps settling threshold, so a few picoseconds of undershoot move
+the settling time by tens of percent, and the figure there depends on the
+zero-skew charge: scratch runs of the model on the same transistor run gave
+about 19% with the DAC at tap 8 (Q0 = −0.47 fC) and 27% with the earlier
+decks (Q0 = −0.43 fC with a capacitor for the vco, and R measured at
+1.21 V). The design failure note on the ff_cold miss gives the history.
+
+The block figures that the model used are given below (schematic, same runs).
+
+| Corner | K at lock (MHz/V) | Up / down (µA) | Q0 (fC) | R (kΩ) | C1 (pF) | C2 (pF) | Regulator pole (MHz), delay (ns) | Loop delay (ns) | Drift at preset, at end (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1579 | 8.20 / 7.92 | −0.444 | 14.51 | 30.89 | 1.645 | 76.2, 1.78 | 1.45 | −0.68, +0.77 |
+| ss_hot | 1318 | 6.10 / 5.91 | −0.296 | 16.99 | 34.62 | 1.841 | 65.9, 2.52 | 1.70 | +0.04, +1.71 |
+| ff_cold | 1852 | 10.65 / 10.79 | −0.530 | 12.67 | 27.29 | 1.464 | 90.7, 1.32 | 1.29 | −0.41, +0.33 |
+
+Without the drift term the model misses by 31.5% at tt and 45.8% at ss_hot
+(scratch runs of the model on the loop runs of commit 188ab50, with the
+earlier decks), since the creep of the band bank's floating units after the
+ring starts is a frequency ramp that the loop tracks with a phase error of
+tens of picoseconds. The final phase
+error is set by Q0 and the drift together. The model ends within 2 ps of the
+transistors at ff_cold, 14 ps above them at ss_hot and 12 ps above them at
+tt.
+
+The CPU of each part is given below in seconds (cpu_NAME_s of the bench's
+output), on a machine shared with other runs.
+
+| Corner | Loop deck | band | filter | ring_load | regulator | charge | drift | clock_path | Blocks | Model | Bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1308.3 | 19.9 | 10.7 | 10.2 | 5.9 | 173.2 | 138.4 | 5.6 | 364.0 | 0.2 | 1674.2 |
+| ss_hot | 1258.5 | 11.6 | 12.1 | 7.2 | 7.6 | 140.4 | 108.1 | 5.5 | 292.5 | 0.2 | 1552.7 |
+| ff_cold | 1360.0 | 20.0 | 11.9 | 10.8 | 13.5 | 166.7 | 111.1 | 5.5 | 339.4 | 0.2 | 1701.3 |
+
+The whole loop takes four fifths of the bench. No block deck repeats a
+figure that the loop deck gives, since the loop deck's open-loop probes time
+only two taps and the preset. The charge deck costs 140 to 173 s with the
+ring running, against 22 to 44 s with a capacitor in its place.
+
+`doc/plots/loop_lock.png` shows the phase error and VCTRL of every reference
+cycle at tt, transistors against the model, drawn by `make loop-plot` with
+`tools/loop_plot.py` from the run named in its title. Not run for this
+section: other N and bands, the supply and temperature crossings, mismatch
+samples, and an extracted loop.
