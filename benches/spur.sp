@@ -231,11 +231,14 @@ foreach n 10 11 12 13 14 15 16 17 18
     echo "run_n$n skew $&skew charge $&charge"
 
     * secant of the last two runs at this N, over a step wide enough that the
-    * ring's few hundredths of a fC do not spoil it
+    * ring's few hundredths of a fC do not spoil it, or across a sign change:
+    * near balance the charge rises about twice as steeply as from zero skew,
+    * and the far secant then overshoots back and forth
     if runs ge 2
       let rise = charge - charge_last
       let step = skew - skew_last
-      if (abs(rise) gt least_charge) & (abs(step) gt least_secant_step)
+      let bracket = (charge*charge_last) lt 0
+      if (abs(rise) gt least_charge) & ((abs(step) gt least_secant_step) | bracket)
         if rise/step gt 0
           let current = rise/step
           let rated = ratio
