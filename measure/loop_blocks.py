@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 import numpy as np
 
-from measure.model_blocks import level_frequency, mean_between, pulse_width
+from measure.model_blocks import band_curve, mean_between, pulse_width
 from measure.waves import MeasureError, crossings
 from model.parameters import Band
 
@@ -23,19 +23,8 @@ PRESET_EDGES = (3, 11)
 #------------------------------------------------------------------------------
 def band_levels(number, data, dwells):
     """Band of the band deck, whose levels last the given dwell times in turn, and VREG at each level."""
-    if len(dwells) != BAND_LEVELS or min(dwells) <= 0:
-        raise MeasureError(f"band {number}: dwell times {dwells} are not {BAND_LEVELS} positive values")
-    bounds = np.concatenate([[0.0], np.cumsum(dwells)])
-    try:
-        points = [level_frequency(data, bounds[level], bounds[level + 1]) for level in range(BAND_LEVELS)]
-    except MeasureError as error:
-        raise MeasureError(f"band {number}: {error}") from None
-    vctrl, frequency, vreg = (np.array(values) for values in zip(*points))
-    if np.any(np.diff(vctrl) <= 0):
-        raise MeasureError(f"band {number}: control voltage does not rise over the levels")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"band {number}: frequency does not rise with the control voltage")
-    return Band(number=number, vctrl_v=vctrl, frequency_hz=frequency), vreg, bounds[1:]
+    band, vreg = band_curve(number, data, dwells, BAND_LEVELS)
+    return band, vreg, np.cumsum(dwells)
 
 
 #------------------------------------------------------------------------------

@@ -71,13 +71,13 @@ def level_frequency(data, start, stop, cycles=TUNING_CYCLES, tolerance=TUNING_SE
             mean_between(time, data["v(vreg)"], first, edges[-1]))
 
 
-def band_curve(number, data, dwells):
+def band_curve(number, data, dwells, levels=LEVELS):
     """Band of one tuning run, whose levels last the given dwell times in turn."""
-    if len(dwells) != LEVELS or min(dwells) <= 0:
-        raise MeasureError(f"band {number}: dwell times {dwells} are not {LEVELS} positive values")
+    if len(dwells) != levels or min(dwells) <= 0:
+        raise MeasureError(f"band {number}: dwell times {dwells} are not {levels} positive values")
     bounds = np.concatenate([[0.0], np.cumsum(dwells)])
     try:
-        points = [level_frequency(data, bounds[level], bounds[level + 1]) for level in range(LEVELS)]
+        points = [level_frequency(data, bounds[level], bounds[level + 1]) for level in range(levels)]
     except MeasureError as error:
         raise MeasureError(f"band {number}: {error}") from None
     vctrl, frequency, vreg = (np.array(values) for values in zip(*points))

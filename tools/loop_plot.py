@@ -13,18 +13,10 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from model_plots import PlotError, plt, read_table, save  # noqa: E402  (sets the Agg backend)
+from model_plots import PlotError, plt, read_table, run_of, save  # noqa: E402  (sets the Agg backend)
 
 COLUMNS = ("cycle", "model_time_s", "model_error_s", "model_vctrl_v", "time_s", "error_s", "vctrl_v")
 THRESHOLD_PS = 100
-
-
-def run_of(comments, path):
-    """corner and commit from the first comment line, 'bench loop, corner C, commit X'."""
-    fields = dict(part.strip().split(" ", 1) for part in comments[0].split(",") if " " in part.strip())
-    if fields.get("bench") != "loop" or "corner" not in fields or "commit" not in fields:
-        raise PlotError(f"{path} does not name its bench, corner and commit")
-    return fields["corner"], fields["commit"]
 
 
 def lock_plot(folder, out):
@@ -33,7 +25,7 @@ def lock_plot(folder, out):
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise PlotError(f"{path} lacks {', '.join(missing)}")
-    corner, commit = run_of(comments, path)
+    corner, commit = run_of(comments, path, "loop")
 
     figure, (phase, control) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True,
                                             gridspec_kw={"height_ratios": [3, 2]})

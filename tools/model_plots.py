@@ -47,10 +47,10 @@ def read_table(path):
     return comments, {name: values[:, column] for column, name in enumerate(names)}
 
 
-def run_of(comments, path):
-    """corner and commit from the first comment line, 'bench model, corner C, commit X'."""
+def run_of(comments, path, bench="model"):
+    """corner and commit from the first comment line, 'bench BENCH, corner C, commit X'."""
     fields = dict(part.strip().split(" ", 1) for part in comments[0].split(",") if " " in part.strip())
-    if fields.get("bench") != "model" or "corner" not in fields or "commit" not in fields:
+    if fields.get("bench") != bench or "corner" not in fields or "commit" not in fields:
         raise PlotError(f"{path} does not name its bench, corner and commit")
     return fields["corner"], fields["commit"]
 
