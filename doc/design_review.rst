@@ -10,11 +10,15 @@ didfabricpll design review table
 ========
 
 The plan of didfabricpll was reviewed twice before circuit work, from the
-specification and the plan alone. Each fault below was shown with a concrete
-failing case. The first review found R1 to R9, and the second found S1 to S4.
-The table gives each case, its severity, the fix or the reason for none, and
-the test or run that covers it. A run named as pending is not built yet and
-stands in ``signoff/pending``.
+specification and the plan alone, and release 0.1 was reviewed once from its
+files and from cases that CI does not run. Each fault below was shown with a
+concrete failing case. The first review found R1 to R9, the second S1 to S4
+and the review of release 0.1 V1 to V9. The tables give each case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A run named as pending is not built yet and stands in ``signoff/pending``.
+Figures name their bench, corner and commit, and come from the schematics
+(``signoff sim`` or CI's ``signoff run``) or from the phase-domain model fed
+by schematic block benches.
 
 2. First review
 ===============
@@ -38,8 +42,10 @@ The first review's faults are listed below.
      - k·r_vco·C_decap is held at 5 ns or less, so the pole is at 30 MHz or
        above.
      - Bench ``regulator`` prints the pole and its phase at 2.5 MHz at every
-       corner. The model's use of the measured response and the loop's phase
-       step are pending.
+       corner. Bench ``model`` puts the measured VCTRL-to-VREG response (pole
+       and excess delay) into the sampled loop gain, and bench ``loop``
+       compares the model's phase step with the transistor loop (row
+       model_agreement).
    * - R2
      - Taps 6 and 11 give a window of 1.17 against 15% band steps, and a
        binary-weighted bank opens a 5.5% gap near 800 MHz at ss_hot.
@@ -47,15 +53,17 @@ The first review's faults are listed below.
      - Window at taps 5 and 12 (ratio 1.246), and 7 graded units
        thermometer-decoded from band[2:0] in equal ratios.
      - Bench ``oscillator`` prints all 7 overlaps at every corner. The logic
-       case with the target on a band edge is pending.
+       bench's case band_edge locks with the target on a band edge.
    * - R3
      - Two resistor settings leave the crossover-to-zero ratio spread from
        3.1 to 7.7, and N = 13 at ss_hot has 48.5° of margin.
      - major
      - Four settings of R and C1 together with R·C1 ≈ 0.46 µs and
        C2 = C1/20, built into ``loop_filter``.
-     - The model's bandwidth and phase-margin rows over N = 10 to 18 are
-       pending. Bench ``spur`` runs every setting.
+     - Bench ``model`` judges bandwidth and phase margin over N = 10 to 18,
+       every band that holds N·50 MHz in the window and each pump side, at
+       every corner (rows bandwidth_low, bandwidth_high, phase_margin). Bench
+       ``spur`` runs every setting.
    * - R4
      - A level shifter and 200 fF driver on the rippled VDD add 167 to
        292 ps/V of delay sensitivity, giving −28.3 dBc at ss_hot.
@@ -71,29 +79,39 @@ The first review's faults are listed below.
      - The ladder is fed through an RC low-pass of 100 kHz or less, a band
        decision needs 8 agreeing strobes, and the relock row is judged at the
        corner's own supply.
-     - The logic case with the tone on the taps and the model's supply-step
-       relock case are pending.
+     - The logic bench's case supply_tone_overlap (a 20 MHz tone on the taps
+       with the target in an overlap, no cal_fail), and the supply-step
+       relock case of bench ``model`` (relock_supply_step_us, a code captured
+       at 1.89 V reloaded at 1.71 V), inside the relock row.
    * - R6
      - Band search on every wake takes 4.94 to 6.2 µs, and the 4-step
        capture lands 0 to 36 mV low.
      - major
      - Wake reloads band and code and goes to acquire, and the relock budget
        takes a whole DAC step.
-     - Model relock cases and the logic case "wake into a stale band" are
-       pending.
+     - Bench ``model`` judges relock from standby exit with the regulator's
+       wake from a transistor start-up transient (row relock). The logic
+       bench's cases wake_reload, wake_stale_band and
+       standby_before_first_lock.
    * - R7
      - Both latches strobing every reference cycle kick about 2.5 fC each
        onto C2, above the charge that reaches −33 dBc.
      - major
      - The comparators strobe only during band search and capture.
      - Bench ``spur`` has ``window_comparator`` connected as in lock, with
-       its strobe held low.
+       its strobe held low. The logic bench checks in every case that the
+       strobe is high only in search, capture and the acquire time-out, and
+       never while locked.
    * - R8
      - The filter resistor alone gives 2.2 to 2.7 ps at N = 18, above its
        allotment.
      - minor
      - The jitter budget gives the resistor 3.0 ps of 5.4 ps rss.
-     - The model's jitter estimate by source is pending.
+     - Bench ``model`` estimates the jitter from 10 kHz to 25 MHz at 900 MHz
+       by source (ring, filter resistor, regulator, pump, reference path)
+       from simulated sensitivities and device noise (row jitter, at tt).
+       The allocation is not kept source by source (``doc/model.md``,
+       section 9).
    * - R9
      - The loop holds about 620 MOSFETs, so its run takes 18 to 20 minutes a
        corner, and a wake run to 5 µs about 26 minutes.
@@ -125,8 +143,10 @@ written.
      - The ladder and its filter stay powered in standby at a few µA. At cold
        start the logic waits for them to settle before precharge and band
        search.
-     - The ladder side is built into ``ladder_dac``. The cold-start wait and
-       its model run are pending with ``pll_control``.
+     - The ladder side is built into ``ladder_dac``. ``pll_control`` waits
+       SETTLE_CYCLES after reset before precharge and search, and the logic
+       bench's case cold_start checks it with the ladder settling in the
+       plant model.
    * - S2
      - Lock at N = 10, standby, ratio = 18, wake: the kept band can't reach
        900 MHz, lock is never gained, and no search starts, so the PLL never
@@ -135,7 +155,8 @@ written.
      - A valid flag is cleared on reset or a ratio write and set on capture,
        wake searches unless it is set, and acquire strobes the comparators
        and searches after a timeout without lock.
-     - Pending with ``pll_control`` and its self-checking bench.
+     - Built into ``pll_control``. The logic bench's cases wake_stale_band,
+       standby_before_first_lock and acquire_timeout.
    * - S3
      - A delay-cell flag that only shows the pulse width returns to
        in-window before the next reference edge, so 16 cycles with a 5 ns
@@ -143,7 +164,8 @@ written.
      - major
      - in_window is registered once a reference cycle, cleared by any wide
        up or down pulse and held through the next reference edge.
-     - Built into ``pfd``. The logic case that samples it is pending.
+     - Built into ``pfd``. ``pll_control`` counts lock only on the registered
+       flag; the logic bench's cases wide_pulse and loss_of_lock.
    * - S4
      - A band chosen at −40 °C and 1.89 V with VCTRL just below tap 12 can
        lose lock after heating to 125 °C with the supply at 1.71 V, because
@@ -157,5 +179,133 @@ written.
        same VREG the ring runs 15 to 22% slower at 125 °C and 1.71 V than at
        −40 °C and 1.89 V, band 0 to band 5. With VREG limited to 1.41 V at
        1.71 V, a band captured above about tap 10 at −40 °C and 1.89 V can't
-       hold lock at the other extreme. The acceptance rule and its row are
-       pending with ``pll_control``.
+       hold lock at the other extreme. ``pll_control`` accepts a band only
+       with VCTRL at or below tap 9, and the logic bench's case band_drift
+       moves the plant from one extreme to the other after lock.
+
+4. Review of release 0.1
+========================
+
+The review of release 0.1 read every leaf netlist, bench and measurement and
+ran cases that CI does not. Its cases and their coverage in release 0.2 are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The whole loop's operating point fails at ff_cold and the run ends at
+       the 45-minute limit, so lock_corners has no value there and CI takes
+       about an hour.
+     - blocker
+     - Each leaf's operating point at ff_cold was run alone: with clk_div
+       standing high the divider's reset flip-flop is dynamic and leaks to
+       no rail at −40 °C. The divider now sets its reset and first
+       synchroniser stage asynchronously while reset_b is low (two 0.42 µm
+       PMOS), and the loop's operating point converges in 7 s
+       (``doc/failures/loop-ff-cold-operating-point.md``). The closed run
+       lasts 1.8 µs, since at ss_hot the phase error settles only after
+       about 1.1 µs.
+     - Bench ``loop`` at every corner (row lock_corners): locked in
+       0.64, 1.10 and 0.32 µs at tt, ss_hot and ff_cold, at 1697, 1696 and
+       1826 CPU s with the model comparison (CI's ``signoff run`` of
+       15c9ab3). The whole CI took 203 CPU minutes, above the 150 that
+       the project aims at, and its wall time is in the README.
+   * - V2
+     - ``model/regulator.py`` rebuilt every transistor from ngspice's
+       small-signal values and the measurement fed in the bias ripple of the
+       compared run, so supply_equation could not miss.
+     - major
+     - The judged figure is the closed form of Heo and Jeong, Eq. (1) and
+       (3) to (5), in lumped figures from the operating point, with the bias
+       ripple from the bias cell's own analysis and two terms that Eq. (1)
+       lacks, the supply feedthrough of the amplifier's mirror output
+       (g_feed) and of the bias node (``doc/regulator.md``, section 3).
+     - Row supply_equation at every corner, 0.53 to 1.27 dB (bench
+       ``regulator``, CI's ``signoff run`` of 15c9ab3), and tests of the closed
+       form against hand values in ``tests/test_regulator.py``.
+   * - V3
+     - The regulator bench held VCTRL from a clean source at one voltage on
+       a frozen ring.
+     - major
+     - VCTRL comes through loop_filter and charge_pump as in lock, at both
+       window taps (5 and 12), and the worst is judged. The frozen and the
+       running ring agree within 0.29 dB at 20 MHz at every tap. C_decap's
+       least overdrive is 0.36 V (82.8 pF) at the low tap at the slow, cold
+       crossing.
+     - Row supply_rejection at both taps: −36.91, −37.01 and −36.43 dB at
+       tt, ss_hot and ff_cold (bench ``regulator``, CI's ``signoff run`` of
+       15c9ab3, schematic).
+   * - V4
+     - The sideband came mostly through VCTRL: at tt VCTRL carried −39 dB
+       of the tone, and a clean VCTRL lowered the sideband by 7 dB.
+     - major
+     - Measured by path at tt (``doc/ring.md``, section 4.2). The loop
+       filter's switch wells and drivers, the ring's foot, the ladder's
+       output switch and its drivers, and the pump's up-switch wells moved
+       to RC-filtered supplies; the comparators and the pump's amplifier
+       read VCTRL through 500 kΩ and 0.1 pF; the regulator's bias mirror
+       filters the bias cell's ripple. The whole at tt went from −30.5 to
+       −43.4 dBc on the path decks; the four blocks on VCTRL from −32.5 to
+       −62.2 dBc, and the regulator's own supply path (−41.7 dBc) is now
+       the largest.
+     - Row sideband at every corner and the stretch row: −45.2, −40.7 and
+       −42.6 dBc at tt, ss_hot and ff_cold (bench ``sideband``, CI's
+       ``signoff run`` of 15c9ab3). The stretch goal is missed at the slow,
+       cold crossing (−35.9 dBc), on the open list.
+   * - V5
+     - ``measure/sideband.py`` printed f0 without checking it, and the
+       bench clamped the band silently.
+     - minor
+     - The run fails when |f0/900 MHz − 1| > 0.5% or the band search hit a
+       clamp.
+     - Tests in ``tests/test_sideband.py`` for each.
+   * - V6
+     - The spur bench loaded the pump with an estimated 50 fF in place of
+       the vco, and bias, ladder_dac and window_comparator had no wire
+       loads.
+     - major
+     - The vco runs on VCTRL in the spur bench, and the three cells carry
+       estimated wire loads. The spur bench also balanced each cycle with
+       an assumed 0.9 µA a unit of pump current; it now takes the skew from
+       the pump's own current (0.33 to 0.55 µA a unit over the corners).
+     - Rows reference_spur, −71.0, −69.0 and −69.2 dBc at tt, ss_hot and
+       ff_cold (CI's ``signoff run`` of 15c9ab3), and
+       reference_spur_mismatch, worst −63.9 dBc over 10 samples
+       (``signoff sim`` after the secant mend that followed it; bench
+       ``spur``, schematic).
+   * - V7
+     - The fast, hot crossing was run at 1.89 V, and the output buffer
+       stopped at VREG = 0.85 V at ss, 1.71 V, −40 °C.
+     - major
+     - The crossing is run at ff, 1.71 V, 125 °C. The divider's clock comes
+       from osc_b alone and the clk_out front end was redrawn (VREG-level
+       inverters into a ratioed shifter, enable on the VDD side).
+     - Rows divider_low_vreg, clk_out_low_vreg and clk_out_duty_low_vreg of
+       the project's configuration at 1.71 V, −40 and 125 °C at every
+       corner. The buffer's clk_out driver was widened so that its delay
+       moves 37.9 ps/V at the slow, cold crossing (114.5 before), within the
+       60 ps/V of R4.
+   * - V8
+     - ``doc/ring.md`` said nearly all the sideband comes through VREG, and
+       the README said every figure carried estimated wire loads.
+     - minor
+     - Both were written again from the runs of V4 and V6. In release 0.1
+       bias, ladder_dac and window_comparator had no wire loads.
+     - ``doc/ring.md``, section 4, and this release's README.
+   * - V9
+     - The only planted circuit fault, ring PMOS bodies on VDD, is caught by
+       no row.
+     - major
+     - A second circuit fault, the regulator's decoupling MOS with source
+       and drain on VDD (``tests/faults/regulator_decap_vdd.patch``), fails
+       supply_rejection. ring_pmos_body_vdd stays a listed miss.
+     - The fault in CI's ``signoff run`` of 15c9ab3: psr_db −22.9 and
+       −18.4 dB at tt and ss_hot against −25 dB. With ring_pmos_body_vdd the
+       sideband reads −31.6 dBc at tt, under the −30 dBc row.

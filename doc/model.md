@@ -275,35 +275,38 @@ corners and draws `doc/plots` from those tables with `tools/model_plots.py`.
 ## 9. Results at the corners
 
 The figures below are model figures on schematic block benches (bench
-`model`, `signoff sim`, commit 9cf7b84, pump input diode of 15 units). Each
-bandwidth and margin is taken over N = 10 to 18, every band that holds N·50
-MHz inside the window and each pump side.
+`model` in CI's `signoff run` of commit 15c9ab3, pump input diode of 15
+units, every mend of the blocks on VCTRL and the regulator deck's checked
+operating point). Each bandwidth and margin is taken over N = 10 to 18,
+every band that holds N·50 MHz inside the window and each pump side.
 
-| Corner | Bandwidth (MHz) | Least margin (°) | At N, band | Relock (µs) | Supply step relock (µs) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 1.31 to 1.98 | 57.6 | 10, 3 | 1.32 | 1.70 | 188 |
-| ss_hot | 1.17 to 1.68 | 56.0 | 10, 5 | 1.66 | 2.34 | 181 |
-| ff_cold | 1.42 to 2.19 | 58.5 | 10, 1 | 1.12 | 1.34 | 257 |
+| Corner | Bandwidth (MHz) | Least margin (°) | At N, band | Relock (µs) | At N | Supply step relock (µs) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.26 to 1.95 | 60.5 | 17, 6 | 1.36 | 10 | 1.70 | 226 |
+| ss_hot | 1.12 to 1.64 | 59.4 | 10, 5 | 1.68 | 10 | 2.32 | 206 |
+| ff_cold | 1.38 to 2.15 | 60.3 | 12, 0 | 1.14 | 12 | 1.34 | 270 |
 
-The CPU is that of the decks and the model together (cpu_s), on a machine
-shared with other runs. The rows ask for 1.0 to 3.5 MHz with at least 50° at
-every N, and relock within 5 µs. The relock is worst at N = 10 at tt and ss_hot and at N = 12 at
-ff_cold. The wake takes 0.14 to 0.18 µs of it. The supply-step case, a code
-captured at 1.89 V and reloaded at 1.71 V, precharges VCTRL 109 to 115 mV
-low and relocks within 2.34 µs. Bandwidth and margin at each N are given
-below as least to largest bandwidth in MHz and least margin in degrees.
+The CPU is that of the decks and the model together (cpu_s), in a CI run
+with up to eight processes at once. The rows ask for 1.0 to 3.5 MHz with at
+least 50° at every N, and relock within 5 µs. The wake takes 0.16 to
+0.22 µs of the relock. The supply-step case, a code captured at 1.89 V and
+reloaded at 1.71 V, precharges VCTRL 99 to 114 mV low and relocks within
+2.32 µs. Bandwidth and margin at each N are given below as least to largest
+bandwidth in MHz and least margin in degrees. The same bench on commit
+9cf7b84, before the blocks on VCTRL were mended and the regulator deck's
+operating point was checked, gave 1.17 to 2.19 MHz and at least 56.0°.
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 10 | 1.31 to 1.87, 57.6 | 1.17 to 1.66, 56.0 | 1.69 to 2.07, 58.5 |
-| 11 | 1.55 to 1.86, 57.7 | 1.39 to 1.65, 56.0 | 1.68 to 2.05, 58.5 |
-| 12 | 1.32 to 1.88, 58.2 | 1.18 to 1.67, 56.6 | 1.42 to 2.08, 59.1 |
-| 13 | 1.57 to 1.87, 58.2 | 1.40 to 1.66, 56.6 | 1.69 to 2.06, 59.1 |
-| 14 | 1.36 to 1.62, 59.8 | 1.21 to 1.44, 58.8 | 1.46 to 1.78, 59.7 |
-| 15 | 1.35 to 1.90, 58.5 | 1.21 to 1.68, 56.9 | 1.45 to 2.10, 59.5 |
-| 16 | 1.43 to 1.70, 59.8 | 1.27 to 1.50, 58.6 | 1.54 to 1.87, 60.1 |
-| 17 | 1.43 to 1.98, 58.4 | 1.27 to 1.49, 58.7 | 1.53 to 1.86, 60.1 |
-| 18 | 1.42 to 1.98, 58.4 | 1.27 to 1.49, 58.7 | 1.52 to 2.19, 59.5 |
+| 10 | 1.26 to 1.81, 60.6 | 1.12 to 1.61, 59.4 | 1.64 to 2.00, 60.9 |
+| 11 | 1.50 to 1.81, 60.6 | 1.34 to 1.60, 59.4 | 1.62 to 1.99, 60.9 |
+| 12 | 1.28 to 1.83, 60.8 | 1.14 to 1.62, 59.5 | 1.38 to 2.02, 60.3 |
+| 13 | 1.52 to 1.82, 60.8 | 1.36 to 1.62, 59.5 | 1.65 to 2.01, 61.1 |
+| 14 | 1.32 to 1.58, 61.6 | 1.18 to 1.40, 60.9 | 1.42 to 1.74, 60.6 |
+| 15 | 1.32 to 1.86, 60.8 | 1.18 to 1.64, 59.5 | 1.41 to 2.06, 60.5 |
+| 16 | 1.39 to 1.66, 61.5 | 1.24 to 1.47, 60.6 | 1.51 to 1.83, 61.0 |
+| 17 | 1.39 to 1.95, 60.5 | 1.24 to 1.46, 60.6 | 1.50 to 1.82, 61.0 |
+| 18 | 1.39 to 1.94, 60.5 | 1.23 to 1.45, 60.7 | 1.49 to 2.15, 60.9 |
 
 The jitter at 900 MHz is an estimate from simulated sensitivities (ISF,
 .ac) and device noise (.noise), integrated from 10 kHz to 25 MHz, in the
@@ -312,48 +315,46 @@ rms beside the architecture's allocation.
 
 | Source | tt (band 6) | ss_hot (band 7) | ff_cold (band 4) | Allocation |
 |---|---|---|---|---|
-| ring | 1.36 | 2.24 | 0.96 | 3.7 |
-| filter resistor | 4.65 | 5.61 | 3.57 | 3.0 |
-| regulator | 2.73 | 3.72 | 1.91 | 2.0 |
-| charge pump | 2.49 | 3.25 | 1.81 | 1.0 |
+| ring | 1.35 | 2.18 | 0.95 | 3.7 |
+| filter resistor | 4.73 | 5.71 | 3.62 | 3.0 |
+| regulator | 2.65 | 3.62 | 1.86 | 2.0 |
+| charge pump | 1.98 | 2.62 | 1.44 | 1.0 |
 | reference path | 0.04 | 0.04 | 0.04 | 1.0 |
-| total | 6.09 | 7.80 | 4.54 | 5.4 (12 at tt) |
+| total | 5.93 | 7.57 | 4.42 | 5.4 (12 at tt) |
 
 The total holds 12 ps with a factor of 2, but the allocation is not kept
-source by source. The filter resistor takes 4.65 ps at tt, as the planning
+source by source. The filter resistor takes 4.7 ps at tt, as the planning
 estimate of section 10 foresaw for a halved unit current, since a smaller
-pump current suppresses less of the resistor's noise. The pump takes 2.5 ps
-against 1.0 ps. Its output noise at N = 18 with both sides on is 4.0 pA/√Hz
-at 10 MHz and 3.3 pA/√Hz at 1 GHz at tt, and its 0.53 ns pulses pass a
-share of 2.6% of it (0.52 pA/√Hz at 1 MHz after averaging), which in the
-loop's band gives −105 dBc/Hz at 900 MHz.
-The regulator takes 2.7 to 3.7 ps against 2.0 ps from 8 to 11 nV/√Hz at
-VREG at 1 MHz. The ring takes less than its allocation. Its free-running
-L(1 MHz) is −105.8 dBc/Hz at tt, a figure of merit of 165 dB at 1 mW, which
-lies at the limit usually quoted for rings, so its share may be optimistic by
-a few dB. The reference path is 25 times under its allocation because its
-100 fs an edge is an assumption, not a simulation (section 7).
+pump current suppresses less of the resistor's noise. The pump takes 2.0 ps
+against 1.0 ps, from the share of its output noise that its 0.53 ns pulses
+pass. The regulator takes 1.9 to 3.6 ps against 2.0 ps. The ring takes less
+than its allocation; its free-running L(1 MHz) of about −106 dBc/Hz at tt is
+a figure of merit near 165 dB at 1 mW, which lies at the limit usually
+quoted for rings, so its share may be optimistic by a few dB. The reference
+path is 25 times under its allocation because its 100 fs an edge is an
+assumption, not a simulation (section 7).
 
 The sideband below is Park's narrowband phase modulation for a 50 mVpp tone
 on VDD at 900 MHz, through the regulator's measured VDD→VREG with the blocks
-on VCTRL as in lock and the output buffer's delay sensitivity.
+on VCTRL as in lock and the output buffer's delay sensitivity, in the
+jitter's band. The transistor sideband bench of the same CI run is beside
+it.
 
-| Corner | At 20 MHz (dBc) | Worst tone, 1 to 100 MHz (dBc) | At (MHz) | VDD→VCTRL at 20 MHz (dB) |
-|---|---|---|---|---|
-| tt | −28.8 | −16.6 | 2.75 | −31.9 |
-| ss_hot | −30.5 | −16.4 | 1.95 | −32.6 |
-| ff_cold | −28.2 | −18.2 | 2.99 | −30.9 |
+| Corner | Model at 20 MHz (dBc) | Bench `sideband` (dBc) | Worst tone, 1 to 100 MHz (dBc) | At (MHz) | VDD→VCTRL at 20 MHz (dB) |
+|---|---|---|---|---|---|
+| tt | −39.4 | −45.2 | −23.5 | 1.32 | −46.3 |
+| ss_hot | −41.3 | −40.7 | −22.2 | 1.00 | −47.3 |
+| ff_cold | −39.3 | −42.6 | −24.8 | 1.33 | −45.4 |
 
-The model's figure at 20 MHz is above the −30 dBc row at tt and ff_cold. It
-stands beside the transistor sideband bench, which was not run for this
-document. That bench puts only the vco and the filter on VCTRL, while the
-model's regulator deck adds the pump, the PFD, the ladder's precharge buffer
-and the comparators. There VCTRL carries −31 to −33 dB of the tone at 20 MHz,
-against the −39 dB that the review of release 0.1 found in the sideband
-bench at tt, and the regulator passes it to VREG. Which block adds the
-coupling was not isolated here. The
-tones near the loop bandwidth fare worst, since the loop's error transfer
-peaks there by about 3 dB and β falls as 1/f_m above it.
+The worst tones lie near the loop's bandwidth, where the loop's error
+transfer peaks by about 3 dB and the modulation index, which falls as 1/f_m,
+is still large. The model leaves out the ring's direct VDD path through the
+band decoder, which is opposite in sign to the VREG path; on the path decks
+at tt the transistors read 5 to 7 dB below the model's open-loop figure
+under 5 MHz ('Ring oscillator and band bank', section 4.6), so the worst-tone
+figure is pessimistic. The sideband bench runs its ring in the band that
+puts 900 MHz nearest mid-window, which at tt is band 5 and not the jitter's
+band 6; the two figures differ there by band and by that path.
 
 ## 10. Pump unit current
 
@@ -413,7 +414,9 @@ phase_margin row at tt and ss_hot only.
 `doc/plots/model_tuning.png` shows the tuning curves of the eight bands at the
 three corners (schematic), and `doc/plots/model_phase_noise.png` the
 closed-loop phase noise by source at tt (model estimate from device noise),
-both from the runs of section 9 by `make plots`.
+both drawn by `tools/model_plots.py` from the model bench's run folders of
+section 9 (CI's `signoff run` of commit 15c9ab3). `make plots` runs the same
+bench at the three corners with `signoff sim` and draws them again.
 
 ## 12. Loop against the model
 
