@@ -100,7 +100,7 @@ each table says. Unless a table says otherwise they were made by CI's
 `signoff run` on commit 15c9ab3, which ended SIGNOFF FAIL on one error:
 the spur bench gave up balancing N = 10 at mismatch sample 10, where its
 Newton steps overshot back and forth across balance. The deck now takes the
-secant across a change of sign (commit after 15c9ab3), and the ten samples
+secant across a change of sign (commit c929a3f), and the ten samples
 were run again by `signoff sim` on it (worst −63.9 dBc, sample 10). The
 tt figure is unchanged, and the other nine samples moved by up to 2.7 dB
 from CI's, since their balanced skews moved with the new secant. Every other row met or
