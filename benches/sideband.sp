@@ -32,8 +32,8 @@ xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 .ic v(xvco.xring.ring_a)=0
 
 * Second buffer from clean VREG-level inputs, for its own delay sensitivity.
-* Its enable is a net of its own, as from a separate logic output: on the
-* IP's enable it would load that net and reach the measured path.
+* Its enable is a net of its own, as from a separate logic output, so that it
+* does not load the IP's enable net.
 xclean_buffer clean_osc clean_osc_b clean_vreg clean_enable clk_clean clean_div vdd 0 output_buffer
 cclean_fabric  clk_clean 0 200f
 cclean_divider clean_div 0 10f

@@ -136,8 +136,8 @@ rfeedback  feedback_source feedback 100
 * The skew comes from the pump itself. N = 10 starts at zero skew and then
 * tries 60 ps toward balance, about the offset at typical, and the secant of
 * the two runs gives the pump current. Later corrections take the last
-* current found, scaled by N; a secant over more than 40 ps replaces it. Each
-* later N starts from the previous N's skew.
+* current found, scaled by N; a secant over more than 40 ps, or one across a
+* change of sign, replaces it. Each later N starts from the previous N's skew.
 *
 * The grid holds the steps across the pulses, so the truncation error
 * estimate elsewhere, set mostly by the running ring, is allowed twice the

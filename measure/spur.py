@@ -102,7 +102,7 @@ def balance_bound(uncompensated):
 def pump_run(data, skew, current, record=RECORD):
     columns(data, ("v(vctrl)", "i(vmeter)"))
     if not current >= 0:
-        raise waves.MeasureError(f"pump current {current:g} A is not positive")
+        raise waves.MeasureError(f"pump current {current:g} A is negative or not a number")
     phasor = fundamental(data["time"], data["v(vctrl)"], *record)
     net, excursion = charge(data["time"], data["i(vmeter)"], *record)
     uncompensated = net - current * skew

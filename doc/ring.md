@@ -133,11 +133,13 @@ floor of -58 dBc with no tone; with it the floor is -72 dBc at 11 ps steps and
 when f0 is more than 0.5% from 900 MHz or when the band search had to clamp
 the band to 0 or 7, which the deck logs as band_clamped = 1. A second
 output_buffer driven by clean 900 MHz inputs gives the buffer's own delay
-sensitivity, buffer_ps_per_v. It shares the bench's enable net with the
-measured path, and its activity raises the judged sideband by 0.6 dB at tt and
-by 2.0 dB at the slow, cold crossing, where f0 lies 3.1 MHz from its 900 MHz
-(scratch decks of Sections 4.2 and 4.4, commit 04e3723); the bench reads high
-by that much.
+sensitivity, buffer_ps_per_v. Its activity raises the judged sideband by
+0.6 dB at tt and by 2.0 dB at the slow, cold crossing, where f0 lies 3.1 MHz
+from its 900 MHz (scratch decks of Sections 4.2 and 4.4, commit 04e3723); the
+bench reads high by that much. Since commit 3e95b51 it has an enable net of
+its own, which moved the reading by under 0.02 dB, so the excess does not
+come through the enable net; its likely path is the transient's shared time
+steps (see the failure note on the sideband bench's second buffer).
 
 ### 4.2 Sideband by path
 
@@ -299,8 +301,9 @@ record too. The gap is the bench's second output_buffer, driven from clean
 900.0 MHz inputs, while f0 lies 3.1 MHz above it: added to the scratch deck on
 an enable net shared with the other blocks, as in the bench, it raises the
 sideband to -34.75 dBc, while the shared enable net alone leaves it at
--36.8 dBc. Since the supply and ground are ideal sources, the enable net is
-the only node through which it reaches the measured path. The bench with no
+-36.8 dBc. An enable net of its own (commit 3e95b51) did not change the
+bench's reading, so the excess does not come through a circuit node; the
+transient's shared time steps are the likely path. The bench with no
 tone reads -48.5 dBc at this crossing, against -67 dBc for the scratch deck.
 Without that artifact the sideband at the crossing is -36.8 dBc, which still
 misses the stretch goal by 3.2 dB.
