@@ -2,6 +2,7 @@
 # Makefile  netlists, tests and sign-off of didfabricpll
 #------------------------------------------------------------------------------
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/didfabricpll.toml
 CORNER   ?= tt
@@ -13,9 +14,9 @@ export OMP_NUM_THREADS := 1
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test loop loop-behavioural sim signoff clean
+.PHONY: all setup netlist layout layout-plot test loop loop-behavioural sim signoff clean
 
-all: netlist
+all: netlist layout
 
 # Python packages, the time command and Icarus, once a machine
 setup: build/setup.done
@@ -32,6 +33,19 @@ netlist: $(NETLISTS)
 # a leaf's netlist holds its sub-schematics, so any schematic change re-netlists
 build/xschem/%.spice: $(SCHEMATICS) $(wildcard xschem/*.sym)
 	tclsh tools/netlist.tcl xschem/$*.sch build/xschem
+
+# Drawn vco: GDS by Magic from the layout script, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s $@
+
+# Layout plot for the documents
+layout-plot: build/layout/vco.gds
+	$(PYTHON_EXE) tools/layout_plot.py $< doc/plots/vco_layout.png
 
 # Measurement tests
 test: setup netlist

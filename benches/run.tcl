@@ -33,13 +33,28 @@ foreach {source target} [list $env(SIGNOFF_HEADER) header.spice \
     }
 }
 
+# A drawn vco is extracted flat: xvco.xring.ring_a is xvco.xring_ring_a there
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set cells [read_file [file join $rundir cells.spice]]
+set flat [expr {[regexp -nocase -line {^\.subckt\s+vco\s} $cells]
+                && ![regexp -nocase -line {^\.subckt\s+ring\s} $cells]}]
+
 # Decks
 cd $rundir
 set cpu 0.0
 foreach deck $decks {
     set source [file join $root benches $deck.sp]
     if {![file exists $source]} { fail "missing deck $source" }
-    file copy -force $source [file join $rundir $deck.sp]
+    set text [read_file $source]
+    if {$flat} { regsub -all {\.(xring|xregulator)\.} $text {.\1_} text }
+    set handle [open [file join $rundir $deck.sp] w]
+    puts -nonewline $handle $text
+    close $handle
     set log [file join $rundir $deck.log]
     set times [file join $rundir $deck.time]
     set status [catch {

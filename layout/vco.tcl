@@ -74,7 +74,7 @@ proc mos {name dev W l nf x y} {
     set xs_last $x0
     for {set k 0} {$k <= $nf} {incr k 2} {
         set xk [expr {$x0 + $k * $p}]
-        rect metal1 [expr {$xk - 0.115}] $sy [expr {$xk + 0.115}] $bot
+        rect metal1 [expr {$xk - 0.115}] $sy [expr {$xk + 0.115}] [expr {$bot + 0.2}]
         set xs_last $xk
     }
     rect metal1 [expr {$x0 - 0.115}] [expr {$sy - 0.3}] [expr {$xs_last + 0.115}] $sy

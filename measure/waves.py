@@ -12,6 +12,27 @@ class MeasureError(RuntimeError):
     """A figure can't be measured from what the simulation wrote."""
 
 
+# Inner nets of the drawn vco: its extraction is flat, so the schematic's
+# xvco.xring.ring_a is xvco.xring_ring_a there.
+INNER = ("xring", "xregulator")
+
+
+def drawn_vco(cells_text):
+    """True when the netlist holds a flat, extracted vco."""
+    has = lambda name: re.search(rf"^\.subckt\s+{name}\s", cells_text, re.I | re.M)
+    return bool(has("vco")) and not has("ring")
+
+
+def flat_probes(deck_text):
+    """A deck's probes of the vco's inner nets, named as in its extraction."""
+    return re.sub(rf"\.({'|'.join(INNER)})\.", r".\1_", deck_text)
+
+
+def schematic_name(name):
+    """A column written from the extraction, under its schematic name."""
+    return re.sub(rf"\.({'|'.join(INNER)})_", r".\1.", name)
+
+
 # ngspice wrdata with wr_singlescale and wr_vecnames
 def read_wrdata(path):
     path = pathlib.Path(path)
@@ -20,7 +41,7 @@ def read_wrdata(path):
     lines = path.read_text().splitlines()
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no data")
-    names = lines[0].split()
+    names = [schematic_name(name) for name in lines[0].split()]
     try:
         data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:

@@ -32,7 +32,7 @@ from measure import loop as loop_figures
 from measure import loop_blocks as step_blocks
 from measure import model_blocks as blocks
 from measure import model_noise as ring
-from measure.waves import MeasureError, crossings, read_figures, read_wrdata
+from measure.waves import MeasureError, crossings, drawn_vco, flat_probes, read_figures, read_wrdata
 from model import cycles, loop, noise, relock, sideband
 from model.parameters import Corner, LoopBlocks, NoiseSource
 
@@ -87,7 +87,11 @@ def run_deck(folder, name, decks=DECKS, simulator="ngspice", small_signal=False)
     source = pathlib.Path(decks) / f"{name}.sp"
     if not source.is_file():
         raise BenchError(f"missing deck {source}")
-    shutil.copy(source, folder / f"{name}.sp")
+    text = source.read_text()
+    cells = folder / "cells.spice"
+    if cells.is_file() and drawn_vco(cells.read_text()):
+        text = flat_probes(text)
+    (folder / f"{name}.sp").write_text(text)
     for stale in list(folder.glob(f"{name}*.dat")) + [folder / f"{name}.log"]:
         stale.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -66,3 +66,16 @@ def test_missing_vector_fails(tmp_path):
     root, env = project(tmp_path, "missing_vector")
     result = runner(root, env, "case")
     assert result.returncode != 0
+
+
+def test_probes_follow_a_drawn_vco(tmp_path):
+    root, env = project(tmp_path, "clean")
+    deck = root / "benches" / "case.sp"
+    deck.write_text(deck.read_text() + "* probe v(xvco.xring.ring_a)\n")
+    cells = pathlib.Path(env["SIGNOFF_NETLIST"])
+    cells.write_text(".subckt vco a b\nX0 a b a b sky130_fd_pr__nfet_01v8\n.ends vco\n")
+    assert runner(root, env, "case").returncode == 0
+    assert "v(xvco.xring_ring_a)" in (tmp_path / "run" / "case.sp").read_text()
+    cells.write_text(".subckt vco a b\nxring a b ring\n.ends\n.subckt ring a b\n.ends\n")
+    assert runner(root, env, "case").returncode == 0
+    assert "v(xvco.xring.ring_a)" in (tmp_path / "run" / "case.sp").read_text()

@@ -74,3 +74,31 @@ def test_run_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
         raise waves.MeasureError("no data")
     assert waves.run(["bench", str(tmp_path)], "measure.case", broken) == 1
     assert waves.run(["bench"], "measure.case", broken) == 2
+
+
+# Inner nets of the drawn vco
+SCHEMATIC_CELLS = ".subckt vco vctrl osc\nxring a b ring\n.ends\n.subckt ring a b\n.ends\n"
+EXTRACTED_CELLS = "* vco, extracted by Magic\n.subckt vco vctrl osc\nX0 a b c d sky130_fd_pr__nfet_01v8\n.ends vco\n"
+
+
+def test_drawn_vco_tells_extraction_from_schematic():
+    assert waves.drawn_vco(EXTRACTED_CELLS)
+    assert not waves.drawn_vco(SCHEMATIC_CELLS)
+    assert not waves.drawn_vco(".subckt divider a b\n.ends\n")
+
+
+def test_flat_probes_and_back():
+    deck = ".ic v(xvco.xring.ring_a)=0\nlet g = v(xlow.xdut.xregulator.gate)\nxring vreg ring\n"
+    flat = waves.flat_probes(deck)
+    assert ".ic v(xvco.xring_ring_a)=0" in flat
+    assert "v(xlow.xdut.xregulator_gate)" in flat
+    assert "xring vreg ring" in flat
+    assert waves.schematic_name("v(xvco.xring_ring_b)") == "v(xvco.xring.ring_b)"
+    assert waves.schematic_name("v(vreg)") == "v(vreg)"
+
+
+def test_read_wrdata_names_extracted_columns_as_schematic(tmp_path):
+    path = tmp_path / "isf.dat"
+    path.write_text("time v(xvco.xring_ring_a)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n")
+    data = waves.read_wrdata(path)
+    assert np.allclose(data["v(xvco.xring.ring_a)"], [0.1, 0.2, 0.3])
