@@ -94,7 +94,169 @@ proc mos {name dev W l nf x y} {
 # Draws xschem/regulator.sch with its lower-left corner at x,y. Returns the
 # points of its ports as a dict: net -> {layer x y}.
 proc regulator {x y} {
-    return [dict create]
+    # decap at the bottom, ten abutted units of five fingers: one guard ring
+    # round all fifty would leave the middle of each 54 um finger beyond the
+    # 15 um tap distance
+    set b10 [expr {$y + 1.3}]
+    set h10 [expr {54 + 1.79}]
+    set w10 [expr {5 * 4.29 + 1.67}]
+    set right [expr {$x + 1.0 + 10 * $w10}]
+    for {set i 0} {$i < 10} {incr i} {
+        set T(m10_$i) [mos reg_m10_$i nfet_01v8 270 4 5 [expr {$x + 0.5 + ($i + 0.5) * $w10}] [expr {$b10 + $h10 / 2}]]
+    }
+    rect metal1 $x $y $right [expr {$b10 - 0.21}]
+    set yr [expr {$b10 + $h10 + 8.6}]
+    # one row, bottoms aligned at yr: name device W L nf source gap-before
+    # ("fill" pushes the rest to the right edge)
+    set row {
+        m16 pfet_01v8     1    0.15 1  vdd          0.5
+        m14 pfet_01v8     1    0.15 1  vdd          1.0
+        m17 nfet_01v8     0.5  0.15 1  vss          2.0
+        m15 nfet_01v8     1    0.15 1  vss          1.0
+        m11 nfet_01v8     4    2    1  vss          3.0
+        m13 nfet_01v8     32   2    8  vss          1.0
+        m12 nfet_01v8     108  2    27 vss          1.0
+        m3  nfet_01v8_lvt 1.2  0.6  1  tail_replica 3.0
+        m1  nfet_01v8_lvt 27   0.5  3  tail_main    1.0
+        m2  nfet_01v8_lvt 27   0.5  3  tail_main    1.0
+        m4  nfet_01v8_lvt 1.2  0.6  1  tail_replica 1.0
+        m9  nfet_01v8_lvt 1.25 0.5  1  vss          3.0
+        m5  pfet_01v8_lvt 45   0.5  5  vdd          3.0
+        m6  pfet_01v8_lvt 45   0.5  5  vdd          2.0
+        m8  pfet_01v8_lvt 40   0.5  4  vdd          fill
+        m7  pfet_01v8_lvt 320  0.5  32 vdd          1.0
+    }
+    set used 5.0
+    foreach {n dev W l nf s gap} $row {
+        set used [expr {$used + $nf * ($l + 0.29) + 1.67 + ($gap eq "fill" ? 0 : $gap)}]
+    }
+    set cx $x
+    set hmax 0
+    foreach {n dev W l nf s gap} $row {
+        set bw [expr {$nf * ($l + 0.29) + 1.67}]
+        set bh [expr {double($W) / $nf + ([string match p* $dev] ? 1.84 : 1.79)}]
+        set cx [expr {$cx + ($gap eq "fill" ? $right - $x - $used : $gap)}]
+        set T($n) [mos reg_$n $dev $W $l $nf [expr {$cx + $bw / 2}] [expr {$yr + $bh / 2}]]
+        set L($n) [list $cx [expr {$cx + $bw}] $s [string index $dev 0]]
+        set cx [expr {$cx + $bw}]
+        set hmax [expr {max($hmax, $bh)}]
+    }
+    # pmos wells: the enable corner and the pass group
+    rect nwell [lindex $L(m16) 0] $yr [lindex $L(m14) 1] [expr {$yr + 2.84}]
+    rect nwell [lindex $L(m5) 0] $yr [lindex $L(m7) 1] [expr {$yr + $hmax}]
+    # source rails under the row: vdd full height, vss below the tail bars
+    rect metal1 [lindex $L(m16) 0] [expr {$yr - 1.6}] [lindex $L(m14) 1] [expr {$yr - 0.21}]
+    rect metal1 [lindex $L(m5) 0] [expr {$yr - 1.6}] $right [expr {$yr - 0.21}]
+    rect metal1 [lindex $L(m17) 0] [expr {$yr - 1.6}] [lindex $L(m9) 1] [expr {$yr - 1.0}]
+    foreach {n lay} [array get L] {
+        lassign $lay x1 x2 s kind
+        lassign [dict get $T($n) s] sx1 sx2 sy
+        lassign [dict get $T($n) b] bx by1 by2
+        if {$s in {vss vdd}} { rect metal1 $sx1 [expr {$yr - 1.6}] $sx2 $sy }
+        # body: left side of the guard ring down to the rail
+        rect metal1 [expr {$bx - 0.115}] [expr {$yr - 1.6}] [expr {$bx + 0.115}] $by1
+    }
+
+    # tracks: above the row (gates and drains), below it (tails, vdd)
+    set k 0
+    foreach net {vreg gate mirror replica vctrl bias enable enable_b} {
+        set ty($net) [expr {$yr + $hmax + 1.0 + 0.9 * $k}]
+        incr k
+    }
+    set ty(tail_main) [expr {$yr - 2.2}]
+    set ty(tail_replica) [expr {$yr - 3.1}]
+    set ty(vdd) [expr {$yr - 4.0}]
+    foreach net {vctrl bias enable} { set span($net) [list $x] }
+    set span(vreg) [list [expr {$right - 1.75}]]
+    # gate (metal1) and drain (metal2) of each device to its track
+    foreach {n term net} {
+        m1 g vreg  m1 d mirror  m2 g vctrl  m2 d gate  m3 g replica  m3 d mirror
+        m4 g vctrl  m4 d gate  m5 g mirror  m5 d mirror  m6 g mirror  m6 d gate
+        m7 g gate  m8 g gate  m8 d replica  m9 g replica  m9 d replica
+        m11 g bias  m11 d bias  m12 g bias  m13 g bias  m14 g enable  m14 d gate
+        m15 g enable_b  m15 d bias  m16 g enable  m16 d enable_b
+        m17 g enable  m17 d enable_b  m12 d tail_main  m13 d tail_replica
+        m1 s tail_main  m2 s tail_main  m3 s tail_replica  m4 s tail_replica
+    } {
+        set t [dict get $T($n) $term]
+        switch $term {
+            g {
+                lassign $t px py
+                rect metal1 [expr {$px - 0.15}] [expr {$py - 0.2}] [expr {$px + 0.15}] [expr {$ty($net) + 0.15}]
+                cut via1 $px $ty($net)
+            }
+            d {
+                # from the right end of the drain bar, clear of the gate
+                lassign $t dx1 dx2 py
+                set px [expr {$dx2 + 0.2}]
+                rect metal2 [expr {$dx2 - 0.2}] [expr {$py - 0.185}] [expr {$px + 0.15}] [expr {$py + 0.185}]
+                wire metal2 0.3 $px $py $px $ty($net)
+            }
+            s {
+                lassign $t sx1 sx2 py
+                set px [expr {($sx1 + $sx2) / 2}]
+                cut via1 $px $py
+                wire metal2 0.3 $px $py $px $ty($net)
+            }
+        }
+        cut via2 $px $ty($net)
+        lappend span($net) $px
+        lappend m2x $px
+    }
+    # vdd of the enable corner joins the pass group's rail below the row
+    foreach px [list [expr {[lindex $L(m16) 0] + 1.0}] [expr {[lindex $L(m5) 0] + 0.5}]] {
+        cut via1 $px [expr {$yr - 1.1}]
+        wire metal2 0.3 $px [expr {$yr - 1.1}] $px $ty(vdd)
+        cut via2 $px $ty(vdd)
+        lappend span(vdd) $px
+        lappend m2x $px
+    }
+    foreach net [array names span] {
+        set xs [lsort -real $span($net)]
+        wire metal3 0.4 [lindex $xs 0] $ty($net) [lindex $xs end] $ty($net)
+    }
+
+    # decap: every stripe onto its metal2 bar (all vss), gates up to the vreg strap
+    set sy1 [expr {$yr - 8.0}]
+    rect metal3 [expr {$x + 0.5}] $sy1 $right [expr {$yr - 4.9}]
+    for {set i 0} {$i < 10} {incr i} {
+        lassign [dict get $T(m10_$i) d] dx1 dx2 yc10
+        lassign [dict get $T(m10_$i) g] gx gy10
+        lassign [dict get $T(m10_$i) b] bx by1 by2
+        rect metal1 [expr {$bx - 0.115}] $y [expr {$bx + 0.115}] $by1
+        set x0 [expr {$dx1 + 0.13 - 4.29}]
+        for {set k 0} {$k <= 5} {incr k} {
+            set xk [expr {$x0 + $k * 4.29}]
+            if {$k % 2 == 0} { cut via1 $xk $yc10 }
+            if {$k < 5} {
+                set xg [expr {$xk + 2.145}]
+                rect metal1 [expr {$xg - 0.15}] [expr {$gy10 - 1.14}] [expr {$xg + 0.15}] [expr {$yr - 6.3}]
+                cut via1 $xg [expr {$yr - 6.45}]
+                cut via2 $xg [expr {$yr - 6.45}]
+            }
+            # vss up from the bar to the row's vss rail, clear of other metal2
+            if {$k % 2 == 1 && $xk > [lindex $L(m17) 0] + 0.5 && $xk < [lindex $L(m9) 1] - 0.5} {
+                set clear 1
+                foreach px $m2x { if {abs($px - $xk) < 1.0} { set clear 0 } }
+                if {$clear} {
+                    wire metal2 0.3 $xk $yc10 $xk [expr {$yr - 1.3}]
+                    cut via1 $xk [expr {$yr - 1.3}]
+                }
+            }
+        }
+    }
+    # pass device: drain bar up to a metal3 bar, out to the vreg strap at the edge
+    lassign [dict get $T(m7) d] dx1 dx2 yc7
+    for {set k 0} {$k < 16} {incr k} { cut via2 [expr {$dx1 + 0.13 + 2 * $k * 0.79}] $yc7 }
+    rect metal3 $dx1 [expr {$yc7 - 1.0}] $right [expr {$yc7 + 1.0}]
+    rect metal3 [expr {$right - 3.5}] $sy1 $right [expr {$ty(vreg) + 0.2}]
+    return [dict create \
+        vctrl  [list metal3 [expr {$x + 0.15}] $ty(vctrl)] \
+        bias   [list metal3 [expr {$x + 0.15}] $ty(bias)] \
+        enable [list metal3 [expr {$x + 0.15}] $ty(enable)] \
+        vreg   [list metal3 [expr {$right - 0.15}] $yc7] \
+        vdd    [list metal1 [expr {$right - 0.15}] [expr {$yr - 0.9}]] \
+        vss    [list metal1 [expr {$right - 0.15}] [expr {$y + 0.5}]]]
 }
 
 #------------------------------------------------------------------------------
