@@ -107,7 +107,11 @@ proc regulator {x y} {
     rect metal1 $x $y $right [expr {$b10 - 0.21}]
     set yr [expr {$b10 + $h10 + 8.6}]
     # one row, bottoms aligned at yr: name device W L nf source gap-before
-    # ("fill" pushes the rest to the right edge)
+    # ("fill" pushes the rest to the right edge). From the left: enable gates
+    # in the corner beside their ports; bias mirror together, diode first;
+    # replica and main pairs nested about one axis (3 1 2 4) for matching;
+    # replica diode; mirror load beside the pairs it loads; replica and pass
+    # device side by side at the right edge, where vreg leaves
     set row {
         m16 pfet_01v8     1    0.15 1  vdd          0.5
         m14 pfet_01v8     1    0.15 1  vdd          1.0
@@ -137,19 +141,20 @@ proc regulator {x y} {
         set bh [expr {double($W) / $nf + ([string match p* $dev] ? 1.84 : 1.79)}]
         set cx [expr {$cx + ($gap eq "fill" ? $right - $x - $used : $gap)}]
         set T($n) [mos reg_$n $dev $W $l $nf [expr {$cx + $bw / 2}] [expr {$yr + $bh / 2}]]
-        set L($n) [list $cx [expr {$cx + $bw}] $s [string index $dev 0]]
+        set L($n) [list $cx [expr {$cx + $bw}] $s]
         set cx [expr {$cx + $bw}]
         set hmax [expr {max($hmax, $bh)}]
     }
     # pmos wells: the enable corner and the pass group
     rect nwell [lindex $L(m16) 0] $yr [lindex $L(m14) 1] [expr {$yr + 2.84}]
-    rect nwell [lindex $L(m5) 0] $yr [lindex $L(m7) 1] [expr {$yr + $hmax}]
+    rect nwell [lindex $L(m5) 0] $yr [lindex $L(m6) 1] [expr {$yr + $hmax}]
+    rect nwell [lindex $L(m8) 0] $yr [lindex $L(m7) 1] [expr {$yr + $hmax}]
     # source rails under the row: vdd full height, vss below the tail bars
     rect metal1 [lindex $L(m16) 0] [expr {$yr - 1.6}] [lindex $L(m14) 1] [expr {$yr - 0.21}]
     rect metal1 [lindex $L(m5) 0] [expr {$yr - 1.6}] $right [expr {$yr - 0.21}]
     rect metal1 [lindex $L(m17) 0] [expr {$yr - 1.6}] [lindex $L(m9) 1] [expr {$yr - 1.0}]
     foreach {n lay} [array get L] {
-        lassign $lay x1 x2 s kind
+        lassign $lay x1 x2 s
         lassign [dict get $T($n) s] sx1 sx2 sy
         lassign [dict get $T($n) b] bx by1 by2
         if {$s in {vss vdd}} { rect metal1 $sx1 [expr {$yr - 1.6}] $sx2 $sy }
@@ -166,7 +171,7 @@ proc regulator {x y} {
     set ty(tail_main) [expr {$yr - 2.2}]
     set ty(tail_replica) [expr {$yr - 3.1}]
     set ty(vdd) [expr {$yr - 4.0}]
-    foreach net {vctrl bias enable} { set span($net) [list $x] }
+    foreach net {vctrl bias enable} { set span($net) [list [expr {$x + 0.2}]] }
     set span(vreg) [list [expr {$right - 1.75}]]
     # gate (metal1) and drain (metal2) of each device to its track
     foreach {n term net} {
