@@ -27,8 +27,12 @@ build/setup.done:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib cocotb pytest
 	mkdir -p build && touch $@
 
-# Schematics to SPICE
-netlist: $(NETLISTS)
+# Schematics to SPICE, and the vco schematic under its own names for
+# device figures beside a drawn vco
+netlist: $(NETLISTS) build/xschem/vco_schematic.spice
+
+build/xschem/vco_schematic.spice: build/xschem/vco.spice tools/schematic_twin.tcl
+	tclsh tools/schematic_twin.tcl $< $@
 
 # a leaf's netlist holds its sub-schematics, so any schematic change re-netlists
 build/xschem/%.spice: $(SCHEMATICS) $(wildcard xschem/*.sym)

@@ -14,11 +14,15 @@
 * make-up from regulator_ring.sp (a current and a resistor on VREG) gives the
 * operating point the running ring's average current and r_vco.
 *
-* The .op prints the lumped figures of the supply equation. The bias cell,
+* The .op prints the lumped figures of the supply equation, from twins of the
+* two taps built on the vco's schematic (schematic.spice): device figures are
+* per device, and a drawn vco's devices are renumbered. The drawn wiring on
+* the equation's nodes is added from the extraction by the measurement. The bias cell,
 * and the filter with the pump and their own bias cell, then run alone on
 * their own supply for the equation's inputs from outside the regulator.
 .include header.spice
 .include cells.spice
+.include schematic.spice
 .include regulator_ring.inc
 
 *------------------------------------------------------------------------------
@@ -71,10 +75,51 @@ rband1_down band1 vss {1k + (floor(band / 2) - 2 * floor(band / 4)) * 1e12}
 rband2_up   vdd band2 {1k + (1 - floor(band / 4)) * 1e12}
 rband2_down band2 vss {1k + floor(band / 4) * 1e12}
 .ends regulator_tap
+.subckt regulator_tap_twin vctrl vreg vdd vss band=5 makeup_current=0 makeup_resistance=1e12
+xdut    vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss vco_schematic
+xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
+cclk_out clk_out vss 200f
+cclk_div clk_div vss 10f
+xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
+* comparator and ladder bias inputs, diode voltage at 10 uA
+rcomparator i_comparator vss 60k
+rladder     i_buffer vss 60k
+xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
++ charge_pump
+xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
+* running ring's average, Norton make-up of the frozen ring
+iload   vreg vss dc {makeup_current}
+rload   vreg vss {makeup_resistance}
+* logic inputs from the logic supply through 1k: enabled, pump idle, N = 18
+renable    vdd enable 1k
+rup        up vss 1k
+rup_b      vdd up_b 1k
+rdown      down vss 1k
+rdown_b    vdd down_b 1k
+rratio0    ratio0 vss 1k
+rratio1    vdd ratio1 1k
+rratio2    ratio2 vss 1k
+rratio3    ratio3 vss 1k
+rratio4    vdd ratio4 1k
+rselect0   vdd r_select0 1k
+rselect1   vdd r_select1 1k
+rprecharge precharge vss 1k
+* band bits, an open pull-up or pull-down where the bit is the other value
+rband0_up   vdd band0 {1k + (1 - (band - 2 * floor(band / 2))) * 1e12}
+rband0_down band0 vss {1k + (band - 2 * floor(band / 2)) * 1e12}
+rband1_up   vdd band1 {1k + (1 - (floor(band / 2) - 2 * floor(band / 4))) * 1e12}
+rband1_down band1 vss {1k + (floor(band / 2) - 2 * floor(band / 4)) * 1e12}
+rband2_up   vdd band2 {1k + (1 - floor(band / 4)) * 1e12}
+rband2_down band2 vss {1k + floor(band / 4) * 1e12}
+.ends regulator_tap_twin
 
 xlow  vctrl_low  vreg_low  vdd 0 regulator_tap band={band_low}
 + makeup_current={makeup_current_low} makeup_resistance={makeup_resistance_low}
 xhigh vctrl_high vreg_high vdd 0 regulator_tap band={band_high}
++ makeup_current={makeup_current_high} makeup_resistance={makeup_resistance_high}
+xlow_twin  vctrl_low_twin  vreg_low_twin  vdd 0 regulator_tap_twin band={band_low}
++ makeup_current={makeup_current_low} makeup_resistance={makeup_resistance_low}
+xhigh_twin vctrl_high_twin vreg_high_twin vdd 0 regulator_tap_twin band={band_high}
 + makeup_current={makeup_current_high} makeup_resistance={makeup_resistance_high}
 
 * Outside the regulator, alone: the bias cell into its held regulator
@@ -122,6 +167,10 @@ vhold_low  hold_low 0 dc {tap_low}
 rhold_low  hold_low vctrl_low {hold}
 vhold_high hold_high 0 dc {tap_high}
 rhold_high hold_high vctrl_high {hold}
+vhold_low_twin  hold_low_twin 0 dc {tap_low}
+rhold_low_twin  hold_low_twin vctrl_low_twin {hold}
+vhold_high_twin hold_high_twin 0 dc {tap_high}
+rhold_high_twin hold_high_twin vctrl_high_twin {hold}
 * analysis stimulus only, open at DC
 iinject_low  0 vctrl_low dc 0 ac 0
 iinject_high 0 vctrl_high dc 0 ac 0
@@ -145,6 +194,8 @@ foreach pass 1 2
   foreach side low high
     let trimmed = @vhold_{$side}[dc] + target_{$side} - v(vctrl_{$side})
     alter vhold_{$side} dc = $&trimmed
+    let trimmed = @vhold_{$side}_twin[dc] + target_{$side} - v(vctrl_{$side}_twin)
+    alter vhold_{$side}_twin dc = $&trimmed
   end
   op
 end
@@ -176,7 +227,7 @@ set vctrl_high_held = $&vctrl_held_high
 * Lumped figures of the supply equation. BSIM4's cgs, cgd and cgb are
 * intrinsic and negative; the overlaps come separately.
 foreach side low high
-  set path = x{$side}.xdut.xregulator
+  set path = x{$side}_twin.xdut.xtwin_regulator
   foreach device m1 m2 m3 m4 m9
     set model = msky130_fd_pr__nfet_01v8_lvt
     let {$device}_gm   = @m.{$path}.x{$device}.{$model}[gm]
@@ -251,7 +302,7 @@ foreach side low high
   end
 
   * gate node X: to ground, to VCTRL, and to VDD (pass gates, mirror output, pull-up)
-  let c_x         = @c.{$path}.cw1[capacitance] + m2_cdb + m4_cdb
+  let c_x         = m2_cdb + m4_cdb
   let c_x_control = m2_cgd + m4_cgd
   let c_gs        = m7_cgs + m7_cgb + m8_cgs + m8_cgb + m6_cdb + m6_cgd + m14_cdb + m14_cgd
 
@@ -266,10 +317,10 @@ foreach side low high
   let c_replica_db     = m8_cdb
   let replica_ratio    = m7_gm / m8_gm
   let g_replica_load   = m9_gm + m9_gds
-  let c_replica        = @c.{$path}.cw2[capacitance] + m9_cgs + m9_cgb + m9_cdb + m3_cgs + m3_cgb + m3_cgd
+  let c_replica        = m9_cgs + m9_cgb + m9_cdb + m3_cgs + m3_cgb + m3_cgd
 
   * VREG without the ring: C_decap, main input gate, wire
-  let c_load = m10_cgs + m10_cgd + m10_cgb + m1_cgs + m1_cgb + m1_cgd + @c.x{$side}.xdut.cw_vreg[capacitance]
+  let c_load = m10_cgs + m10_cgd + m10_cgb + m1_cgs + m1_cgb + m1_cgd
   let c_decap = m10_cgs + m10_cgd + m10_cgb
 
   * bias node: diode, tails' gates, standby switch

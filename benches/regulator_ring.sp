@@ -8,9 +8,12 @@
 * that band gives the running average current and r_vco. The frozen rings at
 * the tap then give the current the .ac operating point sees, the ring's
 * admittance and its own supply feed (enable and band inputs ride on VDD).
-* The results go to regulator_ring.inc for the regulator decks.
+* The results go to regulator_ring.inc for the regulator decks. The rings
+* are the vco schematic's (schematic.spice), also where the vco is drawn,
+* since a drawn ring can't run apart from its regulator.
 .include header.spice
 .include cells.spice
+.include schematic.spice
 
 *------------------------------------------------------------------------------
 * Parameters
@@ -23,7 +26,7 @@
 * Circuit
 *------------------------------------------------------------------------------
 .subckt ring_load vreg band0 band1 band2 osc vdd vss
-xring   vreg band0 band1 band2 enable osc osc_b vdd vss ring
+xtwin_ring vreg band0 band1 band2 enable osc osc_b vdd vss ring_schematic
 xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
@@ -36,8 +39,8 @@ xhigh_minus high_minus high0 high1 high2 high_minus_osc vdd 0 ring_load
 xhigh_plus  high_plus  high0 high1 high2 high_plus_osc  vdd 0 ring_load
 
 * Each transient starts from a defined edge, not the metastable point
-.ic v(xlow_minus.xring.ring_a)=0 v(xlow_plus.xring.ring_a)=0
-+ v(xhigh_minus.xring.ring_a)=0 v(xhigh_plus.xring.ring_a)=0
+.ic v(xlow_minus.xtwin_ring.ring_a)=0 v(xlow_plus.xtwin_ring.ring_a)=0
++ v(xhigh_minus.xtwin_ring.ring_a)=0 v(xhigh_plus.xtwin_ring.ring_a)=0
 
 *------------------------------------------------------------------------------
 * Sources

@@ -25,7 +25,8 @@ file mkdir $rundir
 # Run-folder copies of the includes
 foreach {source target} [list $env(SIGNOFF_HEADER) header.spice \
                              $env(SIGNOFF_NETLIST) cells.spice \
-                             [file join $root spice didfabricpll.spice] didfabricpll.spice] {
+                             [file join $root spice didfabricpll.spice] didfabricpll.spice \
+                             [file join $root build xschem vco_schematic.spice] schematic.spice] {
     if {![file exists $source]} { fail "missing $source" }
     set copy [file join $rundir $target]
     if {[file normalize $source] ne [file normalize $copy]} {

@@ -2,6 +2,7 @@
 # regulator.py  supply rejection, control response and equation error
 #------------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -104,6 +105,69 @@ def ring_capacitance(ring):
     return float(np.median(ring["admittance_imag"][low] / (2 * np.pi * frequency[low])))
 
 
+# Drawn wiring on the closed form's nodes: the gate node X, the replica and
+# VREG, each under its name in a flat extraction and in the schematic
+WIRED_NODES = {"c_x": ("xregulator_gate", "regulator", "gate"),
+               "c_replica": ("xregulator_replica", "regulator", "replica"),
+               "c_load": ("vreg", "vco", "vreg")}
+
+
+def subcircuits(text):
+    """Each subcircuit's element lines, by name."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            cells[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            cells[name].append(words)
+    return cells
+
+
+def capacitance_on(lines, node):
+    """Sum of the capacitors from node to anywhere, in F."""
+    total = 0.0
+    for words in lines:
+        if words[0][0] in "cC" and len(words) >= 4 and node in (words[1], words[2]):
+            try:
+                total += spice_number(words[3])
+            except ValueError:
+                raise MeasureError(f"unparsed capacitor {' '.join(words)}") from None
+    return total
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, e.g. 1.5f or 2e-15."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(text)
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def wiring(cells_text):
+    """Wiring capacitance on the closed form's nodes, from the run's netlist."""
+    cells = subcircuits(cells_text)
+    if "vco" not in cells:
+        raise MeasureError("the netlist holds no vco")
+    drawn = "ring" not in cells
+    result = {}
+    for figure, (flat_node, cell, node) in WIRED_NODES.items():
+        if drawn:
+            result[figure] = capacitance_on(cells["vco"], flat_node)
+        elif cell in cells:
+            result[figure] = capacitance_on(cells[cell], node)
+        else:
+            raise MeasureError(f"the netlist holds no {cell}")
+    return result
+
+
 def same_grid(reference, *others):
     """Check that every response was swept on the reference frequencies."""
     for other in others:
@@ -135,6 +199,13 @@ def measure(folder):
     ring_figures = read_figures(folder / "regulator_ring.log", names)
     names = [f"{name}_{side}" for side in TAPS for name in LEVELS + LUMPED]
     op = read_figures(folder / "regulator.log", names)
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"missing {cells}")
+    wires = wiring(cells.read_text())
+    for side in TAPS:
+        for figure, capacitance in wires.items():
+            op[f"{figure}_{side}"] += capacitance
     bias = read_wrdata(folder / "regulator_bias_feed.dat")
     tones = read_wrdata(folder / "regulator_tones.dat")
     time = tones["time"]

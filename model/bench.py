@@ -251,7 +251,7 @@ def measure_corner(bench):
     for name, value in blocks.regulator_summary(control_to_vreg, supply_to_vreg, supply_to_control).items():
         show(name, value)
     regulator_noise = blocks.read_noise_summary(bench.folder / "regulator_noise.dat")
-    regulator_psd, devices = blocks.device_noise(regulator_noise, (".xvco.xregulator.", ".xbias."))
+    regulator_psd, devices = blocks.device_noise(regulator_noise, (".xvco.xtwin_regulator.", ".xbias."))
     show("regulator_noise_devices", devices)
     for at, label in ((10e3, "10khz"), (1e6, "1mhz")):
         show(f"regulator_noise_nv_per_rthz_{label}",
@@ -647,6 +647,10 @@ def main(argv):
                 raise BenchError(f"missing {source}")
             if source.resolve() != (folder / target).resolve():
                 shutil.copy(source, folder / target)
+        twin = ROOT / "build" / "xschem" / "vco_schematic.spice"
+        if not twin.is_file():
+            raise BenchError(f"missing {twin}")
+        shutil.copy(twin, folder / "schematic.spice")
         if mode == "loop":
             shutil.copy(ROOT / "spice" / "didfabricpll.spice", folder / "didfabricpll.spice")
         bench = Bench(folder)

@@ -239,3 +239,44 @@ def test_garbled_data_fails(tmp_path):
     shutil.copy(CASES / "regulator_garbled.dat", tmp_path / "regulator_bias_feed.dat")
     with pytest.raises(MeasureError):
         bench.measure(tmp_path)
+
+
+# Wiring on the closed form's nodes
+SCHEMATIC = """.subckt vco vctrl vreg vdd vss
+xregulator vctrl vreg vdd vss regulator
+cw_vreg vreg vss 20f m=1
+.ends
+.subckt regulator vctrl vreg vdd vss
+cw1 gate vss 10f m=1
+cw2 replica vss 5f m=1
+.ends
+.subckt ring vreg vss
+.ends
+"""
+EXTRACTED = """* vco, extracted by Magic
+.subckt vco vctrl vreg vdd vss
+X0 vreg xregulator_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
+C0 xregulator_gate vss 3.0e-14
+C1 vdd xregulator_gate 2.5e-15
+C2 xregulator_replica vss 7e-15
+C3 vreg vss 1.2p
+.ends vco
+"""
+
+
+def test_wiring_from_schematic_and_extraction():
+    schematic = bench.wiring(SCHEMATIC)
+    assert schematic["c_x"] == pytest.approx(10e-15)
+    assert schematic["c_replica"] == pytest.approx(5e-15)
+    assert schematic["c_load"] == pytest.approx(20e-15)
+    drawn = bench.wiring(EXTRACTED)
+    assert drawn["c_x"] == pytest.approx(32.5e-15)
+    assert drawn["c_replica"] == pytest.approx(7e-15)
+    assert drawn["c_load"] == pytest.approx(1.2e-12)
+
+
+def test_wiring_without_vco_or_with_garbled_capacitor_fails():
+    with pytest.raises(MeasureError):
+        bench.wiring(".subckt divider a b\n.ends\n")
+    with pytest.raises(MeasureError):
+        bench.wiring(EXTRACTED.replace("3.0e-14", "thirty"))

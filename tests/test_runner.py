@@ -17,6 +17,8 @@ def project(tmp_path, deck):
     (root / "measure").mkdir()
     shutil.copy(ROOT / "benches" / "run.tcl", root / "benches")
     (root / "spice" / "didfabricpll.spice").write_text("* top\n")
+    (root / "build" / "xschem").mkdir(parents=True)
+    (root / "build" / "xschem" / "vco_schematic.spice").write_text("* twin\n")
     shutil.copy(CASES / f"runner_{deck}.sp", root / "benches" / "case.sp")
     (root / "measure" / "__init__.py").write_text("")
     (root / "measure" / "case.py").write_text("print('figure = 1')\n")

@@ -10,15 +10,18 @@
 * as in lock; a 1 Mohm source only sets its DC level. It shunts the filter
 * below about 5 kHz, under the loop's band, and holds VCTRL within a
 * millivolt of the operating point against the blocks' leakage, which moved
-* it by 40 mV through 100 Mohm at ss_hot.
+* it by 40 mV through 100 Mohm at ss_hot. The vco is its schematic
+* (schematic.spice), also where it is drawn: device noise and the pass
+* current are per device, and the drawn vco's devices are renumbered.
 .include header.spice
 .include cells.spice
+.include schematic.spice
 .include point.spice
 
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
+xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco_schematic
 xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
 cfabric  clk_out 0 200f
 * divider input, estimated
@@ -98,7 +101,7 @@ set wr_vecnames
 op
 let point_vctrl = v(vctrl)
 let point_vreg = v(vreg)
-let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+let pass = @m.xvco.xtwin_regulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "regulator_point_vctrl = $&point_vctrl"
 echo "regulator_point_vreg = $&point_vreg"
 echo "regulator_pass_op = $&pass"
@@ -106,7 +109,7 @@ echo "regulator_pass_op = $&pass"
 * supply to VREG and VCTRL
 alter vsupply ac = 1
 ac dec 20 1k 1g
-let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+let pass = @m.xvco.xtwin_regulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "regulator_pass_supply = $&pass"
 let supply_vreg_real  = real(v(vreg) / v(vdd))
 let supply_vreg_imag  = imag(v(vreg) / v(vdd))
@@ -118,7 +121,7 @@ wrdata regulator_supply.dat supply_vreg_real supply_vreg_imag supply_vctrl_real 
 alter vsupply ac = 0
 alter vcontrol ac = 1
 ac dec 20 1k 1g
-let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+let pass = @m.xvco.xtwin_regulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "regulator_pass_control = $&pass"
 let control_real = real(v(vreg) / v(vctrl))
 let control_imag = imag(v(vreg) / v(vctrl))
@@ -126,7 +129,7 @@ wrdata regulator_control.dat control_real control_imag
 
 * VREG noise, every device's share in V/rtHz
 noise v(vreg) vcontrol dec 10 1k 1g 1
-let pass = @m.xvco.xregulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
+let pass = @m.xvco.xtwin_regulator.xm7.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "regulator_pass_noise = $&pass"
 setplot previous
 wrdata regulator_noise.dat all

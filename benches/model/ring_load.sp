@@ -4,6 +4,7 @@
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
+.include schematic.spice
 .include point.spice
 
 .param step = 0.025
@@ -12,19 +13,21 @@
 * Circuit
 *------------------------------------------------------------------------------
 * Rings and buffers alone on VREG steps of +- step around VCTRL, which the
-* regulator follows within a few millivolts
-xlow         low band0 band1 band2 start low_osc low_osc_b vdd 0 ring
+* regulator follows within a few millivolts. The rings are the vco
+* schematic's (schematic.spice), also where the vco is drawn, since a drawn
+* ring can't run apart from its regulator.
+xlow         low band0 band1 band2 start low_osc low_osc_b vdd 0 ring_schematic
 xlow_buffer  low_osc low_osc_b low start low_clk low_div vdd 0 output_buffer
 clow_clk     low_clk 0 200f
 clow_div     low_div 0 10f
-xhigh        high band0 band1 band2 start high_osc high_osc_b vdd 0 ring
+xhigh        high band0 band1 band2 start high_osc high_osc_b vdd 0 ring_schematic
 xhigh_buffer high_osc high_osc_b high start high_clk high_div vdd 0 output_buffer
 chigh_clk    high_clk 0 200f
 chigh_div    high_div 0 10f
 
 * a ring and buffer at VCTRL, enabled but frozen at its metastable point, as
 * the .ac of the regulator deck sees it
-xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring
+xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring_schematic
 xprobe_buffer probe_osc probe_osc_b probe enable probe_clk probe_div vdd 0 output_buffer
 cprobe_clk    probe_clk 0 200f
 cprobe_div    probe_div 0 10f

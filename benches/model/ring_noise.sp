@@ -6,16 +6,19 @@
 * running cycle (ring_points.spice, from isf.sp) and VREG at its mean, and
 * .noise gives the noise current that the devices drive into node b at each
 * point. The held nodes are the cyclostationary bias; the holding sources
-* are noiseless.
+* are noiseless. The ring is the vco schematic's (schematic.spice), also
+* where the vco is drawn: device noise is per device, and a drawn ring can't
+* be held apart from its regulator.
 .include header.spice
 .include cells.spice
+.include schematic.spice
 .include point.spice
 .include ring_points.spice
 
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xring vreg band0 band1 band2 enable osc osc_b vdd 0 ring
+xring vreg band0 band1 band2 enable osc osc_b vdd 0 ring_schematic
 xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
 cfabric  clk_out 0 200f
 * divider input, estimated
