@@ -45,6 +45,10 @@ proc pin {net layer x y} {
 #   s  {x1 x2 y}   source bar below the guard ring, metal1 (even stripes)
 #   d  {x1 x2 y}   drain bar across the diffusion, metal2 (odd stripes)
 #   b  {x y1 y2}   left side of the guard ring, metal1
+# Below 0.26 um with several fingers the kit alternates the gate contacts top
+# and bottom, so there the bottom gate bar joins the top one by metal2 at the
+# right end, the drain bar sits w/4 above the diffusion centre and the source
+# stripes meet in metal2 w/4 below it, dropping to the source bar at x1.
 proc mos {name dev W l nf x y} {
     set w [expr {double($W) / $nf}]
     box ${x}um ${y}um ${x}um ${y}um
@@ -58,26 +62,51 @@ proc mos {name dev W l nf x y} {
     select clear
     # diffusion centre below the cell centre, fixed by the generator
     set pch [string match p* $dev]
-    set yc [expr {$y + ($pch ? -0.18 : -0.155)}]
+    set alt [expr {$nf > 1 && $l < 0.26}]
+    set yc [expr {$y + ($alt ? 0 : ($pch ? -0.18 : -0.155))}]
     set top [expr {$yc + $w / 2.0}]
     set bot [expr {$yc - $w / 2.0}]
-    set p [expr {$l + 0.29}]
+    # finger pitch; wider where the contacts alternate
+    set p [expr {$alt ? ([lindex $bb 2] - [lindex $bb 0] - 1.67) / $nf : $l + 0.29}]
     set x0 [expr {$x - $nf * $p / 2.0}]
     set xn [expr {$x + $nf * $p / 2.0}]
     # gate: bar over the contact heads, strap up across the guard ring
-    set g0 [expr {$top + ($pch ? 0.205 : 0.16)}]
+    set go [expr {$pch ? 0.205 : 0.16}]
+    set g0 [expr {$top + $go}]
     rect metal1 $x0 $g0 $xn [expr {$g0 + 0.23}]
     set gy [expr {$top + 1.3}]
     rect metal1 [expr {$x - 0.15}] $g0 [expr {$x + 0.15}] $gy
+    if {$alt} {
+        # bottom heads: their own bar, joined up at the right end
+        set g1 [expr {$bot - $go - 0.23}]
+        rect metal1 $x0 $g1 [expr {$xn + 0.58}] [expr {$g1 + 0.23}]
+        rect metal1 $xn $g0 [expr {$xn + 0.58}] [expr {$g0 + 0.23}]
+        set xj [expr {$xn + 0.45}]
+        foreach yj [list [expr {$g0 + 0.115}] [expr {$g1 + 0.115}]] {
+            rect via1 [expr {$xj - 0.13}] [expr {$yj - 0.13}] [expr {$xj + 0.13}] [expr {$yj + 0.13}]
+            rect metal1 [expr {$xj - 0.13}] [expr {$yj - 0.18}] [expr {$xj + 0.13}] [expr {$yj + 0.18}]
+        }
+        rect metal2 [expr {$xj - 0.13}] [expr {$g1 - 0.065}] [expr {$xj + 0.13}] [expr {$g0 + 0.295}]
+    }
     # source: even stripes down across the guard ring onto a bar
     set sy [expr {$bot - 0.95}]
     set xs_last $x0
     for {set k 0} {$k <= $nf} {incr k 2} {
         set xk [expr {$x0 + $k * $p}]
-        rect metal1 [expr {$xk - 0.115}] $sy [expr {$xk + 0.115}] $bot
+        if {$alt} {
+            cut via1 $xk [expr {$yc - $w / 4.0}]
+        } else {
+            rect metal1 [expr {$xk - 0.115}] $sy [expr {$xk + 0.115}] $bot
+        }
         set xs_last $xk
     }
     rect metal1 [expr {$x0 - 0.115}] [expr {$sy - 0.3}] [expr {$xs_last + 0.115}] $sy
+    if {$alt} {
+        rect metal2 [expr {$x0 - 0.13}] [expr {$yc - $w / 4.0 - 0.18}] [expr {$xs_last + 0.13}] [expr {$yc - $w / 4.0 + 0.18}]
+        rect metal2 [expr {$x0 - 0.13}] [expr {$sy - 0.15}] [expr {$x0 + 0.13}] [expr {$yc - $w / 4.0}]
+        cut via1 $x0 [expr {$sy - 0.15}]
+        set yc [expr {$yc + $w / 4.0}]
+    }
     # drain: a via on each odd stripe, joined in metal2
     for {set k 1} {$k <= $nf} {incr k 2} {
         cut via1 [expr {$x0 + $k * $p}] $yc
@@ -103,7 +132,360 @@ proc regulator {x y} {
 # Draws xschem/ring.sch with its lower-left corner at x,y. Returns the points
 # of its ports as a dict: net -> {layer x y}.
 proc ring {x y} {
-    return [dict create]
+    # local helpers: every coordinate below is relative to x,y
+    set ::ring_o [list $x $y]
+    proc ring_r {layer x1 y1 x2 y2} { lassign $::ring_o ox oy; rect $layer [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}] }
+    proc ring_w {layer w x1 y1 x2 y2} { lassign $::ring_o ox oy; wire $layer $w [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}] }
+    proc ring_c {kinds x y} { lassign $::ring_o ox oy; foreach k $kinds { cut $k [expr {$x+$ox}] [expr {$y+$oy}] } }
+    proc ring_m {name dev W l nf x y} {
+        lassign $::ring_o ox oy
+        set t [mos $name $dev $W $l $nf [expr {$x+$ox}] [expr {$y+$oy}]]
+        dict with t {}
+        return [dict create g [list [expr {[lindex $g 0]-$ox}] [expr {[lindex $g 1]-$oy}]] \
+            s [list [expr {[lindex $s 0]-$ox}] [expr {[lindex $s 1]-$ox}] [expr {[lindex $s 2]-$oy}]] \
+            d [list [expr {[lindex $d 0]-$ox}] [expr {[lindex $d 1]-$ox}] [expr {[lindex $d 2]-$oy}]] \
+            b [list [expr {[lindex $b 0]-$ox}] [expr {[lindex $b 1]-$oy}] [expr {[lindex $b 2]-$oy}]]]
+    }
+    # kit cell with its origin at x,y
+    proc ring_cell {name cell x y} {
+        lassign $::ring_o ox oy
+        box [g [expr {$x+$ox}]] [g [expr {$y+$oy}]] [g [expr {$x+$ox}]] [g [expr {$y+$oy}]]
+        select cell [getcell sky130_fd_sc_hd__$cell]
+        identify $name
+        select clear
+    }
+    # kit cell pin (li) to metal2: mcon on the pin, via1 at height vy
+    proc ring_pin {px py vy} {
+        ring_r mcon [expr {$px-0.085}] [expr {$py-0.085}] [expr {$px+0.085}] [expr {$py+0.085}]
+        ring_r metal1 [expr {$px-0.145}] [expr {min($py-0.115,$vy-0.18)}] [expr {$px+0.145}] [expr {max($py+0.115,$vy+0.18)}]
+        ring_r via1 [expr {$px-0.13}] [expr {$vy-0.13}] [expr {$px+0.13}] [expr {$vy+0.13}]
+        ring_r metal2 [expr {$px-0.13}] [expr {$vy-0.18}] [expr {$px+0.13}] [expr {$vy+0.18}]
+    }
+    # a generated cell with its bounding box's lower-left corner at x,y
+    proc ring_place {name x y} {
+        lassign $::ring_o ox oy
+        select cell $name
+        move to [g [expr {$x+$ox}]] [g [expr {$y+$oy}]]
+        select clear
+    }
+    # via height for a pin: clear of the cell's rails
+    proc ring_vy {py yK} { expr {$py > $yK+2.0 ? $py-0.21 : ($py < $yK+0.6 ? $py+0.21 : $py)} }
+    # gate top to a metal1/metal2/metal3 stack at xv (the gate strap ends at gy)
+    proc ring_gate {xg gy xv} {
+        ring_r metal1 [expr {min($xg,$xv)-0.18}] [expr {$gy-0.3}] [expr {max($xg,$xv)+0.18}] $gy
+        ring_c {via1 via2} $xv [expr {$gy-0.15}]
+    }
+
+    #--- vertical plan (um)
+    set yK 5.0                 ;# kit row origin
+    set yB 14.6                ;# bank vss rail
+    set yT 72.0                ;# track of ring_a; ring_b, ring_c above
+    set yh [expr {$yT - 1.3}]  ;# enable_quiet jog under the tracks
+    set yV [expr {$yT + 3.8}]  ;# ring vss rail
+    set ynt [expr {$yT + 8.6}] ;# nfet diffusion tops
+    set ynG [expr {$ynt + 1.3}]
+    set ypb [expr {$ynG + 2.5}]   ;# pfet diffusion bottoms
+    set yR [expr {$ypb - 1.725}]  ;# vreg rail
+    set yS [expr {$ypb + 7.1}]    ;# top vss rail
+    set yE [expr {$yS + 0.7}]     ;# top edge pins
+    set track [dict create ring_a $yT ring_b [expr {$yT+1.2}] ring_c [expr {$yT+2.4}]]
+
+    #--- supply buses at the left edge, metal2
+    ring_r metal2 2.0 4.5 3.0 [expr {$yS+0.4}]     ;# vss
+    ring_r metal2 0.4 7.3 1.4 11.2                 ;# vdd
+    ring_r metal2 0.4 [expr {$yV+1.0}] 1.6 [expr {$yS-0.5}]   ;# vreg
+    foreach yy [list $yK $yB $yV $yS] { ring_c via1 2.5 $yy }
+    ring_c via1 0.9 [expr {$yK+2.72}]
+    ring_c via1 0.9 10.73
+    ring_c via1 1.0 $yR
+
+    #--- ring stages: a row of three, each over its own bank column
+    # nfet below pfet; output riser (metal2) at xs-0.55, input stack at xs+1.2.
+    # Three equal metal3 tracks under the row carry ring_a/b/c; the strap of
+    # each bank column rises at xs-0.6 onto its node's track.
+    set stages {a 32.5 ring_c ring_a b 45.0 ring_a ring_b c 57.5 ring_b ring_c}
+    set n 1
+    foreach {st xs in out} $stages {
+        set N [ring_m ring_m$n nfet_01v8_lvt 12 0.3 4 $xs [expr {$ynt - 1.5 + 0.155}]]
+        set P [ring_m ring_m[expr {$n+1}] pfet_01v8_lvt 24 0.35 8 $xs [expr {$ypb + 1.5 + 0.18}]]
+        incr n 2
+        if {$st ne "a"} {
+            lassign [dict get $N s] x1 x2 sy
+            ring_r metal1 $x1 $yV $x2 $sy
+            lassign [dict get $N b] bx by1
+            ring_r metal1 [expr {$bx-0.115}] $yV [expr {$bx+0.115}] $by1
+        }
+        set sA($st) [dict get $N s]
+        lassign [dict get $P s] x1 x2 sy
+        ring_r metal1 $x1 [expr {$yR-0.2}] $x2 $sy
+        lassign [dict get $P b] bx by1
+        ring_r metal1 [expr {$bx-0.115}] [expr {$yR-0.2}] [expr {$bx+0.115}] $by1
+        # output: both drains down to the node's track
+        set yo [dict get $track $out]
+        ring_w metal2 0.3 [expr {$xs-0.55}] [lindex [dict get $P d] 2] [expr {$xs-0.55}] $yo
+        ring_c via2 [expr {$xs-0.55}] $yo
+        # input: both gates, from the previous node's track
+        set yi [dict get $track $in]
+        set gn [lindex [dict get $N g] 1]
+        set gp [lindex [dict get $P g] 1]
+        ring_gate $xs $gn [expr {$xs+1.2}]
+        ring_gate $xs $gp [expr {$xs+1.2}]
+        ring_w metal3 0.3 [expr {$xs+1.2}] [expr {$gn-0.15}] [expr {$xs+1.2}] [expr {$gp-0.15}]
+        ring_w metal2 0.3 [expr {$xs+1.2}] [expr {$gn-0.15}] [expr {$xs+1.2}] $yi
+        ring_c via2 [expr {$xs+1.2}] $yi
+        set dP($st) [dict get $P d]
+    }
+    # equal tracks for the three nodes; ring_a runs on to the output taps
+    dict for {net yy} $track {
+        ring_w metal3 0.5 [expr {$net eq "ring_a" ? 19.15 : 31.8}] $yy 58.85 $yy
+    }
+
+    #--- enable foot (M7, source joined to stage a's nfet source) and pull-up M8
+    set x7 25.6
+    # contacts alternate at this length: diffusion centred on the cell
+    set N [ring_m ring_m7 nfet_01v8_lvt 24 0.15 8 $x7 [expr {$ynt - 1.5}]]
+    set P [ring_m ring_m8 pfet_01v8_lvt 2 0.35 1 $x7 [expr {$ypb + 1.0 + 0.18}]]
+    lassign [dict get $N s] x1 x2 sy
+    ring_r metal1 $x1 $yV $x2 $sy
+    lassign [dict get $N b] bx by1
+    ring_r metal1 [expr {$bx-0.115}] $yV [expr {$bx+0.115}] $by1
+    # its odd stripes (enable_source) over to stage a's nfet source bar
+    set yd [lindex [dict get $N d] 2]
+    set xa [expr {[lindex $sA(a) 0] + 0.135}]
+    set xd7 [expr {[lindex [dict get $N d] 1] - 0.13}]
+    ring_c via2 $xd7 $yd
+    ring_w metal3 0.3 $xd7 $yd $xa $yd
+    ring_c via2 $xa $yd
+    ring_w metal2 0.26 $xa $yd $xa [lindex $sA(a) 2]
+    ring_c via1 $xa [lindex $sA(a) 2]
+    lassign [dict get $P s] x1 x2 sy
+    ring_r metal1 $x1 [expr {$yR-0.2}] $x2 $sy
+    lassign [dict get $P b] bx by1
+    ring_r metal1 [expr {$bx-0.115}] [expr {$yR-0.2}] [expr {$bx+0.115}] $by1
+    # M8 drain joins stage a's pfet drain
+    lassign [dict get $P d] x1 x2 yd
+    set ya [lindex $dP(a) 2]
+    ring_r metal2 $x1 [expr {$yd-0.18}] $x2 [expr {$ya+0.15}]
+    ring_r metal2 $x1 [expr {$ya-0.15}] [expr {[lindex $dP(a) 0]+0.1}] [expr {$ya+0.15}]
+    # gates: enable_quiet from the buffer, down at xe
+    set xe [expr {$x7 - 2.4}]
+    set gn [lindex [dict get $N g] 1]
+    set gp [lindex [dict get $P g] 1]
+    ring_gate $x7 $gn $xe
+    ring_gate $x7 $gp $xe
+    ring_w metal3 0.3 $xe [expr {$gn-0.15}] $xe [expr {$gp-0.15}]
+    ring_w metal2 0.3 $xe [expr {$gn-0.15}] $xe $yh
+
+    #--- output taps beside ring_a: TG, osc inverter, tap inverters
+    # columns: nfet below pfet as in the stages, drains joined at x+0.27
+    set cols {15 12.2 1 2 tg  11 15.2 2 4 osc  9 18.2 2.5 5 tap  13 21.2 2 4 tapb}
+    foreach {k xc wn wp role} $cols {
+        set N [ring_m ring_m$k nfet_01v8_lvt $wn 0.15 1 $xc [expr {$ynt - $wn/2.0 + 0.155}]]
+        set P [ring_m ring_m[expr {$k+1}] pfet_01v8_lvt $wp 0.35 1 $xc [expr {$ypb + $wp/2.0 + 0.18}]]
+        set yn [lindex [dict get $N d] 2]
+        set yp [lindex [dict get $P d] 2]
+        set gn [lindex [dict get $N g] 1]
+        set gp [lindex [dict get $P g] 1]
+        lassign [dict get $N b] bx by1
+        ring_r metal1 [expr {$bx-0.115}] $yV [expr {$bx+0.115}] $by1
+        lassign [dict get $P b] bx by1
+        ring_r metal1 [expr {$bx-0.115}] [expr {$yR-0.2}] [expr {$bx+0.115}] $by1
+        set xo [expr {$xc+0.27}]
+        if {$role eq "tg"} {
+            # transmission gate: drains on tap_b, sources on osc_b
+            ring_w metal2 0.36 $xo [expr {$ynt-1.0}] $xo $yp
+            ring_c via2 $xo [expr {$ynt-1.0}]
+            lassign [dict get $N s] x1 x2 sn
+            lassign [dict get $P s] x1p x2p sp
+            ring_c via1 [expr {$xc-0.22}] $sn
+            ring_c via1 [expr {$xc-0.32}] $sp
+            ring_w metal2 0.3 [expr {$xc-0.27}] $sn [expr {$xc-0.27}] $yE
+            set port(osc_b) [list metal2 [expr {$xc-0.27}] $yE]
+            # nfet gate on vreg, pfet gate on vss
+            ring_r metal1 [expr {$xc-0.15}] [expr {$gn-0.3}] [expr {$xc+0.15}] [expr {$yR+0.1}]
+            ring_r metal1 [expr {$xc-0.15}] [expr {$gp-0.3}] [expr {$xc+0.15}] $yS
+            continue
+        }
+        lassign [dict get $N s] x1 x2 sy
+        ring_r metal1 $x1 $yV $x2 $sy
+        lassign [dict get $P s] x1 x2 sy
+        ring_r metal1 $x1 [expr {$yR-0.2}] $x2 $sy
+        ring_w metal2 0.36 $xo $yn $xo $yp
+        set xi [expr {$xc+1.2}]
+        ring_gate $xc $gn $xi
+        ring_gate $xc $gp $xi
+        ring_w metal3 0.3 $xi [expr {$gn-0.15}] $xi [expr {$gp-0.15}]
+        switch $role {
+            osc {
+                ring_w metal2 0.36 $xo $yp $xo $yE
+                set port(osc) [list metal2 $xo $yE]
+            }
+            tap {
+                # tap to the osc inverter's input
+                ring_c via2 $xo [expr {$gn-0.15}]
+                ring_w metal3 0.3 $xo [expr {$gn-0.15}] [expr {15.2+1.2}] [expr {$gn-0.15}]
+            }
+            tapb {
+                # tap_b under the other columns to the gate's drains
+                ring_c via2 $xo [expr {$ynt-1.0}]
+                ring_w metal2 0.36 $xo [expr {$ynt-1.0}] $xo $yn
+                ring_w metal3 0.3 $xo [expr {$ynt-1.0}] [expr {12.2+0.27}] [expr {$ynt-1.0}]
+            }
+        }
+        if {$role in {tap tapb}} {
+            ring_w metal2 0.3 $xi [expr {$gn-0.15}] $xi $yT
+            ring_c via2 $xi $yT
+        }
+    }
+
+    #--- rails of the ring row, metal1, and the one nwell of its PMOS (vreg)
+    ring_w metal1 0.5 2.0 $yV 61.0 $yV
+    ring_w metal1 0.45 0.4 $yR 61.0 $yR
+    ring_w metal1 0.5 2.0 $yS 61.0 $yS
+    ring_r nwell 10.8 [expr {$ypb-0.74}] 60.95 [expr {$ypb+6.1}]
+
+    #--- band bank: per node a column of seven units, unit 0 at the top
+    # MIM left, its nfet switch right; top plates joined by a metal4 strap
+    set capw {7.32 6.62 5.98 5.4 4.87 4.4 3.97}
+    set sww  {7.8 6.4 5.2 4.3 3.5 2.9 2.4}
+    set b 16.4
+    for {set k 6} {$k >= 0} {incr k -1} {
+        set bk($k) $b
+        set b [expr {$b + [lindex $sww $k] + 3.3}]
+    }
+    set cn 1
+    foreach {st X} {a 29.0 b 41.5 c 54.0} {
+        set xsw [expr {$X + 10.4}]
+        for {set k 0} {$k < 7} {incr k} {
+            set w [lindex $capw $k]
+            set W [lindex $sww $k]
+            set yc [expr {$bk($k) + $W/2.0}]
+            set c [expr {$cn + $k}]
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ring_c$c w $w l $w
+            ring_place ring_c$c $X [expr {$yc-$w/2.0-0.2}]
+            set S [ring_m ring_m[expr {16 + $c}] nfet_01v8 $W 0.15 1 $xsw [expr {$yc + 0.155}]]
+            # bottom plate to the switch drain
+            ring_r metal3 [expr {$X+$w+1.7}] [expr {$yc-0.3}] [expr {$xsw+0.47}] [expr {$yc+0.3}]
+            ring_c via2 [expr {$xsw+0.22}] $yc
+            # source to the column's vss line (the guard's left side)
+            lassign [dict get $S s] x1 x2 sy
+            ring_r metal1 [expr {$xsw-0.905}] [expr {$sy-0.15}] $x2 [expr {$sy+0.15}]
+            # gate onto the line unit_on<k>
+            set gy($k) [expr {[lindex [dict get $S g] 1] - 0.13}]
+            ring_c via1 $xsw $gy($k)
+        }
+        incr cn 7
+        ring_r metal1 [expr {$xsw-0.905}] $yB [expr {$xsw-0.675}] [expr {$bk(0)+[lindex $sww 0]+0.8}]
+        ring_r metal4 [expr {$X+2.5}] [expr {$bk(6)+1.2-[lindex $capw 6]/2.0+0.4}] [expr {$X+3.3}] [expr {[dict get $track ring_$st]+0.3}]
+        ring_c via3 [expr {$X+2.9}] [dict get $track ring_$st]
+    }
+    ring_w metal1 0.5 2.0 $yB 65.5 $yB
+
+    #--- kit cells: decoder row (vdd) and the quiet buffer (vdd_quiet), one row
+    set xk 10.6
+    ring_cell ring_tap0 tapvpwrvgnd_1 $xk $yK
+    set xk [expr {$xk + 0.46}]
+    # cell, width, then pin net x y (cell's own um); band pins drop to buses
+    set dec {
+        nor3_1 1.84 {band0 1.615 0.85 band1 0.695 1.53 band2 0.235 1.19 unit_on0 0.235 2.21}
+        nor2_1 1.38 {band1 1.15 1.19 band2 0.23 1.19 unit_on1 0.235 2.21}
+        a21oi_1 1.84 {band1 1.15 1.19 band0 1.61 1.19 band2 0.23 0.85 unit_on2 0.23 2.21}
+        inv_1 1.38 {band2 0.445 1.19 unit_on3 0.905 1.53}
+        o21ai_1 1.84 {band1 0.235 1.19 band0 0.695 2.21 band2 1.61 1.53 unit_on4 1.155 2.21}
+        nand2_1 1.38 {band1 1.145 1.19 band2 0.225 1.19 unit_on5 0.685 0.51}
+        nand3_1 1.84 {band0 1.615 1.19 band1 1.155 1.19 band2 0.235 1.19 unit_on6 0.695 0.51}
+    }
+    set bus [dict create enable 1.5 band2 2.3 band1 3.1 band0 3.9]
+    set n 1
+    foreach {cell wd pins} $dec {
+        ring_cell ring_x$n $cell $xk $yK
+        foreach {net px py} $pins {
+            set px [expr {$xk + $px}]
+            set py [expr {$yK + $py}]
+            if {[string match unit_on* $net]} {
+                set k [string index $net end]
+                ring_pin $px $py [ring_vy $py $yK]
+                set vy [ring_vy $py $yK]
+                ring_w metal2 0.26 $px $vy $px [expr {$yK+3.5}]
+                ring_c via2 $px [expr {$yK+3.5}]
+                ring_w metal3 0.3 $px [expr {$yK+3.5}] $px $gy($k)
+                ring_c via2 $px $gy($k)
+                ring_w metal2 0.3 $px $gy($k) [expr {54.0+10.4+0.3}] $gy($k)
+            } else {
+                ring_pin $px $py [ring_vy $py $yK]
+                ring_w metal2 0.26 $px [ring_vy $py $yK] $px [dict get $bus $net]
+                ring_c via2 $px [dict get $bus $net]
+            }
+        }
+        set xk [expr {$xk + $wd}]
+        incr n
+    }
+    set xd $xk
+    set xk [expr {$xk + 2.0}]
+    ring_cell ring_tap1 tapvpwrvgnd_1 $xk $yK
+    set xk [expr {$xk + 0.46}]
+    ring_cell ring_x8 buf_4 $xk $yK
+    set xq [expr {$xk + 1.615}]
+    ring_pin [expr {$xk + 0.235}] [expr {$yK+1.19}] [expr {$yK+1.19}]
+    ring_w metal2 0.26 [expr {$xk+0.235}] [expr {$yK+1.19}] [expr {$xk+0.235}] 1.5
+    ring_c via2 [expr {$xk+0.235}] 1.5
+    # enable_quiet up to the foot and pull-up
+    ring_pin $xq [expr {$yK+1.19}] [expr {$yK+1.19}]
+    ring_w metal2 0.26 $xq [expr {$yK+1.19}] $xq [expr {$yK+3.5}]
+    ring_c via2 $xq [expr {$yK+3.5}]
+    ring_w metal3 0.3 $xq [expr {$yK+3.5}] $xq $yh
+    ring_c via2 $xq $yh
+    ring_w metal2 0.3 $xe $yh $xq $yh
+    # band and enable buses, their lines up to the top edge
+    foreach {net xl} {enable 4.0 band2 4.8 band1 5.6 band0 6.4} {
+        set yy [dict get $bus $net]
+        ring_w metal3 0.4 $xl $yy [expr {$net eq "enable" ? $xk+0.235 : $xd-0.2}] $yy
+        ring_w metal3 0.4 $xl $yy $xl $yE
+        set port($net) [list metal3 $xl $yE]
+    }
+    # rails: vss joined through the gap, vdd to the bus; buffer rail is vdd_quiet
+    ring_w metal1 0.48 2.0 $yK [expr {$xk + 2.76}] $yK
+    ring_w metal1 0.48 0.4 [expr {$yK+2.72}] 10.7 [expr {$yK+2.72}]
+
+    #--- quiet rail: R1 (bent by the kit's generator, 2 x 50 um) and M38
+    set xr 8.0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 ring_r1 w 0.69 l 50 snake 1 nx 2 m 1
+    ring_place ring_r1 [expr {$xr-1.58}] 9.0
+    set yt [expr {9.0 + 26.99 - 25.26}]
+    ring_c mcon [expr {$xr-0.585}] $yt
+    ring_c mcon [expr {$xr+0.585}] $yt
+    ring_w metal1 0.3 0.4 $yt [expr {$xr-0.585}] $yt
+    ring_w metal1 0.3 [expr {$xr+0.585}] $yt 9.9 $yt
+    ring_c via1 9.9 $yt
+    ring_w metal2 0.3 9.9 $yt 9.9 0.5
+    ring_c via1 9.9 0.5
+    set x38 39.75
+    set Q [ring_m ring_m38 nfet_01v8 20 10 2 $x38 7.5]
+    ring_w metal1 0.4 9.7 0.5 [expr {$x38-2.8}] 0.5
+    foreach xx [list [expr {$xk+2.48}] [expr {$x38-3.0}]] { ring_c via1 $xx 0.5 }
+    ring_w metal2 0.26 [expr {$xk+2.48}] 0.5 [expr {$xk+2.48}] [expr {$yK+2.72}]
+    ring_c via1 [expr {$xk+2.48}] [expr {$yK+2.72}]
+    set g0 [expr {[lindex [dict get $Q g] 1] - 1.025}]
+    ring_w metal2 0.3 [expr {$x38-3.0}] 0.5 [expr {$x38-3.0}] $g0
+    ring_c via1 [expr {$x38-3.0}] $g0
+    # M38's source, drain and body on vss
+    lassign [dict get $Q s] x1 x2 sy
+    lassign [dict get $Q b] bx
+    ring_r metal1 [expr {$bx-0.115}] [expr {$sy-0.15}] [expr {$x1+0.3}] [expr {$sy+0.15}]
+    ring_r metal1 [expr {$bx-0.115}] [expr {$sy-0.15}] [expr {$bx+0.115}] [lindex [dict get $Q b] 1]
+    ring_w metal2 0.3 $x38 [lindex [dict get $Q d] 2] $x38 $sy
+    ring_c via1 $x38 $sy
+    ring_r metal1 [expr {$xk + 2.7}] [expr {$yK-0.24}] [expr {$bx + 0.115}] [expr {$yK+0.24}]
+
+    set port(vdd)  {metal2 0.9 9.2}
+    set port(vreg) [list metal2 1.0 [expr {$yR+5.0}]]
+    set port(vss)  {metal2 2.5 40.0}
+    set ports [dict create]
+    foreach net {vreg band0 band1 band2 enable osc osc_b vdd vss} {
+        lassign $port($net) l px py
+        dict set ports $net [list $l [expr {$px+$x}] [expr {$py+$y}]]
+    }
+    return $ports
 }
 
 #------------------------------------------------------------------------------
