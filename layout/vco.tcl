@@ -180,15 +180,20 @@ proc ring {x y} {
     set yK 5.0                 ;# kit row origin
     set yB 14.6                ;# bank vss rail
     set yT 72.0                ;# track of ring_a; ring_b, ring_c above
+    set tp 1.8                 ;# track pitch, wide for little coupling
     set yh [expr {$yT - 1.3}]  ;# enable_quiet jog under the tracks
-    set yV [expr {$yT + 3.8}]  ;# ring vss rail
-    set ynt [expr {$yT + 8.6}] ;# nfet diffusion tops
+    set yV [expr {$yT + 2*$tp + 1.4}]  ;# ring vss rail
+    set ynt [expr {$yV + 4.8}] ;# nfet diffusion tops
     set ynG [expr {$ynt + 1.3}]
     set ypb [expr {$ynG + 2.5}]   ;# pfet diffusion bottoms
     set yR [expr {$ypb - 1.725}]  ;# vreg rail
     set yS [expr {$ypb + 7.1}]    ;# top vss rail
     set yE [expr {$yS + 0.7}]     ;# top edge pins
-    set track [dict create ring_a $yT ring_b [expr {$yT+1.2}] ring_c [expr {$yT+2.4}]]
+    set track [dict create ring_a $yT ring_b [expr {$yT+$tp}] ring_c [expr {$yT+2*$tp}]]
+    # bank columns at X, their switches at X+9.7, each stage over its column
+    set col {a 29.0 b 40.6 c 52.2}
+    set xsw0 9.7
+    set xend [expr {[dict get $col c] + $xsw0 + 1.1}]
 
     #--- supply buses at the left edge, metal2
     ring_r metal2 2.0 4.5 3.0 [expr {$yS+0.4}]     ;# vss
@@ -203,9 +208,9 @@ proc ring {x y} {
     # nfet below pfet; output riser (metal2) at xs-0.55, input stack at xs+1.2.
     # Three equal metal3 tracks under the row carry ring_a/b/c; the strap of
     # each bank column rises at xs-0.6 onto its node's track.
-    set stages {a 32.5 ring_c ring_a b 45.0 ring_a ring_b c 57.5 ring_b ring_c}
     set n 1
-    foreach {st xs in out} $stages {
+    foreach {st in out} {a ring_c ring_a b ring_a ring_b c ring_b ring_c} {
+        set xs [expr {[dict get $col $st] + 3.5}]
         set N [ring_m ring_m$n nfet_01v8_lvt 12 0.3 4 $xs [expr {$ynt - 1.5 + 0.155}]]
         set P [ring_m ring_m[expr {$n+1}] pfet_01v8_lvt 24 0.35 8 $xs [expr {$ypb + 1.5 + 0.18}]]
         incr n 2
@@ -235,12 +240,16 @@ proc ring {x y} {
         ring_c via2 [expr {$xs+1.2}] $yi
         set dP($st) [dict get $P d]
     }
-    # equal tracks for the three nodes; ring_a runs on to the output taps
+    # equal tracks for the three nodes, the same environment for each;
+    # ring_a runs on to the output taps' inputs
+    set xt0 [expr {[dict get $col a] + 2.85}]
+    set xt1 [expr {[dict get $col c] + 4.8}]
     dict for {net yy} $track {
-        ring_w metal3 0.5 [expr {$net eq "ring_a" ? 19.15 : 31.8}] $yy 58.85 $yy
+        ring_w metal3 0.4 [expr {$net eq "ring_a" ? 19.2 : $xt0}] $yy $xt1 $yy
     }
 
-    #--- enable foot (M7, source joined to stage a's nfet source) and pull-up M8
+    #--- enable foot M7 (drain joined to stage a's nfet source) and pull-up M8
+    # beside stage a: shortest enable_source and M8-to-ring_a
     set x7 25.6
     # contacts alternate at this length: diffusion centred on the cell
     set N [ring_m ring_m7 nfet_01v8_lvt 24 0.15 8 $x7 [expr {$ynt - 1.5}]]
@@ -277,8 +286,11 @@ proc ring {x y} {
     ring_w metal2 0.3 $xe [expr {$gn-0.15}] $xe $yh
 
     #--- output taps beside ring_a: TG, osc inverter, tap inverters
-    # columns: nfet below pfet as in the stages, drains joined at x+0.27
-    set cols {15 12.2 1 2 tg  11 15.2 2 4 osc  9 18.2 2.5 5 tap  13 21.2 2 4 tapb}
+    # columns: nfet below pfet as in the stages, drains joined at x+0.27;
+    # the two inverters on ring_a nearest stage a, each output beside its load
+    set xtg 12.2
+    set xosc 15.2
+    set cols [list 15 $xtg 1 2 tg  11 $xosc 2 4 osc  9 18.2 2.5 5 tap  13 21.2 2 4 tapb]
     foreach {k xc wn wp role} $cols {
         set N [ring_m ring_m$k nfet_01v8_lvt $wn 0.15 1 $xc [expr {$ynt - $wn/2.0 + 0.155}]]
         set P [ring_m ring_m[expr {$k+1}] pfet_01v8_lvt $wp 0.35 1 $xc [expr {$ypb + $wp/2.0 + 0.18}]]
@@ -323,13 +335,13 @@ proc ring {x y} {
             tap {
                 # tap to the osc inverter's input
                 ring_c via2 $xo [expr {$gn-0.15}]
-                ring_w metal3 0.3 $xo [expr {$gn-0.15}] [expr {15.2+1.2}] [expr {$gn-0.15}]
+                ring_w metal3 0.3 $xo [expr {$gn-0.15}] [expr {$xosc+1.2}] [expr {$gn-0.15}]
             }
             tapb {
                 # tap_b under the other columns to the gate's drains
                 ring_c via2 $xo [expr {$ynt-1.0}]
                 ring_w metal2 0.36 $xo [expr {$ynt-1.0}] $xo $yn
-                ring_w metal3 0.3 $xo [expr {$ynt-1.0}] [expr {12.2+0.27}] [expr {$ynt-1.0}]
+                ring_w metal3 0.3 $xo [expr {$ynt-1.0}] [expr {$xtg+0.27}] [expr {$ynt-1.0}]
             }
         }
         if {$role in {tap tapb}} {
@@ -339,10 +351,11 @@ proc ring {x y} {
     }
 
     #--- rails of the ring row, metal1, and the one nwell of its PMOS (vreg)
-    ring_w metal1 0.5 2.0 $yV 61.0 $yV
-    ring_w metal1 0.45 0.4 $yR 61.0 $yR
-    ring_w metal1 0.5 2.0 $yS 61.0 $yS
-    ring_r nwell 10.8 [expr {$ypb-0.74}] 60.95 [expr {$ypb+6.1}]
+    set xrail [expr {[dict get $col c] + 7.0}]
+    ring_w metal1 0.5 2.0 $yV $xrail $yV
+    ring_w metal1 0.45 0.4 $yR $xrail $yR
+    ring_w metal1 0.5 2.0 $yS $xrail $yS
+    ring_r nwell 10.8 [expr {$ypb-0.74}] [expr {$xrail-0.05}] [expr {$ypb+6.1}]
 
     #--- band bank: per node a column of seven units, unit 0 at the top
     # MIM left, its nfet switch right; top plates joined by a metal4 strap
@@ -354,8 +367,8 @@ proc ring {x y} {
         set b [expr {$b + [lindex $sww $k] + 3.3}]
     }
     set cn 1
-    foreach {st X} {a 29.0 b 41.5 c 54.0} {
-        set xsw [expr {$X + 10.4}]
+    foreach {st X} $col {
+        set xsw [expr {$X + $xsw0}]
         for {set k 0} {$k < 7} {incr k} {
             set w [lindex $capw $k]
             set W [lindex $sww $k]
@@ -379,9 +392,11 @@ proc ring {x y} {
         ring_r metal4 [expr {$X+2.5}] [expr {$bk(6)+1.2-[lindex $capw 6]/2.0+0.4}] [expr {$X+3.3}] [expr {[dict get $track ring_$st]+0.3}]
         ring_c via3 [expr {$X+2.9}] [dict get $track ring_$st]
     }
-    ring_w metal1 0.5 2.0 $yB 65.5 $yB
+    ring_w metal1 0.5 2.0 $yB $xend $yB
 
     #--- kit cells: decoder row (vdd) and the quiet buffer (vdd_quiet), one row
+    # under the strip left of the bank, so each unit_on rises straight to its
+    # row of switches; the buffer last, under the enable foot
     set xk 10.6
     ring_cell ring_tap0 tapvpwrvgnd_1 $xk $yK
     set xk [expr {$xk + 0.46}]
@@ -410,7 +425,7 @@ proc ring {x y} {
                 ring_c via2 $px [expr {$yK+3.5}]
                 ring_w metal3 0.3 $px [expr {$yK+3.5}] $px $gy($k)
                 ring_c via2 $px $gy($k)
-                ring_w metal2 0.3 $px $gy($k) [expr {54.0+10.4+0.3}] $gy($k)
+                ring_w metal2 0.3 $px $gy($k) [expr {$xend-0.8}] $gy($k)
             } else {
                 ring_pin $px $py [ring_vy $py $yK]
                 ring_w metal2 0.26 $px [ring_vy $py $yK] $px [dict get $bus $net]
@@ -436,7 +451,8 @@ proc ring {x y} {
     ring_w metal3 0.3 $xq [expr {$yK+3.5}] $xq $yh
     ring_c via2 $xq $yh
     ring_w metal2 0.3 $xe $yh $xq $yh
-    # band and enable buses, their lines up to the top edge
+    # band and enable buses, their lines up to the top edge (the deepest bus
+    # leftmost, so that no bus crosses another's line)
     foreach {net xl} {enable 4.0 band2 4.8 band1 5.6 band0 6.4} {
         set yy [dict get $bus $net]
         ring_w metal3 0.4 $xl $yy [expr {$net eq "enable" ? $xk+0.235 : $xd-0.2}] $yy
@@ -448,6 +464,7 @@ proc ring {x y} {
     ring_w metal1 0.48 0.4 [expr {$yK+2.72}] 10.7 [expr {$yK+2.72}]
 
     #--- quiet rail: R1 (bent by the kit's generator, 2 x 50 um) and M38
+    # R1 beside the kit row, both its ends low; M38 under the bank
     set xr 8.0
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 ring_r1 w 0.69 l 50 snake 1 nx 2 m 1
     ring_place ring_r1 [expr {$xr-1.58}] 9.0
