@@ -46,9 +46,10 @@ proc pin {net layer x y} {
 #   d  {x1 x2 y}   drain bar across the diffusion, metal2 (odd stripes)
 #   b  {x y1 y2}   left side of the guard ring, metal1
 # Below 0.26 um with several fingers the kit alternates the gate contacts top
-# and bottom, so there the bottom gate bar joins the top one by metal2 at the
-# right end, the drain bar sits w/4 above the diffusion centre and the source
-# stripes meet in metal2 w/4 below it, dropping to the source bar at x1.
+# and bottom (diffusion centred, wider pitch), so there the bottom gate bar
+# joins the top one by metal2 at the right end, the drain bar sits w/4 above
+# the diffusion centre and the source stripes meet in metal2 w/4 below it,
+# dropping to the source bar at x1 (fingers of 1 um or more).
 proc mos {name dev W l nf x y} {
     set w [expr {double($W) / $nf}]
     box ${x}um ${y}um ${x}um ${y}um
@@ -61,6 +62,7 @@ proc mos {name dev W l nf x y} {
             [g [expr {$y - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
     select clear
     # diffusion centre below the cell centre, fixed by the generator
+    # (on it where the gate contacts alternate)
     set pch [string match p* $dev]
     set alt [expr {$nf > 1 && $l < 0.26}]
     set yc [expr {$y + ($alt ? 0 : ($pch ? -0.18 : -0.155))}]
