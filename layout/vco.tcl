@@ -201,10 +201,11 @@ proc ring {x y} {
     ring_r metal2 2.0 4.5 3.0 [expr {$yS+0.4}]     ;# vss
     ring_r metal2 0.4 7.3 1.4 11.2                 ;# vdd
     ring_r metal2 0.4 [expr {$yV+1.0}] 1.6 [expr {$yS-0.5}]   ;# vreg
-    foreach yy [list $yK $yB $yV $yS] { ring_c via1 2.5 $yy }
-    ring_c via1 0.9 [expr {$yK+2.72}]
+    # two vias or four on each rail for the ring's current
+    foreach yy [list $yK $yB $yV $yS] { foreach xx {2.25 2.75} { ring_c via1 $xx $yy } }
+    foreach xx {0.65 1.15} { ring_c via1 $xx [expr {$yK+2.72}] }
     ring_c via1 0.9 10.73
-    ring_c via1 1.0 $yR
+    foreach xx {0.7 1.3} { foreach yy {-1.7 -1.2} { ring_c via1 $xx [expr {$ypb+$yy}] } }
 
     #--- ring stages: a row of three, each over its own bank column
     # nfet below pfet; output riser (metal2) at xs-0.55, input stack at xs+1.2.
@@ -354,8 +355,11 @@ proc ring {x y} {
 
     #--- rails of the ring row, metal1, and the one nwell of its PMOS (vreg)
     set xrail [expr {[dict get $col c] + 7.0}]
-    ring_w metal1 0.5 2.0 $yV $xrail $yV
+    ring_r metal1 1.75 [expr {$yV-0.25}] [expr {$xrail+0.25}] [expr {$yV+0.4}]
     ring_w metal1 0.45 0.4 $yR $xrail $yR
+    # vreg rail widened up to the pfet source bars, except at the gate's osc_b
+    ring_r metal1 0.4 [expr {$ypb-1.95}] [expr {$xtg-0.7}] [expr {$ypb-0.95}]
+    ring_r metal1 [expr {$xtg+0.25}] [expr {$ypb-1.95}] $xrail [expr {$ypb-0.95}]
     ring_w metal1 0.5 2.0 $yS $xrail $yS
     ring_r nwell 10.8 [expr {$ypb-0.74}] [expr {$xrail-0.05}] [expr {$ypb+6.1}]
 
