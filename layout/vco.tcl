@@ -193,18 +193,18 @@ proc ring {x y} {
     set yE [expr {$yS + 0.7}]     ;# top edge pins
     set track [dict create ring_a $yT ring_b [expr {$yT+$tp}] ring_c [expr {$yT+2*$tp}]]
     # bank columns at X, their switches at X+9.7, each stage over its column
-    set col {a 29.0 b 40.6 c 52.2}
+    set col {a 25.6 b 37.2 c 48.8}
     set xsw0 9.7
     set xend [expr {[dict get $col c] + $xsw0 + 1.1}]
 
     #--- supply buses at the left edge, metal2
     ring_r metal2 2.0 4.5 3.0 [expr {$yS+0.4}]     ;# vss
-    ring_r metal2 0.4 7.3 1.4 11.2                 ;# vdd
+    ring_r metal2 0.4 7.3 1.4 17.4                 ;# vdd
     ring_r metal2 0.4 [expr {$yV+1.0}] 1.6 [expr {$yS-0.5}]   ;# vreg
     # two vias or four on each rail for the ring's current
     foreach yy [list $yK $yB $yV $yS] { foreach xx {2.25 2.75} { ring_c via1 $xx $yy } }
     foreach xx {0.65 1.15} { ring_c via1 $xx [expr {$yK+2.72}] }
-    ring_c via1 0.9 10.73
+    ring_c via1 0.9 16.93
     foreach xx {0.7 1.3} { foreach yy {-1.7 -1.2} { ring_c via1 $xx [expr {$ypb+$yy}] } }
 
     #--- ring stages: a row of three, each over its own bank column
@@ -248,12 +248,12 @@ proc ring {x y} {
     set xt0 [expr {[dict get $col a] + 2.85}]
     set xt1 [expr {[dict get $col c] + 4.8}]
     dict for {net yy} $track {
-        ring_w metal3 0.4 [expr {$net eq "ring_a" ? 19.2 : $xt0}] $yy $xt1 $yy
+        ring_w metal3 0.4 [expr {$net eq "ring_a" ? 15.8 : $xt0}] $yy $xt1 $yy
     }
 
     #--- enable foot M7 (drain joined to stage a's nfet source) and pull-up M8
     # beside stage a: shortest enable_source and M8-to-ring_a
-    set x7 25.6
+    set x7 22.2
     # contacts alternate at this length: diffusion centred on the cell
     set N [ring_m ring_m7 nfet_01v8_lvt 24 0.15 8 $x7 [expr {$ynt - 1.5}]]
     set P [ring_m ring_m8 pfet_01v8_lvt 2 0.35 1 $x7 [expr {$ypb + 1.0 + 0.18}]]
@@ -291,9 +291,9 @@ proc ring {x y} {
     #--- output taps beside ring_a: TG, osc inverter, tap inverters
     # columns: nfet below pfet as in the stages, drains joined at x+0.27;
     # the two inverters on ring_a nearest stage a, each output beside its load
-    set xtg 12.2
-    set xosc 15.2
-    set cols [list 15 $xtg 1 2 tg  11 $xosc 2 4 osc  9 18.2 2.5 5 tap  13 21.2 2 4 tapb]
+    set xtg 8.8
+    set xosc 11.8
+    set cols [list 15 $xtg 1 2 tg  11 $xosc 2 4 osc  9 14.8 2.5 5 tap  13 17.8 2 4 tapb]
     foreach {k xc wn wp role} $cols {
         set N [ring_m ring_m$k nfet_01v8_lvt $wn 0.15 1 $xc [expr {$ynt - $wn/2.0 + 0.155}]]
         set P [ring_m ring_m[expr {$k+1}] pfet_01v8_lvt $wp 0.35 1 $xc [expr {$ypb + $wp/2.0 + 0.18}]]
@@ -361,7 +361,7 @@ proc ring {x y} {
     ring_r metal1 0.4 [expr {$ypb-1.95}] [expr {$xtg-0.7}] [expr {$ypb-0.95}]
     ring_r metal1 [expr {$xtg+0.25}] [expr {$ypb-1.95}] $xrail [expr {$ypb-0.95}]
     ring_w metal1 0.5 2.0 $yS $xrail $yS
-    ring_r nwell 10.8 [expr {$ypb-0.74}] [expr {$xrail-0.05}] [expr {$ypb+6.1}]
+    ring_r nwell 7.4 [expr {$ypb-0.74}] [expr {$xrail-0.05}] [expr {$ypb+6.1}]
 
     #--- band bank: per node a column of seven units, unit 0 at the top
     # MIM left, its nfet switch right; top plates joined by a metal4 strap
@@ -403,7 +403,7 @@ proc ring {x y} {
     #--- kit cells: decoder row (vdd) and the quiet buffer (vdd_quiet), one row
     # under the strip left of the bank, so each unit_on rises straight to its
     # row of switches; the buffer last, under the enable foot
-    set xk 10.6
+    set xk 7.2
     ring_cell ring_tap0 tapvpwrvgnd_1 $xk $yK
     set xk [expr {$xk + 0.46}]
     # cell, width, then pin net x y (cell's own um); band pins drop to buses
@@ -467,24 +467,26 @@ proc ring {x y} {
     }
     # rails: vss joined through the gap, vdd to the bus; buffer rail is vdd_quiet
     ring_w metal1 0.48 2.0 $yK [expr {$xk + 2.76}] $yK
-    ring_w metal1 0.48 0.4 [expr {$yK+2.72}] 10.7 [expr {$yK+2.72}]
+    ring_w metal1 0.48 0.4 [expr {$yK+2.72}] 7.3 [expr {$yK+2.72}]
 
     #--- quiet rail: R1 (bent by the kit's generator, 2 x 50 um) and M38
-    # R1 beside the kit row, both its ends low; M38 under the bank
-    set xr 8.0
+    # R1 in the strip beside the bank, both ends low over the buffer's tap;
+    # M38 under the bank
+    set xr 20.6
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 ring_r1 w 0.69 l 50 snake 1 nx 2 m 1
-    ring_place ring_r1 [expr {$xr-1.58}] 9.0
-    set yt [expr {9.0 + 26.99 - 25.26}]
+    ring_place ring_r1 [expr {$xr-1.58}] 15.2
+    set yt [expr {15.2 + 26.99 - 25.26}]
     ring_c mcon [expr {$xr-0.585}] $yt
     ring_c mcon [expr {$xr+0.585}] $yt
     ring_w metal1 0.3 0.4 $yt [expr {$xr-0.585}] $yt
-    ring_w metal1 0.3 [expr {$xr+0.585}] $yt 9.9 $yt
-    ring_c via1 9.9 $yt
-    ring_w metal2 0.3 9.9 $yt 9.9 0.5
-    ring_c via1 9.9 0.5
-    set x38 39.75
+    set xq1 [expr {$xk-0.23}]
+    ring_w metal1 0.3 [expr {$xr+0.585}] $yt $xq1 $yt
+    ring_c via1 $xq1 $yt
+    ring_w metal2 0.3 $xq1 $yt $xq1 [expr {$yK+2.72}]
+    ring_c via1 $xq1 [expr {$yK+2.72}]
+    set x38 36.35
     set Q [ring_m ring_m38 nfet_01v8 20 10 2 $x38 7.5]
-    ring_w metal1 0.4 9.7 0.5 [expr {$x38-2.8}] 0.5
+    ring_w metal1 0.4 [expr {$xk+2.28}] 0.5 [expr {$x38-2.8}] 0.5
     foreach xx [list [expr {$xk+2.48}] [expr {$x38-3.0}]] { ring_c via1 $xx 0.5 }
     ring_w metal2 0.26 [expr {$xk+2.48}] 0.5 [expr {$xk+2.48}] [expr {$yK+2.72}]
     ring_c via1 [expr {$xk+2.48}] [expr {$yK+2.72}]
