@@ -479,6 +479,7 @@ proc ring {x y} {
     ring_c mcon [expr {$xr-0.585}] $yt
     ring_c mcon [expr {$xr+0.585}] $yt
     ring_w metal1 0.3 0.4 $yt [expr {$xr-0.585}] $yt
+    # vdd to the edge bus; vdd_quiet down to the buffer's rail at its tap
     set xq1 [expr {$xk-0.23}]
     ring_w metal1 0.3 [expr {$xr+0.585}] $yt $xq1 $yt
     ring_c via1 $xq1 $yt
@@ -486,6 +487,7 @@ proc ring {x y} {
     ring_c via1 $xq1 [expr {$yK+2.72}]
     set x38 36.35
     set Q [ring_m ring_m38 nfet_01v8 20 10 2 $x38 7.5]
+    # vdd_quiet along the bottom edge to M38's gate
     ring_w metal1 0.4 [expr {$xk+2.28}] 0.5 [expr {$x38-2.8}] 0.5
     foreach xx [list [expr {$xk+2.48}] [expr {$x38-3.0}]] { ring_c via1 $xx 0.5 }
     ring_w metal2 0.26 [expr {$xk+2.48}] 0.5 [expr {$xk+2.48}] [expr {$yK+2.72}]
@@ -502,6 +504,7 @@ proc ring {x y} {
     ring_c via1 $x38 $sy
     ring_r metal1 [expr {$xk + 2.7}] [expr {$yK-0.24}] [expr {$bx + 0.115}] [expr {$yK+0.24}]
 
+    # ports: supplies on the left edge buses, signals at the top edge
     set port(vdd)  {metal2 0.9 9.2}
     set port(vreg) [list metal2 1.0 [expr {$yR+5.0}]]
     set port(vss)  {metal2 2.5 40.0}
