@@ -45,16 +45,20 @@ proc pin {net layer x y} {
 #   s  {x1 x2 y}   source bar below the guard ring, metal1 (even stripes)
 #   d  {x1 x2 y}   drain bar across the diffusion, metal2 (odd stripes)
 #   b  {x y1 y2}   left side of the guard ring, metal1
+# flip 1 mirrors it: gate contacts, bar and strap below the diffusion (g is
+# the strap's lower end), source stripes up to a bar above the guard ring.
 # Below 0.26 um with several fingers the kit alternates the gate contacts top
 # and bottom (diffusion centred, wider pitch), so there the bottom gate bar
 # joins the top one by metal2 at the right end, the drain bar sits w/4 above
 # the diffusion centre and the source stripes meet in metal2 w/4 below it,
 # dropping to the source bar at x1 (fingers of 1 um or more).
-proc mos {name dev W l nf x y} {
+proc mos {name dev W l nf x y {flip 0}} {
     set w [expr {double($W) / $nf}]
+    set alt [expr {$nf > 1 && $l < 0.26}]
+    if {$alt} { set flip 0 }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf m 1 \
-        guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 topc 1 botc 0 \
+        guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 topc [expr {!$flip}] botc $flip \
         viagl 100 viagr 0 viagt 0 viagb 0
     select cell $name
     set bb [lmap v [box values] {magic::i2u $v}]
@@ -64,8 +68,7 @@ proc mos {name dev W l nf x y} {
     # diffusion centre below the cell centre, fixed by the generator
     # (on it where the gate contacts alternate)
     set pch [string match p* $dev]
-    set alt [expr {$nf > 1 && $l < 0.26}]
-    set yc [expr {$y + ($alt ? 0 : ($pch ? -0.18 : -0.155))}]
+    set yc [expr {$y + ($alt ? 0 : ($pch ? -0.18 : -0.155)) * ($flip ? -1 : 1)}]
     set top [expr {$yc + $w / 2.0}]
     set bot [expr {$yc - $w / 2.0}]
     # finger pitch; wider where the contacts alternate
@@ -74,10 +77,10 @@ proc mos {name dev W l nf x y} {
     set xn [expr {$x + $nf * $p / 2.0}]
     # gate: bar over the contact heads, strap up across the guard ring
     set go [expr {$pch ? 0.205 : 0.16}]
-    set g0 [expr {$top + $go}]
+    set g0 [expr {$flip ? $bot - $go - 0.23 : $top + $go}]
     rect metal1 $x0 $g0 $xn [expr {$g0 + 0.23}]
-    set gy [expr {$top + 1.3}]
-    rect metal1 [expr {$x - 0.15}] $g0 [expr {$x + 0.15}] $gy
+    set gy [expr {$flip ? $bot - 1.3 : $top + 1.3}]
+    rect metal1 [expr {$x - 0.15}] [expr {$flip ? $gy : $g0}] [expr {$x + 0.15}] [expr {$flip ? $g0 + 0.23 : $gy}]
     if {$alt} {
         # bottom heads: their own bar, joined up at the right end
         set g1 [expr {$bot - $go - 0.23}]
@@ -90,19 +93,21 @@ proc mos {name dev W l nf x y} {
         }
         rect metal2 [expr {$xj - 0.13}] [expr {$g1 - 0.065}] [expr {$xj + 0.13}] [expr {$g0 + 0.295}]
     }
-    # source: even stripes down across the guard ring onto a bar
-    set sy [expr {$bot - 0.95}]
+    # source: even stripes down (flipped: up) across the guard ring onto a bar
+    set sy [expr {$flip ? $top + 0.95 : $bot - 0.95}]
+    set se [expr {$flip ? $top : $bot}]
     set xs_last $x0
     for {set k 0} {$k <= $nf} {incr k 2} {
         set xk [expr {$x0 + $k * $p}]
         if {$alt} {
             cut via1 $xk [expr {$yc - $w / 4.0}]
         } else {
-            rect metal1 [expr {$xk - 0.115}] $sy [expr {$xk + 0.115}] $bot
+            rect metal1 [expr {$xk - 0.115}] [expr {min($sy,$se)}] [expr {$xk + 0.115}] [expr {max($sy,$se)}]
         }
         set xs_last $xk
     }
-    rect metal1 [expr {$x0 - 0.115}] [expr {$sy - 0.3}] [expr {$xs_last + 0.115}] $sy
+    set sb [expr {$flip ? $sy + 0.3 : $sy - 0.3}]
+    rect metal1 [expr {$x0 - 0.115}] [expr {min($sy,$sb)}] [expr {$xs_last + 0.115}] [expr {max($sy,$sb)}]
     if {$alt} {
         rect metal2 [expr {$x0 - 0.13}] [expr {$yc - $w / 4.0 - 0.18}] [expr {$xs_last + 0.13}] [expr {$yc - $w / 4.0 + 0.18}]
         rect metal2 [expr {$x0 - 0.13}] [expr {$sy - 0.15}] [expr {$x0 + 0.13}] [expr {$yc - $w / 4.0}]
@@ -114,7 +119,7 @@ proc mos {name dev W l nf x y} {
         cut via1 [expr {$x0 + $k * $p}] $yc
     }
     rect metal2 [expr {$x0 + $p - 0.13}] [expr {$yc - 0.18}] [expr {$x0 + (($nf % 2) ? $nf : $nf - 1) * $p + 0.13}] [expr {$yc + 0.18}]
-    return [dict create g [list $x $gy] s [list [expr {$x0 - 0.115}] [expr {$xs_last + 0.115}] [expr {$sy - 0.15}]] \
+    return [dict create g [list $x $gy] s [list [expr {$x0 - 0.115}] [expr {$xs_last + 0.115}] [expr {($sy + $sb) / 2.0}]] \
         d [list [expr {$x0 + $p - 0.13}] [expr {$x0 + (($nf % 2) ? $nf : $nf - 1) * $p + 0.13}] $yc] \
         b [list [expr {$x0 - 0.57}] $bot $top]]
 }
@@ -139,9 +144,9 @@ proc ring {x y} {
     proc ring_r {layer x1 y1 x2 y2} { lassign $::ring_o ox oy; rect $layer [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}] }
     proc ring_w {layer w x1 y1 x2 y2} { lassign $::ring_o ox oy; wire $layer $w [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}] }
     proc ring_c {kinds x y} { lassign $::ring_o ox oy; foreach k $kinds { cut $k [expr {$x+$ox}] [expr {$y+$oy}] } }
-    proc ring_m {name dev W l nf x y} {
+    proc ring_m {name dev W l nf x y {flip 0}} {
         lassign $::ring_o ox oy
-        set t [mos $name $dev $W $l $nf [expr {$x+$ox}] [expr {$y+$oy}]]
+        set t [mos $name $dev $W $l $nf [expr {$x+$ox}] [expr {$y+$oy}] $flip]
         dict with t {}
         return [dict create g [list [expr {[lindex $g 0]-$ox}] [expr {[lindex $g 1]-$oy}]] \
             s [list [expr {[lindex $s 0]-$ox}] [expr {[lindex $s 1]-$ox}] [expr {[lindex $s 2]-$oy}]] \
@@ -172,10 +177,17 @@ proc ring {x y} {
     }
     # via height for a pin: clear of the cell's rails
     proc ring_vy {py yK} { expr {$py > $yK+2.0 ? $py-0.21 : ($py < $yK+0.6 ? $py+0.21 : $py)} }
-    # gate top to a metal1/metal2/metal3 stack at xv (the gate strap ends at gy)
-    proc ring_gate {xg gy xv} {
+    # a flipped pfet's source bar and guard up to the vreg rail at yr
+    proc ring_up {P yr} {
+        lassign [dict get $P s] x1 x2 sy
+        ring_r metal1 $x1 $sy $x2 $yr
+        lassign [dict get $P b] bx by1 by2
+        ring_r metal1 [expr {$bx-0.115}] $by2 [expr {$bx+0.115}] $yr
+    }
+    # gate strap end at gy to a via stack at xv
+    proc ring_gate {xg gy xv {kinds via1}} {
         ring_r metal1 [expr {min($xg,$xv)-0.18}] [expr {$gy-0.3}] [expr {max($xg,$xv)+0.18}] $gy
-        ring_c {via1 via2} $xv [expr {$gy-0.15}]
+        ring_c $kinds $xv [expr {$gy-0.15}]
     }
 
     #--- vertical plan (um)
@@ -186,11 +198,10 @@ proc ring {x y} {
     set yh [expr {$yT - 1.3}]  ;# enable_quiet jog under the tracks
     set yV [expr {$yT + 2*$tp + 1.4}]  ;# ring vss rail
     set ynt [expr {$yV + 4.8}] ;# nfet diffusion tops
-    set ynG [expr {$ynt + 1.3}]
-    set ypb [expr {$ynG + 2.5}]   ;# pfet diffusion bottoms
-    set yR [expr {$ypb - 1.725}]  ;# vreg rail
-    set yS [expr {$ypb + 7.1}]    ;# top vss rail
-    set yE [expr {$yS + 0.7}]     ;# top edge pins
+    set ynG [expr {$ynt + 1.3}]   ;# nfet gate straps up to here, pfet ones down
+    set ypb [expr {$ynG + 1.3}]   ;# pfet diffusion bottoms (pfets flipped)
+    set yR [expr {$ypb + 6.7}]    ;# vreg rail over the pfet sources
+    set yE [expr {$yR + 0.85}]    ;# top edge pins
     set track [dict create ring_a $yT ring_b [expr {$yT+$tp}] ring_c [expr {$yT+2*$tp}]]
     # bank columns at X, their switches at X+9.7, each stage over its column
     set col {a 25.6 b 37.2 c 48.8}
@@ -198,14 +209,14 @@ proc ring {x y} {
     set xend [expr {[dict get $col c] + $xsw0 + 1.1}]
 
     #--- supply buses at the left edge, metal2
-    ring_r metal2 2.0 4.5 3.0 [expr {$yS+0.4}]     ;# vss
+    ring_r metal2 2.0 4.5 3.0 [expr {$yV+0.4}]     ;# vss
     ring_r metal2 0.4 7.3 1.4 17.4                 ;# vdd
-    ring_r metal2 0.4 [expr {$yV+1.0}] 1.6 [expr {$yS-0.5}]   ;# vreg
-    # two vias or four on each rail for the ring's current
-    foreach yy [list $yK $yB $yV $yS] { foreach xx {2.25 2.75} { ring_c via1 $xx $yy } }
+    ring_r metal2 0.4 [expr {$yV+1.0}] 1.6 [expr {$yR+0.3}]   ;# vreg
+    # two vias or more on each rail for the ring's current
+    foreach yy [list $yK $yB $yV] { foreach xx {2.25 2.75} { ring_c via1 $xx $yy } }
     foreach xx {0.65 1.15} { ring_c via1 $xx [expr {$yK+2.72}] }
     ring_c via1 0.9 16.93
-    foreach xx {0.7 1.3} { foreach yy {-1.7 -1.2} { ring_c via1 $xx [expr {$ypb+$yy}] } }
+    foreach xx {0.65 1.1 1.55} { ring_c via1 $xx $yR }
 
     #--- ring stages: a row of three, each over its own bank column
     # nfet below pfet; output riser (metal2) at xs-0.55, input stack at xs+1.2.
@@ -215,7 +226,7 @@ proc ring {x y} {
     foreach {st in out} {a ring_c ring_a b ring_a ring_b c ring_b ring_c} {
         set xs [expr {[dict get $col $st] + 3.5}]
         set N [ring_m ring_m$n nfet_01v8_lvt 12 0.3 4 $xs [expr {$ynt - 1.5 + 0.155}]]
-        set P [ring_m ring_m[expr {$n+1}] pfet_01v8_lvt 24 0.35 8 $xs [expr {$ypb + 1.5 + 0.18}]]
+        set P [ring_m ring_m[expr {$n+1}] pfet_01v8_lvt 24 0.35 8 $xs [expr {$ypb + 1.5 - 0.18}] 1]
         incr n 2
         if {$st ne "a"} {
             lassign [dict get $N s] x1 x2 sy
@@ -224,21 +235,15 @@ proc ring {x y} {
             ring_r metal1 [expr {$bx-0.115}] $yV [expr {$bx+0.115}] $by1
         }
         set sA($st) [dict get $N s]
-        lassign [dict get $P s] x1 x2 sy
-        ring_r metal1 $x1 [expr {$yR-0.2}] $x2 $sy
-        lassign [dict get $P b] bx by1
-        ring_r metal1 [expr {$bx-0.115}] [expr {$yR-0.2}] [expr {$bx+0.115}] $by1
+        ring_up $P $yR
         # output: both drains down to the node's track
         set yo [dict get $track $out]
         ring_w metal2 0.3 [expr {$xs-0.55}] [lindex [dict get $P d] 2] [expr {$xs-0.55}] $yo
         ring_c via2 [expr {$xs-0.55}] $yo
-        # input: both gates, from the previous node's track
+        # input: the two gate straps meet at ynG, from the previous node's track
         set yi [dict get $track $in]
         set gn [lindex [dict get $N g] 1]
-        set gp [lindex [dict get $P g] 1]
         ring_gate $xs $gn [expr {$xs+1.2}]
-        ring_gate $xs $gp [expr {$xs+1.2}]
-        ring_w metal3 0.3 [expr {$xs+1.2}] [expr {$gn-0.15}] [expr {$xs+1.2}] [expr {$gp-0.15}]
         ring_w metal2 0.3 [expr {$xs+1.2}] [expr {$gn-0.15}] [expr {$xs+1.2}] $yi
         ring_c via2 [expr {$xs+1.2}] $yi
         set dP($st) [dict get $P d]
@@ -256,7 +261,7 @@ proc ring {x y} {
     set x7 22.2
     # contacts alternate at this length: diffusion centred on the cell
     set N [ring_m ring_m7 nfet_01v8_lvt 24 0.15 8 $x7 [expr {$ynt - 1.5}]]
-    set P [ring_m ring_m8 pfet_01v8_lvt 2 0.35 1 $x7 [expr {$ypb + 1.0 + 0.18}]]
+    set P [ring_m ring_m8 pfet_01v8_lvt 2 0.35 1 $x7 [expr {$ypb + 1.0 - 0.18}] 1]
     lassign [dict get $N s] x1 x2 sy
     ring_r metal1 $x1 $yV $x2 $sy
     lassign [dict get $N b] bx by1
@@ -270,10 +275,7 @@ proc ring {x y} {
     ring_c via2 $xa $yd
     ring_w metal2 0.26 $xa $yd $xa [lindex $sA(a) 2]
     ring_c via1 $xa [lindex $sA(a) 2]
-    lassign [dict get $P s] x1 x2 sy
-    ring_r metal1 $x1 [expr {$yR-0.2}] $x2 $sy
-    lassign [dict get $P b] bx by1
-    ring_r metal1 [expr {$bx-0.115}] [expr {$yR-0.2}] [expr {$bx+0.115}] $by1
+    ring_up $P $yR
     # M8 drain joins stage a's pfet drain
     lassign [dict get $P d] x1 x2 yd
     set ya [lindex $dP(a) 2]
@@ -282,10 +284,7 @@ proc ring {x y} {
     # gates: enable_quiet from the buffer, down at xe
     set xe [expr {$x7 - 2.4}]
     set gn [lindex [dict get $N g] 1]
-    set gp [lindex [dict get $P g] 1]
     ring_gate $x7 $gn $xe
-    ring_gate $x7 $gp $xe
-    ring_w metal3 0.3 $xe [expr {$gn-0.15}] $xe [expr {$gp-0.15}]
     ring_w metal2 0.3 $xe [expr {$gn-0.15}] $xe $yh
 
     #--- output taps beside ring_a: TG, osc inverter, tap inverters
@@ -296,17 +295,20 @@ proc ring {x y} {
     set cols [list 15 $xtg 1 2 tg  11 $xosc 2 4 osc  9 14.8 2.5 5 tap  13 17.8 2 4 tapb]
     foreach {k xc wn wp role} $cols {
         set N [ring_m ring_m$k nfet_01v8_lvt $wn 0.15 1 $xc [expr {$ynt - $wn/2.0 + 0.155}]]
-        set P [ring_m ring_m[expr {$k+1}] pfet_01v8_lvt $wp 0.35 1 $xc [expr {$ypb + $wp/2.0 + 0.18}]]
+        set tg [expr {$role eq "tg"}]
+        # the gate's pfet upright and raised: its gate is not the nfet's
+        set P [ring_m ring_m[expr {$k+1}] pfet_01v8_lvt $wp 0.35 1 $xc \
+            [expr {$tg ? $ypb + 0.8 + $wp/2.0 + 0.18 : $ypb + $wp/2.0 - 0.18}] [expr {!$tg}]]
         set yn [lindex [dict get $N d] 2]
         set yp [lindex [dict get $P d] 2]
         set gn [lindex [dict get $N g] 1]
         set gp [lindex [dict get $P g] 1]
         lassign [dict get $N b] bx by1
         ring_r metal1 [expr {$bx-0.115}] $yV [expr {$bx+0.115}] $by1
-        lassign [dict get $P b] bx by1
-        ring_r metal1 [expr {$bx-0.115}] [expr {$yR-0.2}] [expr {$bx+0.115}] $by1
+        lassign [dict get $P b] bx by1 by2
+        ring_r metal1 [expr {$bx-0.115}] $by2 [expr {$bx+0.115}] $yR
         set xo [expr {$xc+0.27}]
-        if {$role eq "tg"} {
+        if {$tg} {
             # transmission gate: drains on tap_b, sources on osc_b
             ring_w metal2 0.36 $xo [expr {$ynt-1.0}] $xo $yp
             ring_c via2 $xo [expr {$ynt-1.0}]
@@ -316,20 +318,21 @@ proc ring {x y} {
             ring_c via1 [expr {$xc-0.32}] $sp
             ring_w metal2 0.3 [expr {$xc-0.27}] $sn [expr {$xc-0.27}] $yE
             set port(osc_b) [list metal2 [expr {$xc-0.27}] $yE]
-            # nfet gate on vreg, pfet gate on vss
-            ring_r metal1 [expr {$xc-0.15}] [expr {$gn-0.3}] [expr {$xc+0.15}] [expr {$yR+0.1}]
-            ring_r metal1 [expr {$xc-0.15}] [expr {$gp-0.3}] [expr {$xc+0.15}] $yS
+            # nfet gate on vreg (the pfet's guard), pfet gate down to vss
+            ring_r metal1 [expr {$bx-0.115}] [expr {$gn-0.3}] [expr {$xc+0.15}] $gn
+            ring_r metal1 [expr {$bx-0.115}] [expr {$gn-0.3}] [expr {$bx+0.115}] [expr {$by1+0.05}]
+            ring_gate $xc $gp [expr {$xc+1.2}]
+            ring_w metal2 0.3 [expr {$xc+1.2}] [expr {$gp-0.15}] [expr {$xc+1.2}] $yV
+            ring_c via1 [expr {$xc+1.2}] $yV
             continue
         }
         lassign [dict get $N s] x1 x2 sy
         ring_r metal1 $x1 $yV $x2 $sy
         lassign [dict get $P s] x1 x2 sy
-        ring_r metal1 $x1 [expr {$yR-0.2}] $x2 $sy
+        ring_r metal1 $x1 $sy $x2 $yR
         ring_w metal2 0.36 $xo $yn $xo $yp
         set xi [expr {$xc+1.2}]
-        ring_gate $xc $gn $xi
-        ring_gate $xc $gp $xi
-        ring_w metal3 0.3 $xi [expr {$gn-0.15}] $xi [expr {$gp-0.15}]
+        ring_gate $xc $gn $xi [expr {$role eq "osc" ? {via1 via2} : "via1"}]
         switch $role {
             osc {
                 ring_w metal2 0.36 $xo $yp $xo $yE
@@ -356,12 +359,8 @@ proc ring {x y} {
     #--- rails of the ring row, metal1, and the one nwell of its PMOS (vreg)
     set xrail [expr {[dict get $col c] + 7.0}]
     ring_r metal1 1.75 [expr {$yV-0.25}] [expr {$xrail+0.25}] [expr {$yV+0.4}]
-    ring_w metal1 0.45 0.4 $yR $xrail $yR
-    # vreg rail widened up to the pfet source bars, except at the gate's osc_b
-    ring_r metal1 0.4 [expr {$ypb-1.95}] [expr {$xtg-0.7}] [expr {$ypb-0.95}]
-    ring_r metal1 [expr {$xtg+0.25}] [expr {$ypb-1.95}] $xrail [expr {$ypb-0.95}]
-    ring_w metal1 0.5 2.0 $yS $xrail $yS
-    ring_r nwell 7.4 [expr {$ypb-0.74}] [expr {$xrail-0.05}] [expr {$ypb+6.1}]
+    ring_r metal1 0.4 [expr {$yR-0.3}] $xrail [expr {$yR+0.3}]
+    ring_r nwell 7.4 [expr {$ypb-1.1}] [expr {$xrail-0.05}] [expr {$ypb+5.74}]
 
     #--- band bank: per node a column of seven units, unit 0 at the top
     # MIM left, its nfet switch right; top plates joined by a metal4 strap
@@ -506,7 +505,7 @@ proc ring {x y} {
 
     # ports: supplies on the left edge buses, signals at the top edge
     set port(vdd)  {metal2 0.9 9.2}
-    set port(vreg) [list metal2 1.0 [expr {$yR+5.0}]]
+    set port(vreg) [list metal2 1.0 [expr {$yR-3.0}]]
     set port(vss)  {metal2 2.5 40.0}
     set ports [dict create]
     foreach net {vreg band0 band1 band2 enable osc osc_b vdd vss} {
