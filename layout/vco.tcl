@@ -219,7 +219,8 @@ proc ring {x y} {
     foreach xx {0.65 1.1 1.55} { ring_c via1 $xx $yR }
 
     #--- ring stages: a row of three, each over its own bank column
-    # nfet below pfet; output riser (metal2) at xs-0.55, input stack at xs+1.2.
+    # nfet below a flipped pfet, their gate straps meeting at ynG; output riser
+    # (metal2) at xs-0.55, input riser at xs+1.2.
     # Three equal metal3 tracks under the row carry ring_a/b/c; the strap of
     # each bank column rises at xs-0.6 onto its node's track.
     set n 1
