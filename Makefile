@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist layout layout-plot test loop loop-behavioural sim signoff clean
+.PHONY: all setup netlist layout layout-plot band-ratio test loop loop-behavioural sim signoff clean
 
 all: netlist layout
 
@@ -50,6 +50,12 @@ build/layout/vco.gds: layout/vco.tcl
 # Layout plot for the documents
 layout-plot: build/layout/vco.gds
 	$(PYTHON_EXE) tools/layout_plot.py $< doc/plots/vco_layout.png
+
+# Extracted against schematic frequency of every band, at every corner
+# (six oscillator runs, about 15 minutes); the table goes to the documents
+band-ratio: setup netlist layout
+	$(PYTHON) tools/band_ratio.py > build/band_ratio.md
+	cp build/band_ratio.md doc/band_ratio.md
 
 # Measurement tests
 test: setup netlist

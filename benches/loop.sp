@@ -82,8 +82,8 @@ spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 * with precharge off and the preset switch on, refines it the same way. A
 * 70 ns run at the preset times the preset frequency and the divider's
 * first edge; the reference then starts 1 ns ahead of that edge. The closed
-* run lasts 1.8 us: at ss_hot the phase error falls under 100 ps only after
-* 1.2 us, and lock asks 16 cycles more.
+* run lasts up to 1.8 us: at ss_hot the phase error falls under 100 ps only
+* after 1.2 us, and lock asks 16 cycles more.
 .control
 set num_threads=1
 option method=trap
@@ -117,6 +117,16 @@ let preset_voltage = 0
 let middle_frequency = 0
 let reference_delay = 0
 let hold_end = 0
+let check_time = 0.6u
+let running = 1
+let last = 0
+let count = 0
+let index = 0
+let edge = 0
+let start = 0
+let error = 0
+let worst = 0
+let stopped = 0
 while searching > 0
   alter vband0 dc = supply * bit(band, 1)
   alter vband1 dc = supply * bit(band, 2)
@@ -206,7 +216,45 @@ let reference_delay = divider_start - 1n - 50p
 let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
+* Closed loop, looked at every 0.2 us from 0.6 us and stopped once the
+* feedback edges of the last 24 reference cycles all lie within 50 ps of
+* theirs (half of lock's 100 ps), else run to 1.8 us, which the slow corner
+* needs. A cycle slip puts an edge out of its 10 ns search window, and the
+* loop then runs on.
+set check = $&check_time
+stop when time > $check
 tran 20p 1.8u 0 20p
+while running > 0
+  let last = time[length(time) - 1]
+  if last > 1.799u
+    let running = 0
+  else
+    let count = floor((last - reference_delay - 15n) / 20n)
+    let worst = 0
+    let index = count - 23
+    repeat 24
+      let edge = reference_delay + 50p + index * 20n
+      let start = edge - 10n
+      meas tran feedback_edge when v(xpll.feedback)=$&half_supply rise=1 td=$&start
+      let error = abs(feedback_edge - edge)
+      if error > worst
+        let worst = error
+      end
+      let index = index + 1
+    end
+    if worst < 50p
+      let running = 0
+      let stopped = last * 1e6
+      echo closed_run_stopped_us = $&stopped
+    else
+      delete all
+      let check_time = check_time + 0.2u
+      set check = $&check_time
+      stop when time > $check
+      resume
+    end
+  end
+end
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)

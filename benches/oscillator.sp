@@ -1,7 +1,9 @@
-* oscillator bench: eight bands at the two window thresholds
+* oscillator bench: eight bands at the window thresholds and tap 9
 *------------------------------------------------------------------------------
-* oscillator.sp  band coverage at the window thresholds
+* oscillator.sp  band coverage at the window thresholds and tap 9
 *------------------------------------------------------------------------------
+* Tap 9 is the highest at which pll_control accepts a band (rule S4), so the
+* fastest band there bounds the range that the logic can lock.
 .include header.spice
 .include cells.spice
 
@@ -68,7 +70,7 @@ let period = 0
 let settle = 0
 let stop = 0
 let step = 0
-foreach tap 5 12
+foreach tap 5 9 12
   alter vdac0 dc = supply * ($tap - 2 * floor($tap / 2))
   alter vdac1 dc = supply * (floor($tap / 2) - 2 * floor($tap / 4))
   alter vdac2 dc = supply * (floor($tap / 4) - 2 * floor($tap / 8))

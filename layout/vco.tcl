@@ -693,9 +693,42 @@ load $top
 if {$top ne "vco"} {
     dict for {net p} [$top 0 0] { pin $net {*}$p }
 } else {
-    # TODO: the two parts and the nets between them
+    # regulator at the left, ring 7.8 um to the right of it, bottoms aligned
+    set r [regulator 0 0]
+    set xr 240.0
+    set k [ring $xr 0]
+    # VREG: the regulator's strap, across the gap and up to the ring's bus
+    # in metal3, 16 um then 3 um wide
+    rect metal3 232.0 60.0 239.0 76.0
+    rect metal3 236.0 60.0 239.0 89.0
+    rect metal3 236.0 86.0 [expr {$xr + 1.6}] 89.0
+    foreach yv {86.6 87.5 88.4} { cut via2 [expr {$xr + 1.04}] $yv }
+    # VDD: the regulator's metal1 rail down the gap onto the ring's bus
+    rect metal1 232.0 64.5 234.5 65.5
+    cut via1 234.0 65.0
+    wire metal2 1.0 234.0 65.0 234.0 12.0
+    wire metal2 1.0 234.0 12.0 [expr {$xr + 0.9}] 12.0
+    # VSS: the regulator's bottom rail, under the ring's VDD bus onto its VSS bus
+    rect metal1 232.0 0.0 236.0 1.09
+    cut via1 235.5 0.55
+    wire metal2 1.0 235.5 0.55 235.5 3.0
+    wire metal2 1.0 235.5 3.0 [expr {$xr + 2.5}] 3.0
+    wire metal2 1.0 [expr {$xr + 2.5}] 3.0 [expr {$xr + 2.5}] 5.0
+    # enable: from the ring's top over both parts to the regulator's left end
+    lassign [dict get $k enable] - xe ye
+    lassign [dict get $r enable] - xl yl
+    wire metal3 0.3 $xe $ye $xe 96.0
+    wire metal3 0.3 $xe 96.0 -3.0 96.0
+    wire metal3 0.3 -3.0 96.0 -3.0 $yl
+    wire metal3 0.3 -3.0 $yl $xl $yl
+    # ports
+    foreach net {vctrl bias} { pin $net {*}[dict get $r $net] }
+    foreach net {band0 band1 band2 osc osc_b} { pin $net {*}[dict get $k $net] }
+    pin enable metal3 -3.0 90.0
+    pin vreg metal3 237.5 75.0
+    pin vdd metal2 234.0 40.0
+    pin vss metal2 235.5 2.0
 }
 select top cell
 gds write $out/$top.gds
-save $out/$top.mag
 quit -noprompt

@@ -165,7 +165,8 @@ def ring_drift(data, carrier, stop, cycles=8, stride=4, tolerance=0.05):
         if name not in data:
             raise MeasureError(f"no column {name}")
     time = data["time"]
-    if time[-1] < stop * (1 - 1e-6):
+    # ngspice writes the run length with six digits
+    if time[-1] < stop * (1 - 1e-5):
         raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
     edges = crossings(time, data["v(clk_out)"], 0.5 * float(np.mean(data["v(vdd)"])), "rise")[PRESET_EDGES[0] - 1:]
     if len(edges) < 4 * cycles or edges[-1] < stop - 4 / carrier:

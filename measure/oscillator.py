@@ -9,7 +9,8 @@ import numpy as np
 from measure import waves
 
 BANDS = range(8)
-TAPS = {"low": 5, "high": 12}
+# window thresholds, and tap 9, at or below which pll_control accepts a band
+TAPS = {"low": 5, "accept": 9, "high": 12}
 CYCLES = 10
 SETTLED = 0.01
 
@@ -48,6 +49,10 @@ def figures(frequency):
         overlaps.append(overlap)
         result[f"overlap_{band}_pct"] = overlap
     result["overlap_pct"] = min(overlaps)
+    # the same within the taps that pll_control accepts, 5 to 9
+    result["accept_high_mhz"] = frequency[7]["accept"] / 1e6
+    accept = [(frequency[band - 1]["accept"] / frequency[band]["low"] - 1) * 100 for band in BANDS[1:]]
+    result["accept_overlap_pct"] = min(accept)
     for band in BANDS[1:]:
         step = np.sqrt(frequency[band]["low"] * frequency[band]["high"]
                        / (frequency[band - 1]["low"] * frequency[band - 1]["high"]))

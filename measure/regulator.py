@@ -105,11 +105,22 @@ def ring_capacitance(ring):
     return float(np.median(ring["admittance_imag"][low] / (2 * np.pi * frequency[low])))
 
 
-# Drawn wiring on the closed form's nodes: the gate node X, the replica and
-# VREG, each under its name in a flat extraction and in the schematic
-WIRED_NODES = {"c_x": ("xregulator_gate", "regulator", "gate"),
-               "c_replica": ("xregulator_replica", "regulator", "replica"),
-               "c_load": ("vreg", "vco", "vreg")}
+# Drawn wiring on the closed form's nodes, each capacitor booked to the term
+# that its two nodes make: gate node X, replica and VREG against VDD, VCTRL,
+# each other, or ground (every other net, quiet at the supply tone's
+# frequency as far as the closed form goes). Node names are those of a flat
+# extraction; a schematic's wire loads are read inside their subcircuits.
+FLAT_ROLES = {"xregulator_gate": "gate", "xregulator_replica": "replica", "vreg": "vreg", "vdd": "vdd",
+              "vctrl": "vctrl"}
+WIRING_TERMS = {frozenset({"gate", "vdd"}): "c_gs", frozenset({"gate", "vreg"}): "c_gd",
+                frozenset({"gate", "vctrl"}): "c_x_control", frozenset({"gate", "replica"}): "c_replica_gd",
+                frozenset({"gate"}): "c_x", frozenset({"replica", "vdd"}): "c_replica_db",
+                frozenset({"replica", "vreg"}): "c_replica", frozenset({"replica", "vctrl"}): "c_replica",
+                frozenset({"replica"}): "c_replica", frozenset({"vreg", "vdd"}): "c_db",
+                frozenset({"vreg", "vctrl"}): "c_load", frozenset({"vreg"}): "c_load"}
+SCHEMATIC_ROLES = {"regulator": {"gate": "gate", "replica": "replica", "vreg": "vreg", "vdd": "vdd",
+                                 "vctrl": "vctrl"},
+                   "vco": {"vreg": "vreg", "vdd": "vdd", "vctrl": "vctrl"}}
 
 
 def subcircuits(text):
@@ -130,16 +141,22 @@ def subcircuits(text):
     return cells
 
 
-def capacitance_on(lines, node):
-    """Sum of the capacitors from node to anywhere, in F."""
-    total = 0.0
+def book_capacitors(lines, roles, totals):
+    """Adds each capacitor on a closed-form node to its term in totals."""
     for words in lines:
-        if words[0][0] in "cC" and len(words) >= 4 and node in (words[1], words[2]):
-            try:
-                total += spice_number(words[3])
-            except ValueError:
-                raise MeasureError(f"unparsed capacitor {' '.join(words)}") from None
-    return total
+        if words[0][0] not in "cC" or len(words) < 4:
+            continue
+        ends = {roles.get(words[1], "ground"), roles.get(words[2], "ground")} - {"ground"}
+        if not ends & {"gate", "replica", "vreg"}:
+            continue
+        try:
+            value = spice_number(words[3])
+        except ValueError:
+            raise MeasureError(f"unparsed capacitor {' '.join(words)}") from None
+        term = WIRING_TERMS.get(frozenset(ends))
+        if term is None:
+            raise MeasureError(f"no closed-form term for a capacitor between {words[1]} and {words[2]}")
+        totals[term] = totals.get(term, 0.0) + value
 
 
 def spice_number(text):
@@ -152,20 +169,19 @@ def spice_number(text):
 
 
 def wiring(cells_text):
-    """Wiring capacitance on the closed form's nodes, from the run's netlist."""
+    """Wiring capacitance by closed-form term, from the run's netlist."""
     cells = subcircuits(cells_text)
     if "vco" not in cells:
         raise MeasureError("the netlist holds no vco")
-    drawn = "ring" not in cells
-    result = {}
-    for figure, (flat_node, cell, node) in WIRED_NODES.items():
-        if drawn:
-            result[figure] = capacitance_on(cells["vco"], flat_node)
-        elif cell in cells:
-            result[figure] = capacitance_on(cells[cell], node)
-        else:
+    totals = {term: 0.0 for term in set(WIRING_TERMS.values())}
+    if "ring" not in cells:
+        book_capacitors(cells["vco"], FLAT_ROLES, totals)
+        return totals
+    for cell, roles in SCHEMATIC_ROLES.items():
+        if cell not in cells:
             raise MeasureError(f"the netlist holds no {cell}")
-    return result
+        book_capacitors(cells[cell], roles, totals)
+    return totals
 
 
 def same_grid(reference, *others):

@@ -27,7 +27,8 @@ def steady(frequency, cycles=30):
 
 
 def table(low=300e6, step=1.2, tuning=1.3):
-    return {band: {"low": low * step ** band, "high": low * step ** band * tuning} for band in range(8)}
+    return {band: {"low": low * step ** band, "accept": low * step ** band * tuning ** 0.6,
+                   "high": low * step ** band * tuning} for band in range(8)}
 
 
 def test_frequency_of_steady_clock():
@@ -112,3 +113,12 @@ def test_garbled_run_fails(tmp_path):
 
 def test_main_exits_non_zero_on_empty_folder(tmp_path):
     assert oscillator.main(["oscillator", str(tmp_path)]) == 1
+
+
+def test_acceptance_tap_figures():
+    frequency = table()
+    result = oscillator.figures(frequency)
+    assert result["accept_high_mhz"] == pytest.approx(300.0 * 1.2 ** 7 * 1.3 ** 0.6)
+    assert result["accept_overlap_pct"] == pytest.approx((1.3 ** 0.6 / 1.2 - 1) * 100)
+    frequency[2]["accept"] = frequency[3]["low"] * 0.97
+    assert oscillator.figures(frequency)["accept_overlap_pct"] == pytest.approx(-3.0)

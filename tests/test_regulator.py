@@ -260,6 +260,9 @@ C0 xregulator_gate vss 3.0e-14
 C1 vdd xregulator_gate 2.5e-15
 C2 xregulator_replica vss 7e-15
 C3 vreg vss 1.2p
+C4 vreg xregulator_gate 2.4e-14
+C5 vdd vreg 4.9e-14
+C6 xring_ring_a xring_ring_b 3e-15
 .ends vco
 """
 
@@ -270,9 +273,13 @@ def test_wiring_from_schematic_and_extraction():
     assert schematic["c_replica"] == pytest.approx(5e-15)
     assert schematic["c_load"] == pytest.approx(20e-15)
     drawn = bench.wiring(EXTRACTED)
-    assert drawn["c_x"] == pytest.approx(32.5e-15)
+    assert drawn["c_x"] == pytest.approx(30e-15)
+    assert drawn["c_gs"] == pytest.approx(2.5e-15)
+    assert drawn["c_gd"] == pytest.approx(24e-15)
     assert drawn["c_replica"] == pytest.approx(7e-15)
     assert drawn["c_load"] == pytest.approx(1.2e-12)
+    assert drawn["c_db"] == pytest.approx(49e-15)
+    assert sum(drawn.values()) == pytest.approx(30e-15 + 2.5e-15 + 7e-15 + 1.2e-12 + 24e-15 + 49e-15)
 
 
 def test_wiring_without_vco_or_with_garbled_capacitor_fails():

@@ -113,11 +113,3 @@ C {devices/lab_pin.sym} 280 640 0 0 {name=l66 lab=enable}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 320 640 0 1 {name=l68 lab=vss}
 T {enable inverter} 340 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 660 640 0 0 {name=cw1 value=10f}
-C {devices/lab_pin.sym} 660 610 0 1 {name=l69 lab=gate}
-C {devices/lab_pin.sym} 660 670 0 1 {name=l70 lab=vss}
-T {wire load, estimated} 700 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 640 0 0 {name=cw2 value=5f}
-C {devices/lab_pin.sym} 1020 610 0 1 {name=l71 lab=replica}
-C {devices/lab_pin.sym} 1020 670 0 1 {name=l72 lab=vss}
-T {wire load, estimated} 1060 630 0 0 0.2 0.2 {}

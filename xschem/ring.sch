@@ -358,85 +358,6 @@ C {devices/lab_pin.sym} 2080 1500 0 0 {name=l212 lab=unit_on6}
 C {devices/lab_pin.sym} 2120 1530 0 1 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 2120 1500 0 1 {name=l214 lab=vss}
 T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 2140 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 800 0 0 {name=cw1 m=1 value=10f}
-C {devices/lab_pin.sym} 2600 770 0 1 {name=l215 lab=ring_a}
-C {devices/lab_pin.sym} 2600 830 0 1 {name=l216 lab=vss}
-C {devices/capa.sym} 2750 800 0 0 {name=cw2 m=1 value=10f}
-C {devices/lab_pin.sym} 2750 770 0 1 {name=l217 lab=ring_b}
-C {devices/lab_pin.sym} 2750 830 0 1 {name=l218 lab=vss}
-C {devices/capa.sym} 2900 800 0 0 {name=cw3 m=1 value=10f}
-C {devices/lab_pin.sym} 2900 770 0 1 {name=l219 lab=ring_c}
-C {devices/lab_pin.sym} 2900 830 0 1 {name=l220 lab=vss}
-C {devices/capa.sym} 3050 800 0 0 {name=cw4 m=1 value=3f}
-C {devices/lab_pin.sym} 3050 770 0 1 {name=l221 lab=osc}
-C {devices/lab_pin.sym} 3050 830 0 1 {name=l222 lab=vss}
-C {devices/capa.sym} 3200 800 0 0 {name=cw5 m=1 value=3f}
-C {devices/lab_pin.sym} 3200 770 0 1 {name=l223 lab=osc_b}
-C {devices/lab_pin.sym} 3200 830 0 1 {name=l224 lab=vss}
-C {devices/capa.sym} 3350 800 0 0 {name=cw6 m=1 value=1f}
-C {devices/lab_pin.sym} 3350 770 0 1 {name=l225 lab=bank_a0}
-C {devices/lab_pin.sym} 3350 830 0 1 {name=l226 lab=vss}
-C {devices/capa.sym} 2600 950 0 0 {name=cw7 m=1 value=1f}
-C {devices/lab_pin.sym} 2600 920 0 1 {name=l227 lab=bank_a1}
-C {devices/lab_pin.sym} 2600 980 0 1 {name=l228 lab=vss}
-C {devices/capa.sym} 2750 950 0 0 {name=cw8 m=1 value=1f}
-C {devices/lab_pin.sym} 2750 920 0 1 {name=l229 lab=bank_a2}
-C {devices/lab_pin.sym} 2750 980 0 1 {name=l230 lab=vss}
-C {devices/capa.sym} 2900 950 0 0 {name=cw9 m=1 value=1f}
-C {devices/lab_pin.sym} 2900 920 0 1 {name=l231 lab=bank_a3}
-C {devices/lab_pin.sym} 2900 980 0 1 {name=l232 lab=vss}
-C {devices/capa.sym} 3050 950 0 0 {name=cw10 m=1 value=1f}
-C {devices/lab_pin.sym} 3050 920 0 1 {name=l233 lab=bank_a4}
-C {devices/lab_pin.sym} 3050 980 0 1 {name=l234 lab=vss}
-C {devices/capa.sym} 3200 950 0 0 {name=cw11 m=1 value=1f}
-C {devices/lab_pin.sym} 3200 920 0 1 {name=l235 lab=bank_a5}
-C {devices/lab_pin.sym} 3200 980 0 1 {name=l236 lab=vss}
-C {devices/capa.sym} 3350 950 0 0 {name=cw12 m=1 value=1f}
-C {devices/lab_pin.sym} 3350 920 0 1 {name=l237 lab=bank_a6}
-C {devices/lab_pin.sym} 3350 980 0 1 {name=l238 lab=vss}
-C {devices/capa.sym} 2600 1100 0 0 {name=cw13 m=1 value=1f}
-C {devices/lab_pin.sym} 2600 1070 0 1 {name=l239 lab=bank_b0}
-C {devices/lab_pin.sym} 2600 1130 0 1 {name=l240 lab=vss}
-C {devices/capa.sym} 2750 1100 0 0 {name=cw14 m=1 value=1f}
-C {devices/lab_pin.sym} 2750 1070 0 1 {name=l241 lab=bank_b1}
-C {devices/lab_pin.sym} 2750 1130 0 1 {name=l242 lab=vss}
-C {devices/capa.sym} 2900 1100 0 0 {name=cw15 m=1 value=1f}
-C {devices/lab_pin.sym} 2900 1070 0 1 {name=l243 lab=bank_b2}
-C {devices/lab_pin.sym} 2900 1130 0 1 {name=l244 lab=vss}
-C {devices/capa.sym} 3050 1100 0 0 {name=cw16 m=1 value=1f}
-C {devices/lab_pin.sym} 3050 1070 0 1 {name=l245 lab=bank_b3}
-C {devices/lab_pin.sym} 3050 1130 0 1 {name=l246 lab=vss}
-C {devices/capa.sym} 3200 1100 0 0 {name=cw17 m=1 value=1f}
-C {devices/lab_pin.sym} 3200 1070 0 1 {name=l247 lab=bank_b4}
-C {devices/lab_pin.sym} 3200 1130 0 1 {name=l248 lab=vss}
-C {devices/capa.sym} 3350 1100 0 0 {name=cw18 m=1 value=1f}
-C {devices/lab_pin.sym} 3350 1070 0 1 {name=l249 lab=bank_b5}
-C {devices/lab_pin.sym} 3350 1130 0 1 {name=l250 lab=vss}
-C {devices/capa.sym} 2600 1250 0 0 {name=cw19 m=1 value=1f}
-C {devices/lab_pin.sym} 2600 1220 0 1 {name=l251 lab=bank_b6}
-C {devices/lab_pin.sym} 2600 1280 0 1 {name=l252 lab=vss}
-C {devices/capa.sym} 2750 1250 0 0 {name=cw20 m=1 value=1f}
-C {devices/lab_pin.sym} 2750 1220 0 1 {name=l253 lab=bank_c0}
-C {devices/lab_pin.sym} 2750 1280 0 1 {name=l254 lab=vss}
-C {devices/capa.sym} 2900 1250 0 0 {name=cw21 m=1 value=1f}
-C {devices/lab_pin.sym} 2900 1220 0 1 {name=l255 lab=bank_c1}
-C {devices/lab_pin.sym} 2900 1280 0 1 {name=l256 lab=vss}
-C {devices/capa.sym} 3050 1250 0 0 {name=cw22 m=1 value=1f}
-C {devices/lab_pin.sym} 3050 1220 0 1 {name=l257 lab=bank_c2}
-C {devices/lab_pin.sym} 3050 1280 0 1 {name=l258 lab=vss}
-C {devices/capa.sym} 3200 1250 0 0 {name=cw23 m=1 value=1f}
-C {devices/lab_pin.sym} 3200 1220 0 1 {name=l259 lab=bank_c3}
-C {devices/lab_pin.sym} 3200 1280 0 1 {name=l260 lab=vss}
-C {devices/capa.sym} 3350 1250 0 0 {name=cw24 m=1 value=1f}
-C {devices/lab_pin.sym} 3350 1220 0 1 {name=l261 lab=bank_c4}
-C {devices/lab_pin.sym} 3350 1280 0 1 {name=l262 lab=vss}
-C {devices/capa.sym} 2600 1400 0 0 {name=cw25 m=1 value=1f}
-C {devices/lab_pin.sym} 2600 1370 0 1 {name=l263 lab=bank_c5}
-C {devices/lab_pin.sym} 2600 1430 0 1 {name=l264 lab=vss}
-C {devices/capa.sym} 2750 1400 0 0 {name=cw26 m=1 value=1f}
-C {devices/lab_pin.sym} 2750 1370 0 1 {name=l265 lab=bank_c6}
-C {devices/lab_pin.sym} 2750 1430 0 1 {name=l266 lab=vss}
-T {wire load, estimated} 2600 700 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 2500 500 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 500 0 0 {name=l267 lab=enable}
 C {devices/lab_pin.sym} 2540 500 0 1 {name=l268 lab=enable_quiet}
@@ -452,9 +373,3 @@ C {devices/lab_pin.sym} 3080 500 0 0 {name=l273 lab=vdd_quiet}
 C {devices/lab_pin.sym} 3120 530 0 1 {name=l274 lab=vss}
 C {devices/lab_pin.sym} 3120 500 0 1 {name=l275 lab=vss}
 T {MOS capacitor of the quiet supply, about 1.7 pF; the buffer draws only its switching charge} 3140 490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 950 0 0 {name=cw27 m=1 value=10f}
-C {devices/lab_pin.sym} 3500 920 0 1 {name=l276 lab=vdd_quiet}
-C {devices/lab_pin.sym} 3500 980 0 1 {name=l277 lab=vss}
-C {devices/capa.sym} 3500 1100 0 0 {name=cw28 m=1 value=5f}
-C {devices/lab_pin.sym} 3500 1070 0 1 {name=l278 lab=enable_quiet}
-C {devices/lab_pin.sym} 3500 1130 0 1 {name=l279 lab=vss}

@@ -35,7 +35,3 @@ C {devices/lab_pin.sym} 740 40 0 0 {name=l13 lab=osc_b}
 C {devices/lab_pin.sym} 740 60 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 740 80 0 0 {name=l15 lab=vss}
 T {three-stage ring with band bank, runs from VREG} 740 130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 300 0 0 {name=cw_vreg value=20f}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l16 lab=vreg}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l17 lab=vss}
-T {wire load, estimated} 640 290 0 0 0.2 0.2 {}
