@@ -217,9 +217,9 @@ let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
 * Closed loop, looked at every 0.2 us from 0.6 us and stopped once the
-* feedback edges of the last 24 reference cycles all lie within 50 ps of
-* theirs (half of lock's 100 ps), else run to 1.8 us, which the slow corner
-* needs. A cycle slip puts an edge out of its 10 ns search window, and the
+* feedback edges of the last 24 reference cycles all lie within 80 ps of
+* theirs (lock asks 16 within 100 ps; the static error is 25 to 50 ps),
+* else run to 1.8 us, which the slow corner needs. A cycle slip puts an edge out of its 10 ns search window, and the
 * loop then runs on.
 set check = $&check_time
 stop when time > $check
@@ -242,7 +242,7 @@ while running > 0
       end
       let index = index + 1
     end
-    if worst < 50p
+    if worst < 80p
       let running = 0
       let stopped = last * 1e6
       echo closed_run_stopped_us = $&stopped

@@ -309,3 +309,71 @@ listed below.
      - The fault in CI's ``signoff run`` of 15c9ab3: psr_db −22.9 and
        −18.4 dB at tt and ss_hot against −25 dB. With ring_pmos_body_vdd the
        sideband reads −31.6 dBc at tt, under the −30 dBc row.
+
+5. Release 0.3: the drawn vco
+=============================
+
+Release 0.3 drew the vco and ran every bench on its extraction. The cases
+met while drawing and extracting it, and their coverage, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On the extracted vco the fastest band reached only 795.7 MHz at
+       tap 9 at ss_hot, the highest tap at which ``pll_control`` accepts a
+       band, so the logic could not capture 900 MHz there; the sideband and
+       model benches found no band for 900 MHz at ss_hot. The oscillator
+       rows, taken at the window's high threshold (tap 12), still passed.
+     - blocker
+     - The ring's NMOS went to the minimum length and the bank was
+       re-centred (``doc/failures/ring-extracted-top-band.md``).
+     - The project's rows range_high_accept and band_overlap_accept (bench
+       ``oscillator`` at tap 9, extracted) at every corner; the extracted
+       against schematic ratio by band is in ``doc/band_ratio.md``.
+   * - L2
+     - The supply equation booked all the drawn wiring on the gate node,
+       the replica and VREG to ground, and missed the extracted regulator by
+       3.37 dB at tt (limit 3 dB).
+     - major
+     - Each extracted capacitor is booked to the closed form's term that its
+       two nodes make (gate to VDD into C_GS, gate to VREG into C_GD, VREG to
+       VDD into C_DB, and so on).
+     - Row supply_equation at every corner (bench ``regulator``, extracted),
+       and tests of the booking in ``tests/test_regulator.py``.
+   * - L3
+     - Drawn as one 50-finger device in one guard ring, the decoupling MOS
+       broke Magic's tap-distance rule 43 times.
+     - major
+     - Ten units of five fingers, each in its own guard ring
+       (``doc/failures/layout-decap-tap-distance.md``).
+     - drc of ``signoff/vco.toml``.
+   * - L4
+     - Below 0.26 um with more than one finger the kit's generator
+       alternates the gate contacts, and the layout's MOS procedure drew the
+       ring's enable foot open and shorted.
+     - major
+     - The procedure takes the pitch from the generated cell and joins both
+       gate bars (``doc/failures/layout-alternating-gate-contacts.md``).
+     - lvs and drc of ``signoff/vco.toml``.
+   * - L5
+     - Inner probes, device figures and device noise of the vco named the
+       schematic's hierarchy, which the flat extraction does not have.
+     - major
+     - Decks name the drawn vco's inner nets as its extraction does, and
+       device figures, device noise and stand-alone rings come from a
+       renamed copy of the vco's schematic (``tools/schematic_twin.tcl``).
+     - ``tests/test_runner.py`` and ``tests/test_waves.py``; every bench of
+       ``signoff/didfabricpll.toml`` on the extraction.
+   * - L6
+     - A missing via between the VREG strap and the ring would leave the
+       ring unsupplied.
+     - major
+     - Planted fault ``tests/faults/vco_vreg_via_missing.patch``.
+     - The fault fails lvs in ``signoff/vco.toml``.
