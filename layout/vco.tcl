@@ -393,7 +393,8 @@ proc ring {x y} {
     set n 1
     foreach {st in out} {a ring_c ring_a b ring_a ring_b c ring_b ring_c} {
         set xs [expr {[dict get $col $st] + 3.5}]
-        set N [ring_m ring_m$n nfet_01v8_lvt 12 0.3 4 $xs [expr {$ynt - 1.5 + 0.155}]]
+        # minimum length: gate contacts alternate, diffusion centred
+        set N [ring_m ring_m$n nfet_01v8_lvt 10 0.15 4 $xs [expr {$ynt - 1.25}]]
         set P [ring_m ring_m[expr {$n+1}] pfet_01v8_lvt 24 0.35 8 $xs [expr {$ypb + 1.5 - 0.18}] 1]
         incr n 2
         if {$st ne "a"} {
@@ -404,22 +405,32 @@ proc ring {x y} {
         }
         set sA($st) [dict get $N s]
         ring_up $P $yR
-        # output: both drains down to the node's track
+        # output: pfet drain down to the nfet's drain bar in metal2, then in
+        # metal3 over the nfet's metal2 source bar, metal2 across the tracks
         set yo [dict get $track $out]
-        ring_w metal2 0.3 [expr {$xs-0.55}] [lindex [dict get $P d] 2] [expr {$xs-0.55}] $yo
+        set ydn [lindex [dict get $N d] 2]
+        set yj [expr {$yT + 2*$tp + 0.8}]
+        ring_w metal2 0.3 [expr {$xs-0.55}] [lindex [dict get $P d] 2] [expr {$xs-0.55}] $ydn
+        ring_c via2 $xs $ydn
+        ring_w metal3 0.3 $xs $ydn $xs $yj
+        ring_c via2 $xs $yj
+        ring_w metal2 0.3 $xs $yj [expr {$xs-0.55}] $yj
+        ring_w metal2 0.3 [expr {$xs-0.55}] $yj [expr {$xs-0.55}] $yo
         ring_c via2 [expr {$xs-0.55}] $yo
-        # input: the two gate straps meet at ynG, from the previous node's track
+        # input: the two gate straps meet at ynG, from the previous node's
+        # track on the nfet's own gate joiner, right of its source bar
         set yi [dict get $track $in]
         set gn [lindex [dict get $N g] 1]
-        ring_gate $xs $gn [expr {$xs+1.2}]
-        ring_w metal2 0.3 [expr {$xs+1.2}] [expr {$gn-0.15}] [expr {$xs+1.2}] $yi
-        ring_c via2 [expr {$xs+1.2}] $yi
+        set xi [expr {[lindex [dict get $N s] 1] - 0.115 + 0.45}]
+        ring_gate $xs $gn $xi
+        ring_w metal2 0.3 $xi [expr {$gn-0.15}] $xi $yi
+        ring_c via2 $xi $yi
         set dP($st) [dict get $P d]
     }
     # equal tracks for the three nodes, the same environment for each;
     # ring_a runs on to the output taps' inputs
     set xt0 [expr {[dict get $col a] + 2.85}]
-    set xt1 [expr {[dict get $col c] + 4.8}]
+    set xt1 [expr {[dict get $col c] + 5.1}]
     dict for {net yy} $track {
         ring_w metal3 0.4 [expr {$net eq "ring_a" ? 15.8 : $xt0}] $yy $xt1 $yy
     }
@@ -436,13 +447,13 @@ proc ring {x y} {
     ring_r metal1 [expr {$bx-0.115}] $yV [expr {$bx+0.115}] $by1
     # its odd stripes (enable_source) over to stage a's nfet source bar
     set yd [lindex [dict get $N d] 2]
-    set xa [expr {[lindex $sA(a) 0] + 0.135}]
+    # onto the metal2 source bar of stage a's nfet, w/4 below its centre
+    set xa [expr {[lindex $sA(a) 0] + 0.015}]
     set xd7 [expr {[lindex [dict get $N d] 1] - 0.13}]
     ring_c via2 $xd7 $yd
     ring_w metal3 0.3 $xd7 $yd $xa $yd
     ring_c via2 $xa $yd
-    ring_w metal2 0.26 $xa $yd $xa [lindex $sA(a) 2]
-    ring_c via1 $xa [lindex $sA(a) 2]
+    ring_w metal2 0.26 $xa $yd $xa [expr {$ynt - 1.875}]
     ring_up $P $yR
     # M8 drain joins stage a's pfet drain
     lassign [dict get $P d] x1 x2 yd

@@ -14,36 +14,36 @@ C {devices/opin.sym} 0 200 0 0 {name=p6 lab=osc}
 C {devices/opin.sym} 0 240 0 0 {name=p7 lab=osc_b}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M1 L=0.3 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M1 L=0.15 W=10 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l1 lab=ring_a}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l2 lab=ring_c}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 lab=enable_source}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 lab=vss}
-T {2x minimum length for flicker, sized for the fastest band at ss_hot} 340 90 0 0 0.2 0.2 {}
+T {minimum length: speed against the drawn wiring at ss_hot; flicker traded, jitter has room} 340 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.35 W=24 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=ring_a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ring_c}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=vreg}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vreg}
 T {body on vreg keeps supply ripple off the threshold} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=M3 L=0.3 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=M3 L=0.15 W=10 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 1 {name=l9 lab=ring_b}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l10 lab=ring_a}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l12 lab=vss}
-T {2x minimum length for flicker, sized for the fastest band at ss_hot} 1040 90 0 0 0.2 0.2 {}
+T {minimum length: speed against the drawn wiring at ss_hot; flicker traded, jitter has room} 1040 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 L=0.35 W=24 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l13 lab=ring_b}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l14 lab=ring_a}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l15 lab=vreg}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l16 lab=vreg}
 T {body on vreg keeps supply ripple off the threshold} 1040 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 100 0 0 {name=M5 L=0.3 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 100 0 0 {name=M5 L=0.15 W=10 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l17 lab=ring_c}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l18 lab=ring_b}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l20 lab=vss}
-T {2x minimum length for flicker, sized for the fastest band at ss_hot} 1740 90 0 0 0.2 0.2 {}
+T {minimum length: speed against the drawn wiring at ss_hot; flicker traded, jitter has room} 1740 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M6 L=0.35 W=24 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l21 lab=ring_c}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l22 lab=ring_b}
