@@ -543,12 +543,18 @@ proc ring {x y} {
 
     #--- band bank: per node a column of seven units, unit 0 at the top
     # MIM left, its nfet switch right; top plates joined by a metal4 strap
-    set capw {7.32 6.62 5.98 5.4 4.87 4.4 3.97}
-    set sww  {7.8 6.4 5.2 4.3 3.5 2.9 2.4}
+    set capw {7.5 6.78 6.13 5.53 4.99 4.51 4.07}
+    set sww  {6.6 5.4 4.4 3.65 3.0 2.45 2.05}
     set b 16.4
     for {set k 6} {$k >= 0} {incr k -1} {
         set bk($k) $b
-        set b [expr {$b + [lindex $sww $k] + 3.3}]
+        set s [expr {[lindex $sww $k] + 3.3}]
+        # MIMs 1.8 um apart where a unit outgrows its switch
+        if {$k > 0} {
+            set s [expr {max($s, 1.8 + ([lindex $sww $k] + [lindex $capw $k]) / 2.0
+                                 - ([lindex $sww $k-1] - [lindex $capw $k-1]) / 2.0)}]
+        }
+        set b [expr {$b + $s}]
     }
     set cn 1
     foreach {st X} $col {

@@ -148,216 +148,216 @@ C {devices/lab_pin.sym} 2040 500 0 0 {name=l86 lab=band1}
 C {devices/lab_pin.sym} 2040 540 0 0 {name=l87 lab=band2}
 C {devices/lab_pin.sym} 2160 500 0 1 {name=l88 lab=unit_on6}
 T {unit 6 on for band <= 6, static} 2190 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C1 model=cap_mim_m3_1 W=7.32 L=7.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C1 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 1 {name=l89 lab=ring_a}
 C {devices/lab_pin.sym} 300 830 0 1 {name=l90 lab=bank_a0}
 T {graded for a step of about 20% in f, top plate on the ring} 340 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M17 L=0.15 W=7.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M17 L=0.15 W=6.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l91 lab=bank_a0}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l92 lab=unit_on0}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l94 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 340 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=C2 model=cap_mim_m3_1 W=6.62 L=6.62 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 340 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=C2 model=cap_mim_m3_1 W=6.78 L=6.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 770 0 1 {name=l95 lab=ring_a}
 C {devices/lab_pin.sym} 600 830 0 1 {name=l96 lab=bank_a1}
 T {graded for a step of about 20% in f} 640 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M18 L=0.15 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M18 L=0.15 W=5.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l97 lab=bank_a1}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l98 lab=unit_on1}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l100 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 640 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=C3 model=cap_mim_m3_1 W=5.98 L=5.98 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 640 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=C3 model=cap_mim_m3_1 W=6.13 L=6.13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 770 0 1 {name=l101 lab=ring_a}
 C {devices/lab_pin.sym} 900 830 0 1 {name=l102 lab=bank_a2}
 T {graded for a step of about 20% in f} 940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M19 L=0.15 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M19 L=0.15 W=4.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 1 {name=l103 lab=bank_a2}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l104 lab=unit_on2}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l106 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 940 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C4 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 940 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C4 model=cap_mim_m3_1 W=5.53 L=5.53 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 1 {name=l107 lab=ring_a}
 C {devices/lab_pin.sym} 1200 830 0 1 {name=l108 lab=bank_a3}
 T {graded for a step of about 20% in f} 1240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M20 L=0.15 W=4.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M20 L=0.15 W=3.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l109 lab=bank_a3}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l110 lab=unit_on3}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l112 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1240 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C5 model=cap_mim_m3_1 W=4.87 L=4.87 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1240 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C5 model=cap_mim_m3_1 W=4.99 L=4.99 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 770 0 1 {name=l113 lab=ring_a}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=l114 lab=bank_a4}
 T {graded for a step of about 20% in f} 1540 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M21 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M21 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 870 0 1 {name=l115 lab=bank_a4}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l116 lab=unit_on4}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l118 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1540 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 800 0 0 {name=C6 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1540 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 800 0 0 {name=C6 model=cap_mim_m3_1 W=4.51 L=4.51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 770 0 1 {name=l119 lab=ring_a}
 C {devices/lab_pin.sym} 1800 830 0 1 {name=l120 lab=bank_a5}
 T {graded for a step of about 20% in f} 1840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M22 L=0.15 W=2.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M22 L=0.15 W=2.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l121 lab=bank_a5}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l122 lab=unit_on5}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l124 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1840 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 800 0 0 {name=C7 model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1840 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 800 0 0 {name=C7 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 770 0 1 {name=l125 lab=ring_a}
 C {devices/lab_pin.sym} 2100 830 0 1 {name=l126 lab=bank_a6}
 T {graded for a step of about 20% in f} 2140 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M23 L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M23 L=0.15 W=2.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 870 0 1 {name=l127 lab=bank_a6}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l128 lab=unit_on6}
 C {devices/lab_pin.sym} 2120 930 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 2120 900 0 1 {name=l130 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 2140 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C8 model=cap_mim_m3_1 W=7.32 L=7.32 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 2140 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C8 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l131 lab=ring_b}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l132 lab=bank_b0}
 T {graded for a step of about 20% in f, top plate on the ring} 340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M24 L=0.15 W=7.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M24 L=0.15 W=6.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l133 lab=bank_b0}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l134 lab=unit_on0}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l136 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 340 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=C9 model=cap_mim_m3_1 W=6.62 L=6.62 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 340 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=C9 model=cap_mim_m3_1 W=6.78 L=6.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l137 lab=ring_b}
 C {devices/lab_pin.sym} 600 1130 0 1 {name=l138 lab=bank_b1}
 T {graded for a step of about 20% in f} 640 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M25 L=0.15 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M25 L=0.15 W=5.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l139 lab=bank_b1}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l140 lab=unit_on1}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l142 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 640 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=C10 model=cap_mim_m3_1 W=5.98 L=5.98 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 640 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=C10 model=cap_mim_m3_1 W=6.13 L=6.13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l143 lab=ring_b}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l144 lab=bank_b2}
 T {graded for a step of about 20% in f} 940 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M26 L=0.15 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M26 L=0.15 W=4.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l145 lab=bank_b2}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l146 lab=unit_on2}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l148 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 940 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=C11 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 940 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=C11 model=cap_mim_m3_1 W=5.53 L=5.53 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l149 lab=ring_b}
 C {devices/lab_pin.sym} 1200 1130 0 1 {name=l150 lab=bank_b3}
 T {graded for a step of about 20% in f} 1240 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M27 L=0.15 W=4.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M27 L=0.15 W=3.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l151 lab=bank_b3}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l152 lab=unit_on3}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l154 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1240 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=C12 model=cap_mim_m3_1 W=4.87 L=4.87 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1240 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=C12 model=cap_mim_m3_1 W=4.99 L=4.99 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l155 lab=ring_b}
 C {devices/lab_pin.sym} 1500 1130 0 1 {name=l156 lab=bank_b4}
 T {graded for a step of about 20% in f} 1540 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=M28 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=M28 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l157 lab=bank_b4}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l158 lab=unit_on4}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l160 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1540 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=C13 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1540 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=C13 model=cap_mim_m3_1 W=4.51 L=4.51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1070 0 1 {name=l161 lab=ring_b}
 C {devices/lab_pin.sym} 1800 1130 0 1 {name=l162 lab=bank_b5}
 T {graded for a step of about 20% in f} 1840 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M29 L=0.15 W=2.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M29 L=0.15 W=2.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l163 lab=bank_b5}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l164 lab=unit_on5}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l166 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1840 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1100 0 0 {name=C14 model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1840 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1100 0 0 {name=C14 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=l167 lab=ring_b}
 C {devices/lab_pin.sym} 2100 1130 0 1 {name=l168 lab=bank_b6}
 T {graded for a step of about 20% in f} 2140 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M30 L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M30 L=0.15 W=2.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l169 lab=bank_b6}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l170 lab=unit_on6}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l172 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 2140 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=C15 model=cap_mim_m3_1 W=7.32 L=7.32 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 2140 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=C15 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1370 0 1 {name=l173 lab=ring_c}
 C {devices/lab_pin.sym} 300 1430 0 1 {name=l174 lab=bank_c0}
 T {graded for a step of about 20% in f, top plate on the ring} 340 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M31 L=0.15 W=7.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M31 L=0.15 W=6.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 1 {name=l175 lab=bank_c0}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l176 lab=unit_on0}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l178 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 340 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C16 model=cap_mim_m3_1 W=6.62 L=6.62 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 340 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C16 model=cap_mim_m3_1 W=6.78 L=6.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1370 0 1 {name=l179 lab=ring_c}
 C {devices/lab_pin.sym} 600 1430 0 1 {name=l180 lab=bank_c1}
 T {graded for a step of about 20% in f} 640 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M32 L=0.15 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M32 L=0.15 W=5.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l181 lab=bank_c1}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l182 lab=unit_on1}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l184 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 640 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C17 model=cap_mim_m3_1 W=5.98 L=5.98 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 640 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C17 model=cap_mim_m3_1 W=6.13 L=6.13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1370 0 1 {name=l185 lab=ring_c}
 C {devices/lab_pin.sym} 900 1430 0 1 {name=l186 lab=bank_c2}
 T {graded for a step of about 20% in f} 940 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M33 L=0.15 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M33 L=0.15 W=4.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1470 0 1 {name=l187 lab=bank_c2}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l188 lab=unit_on2}
 C {devices/lab_pin.sym} 920 1530 0 1 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 920 1500 0 1 {name=l190 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 940 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=C18 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 940 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=C18 model=cap_mim_m3_1 W=5.53 L=5.53 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1370 0 1 {name=l191 lab=ring_c}
 C {devices/lab_pin.sym} 1200 1430 0 1 {name=l192 lab=bank_c3}
 T {graded for a step of about 20% in f} 1240 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M34 L=0.15 W=4.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M34 L=0.15 W=3.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l193 lab=bank_c3}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l194 lab=unit_on3}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l196 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1240 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=C19 model=cap_mim_m3_1 W=4.87 L=4.87 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1240 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=C19 model=cap_mim_m3_1 W=4.99 L=4.99 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1370 0 1 {name=l197 lab=ring_c}
 C {devices/lab_pin.sym} 1500 1430 0 1 {name=l198 lab=bank_c4}
 T {graded for a step of about 20% in f} 1540 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M35 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M35 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1470 0 1 {name=l199 lab=bank_c4}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l200 lab=unit_on4}
 C {devices/lab_pin.sym} 1520 1530 0 1 {name=l201 lab=vss}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l202 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1540 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1400 0 0 {name=C20 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1540 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1400 0 0 {name=C20 model=cap_mim_m3_1 W=4.51 L=4.51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1370 0 1 {name=l203 lab=ring_c}
 C {devices/lab_pin.sym} 1800 1430 0 1 {name=l204 lab=bank_c5}
 T {graded for a step of about 20% in f} 1840 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M36 L=0.15 W=2.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M36 L=0.15 W=2.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1470 0 1 {name=l205 lab=bank_c5}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l206 lab=unit_on5}
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 1820 1500 0 1 {name=l208 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 1840 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1400 0 0 {name=C21 model=cap_mim_m3_1 W=3.97 L=3.97 MF=1 spiceprefix=X}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 1840 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1400 0 0 {name=C21 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1370 0 1 {name=l209 lab=ring_c}
 C {devices/lab_pin.sym} 2100 1430 0 1 {name=l210 lab=bank_c6}
 T {graded for a step of about 20% in f} 2140 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=M37 L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=M37 L=0.15 W=2.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1470 0 1 {name=l211 lab=bank_c6}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=l212 lab=unit_on6}
 C {devices/lab_pin.sym} 2120 1530 0 1 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 2120 1500 0 1 {name=l214 lab=vss}
-T {on-resistance times the unit near 15 ps, narrow for a small off-state load} 2140 1490 0 0 0.2 0.2 {}
+T {on-resistance times the unit near 18 ps, narrow for a small off-state load in band 7} 2140 1490 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 2500 500 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd_quiet VPWR=vdd_quiet prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 500 0 0 {name=l267 lab=enable}
 C {devices/lab_pin.sym} 2540 500 0 1 {name=l268 lab=enable_quiet}
