@@ -16,7 +16,7 @@ that unit j is switched in for band <= j: band 0 has all seven units and is
 the slowest, band 7 has none. The units are graded for equal steps of about
 20% in frequency, which leaves more than 24% of overlap between adjacent
 bands at every corner. The on-resistance of each switch times its unit is
-near 15 ps, and the switches are kept narrow because their off-state
+near 18 ps, and the switches are kept narrow because their off-state
 junctions load band 7. With no unit switched in, a node holds mostly the
 gates and drains of the stages, so the drawn wiring slows band 7 most: 20 to
 28 fF on each ring node and 3.2 to 5.7 fF on each switch node, in series with
@@ -26,16 +26,19 @@ extracted band 7 reached 795.7 MHz at tap 9 at ss_hot, below the 900 MHz that
 pll_control must accept, while band 0 at tap 5 gave 170.1 MHz at ss_hot and
 398.9 MHz at ff_cold (bench oscillator, extracted, commit c7b50de). At the
 minimum length the whole bank moves up, the top band by 20% and the bottom
-one by 9 to 19%, as given below (bench oscillator, extracted, commit
-c1cbddd). The flicker noise of the shorter NMOS rises, against a jitter
-estimate of 5.99 ps at tt in the phase-domain model of release 0.2, where the
-limit is 12 ps; the model was not rerun on the new ring.
+one by 9 to 19% (commit c1cbddd). The units were then made 5% larger and
+their switches 15% narrower, which lowers the bottom band and lifts the top
+one by a few percent each, for margin at both ends. The flicker noise of the
+shorter NMOS rises, against a jitter estimate of 5.99 ps at tt in the
+phase-domain model of release 0.2, where the limit is 12 ps; the model was
+not rerun on the new ring. The figures below are from the bench oscillator
+on the extraction of commit 90d771f, run by `signoff sim` at each corner.
 
 | Corner | accept_high_mhz (band 7, tap 9) | low_mhz (band 0, tap 5) | high_mhz | overlap_pct | accept_overlap_pct |
 |---|---|---|---|---|---|
-| tt | 1384.8 | 290.4 | 1641.3 | 35.8 | 13.1 |
-| ss_hot | 953.2 | 186.2 | 1132.5 | 34.3 | 12.3 |
-| ff_cold | 2027.4 | 473.0 | 2379.0 | 33.0 | 11.9 |
+| tt | 1412.5 | 279.9 | 1673.5 | 34.5 | 12.6 |
+| ss_hot | 973.8 | 179.5 | 1156.5 | 33.0 | 11.2 |
+| ff_cold | 2063.4 | 456.2 | 2420.4 | 32.7 | 11.5 |
 
 The first stage has an NMOS foot (M7) and a small PMOS (M8) that holds its
 output at VREG while enable is low. The ring then stops with defined node
