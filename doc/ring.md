@@ -83,22 +83,25 @@ The main devices are listed below (W and L in um).
 
 | Device | Role | Type | W / L | Fingers |
 |---|---|---|---|---|
-| M1, M3, M5 | ring NMOS | nfet_01v8_lvt | 12 / 0.30 | 4 |
+| M1, M3, M5 | ring NMOS | nfet_01v8_lvt | 10 / 0.15 | 4 |
 | M2, M4, M6 | ring PMOS | pfet_01v8_lvt | 24 / 0.35 | 8 |
 | M7 | enable foot of the first stage | nfet_01v8_lvt | 24 / 0.15 | 8 |
 | M8 | enable pull-up of the first node | pfet_01v8_lvt | 2 / 0.35 | 1 |
 | x8 | driver of the M7 and M8 gates | sky130_fd_sc_hd__buf_4 | kit cell | 1 |
 | R1 | resistor of the foot driver's supply filter | res_xhigh_po | 0.69 / 100 | 1 |
 | M38 | capacitor of the foot driver's supply filter | nfet_01v8 | 20 / 10 | 2 |
-| C1 to C21 | band units 0 to 6 of each node | cap_mim_m3_1 | 7.32 down to 3.97, square | 1 |
+| C1 to C21 | band units 0 to 6 of each node | cap_mim_m3_1 | 7.50 down to 4.07, square | 1 |
 | M9 to M14 | output inverters | LVT pairs | NMOS 2 to 2.5 / 0.15, PMOS 4 to 5 / 0.35 | 1 |
 | M15, M16 | always-on transmission gate to osc_b | LVT pair | NMOS 1 / 0.15, PMOS 2 / 0.35 | 1 |
-| M17 to M37 | unit switches | nfet_01v8 | 7.8 down to 2.4 / 0.15 | 1 |
+| M17 to M37 | unit switches | nfet_01v8 | 6.6 down to 2.05 / 0.15 | 1 |
 
 ## 3. Band coverage
 
-The figures below are from the schematic with its estimated wire loads, in
-the `oscillator` bench (vco with the regulator, output_buffer with 200 fF,
+The band coverage of the drawn ring, on the extraction, is in Section 1 and
+in `doc/band_ratio.md`, and CI's figures are in the README. The figures
+below are those of release 0.2, from the schematic with its estimated wire
+loads and the ring's earlier sizes (NMOS 12/0.30 um, units 7.32 down to
+3.97 um, switches 7.8 down to 2.4 um), in the `oscillator` bench (vco with the regulator, output_buffer with 200 fF,
 ladder_dac precharging VCTRL to tap 5 or tap 12, bias), run by `signoff sim`
 at each corner on commit 1e98835, which carries the foot driver of Section 1.
 They match release 0.1 to within 0.2 MHz, and every row holds (range_low at
@@ -110,7 +113,7 @@ most 500 MHz, range_high at least 900 MHz, band_overlap at least 3%).
 | ss_hot | 178.0 | 1103.1 | 24.7 | 1.213 to 1.224 | 156 |
 | ff_cold | 410.1 | 2168.2 | 29.9 | 1.167 to 1.210 | 156 |
 
-The ring alone, driven from a VREG source in a deck outside the benches with
+The release 0.2 ring alone, driven from a VREG source in a deck outside the benches with
 the same ngspice start-up file, gave the current, the dynamic resistance
 r_vco = dVREG/dI and the gain below at tt (release 0.1 schematic; the foot
 driver added since does not change the ring's own devices). The current
