@@ -377,3 +377,12 @@ met while drawing and extracting it, and their coverage, are listed below.
      - major
      - Planted fault ``tests/faults/vco_vreg_via_missing.patch``.
      - The fault fails lvs in ``signoff/vco.toml``.
+   * - L7
+     - After the re-centre of L1 the model settles to 100 ps in 0.324 µs at
+       ff_cold against the transistor loop's 0.266 µs, 21.7% against the
+       20% of model_agreement (CI's ``signoff run`` of 209d593).
+     - major
+     - Not mended yet (``doc/failures/model-loop-agreement-extracted-ff-cold.md``).
+     - Row model_agreement at every corner (bench ``loop``, extracted vco):
+       8.0, 7.1 and 21.7% at tt, ss_hot and ff_cold; CI ends SIGNOFF FAIL
+       on it.

@@ -44,9 +44,12 @@ def ratios(extracted, schematic):
 
 def run(corner, schematic):
     command = ["signoff", "sim", CONFIG, "oscillator", "--corner", corner] + (["--schematic"] if schematic else [])
-    result = subprocess.run(command, capture_output=True, text=True)
     log = RUN_LOG / corner / "command.log"
-    if result.returncode or not log.is_file():
+    log.unlink(missing_ok=True)
+    # a row that the bare schematic misses still leaves every band's figure;
+    # a bench that failed leaves them short, which band_frequencies refuses
+    result = subprocess.run(command, capture_output=True, text=True)
+    if not log.is_file() or "exited with" in result.stdout:
         raise RatioError(f"{' '.join(command)} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
     return band_frequencies(log.read_text())
 

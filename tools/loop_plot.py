@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# loop_plot.py  lock transient of the loop bench, schematic and model
+# loop_plot.py  lock transient of the loop bench, transistors and model
 #------------------------------------------------------------------------------
 """python3 tools/loop_plot.py [--out DIR] RUN
 
@@ -31,20 +31,20 @@ def lock_plot(folder, out):
                                             gridspec_kw={"height_ratios": [3, 2]})
     phase.axhspan(-THRESHOLD_PS, THRESHOLD_PS, color="0.9", zorder=0, label=f"±{THRESHOLD_PS} ps")
     phase.plot(table["time_s"] * 1e6, table["error_s"] * 1e12, "o-", markersize=3, color="tab:blue",
-               label="transistors (schematic)")
+               label="transistors (extracted vco)")
     phase.plot(table["model_time_s"] * 1e6, table["model_error_s"] * 1e12, "s--", markersize=3,
                color="tab:red", label="model")
     phase.set_ylabel("phase error (ps)")
     phase.grid(True, linewidth=0.4)
     phase.legend(fontsize=7)
     control.plot(table["time_s"] * 1e6, table["vctrl_v"] * 1e3, "o-", markersize=3, color="tab:blue",
-                 label="transistors (schematic)")
+                 label="transistors (extracted vco)")
     control.plot(table["model_time_s"] * 1e6, table["model_vctrl_v"] * 1e3, "s--", markersize=3,
                  color="tab:red", label="model")
     control.set_xlabel("time from the first reference edge (µs)")
     control.set_ylabel("VCTRL (mV)")
     control.grid(True, linewidth=0.4)
-    phase.set_title(f"Lock transient at N = 18, schematic against model\n"
+    phase.set_title(f"Lock transient at N = 18, extracted vco against model\n"
                     f"(bench loop, corner {corner}, commit {commit})", fontsize=8)
     name = "loop_lock.png"
     save(figure, out / name)

@@ -89,7 +89,7 @@ def tuning_plot(runs, out):
     axes.set_ylabel("clk_out frequency (MHz)")
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
-    axes.set_title(f"Tuning curves, schematic\n(bench model, corners {', '.join(corners)}, "
+    axes.set_title(f"Tuning curves, extracted vco\n(bench model, corners {', '.join(corners)}, "
                    f"commit {', '.join(sorted(commits))})", fontsize=8)
     save(figure, out / "model_tuning.png")
 

@@ -59,24 +59,28 @@ equivalent, the ring running, at both window taps). The planted layout fault
 `vco_vreg_via_missing` leaves out the three via2 between the VREG strap and
 the ring's bus, which lvs must catch.
 
-The results of the last run are given below (extracted, `signoff run
-signoff/vco.toml` on the commit that drew the vco).
+In CI's run of commit 209d593 drc, lvs and pex passed (the layout
+is the same at every corner), and the planted layout fault failed lvs. The
+supply rejection of the vco alone and its ring in band 5 are given below
+(extracted, bench `regulator` of `signoff/vco.toml`, same run).
 
-| Check | tt | ss_hot | ff_cold |
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| drc, lvs, pex | pass | (one run) | (one run) |
-| Supply rejection, vco alone (dB, limit -25) | -35.06 | -35.38 | -32.27 |
-| Ring in band 5 at the low and high tap (MHz) | 629.6, 1042.5 | 429.3, 670.9 | 687.4, 766.7 |
+| Supply rejection, vco alone (dB, limit -25) | {PSR_TT} | {PSR_SS} | {PSR_FF} |
+| Ring in band 5 at the low and high tap (MHz) | {RING_TT} | {RING_SS} | {RING_FF} |
 
-The area is 29,133 um^2 and Magic extracts 1,423 fF of wiring capacitance in
-all.
+The area is 29,133 um^2 and Magic extracts 1,423 fF of wiring
+capacitance in all.
 
 ## 3. Wiring against the schematic's estimates
 
 The schematic carried estimated wire loads until the vco was drawn; they are
 gone from it now, and every bench of `signoff/didfabricpll.toml` simulates
 the extraction. The extracted wiring on the main nodes is given below
-(Magic, capacitance only, `signoff run` of drc, lvs and pex on each part).
+(Magic, capacitance only, `signoff run` of drc, lvs and pex on each part
+drawn alone: the ring part at commit 11bb44d, before the re-centre of
+Section 4, and the regulator part at commit 6fb6f06). The re-centred ring of
+commit 90d771f keeps its ring nodes within about 1.5 fF of these.
 
 | Node | Schematic estimate (fF) | Extracted (fF) |
 |---|---|---|
@@ -95,7 +99,22 @@ coupling across the node's own seven MIM capacitors, where the capacitor's
 top plate lies between the two metals; it is in the extraction that the
 benches simulate.
 
-## 4. What is not done
+## 4. Bands after extraction
+
+The drawn ring ran at about 0.85 of its schematic with the estimated wire
+loads in the fastest band, where
+a node holds mostly the stages' own gates and drains and the wiring adds
+about 15%, and pll_control, which accepts a band only with VCTRL at or below
+tap 9, could not then capture 900 MHz at ss_hot (795.7 MHz there). The
+ring's NMOS went to the minimum length and the bank was re-centred
+(`doc/ring.md`, section 1, and the design failure note on the extracted top
+band). The ratio of extracted to schematic frequency of every band at both
+window taps and each corner is in `doc/band_ratio.md`, written by
+`make band-ratio` (the oscillator bench with and without `--schematic`). The
+schematic there has no wire loads, so the ratio is lowest, 0.71 at tt, in
+the fastest band, where wiring is the largest share of a node.
+
+## 5. What is not done
 
 The layout has no antenna check and no density fill; signoff runs neither
 on an analog cell. Wire resistance is not extracted (capacitance only).

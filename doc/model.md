@@ -43,6 +43,14 @@ The entry points are given below.
 | `noise.ring_phase_noise(nodes, frequency)` | the ring's vco_phase source from its ISF and node noise (`noise.Node`) |
 | `sideband.sideband(corner)` | worst tone and its sideband, and the sideband at 20 MHz |
 
+
+The figures in the sections below are those of release 0.2, on the
+schematic with its estimated wire loads (CI's `signoff run` of commit
+15c9ab3, unless a section names another run). In release 0.3 every block
+deck runs on the drawn vco's extraction, and device noise, device figures
+and the stand-alone rings come from a renamed copy of the vco's schematic (`tools/schematic_twin.tcl`); the
+model's figures of release 0.3 are in the README, Section 4, and were not
+written into this document's tables.
 ## 2. Sampled loop
 
 The filter seen by the pump, the regulator and the continuous loop gain are

@@ -37,6 +37,12 @@ is 0.36 V, at the low window tap at the slow, cold crossing (VCTRL =
 device alone at ss and −40 °C gives 97% at that voltage of its value at
 1.4 V, and 89% only at 0.7 V. Its size, type and bias are therefore kept.
 
+
+The figures below are those of release 0.2, on the schematic with its
+estimated wire loads, unless a section names another run. In release 0.3 the
+regulator is drawn with the ring (`doc/layout.md`) and its benches simulate
+the extraction; its figures there are in the README, Section 4, and the
+closed form takes the drawn wiring on its nodes from the extraction.
 ## 2. Devices
 
 The sizes below are those of `xschem/regulator.sch`.

@@ -126,6 +126,10 @@ hardly depends on the band.
 
 ## 4. Supply-tone sideband
 
+The runs of this section are release 0.2's, on the schematic with its
+estimated wire loads and the ring's earlier sizes; they were not repeated on
+the drawn vco, whose sideband figures are in the README, Section 4.
+
 ### 4.1 The bench
 
 The `sideband` bench (`benches/sideband.sp`) puts a 50 mVpp, 20 MHz tone on
