@@ -102,7 +102,7 @@ with junction areas from the kit's symbols and estimated wire loads, and the
 model's from the phase-domain model fed by block benches on the same
 netlists at the same corner, as the last column of each table says. Unless a
 table says otherwise they were made by CI's `signoff run` on commit
-209d593, which ended SIGNOFF FAIL on one row, model_agreement at ff_cold (21.7% against 20%; Section 5), with every other item met or on the open list. The corners are tt (1.80 V, 27 °C),
+209d593, which ended SIGNOFF FAIL for `didfabricpll.toml` on one row, model_agreement at ff_cold (21.7% against 20%; Section 5), with every other item met or on the open list, and SIGNOFF PASS for `vco.toml`. The corners are tt (1.80 V, 27 °C),
 ss_hot (ss, 1.71 V, 125 °C, high R and C) and ff_cold (ff, 1.89 V, −40 °C,
 low R and C).
 
@@ -133,7 +133,7 @@ below.
 | power (mW) | ≤ 14 at tt | 3.87 | | | loop | extracted vco |
 | logic_bench (failures), logic_cases | 0, ≥ 6 | 0 failures in 20 cases | | | logic | RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset | RTL |
-| supply_rejection of the vco alone (dB), `signoff/vco.toml` | ≤ −25 | {vco_psr} | regulator | extracted vco |
+| supply_rejection of the vco alone (dB), `signoff/vco.toml` | ≤ −25 | −34.51 | −34.89 | −31.70 | regulator | extracted vco |
 
 The project's own rows are given below, from the same run. The first two
 take the bands at tap 9, the highest at which pll_control accepts a band;
@@ -288,12 +288,12 @@ at once.
 | loop, transistor loop and block decks | 2044 | 2496 | 2123 | 3, 6663 |
 | logic | 17 | | | 1, 17 |
 
-The rows' runs took 286 CPU minutes, of which the loop bench took 111, while six oscillator runs of `make band-ratio` ran beside CI; under that load a run's CPU time came out up to twice that of a quiet machine (the loop's 1.4 µs closed run took 942 s alone and 1532 s beside three others). The whole of `.ci/run` is timed on the open list, above the 150 minutes that the project aims at; a 2-core machine was not tried.
+The rows' runs took 286 CPU minutes, of which the loop bench took 111, while six oscillator runs of `make band-ratio` ran beside CI; under that load a run's CPU time came out up to twice that of a quiet machine (the loop's 1.4 µs closed run took 942 s alone and 1532 s beside three others). The whole of `.ci/run` took 80.0 minutes of wall time on 8 cores and 344 CPU minutes in all (`/usr/bin/time`), above the 150 minutes that the project aims at; this stands on the open list, and a 2-core machine was not tried.
 
 ### 4.8 Layout
 
-`signoff run signoff/vco.toml` judges the drawn vco: {vco_checks}. The vco
-is 29,133 µm² and carries 1,423 fF of extracted wiring. Its floorplan,
+`signoff run signoff/vco.toml` judges the drawn vco: drc, lvs and pex pass, the vco alone holds its supply rejection at every corner and the planted layout fault fails lvs, so that configuration ends SIGNOFF PASS. The vco
+is 29,133 µm² and carries 1,426 fF of extracted wiring. Its floorplan,
 checks and wiring are described in `doc/layout.md`, and
 `doc/plots/vco_layout.png` shows it. The extracted ring ran at about 0.85 of
 its schematic with the estimated wire loads in the fastest band, so its NMOS

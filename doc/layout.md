@@ -66,10 +66,13 @@ supply rejection of the vco alone and its ring in band 5 are given below
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Supply rejection, vco alone (dB, limit -25) | {PSR_TT} | {PSR_SS} | {PSR_FF} |
-| Ring in band 5 at the low and high tap (MHz) | {RING_TT} | {RING_SS} | {RING_FF} |
+| Supply rejection, vco alone (dB, limit -25) | −34.51 | −34.89 | −31.70 |
+| Ring in band 5 at the low and high tap (MHz) | 751.5, 1292.7 | 486.1, 798.1 | 718.5, 850.3 |
 
-The area is 29,133 um^2 and Magic extracts 1,423 fF of wiring
+At ff_cold the ring in band 5 at the high tap ran slower than at tt in this
+bench; the cause was not looked into.
+
+The area is 29,133 um^2 and Magic extracts 1,426 fF of wiring
 capacitance in all.
 
 ## 3. Wiring against the schematic's estimates
