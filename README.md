@@ -169,7 +169,7 @@ below. The regulator's are the worse of the two window taps (5 and 12).
 | model sideband at 20 MHz (dBc) | −38.6 | −40.7 | −39.9 | model |
 | model's worst tone, 1 to 100 MHz (dBc at MHz) | −23.2 at 1.86 | −22.3 at 1.06 | −24.8 at 1.32 | model |
 
-The model puts the worst supply tone near 1.3 MHz, just under the loop's
+The model puts the worst supply tone at 1.1 to 1.9 MHz, near the loop's
 bandwidth, where the loop's error transfer peaks and the ring's phase
 modulation index is large; a 50 mVpp tone there gives about −23 dBc against
 the −39 dBc of the 20 MHz tone that the row names. The model leaves out the
@@ -331,7 +331,7 @@ prints. The main items are below.
 - The crossings at 1.71 V with −40 °C and 125 °C were not run again on the
   drawn vco, except by the divider_low rows.
 - The model's sideband against tone frequency leaves out the band decoder's
-  path, so its worst tone (about −23 dBc near 1.3 MHz) is pessimistic.
+  path, so its worst tone (about −23 dBc at 1.1 to 1.9 MHz) is pessimistic.
 - The ring's tuning exponent S is 1.7 to 2.5, not the planned 0.94 to 1.4,
   so K_vco at 900 MHz is about 1.6 GHz/V against the planned 0.68 to
   1.1 GHz/V. The pump's unit current was halved from the model to keep the
