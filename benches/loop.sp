@@ -219,8 +219,8 @@ alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
 * Closed loop, looked at every 0.2 us from 0.6 us and stopped once the
 * feedback edges of the last 24 reference cycles all lie within 80 ps of
 * theirs (lock asks 16 within 100 ps; the static error is 25 to 50 ps),
-* else run to 1.8 us, which the slow corner needs. A cycle slip puts an edge out of its 10 ns search window, and the
-* loop then runs on.
+* else run to 1.8 us, which the slow corner needs. A cycle slip puts an
+* edge out of its 10 ns search window, and the loop then runs on.
 set check = $&check_time
 stop when time > $check
 tran 20p 1.8u 0 20p
