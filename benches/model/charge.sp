@@ -113,8 +113,10 @@ vskew7_reader skew7_reader 0 dc {skew7}
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Gear with 40 ps steps, as in delay.sp, since trapezoidal steps ring on the
-* pump current after each switch edge
+* Gear, since trapezoidal steps ring on the pump current after each switch
+* edge. Steps of 10 ps at most: the zero-skew charge is a difference of two
+* switch edges 30 ps apart, and at ff_cold 40 ps steps gave -0.50 fC where
+* 10 and 5 ps gave -0.59 and -0.60 fC
 .control
 set num_threads=1
 set wr_singlescale
@@ -125,7 +127,7 @@ foreach index 1 2 3 4 5 6 7
   let skew = @vskew{$index}_reader[dc]
   echo "charge_skew$index = $&skew"
 end
-tran 10p 290n 0 40p
+tran 10p 290n 0 10p
 wrdata charge.dat v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)
 .endc
 .end
