@@ -112,3 +112,11 @@ LOOP_RUN ?= build/signoff/didfabricpll.sim.loop/spec/loop/tt
 .PHONY: loop-plot
 loop-plot: setup
 	$(PYTHON) tools/loop_plot.py --out doc/plots $(LOOP_RUN)
+
+# Datasheet tables from the outputs of one sign-off run, named by its commit:
+# make datasheet RUN=path/to/build/signoff COMMIT=abc1234
+RUN ?= build/signoff
+.PHONY: datasheet
+datasheet:
+	@test -n "$(COMMIT)" || { echo "make datasheet: give COMMIT, the commit of the run in $(RUN)"; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py --run $(RUN) --commit $(COMMIT) --out doc/datasheet_tables.rst
