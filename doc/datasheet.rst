@@ -38,9 +38,11 @@ holds the register port.
    pll_control (ref domain): ratio, band, r_select, dac, enable, precharge, strobe, reset_b ─► analog blocks
 
 The tri-state phase detector (pfd) drives a current-steering charge pump
-whose current is N times a unit current, so that the loop gain does not
-move with N. The loop filter is a series R and C1 with a shunt C2 of
-C1/20, switched with N in four settings of equal R·C1. The vco holds the
+whose current is N times a unit current, which cancels the divider's 1/N
+in the loop gain. The ring's gain still grows with its frequency, so the
+loop filter, a series R and C1 with a shunt C2 of C1/20, is switched with
+N in four settings of equal R·C1, which keeps the crossover and the
+filter's zero in step. The vco holds the
 regulator, the ring and its band bank. The output buffer shifts the ring's
 VREG-level outputs to VDD, drives the fabric's clock into 200 fF and feeds
 a separate branch to the TSPC programmable divider. A bias cell makes the
@@ -55,12 +57,14 @@ strobed comparators (window_comparator) tell the logic where VCTRL lies.
 A supply-tuned ring turns every millivolt of ripple on its supply into
 frequency, and supply ripple is narrowband phase modulation of the clock,
 which gives sidebands at f0 ± fn and jitter linear in the ripple amplitude.
-A plain linear regulator in front of the ring rejects ripple well at low
-frequency, where its loop gain is high, and again at high frequency, where
-its decoupling capacitor shorts VREG. In between, the large decoupling
-capacitance that keeps VREG stable also slows the regulator's loop, so the
-ripple that passes through the pass device's C_GS and the output node's
-capacitance C_X reaches the ring.
+A plain linear regulator in front of the ring rejects ripple at low
+frequency, where its loop gain is high, and at high frequency, where the
+decoupling capacitor on VREG holds it. In between, that large capacitor,
+which the regulator needs for stability, also slows the regulator's loop,
+and the ripple that the pass device lets through reaches the ring. How much
+passes depends on how closely the pass device's gate follows the supply,
+which is set by its C_GS against the capacitance C_X from the gate, the
+amplifier's output, to ground.
 
 The regulator of didfabricpll adds a replica. A one-eighth copy of the PMOS
 pass device drives a replica load, an LVT diode that draws one eighth of
@@ -69,7 +73,7 @@ femtofarads. The error amplifier has two NMOS input pairs into one PMOS
 mirror. The main pair compares VREG with VCTRL, and the replica pair, about
 a tenth of the input transconductance, compares the replica node with
 VCTRL. The replica loop is fast because its node is small, and it cancels
-the ripple that the main loop, slowed by the 83 pF decoupling MOS on VREG,
+the ripple that the main loop, slowed by the large decoupling MOS on VREG,
 misses. Both pass devices share the amplifier's output, so a correction of
 the replica corrects VREG as well.
 
@@ -112,8 +116,9 @@ acquire without a band search. The full sequence is described in
 - Standby with the band and code kept, and a relock that reloads them
   without a band search.
 - Output buffer with a delay that moves little with VDD, into 200 fF.
-- Supply, temperature and process corners judged on every row, on the
-  extracted layout of the vco.
+- Every row judged at typical, slow and hot, and fast and cold corners of
+  process, supply and temperature, with the vco simulated from its
+  extracted layout.
 
 3. Operating conditions
 =======================
@@ -417,8 +422,8 @@ on a write of 1, and W reads 0.
      - R
      - read 0; a write here, or to the capture register, sets bad_write
 
-The band and dac registers read the codes that drive the analog blocks,
-which are the manual codes only while an override is set.
+A read of the band or dac register gives the code that drives the analog
+blocks at that moment, which need not be the manual code written there.
 
 5.2 State codes
 ---------------
@@ -710,9 +715,10 @@ tt, since the spur rests on the pump's matching.
 10. Power and standby
 =====================
 
-The power is the supply power of the whole transistor loop at 900 MHz,
-locked, into 200 fF on clk_out, from bench ``loop``. The row judges it at
-tt, and the bench prints it at every corner.
+The power is the supply power of the analog top at 900 MHz, locked, with
+200 fF on clk_out, from bench ``loop``. pll_control is not in that bench,
+so its power is not included. The row judges the power at tt, and the
+bench prints it at every corner.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin didfabricpll.power.
@@ -820,8 +826,8 @@ it was verified.
   Cold start, calibration and long runs use the model, and the logic's
   bench judges the RTL against a behavioural plant.
 - The model's agreement with the transistor loop rests on the pump's net
-  charge at zero skew, which moves by a tenth of a femtocoulomb with the
-  DAC code and the ring's start ("Phase-domain model", section 12).
+  charge at zero skew, which moves with the DAC code and with the node at
+  which the ring starts ("Phase-domain model", section 12).
 - The jitter's allocation by source is not kept, although the total holds
   its row, and the filter resistor takes the largest share. The reference path
   is an assumed 100 fs an edge, not a simulation.
@@ -861,6 +867,12 @@ of each bench run) by ``tools/datasheet_tables.py``::
    make datasheet RUN=path/to/build/signoff COMMIT=abc1234
 
 A new run needs only that command again. The plots name their own runs.
+Each row is judged at the corners of section 6.1 unless its conditions say
+otherwise. The mismatch samples run at tt, and the crossings of the ranges
+enter the run only through the rows of bench ``divider_low``.
+The datasheet is rendered by a reStructuredText processor that follows
+include directives, for example ``python3 -m docutils doc/datasheet.rst
+datasheet.html``.
 
 14.2 Benches
 ------------

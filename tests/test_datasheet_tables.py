@@ -245,3 +245,13 @@ def test_datasheet_includes_every_segment():
     assert sorted(included) == sorted(segments)
     for plot in re.findall(r"^\.\. figure:: (\S+)$", sheet, re.M):
         assert (ROOT / "doc" / plot).is_file()
+
+
+def test_where_of_samples_and_settings():
+    corners = ["tt", "ss_hot"]
+    assert tables.parse_where("tt sample 10", corners, "case") == ("tt", (), 10)
+    assert tables.parse_where("ss_hot vdd=1.71 temp=-40", corners, "case") == (
+        "ss_hot", (("temp", -40.0), ("vdd", 1.71)), None)
+    assert tables.parse_where("tt cload=1p", corners, "case") == ("tt", (("cload", "1p"),), None)
+    with pytest.raises(tables.DatasheetError):
+        tables.parse_where("tt sample", corners, "case")

@@ -132,7 +132,7 @@ class Row:
             return [()]
         keys = sorted(self.at)
         choices = [self.at[key] if isinstance(self.at[key], list) else [self.at[key]] for key in keys]
-        return [tuple(zip(keys, (float(value) for value in combination)))
+        return [tuple(zip(keys, (setting(value) for value in combination)))
                 for combination in itertools.product(*choices)]
 
 
@@ -212,6 +212,15 @@ def parse_number(text, where):
     return value
 
 
+def setting(value):
+    """An `at` setting as a number where it reads as one (1.71), else as written (1p)."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        return str(value)
+    return number if math.isfinite(number) else str(value)
+
+
 def parse_where(text, corners, source):
     """(corner, conditions, sample) of a values.csv 'where' such as 'tt temp=-40 vdd=1.71'."""
     words = text.split()
@@ -224,7 +233,7 @@ def parse_where(text, corners, source):
             sample = int(rest.pop(0))
         elif re.fullmatch(r"[A-Za-z_]\w*=\S+", word):
             key, value = word.split("=", 1)
-            conditions.append((key, parse_number(value, source)))
+            conditions.append((key, setting(value)))
         else:
             raise DatasheetError(f"{source}: unparsed '{text}'")
     return words[0], tuple(sorted(conditions)), sample
@@ -503,7 +512,8 @@ def number(value, unit=""):
 
 def plain(value):
     """A limit or setting as written in the configuration."""
-    return f"{value:g}".replace("-", "−")
+    text = f"{value:g}" if isinstance(value, (int, float)) else str(value)
+    return text.replace("-", "−")
 
 
 def sentence(text):
