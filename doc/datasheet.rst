@@ -164,9 +164,9 @@ which they are judged are in section 6.1.
      - 50
      -
 
-The reference reaches the pfd through kit flip-flops, and the benches feed
-it through a source impedance with real edges. The logic inputs of the
-register port are synchronous to the reference's rising edge.
+The reference clocks the kit flip-flops of the pfd and the logic, and the
+benches feed it through a source impedance with real edges. The inputs of
+the register port are synchronous to the reference's rising edge.
 
 4. Ports
 ========
@@ -268,7 +268,8 @@ against each other.
    * - enable
      - enable
      - to analog
-     - bias, regulator, ring, pump, comparators and precharge buffer on
+     - bias, regulator, ring, output buffer, pump, comparators and
+       precharge buffer on
    * - precharge
      - precharge
      - to analog
