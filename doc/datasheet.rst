@@ -766,8 +766,7 @@ layout checks are given below.
 
    The vco, regulator part on the left and ring part on the right. Drawn
    by ``tools/layout_plot.py`` (``make layout-plot``) from the GDS of the
-   layout script of commit c7b50de, before the band bank was re-centred
-   in commits c1cbddd and 90d771f. The plot has not been drawn again since.
+   layout script of commit d73e2cb, with the re-centred band bank.
 
 12. Control logic and its flow
 ==============================
