@@ -5,7 +5,9 @@
 * pll_control holds these levels in standby: enable, precharge, strobe and
 * reset_b low, and ratio, r_select, band and dac at the codes kept from the
 * last lock. The ladder and its filter stay powered, and ref keeps running,
-* since the logic needs it to see the standby exit.
+* since the logic needs it to see the standby exit. pll_control itself is RTL
+* and is not in this deck: its leakage and the current of its clock are
+* estimates from the kit's Liberty, which measure/standby.py adds.
 .include header.spice
 .include cells.spice
 .include didfabricpll.spice
