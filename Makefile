@@ -112,3 +112,14 @@ LOOP_RUN ?= build/signoff/didfabricpll.sim.loop/spec/loop/tt
 .PHONY: loop-plot
 loop-plot: setup
 	$(PYTHON) tools/loop_plot.py --out doc/plots $(LOOP_RUN)
+
+# Control logic through the kit's stock OpenROAD flow, afresh into build/flow
+FLOW_GDS := build/flow/results/sky130hd/pll_control/base/6_final.gds
+.PHONY: flow flow-plot
+flow:
+	tclsh flow/run.tcl
+
+# Routed layout plot for the documents, from the flow's GDS
+flow-plot:
+	test -s $(FLOW_GDS) || { echo "no routed GDS: run make flow first"; exit 1; }
+	$(PYTHON_EXE) tools/flow_plot.py $(FLOW_GDS) doc/plots/flow_layout.png
