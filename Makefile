@@ -123,3 +123,14 @@ flow:
 flow-plot:
 	test -s $(FLOW_GDS) || { echo "no routed GDS: run make flow first"; exit 1; }
 	$(PYTHON_EXE) tools/flow_plot.py $(FLOW_GDS) doc/plots/flow_layout.png
+
+# Kit's KLayout rules on the flow's GDS: front end, back end and grid
+FLOW_DRC_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+.PHONY: flow-drc
+flow-drc:
+	test -s $(FLOW_GDS) || { echo "no routed GDS: run make flow first"; exit 1; }
+	mkdir -p build/flow_drc && rm -f build/flow_drc/drc.xml
+	klayout -b -rd input=$(abspath $(FLOW_GDS)) -rd report=$(abspath build/flow_drc/drc.xml) \
+	  -rd feol=true -rd beol=true -rd offgrid=true -rd thr=2 -r $(FLOW_DRC_DECK) \
+	  > build/flow_drc/drc.log 2>&1 || { tail -20 build/flow_drc/drc.log; exit 1; }
+	count=$$(grep -c '<item>' build/flow_drc/drc.xml); echo "drc_violations = $$count"; test "$$count" -eq 0

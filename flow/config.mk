@@ -38,6 +38,11 @@ export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DESIGN_DIR)/post_cts.tcl
 
+# tie cell padding before every legalisation
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DESIGN_DIR)/tie_padding.tcl
+export PRE_CTS_TCL          = $(FLOW_DESIGN_DIR)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DESIGN_DIR)/tie_padding.tcl
+
 # Floorplan: a small die at low utilisation
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
