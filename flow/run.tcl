@@ -21,6 +21,7 @@ foreach tool {make yosys openroad klayout python3} {
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
 }
+# the views of flow/config.mk
 set liberty_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set liberty [dict create \
     slow $liberty_dir/sky130_fd_sc_hd__ss_100C_1v60.lib \
