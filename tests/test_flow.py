@@ -51,6 +51,7 @@ def test_missing_corner_or_corner_twice_fails():
         worst_slacks([("slow", 2.0, 0.4), ("typical", 3.0, 0.5)])
 
 
+# flow_timing_missing.rpt and flow_route_missing.json are absent on purpose
 @pytest.mark.parametrize("name", ["flow_timing_garbled.rpt", "flow_timing_unconstrained.rpt",
                                   "flow_timing_missing.rpt"])
 def test_garbled_unclean_or_missing_report_fails(name):
