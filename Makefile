@@ -112,3 +112,13 @@ LOOP_RUN ?= build/signoff/didfabricpll.sim.loop/spec/loop/tt
 .PHONY: loop-plot
 loop-plot: setup
 	$(PYTHON) tools/loop_plot.py --out doc/plots $(LOOP_RUN)
+
+# Control logic of the wake bench's d_cosim, an Icarus image. Its ladder wait
+# after reset is cut to 4 cycles: the run starts with the ladder settled, and
+# the wait never runs on a wake.
+.PHONY: cosim
+cosim: build/cosim/pll_control_cosim.vvp
+
+build/cosim/pll_control_cosim.vvp: rtl/pll_control_cosim.sv rtl/pll_control.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^
