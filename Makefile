@@ -122,3 +122,15 @@ cosim: build/cosim/pll_control_cosim.vvp
 build/cosim/pll_control_cosim.vvp: rtl/pll_control_cosim.sv rtl/pll_control.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^
+
+# Whole wake run on transistors, standby exit to lock detect: over 30 CPU
+# minutes at tt, so CI's wake bench splits it. Its includes come from the
+# last wake bench run at the corner (make sim BENCH=wake).
+WAKE_RUN := $(CURDIR)/build/signoff/didfabricpll.sim.wake/spec/wake/$(CORNER)
+.PHONY: wake-full
+wake-full: cosim
+	test -s $(WAKE_RUN)/cells.spice || { echo "no wake bench run at $(CORNER): make sim BENCH=wake first"; exit 1; }
+	mkdir -p build/wake_full
+	cp build/cosim/pll_control_cosim.vvp build/wake_full/
+	SIGNOFF_DIR=$(CURDIR)/build/wake_full SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
+	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake wake_full

@@ -1,6 +1,6 @@
-* wake bench: standby exit to lock detect, pll_control in d_cosim
+* wake bench: standby exit and ten reference cycles on transistors, pll_control in d_cosim
 *------------------------------------------------------------------------------
-* wake.sp  relock from standby on transistors with the logic
+* wake.sp  wake and first cycles on transistors with the logic
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -136,9 +136,9 @@ vdata0 data0_source 0 pwl(0 0
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Looked at every 0.2 us from 0.6 us after the release. Once locked has
-* risen the run goes on for 16 reference cycles and stops; without lock it
-* stops 5.2 us after the release.
+* Looked at every 0.1 us from 0.5 us after the release. Once reset_b has
+* risen the run goes on for ten reference cycles and half of one more, so
+* the tenth cycle's feedback edge is in, and stops.
 .control
 set num_threads=1
 option method=trap
@@ -149,43 +149,38 @@ save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac) v(st
 let supply = @vsupply[dc]
 let half_supply = supply / 2
 let release = 120n
-let check_time = release + 0.6u
-let limit = release + 5.2u
+let check_time = release + 0.5u
 let checks = 0
 let running = 1
-let lock_seen = 0
-let lock_end = 0
+let started = 0
+let cycles_end = 0
 let last = 0
 set check = $&check_time
 stop when time > $check
-tran 20p 5.8u 0 20p
+tran 20p 1.5u 0 20p
 while running > 0
   let checks = checks + 1
   let last = time[length(time) - 1]
-  if lock_seen > 0
+  if started > 0
     let running = 0
   else
-    if vecmax(v(locked)) > half_supply
-      meas tran locked_rise when v(locked)=$&half_supply rise=1
-      let lock_seen = 1
-      let lock_end = locked_rise + 16 * 20n
+    if vecmax(v(reset_b)) > half_supply
+      meas tran divider_start when v(reset_b)=$&half_supply rise=1
+      let started = 1
+      let cycles_end = divider_start + 10.5 * 20n
       delete all
-      set check = $&lock_end
+      set check = $&cycles_end
       stop when time > $check
       resume
     else
-      if last > limit - 1n
+      if checks > 8
         let running = 0
       else
-        if checks > 30
-          let running = 0
-        else
-          let check_time = check_time + 0.2u
-          delete all
-          set check = $&check_time
-          stop when time > $check
-          resume
-        end
+        let check_time = check_time + 0.1u
+        delete all
+        set check = $&check_time
+        stop when time > $check
+        resume
       end
     end
   end

@@ -1,16 +1,24 @@
 #------------------------------------------------------------------------------
-# wake.py  relock time and lock state of the wake run
+# wake.py  relock time, wake sequence and first cycles of the wake runs
 #------------------------------------------------------------------------------
-"""Judges the wake run from wake.dat in a run folder.
+"""Judges the wake bench's runs in a run folder.
 
-The deck writes time and the waves named in COLUMNS. Every edge is taken at
-half the supply. The relock time runs from the fall of standby to the rise of
-locked. A run whose locked never rises gives lock_detected = 0 and the time
-simulated after the release as relock_us, and must have run for at least
-LEAST_RUN_S after it. The phase error of a reference cycle is the nearest
-feedback rising edge less the reference rising edge, positive when the
-feedback lags; phase_error_ps is the mean over the last LOCK_CYCLES cycles,
-and the clk_out frequency is taken over the same span.
+wake_settle.dat is the settling run (behavioural oscillator and divider),
+wake.dat the transistor run from standby exit through ten reference cycles
+after the divider start, and wake_full.dat, where present instead, the whole
+run on transistors to lock detect. Every edge is taken at half the supply.
+
+The relock time runs from the fall of standby to the rise of locked. A run
+whose locked never rises gives lock_detected = 0 and the time simulated after
+the release as relock_us, and must have run for at least LEAST_RUN_S after
+it. The phase error of a reference cycle is the nearest feedback rising edge
+less the reference rising edge, positive when the feedback lags.
+
+In the transistor run each whole feedback period must hold RATIO clk_out
+cycles, and the correction has the right sign when VCTRL, averaged over a
+reference cycle, and the clk_out frequency both move towards RATIO times the
+reference from the cycle after the first reference edge past the divider
+start to the cycle that ends on the tenth.
 """
 import pathlib
 import sys
@@ -18,15 +26,24 @@ import sys
 import numpy as np
 
 from measure.loop import phase_errors
-from measure.waves import MeasureError, crossings, read_wrdata, run
+from measure.waves import MeasureError, crossings, read_figures, read_wrdata, run
 
-DATA = "wake.dat"
+SETTLE = "wake_settle.dat"
+CYCLES = "wake.dat"
+FULL = "wake_full.dat"
+FIT = "wake_fit.log"
+FIT_NAMES = [f"fit_{name}{level}" for level in range(1, 6) for name in ("vctrl", "frequency")] + [
+    "fit_vreg_lag", "fit_first_cycles"]
+RATIO = 18
 LOCK_CYCLES = 16
+FIRST_CYCLES = 10
 LEAST_RUN_S = 5.2e-6
-COLUMNS = {"ref": "v(ref)", "feedback": "v(xpll.feedback)", "clk_out": "v(clk_out)",
-           "vctrl": "v(xpll.vctrl)", "vreg": "v(vreg)", "standby": "v(standby)",
-           "enable": "v(enable)", "precharge": "v(precharge)", "reset_b": "v(reset_b)",
-           "locked": "v(locked)", "vdd": "v(vdd)"}
+SEQUENCE = {"standby": "v(standby)", "enable": "v(enable)", "precharge": "v(precharge)",
+            "reset_b": "v(reset_b)", "locked": "v(locked)", "vdd": "v(vdd)", "ref": "v(ref)"}
+TRANSISTOR = {**SEQUENCE, "feedback": "v(xpll.feedback)", "clk_out": "v(clk_out)",
+              "vctrl": "v(xpll.vctrl)", "vreg": "v(vreg)"}
+BEHAVIOURAL = {**SEQUENCE, "feedback": "v(feedback)", "vctrl": "v(vctrl)",
+               "frequency": "v(xclock.frequency)"}
 
 
 def single_edge(time, wave, threshold, edge, name):
@@ -37,85 +54,153 @@ def single_edge(time, wave, threshold, edge, name):
     return float(found[0])
 
 
-def judge(data):
-    missing = [column for column in COLUMNS.values() if column not in data]
+def waves(data, columns, name):
+    """Checked waves of a run under short names, with the time and half the supply."""
+    missing = [column for column in columns.values() if column not in data]
     if "time" not in data or missing:
-        raise MeasureError(f"{DATA} lacks {', '.join(missing or ['time'])}")
+        raise MeasureError(f"{name} lacks {', '.join(missing or ['time'])}")
     if np.any(np.diff(data["time"]) < 0):
-        raise MeasureError(f"{DATA}: time runs backwards")
+        raise MeasureError(f"{name}: time runs backwards")
     # ngspice repeats a time point at some breakpoints
     keep = np.append(np.diff(data["time"]) > 0, True)
-    data = {name: values[keep] for name, values in data.items()}
-    time = data["time"]
-    wave = {name: data[column] for name, column in COLUMNS.items()}
+    wave = {short: data[column][keep] for short, column in columns.items()}
     half_supply = float(np.mean(wave["vdd"])) / 2
     if half_supply <= 0:
-        raise MeasureError(f"{DATA}: no supply")
+        raise MeasureError(f"{name}: no supply")
+    return data["time"][keep], wave, half_supply
 
-    # wake sequence
-    release = single_edge(time, wave["standby"], half_supply, "fall", "standby")
-    enable = single_edge(time, wave["enable"], half_supply, "rise", "enable")
-    precharge_start = single_edge(time, wave["precharge"], half_supply, "rise", "precharge")
-    precharge_end = single_edge(time, wave["precharge"], half_supply, "fall", "precharge")
-    divider_start = single_edge(time, wave["reset_b"], half_supply, "rise", "reset_b")
-    if not release < enable < divider_start:
+
+def sequence(time, wave, half_supply):
+    """Standby release, enable, precharge and divider start, in order."""
+    found = {
+        "release": single_edge(time, wave["standby"], half_supply, "fall", "standby"),
+        "enable": single_edge(time, wave["enable"], half_supply, "rise", "enable"),
+        "precharge_start": single_edge(time, wave["precharge"], half_supply, "rise", "precharge"),
+        "precharge_end": single_edge(time, wave["precharge"], half_supply, "fall", "precharge"),
+        "divider_start": single_edge(time, wave["reset_b"], half_supply, "rise", "reset_b"),
+    }
+    if not found["release"] < found["enable"] < found["divider_start"]:
         raise MeasureError("enable and reset_b do not rise in turn after the standby release")
-    if np.any(wave["locked"][time <= release] > half_supply):
+    if np.any(wave["locked"][time <= found["release"]] > half_supply):
         raise MeasureError("locked is high before the standby release")
+    return found
 
-    # lock detect
+
+def reference_cycles(time, wave, half_supply, after):
+    """Reference rising edges after a time, each with half a period of run behind it, and the period."""
+    edges = crossings(time, wave["ref"], half_supply, "rise")
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} reference edges")
+    period = float(np.median(np.diff(edges)))
+    return edges[(edges > after) & (edges <= time[-1] - period / 2)], period
+
+
+def settle(data, name=SETTLE):
+    """Relock time and the state at the end of a run taken to lock detect."""
+    time, wave, half_supply = waves(data, BEHAVIOURAL if name == SETTLE else TRANSISTOR, name)
+    found = sequence(time, wave, half_supply)
+    release = found["release"]
+
     rises = crossings(time, wave["locked"], half_supply, "rise")
     falls = crossings(time, wave["locked"], half_supply, "fall")
     lock_detected = len(rises) > 0
     if lock_detected:
         locked_at = float(rises[0])
         if len(falls):
-            raise MeasureError(f"locked falls again at {falls[0] * 1e6:.4f} us")
-        relock = locked_at - release
+            raise MeasureError(f"{name}: locked falls again at {falls[0] * 1e6:.4f} us")
     else:
         if time[-1] - release < LEAST_RUN_S * (1 - 1e-6):
-            raise MeasureError(f"no lock detect and the run stopped {(time[-1] - release) * 1e6:.3f} us "
+            raise MeasureError(f"{name}: no lock detect and the run stopped {(time[-1] - release) * 1e6:.3f} us "
                                f"after the release, short of {LEAST_RUN_S * 1e6:g} us")
         locked_at = time[-1]
-        relock = time[-1] - release
 
-    # phase error and frequency at the end of the run
-    reference_edges = crossings(time, wave["ref"], half_supply, "rise")
-    if len(reference_edges) < 2:
-        raise MeasureError(f"{len(reference_edges)} reference edges")
-    period = float(np.median(np.diff(reference_edges)))
-    reference_edges = reference_edges[(reference_edges > divider_start)
-                                      & (reference_edges <= time[-1] - period / 2)]
-    if len(reference_edges) < LOCK_CYCLES:
-        raise MeasureError(f"{len(reference_edges)} reference edges after the divider start, "
-                           f"fewer than {LOCK_CYCLES}")
-    feedback_edges = crossings(time, wave["feedback"], half_supply, "rise")
-    errors = phase_errors(reference_edges, feedback_edges, period)
-    final = errors[-LOCK_CYCLES:]
-    span = (time >= reference_edges[-LOCK_CYCLES]) & (time <= reference_edges[-1])
-    output_edges = crossings(time[span], wave["clk_out"][span], half_supply, "rise")
-    if len(output_edges) < 2:
-        raise MeasureError(f"{len(output_edges)} clk_out edges over the last {LOCK_CYCLES} reference cycles")
-    held = reference_edges[reference_edges > locked_at]
+    edges, period = reference_cycles(time, wave, half_supply, found["divider_start"])
+    if len(edges) < LOCK_CYCLES:
+        raise MeasureError(f"{name}: {len(edges)} reference edges after the divider start, fewer than {LOCK_CYCLES}")
+    final = phase_errors(edges, crossings(time, wave["feedback"], half_supply, "rise"), period)[-LOCK_CYCLES:]
+    span = (time >= edges[-LOCK_CYCLES]) & (time <= edges[-1])
+    if "frequency" in wave:
+        frequency = float(np.mean(wave["frequency"][span])) * 1e9
+    else:
+        output = crossings(time[span], wave["clk_out"][span], half_supply, "rise")
+        if len(output) < 2:
+            raise MeasureError(f"{name}: {len(output)} clk_out edges over the last {LOCK_CYCLES} reference cycles")
+        frequency = (len(output) - 1) / (output[-1] - output[0])
 
     return {
-        "relock_us": relock * 1e6,
+        "relock_us": (locked_at - release) * 1e6,
         "lock_detected": int(lock_detected),
-        "locked_cycles_after": len(held) if lock_detected else 0,
-        "enable_us": (enable - release) * 1e6,
-        "precharge_us": (precharge_end - precharge_start) * 1e6,
-        "divider_start_us": (divider_start - release) * 1e6,
-        "vctrl_precharge_v": float(np.interp(precharge_end, time, wave["vctrl"])),
-        "vreg_divider_start_v": float(np.interp(divider_start, time, wave["vreg"])),
+        "locked_cycles_after": int(np.sum(edges > locked_at)) if lock_detected else 0,
+        "divider_start_us": (found["divider_start"] - release) * 1e6,
         "vctrl_end_v": float(np.mean(wave["vctrl"][span])),
         "phase_error_ps": float(np.mean(final)) * 1e12 if np.all(np.isfinite(final)) else period * 1e12,
-        "frequency_mhz": (len(output_edges) - 1) / (output_edges[-1] - output_edges[0]) / 1e6,
+        "frequency_mhz": frequency / 1e6,
         "run_after_release_us": (time[-1] - release) * 1e6,
     }
 
 
+def first_cycles(data, ratio=RATIO):
+    """Wake sequence, divider count and sign of the correction over the first reference cycles."""
+    time, wave, half_supply = waves(data, TRANSISTOR, CYCLES)
+    found = sequence(time, wave, half_supply)
+    release = found["release"]
+    edges, period = reference_cycles(time, wave, half_supply, found["divider_start"])
+    if len(edges) < FIRST_CYCLES:
+        raise MeasureError(f"{CYCLES}: {len(edges)} reference edges after the divider start, "
+                           f"fewer than {FIRST_CYCLES}")
+    edges = edges[:FIRST_CYCLES]
+    feedback = crossings(time, wave["feedback"], half_supply, "rise")
+    feedback = feedback[feedback > found["divider_start"]]
+    output = crossings(time, wave["clk_out"], half_supply, "rise")
+    if len(feedback) < 3:
+        raise MeasureError(f"{CYCLES}: {len(feedback)} feedback edges after the divider start")
+    # clk_out cycles in each whole feedback period
+    counts = np.array([np.sum((output > start) & (output <= stop)) for start, stop in zip(feedback[:-1], feedback[1:])])
+    errors = phase_errors(edges, feedback, period)
+
+    # the first cycle runs from the first reference edge, the last up to the tenth
+    def cycle_mean(values, start, stop):
+        return float(np.mean(values[(time >= start) & (time < stop)]))
+
+    def cycle_frequency(start, stop):
+        inside = output[(output >= start) & (output < stop)]
+        if len(inside) < 2:
+            raise MeasureError(f"{CYCLES}: {len(inside)} clk_out edges in the reference cycle at {start * 1e9:.1f} ns")
+        return (len(inside) - 1) / (inside[-1] - inside[0])
+
+    target = ratio / period
+    frequency_first, frequency_last = cycle_frequency(*edges[:2]), cycle_frequency(*edges[-2:])
+    vctrl_first, vctrl_last = cycle_mean(wave["vctrl"], *edges[:2]), cycle_mean(wave["vctrl"], *edges[-2:])
+    wanted = np.sign(target - frequency_first)
+    right = wanted != 0 and np.sign(vctrl_last - vctrl_first) == wanted and np.sign(frequency_last - frequency_first) == wanted
+
+    return {
+        "enable_us": (found["enable"] - release) * 1e6,
+        "precharge_us": (found["precharge_end"] - found["precharge_start"]) * 1e6,
+        "divider_start_us": (found["divider_start"] - release) * 1e6,
+        "vctrl_precharge_v": float(np.interp(found["precharge_end"], time, wave["vctrl"])),
+        "vreg_divider_start_v": float(np.interp(found["divider_start"], time, wave["vreg"])),
+        "count_min": int(np.min(counts)),
+        "count_max": int(np.max(counts)),
+        "count_periods": len(counts),
+        "phase_error_first_ns": errors[0] * 1e9 if np.isfinite(errors[0]) else period * 1e9,
+        "phase_error_tenth_ns": errors[-1] * 1e9 if np.isfinite(errors[-1]) else period * 1e9,
+        "frequency_first_mhz": frequency_first / 1e6,
+        "frequency_last_mhz": frequency_last / 1e6,
+        "vctrl_first_v": vctrl_first,
+        "vctrl_last_v": vctrl_last,
+        "correction_right_sign": int(right),
+    }
+
+
 def measure(folder):
-    return judge(read_wrdata(pathlib.Path(folder) / DATA))
+    folder = pathlib.Path(folder)
+    if (folder / FULL).is_file():
+        return {f"full_{name}": value for name, value in settle(read_wrdata(folder / FULL), FULL).items()}
+    figures = {name: value for name, value in read_figures(folder / FIT, FIT_NAMES).items()}
+    figures.update(settle(read_wrdata(folder / SETTLE)))
+    figures.update({f"transistor_{name}": value for name, value in first_cycles(read_wrdata(folder / CYCLES)).items()})
+    return figures
 
 
 def main(argv):

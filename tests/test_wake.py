@@ -1,7 +1,8 @@
 #------------------------------------------------------------------------------
-# test_wake.py  relock time and lock state of the wake run
+# test_wake.py  relock time, wake sequence and first cycles of the wake runs
 #------------------------------------------------------------------------------
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -14,9 +15,11 @@ CASES = pathlib.Path(__file__).parent / "cases"
 SUPPLY = 1.8
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 10e-9
-RELEASE = 200e-9
-ENABLE = 270e-9
-DIVIDER_START = 670e-9
+RELEASE = 120e-9
+ENABLE = 170e-9
+# reset_b rises 1 ns after a reference edge, as from the logic's flip-flop
+DIVIDER_START = 571e-9
+STEP = 20e-12
 
 
 # Edges at whole cycles of phase, phase in cycles
@@ -29,21 +32,8 @@ def line(time, rise, fall=np.inf):
     return SUPPLY * (np.clip((time - rise) / 100e-12, 0, 1) - np.clip((time - fall) / 100e-12, 0, 1))
 
 
-def write_run(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, output_hz=900e6):
-    if stop is None:
-        stop = locked_at + 16 * REFERENCE_PERIOD + 1e-9
-    time = np.arange(0.0, stop, 20e-12)
-    reference = clock((time - FIRST_EDGE) / REFERENCE_PERIOD)
-    feedback = np.where(time < DIVIDER_START, 0.0, clock((time - FIRST_EDGE - lag) / REFERENCE_PERIOD))
-    if swap:
-        reference, feedback = feedback, reference
-    columns = {
-        "time": time,
-        "v(ref)": reference,
-        "v(xpll.feedback)": feedback,
-        "v(clk_out)": clock(output_hz * time),
-        "v(xpll.vctrl)": 1.10 + 0.02 * (time > DIVIDER_START + 1e-9),
-        "v(vreg)": np.where(time > ENABLE, 1.0, 0.0),
+def sequence(time, locked_at):
+    return {
         "v(standby)": SUPPLY - line(time, RELEASE),
         "v(enable)": line(time, ENABLE),
         "v(precharge)": line(time, ENABLE, DIVIDER_START),
@@ -51,68 +41,176 @@ def write_run(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, outpu
         "v(locked)": line(time, locked_at),
         "v(vdd)": np.full_like(time, SUPPLY),
     }
+
+
+def save(path, columns):
     table = np.column_stack(list(columns.values()))
-    np.savetxt(folder / wake.DATA, table, fmt="%.9e", header=" ".join(columns), comments="")
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(columns), comments="")
+
+
+def write_settle(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, frequency_ghz=0.9):
+    if stop is None:
+        stop = locked_at + 16.5 * REFERENCE_PERIOD
+    time = np.arange(0.0, stop, STEP)
+    reference = clock((time - FIRST_EDGE) / REFERENCE_PERIOD)
+    feedback = np.where(time < DIVIDER_START, SUPPLY, clock((time - FIRST_EDGE - lag) / REFERENCE_PERIOD))
+    if swap:
+        reference, feedback = feedback, reference
+    save(folder / wake.SETTLE, {"time": time, "v(ref)": reference, "v(feedback)": feedback,
+                                "v(vctrl)": 1.10 + 0.02 * (time > DIVIDER_START + 1e-9),
+                                "v(xclock.frequency)": np.full_like(time, frequency_ghz),
+                                **sequence(time, locked_at)})
     return folder
 
 
-def judge(folder):
-    return wake.judge(waves.read_wrdata(folder / wake.DATA))
+def write_cycles(folder, start_hz=860e6, end_hz=880e6, vctrl_step=0.01, count=18, lag=-0.5e-9):
+    """Transistor run to ten reference cycles after the divider start; the
+    ring sweeps linearly from start_hz to end_hz over the ten cycles."""
+    stop = DIVIDER_START + 10.5 * REFERENCE_PERIOD
+    time = np.arange(0.0, stop, STEP)
+    first = FIRST_EDGE + REFERENCE_PERIOD * np.ceil((DIVIDER_START - FIRST_EDGE) / REFERENCE_PERIOD)
+    span = 10 * REFERENCE_PERIOD
+    elapsed = np.clip(time - first, 0, span)
+    rate = (end_hz - start_hz) / span
+    output_phase = np.where(time < first, start_hz * (time - first), start_hz * elapsed + 0.5 * rate * elapsed ** 2)
+    # feedback rises every count output cycles, lag after the first reference edge
+    feedback_phase = np.where(time < DIVIDER_START, 0.25,
+                              (output_phase - start_hz * lag) / count)
+    save(folder / wake.CYCLES, {
+        "time": time,
+        "v(ref)": clock((time - FIRST_EDGE) / REFERENCE_PERIOD),
+        "v(xpll.feedback)": clock(feedback_phase),
+        "v(clk_out)": clock(output_phase),
+        "v(xpll.vctrl)": 1.10 + vctrl_step * elapsed / span,
+        "v(vreg)": np.where(time > ENABLE, 1.08, 0.0),
+        **sequence(time, np.inf),
+    })
+    return folder
 
 
+def write_fit(folder):
+    shutil.copy(CASES / "wake_fit.log", folder / wake.FIT)
+    return folder
+
+
+def settle(folder):
+    return wake.settle(waves.read_wrdata(folder / wake.SETTLE))
+
+
+def cycles(folder):
+    return wake.first_cycles(waves.read_wrdata(folder / wake.CYCLES))
+
+
+#------------------------------------------------------------------------------
+# Settling run
+#------------------------------------------------------------------------------
 def test_relock_from_release_to_locked(tmp_path):
-    figures = judge(write_run(tmp_path))
+    figures = settle(write_settle(tmp_path))
     # both edges at mid-ramp, 50 ps after the start of each line's ramp
-    assert figures["relock_us"] == pytest.approx(1.3, abs=1e-4)
+    assert figures["relock_us"] == pytest.approx(1.38, abs=1e-4)
     assert figures["lock_detected"] == 1
     assert figures["locked_cycles_after"] == 16
-    assert figures["enable_us"] == pytest.approx(0.07, abs=1e-4)
-    assert figures["precharge_us"] == pytest.approx(0.40, abs=1e-4)
-    assert figures["divider_start_us"] == pytest.approx(0.47, abs=1e-4)
-    assert figures["vctrl_precharge_v"] == pytest.approx(1.10, abs=1e-3)
+    assert figures["divider_start_us"] == pytest.approx(0.451, abs=1e-4)
     assert figures["vctrl_end_v"] == pytest.approx(1.12, abs=1e-3)
     assert figures["phase_error_ps"] == pytest.approx(30, abs=2)
-    assert figures["frequency_mhz"] == pytest.approx(900, rel=1e-3)
+    assert figures["frequency_mhz"] == pytest.approx(900, rel=1e-6)
 
 
 def test_later_lock_is_longer(tmp_path):
-    assert judge(write_run(tmp_path, locked_at=3.1e-6))["relock_us"] == pytest.approx(2.9, abs=1e-4)
+    assert settle(write_settle(tmp_path, locked_at=3.1e-6))["relock_us"] == pytest.approx(2.98, abs=1e-4)
 
 
 def test_leading_feedback_is_negative(tmp_path):
-    assert judge(write_run(tmp_path, lag=-45e-12))["phase_error_ps"] == pytest.approx(-45, abs=2)
+    assert settle(write_settle(tmp_path, lag=-45e-12))["phase_error_ps"] == pytest.approx(-45, abs=2)
 
 
 def test_swapped_clocks_flip_the_sign(tmp_path):
-    assert judge(write_run(tmp_path, swap=True))["phase_error_ps"] == pytest.approx(-30, abs=2)
+    assert settle(write_settle(tmp_path, swap=True))["phase_error_ps"] == pytest.approx(-30, abs=2)
 
 
 def test_half_frequency_is_seen(tmp_path):
-    assert judge(write_run(tmp_path, output_hz=450e6))["frequency_mhz"] == pytest.approx(450, rel=1e-3)
+    assert settle(write_settle(tmp_path, frequency_ghz=0.45))["frequency_mhz"] == pytest.approx(450, rel=1e-6)
 
 
 def test_no_lock_counts_the_whole_run(tmp_path):
-    figures = judge(write_run(tmp_path, locked_at=np.inf, stop=RELEASE + 5.25e-6))
+    figures = settle(write_settle(tmp_path, locked_at=np.inf, stop=RELEASE + 5.25e-6))
     assert figures["lock_detected"] == 0
     assert figures["relock_us"] == pytest.approx(5.25, abs=1e-4)
 
 
 def test_no_lock_in_a_short_run_fails(tmp_path):
     with pytest.raises(waves.MeasureError, match="short of"):
-        judge(write_run(tmp_path, locked_at=np.inf, stop=3e-6))
+        settle(write_settle(tmp_path, locked_at=np.inf, stop=3e-6))
 
 
 def test_locked_before_release_fails(tmp_path):
     with pytest.raises(waves.MeasureError, match="before the standby release"):
-        judge(write_run(tmp_path, locked_at=100e-9, stop=1e-6))
+        settle(write_settle(tmp_path, locked_at=100e-9, stop=1e-6))
 
 
 def test_missing_column_fails(tmp_path):
-    write_run(tmp_path)
-    data = waves.read_wrdata(tmp_path / wake.DATA)
+    write_settle(tmp_path)
+    data = waves.read_wrdata(tmp_path / wake.SETTLE)
     del data["v(locked)"]
     with pytest.raises(waves.MeasureError, match="lacks v\\(locked\\)"):
-        wake.judge(data)
+        wake.settle(data)
+
+
+#------------------------------------------------------------------------------
+# First cycles on transistors
+#------------------------------------------------------------------------------
+def test_slow_start_corrected_upwards(tmp_path):
+    figures = cycles(write_cycles(tmp_path))
+    assert figures["count_min"] == 18
+    assert figures["count_max"] == 18
+    assert figures["divider_start_us"] == pytest.approx(0.451, abs=1e-4)
+    assert figures["enable_us"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["precharge_us"] == pytest.approx(0.401, abs=1e-4)
+    assert figures["vctrl_precharge_v"] == pytest.approx(1.10, abs=1e-4)
+    assert figures["phase_error_first_ns"] == pytest.approx(-0.5, abs=0.02)
+    # mean over the first and the ninth cycle of a linear sweep
+    assert figures["frequency_first_mhz"] == pytest.approx(861, abs=0.5)
+    assert figures["frequency_last_mhz"] == pytest.approx(877, abs=0.5)
+    assert figures["correction_right_sign"] == 1
+
+
+def test_fast_start_corrected_downwards(tmp_path):
+    figures = cycles(write_cycles(tmp_path, start_hz=940e6, end_hz=920e6, vctrl_step=-0.01))
+    assert figures["frequency_first_mhz"] == pytest.approx(939, abs=0.5)
+    assert figures["correction_right_sign"] == 1
+
+
+def test_correction_the_wrong_way_is_seen(tmp_path):
+    figures = cycles(write_cycles(tmp_path, start_hz=860e6, end_hz=850e6, vctrl_step=-0.01))
+    assert figures["correction_right_sign"] == 0
+
+
+def test_control_voltage_against_frequency_is_seen(tmp_path):
+    assert cycles(write_cycles(tmp_path, vctrl_step=-0.01))["correction_right_sign"] == 0
+
+
+def test_wrong_count_is_seen(tmp_path):
+    figures = cycles(write_cycles(tmp_path, count=17, start_hz=850e6, end_hz=850e6))
+    assert figures["count_min"] == 17
+    assert figures["count_max"] == 17
+
+
+#------------------------------------------------------------------------------
+# The folder
+#------------------------------------------------------------------------------
+def test_folder_gives_every_figure(tmp_path):
+    figures = wake.measure(write_fit(write_cycles(write_settle(tmp_path))))
+    assert figures["relock_us"] == pytest.approx(1.38, abs=1e-4)
+    assert figures["transistor_correction_right_sign"] == 1
+    assert figures["fit_frequency2"] == pytest.approx(862.88e6)
+    assert figures["fit_first_cycles"] == pytest.approx(17.4455)
+
+
+def test_missing_fit_figure_fails(tmp_path):
+    write_cycles(write_settle(tmp_path))
+    (tmp_path / wake.FIT).write_text("fit_vctrl1 = 1.026\n")
+    with pytest.raises(waves.MeasureError, match="no value for fit_frequency1"):
+        wake.measure(tmp_path)
 
 
 def test_garbled_file_fails():
@@ -121,6 +219,7 @@ def test_garbled_file_fails():
 
 
 def test_missing_file_fails_on_the_command_line(tmp_path):
+    write_fit(tmp_path)
     done = subprocess.run([sys.executable, "-m", "measure.wake", str(tmp_path)], capture_output=True, text=True,
                           cwd=pathlib.Path(__file__).parent.parent)
     assert done.returncode == 1
