@@ -75,6 +75,10 @@ cin_window   in_window  0 5f
 cabove_high  above_high 0 5f
 cabove_dac   above_dac  0 5f
 clocked      locked     0 10f
+* VCTRL and the filter's C1 float in standby, where the operating point could
+* put them anywhere. They start discharged, which gives the precharge its
+* longest way.
+.ic v(vctrl)=0 v(xloop_filter.c1_top)=0
 
 *------------------------------------------------------------------------------
 * Control logic
