@@ -1,0 +1,129 @@
+# Wake from standby
+
+## 1. Sequence
+
+In standby the bias cell, regulator, ring, pump, comparators and precharge
+buffer are off, the divider is held in reset, and pll_control keeps the band
+and the DAC code that it captured at the last lock. The ladder stays powered.
+When the standby pin falls, the logic passes it through a two-stage
+synchroniser and enters its wake state on the next reference edge. There it
+asserts enable and precharge together, reloads the kept band and code, and
+holds them for 20 reference cycles (0.40 µs). The ladder's buffer drives
+VCTRL to the kept tap with the filter's resistor bypassed, while the bias
+cell and the regulator start and VREG follows VCTRL. On the edge that ends
+the wake, precharge falls and reset_b rises together, so the divider starts
+on a reference edge with VCTRL released at the precharged voltage. No band
+search runs. The logic then waits in acquire for 16 consecutive cycles whose
+phase detector pulses stay inside its window flag (about 1 ns), and asserts
+locked on the edge after the sixteenth. The 4-step capture of the new code
+follows.
+
+The phase detector is not reset in standby. Its up flip-flop is set by the
+first reference edge after the divider stops and stays set, so when the
+divider starts the pump sources current until the first feedback edge. With
+the precharge released, that current flows through the filter's resistor and
+lifts VCTRL for the first reference cycle, and the loop then settles from a
+phase error of about 2 ns.
+
+The events of one wake at tt are given below, from the transistor run of the
+wake bench (extracted vco, pll_control in d_cosim, commit e9e42f2), with
+times from the fall of standby.
+
+| Event | Time (µs) | State |
+|---|---|---|
+| standby released | 0 | VCTRL 0 V, VREG 0 V |
+| enable and precharge asserted | 0.051 | band 5 and code 7 reloaded |
+| precharge released, divider started | 0.451 | VCTRL 1.0985 V (tap 7), VREG 1.0992 V |
+| first reference edge after the start | 0.470 | phase error −0.02 ns |
+| first reference cycle | 0.470 to 0.490 | VCTRL 1.1455 V mean, clk_out 957 MHz |
+| tenth reference edge | 0.650 | phase error +2.14 ns, clk_out 890 MHz |
+| locked asserted | 1.471 | settling run |
+
+## 2. Relock time
+
+The specification asks for relock from standby exit to lock detect within
+5 µs. The relock figure of the wake bench comes from its settling run, and
+the whole run on transistors is kept as a make target. Both are given below
+at tt (1.80 V, 27 °C), N = 18, with band 5 and DAC code 7 kept.
+
+| Run | View | Relock (µs) | Phase error at stop (ps) | clk_out at stop (MHz) | CPU (s) |
+|---|---|---|---|---|---|
+| wake bench, settling run (`wake_settle.sp`), commit e9e42f2 | oscillator and divider behavioural, fitted to the extracted vco; other blocks schematic | 1.471 | 168 | 900.6 | 234 |
+| whole transistor run (`wake_full.sp`), before commit 410a807 | extracted vco, other blocks schematic | 1.511 | 170 | 900.7 | 2720 |
+| model bench, worst over N, band and a DAC step either way | model | 1.38 | | | |
+
+Both runs start the ring in the band and at the code that the loop bench's
+lock at tt gives (band 5, VCTRL 1.119 V, so the capture returns tap 7 at
+1.098 V). Each stops 16 reference cycles after locked rises. The two runs
+agree within two reference cycles. The whole transistor run was made before
+the decks started VCTRL discharged (Section 3), with VCTRL at 0.90 V in
+standby; the precharge was complete at the divider start in both cases.
+
+The wake bench also checks the transistor run's first ten reference cycles.
+Every one of its 9 whole feedback periods holds 18 clk_out cycles, and from
+the first cycle to the tenth VCTRL (1.1455 to 1.1142 V) and clk_out (957 to
+890 MHz) both move towards 900 MHz, so the correction has the right sign.
+
+## 3. Testbench
+
+The wake bench (`signoff sim signoff/didfabricpll.toml wake --corner tt`)
+runs three decks in one run folder at tt only, which is the corner of the
+specification's row on transistors. The whole macro of ten reference cycles
+and more would take over 30 CPU minutes (Section 4), so the run is split as
+the specification allows. The decks are listed below.
+
+| Deck | Circuit | Run |
+|---|---|---|
+| `wake_fit.sp` | vco, output_buffer, divider and bias in band 5, N = 18 | clk_out frequency at five VCTRL levels from tap 5 to tap 12, VREG's lag behind a VCTRL step, first feedback edge after reset_b in clk_out cycles |
+| `wake_settle.sp` | pfd, charge_pump, loop_filter, bias, ladder_dac and window_comparator on transistors, oscillator and divider behavioural with the fitted figures, pll_control | standby exit to 16 cycles after lock detect |
+| `wake.sp` | the whole macro on transistors, pll_control | standby exit to ten reference cycles after the divider start |
+
+The transistor run starts at the standby exit rather than in lock, so that
+the regulator's wake, the precharge through the ladder's own buffer and the
+divider's start are all on transistors too. `make wake-full` runs
+`wake_full.sp`, the whole macro on transistors to 16 cycles after lock detect,
+in build/wake_full from the includes of the last wake bench run.
+
+pll_control runs in Icarus through ngspice's d_cosim, compiled by `make
+cosim` from `rtl/pll_control.sv` and the wrapper `rtl/pll_control_cosim.sv`,
+which packs its ports into one input and one output vector. Its inputs are
+sampled at half the supply by adc_bridge, and its outputs drive the macro
+through dac_bridge sources from the supply with 100 ps edges and 1 kΩ, as
+flip-flops would. The 50 MHz reference has 100 ps edges through 50 Ω and
+clocks both the macro and the logic. The clk_out load is 200 fF.
+
+The kept band and code are set through the register port, which the bench
+drives like the system would. Three writes after reset (band 5, DAC code 7,
+then the control register with run and both overrides) make the logic reload
+them at the wake and go straight to acquire, exactly as it does with a valid
+capture. A real capture would need a whole band search and lock before the
+standby. The logic is compiled with its ladder wait after reset cut from
+1024 to 4 cycles, because the ladder starts settled in the operating point
+and the wait never runs on a wake. VCTRL and the filter's C1 float in
+standby, so the decks start them at 0 V, which gives the precharge its
+longest way.
+
+The run checks every 0.2 µs, from 0.6 µs after the release, whether locked
+has risen, and stops 16.5 reference cycles after it (the half cycle lets the
+last feedback edge in), or 5.2 µs after the release without lock, in which
+case relock_us is the time simulated and lock_detected is 0. The figures are
+measured by `measure/wake.py`.
+
+## 4. CPU time
+
+The CPU times below were taken with the machine loaded by other benches, so
+a quiet machine takes less.
+
+| Run | Simulated (µs) | CPU (s) |
+|---|---|---|
+| whole macro, 0.2 µs of standby and 0.5 µs after the release | 0.7 | 647 |
+| whole macro to 16 cycles after lock detect (`wake_full.sp`) | 2.03 | 2720 |
+| wake bench: fit, settling run and transistor run | 0.18, 1.92, 0.78 | 1212 |
+
+## 5. Not covered
+
+Only tt is run, as the specification's row on transistors asks. The supply
+step between capture and wake (capture at 1.89 V, wake at 1.71 V) is the
+model's case and is not run on transistors. Other values of N and other kept
+codes are not run, and the kept band and code are the loop bench's at tt
+rather than a capture made in the same run.
