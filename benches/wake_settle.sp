@@ -10,8 +10,8 @@
 * Parameters
 *------------------------------------------------------------------------------
 * Band and code kept from the last lock: the loop bench at tt (N = 18,
-* extracted vco) locks in band 5 with VCTRL at 1.119 V, and the capture's
-* search returns tap 7 (1.099 V), the highest tap below it.
+* extracted vco, CI run of 209d593) locks in band 5 with VCTRL at 1.119 V,
+* and the capture's search returns tap 7 (1.099 V), the highest tap below it.
 .param captured_band = 5
 .param captured_code = 7
 .param release       = 120n

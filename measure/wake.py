@@ -6,7 +6,8 @@
 wake_settle.dat is the settling run (behavioural oscillator and divider),
 wake.dat the transistor run from standby exit through ten reference cycles
 after the divider start, and wake_full.dat, where present instead, the whole
-run on transistors to lock detect. Every edge is taken at half the supply.
+run on transistors to lock detect, which gives the same figures as the
+settling run. Every edge is taken at half the supply.
 
 The relock time runs from the fall of standby to the rise of locked. A run
 whose locked never rises gives lock_detected = 0 and the time simulated after
@@ -196,7 +197,7 @@ def first_cycles(data, ratio=RATIO):
 def measure(folder):
     folder = pathlib.Path(folder)
     if (folder / FULL).is_file():
-        return {f"full_{name}": value for name, value in settle(read_wrdata(folder / FULL), FULL).items()}
+        return settle(read_wrdata(folder / FULL), FULL)
     figures = {name: value for name, value in read_figures(folder / FIT, FIT_NAMES).items()}
     figures.update(settle(read_wrdata(folder / SETTLE)))
     figures.update({f"transistor_{name}": value for name, value in first_cycles(read_wrdata(folder / CYCLES)).items()})

@@ -63,6 +63,21 @@ def write_settle(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, fr
     return folder
 
 
+def write_full(folder, locked_at=1.6e-6, lag=-20e-12, output_hz=900e6):
+    stop = locked_at + 16.5 * REFERENCE_PERIOD
+    time = np.arange(0.0, stop, STEP)
+    save(folder / wake.FULL, {
+        "time": time,
+        "v(ref)": clock((time - FIRST_EDGE) / REFERENCE_PERIOD),
+        "v(xpll.feedback)": np.where(time < DIVIDER_START, SUPPLY, clock((time - FIRST_EDGE - lag) / REFERENCE_PERIOD)),
+        "v(clk_out)": clock(output_hz * time),
+        "v(xpll.vctrl)": np.full_like(time, 1.12),
+        "v(vreg)": np.where(time > ENABLE, 1.1, 0.0),
+        **sequence(time, locked_at),
+    })
+    return folder
+
+
 def write_cycles(folder, start_hz=860e6, end_hz=880e6, vctrl_step=0.01, count=18, lag=-0.5e-9):
     """Transistor run to ten reference cycles after the divider start; the
     ring sweeps linearly from start_hz to end_hz over the ten cycles."""
@@ -204,6 +219,15 @@ def test_folder_gives_every_figure(tmp_path):
     assert figures["transistor_correction_right_sign"] == 1
     assert figures["fit_frequency2"] == pytest.approx(862.88e6)
     assert figures["fit_first_cycles"] == pytest.approx(17.4455)
+
+
+def test_whole_transistor_run_gives_the_settling_figures(tmp_path):
+    figures = wake.measure(write_full(tmp_path))
+    assert figures["relock_us"] == pytest.approx(1.48, abs=1e-4)
+    assert figures["locked_cycles_after"] == 16
+    assert figures["phase_error_ps"] == pytest.approx(-20, abs=2)
+    assert figures["frequency_mhz"] == pytest.approx(900, rel=1e-3)
+    assert "transistor_count_min" not in figures
 
 
 def test_missing_fit_figure_fails(tmp_path):

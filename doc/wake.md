@@ -23,54 +23,56 @@ first reference edge after the divider stops and stays set, so when the
 divider starts the pump sources current until the first feedback edge. With
 the precharge released, that current flows through the filter's resistor and
 lifts VCTRL for the first reference cycle, and the loop then settles from a
-phase error of about 2 ns.
+phase error of about 2.5 ns.
 
 The events of one wake at tt are given below, from the transistor run of the
-wake bench (extracted vco, pll_control in d_cosim, commit e9e42f2), with
-times from the fall of standby.
+wake bench (extracted vco, other blocks schematic, pll_control in d_cosim,
+commit e6455db), with times from the fall of standby.
 
 | Event | Time (µs) | State |
 |---|---|---|
 | standby released | 0 | VCTRL 0 V, VREG 0 V |
 | enable and precharge asserted | 0.051 | band 5 and code 7 reloaded |
-| precharge released, divider started | 0.451 | VCTRL 1.0985 V (tap 7), VREG 1.0992 V |
-| first reference edge after the start | 0.470 | phase error −0.02 ns |
-| first reference cycle | 0.470 to 0.490 | VCTRL 1.1455 V mean, clk_out 957 MHz |
-| tenth reference edge | 0.650 | phase error +2.14 ns, clk_out 890 MHz |
-| locked asserted | 1.471 | settling run |
+| precharge released, divider started | 0.451 | VCTRL 1.0982 V (tap 7), VREG 1.0986 V |
+| first reference edge after the start | 0.470 | phase error −0.23 ns |
+| first reference cycle | 0.470 to 0.490 | VCTRL 1.1406 V mean, clk_out 949 MHz |
+| ninth reference cycle | 0.630 to 0.650 | VCTRL 1.1152 V mean, clk_out 892 MHz, phase error +2.59 ns at its end |
+| locked asserted | 1.511 | whole transistor run (Section 2) |
 
 ## 2. Relock time
 
 The specification asks for relock from standby exit to lock detect within
 5 µs. The relock figure of the wake bench comes from its settling run, and
 the whole run on transistors is kept as a make target. Both are given below
-at tt (1.80 V, 27 °C), N = 18, with band 5 and DAC code 7 kept.
+at tt (1.80 V, 27 °C), N = 18, with band 5 and DAC code 7 kept, from commit
+e6455db.
 
 | Run | View | Relock (µs) | Phase error at stop (ps) | clk_out at stop (MHz) | CPU (s) |
 |---|---|---|---|---|---|
-| wake bench, settling run (`wake_settle.sp`), commit e9e42f2 | oscillator and divider behavioural, fitted to the extracted vco; other blocks schematic | 1.471 | 168 | 900.6 | 234 |
-| whole transistor run (`wake_full.sp`), before commit 410a807 | extracted vco, other blocks schematic | 1.511 | 170 | 900.7 | 2720 |
+| wake bench, settling run (`wake_settle.sp`) | oscillator and divider behavioural, fitted to the extracted vco; other blocks schematic | 1.491 | 166 | 900.6 | 213 |
+| whole transistor run (`make wake-full`, `wake_full.sp`) | extracted vco, other blocks schematic | 1.511 | 160 | 900.7 | 1762 |
 | model bench, worst over N, band and a DAC step either way | model | 1.38 | | | |
 
-Both runs start the ring in the band and at the code that the loop bench's
-lock at tt gives (band 5, VCTRL 1.119 V, so the capture returns tap 7 at
-1.098 V). Each stops 16 reference cycles after locked rises. The two runs
-agree within two reference cycles. The whole transistor run was made before
-the decks started VCTRL discharged (Section 3), with VCTRL at 0.90 V in
-standby; the precharge was complete at the divider start in both cases.
+Both runs keep the band and code that the loop bench's lock at tt gives
+(band 5, VCTRL 1.119 V, so the capture returns tap 7 at 1.098 V). Each stops
+16 reference cycles after locked rises. The settling run detects lock one
+reference cycle before the whole transistor run. An earlier whole transistor
+run, made before the decks started VCTRL discharged and with VCTRL at 0.90 V
+in standby, also gave 1.511 µs, since the precharge was complete at the
+divider start in both cases.
 
 The wake bench also checks the transistor run's first ten reference cycles.
 Every one of its 9 whole feedback periods holds 18 clk_out cycles, and from
-the first cycle to the tenth VCTRL (1.1455 to 1.1142 V) and clk_out (957 to
-890 MHz) both move towards 900 MHz, so the correction has the right sign.
+the first cycle to the ninth VCTRL (1.1406 to 1.1152 V) and clk_out (949 to
+892 MHz) both move towards 900 MHz, so the correction has the right sign.
 
 ## 3. Testbench
 
 The wake bench (`signoff sim signoff/didfabricpll.toml wake --corner tt`)
 runs three decks in one run folder at tt only, which is the corner of the
-specification's row on transistors. The whole macro of ten reference cycles
-and more would take over 30 CPU minutes (Section 4), so the run is split as
-the specification allows. The decks are listed below.
+specification's row on transistors. The whole macro on transistors to lock
+detect takes over 30 CPU minutes (Section 4), so the run is split as the
+specification allows. The decks are listed below.
 
 | Deck | Circuit | Run |
 |---|---|---|
@@ -97,7 +99,8 @@ drives like the system would. Three writes after reset (band 5, DAC code 7,
 then the control register with run and both overrides) make the logic reload
 them at the wake and go straight to acquire, exactly as it does with a valid
 capture. A real capture would need a whole band search and lock before the
-standby. The logic is compiled with its ladder wait after reset cut from
+standby. Code 7 is also the code that the logic precharges to when it keeps
+no capture, so this run does not tell the two apart. The logic is compiled with its ladder wait after reset cut from
 1024 to 4 cycles, because the ladder starts settled in the operating point
 and the wait never runs on a wake. VCTRL and the filter's C1 float in
 standby, so the decks start them at 0 V, which gives the precharge its
@@ -111,14 +114,18 @@ measured by `measure/wake.py`.
 
 ## 4. CPU time
 
-The CPU times below were taken with the machine loaded by other benches, so
-a quiet machine takes less.
+The CPU times below were taken with the machine loaded by other benches
+(a load of 5 to 13 on 8 cores), so a quiet machine takes less. The whole run
+on transistors came out at 2720 s once and 1762 s once, around the 30
+minutes that the specification allows a corner, so the wake bench runs the
+split and the whole run is a make target.
 
 | Run | Simulated (µs) | CPU (s) |
 |---|---|---|
 | whole macro, 0.2 µs of standby and 0.5 µs after the release | 0.7 | 647 |
-| whole macro to 16 cycles after lock detect (`wake_full.sp`) | 2.03 | 2720 |
-| wake bench: fit, settling run and transistor run | 0.18, 1.92, 0.78 | 1212 |
+| whole macro to 16 cycles after lock detect, standby from 0.2 µs, before commit 410a807 | 2.03 | 2720 |
+| whole macro to 16 cycles after lock detect, standby from 0.12 µs (`make wake-full`), commit e6455db | 1.96 | 1762 |
+| wake bench: fit, settling run and transistor run, commit e6455db | 0.18, 1.94, 0.78 | 1007 |
 
 ## 5. Not covered
 
