@@ -35,7 +35,8 @@ bcopy   copy vss v = v(vctrl, vss)
 rlag    copy lagged 1k
 clag    lagged vss {fit_vreg_lag / 1k}
 * clk_out frequency in GHz, none with enable low
-bfrequency frequency vss v = level(v(enable, vss), v(vdd, vss)) * max(0, fitted_frequency(v(lagged, vss)) / 1e9)
+bfrequency frequency vss v = level(v(enable, vss), v(vdd, vss))
++   * max(0, fitted_frequency(v(lagged, vss)) / 1e9)
 * clk_out cycles since the release, 1 V a cycle, held at zero in reset
 brun    run vss v = level(v(reset_b, vss), v(vdd, vss))
 bcount  vss count i = v(frequency, vss) * v(run, vss) - (1 - v(run, vss)) * v(count, vss) * 10
@@ -65,7 +66,7 @@ xwindow_comparator vctrl v_high v_dac strobe enable i_comparator above_high abov
 + window_comparator
 * regulator bias input, diode voltage at 10 uA
 rregulator_load i_regulator 0 60k
-* band bank switch gates and divider ratio inputs, estimated
+* band bank switch gates, estimated
 cband2  band2  0 20f
 cband1  band1  0 20f
 cband0  band0  0 20f

@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 """Judges the wake bench's runs in a run folder.
 
-wake_settle.dat is the settling run (behavioural oscillator and divider),
+wake_settle.dat is the settling run (behavioural oscillator and divider,
+fitted to the kept band, which must not change after the wake),
 wake.dat the transistor run from standby exit through ten reference cycles
 after the divider start, and wake_full.dat, where present instead, the whole
 run on transistors to lock detect, which gives the same figures as the
@@ -44,7 +45,9 @@ SEQUENCE = {"standby": "v(standby)", "enable": "v(enable)", "precharge": "v(prec
 TRANSISTOR = {**SEQUENCE, "feedback": "v(xpll.feedback)", "clk_out": "v(clk_out)",
               "vctrl": "v(xpll.vctrl)", "vreg": "v(vreg)"}
 BEHAVIOURAL = {**SEQUENCE, "feedback": "v(feedback)", "vctrl": "v(vctrl)",
-               "frequency": "v(xclock.frequency)"}
+               "frequency": "v(xclock.frequency)", "band2": "v(band2)", "band1": "v(band1)",
+               "band0": "v(band0)"}
+BAND_BITS = ("band2", "band1", "band0")
 
 
 def single_edge(time, wave, threshold, edge, name):
@@ -101,6 +104,14 @@ def settle(data, name=SETTLE):
     time, wave, half_supply = waves(data, BEHAVIOURAL if name == SETTLE else TRANSISTOR, name)
     found = sequence(time, wave, half_supply)
     release = found["release"]
+    # the behavioural oscillator holds for the kept band only
+    for bit in BAND_BITS:
+        if bit in wave:
+            after = time > found["enable"]
+            if len(crossings(time[after], wave[bit][after], half_supply, "rise")) \
+                    or len(crossings(time[after], wave[bit][after], half_supply, "fall")):
+                raise MeasureError(f"{name}: {bit} changes after the wake, and the oscillator is fitted "
+                                   "to the kept band only")
 
     rises = crossings(time, wave["locked"], half_supply, "rise")
     falls = crossings(time, wave["locked"], half_supply, "fall")

@@ -48,7 +48,7 @@ def save(path, columns):
     np.savetxt(path, table, fmt="%.9e", header=" ".join(columns), comments="")
 
 
-def write_settle(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, frequency_ghz=0.9):
+def write_settle(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, frequency_ghz=0.9, band_step=np.inf):
     if stop is None:
         stop = locked_at + 16.5 * REFERENCE_PERIOD
     time = np.arange(0.0, stop, STEP)
@@ -59,6 +59,9 @@ def write_settle(folder, locked_at=1.5e-6, stop=None, lag=30e-12, swap=False, fr
     save(folder / wake.SETTLE, {"time": time, "v(ref)": reference, "v(feedback)": feedback,
                                 "v(vctrl)": 1.10 + 0.02 * (time > DIVIDER_START + 1e-9),
                                 "v(xclock.frequency)": np.full_like(time, frequency_ghz),
+                                # band 5, or 4 after band_step
+                                "v(band2)": np.full_like(time, SUPPLY), "v(band1)": np.zeros_like(time),
+                                "v(band0)": SUPPLY - line(time, band_step),
                                 **sequence(time, locked_at)})
     return folder
 
@@ -156,6 +159,11 @@ def test_no_lock_counts_the_whole_run(tmp_path):
 def test_no_lock_in_a_short_run_fails(tmp_path):
     with pytest.raises(waves.MeasureError, match="short of"):
         settle(write_settle(tmp_path, locked_at=np.inf, stop=3e-6))
+
+
+def test_band_change_after_the_wake_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="band0 changes after the wake"):
+        settle(write_settle(tmp_path, band_step=1.0e-6))
 
 
 def test_locked_before_release_fails(tmp_path):
