@@ -123,8 +123,8 @@ build/cosim/pll_control_cosim.vvp: rtl/pll_control_cosim.sv rtl/pll_control.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^
 
-# Whole wake run on transistors, standby exit to lock detect: over 30 CPU
-# minutes at tt, so CI's wake bench splits it. Its includes come from the
+# Whole wake run on transistors, standby exit to lock detect: about 30 CPU
+# minutes or more at tt, so CI's wake bench splits it. Its includes come from the
 # last wake bench run at the corner (make sim BENCH=wake).
 WAKE_RUN := $(CURDIR)/build/signoff/didfabricpll.sim.wake/spec/wake/$(CORNER)
 .PHONY: wake-full

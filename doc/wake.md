@@ -51,7 +51,7 @@ e6455db.
 |---|---|---|---|---|---|
 | wake bench, settling run (`wake_settle.sp`) | oscillator and divider behavioural, fitted to the extracted vco; other blocks schematic | 1.491 | 166 | 900.6 | 213 |
 | whole transistor run (`make wake-full`, `wake_full.sp`) | extracted vco, other blocks schematic | 1.511 | 160 | 900.7 | 1762 |
-| model bench, worst over N, band and a DAC step either way | model | 1.38 | | | |
+| model bench, worst over N, band and a DAC step either way (CI run of 209d593) | model | 1.38 | | | |
 
 Both runs keep the band and code that the loop bench's lock at tt gives
 (band 5, VCTRL 1.119 V, so the capture returns tap 7 at 1.098 V). Each stops
@@ -71,8 +71,8 @@ the first cycle to the ninth VCTRL (1.1406 to 1.1152 V) and clk_out (949 to
 The wake bench (`signoff sim signoff/didfabricpll.toml wake --corner tt`)
 runs three decks in one run folder at tt only, which is the corner of the
 specification's row on transistors. The whole macro on transistors to lock
-detect takes over 30 CPU minutes (Section 4), so the run is split as the
-specification allows. The decks are listed below.
+detect takes about 30 CPU minutes or more (Section 4), so the run is split as
+the specification allows. The decks are listed below.
 
 | Deck | Circuit | Run |
 |---|---|---|
@@ -97,12 +97,13 @@ clocks both the macro and the logic. The clk_out load is 200 fF.
 The kept band and code are set through the register port, which the bench
 drives like the system would. Three writes after reset (band 5, DAC code 7,
 then the control register with run and both overrides) make the logic reload
-them at the wake and go straight to acquire, exactly as it does with a valid
+them at the wake and go straight to acquire, as it does with a valid
 capture. A real capture would need a whole band search and lock before the
 standby. Code 7 is also the code that the logic precharges to when it keeps
-no capture, so this run does not tell the two apart. The logic is compiled with its ladder wait after reset cut from
-1024 to 4 cycles, because the ladder starts settled in the operating point
-and the wait never runs on a wake. VCTRL and the filter's C1 float in
+no capture, so this run does not tell the two apart. The logic is compiled
+with its ladder wait after reset cut from 1024 to 4 cycles, because the
+ladder starts settled in the operating point and the wait never runs on a
+wake. VCTRL and the filter's C1 float in
 standby, so the decks start them at 0 V, which gives the precharge its
 longest way.
 
