@@ -27,7 +27,8 @@ phase error of about 2.5 ns.
 
 The events of one wake at tt are given below, from the transistor run of the
 wake bench (extracted vco, other blocks schematic, pll_control in d_cosim,
-commit e6455db), with times from the fall of standby.
+commit e6455db, and with the same figures at 5956ca6), with times from the
+fall of standby.
 
 | Event | Time (µs) | State |
 |---|---|---|
@@ -45,7 +46,7 @@ The specification asks for relock from standby exit to lock detect within
 5 µs. The relock figure of the wake bench comes from its settling run, and
 the whole run on transistors is kept as a make target. Both are given below
 at tt (1.80 V, 27 °C), N = 18, with band 5 and DAC code 7 kept, from commit
-e6455db.
+e6455db. The wake bench gave the same figures again at commit 5956ca6.
 
 | Run | View | Relock (µs) | Phase error at stop (ps) | clk_out at stop (MHz) | CPU (s) |
 |---|---|---|---|---|---|
@@ -127,6 +128,7 @@ split and the whole run is a make target.
 | whole macro to 16 cycles after lock detect, standby from 0.2 µs, before commit 410a807 | 2.03 | 2720 |
 | whole macro to 16 cycles after lock detect, standby from 0.12 µs (`make wake-full`), commit e6455db | 1.96 | 1762 |
 | wake bench: fit, settling run and transistor run, commit e6455db | 0.18, 1.94, 0.78 | 1007 |
+| the same at commit 5956ca6 | 0.18, 1.94, 0.78 | 958 |
 
 ## 5. Not covered
 
