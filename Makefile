@@ -142,3 +142,25 @@ flow-drc:
 	  -rd feol=true -rd beol=true -rd offgrid=true -rd thr=2 -r $(FLOW_DRC_DECK) \
 	  > build/flow_drc/drc.log 2>&1 || { tail -20 build/flow_drc/drc.log; exit 1; }
 	count=$$(grep -c '<item>' build/flow_drc/drc.xml); echo "drc_violations = $$count"; test "$$count" -eq 0
+
+# Control logic of the wake bench's d_cosim, an Icarus image. Its ladder wait
+# after reset is cut to 4 cycles: the run starts with the ladder settled, and
+# the wait never runs on a wake.
+.PHONY: cosim
+cosim: build/cosim/pll_control_cosim.vvp
+
+build/cosim/pll_control_cosim.vvp: rtl/pll_control_cosim.sv rtl/pll_control.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^
+
+# Whole wake run on transistors, standby exit to lock detect: about 30 CPU
+# minutes or more at tt, so CI's wake bench splits it. Its includes come from the
+# last wake bench run at the corner (make sim BENCH=wake).
+WAKE_RUN := $(CURDIR)/build/signoff/didfabricpll.sim.wake/spec/wake/$(CORNER)
+.PHONY: wake-full
+wake-full: cosim
+	test -s $(WAKE_RUN)/cells.spice || { echo "no wake bench run at $(CORNER): make sim BENCH=wake first"; exit 1; }
+	mkdir -p build/wake_full
+	cp build/cosim/pll_control_cosim.vvp build/wake_full/
+	SIGNOFF_DIR=$(CURDIR)/build/wake_full SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
+	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake wake_full
