@@ -50,15 +50,16 @@ rcontrol control_source vctrl 1k
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* At most 30 ps a step, 37 steps a cycle at 900 MHz. The gain is a difference
-* of frequencies: against 20 ps steps it moved by less than 0.6% at tt, and
-* the band and control voltage chosen for each N not at all.
+* At most 40 ps a step, 28 steps a cycle at 900 MHz. The gain is a difference
+* of frequencies: against 30 ps steps it moved by at most 2.3% at tt, which
+* moved the spur of an N by at most 0.21 dB and the worst by 0.06 dB, and the
+* band chosen for each N not at all; 20 ns bands missed 500 MHz at tt.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 30p 320n 0 30p
+tran 30p 320n 0 40p
 wrdata spur_gain.dat v(osc) v(vctrl) v(vdd)
 .endc
 .end

@@ -101,6 +101,37 @@ vfeedback  feedback_source 0 pwl(
 + {start + 13*period + skew7} 0 {start + 13*period + skew7 + 100p} {vdd} {start + 13.5*period} {vdd} {start + 13.5*period + 100p} 0)
 rfeedback  feedback_source feedback 50
 
+* Timestep grid, bench only: a breakpoint every 16 ps across each cycle's
+* pulses, one source a cycle, whose corners the control block places
+vgrid0  grid0  0 pwl(0 0 1 0)
+rgrid0  grid0  0 1k
+vgrid1  grid1  0 pwl(0 0 1 0)
+rgrid1  grid1  0 1k
+vgrid2  grid2  0 pwl(0 0 1 0)
+rgrid2  grid2  0 1k
+vgrid3  grid3  0 pwl(0 0 1 0)
+rgrid3  grid3  0 1k
+vgrid4  grid4  0 pwl(0 0 1 0)
+rgrid4  grid4  0 1k
+vgrid5  grid5  0 pwl(0 0 1 0)
+rgrid5  grid5  0 1k
+vgrid6  grid6  0 pwl(0 0 1 0)
+rgrid6  grid6  0 1k
+vgrid7  grid7  0 pwl(0 0 1 0)
+rgrid7  grid7  0 1k
+vgrid8  grid8  0 pwl(0 0 1 0)
+rgrid8  grid8  0 1k
+vgrid9  grid9  0 pwl(0 0 1 0)
+rgrid9  grid9  0 1k
+vgrid10 grid10 0 pwl(0 0 1 0)
+rgrid10 grid10 0 1k
+vgrid11 grid11 0 pwl(0 0 1 0)
+rgrid11 grid11 0 1k
+vgrid12 grid12 0 pwl(0 0 1 0)
+rgrid12 grid12 0 1k
+vgrid13 grid13 0 pwl(0 0 1 0)
+rgrid13 grid13 0 1k
+
 * skews for the control block
 vskew1_reader skew1_reader 0 dc {skew1}
 vskew2_reader skew2_reader 0 dc {skew2}
@@ -114,20 +145,56 @@ vskew7_reader skew7_reader 0 dc {skew7}
 * Analysis
 *------------------------------------------------------------------------------
 * Gear, since trapezoidal steps ring on the pump current after each switch
-* edge. Steps of 10 ps at most: the zero-skew charge is a difference of two
-* switch edges 30 ps apart, and at ff_cold 40 ps steps gave -0.50 fC where
-* 10 and 5 ps gave -0.59 and -0.60 fC
+* edge. Steps of 10 ps at most across the pulses: the zero-skew charge is a
+* difference of two switch edges 30 ps apart, and at ff_cold 40 ps steps
+* gave -0.50 fC where 10 and 5 ps gave -0.59 and -0.60 fC. The grid holds
+* them from 0.2 ns before the earlier edge of a cycle to 1.4 ns after the
+* later one, where ngspice restarts small after each breakpoint and steps
+* 0.1 to 8.5 ps; between the pulses the limit is 22 ps, 50 steps a cycle of
+* the ring at 900 MHz as in the loop bench. Against 10 ps steps throughout,
+* at tt, this moved the zero-skew charge by 0.007 fC and the pump currents
+* by 0.13% at most, with 27% fewer time points. An alter takes a few
+* hundred grid points at most, hence a source a cycle.
+.csparam period={period}
+.csparam start={start}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
+* only the written vectors, to spare memory and time
+save v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)
 let skew = 0
+let spacing = 16p
+let cycle = 0
+let corner = 0
+let level = 0
+let window_end = 0
 foreach index 1 2 3 4 5 6 7
   let skew = @vskew{$index}_reader[dc]
   echo "charge_skew$index = $&skew"
+  foreach repeat 1 2
+    let corner = start + cycle*period - 0.2n
+    if skew lt 0
+      let corner = corner + skew
+    end
+    let window_end = start + cycle*period + 1.4n
+    if skew gt 0
+      let window_end = window_end + skew
+    end
+    set points = ( 0 0 )
+    while corner le window_end
+      set points = ( $points $&corner $&level )
+      let level = 1 - level
+      let corner = corner + spacing
+    end
+    set points = ( $points 1 0 )
+    set source = $&cycle
+    alter @vgrid{$source}[pwl] = [ $points ]
+    let cycle = cycle + 1
+  end
 end
-tran 10p 290n 0 10p
+tran 10p 290n 0 22p
 wrdata charge.dat v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)
 .endc
 .end

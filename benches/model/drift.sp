@@ -58,6 +58,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* only the written vectors, to spare memory and time
+save v(clk_out) v(vdd)
 let stop = @vstop_reader[dc]
 tran 22p $&stop 0 22p
 wrdata drift.dat v(clk_out) v(vdd)
