@@ -4,7 +4,7 @@
 import pathlib
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize
 
 from measure import regulator as regulator_figures
 from measure import sideband
@@ -437,6 +437,97 @@ def clock_path(data, period=1 / 900e6):
 def buffer_sensitivity(data):
     """Output buffer delay sensitivity to VDD, s/V, from the supply tone run."""
     return sideband.delay_sensitivity(data, node="v(clk_out)")
+
+
+#------------------------------------------------------------------------------
+# Ring's direct supply sensitivity
+#------------------------------------------------------------------------------
+SUPPLY_SKIP_S = 5e-9
+SUPPLY_LEAST_STEP_V = 0.01
+SUPPLY_LEAST_CYCLES = 8
+
+
+def vreg_gain(band, vreg, control):
+    """df/dVREG of a band at a control voltage, from the tuning deck's frequency and VREG at its levels."""
+    vreg = np.asarray(vreg, dtype=float)
+    if vreg.shape != band.vctrl_v.shape or np.any(np.diff(vreg) <= 0):
+        raise MeasureError(f"band {band.number}: VREG does not rise over the tuning levels")
+    curve = interpolate.PchipInterpolator(vreg, band.frequency_hz)
+    at = float(np.interp(control, band.vctrl_v, vreg))
+    return float(curve.derivative()(np.clip(at, vreg[0], vreg[-1])))
+
+
+def supply_levels(time, supply):
+    """Times where VDD crosses the middle of its two levels, and the level's middle and half step."""
+    low, high = float(np.min(supply)), float(np.max(supply))
+    if high - low < 2 * SUPPLY_LEAST_STEP_V:
+        raise MeasureError(f"VDD steps by {1e3 * (high - low):.1f} mV, under {2e3 * SUPPLY_LEAST_STEP_V:g} mV")
+    middle = 0.5 * (low + high)
+    edges = np.sort(np.concatenate([crossings(time, supply, middle, "rise"), crossings(time, supply, middle, "fall")]))
+    return edges, middle
+
+
+def regression(basis, values):
+    """Least-squares coefficients of the basis columns, each with its standard error."""
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    covariance = np.linalg.inv(basis.T @ basis) * np.sum(residual ** 2) / (len(values) - basis.shape[1])
+    return [(float(value), float(np.sqrt(variance))) for value, variance in zip(coefficients, np.diag(covariance))]
+
+
+def ring_supply_gain(data, vreg_hz_per_v, skip=SUPPLY_SKIP_S, least_cycles=SUPPLY_LEAST_CYCLES):
+    """K_vdd, clk_out frequency per volt of VDD with the VREG path taken out, from a run whose VDD steps
+    between two levels.
+
+    Each clk_out cycle (rising edges at half the instantaneous VDD) gives a
+    frequency, and its VDD and VREG averaged over the cycle. Cycles that start
+    within skip of a VDD step, or that span one, are left out. The frequency
+    less vreg_hz_per_v times VREG is fitted with a quadratic drift in time and
+    a term in VDD, whose coefficient is K_vdd. As a check, the frequency is
+    also fitted with terms in both VDD and VREG, which gives VREG's gain from
+    the run itself where VREG's own settling sets it apart from VDD.
+    """
+    columns(data, ("time", "v(clk_out)", "v(vdd)", "v(vreg)"))
+    if not np.isfinite(vreg_hz_per_v):
+        raise MeasureError("VREG gain is not finite")
+    time = data["time"]
+    supply = data["v(vdd)"]
+    steps, middle_v = supply_levels(time, supply)
+    if len(steps) < 4:
+        raise MeasureError(f"{len(steps)} VDD steps, fewer than 4")
+    spacing = float(np.min(np.diff(steps)))
+    edges = crossings(time, data["v(clk_out)"] - 0.5 * supply, 0.0, "rise")
+    starts, stops = edges[:-1], edges[1:]
+    last_step = np.searchsorted(steps, starts, side="right") - 1
+    previous = np.where(last_step >= 0, steps[np.maximum(last_step, 0)], steps[0] - spacing)
+    following = np.where(last_step + 1 < len(steps), steps[np.minimum(last_step + 1, len(steps) - 1)], np.inf)
+    keep = (starts >= previous + skip) & (stops < following - skip / 2)
+    levels = last_step[keep]
+    counts = np.array([np.count_nonzero(levels == level) for level in range(-1, len(steps))])
+    if np.any(counts < least_cycles):
+        raise MeasureError(f"a VDD level keeps {int(np.min(counts))} whole cycles, fewer than {least_cycles}")
+    starts, stops = starts[keep], stops[keep]
+    frequency = 1 / (stops - starts)
+    cycle_supply = np.array([mean_between(time, supply, a, b) for a, b in zip(starts, stops)])
+    cycle_vreg = np.array([mean_between(time, data["v(vreg)"], a, b) for a, b in zip(starts, stops)])
+    middle = 0.5 * (starts + stops)
+    scaled = (middle - np.mean(middle)) / np.ptp(middle)
+    drift = np.column_stack([np.ones_like(scaled), scaled, scaled ** 2])
+    basis = np.column_stack([drift, cycle_supply - np.mean(cycle_supply)])
+    fits = {name: regression(basis, values)[-1] for name, values in (
+        ("direct", frequency - vreg_hz_per_v * cycle_vreg), ("frequency", frequency), ("vreg", cycle_vreg))}
+    # a check only: VREG's gain fitted from the run itself, beside VDD's
+    free = regression(np.column_stack([basis, cycle_vreg - np.mean(cycle_vreg)]), frequency)
+    high = cycle_supply > middle_v
+    step = float(np.mean(cycle_supply[high]) - np.mean(cycle_supply[~high]))
+    return {"ring_supply_hz_per_v": fits["direct"][0],
+            "ring_supply_free_hz_per_v": free[-2][0],
+            "ring_supply_free_vreg_hz_per_v": free[-1][0],
+            "ring_supply_error_hz_per_v": fits["direct"][1],
+            "ring_supply_total_hz_per_v": fits["frequency"][0],
+            "ring_supply_vreg_per_v": fits["vreg"][0],
+            "ring_supply_step_v": step,
+            "ring_supply_cycles": int(len(frequency))}
 
 
 #------------------------------------------------------------------------------

@@ -41,6 +41,7 @@ DECKS = ROOT / "benches" / "model"
 LOOP_DECKS = ROOT / "benches"
 MODES = ("model", "loop")
 DRIFT_SHOWN_S = (20e-9, 100e-9, 500e-9)
+SIDEBAND_TONES_HZ = np.array([2e6, 5e6, 7e6, 20e6, 50e6])
 
 REFERENCE_HZ = 50e6
 CARRIER_HZ = 900e6
@@ -123,7 +124,8 @@ class Bench:
         self.point = {}
 
     def deck(self, name, decks=DECKS):
-        self.cpu[name] = run_deck(self.folder, name, decks=decks, small_signal=name in SMALL_SIGNAL_DECKS)
+        seconds = run_deck(self.folder, name, decks=decks, small_signal=name in SMALL_SIGNAL_DECKS)
+        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
 
     def show(self, name, value):
         value = float(value)
@@ -181,11 +183,12 @@ def measure_corner(bench):
     bench.deck("tuning")
     dwell_names = [f"tuning_band{band}_dwell{level + 1}" for band in blocks.BANDS for level in range(blocks.LEVELS)]
     dwells = bench.log_figures("tuning", dwell_names)
-    bands = []
+    bands, band_vregs = [], []
     for number in blocks.BANDS:
         times = [dwells[f"tuning_band{number}_dwell{level + 1}"] for level in range(blocks.LEVELS)]
         band, vreg = blocks.band_curve(number, bench.data(f"tuning_band{number}.dat"), times)
         bands.append(band)
+        band_vregs.append(vreg)
         for level in range(blocks.LEVELS):
             show(f"band{number}_vctrl{level + 1}_v", band.vctrl_v[level])
             show(f"band{number}_f{level + 1}_mhz", band.frequency_hz[level] / 1e6)
@@ -256,6 +259,9 @@ def measure_corner(bench):
     for at, label in ((10e3, "10khz"), (1e6, "1mhz")):
         show(f"regulator_noise_nv_per_rthz_{label}",
              1e9 * np.sqrt(np.interp(at, regulator_noise["frequency"], regulator_psd)))
+
+    # the ring's direct supply path in each band that holds 900 MHz in the window
+    ring_supply = ring_supply_gains(bench, bands, band_vregs, window, control_to_vreg)
 
     # PFD and pump timing
     bench.deck("delay")
@@ -363,9 +369,46 @@ def measure_corner(bench):
         # lock, so it holds the path through VCTRL already; giving
         # supply_to_control as well would count that path twice
         supply_to_control=None,
+        ring_supply_hz_per_v=ring_supply,
         noise=tuple(sources),
     )
     return corner
+
+
+def ring_supply_gains(bench, bands, band_vregs, window, control_to_vreg):
+    """K_vdd of each band that reaches 900 MHz inside the window, from ring_supply.sp at its lock VCTRL.
+
+    The VREG path is taken out with df/dVREG of the tuning deck at that VCTRL;
+    the model's own K/(VREG/VCTRL at dc) is shown beside it.
+    """
+    show = bench.show
+    fit = loop.fit_regulator(control_to_vreg)
+    gains = {}
+    for band, vreg in zip(bands, band_vregs):
+        tuning = loop.Tuning(band)
+        if not tuning.reaches(CARRIER_HZ, window):
+            continue
+        number = band.number
+        control = tuning.vctrl(CARRIER_HZ)
+        vreg_gain = blocks.vreg_gain(band, vreg, control)
+        bench.set_point(supply_band=number, supply_vcontrol=control)
+        bench.deck("ring_supply")
+        figures = blocks.ring_supply_gain(bench.data("ring_supply.dat"), vreg_gain)
+        show(f"ring_supply_band{number}_vctrl_v", control)
+        show(f"ring_supply_band{number}_vreg_gain_mhz_per_v", vreg_gain / 1e6)
+        show(f"ring_supply_band{number}_model_vreg_gain_mhz_per_v", float(tuning.gain(control)) / fit.dc_gain / 1e6)
+        show(f"ring_supply_band{number}_step_mv", figures["ring_supply_step_v"] * 1e3)
+        show(f"ring_supply_band{number}_cycles", figures["ring_supply_cycles"])
+        show(f"ring_supply_band{number}_vreg_per_v", figures["ring_supply_vreg_per_v"])
+        show(f"ring_supply_band{number}_total_mhz_per_v", figures["ring_supply_total_hz_per_v"] / 1e6)
+        show(f"ring_supply_band{number}_error_mhz_per_v", figures["ring_supply_error_hz_per_v"] / 1e6)
+        show(f"ring_supply_band{number}_free_vreg_gain_mhz_per_v", figures["ring_supply_free_vreg_hz_per_v"] / 1e6)
+        show(f"ring_supply_band{number}_free_mhz_per_v", figures["ring_supply_free_hz_per_v"] / 1e6)
+        show(f"ring_supply_band{number}_mhz_per_v", figures["ring_supply_hz_per_v"] / 1e6)
+        gains[number] = figures["ring_supply_hz_per_v"]
+    if not gains:
+        raise BenchError(f"no band reaches {CARRIER_HZ / 1e6:g} MHz inside the window for the ring supply deck")
+    return gains
 
 
 #------------------------------------------------------------------------------
@@ -389,6 +432,12 @@ def table(header, names, rows):
     lines = [f"# {line}" for line in header] + [",".join(names)]
     lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
     return "\n".join(lines) + "\n"
+
+
+def level_dbc(*parts):
+    """Sideband of the summed phasors, dBc; a zero term reads as -inf."""
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(sum(parts)) / 2)
 
 
 def run_model(bench, corner):
@@ -450,6 +499,19 @@ def run_model(bench, corner):
     show("sideband_model_dbc", tone.judged_dbc)
     show("sideband_worst_model_dbc", tone.worst_dbc)
     show("sideband_worst_tone_mhz", tone.worst_hz / 1e6)
+    tones = np.unique(np.concatenate([np.logspace(6, 8, 21), SIDEBAND_TONES_HZ]))
+    rows = []
+    for number in loop.bands_in_window(corner, CARRIER_RATIO):
+        closed = sideband.terms(corner, number, tones)
+        opened = sideband.terms(corner, number, tones, closed=False)
+        rows += [row for row in np.column_stack([
+            np.full(tones.shape, number), tones / 1e6, level_dbc(*closed), level_dbc(*opened),
+            level_dbc(opened[0], opened[2]), level_dbc(opened[0]), level_dbc(opened[1]), level_dbc(opened[2])])]
+    bench.write("model_sideband.csv", table(
+        [run, f"model: {1e3 * sideband.AMPLITUDE_V:g} mV tone on VDD, N = {CARRIER_RATIO}, every band in the window",
+         "closed and open loop, open loop without the decoder's term, and each term open loop, in dBc"],
+        ["band", "tone_mhz", "closed_dbc", "open_dbc", "open_without_decoder_dbc", "vreg_term_dbc",
+         "decoder_term_dbc", "buffer_term_dbc"], rows))
 
     # tuning curves as measured
     bench.write("model_tuning.csv", table(

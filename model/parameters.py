@@ -86,6 +86,7 @@ class Corner:
     precharge_s: float                # DAC code to VCTRL settled through the precharge path
     buffer_s_per_v: float = 0.0       # output buffer delay sensitivity to VDD
     supply_to_control: Response = None  # VDD -> VCTRL through the filter and pump, if measured
+    ring_supply_hz_per_v: dict = None  # band -> K_vdd, clk_out Hz per volt of VDD, VREG's share out
     noise: tuple = field(default_factory=tuple)  # NoiseSource
 
     def ratios(self):

@@ -99,7 +99,8 @@ def small_corner(**changes):
         filters={setting: Filter(15e3, 30e-12, 1.8e-12) for setting in range(4)},
         setting={ratio: 3 for ratio in range(10, 19)},
         control_to_vreg=flat, supply_to_vreg=Response(frequency, np.full(13, 0.01, dtype=complex)),
-        loop_delay_s=2e-9, regulator_wake_s=0.1e-6, precharge_s=0.1e-6, noise=sources)
+        loop_delay_s=2e-9, regulator_wake_s=0.1e-6, precharge_s=0.1e-6, noise=sources,
+        ring_supply_hz_per_v={band: -4e6 for band in range(8)})
     figures.update(changes)
     return Corner(**figures)
 
@@ -151,13 +152,29 @@ def test_jitter_is_said_to_be_an_estimate(printed):
 def test_tables_for_the_plots_are_left_in_the_run(printed):
     folder, _ = printed
     for name, column in (("model_phase_noise.csv", "ring_free_running"), ("model_tuning.csv", "frequency_mhz"),
-                         ("model_loop.csv", "phase_margin_deg")):
+                         ("model_loop.csv", "phase_margin_deg"), ("model_sideband.csv", "decoder_term_dbc")):
         lines = (folder / name).read_text().splitlines()
         assert lines[0].startswith("# bench model, corner tt, commit ")
         names = next(line for line in lines if not line.startswith("#")).split(",")
         assert column in names
     tuning = (folder / "model_tuning.csv").read_text().splitlines()
     assert len([line for line in tuning if not line.startswith("#")]) == 1 + 8 * 3
+
+
+def test_sideband_table_holds_the_decoder_term(printed):
+    folder, _ = printed
+    lines = [line for line in (folder / "model_sideband.csv").read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split(",")
+    rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    at = rows[:, names.index("tone_mhz")] == 20
+    assert np.count_nonzero(at) == len(loop.bands_in_window(small_corner(), 18))
+    # -4 MHz/V times 25 mV over 20 MHz is a modulation index of 0.005
+    assert rows[at, names.index("decoder_term_dbc")] == pytest.approx(20 * np.log10(0.005 / 2), abs=0.01)
+
+
+def test_a_corner_without_the_ring_supply_gain_fails(tmp_path):
+    with pytest.raises(ModelError, match="ring supply gain"):
+        bench.run_model(bench.Bench(tmp_path, out=io.StringIO()), small_corner(ring_supply_hz_per_v=None))
 
 
 def test_a_corner_missing_a_ratio_fails(tmp_path):

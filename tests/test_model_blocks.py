@@ -424,3 +424,75 @@ def test_unsettled_waveform_fails():
     time = np.arange(0.0, 400e-9, 0.05e-9)
     with pytest.raises(MeasureError):
         blocks.settling_time(time, 1.15 * (1 - np.exp(-time / 200e-9)), 0.0, 5e-3)
+
+
+#------------------------------------------------------------------------------
+# Ring's direct supply sensitivity
+#------------------------------------------------------------------------------
+# VDD low for 60 ns, then high and low in turn every 30 ns; clk_out's frequency
+# follows K_vdd·VDD, K_vreg·VREG and a slow drift, VREG a fraction of VDD
+def supply_run(direct, vreg_gain, vreg_share=0.01, drift=4e5 / 1e-6, step=10e-12, half=30e-9, levels=7,
+               supply=1.8, swing=0.025, delay_s_per_v=30e-12):
+    time = np.arange(0.0, 60e-9 + (levels - 1) * half, step)
+    edges = 60e-9 + half * np.arange(levels - 1)
+    vdd = np.full_like(time, supply - swing)
+    for index, edge in enumerate(edges):
+        level = supply + swing if index % 2 == 0 else supply - swing
+        ramp = np.clip((time - edge + 1e-9) / 2e-9, 0, 1)
+        vdd = vdd + ramp * (level - (supply + swing if index % 2 else supply - swing))
+    # VREG follows VDD through a 3 ns lag
+    vreg = np.full_like(time, 1.15 - vreg_share * swing)
+    for index in range(1, len(time)):
+        target = 1.15 + vreg_share * (vdd[index] - supply)
+        vreg[index] = vreg[index - 1] + (target - vreg[index - 1]) * step / 3e-9
+    frequency = 900e6 + direct * (vdd - supply) + vreg_gain * (vreg - 1.15) + drift * time
+    phase = np.cumsum(frequency) * step
+    # the buffer's delay follows VDD, as on clk_out
+    phase = phase - 900e6 * delay_s_per_v * (vdd - supply)
+    clock = 0.5 * vdd * (1 + np.tanh(3 * np.sin(2 * np.pi * phase)))
+    return {"time": time, "v(clk_out)": clock, "v(vdd)": vdd, "v(vreg)": vreg}
+
+
+@pytest.mark.parametrize("direct", [-5e6, 3e6])
+def test_ring_supply_gain_of_a_known_run(direct):
+    figures = blocks.ring_supply_gain(supply_run(direct, 2.0e9), 2.0e9)
+    assert figures["ring_supply_hz_per_v"] == pytest.approx(direct, rel=0.03)
+    # VREG's lag leaves a little less than its final share in the kept cycles
+    assert figures["ring_supply_vreg_per_v"] == pytest.approx(0.01, rel=0.1)
+    assert figures["ring_supply_total_hz_per_v"] == pytest.approx(
+        figures["ring_supply_hz_per_v"] + 2.0e9 * figures["ring_supply_vreg_per_v"], rel=1e-6)
+    assert figures["ring_supply_error_hz_per_v"] < 0.02 * abs(direct)
+    assert figures["ring_supply_step_v"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_ring_supply_gain_takes_the_vreg_path_out_with_the_given_gain():
+    data = supply_run(-5e6, 2.0e9)
+    right = blocks.ring_supply_gain(data, 2.0e9)
+    doubled = blocks.ring_supply_gain(data, 4.0e9)["ring_supply_hz_per_v"]
+    assert right["ring_supply_hz_per_v"] == pytest.approx(-5e6, rel=0.03)
+    assert doubled == pytest.approx(right["ring_supply_hz_per_v"] - 2.0e9 * right["ring_supply_vreg_per_v"], rel=1e-6)
+    assert doubled < -20e6
+    # the check that fits VREG's gain from the run does not take the given one
+    assert right["ring_supply_free_vreg_hz_per_v"] == pytest.approx(2.0e9, rel=0.1)
+    assert right["ring_supply_free_hz_per_v"] == pytest.approx(-5e6, rel=0.3)
+
+
+def test_ring_supply_gain_needs_steps_and_columns():
+    data = supply_run(-5e6, 2.0e9)
+    flat = dict(data, **{"v(vdd)": np.full_like(data["time"], 1.8)})
+    with pytest.raises(MeasureError, match="steps by"):
+        blocks.ring_supply_gain(flat, 2.0e9)
+    short = {name: values[data["time"] < 100e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        blocks.ring_supply_gain(short, 2.0e9)
+    with pytest.raises(MeasureError, match="no column"):
+        blocks.ring_supply_gain({name: values for name, values in data.items() if name != "v(vreg)"}, 2.0e9)
+    with pytest.raises(MeasureError, match="not finite"):
+        blocks.ring_supply_gain(data, float("nan"))
+
+
+def test_vreg_gain_of_a_linear_band():
+    band = Band(5, np.array([1.0, 1.1, 1.2]), np.array([800e6, 900e6, 1000e6]))
+    assert blocks.vreg_gain(band, np.array([0.98, 1.08, 1.18]), 1.1) == pytest.approx(1e9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        blocks.vreg_gain(band, np.array([1.08, 0.98, 1.18]), 1.1)
