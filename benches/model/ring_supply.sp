@@ -13,8 +13,8 @@
 
 * VDD steps of 2 * supply_step, every half_period after the settling
 .param supply_step = 0.025
-.param settle      = 60n
-.param half_period = 30n
+.param settle      = 40n
+.param half_period = 25n
 .param edge        = 2n
 
 *------------------------------------------------------------------------------

@@ -28,6 +28,7 @@ The figures that the model reads are listed below.
 | Loop delay | ring output edge to pump current through buffer, divider and PFD |
 | Regulator wake, precharge time, DAC step, lock window | relock |
 | Buffer delay sensitivity | output term of the sideband |
+| Ring's direct supply gain K_vdd per band | band decoder's term of the sideband |
 | Noise sources by kind | jitter |
 
 The entry points are given below.
@@ -200,16 +201,19 @@ Here H_sup is VDD→VREG, and the second term, VDD→VCTRL times VCTRL→VREG, i
 added only when VDD→VCTRL is given. The bench measures VDD→VREG with VCTRL
 on the filter and pump as in lock, so H_sup already holds the path through
 VCTRL, and the bench leaves VDD→VCTRL out so that it is not counted twice.
-Then
+VDD also moves the ring's frequency directly, through the band decoder, by
+K_vdd per volt (section 6.1). Then
 
-    β = K_vreg·v_reg/(j·f_m)·(1 − Lc/(1 + L)) − 2π·f0·s_buf·A           (10)
-    sideband = 20·log10(abs(β)/2) dBc                                   (11)
+    β = (K_vreg·v_reg + K_vdd·A)/(j·f_m)·(1 − Lc/(1 + L)) − 2π·f0·s_buf·A    (10)
+    sideband = 20·log10(abs(β)/2) dBc                                       (11)
 
-where s_buf > 0 means that the buffer's delay rises with VDD. The sum of the
-two magnitudes is returned beside it as a bound. Tones from 1 to 100 MHz are
-swept inside the measured range of each response. The worst tone and the
-figure at 20 MHz (A = 25 mV) are returned.
+where K_vreg = K/(VREG/VCTRL at dc) and s_buf > 0 means that the buffer's
+delay rises with VDD. The sum of the three terms' magnitudes is returned
+beside it as a bound. Tones from 1 to 100 MHz are swept inside the measured
+range of each response. The worst tone and the figure at 20 MHz (A = 25 mV)
+are returned, worst over the bands that hold 900 MHz inside the window.
 
+DECODER_SECTION
 ## 7. Assumptions
 
 - The pump charge is an impulse at the reference edge plus τ in the linear
@@ -258,6 +262,7 @@ takes from each are listed below.
 | ring_load, regulator | vco and buffer; then every block on VCTRL as in lock | VCTRL→VREG and VDD→VREG, regulator and bias noise at VREG |
 | delay | pfd, charge_pump, loop_filter, bias | PFD onset, pulse width in lock, pulse currents |
 | isf, ring_noise | vco, buffer; ring held at 12 points of its cycle | ISF from 30 kicks of 2 fC, q_max, node noise at each point |
+| ring_supply | vco, buffer and every block on VCTRL as in lock, VDD stepping, once a band that holds 900 MHz in the window | K_vdd of the band, VREG's path taken out |
 | clock_path, buffer | output_buffer, divider, a kit flip-flop | buffer delay, divider latency, buffer delay sensitivity |
 | wake | bias, vco, ladder_dac, loop_filter | regulator wake and precharge of one DAC step |
 
@@ -275,9 +280,12 @@ phase_margin_deg, relock_us, jitter_ps) the bench prints bandwidth_nN_min_mhz,
 bandwidth_nN_max_mhz and phase_margin_nN_deg for each N, the N and band of the
 least margin, relock_supply_step_us, jitter_SOURCE_ps for each source,
 sideband_model_dbc at 20 MHz, sideband_worst_model_dbc and
-sideband_worst_tone_mhz, and cpu_s. It leaves model_loop.csv (every N, band
-and pump side), model_phase_noise.csv (closed-loop L(f) by source) and
-model_tuning.csv in its run folder. `make plots` runs the bench at the three
+sideband_worst_tone_mhz, ring_supply_bandB_mhz_per_v (K_vdd) with its
+figures for each band B that holds 900 MHz in the window, and cpu_s. It
+leaves model_loop.csv (every N, band and pump side), model_phase_noise.csv
+(closed-loop L(f) by source), model_tuning.csv and model_sideband.csv (each
+band's sideband over tone frequency, closed and open loop, and each term
+open loop) in its run folder. `make plots` runs the bench at the three
 corners and draws `doc/plots` from those tables with `tools/model_plots.py`.
 
 ## 9. Results at the corners
