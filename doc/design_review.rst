@@ -13,7 +13,9 @@ The plan of didfabricpll was reviewed twice before circuit work, from the
 specification and the plan alone, and release 0.1 was reviewed once from its
 files and from cases that CI does not run. Each fault below was shown with a
 concrete failing case. The first review found R1 to R9, the second S1 to S4
-and the review of release 0.1 V1 to V9. The tables give each case, its
+and the review of release 0.1 V1 to V9; the cases met while drawing the vco
+in release 0.3 are L1 to L7, and those of release 1.0 W1 to W3 (wake), B1
+and B2 (standby) and F1 and F2 (flow and faults). The tables give each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named as pending is not built yet and stands in ``signoff/pending``.
 Figures name their bench, corner and commit, and come from the schematics
@@ -263,7 +265,7 @@ listed below.
      - ``measure/sideband.py`` printed f0 without checking it, and the
        bench clamped the band silently.
      - minor
-     - The run fails when |f0/900 MHz − 1| > 0.5% or the band search hit a
+     - The run fails when f0 lies more than 0.5% from 900 MHz or the band search hit a
        clamp.
      - Tests in ``tests/test_sideband.py`` for each.
    * - V6
@@ -378,11 +380,90 @@ met while drawing and extracting it, and their coverage, are listed below.
      - Planted fault ``tests/faults/vco_vreg_via_missing.patch``.
      - The fault fails lvs in ``signoff/vco.toml``.
    * - L7
-     - After the re-centre of L1 the model settles to 100 ps in 0.324 µs at
+     - After the re-centre of L1 the model settled to 100 ps in 0.324 µs at
        ff_cold against the transistor loop's 0.266 µs, 21.7% against the
-       20% of model_agreement (CI's ``signoff run`` of 209d593).
+       20% of model_agreement (CI's ``signoff run`` of 209d593). The
+       transistor loop's undershoot there lies 5 ps past the threshold, so
+       the settling time hangs on the pump's zero-skew charge, which the
+       charge deck's 40 ps steps took a sixth too small.
      - major
-     - Not mended yet (``doc/failures/model-loop-agreement-extracted-ff-cold.md``).
+     - The charge deck steps 10 ps at most across the pump's pulses
+       (``doc/failures/model-loop-agreement-extracted-ff-cold.md``).
      - Row model_agreement at every corner (bench ``loop``, extracted vco):
-       8.0, 7.1 and 21.7% at tt, ss_hot and ff_cold; CI ends SIGNOFF FAIL
-       on it.
+       6.9, 8.5 and 11.0% at tt, ss_hot and ff_cold in CI's ``signoff
+       run`` of d73e2cb.
+
+6. Release 1.0: logic flow, wake and standby
+============================================
+
+Release 1.0 ran the logic through the stock flow, the wake on transistors
+with the logic in d_cosim, and the standby current. The cases met, and their
+coverage, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The whole macro on transistors from standby exit to lock detect
+       takes about 30 CPU minutes or more at tt, the specification's limit
+       for one run.
+     - minor
+     - The wake bench runs the split that the specification allows: a
+       settling run with the oscillator and divider behavioural, fitted to
+       the extracted vco at the corner, and the wake with ten reference
+       cycles on transistors; ``make wake-full`` keeps the whole run
+       (``doc/failures/wake-full-run-cpu.md``).
+     - Row relock_transistors (bench ``wake``, tt); the transistor part
+       checks the count of every feedback period and the sign of the
+       correction.
+   * - W2
+     - VCTRL and the filter's C1 float in standby, so the operating point
+       left them anywhere and the wake's precharge was not judged from its
+       longest way.
+     - minor
+     - The wake decks start them discharged
+       (``doc/failures/wake-standby-control-voltage.md``).
+     - Bench ``wake``.
+   * - W3
+     - The phase detector is not cleared in standby: its up flip-flop can
+       stay set and kick VCTRL when the divider starts on wake.
+     - minor
+     - Not mended; relock holds its row with this kick in the run.
+     - Bench ``wake`` (the kick is in its run).
+   * - B1
+     - The standby deck's first operating points were false (VCTRL at
+       2.78 V, comparator latches half way).
+     - major
+     - Gmin stepping and a decided latch state at the start
+       (``doc/failures/standby-operating-point.md``).
+     - Bench ``standby``.
+   * - B2
+     - pll_control's 98 flip-flops stay clocked by the reference in
+       standby, which costs about 126 µA (a Liberty estimate) against the
+       10 µA stretch goal.
+     - minor
+     - Not mended: a clock gate in pll_control is the mend
+       (``doc/failures/standby-logic-clock.md``).
+     - Stretch row standby_current (bench ``standby``, tt), printed.
+   * - F1
+     - The kit's stock flow repairs one corner and has no Liberty at the
+       specification's corners.
+     - minor
+     - CORNERS = slow fast with the kit's slowest and fastest views and a
+       hold margin; the routed block is timed one corner a session with a
+       5% derate (``doc/flow.md``).
+     - Rows flow_violations, flow_setup_slack and flow_hold_slack (bench
+       ``flow``).
+   * - F2
+     - The ring PMOS body fault patched only the schematic, which the
+       benches no longer simulate, so it could not be caught.
+     - major
+     - The patch redraws the ring's n-well on VDD as well, LVS-consistent
+       (``doc/failures/faults-drawn-vco.md``).
+     - Fault ring_pmos_body_vdd against row sideband.
