@@ -702,12 +702,15 @@ Verilator 5.046 (``--lint-only -Wall``) reports nothing, and Yosys 0.69
 (``read_slang``, ``synth -top pll_control``, ``check -assert``) passes, by
 ``make logic-lint``. A generic mapping onto sky130_fd_sc_hd at tt by Yosys and
 ABC, outside the stock flow, gives 98 flip-flops and 5549 µm² of cells. The
-stock OpenROAD flow has not been run on this block yet.
+stock OpenROAD flow (sky130hd, slow and fast corners with a 5% derate) is
+run by ``make flow`` and the bench ``flow``; its settings and figures are in
+``doc/flow.md``.
 
 7. Limits
 =========
 
 The bench judges the RTL against a behavioural plant, not the transistors.
 The search and lock times in section 6.2 are those of the plant model. The
-logic has not run against the transistor loop (the wake bench in
-``d_cosim`` is later work), and the stock flow has not been run.
+logic runs against the transistors in the wake bench only (``d_cosim``,
+from standby exit to lock detect at tt, ``doc/wake.md``); the band search
+and the capture have not run against the transistor loop.
