@@ -213,7 +213,168 @@ beside it as a bound. Tones from 1 to 100 MHz are swept inside the measured
 range of each response. The worst tone and the figure at 20 MHz (A = 25 mV)
 are returned, worst over the bands that hold 900 MHz inside the window.
 
-DECODER_SECTION
+### 6.1 Band decoder path
+
+The ring's VDD reaches its frequency directly, beside the path through VREG.
+The band decoder's kit cells run from VDD and hold the gates of the unit
+switches that band 0 to 6 switch in at VDD, so a higher VDD lowers the
+switches' on-resistance, couples more of each unit to its node and slows the
+ring, while VREG, which rises with VDD, speeds it. Band 7 switches no unit in.
+The model takes the direct path as one gain per band, K_vdd in Hz of clk_out
+per volt of VDD with VREG's share taken out (`Corner.ring_supply_hz_per_v`,
+negative when the ring slows), and adds its phasor K_vdd·A/(j·f_m) to the VREG
+term before the loop's error transfer (Eq. (10)). A corner without K_vdd for a
+band that holds 900 MHz in the window is refused.
+
+The deck `benches/model/ring_supply.sp` runs the drawn vco with its own
+regulator, the output buffer and its loads, and every block on VCTRL as in the
+regulator deck, with VCTRL's DC level set through 1 MΩ at the VCTRL that gives
+900 MHz in the band. The band bits and enable come from the stepped VDD
+through 1 kΩ. VDD rests 25 mV low for 40 ns and then steps by 50 mV every 25
+ns, over three whole periods, and the deck writes clk_out, VDD, VREG and VCTRL
+at 22 ps steps. `measure.model_blocks.ring_supply_gain` takes each clk_out
+cycle (edges at half the instantaneous VDD) that starts 5 ns or more after a
+step and ends before the next, and its VDD and VREG averaged over the cycle.
+It fits the frequency less K_vreg·VREG with a quadratic drift in time, which
+takes the band bank's slow creep out, and a term in VDD, whose coefficient is
+K_vdd. K_vreg is df/dVREG of the tuning deck's three levels in that band at
+that VCTRL. As a check the frequency is also fitted with terms in both VDD and
+VREG, which gives VREG's gain from the run itself; the bench prints both, with
+the standard error of K_vdd. The deck runs once for each band that holds 900
+MHz inside the window.
+
+The decoder's cells are size-1 gates whose output PMOS, a few kilohms, drive
+three switch gates of 2 to 7 um each and their wiring, some tens of
+femtofarads: by that estimate a time constant near 0.1 ns and a pole near 1
+GHz or above. The switches' own on-resistance times their units is near 18 ps
+(section 1 of 'Ring oscillator and band bank'). The path therefore follows VDD
+without delay from 1 to 100 MHz, and the model takes K_vdd as a constant. The
+foot driver's supply, also taken from VDD, is filtered with a corner near 0.3
+MHz and read below the floor at 20 MHz ('Ring oscillator and band bank',
+Section 4.2); the deck's cycles lie 5 to 25 ns after each step, where that
+filter has moved by under 5% of a step. As a check, scratch copies of the deck
+(outside the repository, drawn vco, tt, band 5 at VCTRL = 1.1181 V, commit
+6468ca9) put a 25 mV sine on VDD instead of the steps and fit the frequency
+modulation of the ring's output osc, less K_vreg times VREG's tone, against
+VDD's tone. The table below gives K_vdd from those tone runs beside the step
+deck's figure in the model bench's run at tt (commit 6468ca9), which is −6.27
+MHz/V with a standard error of 0.39 MHz/V. The phase is that of K_vdd against
+VDD's tone; 180 degrees is a plain negative gain.
+
+| Tone (MHz) | Tone periods fitted | K_vdd (MHz/V) | Phase (deg) | VREG/VDD (dB) | VREG term over direct term (dB) |
+|---|---|---|---|---|---|
+| 2 | 2 | 7.12 | −167 | −44.9 | 3.6 |
+| 5 | 2 | 6.78 | −178 | −42.1 | 6.8 |
+| 20 | 2 | 6.27 | 180 | −38.2 | 11.3 |
+| 100 | 6 | 6.94 | 170 | −36.9 | 11.7 |
+| step deck | | 6.27 | 180 | | |
+
+The magnitude stays within 14% of the step deck's figure and the phase within
+13 degrees. The direct term lies 4 to 12 dB under the VREG term in these runs,
+so a few degrees of error in the VREG term, whose phasor is taken out, move
+K_vdd by about a megahertz per volt, and the spread lies within that reach.
+Each run fits a quadratic drift beside the tone. Runs of a single tone period
+at 2 and 5 MHz gave K_vdd from −3 to −15 MHz/V as the order of the drift fit
+went from none to five, since the creep of the band bank's floating units
+after the ring starts (0.1 to 0.4% over microseconds, drift deck of section
+12) is larger than the tone's modulation there; they are no check. The 5 MHz
+run of two periods moves by under 15% from a second- to a fifth-order drift,
+and the 20 MHz run by under 10% from a first- to a fifth-order drift. The 2
+MHz run of two periods gives 5.1 to 7.0 MHz/V over the same orders. The
+transistor path decks of release 0.2 ('Ring oscillator and band bank',
+Sections 4.2 and 4.6), with the tone on the decoder's group alone, read −29.9
+dBc at 2 MHz and −49.9 dBc at 20 MHz, a fall of 20 dB a decade as a constant
+gain gives. The model keeps K_vdd a constant.
+
+The model bench measures K_vdd in every band that holds 900 MHz inside the
+window, as given below (bench `model`, commit 6468ca9, the vco extracted and
+the other blocks schematic; K_vdd from those decks, the sideband model).
+K_vreg is the tuning deck's df/dVREG, beside which is the model's own
+K/(VREG/VCTRL at dc) of its VREG term; VREG moves by about 1% of a VDD step in
+the deck. The error is the fit's standard error, and the last column is K_vdd
+from the check that fits VREG's gain from the run as well, with that gain.
+
+| Corner | Band | VCTRL (V) | K_vreg, tuning (MHz/V) | K/dc gain (MHz/V) | ΔVREG/ΔVDD | Δf/ΔVDD (MHz/V) | K_vdd (MHz/V) | Error (MHz/V) | Check, K_vdd at its own K_vreg (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 1.218 | 1583 | 1494 | 0.0111 | 7.75 | −9.80 | 0.17 | −9.87 at 1590 |
+| tt | 5 | 1.118 | 1881 | 1779 | 0.0106 | 13.73 | −6.27 | 0.39 | −6.11 at 1866 |
+| tt | 6 | 1.035 | 2227 | 2108 | 0.0104 | 20.23 | −2.86 | 0.61 | −1.76 at 2121 |
+| ss_hot | 6 | 1.172 | 1619 | 1528 | 0.0101 | 6.04 | −10.29 | 0.56 | −9.64 at 1554 |
+| ss_hot | 7 | 1.072 | 1897 | 1786 | 0.0109 | 21.07 | 0.30 | 0.56 | 1.98 at 1743 |
+| ff_cold | 2 | 1.233 | 1540 | 1463 | 0.0109 | 12.68 | −4.05 | 0.55 | −5.13 at 1639 |
+| ff_cold | 3 | 1.134 | 1856 | 1768 | 0.0105 | 15.27 | −4.30 | 1.59 | 1.02 at 1352 |
+
+K_vdd grows with the units that a band switches in (three in band 4, two in
+band 5, one in band 6) and is zero within its error in band 7, which switches
+none. It is smaller at ff_cold, likely because the switches' overdrive is
+larger there. The VREG path takes 16 to 23 MHz/V of the step's Δf, so an error
+of 1% in K_vreg moves K_vdd by 0.16 to 0.23 MHz/V; the model's K/dc gain lies
+5 to 6% under the tuning deck's slope, and with it K_vdd would read about 1.1
+MHz/V smaller in magnitude. The per-cycle frequency at 22 ps steps scatters by
+about 0.05% at ff_cold, twice as much as at tt, and band 3 there, with an
+error of 1.6 MHz/V, is the least sure figure. The deck takes 232 to 482 s of
+CPU a corner in these runs (two or three bands), on a machine shared with
+other runs.
+
+The model's sideband figures of the same runs are given below, beside those of
+CI's `signoff run` of commit 209d593, whose circuits are the same and whose
+model had no decoder term. The rows of the model bench (bandwidth, phase
+margin, relock and jitter) agree with that run's to its three printed digits
+at every corner, and at tt with those of the same bench on commit e4ad6e8,
+before the decoder's deck, to all six printed digits.
+
+| Corner | At 20 MHz, without (dBc) | At 20 MHz, with (dBc) | Worst tone, without (dBc at MHz) | Worst tone, with (dBc at MHz) | Band of the worst tone, with |
+|---|---|---|---|---|---|
+| tt | −38.6 | −40.1 | −23.2 at 1.86 | −25.6 at 2.09 | 6 |
+| ss_hot | −40.7 | −40.5 | −22.3 at 1.06 | −22.0 at 1.06 | 7 |
+| ff_cold | −39.9 | −42.7 | −24.8 at 1.32 | −30.3 at 2.11 | 3 |
+
+The worst tone lies in the band with the least decoder term: band 6 at tt,
+band 7 at ss_hot, where no unit is switched in and the figure barely moves,
+and band 3 at ff_cold. In the bands with two or more units the decoder's term
+is as large as the VREG term or larger below 5 MHz (band 4 at tt, band 6 at
+ss_hot), and the two cancel to 12 to 21 dB under either.
+
+The open-loop sideband of band 5 at tt is compared below with the transistor
+path decks of 'Ring oscillator and band bank', Section 4.6. Those decks ran on
+the schematic of commit 04e3723 (release 0.2, estimated wire loads and the
+ring's earlier sizes), not on the drawn vco, with a 50 mVpp tone on every
+group of the circuit. Beside them are the model of the bench run above (commit
+6468ca9, open loop, band 5), the same model without its decoder term (as the
+model of commit e4ad6e8 had it), the decoder's term alone, and the scratch
+tone decks of this section on the drawn vco (commit 6468ca9, clk_out edges,
+open loop).
+
+| Tone (MHz) | Path decks, schematic of 04e3723 (dBc) | Model, open loop (dBc) | Model without the decoder term (dBc) | Decoder term alone (dBc) | Tone decks, drawn vco (dBc) | Model, closed loop (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | −30.6 | −28.4 | −18.7 | −22.1 | | −33.3 |
+| 2 | −31.8 | −32.7 | −24.2 | −28.1 | −32.7 | −32.4 |
+| 5 | −35.5 | −37.2 | −30.8 | −36.1 | −33.1 | −35.1 |
+| 20 | −43.4 | −44.9 | −40.4 | −48.1 | −39.4 | −44.7 |
+| 100 | −54.1 | −56.7 | −54.3 | −62.1 | −52.4 | −56.7 |
+
+Against the schematic path decks the model's open loop now lies within 2.6 dB
+from 1 to 100 MHz, where it read 11.9 dB above them at 1 MHz and 7.6 dB at 2
+MHz without the decoder's term. The decoder's term alone, −28.1 dBc at 2 MHz,
+compares with the −29.9 dBc that the decoder's path read alone there on that
+schematic. Against the drawn vco the model agrees within 0.1 dB at 2 MHz and
+reads low by 4.1 dB at 5 MHz, 5.5 dB at 20 MHz and 4.3 dB at 100 MHz. The
+model's VDD→VREG comes from the regulator deck, which runs the vco's schematic
+twin. At 2 MHz it gives −45.1 dB, where the drawn vco's tone deck carries
+−44.9 dB on VREG, but at 5 MHz −43.7 against −42.1 dB and at 20 MHz −41.3 dB
+at 6 degrees against −38.2 dB at 16 degrees, a gap that grows with frequency
+as a capacitive coupling would. With the tuning deck's K_vreg, 6% above the
+model's K/dc gain, the model's VREG term lies 3.6 dB under the tone deck's at
+20 MHz. The regulator bench on the drawn vco gives a supply rejection of −37.0
+dB at 20 MHz at its worse tap (CI's run of commit 209d593), which also lies
+above the model deck's figure, so the drawn vco's wiring, which the schematic
+twin lacks, is the likely cause; a tone deck on the schematic twin stopped on
+a model error of the regulator's MOS capacitor and gave no figure. The
+decoder's term itself agrees with the tone decks (table above), so the gap
+lies in the VREG path and not in the decoder's term; it is on the open list.
+Without the decoder's term the model happened to lie 1.0 dB under the drawn
+vco at 20 MHz, since the missing term and the low VREG term offset each other.
+
 ## 7. Assumptions
 
 - The pump charge is an impulse at the reference edge plus τ in the linear
@@ -364,11 +525,12 @@ it.
 
 The worst tones lie near the loop's bandwidth, where the loop's error
 transfer peaks by about 3 dB and the modulation index, which falls as 1/f_m,
-is still large. The model leaves out the ring's direct VDD path through the
-band decoder, which is opposite in sign to the VREG path; on the path decks
-at tt the transistors read 5 to 7 dB below the model's open-loop figure
-under 5 MHz ('Ring oscillator and band bank', section 4.6), so the worst-tone
-figure is pessimistic. The sideband bench runs its ring in the band that
+is still large. The model of these runs left out the ring's direct VDD path
+through the band decoder, which is opposite in sign to the VREG path; on the
+path decks at tt the transistors read 5 to 7 dB below the model's open-loop
+figure under 5 MHz ('Ring oscillator and band bank', section 4.6), so the
+worst-tone figure was pessimistic. Section 6.1 adds that path and gives the
+model's figures with it. The sideband bench runs its ring in the band that
 puts 900 MHz nearest mid-window, which at tt is band 5 and not the jitter's
 band 6; the two figures differ there by band and by that path.
 
