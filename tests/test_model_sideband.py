@@ -158,13 +158,16 @@ def test_decoder_term_with_its_sign_swapped_adds_to_the_vreg_term():
     assert along.sideband_dbc == pytest.approx(along.bound_dbc, abs=1e-6)
 
 
-def test_decoder_term_is_per_band():
+@pytest.mark.parametrize("band, scale, worst", [(6, -1.0, 5), (5, 1.0, 5), (5, -1.0, 6), (6, 1.0, 6)])
+def test_decoder_term_is_per_band(band, scale, worst):
+    # band 6 carries the worst 20 MHz tone with no decoder term; cancelling
+    # it or doubling band 5 hands the worst to band 5
     plain = corner_with(0.01, unit_current=0.43e-9)
-    gains = {band: 0.0 for band in range(8)}
-    gains[6] = -vreg_term_gain(plain, 6)
+    gains = {number: 0.0 for number in range(8)}
+    gains[band] = scale * vreg_term_gain(plain, band)
     result = sideband.sideband(dataclasses.replace(plain, ring_supply_hz_per_v=gains))
-    # band 6 cancels, so band 5 carries the worst 20 MHz tone
-    assert result.judged_band == 5
+    assert result.judged_band == worst
+    assert result.band == worst
 
 
 @pytest.mark.parametrize("gains", [None, {band: -4e6 for band in range(5)}, {band: math.nan for band in range(8)}])
