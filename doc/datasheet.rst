@@ -685,10 +685,13 @@ through 1 kΩ. It reads the larger sideband at f0 ± 20 MHz from the edges of
 clk_out into 200 fF, after Park's narrowband phase modulation, and fails
 when f0 lies more than 0.5% from 900 MHz. A second output buffer with clean
 inputs gives the buffer's own delay sensitivity to VDD. The model gives the
-sideband for tones from 1 to 100 MHz through the closed loop. It leaves out
-the ring's direct path from VDD through the band decoder, which is opposite
-in sign to the path through VREG, so its worst tone is pessimistic
-("Ring oscillator and band bank", section 4.6).
+sideband for tones from 1 to 100 MHz through the closed loop, with the
+ring's direct path from VDD through the band decoder, which is opposite in
+sign to the path through VREG, taken by the model bench's ring supply deck
+("Phase-domain model", section 6.1). Its VDD to VREG comes from the
+regulator deck on the vco's schematic, which carries 3 dB less of a 20 MHz
+tone than the drawn vco, so above 2 MHz its sideband reads 4 to 5.5 dB below
+tone decks on the drawn vco.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin didfabricpll.sideband.
@@ -810,10 +813,10 @@ it was verified.
   loop was first sized for. The pump's unit current was reduced from the
   model to keep the bandwidth and phase margin inside their rows
   ("Phase-domain model", section 10).
-- The model's supply sideband leaves out the ring's direct path from VDD
-  through the band decoder, so its worst tone, which lies near the loop
-  bandwidth, is pessimistic. No closed-loop transistor run with a supply
-  tone near the loop bandwidth was made.
+- The model's supply sideband takes its VDD to VREG from the vco's
+  schematic, without the drawn wiring, and so reads 4 to 5.5 dB low from 5
+  to 100 MHz against tone decks on the drawn vco. No closed-loop transistor
+  run with a supply tone near the loop bandwidth was made.
 - The largest remaining path of the supply tone is the regulator's own:
   the input pairs' gate-drain capacitance puts the tone on VCTRL, which the
   regulator passes to VREG. A cascode on the input pairs was not tried
