@@ -402,6 +402,10 @@ falls. At 100 MHz the falling edges read -54.1 dBc and the rising edges
 depends on the phase between its buffer term (33 ps/V in the model run) and
 its VREG term, which was not checked against the transistor deck path by path.
 
+The model columns above are those of release 0.2's model. Since release 1.0
+the model carries the band decoder's path, measured by its ring supply deck
+(`doc/model.md`, section 6.1).
+
 The loop, whose bandwidth is 1.3 to 1.9 MHz at tt in the model, removes little
 of the tone at 5 MHz and above, and near its bandwidth its error transfer
 peaks. The specification judges the 20 MHz tone only; the model's closed-loop
