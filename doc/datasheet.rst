@@ -526,7 +526,7 @@ both window taps, and the top of the range again at tap 9.
    Tuning curves of the eight bands at the three corners, clk_out
    frequency against VCTRL, with the vco extracted. Drawn by
    ``tools/model_plots.py`` from the tuning decks of bench ``model`` in
-   CI's sign-off run of commit 209d593, as the plot's title says.
+   CI's sign-off run of commit c5d0a7e, as the plot's title says.
 
 6.3 Divider and output
 ----------------------
@@ -596,7 +596,7 @@ settling-time and overshoot gaps.
    Phase error and VCTRL of every reference cycle at N = 18, transistors
    (extracted vco) against the model. Drawn by ``tools/loop_plot.py``
    (``make loop-plot``) from bench ``loop`` at tt in CI's sign-off run of
-   commit 209d593.
+   commit c5d0a7e.
 
 7.3 Relock from standby
 -----------------------
@@ -646,7 +646,7 @@ total at tt only.
    Closed-loop phase noise by source at tt, a model estimate from device
    noise and simulated sensitivities, with the free-running ring for
    comparison. Drawn by ``tools/model_plots.py`` from bench ``model`` at tt
-   in CI's sign-off run of commit 209d593.
+   in CI's sign-off run of commit c5d0a7e.
 
 8. Supply rejection and sideband
 ================================

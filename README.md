@@ -107,8 +107,9 @@ with junction areas from the kit's symbols and estimated wire loads, and the
 model's from the phase-domain model fed by block benches on the same
 netlists at the same corner, as the last column of each table says. Unless a
 table says otherwise they were made by CI's `signoff run` on commit
-{ci_commit}, which ended {verdict_pll} for `didfabricpll.toml` and
-{verdict_vco} for `vco.toml`. The corners are tt (1.80 V, 27 °C), ss_hot
+c5d0a7e, which ended SIGNOFF OPEN for `didfabricpll.toml` (every row
+met; the one item that failed, the decap fault, is a listed miss on the
+pending list) and SIGNOFF PASS for `vco.toml`; `.ci/run` exited 0. The corners are tt (1.80 V, 27 °C), ss_hot
 (ss, 1.71 V, 125 °C, high R and C) and ff_cold (ff, 1.89 V, −40 °C, low R
 and C). The datasheet's tables (`doc/datasheet_tables.rst`) hold every row
 and printed figure of the same run.
@@ -120,30 +121,30 @@ below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | {range_low} | oscillator | extracted vco |
-| range_high (MHz) | ≥ 900 | {range_high} | oscillator | extracted vco |
-| band_overlap (%) | ≥ 3 | {band_overlap} | oscillator | extracted vco |
-| supply_rejection (dB), worse tap | ≤ −25 | {psr} | regulator | extracted vco |
-| supply_equation (dB) | ≤ 3 | {psr_eq} | regulator | closed form against extracted vco |
-| sideband (dBc) | ≤ −30 | {sideband} | sideband | extracted vco |
-| sideband_stretch (dBc), stretch goal | ≤ −40 | {sideband} | sideband | extracted vco |
-| divider_ratios (miscounts) | 0 | {divider} | divider | schematic |
-| reference_spur (dBc), worst N | ≤ −33 | {spur} | spur | extracted vco |
-| reference_spur_mismatch (dBc), worst of 10 samples | ≤ −33 | {spur_mm} | | | spur | extracted vco |
-| bandwidth_low (MHz) | ≥ 1.0 | {bw_low} | model | model |
-| bandwidth_high (MHz) | ≤ 3.5 | {bw_high} | model | model |
-| phase_margin (°) | ≥ 50 | {pm} | model | model |
-| relock (µs) | ≤ 5 | {relock} | model | model |
-| jitter (ps rms), estimate | ≤ 12 at tt | {jitter} | model | model |
-| lock_typical, lock_corners | 1 | {locked} | loop | extracted vco |
-| model_agreement (%) | ≤ 20 | {agreement} | loop | model against extracted vco |
-| power (mW) | ≤ 14 at tt | {power} | | | loop | extracted vco |
-| relock_transistors (µs) | ≤ 5 at tt | {relock_tr} | | | wake | oscillator and divider behavioural, fitted to the extracted vco; pll_control in d_cosim |
-| standby_current (µA), stretch goal | ≤ 10 at tt | {standby} | | | standby | extracted vco; logic a Liberty estimate |
-| logic_bench (failures), logic_cases | 0, ≥ 6 | {logic} | | | logic | RTL |
-| logic_reset (unknown outputs) | 0 | {reset} | | | reset | RTL |
-| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | {flow} | | | flow | routed pll_control, slow and fast Liberty |
-| supply_rejection of the vco alone (dB), `signoff/vco.toml` | ≤ −25 | {psr_vco} | regulator | extracted vco |
+| range_low (MHz) | ≤ 500 | 279.9 | 179.5 | 456.2 | oscillator | extracted vco |
+| range_high (MHz) | ≥ 900 | 1673.5 | 1156.5 | 2420.4 | oscillator | extracted vco |
+| band_overlap (%) | ≥ 3 | 34.5 | 33.0 | 32.7 | oscillator | extracted vco |
+| supply_rejection (dB), worse tap | ≤ −25 | −33.35 | −33.09 | −33.08 | regulator | extracted vco |
+| supply_equation (dB) | ≤ 3 | 1.82 | 2.12 | 1.44 | regulator | closed form against extracted vco |
+| sideband (dBc) | ≤ −30 | −39.4 | −36.6 | −39.7 | sideband | extracted vco |
+| sideband_stretch (dBc), stretch goal | ≤ −40 | −39.4 | −36.6 | −39.7 | sideband | extracted vco |
+| divider_ratios (miscounts) | 0 | 0 | 0 | 0 | divider | schematic |
+| reference_spur (dBc), worst N | ≤ −33 | −70.4 | −68.9 | −70.3 | spur | extracted vco |
+| reference_spur_mismatch (dBc), worst of 10 samples | ≤ −33 | −66.2 | | | spur | extracted vco |
+| bandwidth_low (MHz) | ≥ 1.0 | 1.35 | 1.30 | 1.38 | model | model |
+| bandwidth_high (MHz) | ≤ 3.5 | 2.21 | 1.87 | 2.29 | model | model |
+| phase_margin (°) | ≥ 50 | 59.1 | 57.6 | 60.2 | model | model |
+| relock (µs) | ≤ 5 | 1.38 | 1.68 | 1.16 | model | model |
+| jitter (ps rms), estimate | ≤ 12 at tt | 6.37 | 8.16 | 4.37 | model | model |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop | extracted vco |
+| model_agreement (%) | ≤ 20 | 6.1 | 8.9 | 9.2 | loop | model against extracted vco |
+| power (mW) | ≤ 14 at tt | 3.87 | | | loop | extracted vco |
+| relock_transistors (µs) | ≤ 5 at tt | 1.491 | | | wake | oscillator and divider behavioural, fitted to the extracted vco; pll_control in d_cosim |
+| standby_current (µA), stretch goal | ≤ 10 at tt | 132.7 | | | standby | extracted vco; logic a Liberty estimate |
+| logic_bench (failures), logic_cases | 0, ≥ 6 | 0 failures in 20 cases | | | logic | RTL |
+| logic_reset (unknown outputs) | 0 | 0 | | | reset | RTL |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 2.624, 0.110 | | | flow | routed pll_control, slow and fast Liberty |
+| supply_rejection of the vco alone (dB), `signoff/vco.toml` | ≤ −25 | −34.51 | −34.89 | −31.70 | regulator | extracted vco |
 
 The project's own rows are given below, from the same run. The first two
 take the bands at tap 9, the highest at which pll_control accepts a band;
@@ -153,9 +154,9 @@ band 7).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
-| range_high_accept (MHz) | ≥ 900 | {range_high_accept} | oscillator | extracted vco |
-| band_overlap_accept (%) | ≥ 3 | {band_overlap_accept} | oscillator | extracted vco |
-| divider_low_vreg, clk_out_low_vreg (miscounts, missed edges) | 0 | {divider_low} | divider_low | extracted vco |
+| range_high_accept (MHz) | ≥ 900 | 1412.5 | 973.8 | 2063.4 | oscillator | extracted vco |
+| band_overlap_accept (%) | ≥ 3 | 12.6 | 11.2 | 11.5 | oscillator | extracted vco |
+| divider_low_vreg, clk_out_low_vreg (miscounts, missed edges) | 0 | 0 | 0 | 0 | divider_low | extracted vco |
 
 The jitter is an estimate from simulated sensitivities (the ring's impulse
 sensitivity function from charge kicks on the extracted ring, the
@@ -178,15 +179,15 @@ given below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band | {loop_band} |
-| lock time, phase error within 100 ps (µs) | {lock_time} |
-| phase error, mean of the last 16 cycles (ps) | {phase_final} |
-| settling to 100 ps, transistors (µs) | {settle_tr} |
-| settling to 100 ps, model (µs) | {settle_model} |
-| overshoot, transistors (ps) | {over_tr} |
-| overshoot, model (ps) | {over_model} |
-| pump's zero-skew charge (fC) | {offset} |
-| model_error_pct | {agreement} |
+| band | 5 | 6 | 3 |
+| lock time, phase error within 100 ps (µs) | 0.46 | 0.78 | 0.28 |
+| phase error, mean of the last 16 cycles (ps) | −3.9 | −33.1 | 25.7 |
+| settling to 100 ps, transistors (µs) | 0.457 | 0.771 | 0.266 |
+| settling to 100 ps, model (µs) | 0.485 | 0.797 | 0.290 |
+| overshoot, transistors (ps) | 170.0 | 167.4 | 104.8 |
+| overshoot, model (ps) | 163.0 | 152.6 | 105.0 |
+| pump's zero-skew charge (fC) | −0.428 | −0.266 | −0.593 |
+| model_error_pct | 6.1 | 8.9 | 9.2 |
 
 The model's phase step at ff_cold rests on the pump's zero-skew charge,
 since the transistor loop's overshoot there lies a few picoseconds past the
@@ -199,8 +200,8 @@ through the register port) runs pll_control in d_cosim. The whole macro on
 transistors to lock detect takes about 30 CPU minutes, so the bench runs the
 split that the specification allows: a settling run with the oscillator and
 divider behavioural, fitted to the extracted vco at the corner, which gives
-relock_us = {relock_tr} µs, and the wake with ten reference cycles on
-transistors alone ({wake_count}). `make wake-full` runs the whole macro on
+relock_us = 1.491 µs, and the wake with ten reference cycles on
+transistors alone (each of its 9 whole feedback periods holds 18 clk_out cycles, and clk_out moves from 949.4 to 892.2 MHz, towards 900 MHz). `make wake-full` runs the whole macro on
 transistors to lock detect, which gave 1.511 µs (commit e6455db,
 `doc/wake.md`).
 
@@ -208,8 +209,7 @@ transistors to lock detect, which gave 1.511 µs (commit e6455db,
 against the model. `doc/plots/model_tuning.png` shows the tuning curves of
 the eight bands at the three corners and `doc/plots/model_phase_noise.png`
 the closed-loop phase noise by source at tt, both drawn from the model
-bench's runs of CI's run of 209d593 (the vco and the model's noise decks
-are the same at {ci_commit}).
+bench's runs of the CI run named above.
 
 ### 4.3 Supply sideband by path
 
@@ -221,7 +221,7 @@ band decoder's path nearly opposite to it (−49.9 dBc at 88°), and the four
 blocks on VCTRL together −62.2 dBc. The model's sideband now carries the
 band decoder's path, measured by the model bench's ring supply deck with the
 regulator in place (`doc/model.md`). The model's worst tone over 1 to 100 MHz
-is {sideband_worst} dBc at tt, near the loop's bandwidth, against the
+is −25.6 dBc at tt, near the loop's bandwidth, against the
 row's 20 MHz tone.
 
 ### 4.4 Planted faults
@@ -233,17 +233,17 @@ outcome is given below (same run).
 
 | Fault | Row | Outcome |
 |---|---|---|
-| vco_vreg_via_missing, the three via2 between the VREG strap and the ring's bus left out (`signoff/vco.toml`) | lvs | {fault_via} |
-| ring_pmos_body_vdd, the ring PMOS bodies on VDD, in the schematic and the drawing | sideband | {fault_body} |
-| pump_ratio_bits_swapped, weights of ratio[3] and ratio[4] exchanged | bandwidth_low | {fault_pump} |
-| band_search_wrong_way, band search steps the wrong way | logic_bench | {fault_logic} |
-| regulator_decap_open, the decoupling MOS's gates on VSS, in the schematic and the drawing | supply_rejection | {fault_decap} |
+| vco_vreg_via_missing, the three via2 between the VREG strap and the ring's bus left out (`signoff/vco.toml`) | lvs | caught: lvs fails on the vco with the ring's VREG apart from the port |
+| ring_pmos_body_vdd, the ring PMOS bodies on VDD, in the schematic and the drawing | sideband | caught: −29.3 dBc at tt against −30 (unfaulted −39.4); −32.2 and −33.0 dBc at ss_hot and ff_cold |
+| pump_ratio_bits_swapped, weights of ratio[3] and ratio[4] exchanged | bandwidth_low | caught: least bandwidth 0.74, 0.77 and 0.81 MHz at tt, ss_hot and ff_cold against ≥ 1.0 |
+| band_search_wrong_way, band search steps the wrong way | logic_bench | caught: 80 failures in 20 cases |
+| regulator_decap_open, the decoupling MOS's gates on VSS, in the schematic and the drawing | supply_rejection | listed miss: psr_db −28.48 dB at tt and −25.41 dB at ss_hot, under the −25 dB row (the replica loop holds it); at ff_cold the faulted run gives no value, since the VCTRL to VREG response no longer falls 3 dB in the swept range |
 
 ### 4.5 CPU time
 
-The whole of `.ci/run` took {ci_wall} minutes of wall time on 8 cores and
-{ci_cpu} CPU minutes (`/usr/bin/time`), on a machine shared with other
-runs, above the 150 minutes that the project aims at; a 2-core machine was
+The whole of `.ci/run` took 88.4 minutes of wall time on 8 cores and
+405 CPU minutes (`/usr/bin/time`), on a machine shared with helper runs
+for its first 20 minutes, above the 150 minutes that the project aims at; a 2-core machine was
 not tried, and at this CPU it would not end within 120 minutes. This stands
 on the open list. `doc/ci_time.md` gives where the time goes and the cuts
 made.
@@ -265,13 +265,13 @@ fastest band lowest (`doc/band_ratio.md`). The logic's routed block
 Everything not met is listed in `signoff/pending`, which CI prints. The
 items are below.
 
-- CI's CPU ({ci_cpu} minutes) is far above the 150 minutes aimed at, and on
+- CI's CPU (405 minutes) is far above the 150 minutes aimed at, and on
   a 2-core machine CI would not end within 120 minutes; the loop bench's
   three corners and the spur bench's ten mismatch samples take most of it.
 - The stretch goals are missed: the −40 dBc sideband on the drawn vco
-  ({sideband} dBc at tt, ss_hot and ff_cold), where the regulator's own
+  (−39.4 | −36.6 | −39.7 dBc at tt, ss_hot and ff_cold), where the regulator's own
   supply path is the mend that remains (a cascode on its input pairs, not
-  tried); and the 10 µA standby current ({standby} µA at tt), nearly all of
+  tried); and the 10 µA standby current (132.7 µA at tt), nearly all of
   it pll_control's flip-flops clocked by the reference in standby, for which
   a clock gate is the mend (`doc/failures/standby-logic-clock.md`).
 - The decap fault is a listed miss: without its decap the regulator still
@@ -286,7 +286,7 @@ items are below.
   share is the largest), while the total holds the 12 ps row.
 - The phase detector is not cleared in standby, so its up flip-flop can stay
   set and kick VCTRL when the divider starts on wake; relock still takes
-  {relock_tr} µs against 5 µs (`doc/wake.md`).
+  1.491 µs against 5 µs (`doc/wake.md`).
 - The loop and the wake were run at N = 18 only; the model covers N = 10 to
   18.
 
