@@ -27,7 +27,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, read_figures, read_wrdata, run
+from measure.waves import MeasureError, checked_run, crossings, read_figures, read_wrdata, run
 
 DATA = "loop.dat"
 LOG = "loop.log"
@@ -59,18 +59,8 @@ def phase_errors(reference_edges, feedback_edges, period):
 
 # Reference edges, their phase errors and VCTRL there, from a checked loop.dat
 def cycles(data):
-    missing = [column for column in COLUMNS.values() if column not in data]
-    if "time" not in data or missing:
-        raise MeasureError(f"{DATA} lacks {', '.join(missing or ['time'])}")
-    if np.any(np.diff(data["time"]) < 0):
-        raise MeasureError(f"{DATA}: time runs backwards")
-    # ngspice repeats a time point at some breakpoints
-    keep = np.append(np.diff(data["time"]) > 0, True)
-    data = {name: values[keep] for name, values in data.items()}
+    data, half_supply = checked_run(data, COLUMNS.values(), DATA, COLUMNS["vdd"])
     time = data["time"]
-    half_supply = float(np.mean(data[COLUMNS["vdd"]])) / 2
-    if half_supply <= 0:
-        raise MeasureError(f"{DATA}: no supply")
 
     reference_edges = crossings(time, data[COLUMNS["ref"]], half_supply, "rise")
     if len(reference_edges) < LEAST_CYCLES + 2:

@@ -28,7 +28,7 @@ import sys
 import numpy as np
 
 from measure.loop import phase_errors
-from measure.waves import MeasureError, crossings, read_figures, read_wrdata, run
+from measure.waves import MeasureError, checked_run, crossings, read_figures, read_wrdata, run
 
 SETTLE = "wake_settle.dat"
 CYCLES = "wake.dat"
@@ -60,18 +60,8 @@ def single_edge(time, wave, threshold, edge, name):
 
 def waves(data, columns, name):
     """Checked waves of a run under short names, with the time and half the supply."""
-    missing = [column for column in columns.values() if column not in data]
-    if "time" not in data or missing:
-        raise MeasureError(f"{name} lacks {', '.join(missing or ['time'])}")
-    if np.any(np.diff(data["time"]) < 0):
-        raise MeasureError(f"{name}: time runs backwards")
-    # ngspice repeats a time point at some breakpoints
-    keep = np.append(np.diff(data["time"]) > 0, True)
-    wave = {short: data[column][keep] for short, column in columns.items()}
-    half_supply = float(np.mean(wave["vdd"])) / 2
-    if half_supply <= 0:
-        raise MeasureError(f"{name}: no supply")
-    return data["time"][keep], wave, half_supply
+    data, half_supply = checked_run(data, columns.values(), name, columns["vdd"])
+    return data["time"], {short: data[column] for short, column in columns.items()}, half_supply
 
 
 def sequence(time, wave, half_supply):

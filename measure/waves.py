@@ -87,6 +87,25 @@ def crossings(time, value, threshold, edge="rise"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+# A transient's columns checked, without repeated time points, and half its supply
+def checked_run(data, columns, name, supply):
+    """The data with every column but repeated time points, after checking
+    that the columns are there and time runs forwards, and half the mean of
+    the supply column."""
+    missing = [column for column in columns if column not in data]
+    if "time" not in data or missing:
+        raise MeasureError(f"{name} lacks {', '.join(missing or ['time'])}")
+    if np.any(np.diff(data["time"]) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints
+    keep = np.append(np.diff(data["time"]) > 0, True)
+    data = {column: values[keep] for column, values in data.items()}
+    half_supply = float(np.mean(data[supply])) / 2
+    if half_supply <= 0:
+        raise MeasureError(f"{name}: no supply")
+    return data, half_supply
+
+
 # Mean frequency over the whole edges from start on
 def frequency(time, value, threshold, start=0.0, edge="rise", least_cycles=5):
     edges = crossings(time, value, threshold, edge)
