@@ -242,7 +242,7 @@ outcome is given below (same run).
 ### 4.5 CPU time
 
 The whole of `.ci/run` took 88.4 minutes of wall time on 8 cores and
-405 CPU minutes (`/usr/bin/time`), on a machine shared with helper runs
+405 CPU minutes (`/usr/bin/time`), on a machine shared with other runs
 for its first 20 minutes, above the 150 minutes that the project aims at; a 2-core machine was
 not tried, and at this CPU it would not end within 120 minutes. This stands
 on the open list. `doc/ci_time.md` gives where the time goes and the cuts
