@@ -609,8 +609,13 @@ ratiometric precharge then lands low.
    :start-after: .. begin figures.relock.
    :end-before: .. end figures.relock.
 
-Bench ``wake`` measures the same time on transistors, with pll_control
-acting on the analog blocks from standby exit to lock detect, at tt.
+Bench ``wake`` measures the same time with pll_control acting on the
+analog blocks from standby exit to lock detect, at tt, in the split that the
+specification allows: a settling run with the oscillator and divider
+behavioural, fitted to the extracted vco at the corner, gives the relock
+time, and the wake with ten reference cycles on transistors shows the count
+and the sign of the correction. The whole sequence on transistors is a
+make target whose runs are recorded in the wake document.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin didfabricpll.wake.
@@ -919,8 +924,10 @@ or measure ends it with a non-zero exit.
      - every cell as transistors, N = 18, then block decks and the model
      - lock, power, transient against the model
    * - wake
-     - every cell as transistors with pll_control acting
-     - relock from standby exit on transistors, tt
+     - pll_control in d_cosim; settling run with the oscillator and divider
+       behavioural, then the wake and ten reference cycles with every cell as
+       transistors
+     - relock from standby exit, tt
    * - standby
      - the whole macro in standby
      - standby current, tt

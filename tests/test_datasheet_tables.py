@@ -229,6 +229,9 @@ def test_sources():
     assert tables.figure_source("loop", "model_error_pct", "extracted vco") == "model against extracted vco"
     assert tables.figure_source("loop", "power_mw", "extracted vco") == "extracted vco"
     assert tables.figure_source("wake", "relock_us", None) == "not run"
+    assert tables.figure_source("wake", "relock_us", "extracted vco") == (
+        "settling run, oscillator and divider behavioural, fitted to the extracted vco; pll_control in d_cosim")
+    assert tables.figure_source("wake", "cpu_s", "extracted vco") == "extracted vco"
 
 
 #------------------------------------------------------------------------------

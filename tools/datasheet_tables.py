@@ -31,6 +31,11 @@ NOT_RUN = "not run"
 MODEL_BENCHES = {"model"}
 # figures that compare the model with a transistor run
 COMPARED_FIGURES = {"loop.model_error_pct"}
+# figures of a run split as the specification allows, by what made them
+SPLIT_FIGURES = {
+    "wake.relock_us": "settling run, oscillator and divider behavioural, fitted to the {circuit}; "
+                      "pll_control in d_cosim",
+}
 # benches with no circuit in their run folder
 NON_CIRCUIT_SOURCES = {"logic": "RTL", "reset": "RTL", "flow": "RTL through the stock flow"}
 # rows shown apart from their bench's other rows
@@ -360,6 +365,8 @@ def figure_source(bench, figure, circuit):
         return "model"
     if f"{bench}.{figure}" in COMPARED_FIGURES:
         return f"model against {circuit}"
+    if f"{bench}.{figure}" in SPLIT_FIGURES:
+        return SPLIT_FIGURES[f"{bench}.{figure}"].format(circuit=circuit)
     return circuit
 
 
