@@ -232,6 +232,8 @@ def test_sources():
     assert tables.figure_source("wake", "relock_us", "extracted vco") == (
         "settling run, oscillator and divider behavioural, fitted to the extracted vco; pll_control in d_cosim")
     assert tables.figure_source("wake", "cpu_s", "extracted vco") == "extracted vco"
+    assert tables.figure_source("standby", "logic_ua", "extracted vco") == (
+        "pll_control the stock flow's netlist after clock tree synthesis, in ngspice")
 
 
 #------------------------------------------------------------------------------

@@ -35,6 +35,9 @@ COMPARED_FIGURES = {"loop.model_error_pct"}
 SPLIT_FIGURES = {
     "wake.relock_us": "settling run, oscillator and divider behavioural, fitted to the {circuit}; "
                       "pll_control in d_cosim",
+    "standby.current_ua": "{circuit}, other cells schematic; pll_control the stock flow's netlist after clock "
+                          "tree synthesis, in ngspice",
+    "standby.logic_ua": "pll_control the stock flow's netlist after clock tree synthesis, in ngspice",
 }
 # benches with no circuit in their run folder
 NON_CIRCUIT_SOURCES = {"logic": "RTL", "reset": "RTL", "flow": "RTL through the stock flow"}
