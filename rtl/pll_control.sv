@@ -23,6 +23,9 @@ module pll_control #(
     input  logic       in_window,
     input  logic       above_high,
     input  logic       above_dac,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic       feedback,            // divided clock, runs while reset_b is high
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // register port
     input  logic [2:0] address,

@@ -133,7 +133,7 @@ class Harness:
     #--------------------------------------------------------------------------
     async def start(self, reset_cycles=4):
         dut = self.dut
-        for name in ("in_window", "above_high", "above_dac", "standby", "write_enable"):
+        for name in ("in_window", "above_high", "above_dac", "standby", "write_enable", "feedback"):
             getattr(dut, name).value = 0
         dut.address.value = 0
         dut.write_data.value = 0

@@ -9,6 +9,8 @@ module reset_bench;
     logic       reference_clock = 1'b0;
     logic       reset_n;
     logic       standby, in_window, above_high, above_dac, write_enable;
+    logic       feedback_clock = 1'b0, divider_known;
+    wire        feedback;
     logic [2:0] address;
     logic [7:0] write_data;
     wire  [7:0] read_data;
@@ -21,6 +23,11 @@ module reset_bench;
     pll_control dut (.*);
 
     always #10 reference_clock = !reference_clock;
+
+    // the divider's output: unknown at power-up, low while held, then the
+    // divided clock, 3 ns after the reference edge
+    always #10 feedback_clock = #3 !feedback_clock;
+    assign feedback = !divider_known ? 1'bx : reset_b ? feedback_clock : 1'b0;
 
     wire [OUTPUT_BITS-1:0] outputs = {read_data, ratio, band, r_select, dac, enable, precharge, strobe,
                                       reset_b, locked};
@@ -36,10 +43,12 @@ module reset_bench;
     // the analog inputs are unknown while reset is held, as at power-up
     task automatic inputs_unknown();
         {standby, in_window, above_high, above_dac} = 4'bxxxx;
+        divider_known = 1'b0;
     endtask
 
     task automatic inputs_known();
         {standby, in_window, above_high, above_dac} = 4'b0000;
+        divider_known = 1'b1;
     endtask
 
     initial begin
