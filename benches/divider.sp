@@ -19,11 +19,13 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xbuffer  osc osc_b vreg enable clk_out clk_div vdd_buffer 0 output_buffer
+xbuffer  osc osc_b vreg enable locked clk_out clk_div vdd_buffer 0 output_buffer
 xdivider clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd_divider 0 divider
 cfabric  clk_out 0 200f
-* pfd input: a kit flip-flop clock pin
-xpfd     feedback vdd_divider vdd_divider 0 0 vdd_divider vdd_divider pfd_q sky130_fd_sc_hd__dfrtp_1
+* pfd input: the clock pin of its kit clock gate; the logic's input and wire,
+* estimated
+xpfd     feedback vdd_divider 0 0 vdd_divider vdd_divider pfd_gated sky130_fd_sc_hd__dlclkp_1
+cfeedback_logic feedback 0 5f
 
 *------------------------------------------------------------------------------
 * Sources
@@ -40,6 +42,8 @@ rosc     osc_source   osc   500
 rosc_b   osc_b_source osc_b 500
 
 renable  vdd_buffer enable 1k
+* locked high, so clk_out runs: pll_control is not in this deck
+rlocked  vdd_buffer locked 1k
 * reset held for five input cycles after the supplies are up
 vreset   reset_source 0 pwl(0 0 6n 0 6.1n {vdd})
 rreset   reset_source reset_b 1k

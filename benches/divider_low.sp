@@ -16,11 +16,13 @@ xbias     enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 xladder   dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd 0 ladder_dac
 xfilter   vctrl r_select0 r_select1 precharge vdd 0 loop_filter
 xvco      vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xbuffer   osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xbuffer   osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 xdivider  clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd 0 divider
 cfabric   clk_out 0 200f
-* pfd input: a kit flip-flop clock pin
-xpfd      feedback vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
+* pfd input: the clock pin of its kit clock gate; the logic's input and wire,
+* estimated
+xpfd      feedback vdd 0 0 vdd vdd pfd_gated sky130_fd_sc_hd__dlclkp_1
+cfeedback_logic feedback 0 5f
 * other bias outputs into diode loads at about 10 uA
 rpump_load       i_pump       0 60k
 rcomparator_load i_comparator 0 60k
@@ -31,10 +33,12 @@ rcomparator_load i_comparator 0 60k
 * Sources
 *------------------------------------------------------------------------------
 * logic inputs through 1 kohm: N = 10 (01010), band 7, DAC code 0,
-* r_select 3, precharge and enable high
+* r_select 3, precharge and enable high, and locked high so that clk_out
+* runs (pll_control is not in this deck)
 vsupply    vdd 0 dc {vdd}
 vlogic     logic_high 0 dc {vdd}
 renable    enable    logic_high 1k
+rlocked    locked    logic_high 1k
 rprecharge precharge logic_high 1k
 rratio4    ratio4    0 1k
 rratio3    ratio3    logic_high 1k

@@ -9,16 +9,18 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpll ref clk_out vreg in_window above_high above_dac
+xpll ref clk_out vreg in_window above_high above_dac feedback
 + ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
-+ dac0 dac1 dac2 dac3 enable precharge strobe reset_b vdd 0 didfabricpll
++ dac0 dac1 dac2 dac3 enable precharge strobe reset_b locked vdd 0 didfabricpll
 * fabric load
 cload clk_out 0 200f
+* the logic's feedback input and its wire, estimated
+cfeedback_logic feedback 0 5f
 * one ring node starts low, off the ring's metastable point
 .ic v(xpll.xvco.xring.ring_a)=0
 * phase detector starts cleared: its reset held low in the operating point,
 * which may otherwise leave a flip-flop set
-.ic v(xpll.xpfd.reset_b)=0
+.ic v(xpll.xpfd.pulse_reset_b)=0
 
 *------------------------------------------------------------------------------
 * Sources
@@ -53,6 +55,9 @@ rdac2 dac2_source dac2 1k
 rdac1 dac1_source dac1 1k
 rdac0 dac0_source dac0 1k
 renable enable logic_high 1k
+* locked high from the start, as pll_control is not in this deck, so that
+* clk_out runs through the band probes and the closed run
+rlocked locked logic_high 1k
 rstrobe strobe 0 1k
 * divider held in reset through the probes; the control block releases it
 vreset reset_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
@@ -88,7 +93,7 @@ spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 set num_threads=1
 option method=trap
 option klu
-save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+save v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
 define bit(code, weight) floor(code / weight) - 2 * floor(code / (2 * weight))
 let supply = @vsupply[dc]
 let half_supply = supply / 2
@@ -207,7 +212,7 @@ tran 20p 70n 0 20p
 meas tran preset_start when v(clk_out)=$&half_supply rise=3
 meas tran preset_stop when v(clk_out)=$&half_supply rise=11
 meas tran preset_average avg v(xpll.vctrl) from=5n to=20n
-meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
+meas tran divider_start when v(feedback)=$&half_supply rise=1
 let preset_frequency = 8 / (preset_stop - preset_start) / 1e6
 let preset_voltage = preset_average
 echo vctrl_preset_v = $&preset_voltage
@@ -235,7 +240,7 @@ while running > 0
     repeat 24
       let edge = reference_delay + 50p + index * 20n
       let start = edge - 10n
-      meas tran feedback_edge when v(xpll.feedback)=$&half_supply rise=1 td=$&start
+      meas tran feedback_edge when v(feedback)=$&half_supply rise=1 td=$&start
       let error = abs(feedback_edge - edge)
       if error > worst
         let worst = error
@@ -257,6 +262,6 @@ while running > 0
 end
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+wrdata loop.dat v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
 .endc
 .end

@@ -12,9 +12,9 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpll ref clk_out vreg in_window above_high above_dac
+xpll ref clk_out vreg in_window above_high above_dac feedback
 + ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
-+ dac0 dac1 dac2 dac3 enable precharge strobe reset_b vdd 0 didfabricpll
++ dac0 dac1 dac2 dac3 enable precharge strobe reset_b locked vdd 0 didfabricpll
 * fabric load
 cload clk_out 0 200f
 
@@ -43,6 +43,8 @@ rdac2 dac2 0 1k
 rdac1 dac1 0 1k
 rdac0 dac0 0 1k
 renable enable high 1k
+* locked high, so clk_out runs: pll_control is not in this deck
+rlocked locked high 1k
 rprecharge precharge 0 1k
 rstrobe strobe 0 1k
 * divider start
@@ -57,7 +59,7 @@ rreset reset_source reset_b 1k
 .control
 set num_threads=1
 option method=trap
-save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+save v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
 * settings, as loop.sp logs them
 echo band = 4
 echo band_found = 1
@@ -66,13 +68,13 @@ echo vctrl_preset_v = 1.135
 tran 10p 30n 0 10p
 let supply = v(vdd)[0]
 let half_supply = supply / 2
-meas tran divider_start when v(xpll.feedback)=$&half_supply rise=1
+meas tran divider_start when v(feedback)=$&half_supply rise=1
 * reference edge crosses half supply 1 ns before it
 let reference_delay = divider_start - 1n - 50p
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 tran 10p 2u 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
+wrdata loop.dat v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vdd) i(vsupply)
 .endc
 .end

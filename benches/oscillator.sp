@@ -11,7 +11,7 @@
 * Circuit
 *------------------------------------------------------------------------------
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
@@ -36,6 +36,8 @@ rcomparator_load i_comparator 0 60k
 vsupply     vdd 0 dc {vdd}
 venable     enable_source 0 dc {vdd}
 renable     enable_source enable 1k
+* locked high, so clk_out runs: pll_control is not in this deck
+rlocked     enable_source locked 1k
 vprecharge  precharge_source 0 dc {vdd}
 rprecharge  precharge_source precharge 1k
 vdac0       dac0_source 0 dc {vdd}

@@ -40,7 +40,7 @@
 * regulated ring with its neighbours as in lock, at one tap
 .subckt regulator_tap vctrl vreg vdd vss band=5 makeup_current=0 makeup_resistance=1e12
 xdut    vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss vco
-xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
+xbuffer osc osc_b vreg enable locked clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
 xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
@@ -53,8 +53,10 @@ xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
 * running ring's average, Norton make-up of the frozen ring
 iload   vreg vss dc {makeup_current}
 rload   vreg vss {makeup_resistance}
-* logic inputs from the logic supply through 1k: enabled, pump idle, N = 18
+* logic inputs from the logic supply through 1k: enabled, clk_out running,
+* pump idle, N = 18
 renable    vdd enable 1k
+rlocked    vdd locked 1k
 rup        up vss 1k
 rup_b      vdd up_b 1k
 rdown      down vss 1k
@@ -77,7 +79,7 @@ rband2_down band2 vss {1k + floor(band / 4) * 1e12}
 .ends regulator_tap
 .subckt regulator_tap_twin vctrl vreg vdd vss band=5 makeup_current=0 makeup_resistance=1e12
 xdut    vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss vco_schematic
-xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
+xbuffer osc osc_b vreg enable locked clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
 xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
@@ -90,8 +92,10 @@ xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
 * running ring's average, Norton make-up of the frozen ring
 iload   vreg vss dc {makeup_current}
 rload   vreg vss {makeup_resistance}
-* logic inputs from the logic supply through 1k: enabled, pump idle, N = 18
+* logic inputs from the logic supply through 1k: enabled, clk_out running,
+* pump idle, N = 18
 renable    vdd enable 1k
+rlocked    vdd locked 1k
 rup        up vss 1k
 rup_b      vdd up_b 1k
 rdown      down vss 1k

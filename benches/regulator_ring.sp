@@ -27,10 +27,11 @@
 *------------------------------------------------------------------------------
 .subckt ring_load vreg band0 band1 band2 osc vdd vss
 xtwin_ring vreg band0 band1 band2 enable osc osc_b vdd vss ring_schematic
-xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
+xbuffer osc osc_b vreg enable locked clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
 renable vdd enable 1k
+rlocked vdd locked 1k
 .ends ring_load
 
 xlow_minus  low_minus  low0 low1 low2 low_minus_osc  vdd 0 ring_load

@@ -24,7 +24,7 @@
 * regulated ring with its neighbours as in lock, at one tap
 .subckt regulator_tap vctrl vreg osc vdd vss band=5
 xdut    vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss vco
-xbuffer osc osc_b vreg enable clk_out clk_div vdd vss output_buffer
+xbuffer osc osc_b vreg enable locked clk_out clk_div vdd vss output_buffer
 cclk_out clk_out vss 200f
 cclk_div clk_div vss 10f
 xbias   enable i_pump bias i_comparator i_buffer vdd vss bias
@@ -34,8 +34,10 @@ rladder     i_buffer vss 60k
 xpump   up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd vss
 + charge_pump
 xfilter vctrl r_select0 r_select1 precharge vdd vss loop_filter
-* logic inputs from the logic supply through 1k: enabled, pump idle, N = 18
+* logic inputs from the logic supply through 1k: enabled, clk_out running,
+* pump idle, N = 18
 renable    vdd enable 1k
+rlocked    vdd locked 1k
 rup        up vss 1k
 rup_b      vdd up_b 1k
 rdown      down vss 1k

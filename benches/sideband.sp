@@ -9,7 +9,7 @@
 * Circuit
 *------------------------------------------------------------------------------
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
@@ -32,9 +32,9 @@ xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 .ic v(xvco.xring.ring_a)=0
 
 * Second buffer from clean VREG-level inputs, for its own delay sensitivity.
-* Its enable is a net of its own, as from a separate logic output, so that it
-* does not load the IP's enable net.
-xclean_buffer clean_osc clean_osc_b clean_vreg clean_enable clk_clean clean_div vdd 0 output_buffer
+* Its enable and locked are nets of their own, as from separate logic
+* outputs, so that they do not load the IP's nets.
+xclean_buffer clean_osc clean_osc_b clean_vreg clean_enable clean_locked clk_clean clean_div vdd 0 output_buffer
 cclean_fabric  clk_clean 0 200f
 cclean_divider clean_div 0 10f
 
@@ -52,6 +52,8 @@ rcontrol    control_source vctrl 1meg
 * logic drives them; a band bit is a pair of resistors whose values the
 * analysis sets
 renable     vdd enable 1k
+* locked high, so clk_out runs as in lock: pll_control is not in this deck
+rlocked     vdd locked 1k
 rband0_high vdd band0 1e12
 rband0_low  band0 0 1k
 rband1_high vdd band1 1e12
@@ -86,6 +88,7 @@ rclean      clean_source clean_osc 100
 vclean_b    clean_b_source 0 pulse(1.15 0 0 30p 30p 525.6p 1.1111n)
 rclean_b    clean_b_source clean_osc_b 100
 rclean_enable vdd clean_enable 1k
+rclean_locked vdd clean_locked 1k
 
 *------------------------------------------------------------------------------
 * Analysis

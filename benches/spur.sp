@@ -14,7 +14,7 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xpfd ref feedback reset_b up up_b down down_b in_window vdd 0 pfd
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0 charge_pump
 * the pump's output current is read through vmeter
 vmeter vctrl vctrl_filter 0
@@ -24,7 +24,7 @@ xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 * next stages: the vco on VCTRL, running in band 5, and its output buffer
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 * divider clock input, estimated from its input inverter's gates
 cdivider clk_div 0 5f
@@ -39,7 +39,7 @@ cabove_dac  above_dac  0 5f
 .ic v(xvco.xring.ring_a)=0
 * Both PFD flip-flops start reset, as between edges in lock: the operating
 * point alone can settle either one set, and at one mismatch sample it did.
-.ic v(xpfd.reset_b)=0
+.ic v(xpfd.pulse_reset_b)=0
 
 *------------------------------------------------------------------------------
 * Sources
@@ -50,6 +50,10 @@ cabove_dac  above_dac  0 5f
 vsupply    vdd 0 dc {vdd}
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
+* in lock: the divider runs, so reset_b is high, and locked is high, so
+* clk_out runs; pll_control is not in this deck
+rreset_b   enable_source reset_b 1k
+rlocked    enable_source locked 1k
 vprecharge precharge_source 0 dc 0
 rprecharge precharge_source precharge 1k
 vstrobe    strobe_source 0 dc 0

@@ -10,7 +10,7 @@
 *------------------------------------------------------------------------------
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 * divider clock input, estimated from its input inverter's gates
 cdivider clk_div 0 5f
@@ -34,6 +34,8 @@ cfilter vctrl 0 1.5p
 vsupply  vdd 0 dc {vdd}
 venable  enable_source 0 dc {vdd}
 renable  enable_source enable 1k
+* locked high, so clk_out runs: pll_control is not in this deck
+rlocked  enable_source locked 1k
 vband0   band0_source 0 pwl(0 0 40n 0 40.1n {vdd} 80n {vdd} 80.1n 0 120n 0 120.1n {vdd}
 +                           160n {vdd} 160.1n 0 200n 0 200.1n {vdd} 240n {vdd} 240.1n 0 280n 0 280.1n {vdd})
 rband0   band0_source band0 1k

@@ -2,8 +2,8 @@
 *------------------------------------------------------------------------------
 * standby.sp  whole macro held in standby, supply current
 *------------------------------------------------------------------------------
-* pll_control holds these levels in standby: enable, precharge, strobe and
-* reset_b low, and ratio, r_select, band and dac at the codes kept from the
+* pll_control holds these levels in standby: enable, precharge, strobe,
+* reset_b and locked low, and ratio, r_select, band and dac at the codes kept from the
 * last lock. The ladder and its filter stay powered, and ref keeps running,
 * since the logic needs it to see the standby exit. pll_control itself is RTL
 * and is not in this deck: its leakage and the current of its clock are
@@ -15,12 +15,13 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xdut ref clk_out vreg in_window above_high above_dac
+xdut ref clk_out vreg in_window above_high above_dac feedback
 + ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
-+ dac0 dac1 dac2 dac3 enable precharge strobe reset_b vdd 0 didfabricpll
++ dac0 dac1 dac2 dac3 enable precharge strobe reset_b locked vdd 0 didfabricpll
 cfabric clk_out 0 200f
 * synchroniser D pins of pll_control, 1.7 fF in the kit's Liberty, and wire
 cin_window  in_window  0 3f
+cfeedback   feedback   0 3f
 cabove_high above_high 0 3f
 cabove_dac  above_dac  0 3f
 
@@ -51,6 +52,7 @@ renable    enable    0 1k
 rprecharge precharge 0 1k
 rstrobe    strobe    0 1k
 rreset     reset_b   0 1k
+rlocked    locked    0 1k
 
 * reference, 50 MHz through 50 ohm, still for the first 40 ns
 vref ref_source 0 pulse(0 {vdd} 40n 100p 100p 9.9n 20n)

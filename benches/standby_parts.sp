@@ -12,13 +12,13 @@
 * Circuit
 *------------------------------------------------------------------------------
 * reference path
-xpfd ref feedback up up_b down down_b in_window vdd_pfd 0 pfd
+xpfd ref feedback reset_b up up_b down down_b in_window vdd_pfd 0 pfd
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd_charge_pump 0
 + charge_pump
 xloop_filter vctrl r_select0 r_select1 precharge vdd_loop_filter 0 loop_filter
 * oscillator and output
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd_vco 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd_output_buffer 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd_output_buffer 0 output_buffer
 xdivider clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd_divider 0 divider
 * bias, window and precharge
 xbias enable i_pump i_regulator i_comparator i_buffer vdd_bias 0 bias
@@ -29,6 +29,7 @@ xwindow_comparator vctrl v_high v_dac strobe enable i_comparator above_high abov
 * loads as in standby.sp
 cfabric     clk_out    0 200f
 cin_window  in_window  0 3f
+cfeedback   feedback   0 3f
 cabove_high above_high 0 3f
 cabove_dac  above_dac  0 3f
 
@@ -70,6 +71,7 @@ renable    enable    0 1k
 rprecharge precharge 0 1k
 rstrobe    strobe    0 1k
 rreset     reset_b   0 1k
+rlocked    locked    0 1k
 
 * reference at its low level
 rref ref 0 50

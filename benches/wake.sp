@@ -20,13 +20,14 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpll ref clk_out vreg in_window above_high above_dac
+xpll ref clk_out vreg in_window above_high above_dac feedback
 + ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
-+ dac0 dac1 dac2 dac3 enable precharge strobe reset_b vdd 0 didfabricpll
++ dac0 dac1 dac2 dac3 enable precharge strobe reset_b locked vdd 0 didfabricpll
 * fabric load
 cload clk_out 0 200f
 * logic inputs and the locked output's wire, estimated
 cref_logic   ref        0 10f
+cfeedback    feedback   0 5f
 cin_window   in_window  0 5f
 cabove_high  above_high 0 5f
 cabove_dac   above_dac  0 5f
@@ -45,7 +46,7 @@ clocked      locked     0 10f
 * start settled in the operating point, and the wait runs only after reset,
 * never on a wake, so the sequence from standby exit is the product's.
 .model control d_cosim simulation="ivlng" sim_args=["pll_control_cosim.vvp"]
-acontrol [ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
+acontrol [feedback_logic ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
 + address2 address1 address0 data7 data6 data5 data4 data3 data2 data1 data0 write_enable]
 + [ratio4_logic ratio3_logic ratio2_logic ratio1_logic ratio0_logic
 + band2_logic band1_logic band0_logic r_select1_logic r_select0_logic
@@ -56,10 +57,10 @@ acontrol [ref_logic reset_n_logic standby_logic in_window_logic above_high_logic
 
 * Inputs sampled at half the supply, without the bridge's default 1 ns delay
 .model receiver adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-areceive [ref reset_n standby in_window above_high above_dac
+areceive [feedback ref reset_n standby in_window above_high above_dac
 + address2_source address1_source address0_source zero zero zero zero
 + data3_source data2_source data1_source data0_source write_enable_source]
-+ [ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
++ [feedback_logic ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
 + address2 address1 address0 data7 data6 data5 data4 data3 data2 data1 data0 write_enable]
 + receiver
 
@@ -147,7 +148,7 @@ vdata0 data0_source 0 pwl(0 0
 set num_threads=1
 option method=trap
 option klu
-save v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac) v(standby)
+save v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac) v(standby)
 + v(enable) v(precharge) v(reset_b) v(locked) v(in_window) v(state3) v(state2) v(state1)
 + v(state0) v(vdd) i(vsupply)
 let supply = @vsupply[dc]
@@ -192,7 +193,7 @@ end
 echo wake_checks = $&checks
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(ref) v(xpll.feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac)
+wrdata wake.dat v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac)
 + v(standby) v(enable) v(precharge) v(reset_b) v(locked) v(in_window) v(state3) v(state2)
 + v(state1) v(state0) v(vdd) i(vsupply)
 .endc

@@ -26,14 +26,16 @@
 * Circuit
 *------------------------------------------------------------------------------
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 xdivider clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd 0 divider
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 cfabric clk_out 0 200f
 * filter C2 of setting 3
 cfilter vctrl 0 1.52p
-* pfd input: a kit flip-flop clock pin
-xpfd_input feedback vdd vdd 0 0 vdd vdd pfd_state sky130_fd_sc_hd__dfrtp_1
+* pfd input: the clock pin of its kit clock gate; the logic's input and wire,
+* estimated
+xpfd_input feedback vdd 0 0 vdd vdd pfd_gated sky130_fd_sc_hd__dlclkp_1
+cfeedback_logic feedback 0 5f
 * pump, comparator and ladder bias inputs, diode voltage at 10 uA
 rpump_load       i_pump       0 60k
 rcomparator_load i_comparator 0 60k
@@ -48,6 +50,8 @@ rbuffer_load     i_buffer     0 60k
 vsupply  vdd 0 dc {vdd}
 venable  enable_source 0 dc {vdd}
 renable  enable_source enable 1k
+* locked high, so clk_out runs for the timing: pll_control is not in this deck
+rlocked  enable_source locked 1k
 vband0   band0_source 0 dc {vdd * bit(captured_band, 1)}
 rband0   band0_source band0 1k
 vband1   band1_source 0 dc {vdd * bit(captured_band, 2)}

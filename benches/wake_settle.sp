@@ -55,7 +55,7 @@ rdivided divided feedback 100
 *------------------------------------------------------------------------------
 * The macro's transistor blocks as in didfabricpll.spice, the clock path
 * behavioural
-xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xpfd ref feedback reset_b up up_b down down_b in_window vdd 0 pfd
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
 + charge_pump
 xloop_filter vctrl r_select0 r_select1 precharge vdd 0 loop_filter
@@ -72,6 +72,7 @@ cband1  band1  0 20f
 cband0  band0  0 20f
 * logic inputs and the locked output's wire, estimated
 cref_logic   ref        0 10f
+cfeedback    feedback   0 5f
 cin_window   in_window  0 5f
 cabove_high  above_high 0 5f
 cabove_dac   above_dac  0 5f
@@ -90,7 +91,7 @@ clocked      locked     0 10f
 * start settled in the operating point, and the wait runs only after reset,
 * never on a wake, so the sequence from standby exit is the product's.
 .model control d_cosim simulation="ivlng" sim_args=["pll_control_cosim.vvp"]
-acontrol [ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
+acontrol [feedback_logic ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
 + address2 address1 address0 data7 data6 data5 data4 data3 data2 data1 data0 write_enable]
 + [ratio4_logic ratio3_logic ratio2_logic ratio1_logic ratio0_logic
 + band2_logic band1_logic band0_logic r_select1_logic r_select0_logic
@@ -101,10 +102,10 @@ acontrol [ref_logic reset_n_logic standby_logic in_window_logic above_high_logic
 
 * Inputs sampled at half the supply, without the bridge's default 1 ns delay
 .model receiver adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-areceive [ref reset_n standby in_window above_high above_dac
+areceive [feedback ref reset_n standby in_window above_high above_dac
 + address2_source address1_source address0_source zero zero zero zero
 + data3_source data2_source data1_source data0_source write_enable_source]
-+ [ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
++ [feedback_logic ref_logic reset_n_logic standby_logic in_window_logic above_high_logic above_dac_logic
 + address2 address1 address0 data7 data6 data5 data4 data3 data2 data1 data0 write_enable]
 + receiver
 

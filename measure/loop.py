@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 """Judges the closed loop from loop.dat and loop.log in a run folder.
 
-The deck writes time, v(ref), v(xpll.feedback), v(clk_out), v(xpll.vctrl),
+The deck writes time, v(ref), v(feedback), v(clk_out), v(xpll.vctrl),
 v(vdd) and i(vsupply), and logs the band it chose (band, band_found), the
 preset VCTRL (vctrl_preset_v) and the open-loop clk_out frequency there
 (preset_frequency_mhz). The phase error of a reference cycle is the time of
@@ -38,7 +38,7 @@ FREQUENCY_TOLERANCE = 1e-3
 THRESHOLD_S = 100e-12
 LEAST_CYCLES = 16
 WINDOW_S = 0.5e-6
-COLUMNS = {"ref": "v(ref)", "feedback": "v(xpll.feedback)", "clk_out": "v(clk_out)",
+COLUMNS = {"ref": "v(ref)", "feedback": "v(feedback)", "clk_out": "v(clk_out)",
            "vctrl": "v(xpll.vctrl)", "vdd": "v(vdd)", "current": "i(vsupply)"}
 
 

@@ -42,7 +42,7 @@ FIRST_CYCLES = 10
 LEAST_RUN_S = 5.2e-6
 SEQUENCE = {"standby": "v(standby)", "enable": "v(enable)", "precharge": "v(precharge)",
             "reset_b": "v(reset_b)", "locked": "v(locked)", "vdd": "v(vdd)", "ref": "v(ref)"}
-TRANSISTOR = {**SEQUENCE, "feedback": "v(xpll.feedback)", "clk_out": "v(clk_out)",
+TRANSISTOR = {**SEQUENCE, "feedback": "v(feedback)", "clk_out": "v(clk_out)",
               "vctrl": "v(xpll.vctrl)", "vreg": "v(vreg)"}
 BEHAVIOURAL = {**SEQUENCE, "feedback": "v(feedback)", "vctrl": "v(vctrl)",
                "frequency": "v(xclock.frequency)", "band2": "v(band2)", "band1": "v(band1)",

@@ -30,7 +30,7 @@ def write_run(folder, error, duration=1.2e-6, output_hz=900e6, current=-2e-3, sw
     columns = {
         "time": time,
         "v(ref)": reference,
-        "v(xpll.feedback)": feedback,
+        "v(feedback)": feedback,
         "v(clk_out)": clock(output_hz * time),
         "v(xpll.vctrl)": np.full_like(time, 1.15),
         "v(vdd)": np.full_like(time, SUPPLY),
@@ -117,7 +117,7 @@ def test_time_running_backwards_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     path = write_run(tmp_path, decaying()) / loop.DATA
     lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("v(xpll.feedback)", "v(feedback)")
+    lines[0] = lines[0].replace("v(feedback)", "v(xpll.feedback)")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(waves.MeasureError):
         loop.judge(waves.read_wrdata(path))

@@ -11,7 +11,7 @@ LOGIC = ROOT / "rtl" / "pll_control.sv"
 MACRO = ROOT / "spice" / "didfabricpll.spice"
 # logic ports that stay in the digital domain
 DIGITAL = {"reference_clock", "reset_n", "standby", "address", "write_data",
-           "write_enable", "read_data", "locked"}
+           "write_enable", "read_data"}
 
 
 # pll_control ports as {name: (direction, width)}
@@ -46,7 +46,7 @@ def expected_names(ports):
 def test_every_logic_port_reaches_the_macro():
     expected = expected_names(logic_ports(LOGIC.read_text()))
     assert expected <= set(macro_ports(MACRO.read_text()))
-    assert "ratio4" in expected and "in_window" in expected
+    assert {"ratio4", "in_window", "feedback", "locked"} <= expected
 
 
 def test_a_renamed_bit_is_found(tmp_path):

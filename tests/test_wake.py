@@ -72,7 +72,7 @@ def write_full(folder, locked_at=1.6e-6, lag=-20e-12, output_hz=900e6):
     save(folder / wake.FULL, {
         "time": time,
         "v(ref)": clock((time - FIRST_EDGE) / REFERENCE_PERIOD),
-        "v(xpll.feedback)": np.where(time < DIVIDER_START, SUPPLY, clock((time - FIRST_EDGE - lag) / REFERENCE_PERIOD)),
+        "v(feedback)": np.where(time < DIVIDER_START, SUPPLY, clock((time - FIRST_EDGE - lag) / REFERENCE_PERIOD)),
         "v(clk_out)": clock(output_hz * time),
         "v(xpll.vctrl)": np.full_like(time, 1.12),
         "v(vreg)": np.where(time > ENABLE, 1.1, 0.0),
@@ -97,7 +97,7 @@ def write_cycles(folder, start_hz=860e6, end_hz=880e6, vctrl_step=0.01, count=18
     save(folder / wake.CYCLES, {
         "time": time,
         "v(ref)": clock((time - FIRST_EDGE) / REFERENCE_PERIOD),
-        "v(xpll.feedback)": clock(feedback_phase),
+        "v(feedback)": clock(feedback_phase),
         "v(clk_out)": clock(output_phase),
         "v(xpll.vctrl)": 1.10 + vctrl_step * elapsed / span,
         "v(vreg)": np.where(time > ENABLE, 1.08, 0.0),

@@ -7,37 +7,39 @@ E {}
 T {pfd.sch  tri-state phase detector with registered lock window} 0 -200 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=feedback}
-C {devices/opin.sym} -300 80 0 0 {name=p3 lab=up}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=up_b}
-C {devices/opin.sym} -300 160 0 0 {name=p5 lab=down}
-C {devices/opin.sym} -300 200 0 0 {name=p6 lab=down_b}
-C {devices/opin.sym} -300 240 0 0 {name=p7 lab=in_window}
-C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=reset_b}
+C {devices/opin.sym} -300 120 0 0 {name=p4 lab=up}
+C {devices/opin.sym} -300 160 0 0 {name=p5 lab=up_b}
+C {devices/opin.sym} -300 200 0 0 {name=p6 lab=down}
+C {devices/opin.sym} -300 240 0 0 {name=p7 lab=down_b}
+C {devices/opin.sym} -300 280 0 0 {name=p8 lab=in_window}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vss}
 C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=xup VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref}
+C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref_gated}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} -90 20 0 0 {name=l3 lab=reset_b}
+C {devices/lab_pin.sym} -90 20 0 0 {name=l3 lab=pulse_reset_b}
 C {devices/lab_pin.sym} 90 -20 0 0 {name=l4 lab=up_state}
 T {up state, cleared by the shared reset} 30 65 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 300 0 0 0 {name=xdown VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 210 -20 0 0 {name=l5 lab=feedback}
+C {devices/lab_pin.sym} 210 -20 0 0 {name=l5 lab=feedback_gated}
 C {devices/lab_pin.sym} 210 0 0 0 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 210 20 0 0 {name=l7 lab=reset_b}
+C {devices/lab_pin.sym} 210 20 0 0 {name=l7 lab=pulse_reset_b}
 C {devices/lab_pin.sym} 390 -20 0 0 {name=l8 lab=down_state}
 T {down state, cleared by the shared reset} 330 65 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 600 0 0 0 {name=xboth VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 540 -20 0 0 {name=l9 lab=up_state}
-C {devices/lab_pin.sym} 540 20 0 0 {name=l10 lab=down_state}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l11 lab=both_b}
-T {both states high starts the reset} 630 65 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21boi_1.sym} 600 0 0 0 {name=xboth VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 520 -40 0 0 {name=l9 lab=up_state}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l10 lab=down_state}
+C {devices/lab_pin.sym} 520 40 0 0 {name=l200 lab=reset_b}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l11 lab=both_b}
+T {both states high, or reset_b low, starts the reset} 630 65 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s15_1.sym} 900 0 0 0 {name=xreset1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 lab=both_b}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l13 lab=reset_mid}
 T {reset delay against a dead zone, first half} 930 65 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s15_1.sym} 1200 0 0 0 {name=xreset2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l14 lab=reset_mid}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l15 lab=reset_b}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l15 lab=pulse_reset_b}
 T {second half, 0.2 to 0.4 ns in all} 1230 65 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 1500 0 0 0 {name=xup_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l16 lab=up_state}
@@ -161,16 +163,17 @@ C {devices/lab_pin.sym} 840 770 0 0 {name=l89 lab=outside_window}
 C {devices/lab_pin.sym} 960 750 0 0 {name=l90 lab=inside_window}
 T {window latch, set half; low while wide is high} 930 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1200 750 0 0 {name=xref_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 750 0 0 {name=l91 lab=ref}
+C {devices/lab_pin.sym} 1160 750 0 0 {name=l91 lab=ref_gated}
 C {devices/lab_pin.sym} 1240 750 0 0 {name=l92 lab=ref_b}
 T {falling ref edge clocks the register} 1230 815 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfxtp_1.sym} 1500 750 0 0 {name=xwindow VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1410 740 0 0 {name=l93 lab=ref_b}
-C {devices/lab_pin.sym} 1410 760 0 0 {name=l94 lab=inside_window}
-C {devices/lab_pin.sym} 1590 740 0 0 {name=l95 lab=in_window}
-T {one settled result for each ref cycle} 1530 815 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1500 750 0 0 {name=xwindow VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1410 730 0 0 {name=l93 lab=ref_b}
+C {devices/lab_pin.sym} 1410 750 0 0 {name=l94 lab=inside_window}
+C {devices/lab_pin.sym} 1410 770 0 0 {name=l201 lab=reset_b}
+C {devices/lab_pin.sym} 1590 730 0 0 {name=l95 lab=in_window}
+T {one settled result for each ref cycle; low while the loop is off} 1530 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1800 750 0 0 {name=xclear_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1760 750 0 0 {name=l96 lab=ref}
+C {devices/lab_pin.sym} 1760 750 0 0 {name=l96 lab=ref_gated}
 C {devices/lab_pin.sym} 1840 750 0 0 {name=l97 lab=ref_late1}
 T {clear starts after the register hold time} 1830 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 2100 750 0 0 {name=xclear_end VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -198,3 +201,14 @@ C {devices/capa.sym} 1200 1000 0 0 {name=cw_down_b value=3f m=1}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l109 lab=down_b}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l110 lab=vss}
 T {wire load, estimated} 1230 1045 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlclkp_1.sym} 300 1250 0 0 {name=xref_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 210 1240 0 0 {name=l202 lab=ref}
+C {devices/lab_pin.sym} 210 1260 0 0 {name=l203 lab=reset_b}
+C {devices/lab_pin.sym} 390 1240 0 0 {name=l204 lab=ref_gated}
+T {kit clock gate: ref stopped while the loop is off, first edge a whole cycle after reset_b rises} 330 1315 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlclkp_1.sym} 900 1250 0 0 {name=xfeedback_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 810 1240 0 0 {name=l205 lab=feedback}
+C {devices/lab_pin.sym} 810 1260 0 0 {name=l206 lab=reset_b}
+C {devices/lab_pin.sym} 990 1240 0 0 {name=l207 lab=feedback_gated}
+T {the same cell on feedback, so both inputs keep equal delays} 930 1315 0 0 0.2 0.2 {}
+T {While reset_b (the divider's reset from pll_control) is low, the loop is off: both flip-flops and the window register are held cleared, and both clock gates hold their outputs low. The gates' latches are transparent while their clock is low, so reset_b, which rises just after a reference edge, passes on the next low phase and the first gated edge is never cut short.} 0 1450 0 0 0.2 0.2 {}

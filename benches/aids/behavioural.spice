@@ -12,7 +12,8 @@
 *------------------------------------------------------------------------------
 * pfd: tri-state detector, 0.3 ns reset delay, 1 ns window flag
 *------------------------------------------------------------------------------
-.subckt pfd ref feedback up up_b down down_b in_window vdd vss
+* reset_b is not modelled: the aid's loop runs with it high
+.subckt pfd ref feedback reset_b up up_b down down_b in_window vdd vss
 .model pfd_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30e-12 t_fall=30e-12)
 .model pfd_flop d_dff(clk_delay=60e-12 set_delay=60e-12 reset_delay=60e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
@@ -116,10 +117,10 @@ rosc_b osc_b_source osc_b 200
 .ends vco
 
 *------------------------------------------------------------------------------
-* output_buffer: differential shift to vdd, two outputs
+* output_buffer: differential shift to vdd, two outputs, clk_out gated by locked
 *------------------------------------------------------------------------------
-.subckt output_buffer osc osc_b vreg enable clk_out clk_div vdd vss
-bout out_source vss v = v(vdd, vss) * logic(v(enable, vss), v(vdd, vss))
+.subckt output_buffer osc osc_b vreg enable locked clk_out clk_div vdd vss
+bout out_source vss v = v(vdd, vss) * logic(v(enable, vss), v(vdd, vss)) * logic(v(locked, vss), v(vdd, vss))
 + * 0.5 * (1 + tanh(8 * v(osc, osc_b) / max(v(vreg, vss), 0.1)))
 rout out_source clk_out 100
 bdiv div_source vss v = v(vdd, vss) * logic(v(enable, vss), v(vdd, vss))

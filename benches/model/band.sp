@@ -27,7 +27,7 @@
 * Circuit
 *------------------------------------------------------------------------------
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
@@ -52,6 +52,8 @@ rbuffer_load     i_buffer     0 60k
 vsupply  vdd 0 dc {vdd}
 venable  enable_source 0 dc {vdd}
 renable  enable_source enable 1k
+* locked high, so clk_out runs as in lock: pll_control is not in this deck
+rlocked  enable_source locked 1k
 vband0   band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
 rband0   band0_source band0 1k
 vband1   band1_source 0 dc {vdd * (floor(band / 2) - 2 * floor(band / 4))}

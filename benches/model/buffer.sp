@@ -12,7 +12,7 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric  clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
@@ -29,6 +29,8 @@ rosc       osc_source osc 100
 vosc_b     osc_b_source 0 pulse({ring_vreg} 0 0 {osc_edge} {osc_edge} {period/2 - osc_edge} {period})
 rosc_b     osc_b_source osc_b 100
 renable    vdd enable 1k
+* locked high, so clk_out runs as in lock: pll_control is not in this deck
+rlocked    vdd locked 1k
 
 *------------------------------------------------------------------------------
 * Analysis

@@ -26,7 +26,7 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xpfd ref feedback reset_b up up_b down down_b in_window vdd 0 pfd
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
 + charge_pump
 * the pump's output current is read through vmeter
@@ -39,7 +39,7 @@ xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 * charge: at ff_cold it was -0.43 fC with a capacitor in place of the vco,
 * and -0.53 fC with the ring running, as the whole loop shows.
 xvco vctrl_filter band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl_filter vdd 0 ladder_dac
 xwindow_comparator vctrl_filter v_high v_dac strobe enable i_comparator above_high above_dac vdd 0
@@ -60,6 +60,10 @@ cdivider    clk_div    0 10f
 vsupply    vdd 0 dc {vdd}
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
+* in lock: the divider runs, so reset_b is high, and locked is high, so
+* clk_out runs; pll_control is not in this deck
+rreset_b   enable_source reset_b 1k
+rlocked    enable_source locked 1k
 * N = 18 and filter setting 3, no precharge, no strobe, DAC code 12 as the
 * loop bench leaves it after its band probes
 rratio0    ratio0 0 1k

@@ -15,11 +15,13 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric clk_out 0 200f
 xdivider clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd 0 divider
-* pfd input: a kit flip-flop clock pin
-xpfd_input feedback vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
+* pfd input: the clock pin of its kit clock gate; the logic's input and wire,
+* estimated
+xpfd_input feedback vdd 0 0 vdd vdd pfd_gated sky130_fd_sc_hd__dlclkp_1
+cfeedback_logic feedback 0 5f
 
 *------------------------------------------------------------------------------
 * Sources
@@ -33,6 +35,8 @@ rosc       osc_source osc 100
 vosc_b     osc_b_source 0 pulse({ring_vreg} 0 0 {osc_edge} {osc_edge} {period/2 - osc_edge} {period})
 rosc_b     osc_b_source osc_b 100
 renable    vdd enable 1k
+* locked high, so clk_out runs as in lock: pll_control is not in this deck
+rlocked    vdd locked 1k
 * reset released after three input cycles; N = 18
 vreset     reset_source 0 pwl(0 0 3n 0 3.1n {vdd})
 rreset     reset_source reset_b 1k

@@ -18,7 +18,7 @@
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xpfd ref feedback reset_b up up_b down down_b in_window vdd 0 pfd
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
 + charge_pump
 * the pump's output current is read through vmeter
@@ -42,6 +42,8 @@ rbuffer_load     i_buffer     0 60k
 vsupply    vdd 0 dc {vdd}
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
+* the divider runs, so reset_b is high: pll_control is not in this deck
+rreset_b   enable_source reset_b 1k
 * N = 18 and filter setting 3, no precharge
 rratio0    ratio0 0 1k
 rratio1    vdd ratio1 1k

@@ -22,13 +22,13 @@
 * Circuit
 *------------------------------------------------------------------------------
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco_schematic
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric  clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
 
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
-xpfd ref feedback up up_b down down_b in_window vdd 0 pfd
+xpfd ref feedback reset_b up up_b down down_b in_window vdd 0 pfd
 xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
 + charge_pump
 xloop_filter vctrl r_select0 r_select1 precharge vdd 0 loop_filter
@@ -63,6 +63,10 @@ vcontrol   control_source 0 dc {vcontrol} ac 0
 rcontrol   control_source vctrl 1meg
 venable    enable_source 0 dc {vdd}
 renable    enable_source enable 1k
+* in lock: the divider runs, so reset_b is high, and locked is high, so
+* clk_out runs; pll_control is not in this deck
+rreset_b   enable_source reset_b 1k
+rlocked    enable_source locked 1k
 vband0     band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
 rband0     band0_source band0 1k
 vband1     band1_source 0 dc {vdd * (floor(band / 2) - 2 * floor(band / 4))}

@@ -17,18 +17,18 @@
 * schematic's (schematic.spice), also where the vco is drawn, since a drawn
 * ring can't run apart from its regulator.
 xlow         low band0 band1 band2 start low_osc low_osc_b vdd 0 ring_schematic
-xlow_buffer  low_osc low_osc_b low start low_clk low_div vdd 0 output_buffer
+xlow_buffer  low_osc low_osc_b low start locked low_clk low_div vdd 0 output_buffer
 clow_clk     low_clk 0 200f
 clow_div     low_div 0 10f
 xhigh        high band0 band1 band2 start high_osc high_osc_b vdd 0 ring_schematic
-xhigh_buffer high_osc high_osc_b high start high_clk high_div vdd 0 output_buffer
+xhigh_buffer high_osc high_osc_b high start locked high_clk high_div vdd 0 output_buffer
 chigh_clk    high_clk 0 200f
 chigh_div    high_div 0 10f
 
 * a ring and buffer at VCTRL, enabled but frozen at its metastable point, as
 * the .ac of the regulator deck sees it
 xprobe        probe band0 band1 band2 enable probe_osc probe_osc_b vdd 0 ring_schematic
-xprobe_buffer probe_osc probe_osc_b probe enable probe_clk probe_div vdd 0 output_buffer
+xprobe_buffer probe_osc probe_osc_b probe enable locked probe_clk probe_div vdd 0 output_buffer
 cprobe_clk    probe_clk 0 200f
 cprobe_div    probe_div 0 10f
 
@@ -40,6 +40,8 @@ vlow     low 0 dc {vcontrol - step}
 vhigh    high 0 dc {vcontrol + step}
 vprobe   probe 0 dc {vcontrol}
 renable  vdd enable 1k
+* locked high, so clk_out runs as in lock: pll_control is not in this deck
+rlocked  vdd locked 1k
 vstart   start_source 0 pwl(0 0 1n 0 1.1n {vdd})
 rstart   start_source start 1k
 vband0   band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}

@@ -19,7 +19,7 @@
 * Circuit
 *------------------------------------------------------------------------------
 xring vreg band0 band1 band2 enable osc osc_b vdd 0 ring_schematic
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric  clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
@@ -42,6 +42,8 @@ hsense  sense 0 vsense 1
 vsupply  vdd 0 dc {vdd}
 vregulated vreg 0 dc {ring_vreg}
 renable  vdd enable 1k
+* locked high, so clk_out runs as in lock: pll_control is not in this deck
+rlocked  vdd locked 1k
 vband0   band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
 rband0   band0_source band0 1k
 vband1   band1_source 0 dc {vdd * (floor(band / 2) - 2 * floor(band / 4))}

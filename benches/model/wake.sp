@@ -11,7 +11,7 @@
 *------------------------------------------------------------------------------
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 cfabric  clk_out 0 200f
 * divider input, estimated
 cdivider clk_div 0 10f
@@ -38,6 +38,8 @@ rcomparator_load i_comparator 0 60k
 vsupply    vdd 0 dc {vdd}
 vwake      wake_source 0 pwl(0 0 2n 0 2.1n {vdd})
 renable    wake_source enable 1k
+* locked stays low through a wake, as pll_control holds it until lock
+rlocked    locked 0 1k
 rprecharge wake_source precharge 1k
 vband0     band0_source 0 dc {vdd * (band - 2 * floor(band / 2))}
 rband0     band0_source band0 1k
