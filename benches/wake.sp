@@ -148,7 +148,7 @@ vdata0 data0_source 0 pwl(0 0
 set num_threads=1
 option method=trap
 option klu
-save v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac) v(standby)
+save v(ref) v(feedback) v(clk_out) v(xpll.clk_div) v(xpll.vctrl) v(vreg) v(xpll.v_dac) v(standby)
 + v(enable) v(precharge) v(reset_b) v(locked) v(in_window) v(state3) v(state2) v(state1)
 + v(state0) v(vdd) i(vsupply)
 let supply = @vsupply[dc]
@@ -193,7 +193,7 @@ end
 echo wake_checks = $&checks
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(xpll.v_dac)
+wrdata wake.dat v(ref) v(feedback) v(clk_out) v(xpll.clk_div) v(xpll.vctrl) v(vreg) v(xpll.v_dac)
 + v(standby) v(enable) v(precharge) v(reset_b) v(locked) v(in_window) v(state3) v(state2)
 + v(state1) v(state0) v(vdd) i(vsupply)
 .endc

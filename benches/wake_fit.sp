@@ -77,8 +77,9 @@ rcontrol control_source vctrl 100
 *------------------------------------------------------------------------------
 * Each level settles for 24 ns and is timed over 8 clk_out cycles after that.
 * VREG's lag is the time to 63% of its step from level 1 to level 2. The
-* figures go to wake_fit.spice, which the settling run includes; the tuning
-* points are written as numbers, since ngspice's pwl takes no parameters.
+* figures go to wake_fit.spice, which the settling and gate runs include;
+* the tuning points are written as numbers, since ngspice's pwl takes no
+* parameters.
 .control
 set num_threads=1
 set noglob
@@ -160,6 +161,7 @@ echo "* behavioural oscillator and divider of the wake bench, from wake_fit.sp" 
 echo ".func fitted_frequency(control) {pwl(control, $&control1, $&frequency1, $&control2, $&frequency2, $&control3, $&frequency3, $&control4, $&frequency4, $&control5, $&frequency5)}" >> wake_fit.spice
 echo ".param fit_vreg_lag = $&lag" >> wake_fit.spice
 echo ".param fit_first_cycles = $&first_cycles" >> wake_fit.spice
+echo ".param fit_tap_frequency = $&frequency2" >> wake_fit.spice
 set wr_singlescale
 set wr_vecnames
 wrdata wake_fit.dat v(clk_out) v(vctrl) v(vreg) v(feedback) v(reset_b) v(vdd)

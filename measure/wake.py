@@ -20,18 +20,29 @@ In the transistor run each whole feedback period must hold RATIO clk_out
 cycles, and the correction has the right sign when VCTRL, averaged over a
 reference cycle, and the clk_out frequency both move towards RATIO times the
 reference from the cycle after the first reference edge past the divider
-start to the cycle that ends on the tenth.
+start to the cycle that ends on the tenth. The divider's count is taken on
+its input, clk_div, whose rising edges follow clk_out's when the gate is open
+and are the ring's cycles; clk_out itself stays low there, since locked does.
+
+wake_gate.dat is the gate run on transistors: standby exit, lock, standby
+again two reference edges after locked, and the ring's stop. In it and in
+the transistor run clk_out's pulses before lock, after unlock and its runts
+are counted as measure/clock_gate.py does; the gate run must see locked rise
+once, clk_out pass pulses while locked, locked fall once and enable fall
+after locked.
 """
 import pathlib
 import sys
 
 import numpy as np
 
+from measure.clock_gate import gate_figures
 from measure.loop import phase_errors
 from measure.waves import MeasureError, checked_run, crossings, read_figures, read_wrdata, run
 
 SETTLE = "wake_settle.dat"
 CYCLES = "wake.dat"
+GATE = "wake_gate.dat"
 FULL = "wake_full.dat"
 FIT = "wake_fit.log"
 FIT_NAMES = [f"fit_{name}{level}" for level in range(1, 6) for name in ("vctrl", "frequency")] + [
@@ -44,6 +55,9 @@ SEQUENCE = {"standby": "v(standby)", "enable": "v(enable)", "precharge": "v(prec
             "reset_b": "v(reset_b)", "locked": "v(locked)", "vdd": "v(vdd)", "ref": "v(ref)"}
 TRANSISTOR = {**SEQUENCE, "feedback": "v(feedback)", "clk_out": "v(clk_out)",
               "vctrl": "v(xpll.vctrl)", "vreg": "v(vreg)"}
+CYCLE_COLUMNS = {**TRANSISTOR, "clk_div": "v(xpll.clk_div)"}
+GATED = {"clk_out": "v(clk_out)", "locked": "v(locked)", "enable": "v(enable)", "reset_b": "v(reset_b)",
+         "standby": "v(standby_release)", "vdd": "v(vdd)"}
 BEHAVIOURAL = {**SEQUENCE, "feedback": "v(feedback)", "vctrl": "v(vctrl)",
                "frequency": "v(xclock.frequency)", "band2": "v(band2)", "band1": "v(band1)",
                "band0": "v(band0)"}
@@ -143,9 +157,10 @@ def settle(data, name=SETTLE):
 
 def first_cycles(data, ratio=RATIO):
     """Wake sequence, divider count and sign of the correction over the first reference cycles."""
-    time, wave, half_supply = waves(data, TRANSISTOR, CYCLES)
+    time, wave, half_supply = waves(data, CYCLE_COLUMNS, CYCLES)
     found = sequence(time, wave, half_supply)
     release = found["release"]
+    gate = gate_figures(time, wave["clk_out"], wave["locked"], wave["vdd"])
     edges, period = reference_cycles(time, wave, half_supply, found["divider_start"])
     if len(edges) < FIRST_CYCLES:
         raise MeasureError(f"{CYCLES}: {len(edges)} reference edges after the divider start, "
@@ -153,10 +168,10 @@ def first_cycles(data, ratio=RATIO):
     edges = edges[:FIRST_CYCLES]
     feedback = crossings(time, wave["feedback"], half_supply, "rise")
     feedback = feedback[feedback > found["divider_start"]]
-    output = crossings(time, wave["clk_out"], half_supply, "rise")
+    output = crossings(time, wave["clk_div"], half_supply, "rise")
     if len(feedback) < 3:
         raise MeasureError(f"{CYCLES}: {len(feedback)} feedback edges after the divider start")
-    # clk_out cycles in each whole feedback period
+    # ring cycles in each whole feedback period
     counts = np.array([np.sum((output > start) & (output <= stop)) for start, stop in zip(feedback[:-1], feedback[1:])])
     errors = phase_errors(edges, feedback, period)
 
@@ -167,7 +182,7 @@ def first_cycles(data, ratio=RATIO):
     def cycle_frequency(start, stop):
         inside = output[(output >= start) & (output < stop)]
         if len(inside) < 2:
-            raise MeasureError(f"{CYCLES}: {len(inside)} clk_out edges in the reference cycle at {start * 1e9:.1f} ns")
+            raise MeasureError(f"{CYCLES}: {len(inside)} clk_div edges in the reference cycle at {start * 1e9:.1f} ns")
         return (len(inside) - 1) / (inside[-1] - inside[0])
 
     target = ratio / period
@@ -192,6 +207,40 @@ def first_cycles(data, ratio=RATIO):
         "vctrl_first_v": vctrl_first,
         "vctrl_last_v": vctrl_last,
         "correction_right_sign": int(right),
+        "clk_out_pulses": gate["pulses_before_lock"] + gate["pulses_locked"],
+        "clk_out_runts": gate["runts"],
+    }
+
+
+def gate_run(data):
+    """clk_out through a wake, lock, standby after lock and the ring's stop."""
+    data, half_supply = checked_run(data, GATED.values(), GATE, GATED["vdd"])
+    time = data["time"]
+    wave = {short: data[column] for short, column in GATED.items()}
+    gate = gate_figures(time, wave["clk_out"], wave["locked"], wave["vdd"])
+    if gate["lock_rises"] != 1 or gate["lock_falls"] != 1:
+        raise MeasureError(f"{GATE}: locked rises {gate['lock_rises']} and falls {gate['lock_falls']} times, "
+                           "not once each")
+    if gate["openings_without_pulse"]:
+        raise MeasureError(f"{GATE}: clk_out stays low while locked")
+    release = single_edge(time, wave["standby"], half_supply, "fall", "standby")
+    enable_falls = crossings(time, wave["enable"], half_supply, "fall")
+    enable_falls = enable_falls[enable_falls > release]
+    if len(enable_falls) != 1:
+        raise MeasureError(f"{GATE}: enable falls {len(enable_falls)} times after the release, not once")
+    locked_rise = float(crossings(time, wave["locked"], half_supply, "rise")[0])
+    locked_fall = float(crossings(time, wave["locked"], half_supply, "fall")[0])
+    return {
+        "pulses_before_lock": gate["pulses_before_lock"],
+        "pulses_after_unlock": gate["pulses_after_unlock"],
+        "pulses_locked": gate["pulses_locked"],
+        "runts": gate["runts"],
+        "narrowest_pct": gate["narrowest_pct"],
+        "open_delay_ns": gate["open_delay_ns"],
+        "close_delay_ns": gate["close_delay_ns"],
+        "locked_us": (locked_rise - release) * 1e6,
+        "enable_after_locked_ns": (float(enable_falls[0]) - locked_fall) * 1e9,
+        "period_ns": gate["period_ns"],
     }
 
 
@@ -201,7 +250,13 @@ def measure(folder):
         return settle(read_wrdata(folder / FULL), FULL)
     figures = {name: value for name, value in read_figures(folder / FIT, FIT_NAMES).items()}
     figures.update(settle(read_wrdata(folder / SETTLE)))
-    figures.update({f"transistor_{name}": value for name, value in first_cycles(read_wrdata(folder / CYCLES)).items()})
+    cycles = first_cycles(read_wrdata(folder / CYCLES))
+    figures.update({f"transistor_{name}": value for name, value in cycles.items()})
+    gate = gate_run(read_wrdata(folder / GATE))
+    figures.update({f"gate_{name}": value for name, value in gate.items()})
+    figures["clk_out_pulses_before_lock"] = cycles["clk_out_pulses"] + gate["pulses_before_lock"]
+    figures["clk_out_pulses_after_unlock"] = gate["pulses_after_unlock"]
+    figures["clk_out_runts"] = cycles["clk_out_runts"] + gate["runts"]
     return figures
 
 

@@ -81,9 +81,10 @@ def write_full(folder, locked_at=1.6e-6, lag=-20e-12, output_hz=900e6):
     return folder
 
 
-def write_cycles(folder, start_hz=860e6, end_hz=880e6, vctrl_step=0.01, count=18, lag=-0.5e-9):
+def write_cycles(folder, start_hz=860e6, end_hz=880e6, vctrl_step=0.01, count=18, lag=-0.5e-9, stray=()):
     """Transistor run to ten reference cycles after the divider start; the
-    ring sweeps linearly from start_hz to end_hz over the ten cycles."""
+    ring sweeps linearly from start_hz to end_hz over the ten cycles, clk_div
+    follows it and clk_out stays low but for stray pulses (start, width)."""
     stop = DIVIDER_START + 10.5 * REFERENCE_PERIOD
     time = np.arange(0.0, stop, STEP)
     first = FIRST_EDGE + REFERENCE_PERIOD * np.ceil((DIVIDER_START - FIRST_EDGE) / REFERENCE_PERIOD)
@@ -98,12 +99,49 @@ def write_cycles(folder, start_hz=860e6, end_hz=880e6, vctrl_step=0.01, count=18
         "time": time,
         "v(ref)": clock((time - FIRST_EDGE) / REFERENCE_PERIOD),
         "v(feedback)": clock(feedback_phase),
-        "v(clk_out)": clock(output_phase),
+        "v(clk_out)": sum((line(time, start, start + width) for start, width in stray), np.zeros_like(time)),
+        "v(xpll.clk_div)": clock(output_phase),
         "v(xpll.vctrl)": 1.10 + vctrl_step * elapsed / span,
         "v(vreg)": np.where(time > ENABLE, 1.08, 0.0),
         **sequence(time, np.inf),
     })
     return folder
+
+
+GATE_LOCK = 0.9e-6
+GATE_UNLOCK = GATE_LOCK + 5 * REFERENCE_PERIOD + 1e-9
+
+
+def write_gate(folder, locked_at=GATE_LOCK, unlocked_at=GATE_UNLOCK, enable_fall=GATE_UNLOCK + REFERENCE_PERIOD,
+               stray=(), open_delay=2.5e-9, close_delay=3.2e-9, cut=None):
+    """Gate run: clk_out at 900 MHz passes whole pulses from open_delay after
+    locked rises to close_delay after it falls, plus stray pulses; cut sets
+    the width of the n-th passed pulse as (n, width)."""
+    stop = unlocked_at + 12 * REFERENCE_PERIOD
+    time = np.arange(0.0, stop, 5e-12)
+    period = 1 / 900e6
+    spans = []
+    if np.isfinite(locked_at):
+        first = np.ceil((locked_at + open_delay) / period) * period
+        spans = [(edge, period / 2) for edge in np.arange(first, unlocked_at + close_delay - period / 2, period)]
+    if cut:
+        spans[cut[0]] = (spans[cut[0]][0], cut[1])
+    spans += list(stray)
+    clk_out = sum((line(time, start, start + width) for start, width in spans), np.zeros_like(time))
+    save(folder / wake.GATE, {
+        "time": time,
+        "v(clk_out)": clk_out,
+        "v(locked)": line(time, locked_at, unlocked_at),
+        "v(enable)": line(time, ENABLE, enable_fall),
+        "v(reset_b)": line(time, DIVIDER_START, unlocked_at),
+        "v(standby_release)": SUPPLY - line(time, RELEASE),
+        "v(vdd)": np.full_like(time, SUPPLY),
+    })
+    return folder
+
+
+def gate(folder):
+    return wake.gate_run(waves.read_wrdata(folder / wake.GATE))
 
 
 def write_fit(folder):
@@ -218,13 +256,87 @@ def test_wrong_count_is_seen(tmp_path):
     assert figures["count_max"] == 17
 
 
+def test_stray_clk_out_pulse_in_the_wake_is_counted(tmp_path):
+    figures = cycles(write_cycles(tmp_path, stray=[(300e-9, 0.5e-9)]))
+    assert figures["clk_out_pulses"] == 1
+    # a lone pulse has no period around it, so it is a runt too
+    assert figures["clk_out_runts"] == 1
+    assert figures["count_min"] == 18
+
+
+#------------------------------------------------------------------------------
+# Gate run
+#------------------------------------------------------------------------------
+def test_gate_run_opens_and_closes(tmp_path):
+    figures = gate(write_gate(tmp_path))
+    assert figures["pulses_before_lock"] == 0
+    assert figures["pulses_after_unlock"] == 0
+    assert figures["runts"] == 0
+    assert figures["narrowest_pct"] == pytest.approx(50, abs=1)
+    # 2.5 ns and the rest of the 900 MHz cycle, from the middle of locked's edge
+    assert 2.5 <= figures["open_delay_ns"] <= 2.5 + 1.12
+    assert figures["close_delay_ns"] == pytest.approx(3.2, abs=0.6)
+    assert figures["locked_us"] == pytest.approx(0.78, abs=1e-3)
+    assert figures["enable_after_locked_ns"] == pytest.approx(20, abs=0.01)
+    assert figures["period_ns"] == pytest.approx(1.1111, abs=1e-3)
+
+
+def test_gate_run_counts_runts_of_either_level(tmp_path):
+    assert gate(write_gate(tmp_path, cut=(0, 0.2e-9)))["runts"] == 1
+    # a first pulse 0.95 of a period wide leaves a low level of 0.16 of one
+    assert gate(write_gate(tmp_path, cut=(0, 0.95e-9)))["runts"] == 1
+
+
+def test_gate_run_pulses_outside_lock_are_counted(tmp_path):
+    figures = gate(write_gate(tmp_path, stray=[(400e-9, 0.55e-9), (GATE_UNLOCK + 30e-9, 0.55e-9)]))
+    assert figures["pulses_before_lock"] == 1
+    assert figures["pulses_after_unlock"] == 1
+
+
+def test_folder_adds_pulses_and_runts_of_both_runs(tmp_path):
+    write_settle(tmp_path)
+    write_fit(tmp_path)
+    write_cycles(tmp_path, stray=[(300e-9, 0.5e-9)])
+    write_gate(tmp_path, stray=[(400e-9, 0.55e-9)], cut=(3, 0.2e-9))
+    figures = wake.measure(tmp_path)
+    assert figures["clk_out_pulses_before_lock"] == 2
+    # the lone pulse of the wake has no period around it; the stray one of the
+    # gate run is as wide as the clock's pulses; the cut one is a runt
+    assert figures["clk_out_runts"] == 2
+
+
+def test_gate_run_without_lock_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="not once each"):
+        gate(write_gate(tmp_path, locked_at=np.inf, unlocked_at=2e-6))
+
+
+def test_gate_that_never_opens_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="stays low while locked"):
+        gate(write_gate(tmp_path, open_delay=200e-9))
+
+
+def test_gate_run_enable_that_never_falls_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="enable falls 0 times"):
+        gate(write_gate(tmp_path, enable_fall=np.inf))
+
+
+def test_missing_gate_file_fails(tmp_path):
+    write_fit(write_cycles(write_settle(tmp_path)))
+    with pytest.raises(waves.MeasureError, match="missing data file"):
+        wake.measure(tmp_path)
+
+
 #------------------------------------------------------------------------------
 # The folder
 #------------------------------------------------------------------------------
 def test_folder_gives_every_figure(tmp_path):
-    figures = wake.measure(write_fit(write_cycles(write_settle(tmp_path))))
+    figures = wake.measure(write_gate(write_fit(write_cycles(write_settle(tmp_path)))))
     assert figures["relock_us"] == pytest.approx(1.38, abs=1e-4)
     assert figures["transistor_correction_right_sign"] == 1
+    assert figures["clk_out_pulses_before_lock"] == 0
+    assert figures["clk_out_pulses_after_unlock"] == 0
+    assert figures["clk_out_runts"] == 0
+    assert figures["gate_pulses_locked"] > 80
     assert figures["fit_frequency2"] == pytest.approx(862.88e6)
     assert figures["fit_first_cycles"] == pytest.approx(17.4455)
 
@@ -239,7 +351,7 @@ def test_whole_transistor_run_gives_the_settling_figures(tmp_path):
 
 
 def test_missing_fit_figure_fails(tmp_path):
-    write_cycles(write_settle(tmp_path))
+    write_gate(write_cycles(write_settle(tmp_path)))
     (tmp_path / wake.FIT).write_text("fit_vctrl1 = 1.026\n")
     with pytest.raises(waves.MeasureError, match="no value for fit_frequency1"):
         wake.measure(tmp_path)

@@ -46,11 +46,11 @@ each size written beside the device. The level above them,
 
 | Cell | Contents | Ports |
 |---|---|---|
-| pfd | tri-state PFD of kit flip-flops, reset delay by kit delay cells, registered lock-window flag | ref feedback up up_b down down_b in_window vdd vss |
+| pfd | tri-state PFD of kit flip-flops, reset delay by kit delay cells, registered lock-window flag; ref and feedback through kit clock gates, everything held cleared while reset_b is low | ref feedback reset_b up up_b down down_b in_window vdd vss |
 | charge_pump | current-steering pump, I = ratio·Iu in a 5-bit binary array, dummy branch held at VCTRL by an amplifier that reads VCTRL through a 500 kΩ, 0.1 pF low-pass | up up_b down down_b ratio0…ratio4 bias enable vctrl vdd vss |
 | loop_filter | series R and C1 with shunt C2 = C1/20 in four settings, R bypass for precharge, switch wells and drivers on a filtered supply | vctrl r_select0 r_select1 precharge vdd vss |
 | vco | regulator (sub-schematic `regulator`) and 3-stage ring with 3-bit band bank (sub-schematic `ring`); drawn in Magic by `layout/vco.tcl` | vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss |
-| output_buffer | VREG-level inverters into a ratioed level shifter for clk_out, enable on the VDD side, and the divider branch | osc osc_b vreg enable clk_out clk_div vdd vss |
+| output_buffer | VREG-level inverters into a ratioed level shifter for clk_out, whose foot is a glitch-free gate opened by locked (two-stage synchroniser in the ungated clock, latch open while clk_out is low), and the ungated divider branch | osc osc_b vreg enable locked clk_out clk_div vdd vss |
 | divider | TSPC 2/3 cells (sub-schematic `divider_cell`), N = 10 to 18, reset set asynchronously, retimed output | clk_div ratio0…ratio4 reset_b feedback vdd vss |
 | bias | Vgs/R unit current with start-up, R of the filter's poly | enable i_pump i_regulator i_comparator i_buffer vdd vss |
 | ladder_dac | 16-tap ladder from 0.47 to 0.77 VDD behind an RC low-pass, 16:1 mux, precharge buffer, output switch on a quiet rail | dac0…dac3 enable precharge bias v_high v_dac vctrl vdd vss |
