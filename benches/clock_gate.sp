@@ -17,15 +17,17 @@
 .param edge      = {0.25 * period}
 .param dwell     = {(10 + 1 / 48) * period}
 .param first     = 10n
-.param low_vreg  = {0.47 * vdd}
-.param high_vreg = {0.77 * vdd}
+.param low_vreg  = {0.57 * vdd}
+.param high_vreg = {0.65 * vdd}
 
 *------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-* Two buffers with VREG at the lowest and highest DAC taps, where the VREG
-* stages ahead of the level shifter are slowest and fastest against the
-* gate's clock, which comes from the vdd-level divider branch.
+* Two buffers with VREG at DAC taps 5 and 9, between which pll_control
+* accepts a band and so can hold locked high: there the VREG stages ahead of
+* the level shifter are slowest and fastest against the gate's clock, which
+* comes from the vdd-level divider branch. At ss_hot band 7 reaches 974 MHz
+* at tap 9, so 990 MHz is the fastest clock that the gate meets in lock.
 xlow  low_osc  low_osc_b  low_vreg  enable locked clk_low  div_low  vdd 0 output_buffer
 xhigh high_osc high_osc_b high_vreg enable locked clk_high div_high vdd 0 output_buffer
 cfabric_low  clk_low  0 200f

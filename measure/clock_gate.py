@@ -21,8 +21,8 @@ clk_out rising edge after it, and from each fall of locked to the last
 clk_out falling edge before the next rise. A rise of locked that no clk_out
 rising edge follows before locked falls again is an opening without a pulse.
 
-clock_gate.dat is the clock gate bench's run: two buffers (VREG at the
-lowest and highest DAC taps) on the same 990 MHz clean clock, locked toggled
+clock_gate.dat is the clock gate bench's run: two buffers (VREG at DAC
+taps 5 and 9) on the same 990 MHz clean clock, locked toggled
 at a phase that steps by 1/48 of the clock period, then enable taken low.
 Inside each buffer the gate's margin is the least time between an edge of
 gate_open and the edges of osc_buffered around it, negative where gate_open
