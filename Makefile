@@ -91,11 +91,18 @@ logic: setup
 reset-test:
 	tclsh benches/logic/reset.tcl
 
-# Lint and generic synthesis of the control logic
+# The kit's functional model of its clock gate, compiled unchanged
+KIT_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS   := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+KIT_DEFINES  := -DFUNCTIONAL -DUNIT_DELAY=
+KIT_TYPICAL  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Lint and generic synthesis of the control logic, the kit cells as library
 logic-lint:
-	verilator --lint-only -Wall rtl/pll_control.sv
+	verilator --lint-only -Wall --timescale 1ns/1ps rtl/kit_cells.vlt $(KIT_DEFINES) \
+	  $(addprefix -v ,$(KIT_MODELS)) rtl/pll_control.sv --top-module pll_control
 	mkdir -p build/synth
-	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang ../../rtl/pll_control.sv; synth -top pll_control; check -assert"
+	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_liberty -lib $(KIT_TYPICAL); read_slang ../../rtl/pll_control.sv; synth -top pll_control; check -assert"
 
 # Model bench at every corner, then the plots of doc/plots from its runs
 MODEL_CORNERS := tt ss_hot ff_cold
@@ -151,7 +158,7 @@ cosim: build/cosim/pll_control_cosim.vvp
 
 build/cosim/pll_control_cosim.vvp: rtl/pll_control_cosim.sv rtl/pll_control.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^
+	iverilog -g2012 $(KIT_DEFINES) -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^ $(KIT_MODELS)
 
 # Whole wake run on transistors, standby exit to lock detect: about 30 CPU
 # minutes or more at tt, so CI's wake bench splits it. Its includes come from the

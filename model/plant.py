@@ -10,7 +10,9 @@ ratio from band to band and VREG follows VCTRL up to the regulator's dropout
 limit. The pump drives the series-RC filter for the width of the phase error,
 which is held within one reference period as the tri-state detector holds
 it. The window taps are ratiometric to VDD behind the ladder's RC filter, and
-a supply tone can ride on them at strobe times.
+a supply tone can ride on them at strobe times. With the reference stopped
+the detector holds its down output, so the pump drains VCTRL for the whole
+period while the ring runs on.
 
 Every number comes from PlantParameters, which is built from the measured
 figures of release 0.1 (PLANT_CORNERS) or from a model.parameters.Corner.
@@ -143,6 +145,7 @@ class Plant:
         self.enabled_for = 0.0
         self.in_window = False
         self.forced_wide = 0
+        self.reference_running = True
         self.frequency = 0.0
         self.above_high = False
         self.above_dac = False
@@ -219,10 +222,15 @@ class Plant:
             self.enabled_for += period
             # divider held: the up state stays set for the whole period
             width = np.clip(self.phase_error, -period, period) if controls.reset_b else period
+            stopped = controls.reset_b and not self.reference_running
+            if stopped:
+                width = -period
             current = np.sign(width) * controls.ratio * parameters.pump_unit_a
             frequencies = self.filter(controls, current, abs(width), period)
             self.frequency = float(np.mean(frequencies))
-            if controls.reset_b:
+            if stopped:
+                self.phase_error = 0.0
+            elif controls.reset_b:
                 self.in_window = abs(width) < parameters.wide_pulse_s and self.forced_wide == 0
                 if self.frequency > 0.0:
                     error = self.phase_error + controls.ratio / self.frequency - period

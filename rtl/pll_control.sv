@@ -3,6 +3,9 @@
 //------------------------------------------------------------------------------
 // The reference clock is called reference_clock because ref is a SystemVerilog
 // keyword. Every output to the analog blocks comes straight from a flip-flop.
+// Only the standby synchroniser and the clock gate run on the reference clock
+// itself; everything else runs on the gated clock, which stops in standby and
+// in the fail state.
 module pll_control #(
     parameter int SETTLE_CYCLES    = 1024,  // ladder filter, 8 slow-corner time constants
     parameter int WAKE_CYCLES      = 20,    // bias, regulator and precharge
@@ -13,7 +16,9 @@ module pll_control #(
     parameter int LOCK_CYCLES      = 16,
     parameter int UNLOCK_CYCLES    = 4,
     parameter int ACQUIRE_CYCLES   = 128,
-    parameter int ACQUIRE_TRIES    = 3
+    parameter int ACQUIRE_TRIES    = 3,
+    parameter int SEARCH_TRIES     = 3,     // searches without a lock before cal_fail
+    parameter int WATCHDOG_CYCLES  = 16     // feedback cycles without a reference handshake
 ) (
     input  logic       reference_clock,
     input  logic       reset_n,
@@ -23,9 +28,7 @@ module pll_control #(
     input  logic       in_window,
     input  logic       above_high,
     input  logic       above_dac,
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic       feedback,            // divided clock, runs while reset_b is high
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // register port
     input  logic [2:0] address,
@@ -90,38 +93,96 @@ module pll_control #(
     localparam logic [1:0] SLOWER = 2'd2;
 
     //--------------------------------------------------------------------------
-    // Reset and input synchronisers
+    // Clock gate and synchronisers
     //--------------------------------------------------------------------------
+    logic gated_clock, clock_enable;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(reference_clock), .GATE(clock_enable), .GCLK(gated_clock));
+
+    // Always on: standby must be seen with the gated clock stopped. Its reset
+    // is reset_n itself, so the pin is known when the logic leaves reset.
+    logic [1:0] standby_sync;
+    logic       standby_synced;
+
+    always_ff @(posedge reference_clock or negedge reset_n)
+        if (!reset_n) standby_sync <= 2'b00;
+        else          standby_sync <= {standby_sync[0], standby};
+
+    assign standby_synced = standby_sync[1];
+
+    // The reset synchroniser keeps the gate open until it is released.
     logic [1:0] reset_sync;
     logic       resetting_n;
 
-    always_ff @(posedge reference_clock or negedge reset_n)
+    always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n) reset_sync <= 2'b00;
         else          reset_sync <= {reset_sync[0], 1'b1};
 
     assign resetting_n = reset_sync[1];
 
-    logic [1:0] standby_sync, high_sync, dac_sync;
-    logic       standby_synced, high_synced, dac_synced, in_window_sample;
+    logic [1:0] high_sync, dac_sync, stopped_sync;
+    logic       high_synced, dac_synced, stopped_synced, in_window_sample;
+    logic       reference_stopped;
 
     // in_window is launched by the pfd on the falling reference edge, so one
     // register samples it once a cycle without a second stage.
-    always_ff @(posedge reference_clock or negedge resetting_n)
+    always_ff @(posedge gated_clock or negedge resetting_n)
         if (!resetting_n) begin
-            standby_sync     <= 2'b00;
             high_sync        <= 2'b00;
             dac_sync         <= 2'b00;
+            stopped_sync     <= 2'b00;
             in_window_sample <= 1'b0;
         end else begin
-            standby_sync     <= {standby_sync[0], standby};
             high_sync        <= {high_sync[0], above_high};
             dac_sync         <= {dac_sync[0], above_dac};
+            stopped_sync     <= {stopped_sync[0], reference_stopped};
             in_window_sample <= in_window;
         end
 
-    assign standby_synced = standby_sync[1];
     assign high_synced    = high_sync[1];
     assign dac_synced     = dac_sync[1];
+    assign stopped_synced = stopped_sync[1];
+
+    //--------------------------------------------------------------------------
+    // Reference watchdog, in the feedback domain
+    //--------------------------------------------------------------------------
+    // A toggle handshake: request follows the inverse of the synchronised
+    // acknowledge, so each change waits until the feedback side has taken the
+    // last one, and no change is lost when feedback is the slower clock. The
+    // reference side runs on the falling edge, away from the rising feedback
+    // edge at lock. Without a change for WATCHDOG_CYCLES feedback cycles the
+    // reference has stopped. The watchdog is held reset from one reference
+    // cycle after reset_b falls until one cycle after it rises, so
+    // reference_stopped outlives the locked register that it masks.
+    logic       request, acknowledge, watchdog_run;
+    logic [1:0] acknowledge_sync, request_sync;
+    logic [3:0] quiet_count;
+
+    always_ff @(negedge gated_clock or negedge resetting_n)
+        if (!resetting_n) begin
+            acknowledge_sync <= 2'b00;
+            request          <= 1'b0;
+        end else begin
+            acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+            request          <= !acknowledge_sync[1];
+        end
+
+    always_ff @(posedge feedback or negedge watchdog_run)
+        if (!watchdog_run) begin
+            request_sync      <= 2'b00;
+            acknowledge       <= 1'b0;
+            quiet_count       <= 4'd0;
+            reference_stopped <= 1'b0;
+        end else begin
+            request_sync <= {request_sync[0], request};
+            acknowledge  <= request_sync[1];
+            if (request_sync[1] != acknowledge)
+                quiet_count <= 4'd0;
+            else if (quiet_count == WATCHDOG_CYCLES[3:0] - 4'd1)
+                reference_stopped <= 1'b1;
+            else
+                quiet_count <= quiet_count + 4'd1;
+        end
 
     //--------------------------------------------------------------------------
     // Registers
@@ -136,9 +197,10 @@ module pll_control #(
     logic       valid_q, search_request_q;
     logic [2:0] capture_band_q;
     logic [3:0] capture_code_q;
+    logic       locked_q;
 
     logic       write_control, write_ratio, write_band, write_dac, write_status;
-    logic       write_refused, calibrate, ratio_accepted;
+    logic       write_refused, calibrate, ratio_accepted, ratio_changed;
 
     assign write_control  = write_enable && address == ADDRESS_CONTROL;
     assign write_ratio    = write_enable && address == ADDRESS_RATIO;
@@ -148,16 +210,19 @@ module pll_control #(
     assign calibrate      = write_control && write_data[1];
     assign ratio_accepted = write_ratio && write_data[4:0] >= RATIO_MIN
                             && write_data[4:0] <= RATIO_MAX && write_data[7:5] == 3'b000;
+    assign ratio_changed  = ratio_accepted && write_data[4:0] != ratio_q;
     assign write_refused  = write_enable && ((write_ratio && !ratio_accepted)
                             || address == ADDRESS_CAPTURE || address > ADDRESS_CAPTURE);
 
+    // locked and lost_lock read the watchdog directly, for a stopped reference
     always_comb begin
         case (address)
             ADDRESS_CONTROL: read_data = {4'b0000, dac_override_q, band_override_q, 1'b0, run_q};
             ADDRESS_RATIO:   read_data = {3'b000, ratio_q};
             ADDRESS_BAND:    read_data = {5'b00000, band};
             ADDRESS_DAC:     read_data = {4'b0000, dac};
-            ADDRESS_STATUS:  read_data = {state_q, bad_write_q, cal_fail_q, lost_lock_q, locked};
+            ADDRESS_STATUS:  read_data = {state_q, bad_write_q, cal_fail_q, lost_lock_q || reference_stopped,
+                                          locked};
             ADDRESS_CAPTURE: read_data = {valid_q, capture_band_q, capture_code_q};
             default:         read_data = 8'h00;
         endcase
@@ -174,21 +239,24 @@ module pll_control #(
     logic [1:0]  last_class_q, last_class_d;
     logic [1:0]  direction_q, direction_d;
     logic [1:0]  tries_q, tries_d;
+    logic [1:0]  searches_q, searches_d;
     logic [1:0]  bit_q, bit_d;
     logic        waiting_q, waiting_d;
     logic [2:0]  band_q, band_d;
     logic [3:0]  dac_q, dac_d;
     logic [3:0]  code_q, code_d;
     logic        strobe_q, strobe_d, strobe_late_q, result_q;
-    logic        fail_d, lost_d, valid_d, captured_d;
+    logic        settled_q, settled_d, kept_q, kept_d;
+    logic        fail_d, lost_d, valid_d, captured_d, locked_d;
 
-    logic        off_request, restart_search, checking, strobing;
+    logic        off_request, restart_search, checking, strobing, running;
+    logic        lock_state, judged_out, leave, go_standby, flush;
     logic [1:0]  result_class;
     logic        lock_seen, lock_lost;
     logic [3:0]  agree_next;
 
     assign off_request    = standby_synced || !run_q;
-    assign restart_search = calibrate || ratio_accepted;
+    assign restart_search = calibrate || ratio_changed;
 
     // a result is the comparator latch two cycles after its strobe
     always_comb begin
@@ -207,8 +275,21 @@ module pll_control #(
     assign lock_lost  = !in_window_sample && unlock_count_q == UNLOCK_CYCLES[2:0] - 3'd1;
     assign checking   = state_q == WINDOW_CHECK || state_q == ACCEPT_CHECK
                         || state_q == ACQUIRE_CHECK || state_q == RECOVER;
+    assign running    = state_q >= DWELL && state_q <= RECOVER;
+    assign lock_state = state_q == CAPTURE || state_q == LOCKED;
 
-    logic        begin_search, begin_acquire, begin_capture, begin_recover, decided, search_started;
+    // A band reloaded at wake is judged by its capture (code from tap 5 to
+    // tap 8, so VCTRL at or below tap 9).
+    assign judged_out = state_q == LOCKED && kept_q && valid_q && !band_override_q
+                        && (capture_code_q < TAP_LOW || capture_code_q >= TAP_ACCEPT);
+
+    // Lock is left for a reason of the logic's own: locked falls one cycle
+    // ahead, so the clk_out gate closes while band and enable still hold.
+    assign leave = off_request || restart_search || search_request_q || stopped_synced || judged_out;
+
+    logic        begin_search, begin_acquire, begin_capture, begin_recover, begin_wake, begin_step;
+    logic        give_up, decided, search_started;
+    logic [1:0]  step_direction;
 
     always_comb begin
         state_d        = state_q;
@@ -220,20 +301,28 @@ module pll_control #(
         last_class_d   = last_class_q;
         direction_d    = direction_q;
         tries_d        = tries_q;
+        searches_d     = searches_q;
         bit_d          = bit_q;
         waiting_d      = waiting_q;
         band_d         = band_q;
         dac_d          = dac_q;
         code_d         = code_q;
+        settled_d      = settled_q;
+        kept_d         = kept_q;
         strobing       = 1'b0;
         fail_d         = 1'b0;
         lost_d         = 1'b0;
         valid_d        = valid_q;
         captured_d     = 1'b0;
+        flush          = 1'b0;
         begin_search   = 1'b0;
         begin_acquire  = 1'b0;
         begin_capture  = 1'b0;
         begin_recover  = 1'b0;
+        begin_wake     = 1'b0;
+        begin_step     = 1'b0;
+        give_up        = 1'b0;
+        step_direction = NONE;
 
         // per-check tallies; decided is 8 agreeing strobes, or none in 32
         decided = result_q && (agree_next == AGREE_STROBES[3:0] || results_q + 6'd1 == DECISION_STROBES[5:0]);
@@ -244,36 +333,33 @@ module pll_control #(
         end
 
         case (state_q)
-            // ladder filter settling after reset (S1), everything off
+            // ladder filter settling (S1), everything off; deferred to the
+            // first wake when standby is asked at reset
             SETTLE:
-                if (timer_q == 11'd0)
-                    state_d = STANDBY;
+                if (timer_q == 11'd0) begin
+                    settled_d  = 1'b1;
+                    begin_wake = 1'b1;
+                end
 
             STANDBY:
                 if (!off_request) begin
-                    state_d = WAKE;
-                    timer_d = WAKE_CYCLES[10:0] - 11'd1;
-                    if (band_override_q)
-                        band_d = manual_band_q;
-                    else if (valid_q && !search_request_q)
-                        band_d = capture_band_q;
-                    else
-                        band_d = BAND_MID;
-                    if (dac_override_q)
-                        dac_d = manual_dac_q;
-                    else if (valid_q && !search_request_q)
-                        dac_d = capture_code_q;
-                    else
-                        dac_d = TAP_PRECHARGE;
+                    if (settled_q) begin
+                        begin_wake = 1'b1;
+                    end else begin
+                        state_d = SETTLE;
+                        timer_d = SETTLE_CYCLES[10:0] - 11'd1;
+                    end
                 end
 
             // enable and precharge; the divider starts on the exit edge
             WAKE:
                 if (timer_q == 11'd0) begin
-                    if (band_override_q || (valid_q && !search_request_q))
+                    if (band_override_q || (valid_q && !search_request_q)) begin
                         begin_acquire = 1'b1;
-                    else
+                        kept_d        = !band_override_q;
+                    end else begin
                         begin_search = 1'b1;
+                    end
                 end
 
             // band search: settle in the band, then judge the window
@@ -287,17 +373,8 @@ module pll_control #(
             WINDOW_CHECK: begin
                 strobing = 1'b1;
                 if (decided && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
-                    // step, or fail on a reversal or an end band
-                    if (result_class == ABOVE ? (band_q == BAND_TOP || direction_q == SLOWER)
-                                              : (band_q == 3'd0 || direction_q == FASTER)) begin
-                        state_d = FAIL;
-                        fail_d  = 1'b1;
-                    end else begin
-                        state_d     = DWELL;
-                        timer_d     = DWELL_CYCLES[10:0] - 11'd1;
-                        direction_d = result_class == ABOVE ? FASTER : SLOWER;
-                        band_d      = result_class == ABOVE ? band_q + 3'd1 : band_q - 3'd1;
-                    end
+                    begin_step     = 1'b1;
+                    step_direction = result_class == ABOVE ? FASTER : SLOWER;
                 end else if (decided) begin
                     // inside, or on a window edge within the noise
                     state_d   = ACCEPT_CHECK;
@@ -311,16 +388,8 @@ module pll_control #(
             ACCEPT_CHECK: begin
                 strobing = 1'b1;
                 if (decided && agree_next == AGREE_STROBES[3:0] && result_class == ABOVE) begin
-                    if (band_q == BAND_TOP || direction_q == SLOWER) begin
-                        state_d = FAIL;
-                        fail_d  = 1'b1;
-                    end else begin
-                        state_d     = DWELL;
-                        timer_d     = DWELL_CYCLES[10:0] - 11'd1;
-                        direction_d = FASTER;
-                        band_d      = band_q + 3'd1;
-                        dac_d       = TAP_LOW;
-                    end
+                    begin_step     = 1'b1;
+                    step_direction = FASTER;
                 end else if (decided) begin
                     begin_acquire = 1'b1;
                 end
@@ -343,10 +412,10 @@ module pll_control #(
                 if (lock_seen) begin
                     begin_capture = 1'b1;
                 end else if (decided && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE) begin
-                    begin_search = 1'b1;
+                    give_up = 1'b1;
                 end else if (decided) begin
                     if (tries_q == ACQUIRE_TRIES[1:0]) begin
-                        begin_search = 1'b1;
+                        give_up = 1'b1;
                     end else begin
                         state_d = ACQUIRE;
                         timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
@@ -354,10 +423,14 @@ module pll_control #(
                 end
             end
 
-            // 4-step successive search on above_dac, tap below VCTRL
+            // 4-step successive search on above_dac, tap below VCTRL; a
+            // reason to leave first restarts it with locked low
             CAPTURE:
                 if (lock_lost) begin
                     begin_recover = 1'b1;
+                end else if (leave) begin
+                    if (locked_q)
+                        begin_capture = 1'b1;
                 end else if (timer_q == 11'd0 && !waiting_q && !strobe_q && !strobe_late_q) begin
                     strobing  = 1'b1;
                     waiting_d = 1'b1;
@@ -386,9 +459,9 @@ module pll_control #(
                 if (lock_seen)
                     begin_capture = 1'b1;
                 else if (decided && agree_next == AGREE_STROBES[3:0] && result_class != INSIDE)
-                    begin_search = 1'b1;
+                    give_up = 1'b1;
                 else if (timer_q == 11'd0)
-                    begin_search = 1'b1;
+                    give_up = 1'b1;
                 else if (decided)
                     results_d = 6'd0;
             end
@@ -400,14 +473,60 @@ module pll_control #(
             default: state_d = STANDBY;
         endcase
 
+        // leaving lock, once locked has fallen
+        if (lock_state && leave && !locked_q && !lock_lost) begin
+            begin_capture = 1'b0;
+            if (stopped_synced) begin
+                begin_wake = 1'b1;
+            end else if (restart_search || search_request_q) begin
+                begin_search = 1'b1;
+            end else if (judged_out) begin
+                begin_step     = 1'b1;
+                step_direction = capture_code_q < TAP_LOW ? SLOWER : FASTER;
+            end
+        end
+        if (begin_capture && state_q == CAPTURE)
+            flush = 1'b1;
+
+        // a stopped reference: wake again once it is back
+        if (stopped_synced && running && !lock_state) begin
+            begin_wake    = 1'b1;
+            begin_search  = 1'b0;
+            begin_acquire = 1'b0;
+            begin_capture = 1'b0;
+            begin_recover = 1'b0;
+            begin_step    = 1'b0;
+            give_up       = 1'b0;
+            state_d       = state_q;
+        end
+        if (stopped_synced && running)
+            lost_d = 1'b1;
+
         // commands restart a running search or loop
-        if (restart_search && state_q >= DWELL && state_q <= RECOVER) begin
+        if (restart_search && running && !lock_state && !begin_wake) begin
             begin_search  = 1'b1;
             begin_acquire = 1'b0;
             begin_capture = 1'b0;
             begin_recover = 1'b0;
+            begin_step    = 1'b0;
+            give_up       = 1'b0;
             captured_d    = 1'b0;
-            fail_d        = 1'b0;
+            state_d       = state_q;
+        end
+
+        // a failed round searches again, up to SEARCH_TRIES searches in a row
+        if (give_up) begin
+            if (searches_q >= SEARCH_TRIES[1:0])
+                fail_d = 1'b1;
+            else
+                begin_search = 1'b1;
+        end
+
+        // a band step fails on a reversal or beyond an end band
+        if (begin_step) begin
+            if (step_direction == FASTER ? (band_q == BAND_TOP || direction_q == SLOWER)
+                                         : (band_q == 3'd0 || direction_q == FASTER))
+                fail_d = 1'b1;
         end
 
         // a manual band replaces the search
@@ -415,35 +534,69 @@ module pll_control #(
             begin_search  = 1'b0;
             begin_acquire = 1'b1;
             band_d        = manual_band_q;
+            if (searches_q != 2'd3)
+                searches_d = searches_q + 2'd1;
         end
 
-        if (begin_search) begin
-            state_d     = DWELL;
-            timer_d     = DWELL_CYCLES[10:0] - 11'd1;
-            direction_d = NONE;
-            band_d      = BAND_MID;
-            dac_d       = TAP_LOW;
-        end
-        if (begin_acquire) begin
-            state_d = ACQUIRE;
-            timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
-            tries_d = 2'd0;
-            dac_d   = TAP_LOW;
-        end
-        if (begin_capture) begin
-            state_d   = CAPTURE;
-            timer_d   = DAC_SETTLE[10:0];
-            bit_d     = 2'd3;
-            code_d    = 4'd0;
-            dac_d     = 4'b1000;
-            waiting_d = 1'b0;
-        end
-        if (begin_recover) begin
-            state_d   = RECOVER;
-            timer_d   = ACQUIRE_CYCLES[10:0] - 11'd1;
-            results_d = 6'd0;
-            dac_d     = TAP_LOW;
-            lost_d    = 1'b1;
+        go_standby = off_request && !(lock_state && locked_q);
+
+        if (go_standby) begin
+            state_d = STANDBY;
+        end else if (fail_d) begin
+            state_d = FAIL;
+        end else begin
+            if (begin_wake) begin
+                state_d     = WAKE;
+                timer_d     = WAKE_CYCLES[10:0] - 11'd1;
+                direction_d = NONE;
+                if (band_override_q)
+                    band_d = manual_band_q;
+                else if (valid_q && !search_request_q)
+                    band_d = capture_band_q;
+                else
+                    band_d = BAND_MID;
+                if (dac_override_q)
+                    dac_d = manual_dac_q;
+                else if (valid_q && !search_request_q)
+                    dac_d = capture_code_q;
+                else
+                    dac_d = TAP_PRECHARGE;
+            end
+            if (begin_search) begin
+                state_d     = DWELL;
+                timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+                direction_d = NONE;
+                band_d      = BAND_MID;
+                dac_d       = TAP_LOW;
+            end
+            if (begin_step) begin
+                state_d     = DWELL;
+                timer_d     = DWELL_CYCLES[10:0] - 11'd1;
+                direction_d = step_direction;
+                band_d      = step_direction == FASTER ? band_q + 3'd1 : band_q - 3'd1;
+                dac_d       = TAP_LOW;
+            end
+            if (begin_acquire) begin
+                state_d = ACQUIRE;
+                timer_d = ACQUIRE_CYCLES[10:0] - 11'd1;
+                tries_d = 2'd0;
+                dac_d   = TAP_LOW;
+            end
+            if (begin_capture) begin
+                state_d   = CAPTURE;
+                timer_d   = DAC_SETTLE[10:0];
+                bit_d     = 2'd3;
+                code_d    = 4'd0;
+                dac_d     = 4'b1000;
+                waiting_d = 1'b0;
+            end
+            if (begin_recover) begin
+                state_d   = RECOVER;
+                timer_d   = ACQUIRE_CYCLES[10:0] - 11'd1;
+                results_d = 6'd0;
+                dac_d     = TAP_LOW;
+                lost_d    = 1'b1;
+            end
         end
 
         // counters run only where they count, and across a timeout check
@@ -455,17 +608,24 @@ module pll_control #(
         if (lock_count_d > LOCK_CYCLES[4:0])
             lock_count_d = LOCK_CYCLES[4:0];
 
-        if (off_request && state_q != SETTLE)
-            state_d = STANDBY;
-
-        // a search puts the kept band in doubt
-        search_started = begin_search && state_d == DWELL;
-        if (search_started)
+        // a search or a band step puts the kept band in doubt
+        search_started = (begin_search || begin_step) && state_d == DWELL;
+        if (search_started) begin
             valid_d = 1'b0;
+            kept_d  = 1'b0;
+        end
         if (fail_d || captured_d)
-            valid_d = captured_d;
-        if (ratio_accepted)
+            valid_d = captured_d && !fail_d;
+        if (ratio_changed)
             valid_d = 1'b0;
+
+        // searches in a row without a lock; a command, a wake or a lock clears them
+        if (restart_search || state_d == WAKE || state_d == CAPTURE)
+            searches_d = 2'd0;
+        if (search_started && searches_d != 2'd3)
+            searches_d = searches_d + 2'd1;
+
+        locked_d = (state_d == CAPTURE || state_d == LOCKED) && !leave;
 
         // one strobe every other cycle after the DAC has settled; the timer
         // of recovery is its time-out, and its DAC was set on entry
@@ -477,7 +637,7 @@ module pll_control #(
     //--------------------------------------------------------------------------
     // State, counters and codes
     //--------------------------------------------------------------------------
-    always_ff @(posedge reference_clock or negedge resetting_n)
+    always_ff @(posedge gated_clock or negedge resetting_n)
         if (!resetting_n) begin
             state_q        <= SETTLE;
             timer_q        <= SETTLE_CYCLES[10:0] - 11'd1;
@@ -488,6 +648,7 @@ module pll_control #(
             last_class_q   <= INSIDE;
             direction_q    <= NONE;
             tries_q        <= 2'd0;
+            searches_q     <= 2'd0;
             bit_q          <= 2'd0;
             waiting_q      <= 1'b0;
             band_q         <= BAND_MID;
@@ -496,6 +657,8 @@ module pll_control #(
             strobe_q       <= 1'b0;
             strobe_late_q  <= 1'b0;
             result_q       <= 1'b0;
+            settled_q      <= 1'b0;
+            kept_q         <= 1'b0;
             valid_q        <= 1'b0;
             capture_band_q <= BAND_MID;
             capture_code_q <= TAP_PRECHARGE;
@@ -509,6 +672,7 @@ module pll_control #(
             last_class_q   <= last_class_d;
             direction_q    <= direction_d;
             tries_q        <= tries_d;
+            searches_q     <= searches_d;
             bit_q          <= bit_d;
             waiting_q      <= waiting_d;
             band_q         <= band_d;
@@ -516,8 +680,10 @@ module pll_control #(
             code_q         <= code_d;
             strobe_q       <= strobe_d;
             // results in flight are dropped on a change of state
-            strobe_late_q  <= strobe_q && state_d == state_q;
-            result_q       <= strobe_late_q && state_d == state_q;
+            strobe_late_q  <= strobe_q && state_d == state_q && !flush;
+            result_q       <= strobe_late_q && state_d == state_q && !flush;
+            settled_q      <= settled_d;
+            kept_q         <= kept_d;
             valid_q        <= valid_d;
             if (captured_d) begin
                 capture_band_q <= band_q;
@@ -528,7 +694,7 @@ module pll_control #(
     //--------------------------------------------------------------------------
     // Control and status registers
     //--------------------------------------------------------------------------
-    always_ff @(posedge reference_clock or negedge resetting_n)
+    always_ff @(posedge gated_clock or negedge resetting_n)
         if (!resetting_n) begin
             run_q            <= 1'b1;
             band_override_q  <= 1'b0;
@@ -555,13 +721,14 @@ module pll_control #(
             if (write_status && write_data[3]) bad_write_q <= 1'b0;
             else if (write_refused)            bad_write_q <= 1'b1;
 
-            if (fail_d)
+            if (fail_d && !go_standby)
                 cal_fail_q <= 1'b1;
             else if (search_started)
                 cal_fail_q <= 1'b0;
 
-            // a search is owed after a command or a new ratio, until one starts
-            if (search_started)
+            // a search is owed after a command or a new ratio, until one
+            // starts or a manual band replaces it
+            if (search_started || (begin_acquire && band_override_q && state_d == ACQUIRE))
                 search_request_q <= 1'b0;
             else if (restart_search)
                 search_request_q <= 1'b1;
@@ -570,29 +737,40 @@ module pll_control #(
     //--------------------------------------------------------------------------
     // Outputs
     //--------------------------------------------------------------------------
-    logic       enable_q, precharge_q, reset_b_q, locked_q;
+    logic       enable_q, precharge_q, reset_b_q;
     logic [1:0] r_select_q;
     logic [4:0] ratio_d;
 
     assign ratio_d = ratio_accepted ? write_data[4:0] : ratio_q;
 
-    always_ff @(posedge reference_clock or negedge resetting_n)
+    always_ff @(posedge gated_clock or negedge resetting_n)
         if (!resetting_n) begin
-            enable_q    <= 1'b0;
-            precharge_q <= 1'b0;
-            reset_b_q   <= 1'b0;
-            locked_q    <= 1'b0;
-            r_select_q  <= 2'd3;
+            enable_q     <= 1'b0;
+            precharge_q  <= 1'b0;
+            reset_b_q    <= 1'b0;
+            locked_q     <= 1'b0;
+            watchdog_run <= 1'b0;
+            r_select_q   <= 2'd3;
         end else begin
-            enable_q    <= !(state_d == STANDBY || state_d == SETTLE || state_d == FAIL);
-            precharge_q <= state_d == WAKE;
-            reset_b_q   <= !(state_d == STANDBY || state_d == SETTLE || state_d == WAKE || state_d == FAIL);
-            locked_q    <= state_d == CAPTURE || state_d == LOCKED;
+            enable_q     <= !(state_d == STANDBY || state_d == SETTLE || state_d == FAIL);
+            precharge_q  <= state_d == WAKE;
+            reset_b_q    <= !(state_d == STANDBY || state_d == SETTLE || state_d == WAKE || state_d == FAIL);
+            locked_q     <= locked_d;
+            watchdog_run <= reset_b_q;
             if (ratio_d >= 5'd16)      r_select_q <= 2'd3;
             else if (ratio_d >= 5'd14) r_select_q <= 2'd2;
             else if (ratio_d >= 5'd12) r_select_q <= 2'd1;
             else                       r_select_q <= 2'd0;
         end
+
+    // The gate opens for anything that can change a register: a write, a
+    // wake, the release of reset, and every state but a settled standby or
+    // fail. It closes once enable has fallen and the watchdog is quiet.
+    logic resting;
+
+    assign resting = ((state_q == STANDBY && off_request) || (state_q == FAIL && !off_request))
+                     && !enable_q && !watchdog_run && stopped_sync == 2'b00;
+    assign clock_enable = !resetting_n || !resting || write_enable;
 
     assign ratio     = ratio_q;
     assign band      = band_q;
@@ -602,6 +780,6 @@ module pll_control #(
     assign precharge = precharge_q;
     assign strobe    = strobe_q;
     assign reset_b   = reset_b_q;
-    assign locked    = locked_q;
+    assign locked    = locked_q && !reference_stopped;
 
 endmodule

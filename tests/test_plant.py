@@ -91,6 +91,24 @@ def test_pump_charge_lands_on_both_filter_capacitors():
     assert plant.vctrl - 1.0 == pytest.approx(rise, rel=0.01)
 
 
+def test_stopped_reference_drains_vctrl_with_the_full_pump_current():
+    plant = settle(Plant(TT), running(), 300)
+    vctrl, capacitor_v = plant.vctrl, plant.capacitor_v
+    plant.reference_running = False
+    for _ in range(10):
+        plant.step(running())
+        assert not plant.in_window
+    # N x 0.9 uA for 200 ns taken off C1 and C2
+    resistance, c1, c2 = FILTERS[3]
+    charge = c1 * (capacitor_v - plant.capacitor_v) + c2 * (vctrl - plant.vctrl)
+    assert charge == pytest.approx(18 * 0.9e-6 * 200e-9, rel=0.02)
+    assert plant.vctrl < vctrl - 0.2
+    assert 0.0 < plant.frequency < 0.8 * 900e6
+    plant.reference_running = True
+    plant.step(running())
+    assert plant.phase_error != 0.0
+
+
 def test_band_out_of_reach_rails_at_the_dropout_limit():
     plant = settle(Plant(TT), running(band=1, dac=7), 400)
     assert plant.vreg() == pytest.approx(1.8 - TT.dropout_v)

@@ -6,8 +6,7 @@ import os
 from dataclasses import dataclass
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, ReadOnly, Timer
 
 from model.plant import PLANT_CORNERS, Controls, Plant, tap_fraction
 
@@ -74,6 +73,9 @@ class Harness:
         self.tick = Event()
         self.failures = 0
         self.unknown = 0
+        self.reference_running = True
+        self.now = None               # controls of the current period
+        self.feedback_edges = 0
         self.log = os.environ.get("LOGIC_CHECKS")
 
     #--------------------------------------------------------------------------
@@ -138,8 +140,9 @@ class Harness:
         dut.address.value = 0
         dut.write_data.value = 0
         dut.reset_n.value = 0
-        Clock(dut.reference_clock, PERIOD_NS, unit="ns").start()
+        dut.reference_clock.value = 0
         cocotb.start_soon(self.loop())
+        cocotb.start_soon(self.divider())
         await self.cycles(reset_cycles)
         dut.reset_n.value = 1
         await self.cycles(RELEASE_CYCLES)
@@ -157,17 +160,24 @@ class Harness:
                         dac=value("dac"), enable=bool(value("enable")), precharge=bool(value("precharge")),
                         strobe=bool(value("strobe")), reset_b=bool(value("reset_b"))), value
 
+    # One reference period a pass, whether or not the reference runs: the
+    # rising edge, the outputs and the plant's step, the comparators 1 ns on,
+    # and in_window on the falling edge as the pfd launches it.
     async def loop(self):
         dut, plant = self.dut, self.plant
         previous_strobe = False
+        half = PERIOD_NS // 2
         while True:
-            await RisingEdge(dut.reference_clock)
+            running = self.reference_running
+            if running:
+                dut.reference_clock.value = 1
             await ReadOnly()
             controls, value = self.controls()
+            self.now = controls
             rose = controls.strobe and not previous_strobe
             previous_strobe = controls.strobe
             state = value("state_q")
-            if rose:
+            if rose and running:
                 above_high, above_dac = plant.compare(controls)
                 self.results.append((self.cycle, state, controls.dac, above_high, above_dac))
             self.records.append(Record(self.cycle, plant.time, state, controls.enable, controls.precharge,
@@ -176,6 +186,7 @@ class Harness:
                                        plant.frequency, plant.above_high, plant.above_dac))
             for hook in self.hooks:
                 hook(self)
+            plant.reference_running = running
             plant.step(controls)
             await Timer(1, unit="ns")
             dut.above_high.value = int(plant.above_high)
@@ -183,8 +194,27 @@ class Harness:
             self.cycle += 1
             tick, self.tick = self.tick, Event()
             tick.set()
-            await FallingEdge(dut.reference_clock)
+            await Timer(half - 1, unit="ns")
+            dut.reference_clock.value = 0
             dut.in_window.value = int(plant.in_window)
+            await Timer(half, unit="ns")
+
+    # The divider's output: N ring cycles a period while reset_b is high,
+    # low while it is held
+    async def divider(self):
+        dut, plant = self.dut, self.plant
+        while True:
+            controls = self.now
+            if controls is None or not controls.reset_b or plant.frequency <= 0.0:
+                dut.feedback.value = 0
+                await Timer(1, unit="ns")
+                continue
+            half_ps = max(int(round(0.5e12 * controls.ratio / plant.frequency)), 1)
+            dut.feedback.value = 1
+            self.feedback_edges += 1
+            await Timer(half_ps, unit="ps")
+            dut.feedback.value = 0
+            await Timer(half_ps, unit="ps")
 
     async def cycles(self, count):
         for _ in range(count):

@@ -18,15 +18,19 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $rundir
 
-foreach source [list [file join $root benches logic reset_bench.sv] [file join $root rtl pll_control.sv]] {
+# the kit's own models of its cells, for the clock gate
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
+set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set sources [list [file join $root benches logic reset_bench.sv] [file join $root rtl pll_control.sv] \
+                 [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]]
+foreach source $sources {
     if {![file exists $source]} { fail "missing $source" }
 }
 
 # Compile
 set image [file join $rundir reset_bench.vvp]
-if {[catch {exec -ignorestderr iverilog -g2012 -o $image \
-                [file join $root benches logic reset_bench.sv] \
-                [file join $root rtl pll_control.sv] 2>@ stderr} result]} {
+if {[catch {exec -ignorestderr iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s reset_bench -o $image \
+                {*}$sources 2>@ stderr} result]} {
     fail "iverilog failed: $result"
 }
 

@@ -34,10 +34,18 @@ def main(argv):
     for stale in (results, checks):
         stale.unlink(missing_ok=True)
 
+    # the kit's own models of its cells, for the clock gate
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    sources = [ROOT / "rtl" / "pll_control.sv", kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
+    missing = [str(source) for source in sources if not source.is_file()]
+    if missing:
+        print(f"run.py: missing {', '.join(missing)}", file=sys.stderr)
+        return 1
+
     os.environ["LOGIC_CHECKS"] = str(checks)
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / "pll_control.sv"], hdl_toplevel="pll_control",
+        runner.build(sources=sources, hdl_toplevel="pll_control", defines={"FUNCTIONAL": 1, "UNIT_DELAY": ""},
                      build_dir=folder / "build", timescale=("1ns", "1ps"), always=True,
                      log_file=folder / "build.log")
         runner.test(test_module="cases", hdl_toplevel="pll_control", build_dir=folder / "build",
