@@ -7,18 +7,19 @@
 // itself; everything else runs on the gated clock, which stops in standby and
 // in the fail state.
 module pll_control #(
-    parameter int SETTLE_CYCLES    = 1024,  // ladder filter, 8 slow-corner time constants
-    parameter int WAKE_CYCLES      = 20,    // bias, regulator and precharge
-    parameter int DWELL_CYCLES     = 64,
-    parameter int AGREE_STROBES    = 8,
-    parameter int DECISION_STROBES = 32,
-    parameter int DAC_SETTLE       = 2,
-    parameter int LOCK_CYCLES      = 16,
-    parameter int UNLOCK_CYCLES    = 4,
-    parameter int ACQUIRE_CYCLES   = 128,
-    parameter int ACQUIRE_TRIES    = 3,
-    parameter int SEARCH_TRIES     = 3,     // searches without a lock before cal_fail
-    parameter int WATCHDOG_CYCLES  = 16     // feedback cycles without a reference handshake
+    parameter int SETTLE_CYCLES          = 1024,     // ladder filter, 8 slow-corner time constants
+    parameter int WAKE_CYCLES            = 20,       // bias, regulator and precharge
+    parameter int DWELL_CYCLES           = 64,
+    parameter int AGREE_STROBES          = 8,
+    parameter int DECISION_STROBES       = 32,
+    parameter int DAC_SETTLE             = 2,
+    parameter int LOCK_CYCLES            = 16,
+    parameter int UNLOCK_CYCLES          = 4,
+    parameter int ACQUIRE_CYCLES         = 128,
+    parameter int ACQUIRE_TRIES          = 3,
+    parameter int SEARCH_TRIES           = 3,        // searches without a lock before cal_fail
+    parameter int WATCHDOG_CYCLES        = 16,       // quiet feedback cycles out of lock
+    parameter int WATCHDOG_LOCKED_CYCLES = 4         // quiet feedback cycles in lock
 ) (
     input  logic       reference_clock,
     input  logic       reset_n,
@@ -122,7 +123,7 @@ module pll_control #(
 
     logic [1:0] high_sync, dac_sync, stopped_sync;
     logic       high_synced, dac_synced, stopped_synced, in_window_sample;
-    logic       reference_stopped;
+    logic       reference_stopped, locked_q;
 
     // in_window is launched by the pfd on the falling reference edge, so one
     // register samples it once a cycle without a second stage.
@@ -146,39 +147,53 @@ module pll_control #(
     //--------------------------------------------------------------------------
     // Reference watchdog, in the feedback domain
     //--------------------------------------------------------------------------
-    // A toggle handshake: request follows the inverse of the synchronised
-    // acknowledge, so each change waits until the feedback side has taken the
-    // last one, and no change is lost when feedback is the slower clock. The
-    // reference side runs on the falling edge, away from the rising feedback
-    // edge at lock. Without a change for WATCHDOG_CYCLES feedback cycles the
-    // reference has stopped. The watchdog is held reset from one reference
-    // cycle after reset_b falls until one cycle after it rises, so
+    // Two signals cross on the falling reference edge, half a period from the
+    // rising feedback edge at lock, each through two feedback registers. A
+    // free toggle changes every cycle and is the quick sign in lock, where
+    // feedback runs at the reference rate. Out of lock feedback can be slower
+    // and alias the toggle, so a handshake is the sign there: request follows
+    // the inverse of the synchronised acknowledge and waits for it, so no
+    // change is lost. The watchdog is held reset from one reference cycle
+    // after reset_b falls until one cycle after it rises, so
     // reference_stopped outlives the locked register that it masks.
-    logic       request, acknowledge, watchdog_run;
-    logic [1:0] acknowledge_sync, request_sync;
+    logic       reference_toggle, request, acknowledge, watchdog_run;
+    logic [1:0] acknowledge_sync, request_sync, toggle_sync, locked_sync;
+    logic       toggle_seen, quiet;
     logic [3:0] quiet_count;
+    logic [4:0] quiet_limit;
 
     always_ff @(negedge gated_clock or negedge resetting_n)
         if (!resetting_n) begin
+            reference_toggle <= 1'b0;
             acknowledge_sync <= 2'b00;
             request          <= 1'b0;
         end else begin
+            reference_toggle <= !reference_toggle;
             acknowledge_sync <= {acknowledge_sync[0], acknowledge};
             request          <= !acknowledge_sync[1];
         end
 
+    assign quiet       = request_sync[1] == acknowledge && toggle_sync[1] == toggle_seen;
+    assign quiet_limit = locked_sync[1] ? WATCHDOG_LOCKED_CYCLES[4:0] : WATCHDOG_CYCLES[4:0];
+
     always_ff @(posedge feedback or negedge watchdog_run)
         if (!watchdog_run) begin
             request_sync      <= 2'b00;
+            toggle_sync       <= 2'b00;
+            locked_sync       <= 2'b00;
             acknowledge       <= 1'b0;
+            toggle_seen       <= 1'b0;
             quiet_count       <= 4'd0;
             reference_stopped <= 1'b0;
         end else begin
             request_sync <= {request_sync[0], request};
+            toggle_sync  <= {toggle_sync[0], reference_toggle};
+            locked_sync  <= {locked_sync[0], locked_q};
             acknowledge  <= request_sync[1];
-            if (request_sync[1] != acknowledge)
+            toggle_seen  <= toggle_sync[1];
+            if (!quiet)
                 quiet_count <= 4'd0;
-            else if (quiet_count == WATCHDOG_CYCLES[3:0] - 4'd1)
+            else if ({1'b0, quiet_count} >= quiet_limit - 5'd1)
                 reference_stopped <= 1'b1;
             else
                 quiet_count <= quiet_count + 4'd1;
@@ -197,7 +212,6 @@ module pll_control #(
     logic       valid_q, search_request_q;
     logic [2:0] capture_band_q;
     logic [3:0] capture_code_q;
-    logic       locked_q;
 
     logic       write_control, write_ratio, write_band, write_dac, write_status;
     logic       write_refused, calibrate, ratio_accepted, ratio_changed;
@@ -622,7 +636,7 @@ module pll_control #(
         // searches in a row without a lock; a command, a wake or a lock clears them
         if (restart_search || state_d == WAKE || state_d == CAPTURE)
             searches_d = 2'd0;
-        if (search_started && searches_d != 2'd3)
+        if (state_d == DWELL && (begin_search || (begin_step && lock_state)) && searches_d != 2'd3)
             searches_d = searches_d + 2'd1;
 
         locked_d = (state_d == CAPTURE || state_d == LOCKED) && !leave;

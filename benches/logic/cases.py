@@ -4,6 +4,7 @@
 from dataclasses import replace
 
 import cocotb
+from cocotb.triggers import First, RisingEdge, Timer
 
 from harness import (ACQUIRE_CYCLES, BAND, CAPTURE, CONTROL, DAC, PERIOD_NS, RATIO, SETTLE_CYCLES, STATES, STATUS,
                      Harness)
@@ -21,7 +22,7 @@ def r_select_for(ratio):
 
 
 async def wait_locked(h, limit=LOCK_LIMIT):
-    return await h.until(lambda h: h.state == STATES["LOCKED"], limit) is not None
+    return await h.until(lambda h: h.state == STATES["LOCKED"] and h.last.locked, limit) is not None
 
 
 # Lock, frequency, acceptance and capture after a search at one ratio
@@ -570,4 +571,329 @@ async def control_register(dut):
     h.check("locked in the manual band", h.last.band == manual_band, h.last.band)
     h.check("frequency at N x 50 MHz", abs(h.plant.frequency_error(14)) < FREQUENCY_TOLERANCE,
             f"{h.plant.frequency / 1e6:.2f} MHz")
+    h.finish()
+
+
+#------------------------------------------------------------------------------
+# W2: the gated clock in standby, writes and wakes
+#------------------------------------------------------------------------------
+GATE_STOP_CYCLES = 8          # reference cycles from a settled standby request to a stopped gate
+
+
+async def gated_edges_over(h, cycles):
+    start = h.gated_edges
+    await h.cycles(cycles)
+    return h.gated_edges - start
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def standby_clock_gated(dut):
+    h = Harness(dut, "standby_clock_gated")
+    # reset into standby: the ladder wait is left for the first wake
+    await h.start(standby=True)
+    await h.cycles(GATE_STOP_CYCLES)
+    h.check("reset into standby reaches standby", h.state == STATES["STANDBY"] and safe(h.last), h.state)
+    edges = await gated_edges_over(h, 200)
+    h.check("gated clock stopped in standby after reset", edges == 0, edges)
+
+    # writes in standby are taken and the clock stops again
+    await h.write(RATIO, 14)
+    await h.write(DAC, 9)
+    ratio, dac = await h.read(RATIO), await h.read(DAC)
+    await h.cycles(2)
+    h.check("writes taken in standby", ratio == 14 and h.last.r_select == r_select_for(14), (ratio, h.last.r_select))
+    await h.cycles(GATE_STOP_CYCLES)
+    edges = await gated_edges_over(h, 200)
+    h.check("gated clock stopped again after the writes", edges == 0, edges)
+
+    # the first wake runs the ladder wait
+    mark = h.cycle
+    dut.standby.value = 0
+    enabled = await h.until(lambda h: h.last.enable, SETTLE_CYCLES + 50)
+    h.check("first wake waits for the ladder", enabled is not None and enabled >= SETTLE_CYCLES, enabled)
+    await check_lock(h, 14, "first wake: ")
+    h.check("the wait ran once", len(h.entered("SETTLE", mark)) == 1, h.entered("SETTLE", mark))
+
+    # standby pin from lock: the gate stops a few cycles after the loop is off
+    dut.standby.value = 1
+    stopped = await h.until(lambda h: h.state == STATES["STANDBY"], 20)
+    h.check("standby from lock", stopped is not None and safe(h.last), h.state)
+    await h.cycles(GATE_STOP_CYCLES)
+    edges = await gated_edges_over(h, 300)
+    h.check("gated clock stopped in standby from lock", edges == 0, edges)
+
+    # the control register's enable bit wakes from standby: standby pin low,
+    # enable cleared, then set
+    await h.write(CONTROL, 0b0000)
+    dut.standby.value = 0
+    await h.cycles(GATE_STOP_CYCLES + 4)
+    edges = await gated_edges_over(h, 200)
+    h.check("gated clock stopped with the enable bit cleared", edges == 0 and h.state == STATES["STANDBY"],
+            (edges, h.state))
+    mark = h.cycle
+    await h.write(CONTROL, 0b0001)
+    relocked = await h.until(lambda h: h.last.locked, 1000)
+    h.check("the enable bit wakes and relocks without the ladder wait",
+            relocked is not None and not h.entered("SETTLE", mark), relocked)
+    h.finish()
+
+
+#------------------------------------------------------------------------------
+# W1: lock released ahead of the loop, and a write of the ratio in use
+#------------------------------------------------------------------------------
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def lock_release(dut):
+    h = Harness(dut, "lock_release")
+    await h.start()
+    await check_lock(h, 18)
+    capture = await h.capture()
+
+    # the ratio in use written again changes nothing
+    mark = h.cycle
+    await h.write(RATIO, 18)
+    await h.cycles(200)
+    status = await h.status()
+    h.check("a write of the ratio in use keeps the lock",
+            all(record.locked and record.state == STATES["LOCKED"] for record in h.since(mark + 1)))
+    h.check("no bad_write for the ratio in use", not status["bad_write"], status)
+    h.check("valid and capture kept", await h.capture() == capture, capture)
+
+    # standby from lock: locked falls, then enable a cycle later
+    for label, off, on in (("standby pin", lambda: setattr(dut.standby, "value", 1),
+                            lambda: setattr(dut.standby, "value", 0)),
+                           ("enable bit", None, None)):
+        await h.until(lambda h: h.state == STATES["LOCKED"], 2000)
+        mark = h.cycle
+        if off:
+            off()
+        else:
+            await h.write(CONTROL, 0b0000)
+        await h.until(lambda h: not h.last.enable, 20)
+        records = h.since(mark)
+        unlocked = next(record.cycle for record in records if not record.locked)
+        disabled = next(record.cycle for record in records if not record.enable)
+        h.check(f"{label}: enable falls after locked", disabled - unlocked >= 1, (unlocked, disabled))
+        await h.cycles(20)
+        if on:
+            on()
+        else:
+            await h.write(CONTROL, 0b0001)
+        h.check(f"{label}: relocks", await h.until(lambda h: h.last.locked, 1000) is not None)
+
+    # calibrate from lock: locked falls before the band moves
+    await h.until(lambda h: h.state == STATES["LOCKED"], 200)
+    mark = h.cycle
+    await h.write(CONTROL, 0b0011)
+    await h.until(lambda h: h.state == STATES["DWELL"], 20)
+    records = h.since(mark)
+    unlocked = next(record.cycle for record in records if not record.locked)
+    moved = next((record.cycle for record in records if record.band != records[0].band), None)
+    h.check("calibrate: locked falls before the search starts",
+            h.entered("DWELL", mark) and h.entered("DWELL", mark)[0] > unlocked, (unlocked, moved))
+    await check_lock(h, 18, "after calibrate: ")
+    h.finish()
+
+
+#------------------------------------------------------------------------------
+# W3: a reloaded band is judged by its capture
+#------------------------------------------------------------------------------
+async def standby_and_wake(h, between=None):
+    h.dut.standby.value = 1
+    await h.cycles(50)
+    if between:
+        between(h)
+    mark = h.cycle
+    h.dut.standby.value = 0
+    await h.until(lambda h: h.state == STATES["WAKE"], 20)
+    return mark
+
+
+def code_inside(capture):
+    return TAP_LOW <= capture["code"] < TAP_ACCEPT
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def wake_shifted_tuning(dut):
+    # capture on the ff_cold curve, wake on the ss_hot curve
+    h = Harness(dut, "wake_shifted_tuning", PLANT_CORNERS["ff_cold"])
+    h.plant.vdd = 1.89
+    await h.start()
+    await h.write(RATIO, 14)
+    await check_lock(h, 14, "ff_cold: ")
+    kept = h.last.band
+
+    def to_ss_hot(h):
+        h.plant.parameters = PLANT_CORNERS["ss_hot"]
+        h.plant.vdd = 1.71
+
+    mark = await standby_and_wake(h, to_ss_hot)
+    h.check("wake reloads the kept band", h.last.band == kept, (kept, h.last.band))
+    await check_lock(h, 14, "ss_hot: ")
+    capture = await h.capture()
+    h.check("captured code inside taps 5 to 9", code_inside(capture), capture)
+    h.check("a faster band than the kept one", h.last.band > kept, (kept, h.last.band, h.bands_searched(mark)))
+    h.finish()
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def wake_reload_judged(dut):
+    h = Harness(dut, "wake_reload_judged")
+    ratio = 14
+    await h.start()
+    await h.write(RATIO, ratio)
+    await check_lock(h, ratio, "first: ")
+
+    # the kept band locks above tap 9, then below tap 5, after a shift in standby
+    for tap, step in ((10.5, 1), (4.0, -1)):
+        kept = h.last.band
+        target_v = (0.47 + 0.02 * tap) * h.plant.vdd
+
+        def shift(h, kept=kept, target_v=target_v):
+            h.plant.speed = h.plant.speed_for(kept, ratio, target_v)
+
+        mark = await standby_and_wake(h, shift)
+        h.check(f"tap {tap}: wake reloads the kept band", h.last.band == kept, (kept, h.last.band))
+        relocked = await h.until(lambda h: h.last.locked, 1000)
+        h.check(f"tap {tap}: the kept band locks", relocked is not None and h.last.band == kept)
+        searching = await h.until(lambda h: h.state == STATES["DWELL"], 200)
+        h.check(f"tap {tap}: its capture steps the band", searching is not None and h.last.band == kept + step,
+                (kept, h.last.band))
+        await check_lock(h, ratio, f"tap {tap}: ")
+        capture = await h.capture()
+        h.check(f"tap {tap}: captured code inside taps 5 to 9", code_inside(capture), capture)
+        lost = [record.cycle for record in h.since(mark) if record.locked and record.band != kept
+                and record.cycle < (searching or 0) + mark]
+        h.check(f"tap {tap}: locked only in lock", not lost, lost[:3])
+
+    # the top band locking above tap 9 has nowhere to step: cal_fail
+    h.plant.speed = h.plant.speed_for(7, ratio, h.tap_v(7))
+    await h.write(CONTROL, 0b0011)
+    await check_lock(h, ratio, "band 7: ")
+    h.check("locked in band 7", h.last.band == 7, h.last.band)
+
+    def slower(h):
+        h.plant.speed = h.plant.speed_for(7, ratio, (0.47 + 0.02 * 10.5) * h.plant.vdd)
+
+    await standby_and_wake(h, slower)
+    failed = await h.until(lambda h: h.state == STATES["FAIL"], 1000)
+    status = await h.status()
+    h.check("band 7 above tap 9 ends in cal_fail", failed is not None and status["cal_fail"], status)
+    mark = h.cycle
+    await h.cycles(100)
+    h.check("outputs safe after cal_fail", all(safe(record) for record in h.since(mark)))
+    capture = await h.capture()
+    h.check("no valid capture after cal_fail", not capture["valid"], capture)
+    h.finish()
+
+
+#------------------------------------------------------------------------------
+# W7: a stopped reference, and a band that never locks
+#------------------------------------------------------------------------------
+SEARCH_STATES = {STATES[name] for name in ("DWELL", "WINDOW_CHECK", "ACCEPT_CHECK")}
+WATCHDOG_LOCKED_EDGES = 4 + 3   # quiet cycles in lock, and the two-register synchroniser with its compare
+WATCHDOG_EDGES = 16 + 3          # the same out of lock
+
+
+async def watchdog_trip(h):
+    """Feedback edges from the last falling reference edge to the watchdog's trip, or None."""
+    trip = RisingEdge(h.dut.reference_stopped)
+    result = await First(trip, Timer(5, unit="us"))
+    if result is not trip:
+        return None
+    return h.feedback_edges - h.edges_at_fall
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def reference_stopped(dut):
+    h = Harness(dut, "reference_stopped")
+    await h.start()
+    await check_lock(h, 18)
+    await h.write(STATUS, 0b0010)
+
+    for label, bound in (("locked", WATCHDOG_LOCKED_EDGES), ("searching", WATCHDOG_EDGES)):
+        if label == "searching":
+            await h.write(CONTROL, 0b0011)
+            await h.until(lambda h: h.state == STATES["WINDOW_CHECK"], 200)
+        mark = h.cycle
+        h.reference_running = False
+        counted = await watchdog_trip(h)
+        await h.cycles(1)
+        status = await h.status()
+        h.check(f"{label}: watchdog within {bound} feedback cycles", counted is not None and counted <= bound,
+                f"{counted} feedback cycles, {(h.cycle - mark) * PERIOD_NS} ns, feedback "
+                f"{h.plant.frequency / 18e6:.1f} MHz at the trip")
+        h.check(f"{label}: locked low and lost_lock read with the reference stopped",
+                not status["locked"] and status["lost_lock"] and not int(dut.locked.value), status)
+        await h.cycles(100)
+        h.check(f"{label}: locked stays low", not any(record.locked for record in h.since(h.cycle - 100)))
+
+        # the reference returns: wake again and relock without a reset
+        mark = h.cycle
+        h.reference_running = True
+        woke = await h.until(lambda h: h.state == STATES["WAKE"], 20)
+        h.check(f"{label}: wakes again when the reference returns", woke is not None, h.state)
+        await check_lock(h, 18, f"{label}: relock: ")
+        status = await h.status()
+        h.check(f"{label}: lost_lock sticky", status["lost_lock"], status)
+        await h.write(STATUS, 0b0010)
+    h.finish()
+
+
+# Feedback frequencies around the toggle's aliases and above the search's
+# fastest, with the reference running: no trip in lock or out of it
+LOCKED_FEEDBACK_MHZ = (40.0, 50.0, 60.0, 108.0, 140.0)
+SEARCH_FEEDBACK_MHZ = (5.0, 12.5, 25.0, 33.3, 50.0, 108.0, 200.0)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def watchdog_feedback_range(dut):
+    h = Harness(dut, "watchdog_feedback_range")
+    await h.start()
+    await check_lock(h, 18)
+    for megahertz in LOCKED_FEEDBACK_MHZ:
+        h.feedback_hz = megahertz * 1e6
+        await h.cycles(100)
+        h.check(f"locked, feedback {megahertz} MHz: no trip",
+                h.false_trips == 0 and h.last.locked and h.state == STATES["LOCKED"], (h.false_trips, h.state))
+    h.feedback_hz = None
+    await h.write(CONTROL, 0b0011)
+    await h.until(lambda h: h.state == STATES["DWELL"], 20)
+    for megahertz in SEARCH_FEEDBACK_MHZ:
+        h.feedback_hz = megahertz * 1e6
+        await h.cycles(40)
+        h.check(f"searching, feedback {megahertz} MHz: no trip", h.false_trips == 0 and h.state in SEARCH_STATES,
+                (h.false_trips, h.state))
+    h.feedback_hz = None
+    await check_lock(h, 18, "after the sweep: ")
+    h.finish()
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def never_in_window(dut):
+    h = Harness(dut, "never_in_window")
+    await h.start()
+    # every pfd pulse wide: bands pass the window, none ever locks
+    h.plant.force_wide(10 ** 9)
+    started = await h.until(lambda h: h.state == STATES["DWELL"], SETTLE_CYCLES + 100)
+    h.check("search starts", started is not None)
+    mark = h.cycle
+    failed = await h.until(lambda h: h.state == STATES["FAIL"], 20000)
+    status = await h.status()
+    h.check("cal_fail after failed rounds", failed is not None and status["cal_fail"], status)
+    searches = len([cycle for cycle in h.entered("DWELL") if h.records[cycle].band == 4
+                    and h.records[cycle - 1].state not in (STATES["WINDOW_CHECK"], STATES["ACCEPT_CHECK"])])
+    h.check("three searches before cal_fail", searches == 3, searches)
+    h.check("never locked", not any(record.locked for record in h.records))
+    h.check("bound of the rounds", failed is not None and failed <= 3 * (900 + 3 * (ACQUIRE_CYCLES + 70)),
+            f"{failed} cycles, {failed * PERIOD_NS * 1e-3:.1f} us")
+    mark = h.cycle
+    await h.cycles(300)
+    h.check("outputs safe after cal_fail", all(safe(record) for record in h.since(mark)))
+    capture = await h.capture()
+    h.check("no valid capture", not capture["valid"], capture)
+
+    # in_window back: calibrate locks
+    h.plant.force_wide(0)
+    await h.write(CONTROL, 0b0011)
+    await check_lock(h, 18, "after calibrate: ")
     h.finish()

@@ -6,7 +6,7 @@ import os
 from dataclasses import dataclass
 
 import cocotb
-from cocotb.triggers import Event, ReadOnly, Timer
+from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 
 from model.plant import PLANT_CORNERS, Controls, Plant, tap_fraction
 
@@ -51,6 +51,8 @@ class Record:
     frequency: float
     above_high: bool
     above_dac: bool
+    reset: bool               # reset_n held low
+    gated_edges: int          # rising edges of the gated clock so far
 
 
 def known(signal):
@@ -76,6 +78,10 @@ class Harness:
         self.reference_running = True
         self.now = None               # controls of the current period
         self.feedback_edges = 0
+        self.feedback_hz = None       # a fixed divider output in place of the plant's
+        self.edges_at_fall = 0        # feedback edges up to the last falling reference edge
+        self.gated_edges = 0
+        self.false_trips = 0
         self.log = os.environ.get("LOGIC_CHECKS")
 
     #--------------------------------------------------------------------------
@@ -130,19 +136,32 @@ class Harness:
                 wrong.append((after.cycle, before.band, after.band))
         self.check("search steps one band towards the target", not wrong, wrong[:5])
 
+        # W7: the watchdog never trips while the reference runs
+        fastest = max((record.frequency / record.ratio for record in records if record.reset_b), default=0.0)
+        self.check("no watchdog trip with the reference running", self.false_trips == 0,
+                   f"{self.false_trips} trips, feedback up to {fastest / 1e6:.1f} MHz")
+
+        # W1: lock is released a cycle before enable falls or the band moves
+        early = [after.cycle for before, after in zip(records, records[1:])
+                 if before.locked and not after.reset and (not after.enable or after.band != before.band)]
+        self.check("locked falls a cycle ahead of enable and band", not early, early[:5])
+
     #--------------------------------------------------------------------------
     # Cycle loop
     #--------------------------------------------------------------------------
-    async def start(self, reset_cycles=4):
+    async def start(self, reset_cycles=4, standby=False):
         dut = self.dut
-        for name in ("in_window", "above_high", "above_dac", "standby", "write_enable", "feedback"):
+        for name in ("in_window", "above_high", "above_dac", "write_enable", "feedback"):
             getattr(dut, name).value = 0
+        dut.standby.value = int(standby)
         dut.address.value = 0
         dut.write_data.value = 0
         dut.reset_n.value = 0
         dut.reference_clock.value = 0
         cocotb.start_soon(self.loop())
         cocotb.start_soon(self.divider())
+        cocotb.start_soon(self.count_gated_edges())
+        cocotb.start_soon(self.watch_trips())
         await self.cycles(reset_cycles)
         dut.reset_n.value = 1
         await self.cycles(RELEASE_CYCLES)
@@ -183,7 +202,8 @@ class Harness:
             self.records.append(Record(self.cycle, plant.time, state, controls.enable, controls.precharge,
                                        controls.strobe, controls.reset_b, bool(value("locked")), controls.band,
                                        controls.dac, controls.ratio, controls.r_select, plant.vctrl, plant.vdd,
-                                       plant.frequency, plant.above_high, plant.above_dac))
+                                       plant.frequency, plant.above_high, plant.above_dac,
+                                       not value("reset_n"), self.gated_edges))
             for hook in self.hooks:
                 hook(self)
             plant.reference_running = running
@@ -196,6 +216,8 @@ class Harness:
             tick.set()
             await Timer(half - 1, unit="ns")
             dut.reference_clock.value = 0
+            if running:
+                self.edges_at_fall = self.feedback_edges
             dut.in_window.value = int(plant.in_window)
             await Timer(half, unit="ns")
 
@@ -205,16 +227,28 @@ class Harness:
         dut, plant = self.dut, self.plant
         while True:
             controls = self.now
-            if controls is None or not controls.reset_b or plant.frequency <= 0.0:
+            frequency = self.feedback_hz or (plant.frequency / controls.ratio if controls else 0.0)
+            if controls is None or not controls.reset_b or frequency <= 0.0:
                 dut.feedback.value = 0
                 await Timer(1, unit="ns")
                 continue
-            half_ps = max(int(round(0.5e12 * controls.ratio / plant.frequency)), 1)
+            half_ps = max(int(round(0.5e12 / frequency)), 1)
             dut.feedback.value = 1
             self.feedback_edges += 1
             await Timer(half_ps, unit="ps")
             dut.feedback.value = 0
             await Timer(half_ps, unit="ps")
+
+    async def watch_trips(self):
+        while True:
+            await RisingEdge(self.dut.reference_stopped)
+            if self.reference_running:
+                self.false_trips += 1
+
+    async def count_gated_edges(self):
+        while True:
+            await RisingEdge(self.dut.gated_clock)
+            self.gated_edges += 1
 
     async def cycles(self, count):
         for _ in range(count):

@@ -84,6 +84,20 @@ module reset_bench;
             sample();
         end
 
+        // reset into standby: the gated clock stops with every output known
+        #3 reset_n = 1'b0;
+        inputs_unknown();
+        #1 sample();
+        repeat (4) @(negedge reference_clock) sample();
+        inputs_known();
+        standby = 1'b1;
+        reset_n = 1'b1;
+        repeat (100) begin
+            @(negedge reference_clock);
+            address = address + 3'd1;
+            sample();
+        end
+
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
