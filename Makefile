@@ -150,15 +150,16 @@ flow-drc:
 	  > build/flow_drc/drc.log 2>&1 || { tail -20 build/flow_drc/drc.log; exit 1; }
 	count=$$(grep -c '<item>' build/flow_drc/drc.xml); echo "drc_violations = $$count"; test "$$count" -eq 0
 
-# Control logic of the wake bench's d_cosim, an Icarus image. Its ladder wait
-# after reset is cut to 4 cycles: the run starts with the ladder settled, and
-# the wait never runs on a wake.
+# Control logic of the wake bench's d_cosim, an Icarus image, with the kit's
+# model of its clock gate. Its ladder wait is cut to 1 cycle: the run starts
+# with the ladder settled, but it resets into standby, so the wait that a
+# reset leaves for the first wake runs on its standby exit.
 .PHONY: cosim
 cosim: build/cosim/pll_control_cosim.vvp
 
 build/cosim/pll_control_cosim.vvp: rtl/pll_control_cosim.sv rtl/pll_control.sv
 	mkdir -p build/cosim
-	iverilog -g2012 $(KIT_DEFINES) -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=4 -o $@ $^ $(KIT_MODELS)
+	iverilog -g2012 $(KIT_DEFINES) -s pll_control_cosim -Ppll_control_cosim.SETTLE_CYCLES=1 -o $@ $^ $(KIT_MODELS)
 
 # Whole wake run on transistors, standby exit to lock detect: about 30 CPU
 # minutes or more at tt, so CI's wake bench splits it. Its includes come from the

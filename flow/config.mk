@@ -11,7 +11,7 @@ export DESIGN_NAME     = pll_control
 export DESIGN_NICKNAME = pll_control
 export PLATFORM        = sky130hd
 
-# SystemVerilog
+# SystemVerilog; the kit's clock gate, instanced in it, comes from the Liberty
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/pll_control.sv
 export SYNTH_HDL_FRONTEND = slang
 

@@ -4,8 +4,9 @@
 # usage: tclsh flow/run.tcl
 # Runs the stock flow of $FLOW_HOME afresh into build/flow, times the routed
 # block at the slow and fast corners one at a time (flow/timing.tcl), and
-# prints route_violations, setup_slack_ns and hold_slack_ns. Exits non-zero
-# when a tool is missing or a step fails.
+# prints route_violations, setup_slack_ns and hold_slack_ns, then the
+# flip-flops by clock source (flow/clock_gating.tcl). Exits non-zero when a
+# tool is missing or a step fails.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -67,6 +68,15 @@ if {[catch {exec python3 -m measure.flow $metrics {*}$reports 2>@ stderr} output
     fail "the figures could not be read"
 }
 puts $output
+
+# Flip-flops by clock source, and the clock gates
+set ::env(TIMING_RESULTS) $results
+if {[catch {exec openroad -exit -no_init -no_splash flow/clock_gating.tcl 2>@1} output]} {
+    fail "the clock sources could not be counted: $output"
+}
+foreach line [split $output "\n"] {
+    if {[regexp {^(clock_gates|flops_\w+) = \d+$} $line]} { puts $line }
+}
 
 # CPU of the flow's steps, from their logs
 set cpu 0.0

@@ -26,6 +26,15 @@ check_setup -verbose
 puts "check_setup end"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
+# the clock gate's enable: setup and hold on GATE against the reference
+puts "clock_gate begin"
+set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
+if {[llength $gates] == 0} { error "timing.tcl: no clock gate in the routed block" }
+foreach gate $gates {
+    report_checks -path_delay max -to [get_pins -of_objects $gate -filter "direction == input && name == GATE"] -digits 4
+    report_checks -path_delay min -to [get_pins -of_objects $gate -filter "direction == input && name == GATE"] -digits 4
+}
+puts "clock_gate end"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
