@@ -5,7 +5,7 @@
 # Runs the stock flow of $FLOW_HOME afresh into build/flow, times the routed
 # block at the slow and fast corners one at a time (flow/timing.tcl), and
 # prints route_violations, setup_slack_ns and hold_slack_ns, then the
-# flip-flops by clock source (flow/clock_gating.tcl). Exits non-zero when a
+# flip-flops by clock source (measure/clock_gating.py). Exits non-zero when a
 # tool is missing or a step fails.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -45,7 +45,7 @@ if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk \
     fail "the flow failed, see $log"
 }
 set results $work/results/sky130hd/pll_control/base
-foreach product {6_final.odb 6_final.spef 6_final.gds} {
+foreach product {6_final.odb 6_final.spef 6_final.gds 6_final.v} {
     if {![file isfile $results/$product]} { fail "the flow left no $product" }
 }
 
@@ -70,13 +70,10 @@ if {[catch {exec python3 -m measure.flow $metrics {*}$reports 2>@ stderr} output
 puts $output
 
 # Flip-flops by clock source, and the clock gates
-set ::env(TIMING_RESULTS) $results
-if {[catch {exec openroad -exit -no_init -no_splash flow/clock_gating.tcl 2>@1} output]} {
-    fail "the clock sources could not be counted: $output"
+if {[catch {exec python3 -m measure.clock_gating $results/6_final.v 2>@ stderr} output]} {
+    fail "the clock sources could not be counted"
 }
-foreach line [split $output "\n"] {
-    if {[regexp {^(clock_gates|flops_\w+) = \d+$} $line]} { puts $line }
-}
+puts $output
 
 # CPU of the flow's steps, from their logs
 set cpu 0.0
