@@ -677,7 +677,7 @@ case that covers it are given below. The cases are in section 6.
        CF at its oxide capacitance with 10% margin, 20 pF: 2.5 µs. The
        typical figure is about 1.9 µs. The wait is 8.2 slow time constants,
        above the 3.5 that the rule asks. The ladder stays powered in
-       standby, so no wait runs on a wake.
+       standby, so the wait runs once, on the first wake after reset.
      - ``cold_start``: nothing turns on before 3.5 time constants, and every
        tap is within 2 mV of its final value at precharge and at the first
        strobe.
