@@ -4,8 +4,9 @@
 # usage: tclsh flow/run.tcl
 # Runs the stock flow of $FLOW_HOME afresh into build/flow, times the routed
 # block at the slow and fast corners one at a time (flow/timing.tcl), and
-# prints route_violations, setup_slack_ns and hold_slack_ns. Exits non-zero
-# when a tool is missing or a step fails.
+# prints route_violations, setup_slack_ns and hold_slack_ns, then the
+# flip-flops by clock source (measure/clock_gating.py). Exits non-zero when a
+# tool is missing or a step fails.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -44,7 +45,7 @@ if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk \
     fail "the flow failed, see $log"
 }
 set results $work/results/sky130hd/pll_control/base
-foreach product {6_final.odb 6_final.spef 6_final.gds} {
+foreach product {6_final.odb 6_final.spef 6_final.gds 6_final.v} {
     if {![file isfile $results/$product]} { fail "the flow left no $product" }
 }
 
@@ -65,6 +66,12 @@ dict for {corner file} $liberty {
 set metrics $work/logs/sky130hd/pll_control/base/5_2_route.json
 if {[catch {exec python3 -m measure.flow $metrics {*}$reports 2>@ stderr} output]} {
     fail "the figures could not be read"
+}
+puts $output
+
+# Flip-flops by clock source, and the clock gates
+if {[catch {exec python3 -m measure.clock_gating $results/6_final.v 2>@ stderr} output]} {
+    fail "the clock sources could not be counted"
 }
 puts $output
 
