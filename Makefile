@@ -172,3 +172,15 @@ wake-full: cosim
 	cp build/cosim/pll_control_cosim.vvp build/wake_full/
 	SIGNOFF_DIR=$(CURDIR)/build/wake_full SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
 	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake wake_full
+
+# clk_out's gate through a wake, lock and standby with the whole macro on
+# transistors: about 22 CPU minutes at tt, so CI's wake bench runs it with the
+# oscillator and divider behavioural. Its includes come from the last wake
+# bench run at the corner (make sim BENCH=wake).
+.PHONY: wake-gate-full
+wake-gate-full: cosim
+	test -s $(WAKE_RUN)/wake_fit.spice || { echo "no wake bench run at $(CORNER): make sim BENCH=wake first"; exit 1; }
+	mkdir -p build/wake_gate_full
+	cp build/cosim/pll_control_cosim.vvp $(WAKE_RUN)/wake_fit.spice build/wake_gate_full/
+	SIGNOFF_DIR=$(CURDIR)/build/wake_gate_full SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
+	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake wake_gate_full

@@ -1,20 +1,19 @@
-* wake bench: clk_out gate through a wake, lock and standby on transistors, pll_control in d_cosim
+* wake bench: gate run, behavioural oscillator and divider, output buffer on transistors, pll_control in d_cosim
 *------------------------------------------------------------------------------
-* wake_gate.sp  clk_out from standby exit through lock and standby
+* wake_gate.sp  clk_out's gate through lock and standby
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.include didfabricpll.spice
 .include wake_fit.spice
 
 *------------------------------------------------------------------------------
 * Parameters
 *------------------------------------------------------------------------------
-* Band and code kept as in wake.sp (band 5, tap 7). The reference is set to
-* 1/18 of clk_out's frequency at tap 7 in that band (wake_fit.sp), so the
-* loop is near lock at the divider's start and the logic detects lock after
-* its 16 cycles; the reference's edges and source are those of wake.sp. This
-* run judges the gate on clk_out, not the relock time.
+* Band and code kept as in wake_settle.sp (band 5, tap 7). The reference is
+* set to 1/18 of clk_out's frequency at tap 7 in that band (wake_fit.sp), so
+* the loop is near lock at the divider's start and the logic detects lock
+* within about 30 cycles; the reference's edges and source are those of the
+* settling run. This run judges the gate on clk_out, not the relock time.
 .param captured_band    = 5
 .param captured_code    = 7
 .param release          = 120n
@@ -22,13 +21,78 @@
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 
 *------------------------------------------------------------------------------
+* Behavioural oscillator and divider
+*------------------------------------------------------------------------------
+* A bench aid in place of vco and divider, fitted by
+* wake_fit.sp to the transistor cells at this corner in the kept band: clk_out
+* frequency against VCTRL through five points (fitted_frequency), VREG's lag
+* behind VCTRL, and the first feedback edge after reset_b in clk_out cycles.
+* The divider counts clk_out cycles from its release and its output is high
+* in reset, as the TSPC divider's is. Here the model also gives the ring's
+* outputs to the output buffer on transistors: VREG as the lagged VCTRL from
+* a stiff source, as the decoupled regulator holds it, and osc and osc_b
+* swinging to it at the fitted frequency from enable on, with edges of about
+* a tenth of a period through 200 ohm.
+.func level(value, supply) {0.5 * (1 + tanh(40 * (value / supply - 0.5)))}
+.subckt clock_model vctrl enable reset_b ratio0 ratio1 ratio2 ratio3 ratio4 feedback osc osc_b vreg
++ vdd vss
+* regulator input pair on VCTRL, estimated from gate area
+cinput vctrl vss 0.2p
+* VREG's lag behind VCTRL
+bcopy   copy vss v = v(vctrl, vss)
+rlag    copy lagged 1k
+clag    lagged vss {fit_vreg_lag / 1k}
+* clk_out frequency in GHz, none with enable low
+bfrequency frequency vss v = level(v(enable, vss), v(vdd, vss))
++   * max(0, fitted_frequency(v(lagged, vss)) / 1e9)
+* clk_out cycles since the release, 1 V a cycle, held at zero in reset
+brun    run vss v = level(v(reset_b, vss), v(vdd, vss))
+bcount  vss count i = v(frequency, vss) * v(run, vss) - (1 - v(run, vss)) * v(count, vss) * 10
+ccount  count vss 1n
+bratio  ratio vss v = level(v(ratio0, vss), v(vdd, vss)) + 2 * level(v(ratio1, vss), v(vdd, vss))
++   + 4 * level(v(ratio2, vss), v(vdd, vss)) + 8 * level(v(ratio3, vss), v(vdd, vss))
++   + 16 * level(v(ratio4, vss), v(vdd, vss))
+* output rises at the fitted first edge, then every N cycles
+bdivided divided vss v = v(vdd, vss) * 0.5 * (1 + tanh(100 * sin(2 * pi * (v(count, vss) - fit_first_cycles)
++   / max(v(ratio, vss), 1))))
+rdivided divided feedback 100
+* ring phase in cycles, 1 V a cycle, from enable on
+bring   vss phase i = v(frequency, vss)
+cring   phase vss 1n
+rring   phase vss 1e12
+* VREG and the ring's outputs
+bvreg   vreg_source vss v = v(lagged, vss) * level(v(enable, vss), v(vdd, vss))
+rvreg   vreg_source vreg 10
+bosc    osc_source vss v = v(vreg, vss) * 0.5 * (1 + tanh(3 * sin(2 * pi * v(phase, vss))))
+bosc_b  osc_b_source vss v = v(vreg, vss) * 0.5 * (1 - tanh(3 * sin(2 * pi * v(phase, vss))))
+rosc    osc_source osc 200
+rosc_b  osc_b_source osc_b 200
+.ends clock_model
+
+*------------------------------------------------------------------------------
 * Circuit
 *------------------------------------------------------------------------------
-xpll ref clk_out vreg in_window above_high above_dac feedback
-+ ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 r_select0 r_select1
-+ dac0 dac1 dac2 dac3 enable precharge strobe reset_b locked vdd 0 didfabricpll
-* fabric load
-cload clk_out 0 200f
+* The macro's transistor blocks as in didfabricpll.spice, the oscillator and
+* divider behavioural, the output buffer on transistors
+xpfd ref feedback reset_b up up_b down down_b in_window vdd 0 pfd
+xcharge_pump up up_b down down_b ratio0 ratio1 ratio2 ratio3 ratio4 i_pump enable vctrl vdd 0
++ charge_pump
+xloop_filter vctrl r_select0 r_select1 precharge vdd 0 loop_filter
+xclock vctrl enable reset_b ratio0 ratio1 ratio2 ratio3 ratio4 feedback osc osc_b vreg vdd 0 clock_model
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
+* fabric load, and the divider's input
+cload    clk_out 0 200f
+cdivider clk_div 0 5f
+xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
+xladder_dac dac0 dac1 dac2 dac3 enable precharge i_buffer v_high v_dac vctrl vdd 0 ladder_dac
+xwindow_comparator vctrl v_high v_dac strobe enable i_comparator above_high above_dac vdd 0
++ window_comparator
+* regulator bias input, diode voltage at 10 uA
+rregulator_load i_regulator 0 60k
+* band bank switch gates, estimated
+cband2  band2  0 20f
+cband1  band1  0 20f
+cband0  band0  0 20f
 * logic inputs and the locked output's wire, estimated
 cref_logic   ref        0 10f
 cfeedback    feedback   0 5f
@@ -39,7 +103,7 @@ clocked      locked     0 10f
 * VCTRL and the filter's C1 float in standby, where the operating point could
 * put them anywhere. They start discharged, which gives the precharge its
 * longest way.
-.ic v(xpll.vctrl)=0 v(xpll.xloop_filter.c1_top)=0
+.ic v(vctrl)=0 v(xloop_filter.c1_top)=0 v(xclock.phase)=0
 
 *------------------------------------------------------------------------------
 * Control logic
@@ -68,12 +132,13 @@ areceive [feedback ref reset_n standby_release in_window above_high above_dac
 + above_dac_logic address2 address1 address0 data7 data6 data5 data4 data3 data2 data1 data0
 + write_enable] receiver
 
-* The system asks for standby again two reference edges after it sees
-* locked: flip-flops on ref from the logic's locked, ORed with the standby
-* held until the release
+* The system asks for standby again two reference edges after it first sees
+* locked, and keeps asking: flip-flops on ref from the logic's locked, the
+* first holding its one, ORed with the standby held until the release
 .model bench_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 .model bench_or d_or(rise_delay=1p fall_delay=1p)
-aseen_first locked_logic ref_logic null null seen_first null bench_flop
+aseen_any [locked_logic seen_first] seen_any bench_or
+aseen_first seen_any ref_logic null null seen_first null bench_flop
 aseen_second seen_first ref_logic null null seen_second null bench_flop
 astandby [standby_release_logic seen_second] standby_logic bench_or
 
@@ -157,14 +222,16 @@ vdata0 data0_source 0 pwl(0 0
 * Analysis
 *------------------------------------------------------------------------------
 * Looked at every 0.1 us from 0.6 us after the release. Once locked has
-* risen the run goes on for twelve reference cycles, which take in the
-* standby request, the fall of locked, the fall of enable and the ring's
-* stop; without lock it stops 1.6 us after the release.
+* risen the run goes on for eight reference cycles, which take in the
+* standby request, the fall of locked, the fall of enable a cycle later and
+* two cycles of the stopped ring; without lock it stops 1.6 us after the
+* release. Steps of 40 ps at most, 28 a clk_out cycle, moved the gate's
+* delays by 20 ps against 20 ps steps and cost 28% less.
 .control
 set num_threads=1
 option method=trap
 option klu
-save v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(standby_release) v(enable)
+save v(ref) v(feedback) v(clk_out) v(vctrl) v(vreg) v(standby_release) v(enable)
 + v(precharge) v(reset_b) v(locked) v(in_window) v(vdd)
 let supply = @vsupply[dc]
 let half_supply = supply / 2
@@ -178,7 +245,7 @@ let lock_end = 0
 let last = 0
 set check = $&check_time
 stop when time > $check
-tran 20p 2u 0 20p
+tran 20p 2u 0 40p
 while running > 0
   let checks = checks + 1
   let last = time[length(time) - 1]
@@ -188,7 +255,7 @@ while running > 0
     if vecmax(v(locked)) > half_supply
       meas tran locked_rise when v(locked)=$&half_supply rise=1
       let lock_seen = 1
-      let lock_end = locked_rise + 12 * 21n
+      let lock_end = locked_rise + 8 * 21n
       delete all
       set check = $&lock_end
       stop when time > $check
@@ -213,7 +280,7 @@ end
 echo gate_checks = $&checks
 set wr_singlescale
 set wr_vecnames
-wrdata wake_gate.dat v(ref) v(feedback) v(clk_out) v(xpll.vctrl) v(vreg) v(standby_release)
+wrdata wake_gate.dat v(ref) v(feedback) v(clk_out) v(vctrl) v(vreg) v(standby_release)
 + v(enable) v(precharge) v(reset_b) v(locked) v(in_window) v(vdd)
 .endc
 .end

@@ -24,8 +24,11 @@ start to the cycle that ends on the tenth. The divider's count is taken on
 its input, clk_div, whose rising edges follow clk_out's when the gate is open
 and are the ring's cycles; clk_out itself stays low there, since locked does.
 
-wake_gate.dat is the gate run on transistors: standby exit, lock, standby
-again two reference edges after locked, and the ring's stop. In it and in
+wake_gate.dat is the gate run, with the oscillator and divider behavioural
+as in the settling run and the output buffer on transistors: standby exit,
+lock, standby again two reference edges after locked, and the ring's stop;
+wake_gate_full.dat, where present instead, is the same run with the whole
+macro on transistors. In it and in
 the transistor run clk_out's pulses before lock, after unlock and its runts
 are counted as measure/clock_gate.py does; the gate run must see locked rise
 once, clk_out pass pulses while locked, locked fall once and enable fall
@@ -43,6 +46,7 @@ from measure.waves import MeasureError, checked_run, crossings, read_figures, re
 SETTLE = "wake_settle.dat"
 CYCLES = "wake.dat"
 GATE = "wake_gate.dat"
+GATE_FULL = "wake_gate_full.dat"
 FULL = "wake_full.dat"
 FIT = "wake_fit.log"
 FIT_NAMES = [f"fit_{name}{level}" for level in range(1, 6) for name in ("vctrl", "frequency")] + [
@@ -212,22 +216,22 @@ def first_cycles(data, ratio=RATIO):
     }
 
 
-def gate_run(data):
+def gate_run(data, name=GATE):
     """clk_out through a wake, lock, standby after lock and the ring's stop."""
-    data, half_supply = checked_run(data, GATED.values(), GATE, GATED["vdd"])
+    data, half_supply = checked_run(data, GATED.values(), name, GATED["vdd"])
     time = data["time"]
     wave = {short: data[column] for short, column in GATED.items()}
     gate = gate_figures(time, wave["clk_out"], wave["locked"], wave["vdd"])
     if gate["lock_rises"] != 1 or gate["lock_falls"] != 1:
-        raise MeasureError(f"{GATE}: locked rises {gate['lock_rises']} and falls {gate['lock_falls']} times, "
+        raise MeasureError(f"{name}: locked rises {gate['lock_rises']} and falls {gate['lock_falls']} times, "
                            "not once each")
     if gate["openings_without_pulse"]:
-        raise MeasureError(f"{GATE}: clk_out stays low while locked")
+        raise MeasureError(f"{name}: clk_out stays low while locked")
     release = single_edge(time, wave["standby"], half_supply, "fall", "standby")
     enable_falls = crossings(time, wave["enable"], half_supply, "fall")
     enable_falls = enable_falls[enable_falls > release]
     if len(enable_falls) != 1:
-        raise MeasureError(f"{GATE}: enable falls {len(enable_falls)} times after the release, not once")
+        raise MeasureError(f"{name}: enable falls {len(enable_falls)} times after the release, not once")
     locked_rise = float(crossings(time, wave["locked"], half_supply, "rise")[0])
     locked_fall = float(crossings(time, wave["locked"], half_supply, "fall")[0])
     return {
@@ -248,6 +252,9 @@ def measure(folder):
     folder = pathlib.Path(folder)
     if (folder / FULL).is_file():
         return settle(read_wrdata(folder / FULL), FULL)
+    if (folder / GATE_FULL).is_file():
+        gate = gate_run(read_wrdata(folder / GATE_FULL), GATE_FULL)
+        return {f"gate_{name}": value for name, value in gate.items()}
     figures = {name: value for name, value in read_figures(folder / FIT, FIT_NAMES).items()}
     figures.update(settle(read_wrdata(folder / SETTLE)))
     cycles = first_cycles(read_wrdata(folder / CYCLES))
