@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 840 770 0 0 {name=l89 lab=outside_window}
 C {devices/lab_pin.sym} 960 750 0 0 {name=l90 lab=inside_window}
 T {window latch, set half; low while wide is high} 930 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1200 750 0 0 {name=xref_invert VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 750 0 0 {name=l91 lab=ref_gated}
+C {devices/lab_pin.sym} 1160 750 0 0 {name=l91 lab=ref_window}
 C {devices/lab_pin.sym} 1240 750 0 0 {name=l92 lab=ref_b}
 T {falling ref edge clocks the register} 1230 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 1500 750 0 0 {name=xwindow VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1410 770 0 0 {name=l201 lab=reset_b}
 C {devices/lab_pin.sym} 1590 730 0 0 {name=l95 lab=in_window}
 T {one settled result for each ref cycle; low while the loop is off} 1530 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1800 750 0 0 {name=xclear_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1760 750 0 0 {name=l96 lab=ref_gated}
+C {devices/lab_pin.sym} 1760 750 0 0 {name=l96 lab=ref_window}
 C {devices/lab_pin.sym} 1840 750 0 0 {name=l97 lab=ref_late1}
 T {clear starts after the register hold time} 1830 815 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 2100 750 0 0 {name=xclear_end VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -211,4 +211,9 @@ C {devices/lab_pin.sym} 810 1240 0 0 {name=l205 lab=feedback}
 C {devices/lab_pin.sym} 810 1260 0 0 {name=l206 lab=reset_b}
 C {devices/lab_pin.sym} 990 1240 0 0 {name=l207 lab=feedback_gated}
 T {the same cell on feedback, so both inputs keep equal delays} 930 1315 0 0 0.2 0.2 {}
-T {While reset_b (the divider's reset from pll_control) is low, the loop is off: both flip-flops and the window register are held cleared, and both clock gates hold their outputs low. The gates' latches are transparent while their clock is low, so reset_b, which rises just after a reference edge, passes on the next low phase and the first gated edge is never cut short.} 0 1450 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlclkp_1.sym} 1500 1250 0 0 {name=xwindow_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1410 1240 0 0 {name=l208 lab=ref}
+C {devices/lab_pin.sym} 1410 1260 0 0 {name=l209 lab=reset_b}
+C {devices/lab_pin.sym} 1590 1240 0 0 {name=l210 lab=ref_window}
+T {a third gate for the window's clock and clear, so that each flip-flop's gate drives its clock pin alone and up and down start together} 1530 1315 0 0 0.2 0.2 {}
+T {While reset_b (the divider's reset from pll_control) is low, the loop is off: both flip-flops and the window register are held cleared, and the clock gates hold their outputs low. The gates' latches are transparent while their clock is low, so reset_b, which rises just after a reference edge, passes on the next low phase and the first gated edge is never cut short.} 0 1450 0 0 0.2 0.2 {}

@@ -35,6 +35,10 @@ rcomparator_load i_comparator 0 60k
 rbuffer_load     i_buffer     0 60k
 
 .ic v(vctrl)={control_start} v(vctrl_filter)={control_start} v(xloop_filter.c1_top)={control_start}
+* The pump's well supply starts at VDD: once the pfd had its clock gates, the
+* operating point without this hint put it at 4e8 V and the pump's output
+* current at 450 uA.
+.nodeset v(xcharge_pump.vdd_quiet)={vdd}
 
 *------------------------------------------------------------------------------
 * Sources
