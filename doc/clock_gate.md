@@ -115,7 +115,7 @@ set to 1/18 of the kept band's frequency at the precharged tap, so that lock
 comes about 25 cycles after the divider's start. The phase at which locked
 reaches the buffer is whatever the logic and the loop give. The figures are
 given below (schematic with the vco extracted, `signoff sim` of bench
-`wake`, commit c66daef).
+`wake`, commit 65c0c06).
 
 | Figure | Transistor run | Gate run |
 |---|---|---|
@@ -124,9 +124,9 @@ given below (schematic with the vco extracted, `signoff sim` of bench
 | clk_out pulses later than four periods after locked falls | | 0 |
 | runts | 0 | 0 |
 | narrowest level (% of period) | | 47.6 |
-| gate opening, closing after locked (ns) | | 3.25, 2.64 |
+| gate opening, closing after locked (ns) | | 3.23, 2.61 |
 | enable falls after locked (ns) | | 20.9 |
-| CPU (s) | 596 | 466 |
+| CPU (s) | 733 | 606 |
 
 The same gate run with the whole macro on transistors (`make wake-gate-full`,
 `benches/wake_gate_full.sp`, commit 6ff3358 under the name wake_gate.sp)
@@ -137,8 +137,9 @@ level of 49.5% of the period, and the gate opening 3.06 ns and closing
 ## 5. Rows
 
 The rows of the gate are given below, with the corners they run at. The
-runs with pll_control in d_cosim are long (the wake bench takes 1333 s of
-CPU at tt, of which the gate run 466 s), so they run at tt, as the relock
+runs with pll_control in d_cosim are long (the wake bench took 1333 and
+1720 s of CPU at tt in two runs under load, the gate run 466 and 606 s of
+them), so they run at tt, as the relock
 row on transistors does. The clock gate bench takes about a minute a corner
 and checks the synchroniser and the latch at every corner, since ss_hot
 leaves the least capture slack and ff_cold the least gate margin.

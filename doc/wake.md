@@ -22,7 +22,9 @@ While the loop is off (standby, the wake's precharge, or a failed search),
 reset_b is low, and the phase detector is held cleared: both its flip-flops
 and its window register are reset, and ref and feedback are stopped at its
 inputs by kit clock gates (sky130_fd_sc_hd__dlclkp_1) whose enable is
-reset_b. reset_b rises just after a reference edge, so the first reference
+reset_b, one for each flip-flop's clock and a third for the window
+register's clock and clear, so that the up and down flip-flops see equal
+delays. reset_b rises just after a reference edge, so the first reference
 edge that reaches the detector is the next one, a whole cycle later, as is
 the divider's first feedback edge. The pump therefore stays idle until the
 two meet, and the loop starts from the precharged VCTRL with the phase
@@ -31,7 +33,7 @@ output buffer's gate opens only when locked rises (`doc/clock_gate.md`).
 
 The events of one wake at tt are given below, from the transistor run of the
 wake bench (extracted vco, other blocks schematic, pll_control in d_cosim,
-`signoff sim` at commit c66daef), with times from the fall of standby.
+`signoff sim` at commit 65c0c06), with times from the fall of standby.
 clk_out does not run before lock, so the frequencies are the ring's, read at
 the divider's input clk_div.
 
@@ -40,10 +42,25 @@ the divider's input clk_div.
 | standby released | 0 | VCTRL 0 V, VREG 0 V |
 | enable and precharge asserted | 0.051 | band 5 and code 7 reloaded |
 | precharge released, divider started | 0.451 | VCTRL 1.0947 V (tap 7), VREG 1.0956 V |
-| first reference edge after the start | 0.470 | phase error +1.57 ns |
-| first reference cycle | 0.470 to 0.490 | VCTRL 1.0975 V mean, ring 859 MHz |
-| ninth reference cycle | 0.630 to 0.650 | VCTRL 1.1229 V mean, ring 907 MHz, phase error +3.70 ns at its end |
+| first reference edge after the start | 0.470 | phase error +1.58 ns |
+| first reference cycle | 0.470 to 0.490 | VCTRL 1.0976 V mean, ring 860 MHz |
+| ninth reference cycle | 0.630 to 0.650 | VCTRL 1.1230 V mean, ring 907 MHz, phase error +3.66 ns at its end |
 | locked asserted | 1.531 | settling run (Section 2) |
+
+The gates delay both of the detector's edges alike and lengthen its reset
+pulse a little, since the reset now passes an AND-OR-invert cell that also
+takes reset_b. Its timing from the model bench's delay deck (PFD, pump, filter
+and bias on schematic, standalone runs of the deck with the sign-off header,
+commits 915a928 and 65c0c06) is given below.
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| up current onset after the reference edge (ns) | 0.440 | 0.528 | 0.348 | 0.416 |
+| pump on at zero skew (ns) | 0.528 | 0.556 | 0.402 | 0.423 |
+| charge at zero skew (fC) | −0.44 | −0.19 | −0.43 | −0.47 |
+
+At ss_hot the standalone deck stopped on a fatal model parameter check,
+before and after alike, so ss_hot was not compared.
 
 Before the detector was cleared in standby (commit e6455db), its up
 flip-flop was set by the first reference edge after the divider stopped, so
@@ -51,7 +68,7 @@ the pump sourced current from the divider's start to its first feedback
 edge. That current lifted VCTRL through the filter's resistor to 1.1406 V
 over the first cycle and ran the ring at 949 MHz, 5% above its target, and
 the ninth cycle ran at 892 MHz with the phase error at +2.59 ns. Now the
-first cycle runs at 859 MHz, the ring's frequency at the precharged tap,
+first cycle runs at 860 MHz, the ring's frequency at the precharged tap,
 and the loop corrects upwards from there.
 
 ## 2. Relock time
@@ -63,7 +80,7 @@ at tt (1.80 V, 27 °C), N = 18, with band 5 and DAC code 7 kept.
 
 | Run | View | Commit | Relock (µs) | Phase error at stop (ps) | clk_out at stop (MHz) | CPU (s) |
 |---|---|---|---|---|---|---|
-| wake bench, settling run (`wake_settle.sp`) | oscillator and divider behavioural, fitted to the extracted vco; other blocks schematic | c66daef | 1.531 | 205 | 900.6 | 196 |
+| wake bench, settling run (`wake_settle.sp`) | oscillator and divider behavioural, fitted to the extracted vco; other blocks schematic | 65c0c06 | 1.531 | 168 | 900.6 | 294 |
 | the same, detector not cleared in standby | as above | e6455db | 1.491 | 166 | 900.6 | 213 |
 | whole transistor run (`make wake-full`, `wake_full.sp`), detector not cleared in standby | extracted vco, other blocks schematic | e6455db | 1.511 | 160 | 900.7 | 1762 |
 | model bench, worst over N, band and a DAC step either way | model | 209d593 | 1.38 | | | |
@@ -81,7 +98,7 @@ start in both cases.
 
 The wake bench also checks the transistor run's first ten reference cycles.
 Every one of its 9 whole feedback periods holds 18 ring cycles, and from the
-first cycle to the ninth VCTRL (1.0975 to 1.1229 V) and the ring (859 to
+first cycle to the ninth VCTRL (1.0976 to 1.1230 V) and the ring (860 to
 907 MHz) both move towards 900 MHz, so the correction has the right sign.
 
 ## 3. Testbench
@@ -158,8 +175,11 @@ split and the whole run is a make target.
 | the same at commit 5956ca6 | 0.18, 1.94, 0.78 | 958 |
 | gate run with the whole macro on transistors, commit 6ff3358 | 1.39 | 1322 |
 | wake bench: fit, settling run, transistor run and gate run, commit c66daef | 0.18, 1.86, 0.78, 1.27 | 67, 196, 596, 466 (1333 in all) |
+| the same at commit 65c0c06 | 0.18, 1.86, 0.78, 1.27 | 88, 294, 733, 606 (1720 in all) |
 
-The last two rows were run with a load of about 4 on the 8 cores.
+The last three rows were run with a load of 3 to 4 on the 8 cores, from
+other runs, which moved the same decks' CPU by up to 50% between the two
+runs of the bench.
 
 ## 5. Not covered
 
