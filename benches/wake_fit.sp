@@ -26,14 +26,16 @@
 * Circuit
 *------------------------------------------------------------------------------
 xvco vctrl band0 band1 band2 enable i_regulator osc osc_b vreg vdd 0 vco
-xoutput_buffer osc osc_b vreg enable clk_out clk_div vdd 0 output_buffer
+xoutput_buffer osc osc_b vreg enable locked clk_out clk_div vdd 0 output_buffer
 xdivider clk_div ratio0 ratio1 ratio2 ratio3 ratio4 reset_b feedback vdd 0 divider
 xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 cfabric clk_out 0 200f
 * filter C2 of setting 3
 cfilter vctrl 0 1.52p
-* pfd input: a kit flip-flop clock pin
-xpfd_input feedback vdd vdd 0 0 vdd vdd pfd_state sky130_fd_sc_hd__dfrtp_1
+* pfd input: the clock pin of its kit clock gate; the logic's input and wire,
+* estimated
+xpfd_input feedback vdd 0 0 vdd vdd pfd_gated sky130_fd_sc_hd__dlclkp_1
+cfeedback_logic feedback 0 5f
 * pump, comparator and ladder bias inputs, diode voltage at 10 uA
 rpump_load       i_pump       0 60k
 rcomparator_load i_comparator 0 60k
@@ -48,6 +50,8 @@ rbuffer_load     i_buffer     0 60k
 vsupply  vdd 0 dc {vdd}
 venable  enable_source 0 dc {vdd}
 renable  enable_source enable 1k
+* locked high, so clk_out runs for the timing: pll_control is not in this deck
+rlocked  enable_source locked 1k
 vband0   band0_source 0 dc {vdd * bit(captured_band, 1)}
 rband0   band0_source band0 1k
 vband1   band1_source 0 dc {vdd * bit(captured_band, 2)}
@@ -73,8 +77,9 @@ rcontrol control_source vctrl 100
 *------------------------------------------------------------------------------
 * Each level settles for 24 ns and is timed over 8 clk_out cycles after that.
 * VREG's lag is the time to 63% of its step from level 1 to level 2. The
-* figures go to wake_fit.spice, which the settling run includes; the tuning
-* points are written as numbers, since ngspice's pwl takes no parameters.
+* figures go to wake_fit.spice, which the settling and gate runs include;
+* the tuning points are written as numbers, since ngspice's pwl takes no
+* parameters.
 .control
 set num_threads=1
 set noglob
@@ -156,6 +161,7 @@ echo "* behavioural oscillator and divider of the wake bench, from wake_fit.sp" 
 echo ".func fitted_frequency(control) {pwl(control, $&control1, $&frequency1, $&control2, $&frequency2, $&control3, $&frequency3, $&control4, $&frequency4, $&control5, $&frequency5)}" >> wake_fit.spice
 echo ".param fit_vreg_lag = $&lag" >> wake_fit.spice
 echo ".param fit_first_cycles = $&first_cycles" >> wake_fit.spice
+echo ".param fit_tap_frequency = $&frequency2" >> wake_fit.spice
 set wr_singlescale
 set wr_vecnames
 wrdata wake_fit.dat v(clk_out) v(vctrl) v(vreg) v(feedback) v(reset_b) v(vdd)
