@@ -3,11 +3,11 @@
 * standby.sp  whole macro held in standby, supply current
 *------------------------------------------------------------------------------
 * pll_control holds these levels in standby: enable, precharge, strobe,
-* reset_b and locked low, and ratio, r_select, band and dac at the codes kept from the
-* last lock. The ladder and its filter stay powered, and ref keeps running,
-* since the logic needs it to see the standby exit. pll_control itself is RTL
-* and is not in this deck: its leakage and the current of its clock are
-* estimates from the kit's Liberty, which measure/standby.py adds.
+* reset_b and locked low, and ratio, r_select, band and dac at the codes
+* kept from the last lock. The ladder and its filter stay powered, and ref
+* keeps running, since the logic needs it to see the standby exit; the pfd
+* stops it at its clock gate. pll_control is not in this deck: its current
+* is simulated on the flow's netlist in standby_logic.sp.
 .include header.spice
 .include cells.spice
 .include didfabricpll.spice

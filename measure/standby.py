@@ -5,37 +5,46 @@
 current (standby.sp) with the 1 kohm drivers of the logic inputs, averaged
 while ref is still and then over whole reference cycles, each window checked
 for settling. The still current is split by block (standby_parts.sp), and the
-split must add up to the macro's own. The logic part is an estimate from the
-kit's Liberty for the cells that yosys maps pll_control to
-(benches/standby_logic.tcl): their leakage, and the reference clock, which
-keeps running in standby, switching every flip-flop's clock pin.
+split must add up to the macro's own. The logic part is pll_control's supply
+current on the stock flow's netlist after clock tree synthesis, in kit cells
+(standby_logic.sp), from reset into standby: it is averaged over whole
+reference cycles once the gated clock has stopped, with the state read as
+standby and enable and reset_b low, and then with ref stopped.
 """
 import os
 import pathlib
-import subprocess
+import re
 import sys
 
 import numpy as np
 
-from measure.liberty import Library, cell_counts, logic_currents
-from measure.waves import MeasureError, crossings, read_wrdata, run
+from measure.waves import MeasureError, crossings, read_figures, read_wrdata, run
 
 DATA = "standby.dat"
 PARTS = "standby_parts.dat"
-CELLS = "logic_cells.json"
+LOGIC = "standby_logic.dat"
+NETLIST = "pll_control.spice"
+STEPS = "standby_netlist.txt"
 COLUMNS = ["i(vsupply)", "i(vlogic)", "v(ref)", "v(vdd)"]
 BLOCKS = ["pfd", "charge_pump", "loop_filter", "vco", "output_buffer", "divider", "bias",
           "ladder_dac", "window_comparator"]
 PART_COLUMNS = [f"i(v{block})" for block in BLOCKS] + ["i(vsupply)", "i(vlogic)", "ladder_string"]
-LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-TOP = "pll_control"
+GATED_CLOCK = "v(xlogic.gated_clock)"
+STATE = [f"v(read_data{bit})" for bit in range(4, 8)]
+HELD_LOW = ["v(enable)", "v(reset_b)", *STATE]
+LOGIC_COLUMNS = ["i(vsupply)", "i(vref)", "v(ref_source)", "v(ref)", "v(vdd)", GATED_CLOCK, *HELD_LOW]
+NETLIST_STEPS = ["flow", "verilog", "wires", "convert", "models"]
 
 STILL_LEAST = 10e-9         # still window before ref starts
 SKIPPED_CYCLES = 2          # first reference edges after the still window
 LEAST_CYCLES = 8
 SETTLED = (0.02, 2e-9)      # halves of a window agree within 2% and 2 nA
 PARTS_AGREE = (0.01, 2e-9)  # block split against the macro's still current
-CLOCK_TRANSITION = 0.15e-9  # clock slew at the flip-flops, typical of a tree
+LOGIC_SKIPPED = 1           # ref cycles after the gated clock's last edge
+LOGIC_CYCLES = 4            # whole reference cycles in standby
+LOGIC_STILL = 10e-9         # least still window after ref stops
+STILL_SKIPPED = 5e-9        # after the last falling ref edge
+LOW_LEVEL = 0.25            # of the supply, for outputs held low
 
 
 def agree(first, second, tolerance):
@@ -125,55 +134,94 @@ def analog(folder):
     return figures, supply, frequency
 
 
-def logic(folder, liberty, supply, frequency):
-    """Liberty estimate of pll_control's standby current."""
-    counts = cell_counts(pathlib.Path(folder) / CELLS, TOP)
-    library = Library(liberty, counts)
-    if not agree(library.voltage, supply, (0.01, 0.0)):
-        raise MeasureError(f"Liberty characterised at {library.voltage} V, bench run at {supply} V")
-    currents = logic_currents(counts, library, frequency, CLOCK_TRANSITION)
+
+def logic(folder, supply):
+    """pll_control's supply current in standby, ref running and then still."""
+    path = pathlib.Path(folder) / LOGIC
+    data = read_columns(path, LOGIC_COLUMNS)
+    time = data["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    logic_supply = float(np.mean(data["v(vdd)"]))
+    if not agree(logic_supply, supply, (0.01, 0.0)):
+        raise MeasureError(f"{path}: logic at {logic_supply:g} V, analog part at {supply:g} V")
+    half = logic_supply / 2
+
+    # The gate must have run in reset and stopped for good
+    clock = crossings(time, data[GATED_CLOCK], half, "rise")
+    if len(clock) == 0:
+        raise MeasureError(f"{path}: the gated clock never ran")
+    rises = crossings(time, data["v(ref)"], half, "rise")
+    edges = rises[rises > clock[-1]][LOGIC_SKIPPED:]
+    if len(edges) < LOGIC_CYCLES + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole reference cycles after the gated clock "
+                           f"stopped and {LOGIC_SKIPPED} more, fewer than {LOGIC_CYCLES}")
+    start, stop = edges[0], edges[-1]
+    inside = (time >= start) & (time <= stop)
+    for name in [GATED_CLOCK, *HELD_LOW]:
+        if np.max(data[name][inside]) > LOW_LEVEL * logic_supply:
+            raise MeasureError(f"{path}: {name} not low in standby")
+    state_seen = max(np.max(data[name][time < start]) for name in STATE)
+    if state_seen < logic_supply - LOW_LEVEL * logic_supply:
+        raise MeasureError(f"{path}: the state code never left standby, so it proves nothing")
+
+    # supply sources deliver negative current
+    current = -data["i(vsupply)"]
+    middle = edges[len(edges) // 2]
+    halves = (window_mean(time, current, start, middle), window_mean(time, current, middle, stop))
+    if not agree(*halves, SETTLED):
+        raise MeasureError(f"logic current not settled: {halves[0] * 1e6:.4g} uA in the first half "
+                           f"of its standby cycles, {halves[1] * 1e6:.4g} uA in the second")
+    running = window_mean(time, current, start, stop)
+    reference = window_mean(time, -data["i(vref)"] * data["v(ref_source)"], start, stop) / logic_supply
+
+    falls = crossings(time, data["v(ref)"], half, "fall")
+    if len(falls) == 0 or falls[-1] < stop or np.any(rises > falls[-1]):
+        raise MeasureError(f"{path}: ref never stops")
+    quiet = falls[-1] + STILL_SKIPPED
+    if time[-1] - quiet < LOGIC_STILL:
+        raise MeasureError(f"{path}: less than {LOGIC_STILL:g} s with ref still at the end")
+    still = settled_mean(time, current, quiet, time[-1], "logic current with ref still")
     return {
-        "logic_leakage_ua": currents["leakage"] * 1e6,
-        "logic_clock_ua": currents["clock"] * 1e6,
-        "logic_flops": currents["flops"],
-        "logic_cells": currents["cells"],
+        "logic_ua": running * 1e6,
+        "logic_still_ua": still * 1e6,
+        "logic_switching_ua": (running - still) * 1e6,
+        "reference_input_ua": reference * 1e6,
+        "logic_gate_stop_ns": clock[-1] * 1e9,
     }
 
 
-def figures(folder, liberty, prepare=None):
-    """Every figure of a run folder; prepare, if given, writes the cell counts
-    once the analog part has been read."""
+def netlist(folder):
+    """The netlist's size, from its banner, and the CPU of the steps that made it."""
+    folder = pathlib.Path(folder)
+    path = folder / NETLIST
+    if not path.is_file():
+        raise MeasureError(f"missing netlist {path}")
+    banner = re.search(r"^\* (\d+) cells, (\d+) wire loads of ([0-9.]+) fF in all\.$",
+                       path.read_text(), re.M)
+    if not banner:
+        raise MeasureError(f"{path}: no banner from tools/verilog_spice.py")
+    steps = read_figures(folder / STEPS, [f"{step}_cpu_s" for step in NETLIST_STEPS])
+    return {
+        "logic_cells": int(banner.group(1)),
+        "logic_wire_ff": float(banner.group(3)),
+        "flow_cpu_s": steps["flow_cpu_s"],
+        "netlist_cpu_s": sum(steps.values()),
+    }
+
+
+def figures(folder):
+    """Every figure of a run folder."""
     parts, supply, frequency = analog(folder)
-    if prepare:
-        prepare()
-    logic_parts = logic(folder, liberty, supply, frequency)
-    total = parts["analog_ua"] + logic_parts["logic_leakage_ua"] + logic_parts["logic_clock_ua"]
-    return {"current_ua": total, **parts, **logic_parts, "ref_mhz": frequency / 1e6}
-
-
-def synthesise(folder, root, liberty):
-    """Maps pll_control to the kit's cells; yosys's abc needs a short TMPDIR."""
-    script = pathlib.Path(root) / "benches" / "standby_logic.tcl"
-    environment = dict(os.environ, ROOT=str(root), LIBERTY=str(liberty), TMPDIR="/tmp")
-    (pathlib.Path(folder) / CELLS).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["yosys", "-q", "-l", "logic_cells.log", "-c", str(script)],
-                                cwd=folder, env=environment, capture_output=True, text=True,
-                                timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"yosys did not run: {error}") from None
-    if result.returncode != 0:
-        raise MeasureError(f"yosys failed, see {pathlib.Path(folder) / 'logic_cells.log'}")
+    logic_parts = logic(folder, supply)
+    total = parts["analog_ua"] + logic_parts["logic_ua"]
+    return {"current_ua": total, **parts, **logic_parts, **netlist(folder), "ref_mhz": frequency / 1e6}
 
 
 def measure(folder):
     if os.environ.get("SIGNOFF_PROCESS", "tt") != "tt":
-        raise MeasureError("the logic estimate uses the typical Liberty, so the bench runs at tt only")
-    if not os.environ.get("PDK_ROOT"):
-        raise MeasureError("PDK_ROOT is not set")
-    liberty = pathlib.Path(os.environ["PDK_ROOT"]) / LIBERTY
-    root = pathlib.Path(__file__).resolve().parent.parent
-    return figures(folder, liberty, lambda: synthesise(folder, root, liberty))
+        raise MeasureError("the row is judged at tt only, so the bench runs there alone")
+    return figures(folder)
 
 
 def main(argv):
