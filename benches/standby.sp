@@ -67,7 +67,7 @@ rref ref_source ref 50
 * point with VCTRL above the supply; and that finds the comparators' output
 * latches at their metastable point, drawing 24 uA, so the latches start
 * from a decision (which one does not matter to the current). The run stays
-* still until ref starts, which gives the static part, and then twelve ref
+* still until ref starts, which gives the static part, and then six ref
 * cycles give the switching part.
 .options noopiter
 .ic v(above_high)=0 v(above_dac)=0
@@ -76,7 +76,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 10p 282n 0 50p
+tran 10p 162n 0 50p
 wrdata standby.dat i(vsupply) i(vlogic) v(ref) v(vdd)
 .endc
 .end

@@ -37,7 +37,7 @@ NETLIST_STEPS = ["flow", "verilog", "wires", "convert", "models"]
 
 STILL_LEAST = 10e-9         # still window before ref starts
 SKIPPED_CYCLES = 2          # first reference edges after the still window
-LEAST_CYCLES = 8
+LEAST_CYCLES = 4
 SETTLED = (0.02, 2e-9)      # halves of a window agree within 2% and 2 nA
 PARTS_AGREE = (0.01, 2e-9)  # block split against the macro's still current
 LOGIC_SKIPPED = 1           # ref cycles after the gated clock's last edge

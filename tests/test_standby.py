@@ -30,7 +30,7 @@ def write(path, columns):
 
 # Still current, then a 0.2 ns triangle of CHARGE at each ref edge, rising
 # and falling; drift adds a ramp over the running cycles
-def write_run(folder, still=STILL, charge=CHARGE, drift=0.0, start=START, stop=282e-9, logic=0.0):
+def write_run(folder, still=STILL, charge=CHARGE, drift=0.0, start=START, stop=162e-9, logic=0.0):
     time = np.arange(0.0, stop, 10e-12)
     ref = np.zeros_like(time)
     current = np.full_like(time, still)
@@ -242,7 +242,7 @@ def test_ref_starting_at_once_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="fewer than"):
-        standby.figures(write_folder(tmp_path, stop=150e-9))
+        standby.figures(write_folder(tmp_path, stop=140e-9))
 
 
 def test_split_that_misses_the_macro_fails(tmp_path):
