@@ -75,6 +75,7 @@ step models $rundir/shared_models.log python3 $root/tools/shared_models.py $::en
 
 # CPU of the flow's own steps, from their logs
 foreach log [lsort [glob -nocomplain $work/logs/sky130hd/pll_control/base/*.log]] {
+    if {[file tail $log] eq "run.log"} { continue }
     set handle [open $log]
     set cpu 0.0
     foreach {- user system} [regexp -all -inline {CPU time: user ([0-9.]+) sys ([0-9.]+)} [read $handle]] {
