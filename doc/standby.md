@@ -8,8 +8,8 @@ low and holds ratio, r_select, band and dac at the codes kept from the last
 lock. The bias cell, the regulator, the ring, the output buffer, the pump
 and the comparators take the one enable port and are off. The divider is
 held in reset, so feedback stays low, and the pfd holds its flip-flops
-cleared with ref and feedback stopped at its kit clock gates, whose enable
-is reset_b. The ladder and its RC filter stay powered, so that the captured
+cleared with ref and feedback stopped at its three kit clock gates, whose
+enable is reset_b. The ladder and its RC filter stay powered, so that the captured
 code can precharge VCTRL on wake without waiting for the filter (design
 review, case S1).
 
@@ -26,26 +26,26 @@ made it: the analog blocks from bench `standby` on the extracted vco and
 every other analog cell's schematic, pll_control from the stock flow's
 netlist after clock tree synthesis in the kit's transistor-level cells,
 both simulated in ngspice (bench `standby`, tt, 1.80 V, 27 °C, commit
-74f2038, `signoff sim`).
+055d93d, `signoff sim`).
 
 | Part | State in standby | Current (µA) | From |
 |---|---|---|---|
 | ladder_dac | string and filter on (2.930 µA in the string), mux on the kept code, precharge buffer off | 2.9305 | schematic |
-| pfd | flip-flops cleared, ref stopped at its clock gate | 0.0010 still, 0.345 switching with ref | schematic |
+| pfd | flip-flops cleared, ref stopped at its clock gates | 0.0011 still, 0.690 switching with ref | schematic |
 | vco | regulator tails cut, pass gates pulled to VDD, ring off | 0.0149 | extracted vco |
 | output_buffer | off, clk_out held | 0.0078 | schematic |
 | divider | held in reset by reset_b | 0.0039 | schematic |
 | bias, charge_pump, loop_filter, window_comparator | off, VCTRL held by the filter's capacitors | 0.0004 together | schematic |
 | pll_control, leakage | standby, ref stopped | 0.019 | flow netlist after clock tree synthesis |
 | pll_control, always-on clock | gate and two synchroniser flip-flops behind 10 clock buffers (sky130_fd_sc_hd__clkbuf_16) | 46.09 | flow netlist after clock tree synthesis |
-| total | | 49.41 | |
+| total | | 49.75 | |
 
 ## 2. Current against the specification
 
 The specification's stretch row allows 10 µA in standby at the typical
-corner. With the stock flow as configured the macro draws 49.41 µA, so the
-row is missed. The analog blocks draw 3.30 µA with ref running, of which
-2.93 µA is the ladder string. pll_control draws 46.11 µA, and 46.09 µA of
+corner. With the stock flow as configured the macro draws 49.75 µA, so the
+row is missed. The analog blocks draw 3.65 µA with ref running, of which
+2.93 µA is the ladder string and 0.69 µA the pfd's clock gates switching. pll_control draws 46.11 µA, and 46.09 µA of
 that is the reference switching the always-on part of the clock tree.
 
 That part is ten sky130_fd_sc_hd__clkbuf_16, placed by the flow's clock
@@ -65,14 +65,14 @@ Four attempts were made on the clock tree, each a scratch copy of the
 project at commit 93898db with one line added to `flow/config.mk`, run
 through the same netlist steps and the same logic deck as bench `standby`
 at tt (flow netlist after clock tree synthesis in ngspice). The analog part
-is that of run 74f2038 above (3.30 µA). The results are given below.
+is that of run 055d93d above (3.65 µA). The results are given below.
 
 | # | Change | Always-on clock network | pll_control (µA) | Macro (µA) |
 |---|---|---|---|---|
-| 1 | none, the flow as configured | 10 clkbuf_16 | 46.11 | 49.41 |
-| 2 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0` | 10 clkbuf_16; the latency balancer still inserts its 4 delay buffers | 46.11 | 49.41 |
-| 3 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4` | 11 clkbuf_4, 5 of them delay buffers | 15.34 | 18.64 |
-| 4 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gated_clock feedback}` | none; the gate and the two flip-flops take the reference port | 1.14 | 4.44 |
+| 1 | none, the flow as configured | 10 clkbuf_16 | 46.11 | 49.75 |
+| 2 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0` | 10 clkbuf_16; the latency balancer still inserts its 4 delay buffers | 46.11 | 49.75 |
+| 3 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4` | 11 clkbuf_4, 5 of them delay buffers | 15.34 | 18.99 |
+| 4 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gated_clock feedback}` | none; the gate and the two flip-flops take the reference port | 1.14 | 4.79 |
 
 Attempt 4 meets the row. It builds the tree on the gated clock and on
 feedback only, so the three always-on sinks hang on the reference port's
@@ -87,9 +87,9 @@ not own, so the row stays missed on this commit.
 
 In attempt 4 the ref pin's load, the three clock pins and 13.6 fF of wire,
 takes 0.17 µA from the reference's driver, which is the fabric's and not in
-the figure. Of the 4.44 µA that remains, 2.93 µA is the ladder string, set
+the figure. Of the 4.79 µA that remains, 2.93 µA is the ladder string, set
 by its 1,908 squares of res_high_po at 1 µm width. Drawn 0.35 µm wide at the
-same lengths, it would draw about 1.0 µA, and the macro about 2.5 µA, but
+same lengths, it would draw about 1.0 µA, and the macro about 2.9 µA, but
 its filter time constant and the ladder wait of rule S1 would grow by the
 same factor of 2.9. That change was not made or simulated.
 
@@ -170,15 +170,15 @@ with tolerances ten times tighter and 20 ps steps read 1.2% more charge on
 the cell deck above, which is the accuracy to expect.
 
 The figures of the run are given below (bench `standby`, tt, commit
-74f2038; analog from the extracted vco and schematics, logic from the flow
+055d93d; analog from the extracted vco and schematics, logic from the flow
 netlist after clock tree synthesis, all in ngspice).
 
 | Figure | Value | Unit |
 |---|---|---|
-| current_ua, the row's figure | 49.41 | µA |
-| analog_ua, analog macro with ref running | 3.3035 | µA |
+| current_ua, the row's figure | 49.75 | µA |
+| analog_ua, analog macro with ref running | 3.6483 | µA |
 | still_ua, analog macro with ref still | 2.9585 | µA |
-| switching_ua, the difference | 0.345 | µA |
+| switching_ua, the difference | 0.690 | µA |
 | ladder_string_ua | 2.930 | µA |
 | logic_ua, pll_control in standby | 46.106 | µA |
 | logic_still_ua, with ref stopped | 0.019 | µA |
@@ -190,18 +190,18 @@ netlist after clock tree synthesis, all in ngspice).
 | ref_mhz | 50.0 | MHz |
 
 The bench's CPU is given below, from the same run, on the shared machine
-at a load of about 4.7, which inflates it. The analog deck of twelve cycles
+at a load of about 4, which inflates it. The analog deck of twelve cycles
 took 61 s in CI's run of release 1.0 and 122 s here at commit 93898db, so a
 quiet machine may take about half these times.
 
 | Step | CPU (s) |
 |---|---|
-| flow to clock tree synthesis (by the flow's logs synthesis 6.9, floorplan 7.0, placement 14.4 and clock tree 5.3; the rest is make and the tools' start-up) | 49.1 |
+| flow to clock tree synthesis (by the flow's logs synthesis 7.1, floorplan 6.8, placement 11.4 and clock tree 6.5; the rest is make and the tools' start-up) | 47.3 |
 | netlist, wire loads, conversion and model header | 3.5 |
-| standby.sp, analog macro | 69.2 |
-| standby_parts.sp, block split | 7.5 |
-| standby_logic.sp, pll_control | 179.2 |
-| total | 308.5 |
+| standby.sp, analog macro | 77.6 |
+| standby_parts.sp, block split | 8.8 |
+| standby_logic.sp, pll_control | 180.6 |
+| total | 317.8 |
 
 The logic deck's time is mostly the always-on buffers' edges; with the
 setting of attempt 4 it took 73 s.
