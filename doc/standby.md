@@ -82,8 +82,11 @@ repair. A full run of the stock flow with this setting (`flow/run.tcl` on
 the scratch copy) gave 0 route violations, 2.449 ns of setup slack and
 0.104 ns of hold slack, against 2.457 and 0.099 ns without it, with the
 flip-flops by clock source unchanged (107 gated, 2 always on, 13 on
-feedback). The setting is in `flow/config.mk`, which bench `standby` does
-not own, so the row stays missed on this commit.
+feedback). The whole bench on a scratch copy of commit cd291fb with that
+line (`signoff sim`, tt) gave 4.786 µA, the row met, with 1.138 µA from
+pll_control, and took 205 s of CPU in all. The setting is in
+`flow/config.mk`, which bench `standby` does not own, so the row stays
+missed on this commit.
 
 In attempt 4 the ref pin's load, the three clock pins and 13.6 fF of wire,
 takes 0.17 µA from the reference's driver, which is the fabric's and not in
@@ -203,8 +206,8 @@ quiet machine may take about half these times.
 | standby_logic.sp, pll_control | 180.6 |
 | total | 317.8 |
 
-The logic deck's time is mostly the always-on buffers' edges; with the
-setting of attempt 4 it took 73 s.
+The logic deck's time is mostly the always-on buffers' edges. With the
+setting of attempt 4 the logic deck took 73 s and the whole bench 205 s.
 
 The row was measured at tt only, as the specification asks. No other corner
 or crossing was run. Random noise is not part of any figure.
