@@ -207,7 +207,8 @@ quiet machine may take about half these times.
 | total | 317.8 |
 
 The logic deck's time is mostly the always-on buffers' edges. With the
-setting of attempt 4 the logic deck took 73 s and the whole bench 205 s.
+setting of attempt 4 the logic deck took 100 s and the whole bench 205 s in
+that run.
 
 The row was measured at tt only, as the specification asks. No other corner
 or crossing was run. Random noise is not part of any figure.
