@@ -9,9 +9,9 @@ lock. The bias cell, the regulator, the ring, the output buffer, the pump
 and the comparators take the one enable port and are off. The divider is
 held in reset, so feedback stays low, and the pfd holds its flip-flops
 cleared with ref and feedback stopped at its three kit clock gates, whose
-enable is reset_b. The ladder and its RC filter stay powered, so that the captured
-code can precharge VCTRL on wake without waiting for the filter (design
-review, case S1).
+enable is reset_b. The ladder and its RC filter stay powered, so that the
+captured code can precharge VCTRL on wake without waiting for the filter
+(design review, case S1).
 
 The reference keeps running into the macro, since pll_control must see the
 standby exit. Inside pll_control the reference reaches the logic through the
@@ -45,8 +45,9 @@ both simulated in ngspice (bench `standby`, tt, 1.80 V, 27 °C, commit
 The specification's stretch row allows 10 µA in standby at the typical
 corner. With the stock flow as configured the macro draws 49.75 µA, so the
 row is missed. The analog blocks draw 3.65 µA with ref running, of which
-2.93 µA is the ladder string and 0.69 µA the pfd's clock gates switching. pll_control draws 46.11 µA, and 46.09 µA of
-that is the reference switching the always-on part of the clock tree.
+2.93 µA is the ladder string and 0.69 µA the pfd's clock gates switching.
+pll_control draws 46.11 µA, and 46.09 µA of that is the reference switching
+the always-on part of the clock tree.
 
 That part is ten sky130_fd_sc_hd__clkbuf_16, placed by the flow's clock
 tree synthesis. The clock gate counts as a macro sink, which gets a root
