@@ -34,6 +34,11 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
+# Clock tree on the gated clock and feedback only: the clock gate and the
+# standby synchroniser take the reference port itself, so no clock buffer
+# switches in standby
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gated_clock feedback}
+
 # Port budgets follow the built tree: repair after the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DESIGN_DIR)/post_cts.tcl
