@@ -198,10 +198,12 @@ reset synchroniser asynchronously, which opens the gate, so the reset
 synchroniser runs on the gated clock and stops once it has released the
 logic. The watchdog's flip-flops are clocked by feedback, which does not run
 with the divider held, and are held reset. In the routed block this is 2
-flip-flops of 122 and 1 clock gate (``doc/flow.md``). The Liberty figure of
-1.27 to 1.29 µA of clock-pin current for each flip-flop at 50 MHz (bench
-standby at commit 1e136c2) is an estimate; the standby current of the gated
-block is simulated on the flow's gate-level netlist, not here.
+flip-flops of 122 and 1 clock gate (``doc/flow.md``). The flow builds its
+clock tree on the gated clock and on feedback only, so these three cells
+take the reference port itself and no clock buffer runs in standby. Bench
+``standby`` simulates the flow's netlist after clock tree synthesis in the
+kit's cells, in ngspice: pll_control draws 1.14 µA in standby at tt
+(commit e8f0e97, ``doc/standby.md``).
 
 2.7 Reference watchdog
 ----------------------

@@ -17,16 +17,18 @@ The reference keeps running into the macro, since pll_control must see the
 standby exit. Inside pll_control the reference reaches the logic through the
 kit clock gate sky130_fd_sc_hd__dlclkp_1, which closes within three
 reference cycles of entering standby. What stays clocked is the gate's own
-clock pin, the two flip-flops of the standby synchroniser, and whatever
-clock buffers the flow's clock tree puts in front of them
-(`doc/pll_control.rst`, section 2.6).
+clock pin and the two flip-flops of the standby synchroniser
+(`doc/pll_control.rst`, section 2.6). The flow builds its clock tree on the
+gated clock and on feedback only (`flow/config.mk`), so these three cells
+hang on the reference port's own net and no clock buffer switches in
+standby.
 
 The current of each part in standby is given below, with the view that
 made it: the analog blocks from bench `standby` on the extracted vco and
 every other analog cell's schematic, pll_control from the stock flow's
 netlist after clock tree synthesis in the kit's transistor-level cells,
 both simulated in ngspice (bench `standby`, tt, 1.80 V, 27 °C, commit
-055d93d, `signoff sim`).
+e8f0e97, `signoff sim`).
 
 | Part | State in standby | Current (µA) | From |
 |---|---|---|---|
@@ -36,29 +38,31 @@ both simulated in ngspice (bench `standby`, tt, 1.80 V, 27 °C, commit
 | output_buffer | off, clk_out held | 0.0078 | schematic |
 | divider | held in reset by reset_b | 0.0039 | schematic |
 | bias, charge_pump, loop_filter, window_comparator | off, VCTRL held by the filter's capacitors | 0.0004 together | schematic |
-| pll_control, leakage | standby, ref stopped | 0.019 | flow netlist after clock tree synthesis |
-| pll_control, always-on clock | gate and two synchroniser flip-flops behind 10 clock buffers (sky130_fd_sc_hd__clkbuf_16) | 46.09 | flow netlist after clock tree synthesis |
-| total | | 49.75 | |
+| pll_control, leakage | standby, ref stopped | 0.018 | flow netlist after clock tree synthesis |
+| pll_control, always-on clock | gate and two synchroniser flip-flops on the reference port | 1.120 | flow netlist after clock tree synthesis |
+| total | | 4.786 | |
 
 ## 2. Current against the specification
 
 The specification's stretch row allows 10 µA in standby at the typical
-corner. With the stock flow as configured the macro draws 49.75 µA, so the
-row is missed. The analog blocks draw 3.65 µA with ref running, of which
-2.93 µA is the ladder string and 0.69 µA the pfd's clock gates switching.
-pll_control draws 46.11 µA, and 46.09 µA of that is the reference switching
-the always-on part of the clock tree.
+corner. The macro draws 4.786 µA there, so the row is met (bench
+`standby`, tt, commit e8f0e97). The analog blocks draw 3.65 µA with ref
+running, of which 2.93 µA is the ladder string and 0.69 µA the pfd's clock
+gates switching. pll_control draws 1.14 µA, of which 1.12 µA is the
+reference switching the clock gate's clock pin and the two synchroniser
+flip-flops.
 
-That part is ten sky130_fd_sc_hd__clkbuf_16, placed by the flow's clock
-tree synthesis. The clock gate counts as a macro sink, which gets a root
-and a leaf buffer of its own. The two synchroniser flip-flops get a tree of
-their own (a root and two leaf buffers behind a split buffer), and latency
-balancing puts four delay buffers in front of it so that they see the clock
-as late as the gated tree's registers.
-The three sinks themselves draw about 1.1 µA (attempt 4 below). The
-always-on network is the same in the routed netlist of a full flow run
-(scratch run at commit 93898db), so the step taken here does not hide or
-add any of it.
+With the stock flow's default clock tree, pll_control drew 46.11 µA and
+the macro 49.75 µA (commit 055d93d). Clock tree synthesis had put ten
+sky130_fd_sc_hd__clkbuf_16 in front of the three always-on cells: the
+clock gate counts as a macro sink, which gets a root and a leaf buffer of
+its own, the two synchroniser flip-flops got a tree of their own (a root
+and two leaf buffers behind a split buffer), and latency balancing put four
+delay buffers in front of it so that they saw the clock as late as the
+gated tree's registers. The always-on network is the same in the routed
+netlist of a full flow run (scratch run at commit 93898db), so the step
+taken here neither hides nor adds any of it. The attempts below removed
+them.
 
 ### 2.1 Attempts
 
@@ -66,7 +70,7 @@ Four attempts were made on the clock tree, each a scratch copy of the
 project at commit 93898db with one line added to `flow/config.mk`, run
 through the same netlist steps and the same logic deck as bench `standby`
 at tt (flow netlist after clock tree synthesis in ngspice). The analog part
-is that of run 055d93d above (3.65 µA). The results are given below.
+is that of run 055d93d (3.65 µA, the same as at e8f0e97). The results are given below.
 
 | # | Change | Always-on clock network | pll_control (µA) | Macro (µA) |
 |---|---|---|---|---|
@@ -75,7 +79,7 @@ is that of run 055d93d above (3.65 µA). The results are given below.
 | 3 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4` | 11 clkbuf_4, 5 of them delay buffers | 15.34 | 18.99 |
 | 4 | `CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gated_clock feedback}` | none; the gate and the two flip-flops take the reference port | 1.14 | 4.79 |
 
-Attempt 4 meets the row. It builds the tree on the gated clock and on
+Attempt 4 meets the row and is kept in `flow/config.mk` (commit e8f0e97). It builds the tree on the gated clock and on
 feedback only, so the three always-on sinks hang on the reference port's
 own net (13.6 fF of estimated wire). The skew between them and the gated
 registers (about 1.1 ns at the slow corner) is left to the flow's hold
@@ -83,13 +87,11 @@ repair. A full run of the stock flow with this setting (`flow/run.tcl` on
 the scratch copy) gave 0 route violations, 2.449 ns of setup slack and
 0.104 ns of hold slack, against 2.457 and 0.099 ns without it, with the
 flip-flops by clock source unchanged (107 gated, 2 always on, 13 on
-feedback). The whole bench on a scratch copy of commit cd291fb with that
-line (`signoff sim`, tt) gave 4.786 µA, the row met, with 1.138 µA from
-pll_control, and took 205 s of CPU in all. The setting is in
-`flow/config.mk`, which bench `standby` does not own, so the row stays
-missed on this commit.
+feedback). The whole bench at commit e8f0e97, which carries that line
+(`signoff sim`, tt), gave 4.786 µA, the row met, with 1.138 µA from
+pll_control.
 
-In attempt 4 the ref pin's load, the three clock pins and 13.6 fF of wire,
+With the kept setting the ref pin's load, the three clock pins and 13.6 fF of wire,
 takes 0.17 µA from the reference's driver, which is the fabric's and not in
 the figure. Of the 4.79 µA that remains, 2.93 µA is the ladder string, set
 by its 1,908 squares of res_high_po at 1 µm width. Drawn 0.35 µm wide at the
@@ -174,42 +176,38 @@ with tolerances ten times tighter and 20 ps steps read 1.2% more charge on
 the cell deck above, which is the accuracy to expect.
 
 The figures of the run are given below (bench `standby`, tt, commit
-055d93d; analog from the extracted vco and schematics, logic from the flow
+e8f0e97; analog from the extracted vco and schematics, logic from the flow
 netlist after clock tree synthesis, all in ngspice).
 
 | Figure | Value | Unit |
 |---|---|---|
-| current_ua, the row's figure | 49.75 | µA |
+| current_ua, the row's figure | 4.7861 | µA |
 | analog_ua, analog macro with ref running | 3.6483 | µA |
 | still_ua, analog macro with ref still | 2.9585 | µA |
 | switching_ua, the difference | 0.690 | µA |
 | ladder_string_ua | 2.930 | µA |
-| logic_ua, pll_control in standby | 46.106 | µA |
-| logic_still_ua, with ref stopped | 0.019 | µA |
-| logic_switching_ua, the difference | 46.087 | µA |
-| reference_input_ua, the ref driver's share, not in current_ua | 0.383 | µA |
-| logic_gate_stop_ns, last gated clock edge | 50.34 | ns |
-| logic_cells, in the netlist with its tap cells | 1,188 | |
-| logic_wire_ff, estimated wire loads | 3,586 | fF |
+| logic_ua, pll_control in standby | 1.1378 | µA |
+| logic_still_ua, with ref stopped | 0.0178 | µA |
+| logic_switching_ua, the difference | 1.1201 | µA |
+| reference_input_ua, the ref driver's share, not in current_ua | 0.168 | µA |
+| logic_gate_stop_ns, last gated clock edge | 50.19 | ns |
+| logic_cells, in the netlist with its tap cells | 1,179 | |
+| logic_wire_ff, estimated wire loads | 3,550 | fF |
 | ref_mhz | 50.0 | MHz |
 
 The bench's CPU is given below, from the same run, on the shared machine
-at a load of about 4, which inflates it. The analog deck of twelve cycles
-took 61 s in CI's run of release 1.0 and 122 s here at commit 93898db, so a
-quiet machine may take about half these times.
+at a load of about 4, which inflates it.
 
 | Step | CPU (s) |
 |---|---|
-| flow to clock tree synthesis (by the flow's logs synthesis 7.1, floorplan 6.8, placement 11.4 and clock tree 6.5; the rest is make and the tools' start-up) | 47.3 |
-| netlist, wire loads, conversion and model header | 3.5 |
-| standby.sp, analog macro | 77.6 |
-| standby_parts.sp, block split | 8.8 |
-| standby_logic.sp, pll_control | 180.6 |
-| total | 317.8 |
+| flow to clock tree synthesis, netlist, wire loads, conversion and model header | 48.8 |
+| standby.sp, analog macro | 71.1 |
+| standby_parts.sp, block split | 6.8 |
+| standby_logic.sp, pll_control | 85.0 |
+| total, as the bench prints it | 162.9 |
 
-The logic deck's time is mostly the always-on buffers' edges. With the
-setting of attempt 4 the logic deck took 100 s and the whole bench 205 s in
-that run.
+With the flow's default clock tree (commit 055d93d) the logic deck took
+181 s, mostly the always-on buffers' edges.
 
 The row was measured at tt only, as the specification asks. No other corner
 or crossing was run. Random noise is not part of any figure.
