@@ -14,8 +14,10 @@ specification and the plan alone, and release 0.1 was reviewed once from its
 files and from cases that CI does not run. Each fault below was shown with a
 concrete failing case. The first review found R1 to R9, the second S1 to S4
 and the review of release 0.1 V1 to V9; the cases met while drawing the vco
-in release 0.3 are L1 to L7, and those of release 1.0 W1 to W3 (wake), B1
-and B2 (standby) and F1 and F2 (flow and faults). The tables give each case, its
+in release 0.3 are L1 to L7, and those of release 1.0 A1 to A3 (wake), B1
+and B2 (standby) and F1 and F2 (flow and faults). Release 1.0 was reviewed
+from its files and from cases that CI does not run, which found W1 to W13;
+releases 1.1 to 1.3 carry them. The tables give each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named as pending is not built yet and stands in ``signoff/pending``.
 Figures name their bench, corner and commit, and come from the schematics
@@ -409,7 +411,7 @@ coverage, are listed below.
      - Severity
      - Fix
      - Covered by
-   * - W1
+   * - A1
      - The whole macro on transistors from standby exit to lock detect
        takes about 30 CPU minutes or more at tt, the specification's limit
        for one run.
@@ -422,7 +424,7 @@ coverage, are listed below.
      - Row relock_transistors (bench ``wake``, tt); the transistor part
        checks the count of every feedback period and the sign of the
        correction.
-   * - W2
+   * - A2
      - VCTRL and the filter's C1 float in standby, so the operating point
        left them anywhere and the wake's precharge was not judged from its
        longest way.
@@ -430,7 +432,7 @@ coverage, are listed below.
      - The wake decks start them discharged
        (``doc/failures/wake-standby-control-voltage.md``).
      - Bench ``wake``.
-   * - W3
+   * - A3
      - The phase detector is not cleared in standby: its up flip-flop can
        stay set and kick VCTRL when the divider starts on wake.
      - minor
@@ -467,3 +469,134 @@ coverage, are listed below.
      - The patch redraws the ring's n-well on VDD as well, LVS-consistent
        (``doc/failures/faults-drawn-vco.md``).
      - Fault ring_pmos_body_vdd against row sideband.
+
+7. Review of release 1.0
+========================
+
+The review of release 1.0 read the logic, the vco's layout script, the
+wake, standby and supply benches, the model and the datasheet, and ran on
+copies the whole transistor loop at N = 10 and with supply tones closed
+loop. Its cases are listed below with the release that carries each. Rows
+named here are printed by CI's ``signoff run``, whose figures the README
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - clk_out reached the fabric before lock: the output buffer's enable
+       cut pulses short, a band search ran clk_out about 20% off target, the
+       first wake cycles ran at 949 MHz from a detector left set in
+       standby, and a write of the N in use restarted a search.
+     - major
+     - Release 1.1. A glitch-free gate on clk_out in ``output_buffer``,
+       opened by ``locked`` through two flip-flops clocked by the buffer's
+       own clock and a latch open while clk_out is low, merged into the
+       level shifter's VDD stage; pll_control drops ``locked`` a reference
+       cycle before ``enable``; the pfd holds its flip-flops cleared and
+       stops ref and feedback at kit clock gates while ``reset_b`` is low;
+       a write of the N in use is ignored (``doc/clock_gate.md``).
+     - Rows clk_out_pulses_before_lock, clk_out_runts and
+       clk_out_pulses_after_unlock (bench ``wake``, its gate run and its
+       transistor run, tt); rows clk_out_gate_runts, clk_out_gate_margin
+       and clk_out_gate_closed (bench ``clock_gate``, every corner); logic
+       cases lock_release.
+   * - W2
+     - Every flip-flop of pll_control ran on ref in standby (about 126 µA),
+       and the figure was a Liberty estimate labelled as from the extracted
+       vco.
+     - major
+     - Release 1.1. One kit clock gate (sky130_fd_sc_hd__dlclkp_1) on all
+       flip-flops but the standby synchroniser; the clock tree built on the
+       gated clock and feedback only; ref stopped at the pfd while the loop
+       is off; the logic's share simulated on the stock flow's netlist after
+       clock tree synthesis in the kit's cells (``doc/standby.md``).
+     - Stretch row standby_current (bench ``standby``, tt), every figure
+       labelled by the view that made it; logic case
+       standby_clock_gated.
+   * - W3
+     - A band kept from a lock at −40 °C and 1.89 V and reloaded at 125 °C
+       and 1.71 V could lock above tap 9, near the regulator's dropout, and
+       was never judged.
+     - major
+     - Release 1.1. After lock on a kept band, a capture code below 5 steps
+       to the next slower band and one of 9 or more to the next faster band,
+       as a search would (``doc/pll_control.rst``, section 2.4).
+     - Logic cases wake_shifted_tuning (capture on ff_cold's curve, wake on
+       ss_hot's, ends locked with the code inside the window) and
+       wake_reload_judged.
+   * - W4
+     - The transistor relock row came from a run with the oscillator and
+       divider behavioural, and the datasheet called it transistors.
+     - minor
+     - Release 1.1. The row and the datasheet name the split run; the whole
+       sequence from reset through search, lock, capture, standby, wake and
+       relock runs on transistors with pll_control in d_cosim as a make
+       target, recorded in ``doc/wake.md``.
+     - Row relock_transistors (bench ``wake``, tt); ``make wake-sequence``
+       (``doc/wake.md``).
+   * - W5
+     - The vco's supply rejection at ff_cold is taken while the regulator
+       still settles from its enable.
+     - major
+     - Release 1.3.
+     - Pending.
+   * - W6
+     - The drawn vco's supply wiring was never checked against its currents.
+     - major
+     - Release 1.3.
+     - Pending.
+   * - W7
+     - With ref stopped, ``locked`` stayed high while VCTRL drained; a band
+       that passed the window but never locked looped without cal_fail.
+     - major
+     - Release 1.1. A watchdog clocked by feedback clears ``locked`` and
+       reads lost_lock within 7 feedback cycles in lock; the third search
+       in a row without a lock ends in the fail state with cal_fail, every
+       output low (``doc/pll_control.rst``, sections 2.7 and 2.5).
+     - Logic cases watchdog_trip, reference_stopped,
+       watchdog_feedback_range and never_in_window.
+   * - W8
+     - The loop bench locks in a band that pll_control would reject.
+     - major
+     - Release 1.2.
+     - Pending.
+   * - W9
+     - The loop is run at N = 18 only.
+     - major
+     - Release 1.2.
+     - Pending.
+   * - W10
+     - The printed static phase error is a snapshot of a slow tail.
+     - minor
+     - Release 1.2.
+     - Pending.
+   * - W11
+     - Supply tones near and below the loop bandwidth reach clk_out by the
+       ring's path and by the divider's delay, which nearly cancel at one
+       band and corner.
+     - major
+     - Release 1.3.
+     - Row sideband_tones, on the open list with its figure.
+   * - W12
+     - CI's CPU would need more than 120 minutes on a 2-core machine of the
+       slower kind.
+     - major
+     - Release 1.1. The planted pump fault aimed at a pump bench, the spur
+       search started from the typical corner's balanced skews, the loop's
+       probes and closed run shortened, the oscillator, divider_low and
+       model decks cut (``doc/ci_time.md``).
+     - ``.ci/run`` on a clean clone, its CPU by ``/usr/bin/time``
+       (``doc/ci_time.md``).
+   * - W13
+     - The regulator's start-up and load steps are never judged, so the
+       decap fault is not caught.
+     - major
+     - Release 1.3.
+     - Fault regulator_decap_open, a listed miss.
