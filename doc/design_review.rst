@@ -506,7 +506,8 @@ gives.
        clk_out_pulses_after_unlock (bench ``wake``, its gate run and its
        transistor run, tt); rows clk_out_gate_runts, clk_out_gate_margin
        and clk_out_gate_closed (bench ``clock_gate``, every corner); logic
-       cases lock_release.
+       case lock_release (lock released ahead of the loop, and a write of
+       the ratio in use).
    * - W2
      - Every flip-flop of pll_control ran on ref in standby (about 126 µA),
        and the figure was a Liberty estimate labelled as from the extracted
