@@ -75,15 +75,20 @@ spreset preset_source xpll.vctrl preset_hold 0 preset_switch
 * Analysis
 *------------------------------------------------------------------------------
 * Band choice: the band whose window (DAC taps 5 and 12) holds 900 MHz, from
-* 40 ns open-loop probes with VCTRL precharged to both taps (8 cycles from the
-* 3rd edge, 275 MHz at least). The first band is guessed from the supply,
-* since the fast corner runs at 1.89 V and the slow one at 1.71 V. The lock
-* voltage follows from f ~ VCTRL^S between the probes; one more probe there,
-* with precharge off and the preset switch on, refines it the same way. A
-* 70 ns run at the preset times the preset frequency and the divider's
-* first edge; the reference then starts 1 ns ahead of that edge. The closed
+* 30 ns open-loop probes with VCTRL precharged to both taps (8 cycles from the
+* 3rd edge, 400 MHz at least). The first band is guessed from the supply,
+* since the fast corner runs at 1.89 V and the slow one at 1.71 V (bands 3,
+* 5 and 6 at ff_cold, tt and ss_hot in the loop bench of 915a928). These two
+* probes take 40 ps steps: they choose the band, with 7% or more between
+* 900 MHz and the nearest probe, and give the exponent from a ratio of
+* frequencies, which the step hardly moves. The lock voltage follows from
+* f ~ VCTRL^S between the probes; one more probe there, with precharge off
+* and the preset switch on, refines it the same way. A 50 ns run at the
+* preset times the preset frequency and the divider's first edge, about
+* 40 ns; the reference then starts 1 ns ahead of that edge. Every run from
+* the last probe on takes 22 ps steps, 50 a cycle at 900 MHz. The closed
 * run lasts up to 1.8 us: at ss_hot the phase error falls under 100 ps only
-* after 1.2 us, and lock asks 16 cycles more.
+* after 0.8 us, and lock asks 16 cycles more.
 .control
 set num_threads=1
 option method=trap
@@ -95,7 +100,7 @@ let half_supply = supply / 2
 let target = 900e6
 let band = 5
 if supply > 1.85
-  let band = 4
+  let band = 3
 end
 if supply < 1.75
   let band = 6
@@ -117,7 +122,7 @@ let preset_voltage = 0
 let middle_frequency = 0
 let reference_delay = 0
 let hold_end = 0
-let check_time = 0.6u
+let check_time = 0.5u
 let running = 1
 let last = 0
 let count = 0
@@ -136,10 +141,10 @@ while searching > 0
   alter vdac1 dc = supply * bit(code, 2)
   alter vdac2 dc = supply * bit(code, 4)
   alter vdac3 dc = supply * bit(code, 8)
-  tran 20p 40n 0 20p
+  tran 40p 30n 0 40p
   meas tran probe_start when v(clk_out)=$&half_supply rise=3
   meas tran probe_stop when v(clk_out)=$&half_supply rise=11
-  meas tran probe_voltage avg v(xpll.vctrl) from=20n to=40n
+  meas tran probe_voltage avg v(xpll.vctrl) from=15n to=30n
   let low_frequency = 8 / (probe_stop - probe_start)
   let low_voltage = probe_voltage
   let code = 12
@@ -147,10 +152,10 @@ while searching > 0
   alter vdac1 dc = supply * bit(code, 2)
   alter vdac2 dc = supply * bit(code, 4)
   alter vdac3 dc = supply * bit(code, 8)
-  tran 20p 40n 0 20p
+  tran 40p 30n 0 40p
   meas tran probe_start when v(clk_out)=$&half_supply rise=3
   meas tran probe_stop when v(clk_out)=$&half_supply rise=11
-  meas tran probe_voltage avg v(xpll.vctrl) from=20n to=40n
+  meas tran probe_voltage avg v(xpll.vctrl) from=15n to=30n
   let high_frequency = 8 / (probe_stop - probe_start)
   let high_voltage = probe_voltage
   echo probe band $&band low_v $&low_voltage low_mhz $&low_frequency high_v $&high_voltage high_mhz $&high_frequency
@@ -190,7 +195,7 @@ alter vband2 dc = supply * bit(band, 4)
 alter vprecharge dc = 0
 alter @vpreset_hold[pulse] = [ 1 0 1 1p 1p 1 2 ]
 alter vpreset dc = lock_voltage
-tran 20p 40n 0 20p
+tran 22p 30n 0 22p
 meas tran probe_start when v(clk_out)=$&half_supply rise=3
 meas tran probe_stop when v(clk_out)=$&half_supply rise=11
 let middle_frequency = 8 / (probe_stop - probe_start)
@@ -203,7 +208,7 @@ let lock_voltage = lock_voltage * exp(ln(target / middle_frequency) / exponent)
 alter vpreset dc = lock_voltage
 * preset frequency and first divider edge, reference held off
 alter @vreset[pulse] = [ 0 $&supply 20n 100p 100p 1 2 ]
-tran 20p 70n 0 20p
+tran 22p 50n 0 22p
 meas tran preset_start when v(clk_out)=$&half_supply rise=3
 meas tran preset_stop when v(clk_out)=$&half_supply rise=11
 meas tran preset_average avg v(xpll.vctrl) from=5n to=20n
@@ -216,14 +221,16 @@ let reference_delay = divider_start - 1n - 50p
 let hold_end = reference_delay - 1n
 alter @vreference[pulse] = [ 0 $&supply $&reference_delay 100p 100p 9.9n 20n ]
 alter @vpreset_hold[pulse] = [ 1 0 $&hold_end 1p 1p 1 2 ]
-* Closed loop, looked at every 0.2 us from 0.6 us and stopped once the
-* feedback edges of the last 24 reference cycles all lie within 80 ps of
+* Closed loop, looked at every 0.05 us from 0.5 us and stopped once the
+* feedback edges of the last 16 reference cycles all lie within 80 ps of
 * theirs (lock asks 16 within 100 ps; the static error is 25 to 50 ps),
-* else run to 1.8 us, which the slow corner needs. A cycle slip puts an
-* edge out of its 10 ns search window, and the loop then runs on.
+* else run to 1.8 us, which the slow corner needs. The error then still
+* shrinks, so the cycles within 100 ps at the stop are more than 16. A
+* cycle slip puts an edge out of its 10 ns search window, and the loop then
+* runs on.
 set check = $&check_time
 stop when time > $check
-tran 20p 1.8u 0 20p
+tran 22p 1.8u 0 22p
 while running > 0
   let last = time[length(time) - 1]
   if last > 1.799u
@@ -231,8 +238,8 @@ while running > 0
   else
     let count = floor((last - reference_delay - 15n) / 20n)
     let worst = 0
-    let index = count - 23
-    repeat 24
+    let index = count - 15
+    repeat 16
       let edge = reference_delay + 50p + index * 20n
       let start = edge - 10n
       meas tran feedback_edge when v(xpll.feedback)=$&half_supply rise=1 td=$&start
@@ -248,7 +255,7 @@ while running > 0
       echo closed_run_stopped_us = $&stopped
     else
       delete all
-      let check_time = check_time + 0.2u
+      let check_time = check_time + 0.05u
       set check = $&check_time
       stop when time > $check
       resume

@@ -8,7 +8,7 @@ from measure.waves import MeasureError, crossings
 from model.parameters import Band
 
 BAND_LEVELS = 5
-CHARGE_SKEWS = 7
+CHARGE_SKEWS = 5
 CHARGE_REPEATS = 2
 SKEW_TOLERANCE = 20e-12
 # the largest gap between the measured charges and the two slopes through

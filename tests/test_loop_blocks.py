@@ -10,7 +10,7 @@ from measure.waves import MeasureError
 SUPPLY = 1.8
 PERIOD = 20e-9
 START = 10e-9
-SKEWS = np.array([0, 0.1e-9, 0.4e-9, 1e-9, -0.1e-9, -0.4e-9, -1e-9])
+SKEWS = np.array([0, 0.1e-9, 1e-9, -0.1e-9, -1e-9])
 ONSET = 0.4e-9
 OVERLAP = 0.5e-9
 
@@ -67,8 +67,8 @@ def charge_run(up=8e-6, down=9e-6, offset=-0.4e-15, dead=0.0, step=5e-12, skews=
     The reference edges are periodic and the feedback carries the skews, or,
     with feedback_in_step, the other way round, as when the feedback follows a ring.
     """
-    time = np.arange(0.0, START + 14 * period + 5e-9, step)
-    grid = START + period * np.arange(14)
+    time = np.arange(0.0, START + 2 * len(skews) * period + 5e-9, step)
+    grid = START + period * np.arange(2 * len(skews))
     if feedback_in_step:
         references, feedbacks = grid - np.repeat(skews, 2), grid
     else:
@@ -119,7 +119,7 @@ def test_charge_with_the_feedback_in_step_and_another_period(period):
 
 
 def test_cycle_period_is_the_median_spacing_and_refuses_garbled_edges():
-    edges = 10e-9 + 20.1e-9 * np.arange(14) - np.repeat(SKEWS, 2)
+    edges = 10e-9 + 20.1e-9 * np.arange(2 * len(SKEWS)) - np.repeat(SKEWS, 2)
     assert loop_blocks.cycle_period(edges) == pytest.approx(20.1e-9)
     with pytest.raises(MeasureError):
         loop_blocks.cycle_period(edges[:1])
@@ -155,7 +155,7 @@ def test_garbled_charge_data_fail():
     with pytest.raises(MeasureError, match="i\\(vmeter\\)"):
         loop_blocks.charge_cycles(data, SKEWS)
     with pytest.raises(MeasureError):
-        loop_blocks.charge_cycles(charge_run(), SKEWS[:5])
+        loop_blocks.charge_cycles(charge_run(), SKEWS[:3])
     cut = {name: values[:len(values) // 2] for name, values in charge_run().items()}
     with pytest.raises(MeasureError):
         loop_blocks.charge_cycles(cut, SKEWS)

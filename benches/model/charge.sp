@@ -12,16 +12,18 @@
 * Each skew of the feedback edge against the reference edge is held for two
 * cycles, and the second is measured: the pump's slow recovery current after
 * a pulse carries into the next cycle, so the first cycle of a skew brings
-* the previous skew's tail. Feedback late is positive (up pumps).
+* the previous skew's tail. Feedback late is positive (up pumps). The
+* slopes through the zero-skew charge rest on the 1 ns skews and the
+* straight-line check on the 0.1 ns ones: skews of 0.4 ns as well moved the
+* pump currents by 0.12% at most at the three corners, and the largest gap
+* from the two lines not at all (loop bench, commit 915a928).
 .param period = 20n
 .param start  = 10n
 .param skew1  = 0
 .param skew2  = 0.1n
-.param skew3  = 0.4n
-.param skew4  = 1n
-.param skew5  = -0.1n
-.param skew6  = -0.4n
-.param skew7  = -1n
+.param skew3  = 1n
+.param skew4  = -0.1n
+.param skew5  = -1n
 
 *------------------------------------------------------------------------------
 * Circuit
@@ -81,7 +83,7 @@ vband1     band1_source 0 dc {vdd * (floor(band / 2) - 2 * floor(band / 4))}
 rband1     band1_source band1 1k
 vband2     band2_source 0 dc {vdd * floor(band / 4)}
 rband2     band2_source band2 1k
-* reference and divider output, 100 ps edges through 50 ohm, 14 cycles
+* reference and divider output, 100 ps edges through 50 ohm, 10 cycles
 vref       ref_source 0 pulse(0 {vdd} {start} 100p 100p {period/2 - 100p} {period})
 rref       ref_source ref 50
 vfeedback  feedback_source 0 pwl(
@@ -94,11 +96,7 @@ vfeedback  feedback_source 0 pwl(
 + {start + 6*period + skew4} 0 {start + 6*period + skew4 + 100p} {vdd} {start + 6.5*period} {vdd} {start + 6.5*period + 100p} 0
 + {start + 7*period + skew4} 0 {start + 7*period + skew4 + 100p} {vdd} {start + 7.5*period} {vdd} {start + 7.5*period + 100p} 0
 + {start + 8*period + skew5} 0 {start + 8*period + skew5 + 100p} {vdd} {start + 8.5*period} {vdd} {start + 8.5*period + 100p} 0
-+ {start + 9*period + skew5} 0 {start + 9*period + skew5 + 100p} {vdd} {start + 9.5*period} {vdd} {start + 9.5*period + 100p} 0
-+ {start + 10*period + skew6} 0 {start + 10*period + skew6 + 100p} {vdd} {start + 10.5*period} {vdd} {start + 10.5*period + 100p} 0
-+ {start + 11*period + skew6} 0 {start + 11*period + skew6 + 100p} {vdd} {start + 11.5*period} {vdd} {start + 11.5*period + 100p} 0
-+ {start + 12*period + skew7} 0 {start + 12*period + skew7 + 100p} {vdd} {start + 12.5*period} {vdd} {start + 12.5*period + 100p} 0
-+ {start + 13*period + skew7} 0 {start + 13*period + skew7 + 100p} {vdd} {start + 13.5*period} {vdd} {start + 13.5*period + 100p} 0)
++ {start + 9*period + skew5} 0 {start + 9*period + skew5 + 100p} {vdd} {start + 9.5*period} {vdd} {start + 9.5*period + 100p} 0)
 rfeedback  feedback_source feedback 50
 
 * Timestep grid, bench only: a breakpoint every 16 ps across each cycle's
@@ -123,14 +121,6 @@ vgrid8  grid8  0 pwl(0 0 1 0)
 rgrid8  grid8  0 1k
 vgrid9  grid9  0 pwl(0 0 1 0)
 rgrid9  grid9  0 1k
-vgrid10 grid10 0 pwl(0 0 1 0)
-rgrid10 grid10 0 1k
-vgrid11 grid11 0 pwl(0 0 1 0)
-rgrid11 grid11 0 1k
-vgrid12 grid12 0 pwl(0 0 1 0)
-rgrid12 grid12 0 1k
-vgrid13 grid13 0 pwl(0 0 1 0)
-rgrid13 grid13 0 1k
 
 * skews for the control block
 vskew1_reader skew1_reader 0 dc {skew1}
@@ -138,8 +128,6 @@ vskew2_reader skew2_reader 0 dc {skew2}
 vskew3_reader skew3_reader 0 dc {skew3}
 vskew4_reader skew4_reader 0 dc {skew4}
 vskew5_reader skew5_reader 0 dc {skew5}
-vskew6_reader skew6_reader 0 dc {skew6}
-vskew7_reader skew7_reader 0 dc {skew7}
 
 *------------------------------------------------------------------------------
 * Analysis
@@ -170,7 +158,7 @@ let cycle = 0
 let corner = 0
 let level = 0
 let window_end = 0
-foreach index 1 2 3 4 5 6 7
+foreach index 1 2 3 4 5
   let skew = @vskew{$index}_reader[dc]
   echo "charge_skew$index = $&skew"
   foreach repeat 1 2
@@ -194,7 +182,7 @@ foreach index 1 2 3 4 5 6 7
     let cycle = cycle + 1
   end
 end
-tran 10p 290n 0 22p
+tran 10p 210n 0 22p
 wrdata charge.dat v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)
 .endc
 .end
