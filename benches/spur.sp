@@ -133,11 +133,17 @@ rfeedback  feedback_source feedback 100
 * takes a few hundredths of a fC from the ring's start-up, which the skew then
 * balances: cycles that follow in a longer run sit 0.05 to 0.1 fC off balance.
 *
-* The skew comes from the pump itself. N = 10 starts at zero skew and then
-* tries 60 ps toward balance, about the offset at typical, and the secant of
-* the two runs gives the pump current. Later corrections take the last
-* current found, scaled by N; a secant over more than 40 ps, or one across a
-* change of sign, replaces it. Each later N starts from the previous N's skew.
+* The skew comes from the pump itself. Each N starts from the balanced skew
+* of the typical corner's search (bench spur at tt, commit 915a928: the
+* recorded skew less its net charge over the pump current found), plus the
+* previous N's own offset from that table, which a fixed extra charge scales
+* by (N - 1)/N; the previous N's balance is its recorded skew less its net
+* charge over the current. A correction takes the last current found, scaled
+* by N, and at first the typical corner's 4.144 uA at N = 10; a secant over
+* more than 40 ps, or one across a change of sign, replaces it. Against a
+* start from zero skew and a 60 ps probe at N = 10, each later N from the
+* previous N's skew, this takes one run an N at the typical corner and one
+* or two under mismatch.
 *
 * The grid holds the steps across the pulses, so the truncation error
 * estimate elsewhere, set mostly by the running ring, is allowed twice the
@@ -162,10 +168,14 @@ let edge = 11n
 let grid_sources = 13
 let grid_tile = 160p
 
+* balanced skews of the typical corner, N = 10 to 18
+compose nominal values 59.64p 57.88p 56.55p 55.77p 56.71p 58.25p 54.84p 54.85p 54.42p
+
 * carried from one N to the next
 let skew = 0
-let current = 0
-let rated = 1
+let current = 4.144u
+let rated = 10
+let balance = 0
 
 foreach n 10 11 12 13 14 15 16 17 18
   let ratio = $n
@@ -185,6 +195,12 @@ foreach n 10 11 12 13 14 15 16 17 18
   alter vselect0 dc = $&level
   let level = supply*(ratio ge 14)
   alter vselect1 dc = $&level
+
+  * start from the table, with the previous N's offset from it
+  let skew = nominal[ratio - 10]
+  if ratio gt 10
+    let skew = skew + (balance - nominal[ratio - 11]) * (ratio - 1) / ratio
+  end
 
   let runs = 0
   let recorded = 0
@@ -253,6 +269,7 @@ foreach n 10 11 12 13 14 15 16 17 18
     end
 
     if abs(charge) le bound
+      let balance = skew - charge/present
       echo "skew_n$n = $&skew"
       echo "current_n$n = $&present"
       echo "runs_n$n = $&runs"
