@@ -58,13 +58,44 @@ rreset     reset_source reset_b 1k
 * Analysis
 *------------------------------------------------------------------------------
 * Five feedback edges of N = 10 come within 280 ns of the release down to
-* 180 MHz; 20 ps steps give 50 a cycle up to 1 GHz.
+* 180 MHz; 20 ps steps give 50 a cycle up to 1 GHz. The run is looked at
+* every 20 ns from 100 ns and stopped once ten feedback edges have followed
+* the release, eight whole periods after the first, else at 300 ns.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* declared before the first run, so that they outlive it
+let half_supply = 0
+let check_time = 100n
+let running = 1
+let last = 0
+let count = 0
+let rises = 0
+let high = 0
+let after = 0
+save v(osc) v(clk_div) v(clk_out) v(feedback) v(reset_b) v(vreg) v(vctrl) v(vdd)
+set check = $&check_time
+stop when time > $check
 tran 20p 300n 0 20p
+while running > 0
+  let last = time[length(time) - 1]
+  let half_supply = mean(v(vdd)) / 2
+  let high = v(feedback) gt half_supply
+  let after = time gt 20.1n
+  let count = length(high)
+  let rises = mean(((high[1,count-1] - high[0,count-2]) * after[1,count-1]) gt 0.5) * (count - 1)
+  if (rises ge 10) | (last gt 299.9n)
+    let running = 0
+  else
+    delete all
+    let check_time = check_time + 20n
+    set check = $&check_time
+    stop when time > $check
+    resume
+  end
+end
 wrdata divider_low.dat v(osc) v(clk_div) v(clk_out) v(feedback) v(reset_b) v(vreg) v(vctrl) v(vdd)
 .endc
 .end

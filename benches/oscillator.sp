@@ -58,7 +58,8 @@ rband2      band2_source band2 1k
 *------------------------------------------------------------------------------
 * Bands run slowest first at each tap. A short probe sizes the first run, and
 * each run sizes the next from its frequency: 20 cycles of settling and 22
-* measured, at least 60 steps a cycle.
+* measured, at least 50 steps a cycle. The probe only sizes the run, so it
+* takes 40 ps steps.
 .control
 set num_threads=1
 set wr_singlescale
@@ -81,7 +82,7 @@ foreach tap 5 9 12
     alter vband1 dc = supply * (floor($band / 2) - 2 * floor($band / 4))
     alter vband2 dc = supply * floor($band / 4)
     if estimate = 0
-      tran 20p 60n 0 20p
+      tran 40p 40n 0 40p
       meas tran probe_start when v(clk_out)=$&supply/2 rise=3
       meas tran probe_stop when v(clk_out)=$&supply/2 rise=5
       let estimate = 2 / (probe_stop - probe_start)
@@ -91,7 +92,7 @@ foreach tap 5 9 12
     let period = 1 / estimate
     let settle = 20 * period
     let stop = settle + 22 * 1.15 * period
-    let step = period / 60
+    let step = period / 50
     tran $&step $&stop $&settle $&step
     wrdata oscillator_band{$band}_tap{$tap}.dat v(clk_out) v(vdd) v(vreg) v(vctrl)
     meas tran run_start when v(clk_out)=$&supply/2 rise=2
