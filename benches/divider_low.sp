@@ -66,6 +66,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* KLU: 10 to 20% less CPU than the default solver
+option klu
 * declared before the first run, so that they outlive it
 let half_supply = 0
 let check_time = 100n

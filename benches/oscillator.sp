@@ -65,6 +65,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* KLU: 10 to 20% less CPU than the default solver
+option klu
 let supply = @vsupply[dc]
 let estimate = 0
 let period = 0

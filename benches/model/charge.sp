@@ -150,6 +150,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
+* KLU: 10 to 20% less CPU than the default solver
+option klu
 * only the written vectors, to spare memory and time
 save v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)
 let skew = 0

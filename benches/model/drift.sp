@@ -58,6 +58,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* KLU: 10 to 20% less CPU than the default solver
+option klu
 * only the written vectors, to spare memory and time
 save v(clk_out) v(vdd)
 let stop = @vstop_reader[dc]

@@ -41,8 +41,9 @@ ikick 0 xvco.xring.ring_b pulse(0 {kick_peak} {kick_start} 10p 10p 1p {kick_spac
 
 .ic v(xvco.xring.ring_a)=0
 
-* Tight tolerances, as a netlist option, so that they outlast the reset
-.options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8
+* Tight tolerances and KLU, as netlist options, so that they outlast the
+* reset; KLU: 10 to 20% less CPU than the default solver
+.options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8 klu
 
 * kick parameters for the control block
 vperiod_reader   period_reader   0 dc {ring_period}

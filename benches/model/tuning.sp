@@ -38,8 +38,9 @@ rbuffer_load     i_buffer     0 60k
 * one ring node held low at the operating point, so the ring starts at once
 .ic v(xvco.xring.ring_a)=0
 
-* a netlist option, since the deck resets between bands
-.options method=trap
+* netlist options, since the deck resets between bands; KLU: 10 to 20%
+* less CPU than the default solver
+.options method=trap klu
 
 *------------------------------------------------------------------------------
 * Sources
