@@ -66,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* KLU: 10 to 20% less CPU than the default solver
+* KLU: 17% less CPU than the default solver (doc/ci_time.md, 3.6)
 option klu
 * declared before the first run, so that they outlive it
 let half_supply = 0

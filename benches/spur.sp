@@ -142,8 +142,8 @@ rfeedback  feedback_source feedback 100
 * by N, and at first the typical corner's 4.144 uA at N = 10; a secant over
 * more than 40 ps, or one across a change of sign, replaces it. Against a
 * start from zero skew and a 60 ps probe at N = 10, each later N from the
-* previous N's skew, this takes one run an N at the typical corner and one
-* or two under mismatch.
+* previous N's skew, this took 9 runs in place of 10 or 11 at each corner
+* and 10 to 14 in place of 12 to 17 a mismatch sample (commit 8dde68b).
 *
 * The grid holds the steps across the pulses, so the truncation error
 * estimate elsewhere, set mostly by the running ring, is allowed twice the
@@ -156,7 +156,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* KLU: 10 to 20% less CPU than the default solver
+* KLU: 32 to 40% less CPU a run than the default solver (doc/ci_time.md,
+* 3.6). It moves a run's net charge as the ring's phase does, 0.13 fC in
+* one run at N = 18 and 60 ps (release 1.0), and the search balances it.
 option klu
 
 * settings

@@ -59,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* KLU: 10 to 20% less CPU than the default solver
+* KLU: 10% less CPU than the default solver (doc/ci_time.md, 3.6)
 option klu
 tran 30p 320n 0 40p
 wrdata spur_gain.dat v(osc) v(vctrl) v(vdd)

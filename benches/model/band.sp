@@ -43,8 +43,8 @@ rbuffer_load     i_buffer     0 60k
 * one ring node held low at the operating point, so the ring starts at once
 .ic v(xvco.xring.ring_a)=0
 
-* netlist options, since the deck resets before the curve; KLU: 10 to 20%
-* less CPU than the default solver
+* netlist options, since the deck resets before the curve; KLU, as in the
+* tuning deck (doc/ci_time.md, 3.6)
 .options method=trap klu
 
 *------------------------------------------------------------------------------

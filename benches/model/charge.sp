@@ -14,9 +14,10 @@
 * a pulse carries into the next cycle, so the first cycle of a skew brings
 * the previous skew's tail. Feedback late is positive (up pumps). The
 * slopes through the zero-skew charge rest on the 1 ns skews and the
-* straight-line check on the 0.1 ns ones: skews of 0.4 ns as well moved the
-* pump currents by 0.12% at most at the three corners, and the largest gap
-* from the two lines not at all (loop bench, commit 915a928).
+* straight-line check on the 0.1 ns ones. Against 0, +-0.1, +-0.4 and
+* +-1 ns (commit 915a928) the pump currents moved by 0.74% at most and the
+* largest gap from the two lines by 0.04 fC at most (loop bench at the
+* three corners, commit 8dde68b).
 .param period = 20n
 .param start  = 10n
 .param skew1  = 0
@@ -150,7 +151,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-* KLU: 10 to 20% less CPU than the default solver
+* KLU: 25% less CPU than the default solver (doc/ci_time.md, 3.6)
 option klu
 * only the written vectors, to spare memory and time
 save v(ref) v(feedback) v(up) v(down) i(vmeter) v(vdd)

@@ -58,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* KLU: 10 to 20% less CPU than the default solver
+* KLU: 16% less CPU than the default solver (doc/ci_time.md, 3.6)
 option klu
 * only the written vectors, to spare memory and time
 save v(clk_out) v(vdd)

@@ -42,7 +42,7 @@ ikick 0 xvco.xring.ring_b pulse(0 {kick_peak} {kick_start} 10p 10p 1p {kick_spac
 .ic v(xvco.xring.ring_a)=0
 
 * Tight tolerances and KLU, as netlist options, so that they outlast the
-* reset; KLU: 10 to 20% less CPU than the default solver
+* reset; KLU as in the tuning deck (doc/ci_time.md, 3.6)
 .options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8 klu
 
 * kick parameters for the control block

@@ -91,8 +91,7 @@ vstop_reader stop_reader 0 dc {settle + 4 * half_period}
 *------------------------------------------------------------------------------
 * 50 steps a cycle at 900 MHz, as in the drift deck. KLU, since the many
 * idle devices of the blocks on VCTRL make the matrix large: against the
-* default solver it cut the transient by 11% (ngspice's own accounting, tt,
-* band 6).
+* default solver it took 11% less CPU (standalone runs, tt, band 6).
 .control
 set num_threads=1
 set wr_singlescale

@@ -38,8 +38,8 @@ rbuffer_load     i_buffer     0 60k
 * one ring node held low at the operating point, so the ring starts at once
 .ic v(xvco.xring.ring_a)=0
 
-* netlist options, since the deck resets between bands; KLU: 10 to 20%
-* less CPU than the default solver
+* netlist options, since the deck resets between bands; KLU: 11% less CPU
+* than the default solver (doc/ci_time.md, 3.6)
 .options method=trap klu
 
 *------------------------------------------------------------------------------

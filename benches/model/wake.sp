@@ -66,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* KLU: 10 to 20% less CPU than the default solver
+* KLU, as in the other transient decks (doc/ci_time.md, 3.6)
 option klu
 tran 40p 320n 0 40p
 wrdata wake.dat v(vreg) v(vctrl) v(v_dac) v(enable) v(clk_out)
