@@ -577,7 +577,7 @@ Bench ``loop`` runs the whole transistor loop at N = 18 with every block as
 transistors and the vco extracted. It picks the band from open-loop probes
 at both window taps, presets VCTRL near its lock value, starts the
 reference 1 ns ahead of the divider's first edge, and runs until the last
-24 reference cycles lie within 80 ps, for 1.8 µs at most. The model, fed by block decks at the
+16 reference cycles lie within 80 ps, for 1.8 µs at most. The model, fed by block decks at the
 loop's band and lock voltage and started from the same measured errors,
 predicts the same transient, and model_agreement is the larger of the
 settling-time and overshoot gaps.

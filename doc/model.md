@@ -231,7 +231,7 @@ regulator, the output buffer and its loads, and every block on VCTRL as in the
 regulator deck, with VCTRL's DC level set through 1 MΩ at the VCTRL that gives
 900 MHz in the band. The band bits and enable come from the stepped VDD
 through 1 kΩ. VDD rests 25 mV low for 40 ns and then steps by 50 mV every 25
-ns, over three whole periods, and the deck writes clk_out, VDD, VREG and VCTRL
+ns, over two whole periods, and the deck writes clk_out, VDD, VREG and VCTRL
 at 22 ps steps. `measure.model_blocks.ring_supply_gain` takes each clk_out
 cycle (edges at half the instantaneous VDD) that starts 5 ns or more after a
 step and ends before the next, and its VDD and VREG averaged over the cycle.
@@ -585,7 +585,13 @@ ff_cold (model, commit 0faea16 at tt and ff_cold, and 326986b at ss_hot,
 whose regulator deck still fed VCTRL through 100 MΩ, which moves the clean
 tree's least bandwidth by under 0.01%), so the fault is aimed at the
 bandwidth_low row. Its least margin, 49.1, 46.0 and 51.9°, misses the
-phase_margin row at tt and ss_hot only.
+phase_margin row at tt and ss_hot only. Since release 1.1 the fault is aimed
+at the pump bench's row pump_ratio, which reruns in seconds where the model
+bench took minutes at each corner: with the patch the pump's ratio to N = 18
+misses N/18 by 223.9% at every corner against the row's 2%, and a model bench
+run on a patched copy at tt still gives a least bandwidth of 0.737 MHz
+against the 1.0 MHz row (unfaulted 1.355 MHz; `signoff sim`, commit
+33ee6ed, extracted vco, `doc/ci_time.md`).
 
 ## 11. Plots
 
@@ -603,8 +609,9 @@ transistor loop of `benches/loop.sp` at N = 18 and then the model of the same
 start. The deck picks the band whose window holds 900 MHz from open-loop
 probes, presets VCTRL through a bench switch to the lock voltage found from
 the probes, times the preset frequency and the first divider edge, and starts
-the reference 1 ns ahead of that edge. The closed run lasts 1.8 µs.
-`measure.loop` judges lock (the last 16 or more reference cycles within
+the reference 1 ns ahead of that edge. The closed run is looked at every
+0.05 µs from 0.5 µs and stops once the last 16 reference cycles lie within
+80 ps, at 1.8 µs at most. `measure.loop` judges lock (the last 16 or more reference cycles within
 100 ps, clk_out within 0.1% of 900 MHz over the last 0.5 µs) and writes the
 phase error of every reference cycle. The bench then runs the block decks
 below at the loop's band and lock voltage, fills a `LoopBlocks` from them and
@@ -621,7 +628,7 @@ each are listed below.
 | band | vco, output_buffer, bias, C2 | f(VCTRL) of the loop's band at five levels, lock voltage, VREG |
 | filter | loop_filter alone and with every block on VCTRL, held at the lock voltage | R, C1, C2 of setting 3 as the loop sees them |
 | ring_load, regulator | vco and buffer; then every block on VCTRL at the lock voltage | VCTRL→VREG dc gain, pole and excess delay |
-| charge | pfd, charge_pump, loop_filter, bias, with the vco (ring running), ladder_dac and window_comparator on VCTRL | charge per cycle at 0, ±0.1, ±0.4 and ±1 ns skew: up and down slopes, zero-skew charge Q0, overlap, PFD onset |
+| charge | pfd, charge_pump, loop_filter, bias, with the vco (ring running), ladder_dac and window_comparator on VCTRL | charge per cycle at 0, ±0.1 and ±1 ns skew: up and down slopes, zero-skew charge Q0, overlap, PFD onset |
 | drift | vco, output_buffer, bias, from the ring's start at the lock voltage to the end of the loop's run | clk_out frequency against time, Eq. (6a) |
 | clock_path | output_buffer, divider | buffer delay and divider latency |
 
