@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 import numpy as np
 
-from measure.model_blocks import band_curve, mean_between, pulse_width
+from measure.model_blocks import ONSET_LIMIT, band_curve, mean_between, pulse_width
 from measure.waves import MeasureError, crossings
 from model.parameters import Band
 
@@ -139,13 +139,13 @@ def pump_timing(data, skews, period=None):
 
     edge = last[late[0]]
     current = data["i(vmeter)"]
-    plateau = mean_between(time, current, edge + 0.6e-9, edge + 0.9e-9)
+    plateau = mean_between(time, current, edge + ONSET_LIMIT, edge + ONSET_LIMIT + 0.3e-9)
     if plateau <= 0:
         raise MeasureError("no up current after the reference edge")
     onsets = crossings(time, current, 0.5 * plateau, "rise")
-    onsets = onsets[(onsets > edge) & (onsets < edge + 0.6e-9)]
+    onsets = onsets[(onsets > edge) & (onsets < edge + ONSET_LIMIT)]
     if not len(onsets):
-        raise MeasureError("up current does not reach half its plateau within 0.6 ns")
+        raise MeasureError("up current does not reach half its plateau within 0.9 ns")
     return {"onset_s": float(onsets[0] - edge), "overlap_s": float(overlap)}
 
 

@@ -27,6 +27,9 @@ FILTER_BAND = (10e3, 10e6)
 FILTER_FIT_ERROR = 0.05
 
 WINDOW_TAPS = (5, 12)
+# latest up-current onset after the reference edge that the PFD's 1 ns late
+# skew can time, its ref gate included, before its plateau is averaged
+ONSET_LIMIT = 0.9e-9
 ACCEPT_TAP = 9
 
 
@@ -348,13 +351,13 @@ def pump_pulses(data, period=20e-9):
         raise MeasureError("pulse charge does not follow the skew")
 
     # onset of the up current after the late cycle's reference edge
-    plateau = mean_between(time, current, references[1] + 0.6e-9, references[1] + 0.9e-9)
+    plateau = mean_between(time, current, references[1] + ONSET_LIMIT, references[1] + ONSET_LIMIT + 0.3e-9)
     if plateau <= 0:
         raise MeasureError("no up current after the reference edge")
     onsets = crossings(time, current, 0.5 * plateau, "rise")
-    onsets = onsets[(onsets > references[1]) & (onsets < references[1] + 0.6e-9)]
+    onsets = onsets[(onsets > references[1]) & (onsets < references[1] + ONSET_LIMIT)]
     if not len(onsets):
-        raise MeasureError("up current does not reach half its plateau within 0.6 ns")
+        raise MeasureError("up current does not reach half its plateau within 0.9 ns")
     return {
         "pfd_onset_ns": (onsets[0] - references[1]) * 1e9,
         "pfd_reset_ns": (0.5 * (up_off + down_off) - later) * 1e9,

@@ -61,7 +61,7 @@ def test_band_levels_refuse_a_falling_curve_and_wrong_dwells():
 # Pump charge against skew
 #------------------------------------------------------------------------------
 def charge_run(up=8e-6, down=9e-6, offset=-0.4e-15, dead=0.0, step=5e-12, skews=SKEWS, period=PERIOD,
-               feedback_in_step=False):
+               feedback_in_step=False, onset=ONSET):
     """A PFD and pump whose late pulse carries up·(e − dead), early −down·(|e| − dead), and the overlap offset.
 
     The reference edges are periodic and the feedback carries the skews, or,
@@ -78,13 +78,13 @@ def charge_run(up=8e-6, down=9e-6, offset=-0.4e-15, dead=0.0, step=5e-12, skews=
     down_logic = np.zeros(time.shape)
     for reference, feedback in zip(references, feedbacks):
         later = max(reference, feedback)
-        up_logic[(time >= reference + ONSET) & (time < later + ONSET + OVERLAP)] = SUPPLY
-        down_logic[(time >= feedback + ONSET) & (time < later + ONSET + OVERLAP)] = SUPPLY
+        up_logic[(time >= reference + onset) & (time < later + onset + OVERLAP)] = SUPPLY
+        down_logic[(time >= feedback + onset) & (time < later + onset + OVERLAP)] = SUPPLY
         width = max(abs(feedback - reference) - dead, 0.0)
-        first = min(reference, feedback) + ONSET
+        first = min(reference, feedback) + onset
         sign, size = (1.0, up) if feedback > reference else (-1.0, down)
         current[(time >= first) & (time < first + width)] += sign * size
-        current[(time >= later + ONSET) & (time < later + ONSET + OVERLAP)] += offset / OVERLAP
+        current[(time >= later + onset) & (time < later + onset + OVERLAP)] += offset / OVERLAP
 
     def clock(edges):
         value = np.zeros(time.shape)
@@ -131,6 +131,17 @@ def test_pump_timing_reads_onset_and_overlap():
     timing = loop_blocks.pump_timing(charge_run(), SKEWS)
     assert timing["onset_s"] == pytest.approx(ONSET, abs=10e-12)
     assert timing["overlap_s"] == pytest.approx(OVERLAP, abs=10e-12)
+
+
+def test_pump_timing_reads_a_late_onset():
+    # the slow corner's ref gate puts the onset near 0.7 ns
+    timing = loop_blocks.pump_timing(charge_run(onset=0.7e-9), SKEWS)
+    assert timing["onset_s"] == pytest.approx(0.7e-9, abs=10e-12)
+
+
+def test_pump_timing_onset_past_its_limit_fails():
+    with pytest.raises(MeasureError):
+        loop_blocks.pump_timing(charge_run(onset=1.0e-9), SKEWS)
 
 
 def test_a_dead_zone_fails():

@@ -320,6 +320,16 @@ def test_pump_pulses_of_a_known_pfd():
     assert figures["pump_pulse_down_ua"] == pytest.approx(14.0, rel=0.01)
 
 
+def test_pump_pulses_read_a_late_onset():
+    # the slow corner's ref gate puts the onset near 0.7 ns
+    assert blocks.pump_pulses(pfd_run(onset=0.7e-9))["pfd_onset_ns"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_pump_pulses_onset_past_its_limit_fail():
+    with pytest.raises(MeasureError):
+        blocks.pump_pulses(pfd_run(onset=1.0e-9, reset=1.5e-9))
+
+
 def test_pump_pulses_with_skews_swapped_fail():
     with pytest.raises(MeasureError):
         blocks.pump_pulses(pfd_run(late_first=False))

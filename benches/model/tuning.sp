@@ -63,10 +63,11 @@ rcontrol control_source vctrl 100
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Bands run slowest first. A short probe sizes band 0, and each band sizes
-* the next from its own three frequencies, 20% up. A level is held 24 ns
-* for the regulator to settle and then 9 cycles, with 50 steps a cycle at the
-* band's highest frequency.
+* Bands run slowest first. A 45 ns probe sizes band 0: clk_out's gate opens
+* some cycles after the ring starts, and its third rising edge came at 18.9 ns
+* at ss_hot. Each band sizes the next from its own three frequencies, 20%
+* up. A level is held 24 ns for the regulator to settle and then 9 cycles,
+* with 50 steps a cycle at the band's highest frequency.
 .control
 set num_threads=1
 set wr_singlescale
@@ -84,7 +85,7 @@ let t1 = 0
 let t2 = 0
 let t3 = 0
 let step = 0
-tran 30p 30n 0 30p
+tran 30p 45n 0 30p
 meas tran probe_start when v(clk_out)=$&threshold rise=3
 meas tran probe_stop when v(clk_out)=$&threshold rise=5
 let f1 = 2 / (probe_stop - probe_start)
