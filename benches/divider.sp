@@ -61,6 +61,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .option method=trap
+* KLU: 114 against 118 CPU s at tt, the same figures
+.option klu
 * 20 ps steps: 50 a cycle at 990 MHz
 alterparam ratio=10
 reset

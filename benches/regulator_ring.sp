@@ -76,6 +76,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* KLU: 18 against 28 CPU s at tt, the figures within 0.1%
+option klu
 let target = 900e6
 
 * probe in band 5, one ring a tap

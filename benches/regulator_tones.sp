@@ -86,6 +86,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* KLU: 97 against 113 CPU s at tt, the ripple within 0.03 dB
+option klu
 tran 20p 140n 0 40p
 wrdata regulator_tones.dat v(vdd) v(vreg_low) v(vctrl_low) v(osc_low) v(vreg_high) v(vctrl_high) v(osc_high)
 .endc
