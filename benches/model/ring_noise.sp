@@ -54,6 +54,12 @@ rband2   band2_source band2 1k
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
+* 1 Tohm from every node to ground: with the ring held mid-edge at ss_hot
+* the clk_out gate's flip-flops and latch left the noise analysis without a
+* DC solution (transient op); the shunts moved the admittances and noise by
+* at most 0.03% at tt
+.options rshunt=1e12
+
 * Admittance of node b (its capacitance), then its noise current in A/rtHz
 .control
 set num_threads=1
