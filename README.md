@@ -9,7 +9,16 @@ it: a 1/8 replica of the pass device drives a replica load with a small
 capacitance, and its fast loop cancels the ripple that the main loop, slowed
 by the 83 pF decoupling of VREG, misses.
 
-This is release 1.0, which completes the specification. The regulator, its
+This is release 1.1. Release 1.0 completed the specification; this release
+makes the product around its rows safe to hand to a chip and cuts CI's CPU.
+clk_out leaves the macro only through a glitch-free gate opened by locked and
+closed on loss of lock, and the phase detector is held clear while the loop
+is off. pll_control judges a reloaded band, gives up with cal_fail after
+three failed rounds, watches the reference with a watchdog clocked by the
+divider's output, and stops its own clock in standby through a kit clock
+gate; its standby current is simulated on the flow's gate-level netlist.
+
+The regulator, its
 replica, the decoupling MOS, the ring and the band bank are drawn as one
 cell, `vco`, by a Tcl script for Magic (`layout/vco.tcl`), which passes the
 kit's DRC and netgen's LVS, and every bench simulates its capacitance
@@ -55,7 +64,7 @@ each size written beside the device. The level above them,
 | bias | Vgs/R unit current with start-up, R of the filter's poly | enable i_pump i_regulator i_comparator i_buffer vdd vss |
 | ladder_dac | 16-tap ladder from 0.47 to 0.77 VDD behind an RC low-pass, 16:1 mux, precharge buffer, output switch on a quiet rail | dac0…dac3 enable precharge bias v_high v_dac vctrl vdd vss |
 | window_comparator | two strobed comparators, VCTRL (through 500 kΩ, 0.1 pF) against v_high and v_dac | vctrl v_high v_dac strobe enable bias above_high above_dac vdd vss |
-| pll_control | start-up sequencer, band search, lock and loss of lock, capture, standby and wake, registers; one clock domain (ref) | see section 3 |
+| pll_control | start-up sequencer, band search, lock and loss of lock, capture and the judged reload, standby and wake, registers, on ref through one kit clock gate; reference watchdog on feedback | see section 3 |
 
 Each analog port of `didfabricpll` that carries a code or control is the
 pll_control port of the same name, bit k of a bus as the name followed by k
@@ -77,8 +86,14 @@ strobes a decision), counts 16 consecutive in-window cycles for lock, and
 captures the band and DAC code. The comparators strobe only during search,
 capture and acquire time-outs. Standby turns the regulator and ring off and
 keeps the codes; wake reloads them and goes to acquire, or searches when no
-valid capture exists. The register map is given below; addresses 6 and 7
-read 0. The full description, ports, states and timing are in
+valid capture exists. The capture after a wake judges the reloaded band: a
+code below tap 5 or from tap 9 up steps the band as a search would. Three
+rounds of search and acquire in a row without a lock set cal_fail and stop
+the loop with its outputs safe (at most 83.3 µs). A watchdog clocked by
+feedback clears locked and sets lost_lock when the reference stops. In
+standby and in the fail state a kit clock gate stops the logic's clock; only
+the standby synchroniser and the gate itself stay on the reference. The
+register map is given below; addresses 6 and 7 read 0. The full description, ports, states and timing are in
 `doc/pll_control.rst`.
 
 | Address | Register | Bits | Reset | Function |
