@@ -10,7 +10,7 @@
 * path that bypasses the regulator. The reference copy stays at VDD - 25 mV
 * with VCTRL 20 mV higher, which gives the ring's gain from VREG, so that the
 * measurement can take the VREG path out. The foot's gate filter (0.5 us)
-* keeps the foot's path out of the 15 ns windows, as it keeps it off the
+* keeps the foot's path out of the 10 ns windows, as it keeps it off the
 * 20 MHz tone.
 .include header.spice
 .include cells.spice
@@ -24,7 +24,7 @@
 .param control_step  = 0.020
 .param hold          = 1g
 .param settle        = 15n
-.param window        = 15n
+.param window        = 10n
 .param edge          = 1n
 .param guard         = 1n
 .param step_up       = {settle + window}

@@ -29,7 +29,7 @@ SETTLE = 15e-9
 # windows end half a supply edge before its midpoint and start a guard after
 HALF_EDGE = 0.5e-9
 GUARD = 1e-9
-LEAST_CYCLES = 8
+LEAST_CYCLES = 6
 LEAST_CONTROL_STEP = 0.005
 # the band nearest 900 MHz lies within a band step of it
 CARRIER_TOLERANCE = 0.15

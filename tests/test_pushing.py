@@ -11,9 +11,9 @@ SUPPLY_STEP = 0.025
 CONTROL_STEP = 0.020
 VREG = 1.15
 # edges of the bench's supply steps, 1 ns each, and its stop
-STEP_UP = 30e-9
-STEP_DOWN = 47e-9
-STOP = 64e-9
+STEP_UP = 25e-9
+STEP_DOWN = 37e-9
+STOP = 49e-9
 VREG_GAIN = 1.8e9
 COLUMNS = ["time", "v(xstep.clk_out)", "v(xreference.clk_out)", "v(vdd_step)", "v(vdd_reference)",
            "v(xstep.vreg)", "v(xreference.vreg)"]
@@ -103,7 +103,7 @@ def test_stated_at_900_mhz(tmp_path):
 
 def test_carrier_far_from_900_mhz_fails(tmp_path):
     with pytest.raises(waves.MeasureError, match="from 900 MHz"):
-        pushing.measure(write_run(tmp_path, bench_run(low_mhz=650)))
+        pushing.measure(write_run(tmp_path, bench_run(low_mhz=1100)))
 
 
 def test_clamped_band_fails(tmp_path):
