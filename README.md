@@ -146,17 +146,23 @@ below.
 | flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 2.624, 0.110 | | | flow | routed pll_control, slow and fast Liberty |
 | supply_rejection of the vco alone (dB), `signoff/vco.toml` | ≤ −25 | −34.51 | −34.89 | −31.70 | regulator | extracted vco |
 
-The project's own rows are given below, from the same run. The first two
-take the bands at tap 9, the highest at which pll_control accepts a band;
-the rest run at 1.71 V and both ends of the temperature range at every
-corner (bench `divider_low`, VCTRL precharged to the lowest DAC tap, ring in
-band 7).
+The project's own rows are given below, from the same run except the last.
+The first two take the bands at tap 9, the highest at which pll_control
+accepts a band. The divider_low rows run at 1.71 V and both ends of the
+temperature range at every corner (bench `divider_low`, VCTRL precharged to
+the lowest DAC tap, ring in band 7). supply_pushing_direct is the vco's
+pushing by a ±25 mV supply step with VCTRL held, less the part through
+VREG, stated at 900 MHz; at its limit a path that bypasses the regulator
+would alone give the −40 dBc sideband of the stretch goal. Its figures come
+from `signoff sim` of bench `pushing` at commit 49d1274, not from that run
+(`doc/ci_time.md`, section 3.7).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
 | range_high_accept (MHz) | ≥ 900 | 1412.5 | 973.8 | 2063.4 | oscillator | extracted vco |
 | band_overlap_accept (%) | ≥ 3 | 12.6 | 11.2 | 11.5 | oscillator | extracted vco |
 | divider_low_vreg, clk_out_low_vreg (miscounts, missed edges) | 0 | 0 | 0 | 0 | divider_low | extracted vco |
+| supply_pushing_direct (MHz/V) | −16 to 16 | −7.19 | 0.67 | −4.54 | pushing | extracted vco |
 
 The jitter is an estimate from simulated sensitivities (the ring's impulse
 sensitivity function from charge kicks on the extracted ring, the
@@ -234,7 +240,7 @@ outcome is given below (same run).
 | Fault | Row | Outcome |
 |---|---|---|
 | vco_vreg_via_missing, the three via2 between the VREG strap and the ring's bus left out (`signoff/vco.toml`) | lvs | caught: lvs fails on the vco with the ring's VREG apart from the port |
-| ring_pmos_body_vdd, the ring PMOS bodies on VDD, in the schematic and the drawing | sideband | caught: −29.3 dBc at tt against −30 (unfaulted −39.4); −32.2 and −33.0 dBc at ss_hot and ff_cold |
+| ring_pmos_body_vdd, the ring PMOS bodies on VDD, in the schematic and the drawing | supply_pushing_direct | caught: −82.2, −66.5 and −69.2 MHz/V at tt, ss_hot and ff_cold against −16 to 16 (unfaulted −7.2, 0.7 and −4.5; `signoff sim` of bench pushing on a patched copy of 49d1274). In this run the fault was aimed at sideband, which it failed at tt alone: −29.3 dBc against −30 (unfaulted −39.4), and −32.2 and −33.0 dBc at ss_hot and ff_cold |
 | pump_ratio_bits_swapped, weights of ratio[3] and ratio[4] exchanged | bandwidth_low | caught: least bandwidth 0.74, 0.77 and 0.81 MHz at tt, ss_hot and ff_cold against ≥ 1.0 |
 | band_search_wrong_way, band search steps the wrong way | logic_bench | caught: 80 failures in 20 cases |
 | regulator_decap_open, the decoupling MOS's gates on VSS, in the schematic and the drawing | supply_rejection | listed miss: psr_db −28.48 dB at tt and −25.41 dB at ss_hot, under the −25 dB row (the replica loop holds it); at ff_cold the faulted run gives no value, since the VCTRL to VREG response no longer falls 3 dB in the swept range |

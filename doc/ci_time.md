@@ -232,6 +232,81 @@ all, the model bench's tuning curves by at most 0.008%, and the loop's charge
 deck moved the pump currents in the fifth digit (8.11286 to 8.11282 uA at
 tt).
 
+### 3.7 Planted fault of the ring PMOS bodies
+
+`ring_pmos_body_vdd` reran the whole sideband bench at three corners
+(318.4 CPU s in the reference run) and was caught at tt alone, since with
+the fault the sideband read −29.3, −32.2 and −33.0 dBc at tt, ss_hot and
+ff_cold against the row's −30 dBc (CI of c5d0a7e). It is now aimed at a row
+of the project's own, `supply_pushing_direct`, which it fails at every
+corner.
+
+Bench `pushing` (`benches/pushing.sp`, `measure/pushing.py`) runs two
+copies of the vco side by side, each with its output buffer into 200 fF,
+its own bias cell and the loop filter's passive equivalent (N = 16 to 18
+setting), which holds VCTRL at mid-window through 1 GΩ as in
+`benches/vco_supply.sp`. A 20 ns probe of band 4 picks the band nearest
+900 MHz, as the sideband bench does. The step copy's supply is then
+VDD − 25 mV, VDD + 25 mV and VDD − 25 mV again, the peaks of the sideband
+row's tone, each level measured for 10 ns after a 1 ns edge and 1 ns of
+guard. The reference copy stays at VDD − 25 mV with VCTRL 20 mV higher,
+which gives the ring's gain from VREG. The measurement takes the clk_out
+frequency over whole cycles in each window and VREG averaged over the same
+cycles, subtracts the VREG path (that gain times the VREG step) from the
+step's frequency change, and states the rest per volt at 900 MHz
+(`direct_mhz_per_v`). The two low windows on either side of the high one
+take out the bank's creep after the ring starts. The foot's gate filter
+(290 kΩ and 1.7 pF, 0.5 µs) keeps the foot's path out of the windows, as it
+keeps it off a 20 MHz tone.
+
+The row's limit is 16 MHz/V either way. A path that bypasses the regulator
+reaches the ring unfiltered, so its pushing K holds at 20 MHz, and a tone of
+25 mV amplitude then puts each sideband at K × 25 mV / (2 × 20 MHz) of the
+carrier, by narrowband phase modulation. At 16 MHz/V that is 0.01, the
+−40 dBc of the specification's stretch goal for the sideband, so a direct
+path at the limit would take the whole of that goal by itself and leave
+nothing for the regulator's own path. The row gates, although the stretch
+goal does not, because it bounds one path that the regulator can't reject.
+The binding −30 dBc row alone would allow 50.6 MHz/V.
+
+The bench's runs are given below, from `signoff sim` of bench pushing at
+each corner on commit 49d1274 (extracted vco, output buffer and bias cell
+schematics). The runs with the fault were made on a copy of the same commit
+with `tests/faults/ring_pmos_body_vdd.patch` applied by `patch -p1` and
+rebuilt by `make netlist layout`. Clean and faulted runs of a corner ran
+side by side, under a load of 4 to 7 on the 8 cores.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, clk_out (MHz), clean | 5, 961.3 | 7, 940.9 | 2, 864.1 |
+| VREG path, clean (MHz/V) | 24.77 | 26.64 | 20.68 |
+| direct_mhz_per_v, clean (MHz/V) | −7.19 | 0.67 | −4.54 |
+| clk_out with the fault (MHz) | 924.5 | 914.7 | 832.8 |
+| direct_mhz_per_v with the fault (MHz/V) | −82.24 | −66.52 | −69.18 |
+| sideband of the direct path alone, clean and with the fault (dBc) | −46.9, −25.8 | −67.5, −27.6 | −50.9, −27.3 |
+| time points, probe and run | 575 and 2,278 | 523 and 2,247 | 711 and 2,362 |
+| cpu_s, clean (s) | 31.6 | 31.2 | 50.8 |
+| cpu_s with the fault (s) | 27.0 | 29.2 | 54.7 |
+
+The clean figures lie 2.2 times or more inside the limit and the faulted
+ones 4.1 times or more outside it. They agree with the model bench's ring
+supply deck, which takes the VREG path out in the same way with the tuning
+deck's gain, in the same bands: −6.35 ± 0.51, 0.15 ± 0.69 and
+−3.90 ± 0.61 MHz/V at tt, ss_hot and ff_cold (section 4.3, commit 8dde68b).
+With 15 ns windows the bench gave −7.09, 1.90 and −4.45 MHz/V clean and
+−81.97, −65.45 and −66.45 MHz/V with the fault (commit 10a5575), and moving
+those runs' windows by up to 5 ns moved every figure by less than
+0.7 MHz/V.
+
+With the patch applied, `sideband` still fails: `signoff sim` of bench
+sideband at tt on a patched copy of commit 2ab376a gave −29.31 dBc against
+−30 dBc (band 5, 901.6 MHz, extracted vco, 178.8 CPU s), as release 1.0 did
+(−29.30 dBc, commit 0d36185). That run took 1.98 times the reference run's
+90.5 s for the same corner, so the load of these runs about doubles CPU
+time. The fault's reruns now take 110.9 CPU s at three corners in place of
+318.4 s, and the row's clean runs add 113.6 s, both as measured under that
+load.
+
 ## 4. Figures that moved
 
 The figures that moved are given below, before (reference run, 915a928)
@@ -338,6 +413,10 @@ half of a shorter run, by at most 0.05%.
 
 The bench is new; its figures are those of section 3.1.
 
+### 4.6 Pushing bench
+
+The bench is new; its figures are those of section 3.7.
+
 ## 5. Tried and not kept
 
 Each trial below moved a figure by more than its bench allows, weakened a
@@ -352,6 +431,7 @@ check, or saved nothing.
 | Closed run stopped once 24 cycles lie within 80 ps, looked at every 0.05 µs | stops at 1.05, 1.45 and 0.85 µs, 0.15 µs before the old rule and 0.15 µs after the rule kept | the reference run's phase errors |
 | Spur run with the ring's start cut from 10 to 5 ns (release 1.0) | the cycle's net charge at N = 18 and 60 ps went from +0.146 to −0.319 fC, against the 0.05 fC of a balanced cycle | standalone run at tt, d73e2cb |
 | Spur gain deck with 20 ns bands (release 1.0) | no band reached 500 MHz inside the window at tt | standalone deck at tt, d73e2cb |
+| Static pushing: the two copies at VDD − 25 mV and VDD + 25 mV throughout, no VREG path taken out | clean +15.97 MHz/V at ss_hot in band 7, at the limit, and +5.3 and +5.1 MHz/V at tt and ff_cold (−61.2 MHz/V with the fault at tt): at DC the foot's gate follows VDD fully and VREG moves 0.13 mV, paths that a 20 MHz tone does not see | `signoff sim` at each corner of a draft deck on 2ab376a, not committed |
 
 ## 6. Estimate
 
@@ -375,23 +455,24 @@ times the work's cost (section 3).
 | divider_low, six runs | 563.5 | 350.0 | 426.4 | 90,084 → 68,203 time points |
 | fault pump_ratio_bits_swapped | 1457.0 | 7.2 | 7.2 (2.3 to 2.5 s a corner) | the pump bench in place of the model bench |
 | pump, new | | 6.7 | 6.7 | |
-| all of the above | 10213.4 | 5909.3 | | |
+| fault ring_pmos_body_vdd | 318.4 | 56.0 | 110.9 (27.0 to 54.7 s a corner) | the pushing bench in place of the sideband bench; with the fault at tt, 13,872 time points of the sideband deck with every block on VCTRL against 2,851 of the pushing deck |
+| pushing, new | | 57.4 | 113.6 | |
+| all of the above | 10531.8 | 6022.7 | | |
 
-The changes thus save about 4,300 CPU seconds, 72 CPU minutes, against the
-85 aimed at. From the reference's 13,444 s the whole `.ci/run` would come to
-about 9,140 s, 152 CPU minutes, before this release's additions (about 10 to
-15 minutes), so about 162 to 167 minutes with them, under the 170 allowed.
+The two pushing rows have no deck before them, so their estimates are the
+CPU measured under load over 1.98, the ratio of the faulted sideband run at
+tt to the reference run's (section 3.7). The changes thus save about 4,500
+CPU seconds, 75 CPU minutes, against the 85 aimed at. From the reference's
+13,444 s the whole `.ci/run` would come to about 8,940 s, 149 CPU minutes,
+before this release's additions (about 10 to 15 minutes), so about 159 to
+164 minutes with them, under the 170 allowed.
 The next release's whole loop at N = 10 at every corner, at the cost of this
 release's loop bench (about 12 to 16 CPU minutes a corner), would bring it
 to about 200 minutes, so more must go before then. The largest parts left
 are the loop bench (40 CPU minutes), the spur bench (23), the model bench
-(20), the wake bench (10) and the faults that rerun whole benches:
-ring_pmos_body_vdd reruns the sideband bench at three corners (318 s) and is
-caught at tt alone, and regulator_decap_open reruns the regulator bench
-(about 290 s) and is a listed miss. A short row of the ring's direct supply
-gain, from the vco alone at two VDD levels (about 20 s a corner), would
-catch the first; the regulator step bench of the design review (W13) is
-meant to catch the second.
+(20), the wake bench (10) and regulator_decap_open, which reruns the
+regulator bench (about 290 s) and is a listed miss; the regulator step bench
+of the design review (W13) is meant to catch it.
 
 These figures are estimates. `.ci/run` was not run, nor `signoff run`, nor
 any bench on a 2-core machine; every bench named above was run with

@@ -435,6 +435,16 @@ by 6 to 11 dB, but the clean paths still take 1.5 to 3.2 dB off it, and the
 -30 dBc row, and it stays a listed miss; the -40 dBc stretch goal, which gates
 nothing, is missed with it at every corner.
 
+On the drawn vco the fault gives -29.3 dBc at tt, which fails the -30 dBc
+row there, but not at ss_hot or ff_cold (-32.2 and -33.0 dBc, CI of
+c5d0a7e). The fault is now aimed at the row supply_pushing_direct of bench
+`pushing`, which measures the body path without the regulator's: the vco's
+pushing by a ±25 mV supply step with VCTRL held, less the part through VREG,
+at 900 MHz. With the fault it reads -82.2, -66.5 and -69.2 MHz/V at tt,
+ss_hot and ff_cold, against -7.2, 0.7 and -4.5 MHz/V clean and a limit of
+16 MHz/V either way, at which a flat path alone would give -40 dBc
+(extracted vco, commit 49d1274, `doc/ci_time.md`, section 3.7).
+
 ## 5. Limitations
 
 The tuning exponent S is 1.7 to 2.5, above the 0.94 to 1.4 that the loop was
