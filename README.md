@@ -167,8 +167,8 @@ accepts a band. The divider_low rows run at 1.71 V and both ends of the
 temperature range at every corner (bench `divider_low`, VCTRL precharged to
 the lowest DAC tap, ring in band 7). supply_pushing_direct is the vco's
 pushing by a ±25 mV supply step with VCTRL held, less the part through
-VREG, stated at 900 MHz; at its limit a path that bypasses the regulator
-would alone give the −40 dBc sideband of the stretch goal. Its figures come
+VREG, stated at 900 MHz; a path that bypasses the regulator is allotted
+a third of the sideband row's amplitude, −40 dBc, which sets its limit. Its figures come
 from `signoff sim` of bench `pushing` at commit 49d1274, not from that run
 (`doc/ci_time.md`, section 3.7).
 

@@ -262,12 +262,11 @@ keeps it off a 20 MHz tone.
 The row's limit is 16 MHz/V either way. A path that bypasses the regulator
 reaches the ring unfiltered, so its pushing K holds at 20 MHz, and a tone of
 25 mV amplitude then puts each sideband at K × 25 mV / (2 × 20 MHz) of the
-carrier, by narrowband phase modulation. At 16 MHz/V that is 0.01, the
-−40 dBc of the specification's stretch goal for the sideband, so a direct
-path at the limit would take the whole of that goal by itself and leave
-nothing for the regulator's own path. The row gates, although the stretch
-goal does not, because it bounds one path that the regulator can't reject.
-The binding −30 dBc row alone would allow 50.6 MHz/V.
+carrier, by narrowband phase modulation. The sideband row's −30 dBc is
+0.032 of the carrier, and a direct path is allotted a third of it, the rest
+being left to the regulator's own path, the band decoder's and the output
+buffer's: at 16 MHz/V the sideband is 0.01, −40 dBc, which is also the
+stretch goal. A direct path taking the whole row would be 50.6 MHz/V.
 
 The bench's runs are given below, from `signoff sim` of bench pushing at
 each corner on commit 49d1274 (extracted vco, output buffer and bias cell

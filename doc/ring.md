@@ -442,8 +442,8 @@ c5d0a7e). The fault is now aimed at the row supply_pushing_direct of bench
 pushing by a ±25 mV supply step with VCTRL held, less the part through VREG,
 at 900 MHz. With the fault it reads -82.2, -66.5 and -69.2 MHz/V at tt,
 ss_hot and ff_cold, against -7.2, 0.7 and -4.5 MHz/V clean and a limit of
-16 MHz/V either way, at which a flat path alone would give -40 dBc
-(extracted vco, commit 49d1274, `doc/ci_time.md`, section 3.7).
+16 MHz/V either way, at which a flat path alone would give -40 dBc, a
+third of the -30 dBc row's amplitude (extracted vco, commit 49d1274, `doc/ci_time.md`, section 3.7).
 
 ## 5. Limitations
 
