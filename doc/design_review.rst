@@ -589,10 +589,11 @@ gives.
      - CI's CPU would need more than 120 minutes on a 2-core machine of the
        slower kind.
      - major
-     - Release 1.1. The planted pump fault aimed at a pump bench, the spur
-       search started from the typical corner's balanced skews, the loop's
-       probes and closed run shortened, the oscillator, divider_low and
-       model decks cut (``doc/ci_time.md``).
+     - Release 1.1. The planted pump fault aimed at a pump bench and the
+       ring PMOS body fault at a pushing bench, the spur search started
+       from the typical corner's balanced skews, the loop's probes and
+       closed run shortened, the oscillator, divider_low and model decks
+       cut, KLU in the transient decks (``doc/ci_time.md``).
      - ``.ci/run`` on a clean clone, its CPU by ``/usr/bin/time``
        (``doc/ci_time.md``).
    * - W13
