@@ -839,10 +839,9 @@ it was verified.
 - The jitter's allocation by source is not kept, although the total holds
   its row, and the filter resistor takes the largest share. The reference path
   is an assumed 100 fs an edge, not a simulation.
-- Two of the planted circuit faults are listed misses on the drawn vco.
-  The ring PMOS body fault patches the schematic only, while the drawn ring
-  keeps all its PMOS in one n-well on VREG. With the decoupling MOS's gates
-  on VSS the replica loop still holds the regulator under its row.
+- One planted circuit fault is a listed miss: with the decoupling MOS's
+  gates on VSS the replica loop still holds the regulator under its row,
+  and no row judges the regulator's start-up or load steps.
 - The layout has no antenna check and no density fill, and its extraction
   is capacitance only.
 - A spread-spectrum mode is not supported.
