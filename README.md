@@ -194,8 +194,8 @@ value and starts the reference 1 ns ahead of the divider's first edge. The
 model, fed by block decks at the loop's band and lock voltage and started
 from the same measured errors, predicts the lock transient; model_error_pct
 is the largest of the settling-time, peak and overshoot gaps (`doc/model.md`,
-section 12). The closed run is looked at every 0.2 µs from 0.6 µs and
-stopped once the last 24 reference cycles lie within 80 ps. The figures are
+section 12). The closed run is looked at every 0.05 µs from 0.5 µs and
+stopped once the last 16 reference cycles lie within 80 ps. The figures are
 given below.
 
 | Figure | tt | ss_hot | ff_cold |
