@@ -306,6 +306,22 @@ time. The fault's reruns now take 110.9 CPU s at three corners in place of
 318.4 s, and the row's clean runs add 113.6 s, both as measured under that
 load.
 
+### 3.8 Regulator and divider benches on KLU
+
+The regulator bench's ring and tone decks and the divider bench's runs now
+take KLU as well. The table below gives standalone runs of each deck with
+the default solver and with KLU, run side by side on the netlists and
+header of a CI run of commit bbad2ad at tt, under a load of about 6 on the
+8 cores.
+
+| Deck | Default solver (CPU s) | KLU (CPU s) | Figures |
+|---|---|---|---|
+| regulator_ring | 27.5 | 18.4 | the responses within 0.1% |
+| regulator_tones | 113.1 | 97.5 | the ripple within 0.03 dB |
+| divider, nine ratios | 117.6 | 114.1 | equal |
+
+The bench's row figure psr_db moved from −33.3487 to −33.3481 dB.
+
 ## 4. Figures that moved
 
 The figures that moved are given below, before (reference run, 915a928)
@@ -430,6 +446,8 @@ check, or saved nothing.
 | Closed run stopped once 24 cycles lie within 80 ps, looked at every 0.05 µs | stops at 1.05, 1.45 and 0.85 µs, 0.15 µs before the old rule and 0.15 µs after the rule kept | the reference run's phase errors |
 | Spur run with the ring's start cut from 10 to 5 ns (release 1.0) | the cycle's net charge at N = 18 and 60 ps went from +0.146 to −0.319 fC, against the 0.05 fC of a balanced cycle | standalone run at tt, d73e2cb |
 | Spur gain deck with 20 ns bands (release 1.0) | no band reached 500 MHz inside the window at tt | standalone deck at tt, d73e2cb |
+| clk_out gate's synchroniser of clocked inverters, 30 transistors, in place of the two kit flip-flops (56) | 7.5% less CPU on a 100 ns run of the tuning circuit in band 7 at tt (means of five runs, 25.1 against 27.1 s), every clk_out gate, wake, standby and divider_low row still met; but the window of locked's arrival that leaves the gate's enable between 20% and 80% of VDD widened from about 1e-21 s to about 2e-17 s at ss_hot, so the kit flip-flops stay | clock_gate at three corners, wake and standby at tt, divider_low at ss_hot and −40 °C, scratch bisections, commit ac4a24a |
+| Decap fault aimed at a step bench of the vco (VREG after enable and after a band step) | the step bench's settling, overshoot and excursion all held with the decap's gates on VSS (the replica loop holds VREG's cycle mean); only VREG's ripple at the ring's rate grew, from 0.6 to about 100 mVpp, on which no limit is stated | step bench at three corners, clean and patched, commit eba5488 |
 | Static pushing: the two copies at VDD − 25 mV and VDD + 25 mV throughout, no VREG path taken out | clean +15.97 MHz/V at ss_hot in band 7, at the limit, and +5.3 and +5.1 MHz/V at tt and ff_cold (−61.2 MHz/V with the fault at tt): at DC the foot's gate follows VDD fully and VREG moves 0.13 mV, paths that a 20 MHz tone does not see | `signoff sim` at each corner of a draft deck on 2ab376a, not committed |
 
 ## 6. Estimate
