@@ -496,3 +496,54 @@ any bench on a 2-core machine; every bench named above was run with
 `signoff sim` at each of its corners (and the spur samples one at a time
 through `benches/run.tcl`), with the vco extracted and the other cells as
 schematics.
+
+## 7. Run of this release
+
+`.ci/run` of commit 4a1f6f2 ran on a clean clone with an empty HOME, under
+`/usr/bin/time`, on the developers' machine (8 cores). It exited 0: SIGNOFF
+OPEN for `didfabricpll.toml`, whose only failures, sideband_tones and the
+decap fault, are on the pending list, and SIGNOFF PASS for `vco.toml`. It
+took 13,952 CPU seconds, 232.5 CPU minutes (13,824 user and 128 system), and
+51.7 minutes of wall time. One other ngspice run, the whole-sequence wake run
+of `doc/wake.md`, section 5, shared the machine for the whole of it, so the
+machine ran up to nine simulations on its eight cores. No run with nothing
+else running was made in this release, and the row of 170 CPU minutes stands
+on the pending list as ci_cpu.
+
+The table below gives each bench's own CPU figure (`cpu_s`, summed over its
+runs) in the reference run of section 1 and in this run, both on this
+machine. The flow and reset commands print no figure.
+
+| Bench | Reference run, 915a928 (CPU s) | This run, 4a1f6f2 (CPU s) |
+|---|---|---|
+| divider | 237.9 (3 runs) | 342.0 (3 runs) |
+| divider_low | 563.5 (6 runs) | 420.8 (6 runs) |
+| logic | 11.1 (1 run) | 28.6 (1 run) |
+| loop | 3552.3 (3 runs) | 3806.9 (3 runs) |
+| model | 1525.4 (3 runs) | 1575.3 (3 runs) |
+| oscillator | 840.3 (3 runs) | 785.3 (3 runs) |
+| regulator | 374.8 (3 runs) | 535.2 (3 runs) |
+| sideband | 338.1 (3 runs) | 511.9 (3 runs) |
+| spur | 2274.9 (13 runs) | 2220.4 (13 runs) |
+| standby | 66.5 (1 run) | 131.0 (1 run) |
+| wake | 626.9 (1 run) | 1396.0 (1 run) |
+| fault band_search_wrong_way (logic) | 22.4 (1 run) | 85.3 (1 run) |
+| fault pump_ratio_bits_swapped (model) | 1457.0 (3 runs) | not run |
+| fault regulator_decap_open (regulator) | 189.4 (3 runs) | 294.1 (3 runs) |
+| fault ring_pmos_body_vdd (sideband) | 318.4 (3 runs) | not run |
+| clock_gate | not run | 162.1 (3 runs) |
+| pump | not run | 6.8 (3 runs) |
+| pushing | not run | 97.0 (3 runs) |
+| fault pump_ratio_bits_swapped (pump) | not run | 6.5 (3 runs) |
+| fault ring_pmos_body_vdd (pushing) | not run | 91.2 (3 runs) |
+
+The benches that this release did not change in their decks (divider,
+regulator apart from KLU, sideband) read 1.4 to 1.5 times their reference
+figures, about the load's own effect seen in section 3; the oscillator,
+spur and divider_low benches, cut by about 30 to 40% by their counts, read
+0.75 to 0.98 of the reference. The clk_out gate's two kit flip-flops cost
+about 23% of a deck of the vco and its buffer alone (a 100 ns run of the
+tuning circuit in band 7 at tt, 21.2 against 16.3 CPU s with release 1.0's
+buffer) and about 8% of the loop's deck (79 against 73 s), and the wake
+bench gained its gate run. A run with nothing else running is the next step,
+and the cheaper synchroniser of section 5 was not kept.
