@@ -262,12 +262,12 @@ outcome is given below (same run).
 
 ### 4.5 CPU time
 
-The whole of `.ci/run` took 88.4 minutes of wall time on 8 cores and
-405 CPU minutes (`/usr/bin/time`), on a machine shared with other runs
-for its first 20 minutes, above the 150 minutes that the project aims at; a 2-core machine was
-not tried, and at this CPU it would not end within 120 minutes. This stands
-on the open list. `doc/ci_time.md` gives where the time goes and the cuts
-made.
+`.ci/run` of commit 4a1f6f2 on a clean clone with an empty HOME took 232.5
+CPU minutes and 51.7 minutes of wall time on 8 cores (`/usr/bin/time`) and
+exited 0, while one other ngspice run shared the machine throughout. The
+170 CPU minutes that a 2-core machine needs are not shown met, and the item
+stands on the open list. `doc/ci_time.md` gives each bench's CPU before and
+after, the cuts made and the trials not kept.
 
 ### 4.6 Layout
 
@@ -286,9 +286,13 @@ fastest band lowest (`doc/band_ratio.md`). The logic's routed block
 Everything not met is listed in `signoff/pending`, which CI prints. The
 items are below.
 
-- CI's CPU (405 minutes) is far above the 150 minutes aimed at, and on
-  a 2-core machine CI would not end within 120 minutes; the loop bench's
-  three corners and the spur bench's ten mismatch samples take most of it.
+- CI's CPU: 232.5 CPU minutes for `.ci/run` of 4a1f6f2 beside one other
+  run, against the 170 that a 2-core machine needs; the loop bench's three
+  corners and the spur bench's ten mismatch samples take most of it, and
+  the clk_out gate's flip-flops tax every deck of the vco and its buffer.
+- sideband_tones, the worst supply tone from 100 kHz to 100 MHz closed
+  loop, misses −30 dBc at tt and ss_hot (−25.4 and −22.1 dBc, model, CI run
+  of 4a1f6f2); release 1.3 carries it.
 - The stretch goals are missed: the −40 dBc sideband on the drawn vco
   (−39.4 | −36.6 | −39.7 dBc at tt, ss_hot and ff_cold), where the regulator's own
   supply path is the mend that remains (a cascode on its input pairs, not
@@ -305,9 +309,6 @@ items are below.
   bandwidth in 1.0 to 3.5 MHz (`doc/model.md`, section 10).
 - The jitter allocation is not kept source by source (the filter resistor's
   share is the largest), while the total holds the 12 ps row.
-- The phase detector is not cleared in standby, so its up flip-flop can stay
-  set and kick VCTRL when the divider starts on wake; relock still takes
-  1.491 µs against 5 µs (`doc/wake.md`).
 - The loop and the wake were run at N = 18 only; the model covers N = 10 to
   18.
 
