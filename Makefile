@@ -184,3 +184,15 @@ wake-gate-full: cosim
 	cp build/cosim/pll_control_cosim.vvp $(WAKE_RUN)/wake_fit.spice build/wake_gate_full/
 	SIGNOFF_DIR=$(CURDIR)/build/wake_gate_full SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
 	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake wake_gate_full
+
+# Whole sequence on transistors from reset: band search from band 4, lock,
+# capture, standby, wake with the kept codes and relock, a recorded run
+# outside CI (doc/wake.md, section 5). Its includes come from the last wake
+# bench run at the corner (make sim BENCH=wake CORNER=...).
+.PHONY: wake-sequence
+wake-sequence: cosim
+	test -s $(WAKE_RUN)/cells.spice || { echo "no wake bench run at $(CORNER): make sim BENCH=wake CORNER=$(CORNER) first"; exit 1; }
+	mkdir -p build/wake_sequence_$(CORNER)
+	cp build/cosim/pll_control_cosim.vvp build/wake_sequence_$(CORNER)/
+	SIGNOFF_DIR=$(CURDIR)/build/wake_sequence_$(CORNER) SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
+	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake_sequence
