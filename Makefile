@@ -188,11 +188,15 @@ wake-gate-full: cosim
 # Whole sequence on transistors from reset: band search from band 4, lock,
 # capture, standby, wake with the kept codes and relock, a recorded run
 # outside CI (doc/wake.md, section 5). Its includes come from the last wake
-# bench run at the corner (make sim BENCH=wake CORNER=...).
+# bench run at the corner (make sim BENCH=wake CORNER=...). ngspice starts
+# with the kit's own start-up file, as under signoff: without it the kit's
+# cells stop on a fatal model check at ss_hot.
+SEQUENCE_RUN := $(CURDIR)/build/wake_sequence_$(CORNER)
 .PHONY: wake-sequence
 wake-sequence: cosim
 	test -s $(WAKE_RUN)/cells.spice || { echo "no wake bench run at $(CORNER): make sim BENCH=wake CORNER=$(CORNER) first"; exit 1; }
-	mkdir -p build/wake_sequence_$(CORNER)
-	cp build/cosim/pll_control_cosim.vvp build/wake_sequence_$(CORNER)/
-	SIGNOFF_DIR=$(CURDIR)/build/wake_sequence_$(CORNER) SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
+	mkdir -p $(SEQUENCE_RUN)
+	cp build/cosim/pll_control_cosim.vvp $(SEQUENCE_RUN)/
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(SEQUENCE_RUN)/.spiceinit
+	SPICE_USERINIT_DIR=$(SEQUENCE_RUN) SIGNOFF_DIR=$(SEQUENCE_RUN) SIGNOFF_HEADER=$(WAKE_RUN)/header.spice \
 	  SIGNOFF_NETLIST=$(WAKE_RUN)/cells.spice tclsh benches/run.tcl wake_sequence
