@@ -20,9 +20,13 @@ to that state, VCTRL is averaged and clk_out's frequency is taken from its
 first to its last rising edge.
 
 The system asks for standby once, after the first capture, and releases it
-once. The relock time runs from the release (the fall of the standby pin) to
-the next rise of locked, and the reloaded codes are those of the first
-sample in the wake state after the release. A run without that lock gives
+once. The logic's standby and wake are the entries of those states after the
+request and after the release. The relock time runs from the release (the
+fall of the standby pin) to the next rise of locked, and the reloaded codes
+are those of the first sample in the wake state after the release. The
+standby entry, the release and the relock are also given from the reset
+release (standby_entered_us, release_us, relock_at_us), as the search, lock
+and first capture are. A run without that lock gives
 relock_detected = 0 and the time simulated after the release, and must have
 run for at least LEAST_RELOCK_S after it.
 """
@@ -51,6 +55,7 @@ COLUMNS = {
 CAPTURED = ("band", "code", "vctrl_v", "vctrl_over_tap_mv", "frequency_mhz", "lock_rises")
 
 # states of pll_control's status register
+STANDBY = 0
 WAKE = 2
 SEARCH = (3, 4, 5)          # dwell, window check, acceptance check
 ACQUIRE = 6
@@ -184,7 +189,12 @@ def measure_run(data):
     enable_falls = enable_falls[enable_falls > asked]
     if not len(unlocked) or not len(enable_falls) or enable_falls[0] < unlocked[0] or enable_falls[0] > release:
         raise MeasureError(f"{DATA}: locked and then enable do not fall in the standby")
+    entered = np.nonzero((state == STANDBY) & (falls > asked) & (falls < release))[0]
+    if not len(entered):
+        raise MeasureError(f"{DATA}: no standby state between the request and the release")
     figures["standby_asked_us"] = (asked - reset) * 1e6
+    figures["standby_entered_us"] = (before[entered[0]] - reset) * 1e6
+    figures["release_us"] = (release - reset) * 1e6
     figures["standby_us"] = (release - asked) * 1e6
     figures["enable_after_locked_ns"] = (enable_falls[0] - unlocked[0]) * 1e9
     figures["vctrl_release_v"] = float(np.interp(release, time, wave["vctrl"]))
@@ -197,6 +207,7 @@ def measure_run(data):
     woke = np.nonzero((state == WAKE) & (falls > release))[0]
     if not len(woke):
         raise MeasureError(f"{DATA}: no wake state after the standby release")
+    figures["wake_entered_after_release_us"] = (before[woke[0]] - release) * 1e6
     figures["reloaded_band"] = int(samples["band"][woke[0]])
     figures["reloaded_code"] = int(samples["dac"][woke[0]])
     figures["wake_search"] = int(np.any(searched & (falls > release)))
@@ -215,6 +226,7 @@ def measure_run(data):
         figures["relock_us"] = (time[-1] - release) * 1e6
     else:
         figures["relock_us"] = (relocks[0] - release) * 1e6
+        figures["relock_at_us"] = (relocks[0] - reset) * 1e6
         second = capture(time, wave, falls, samples, release, half_supply)
         figures.update({f"second_{name}": second[name] for name in CAPTURED})
         figures["second_capture_after_release_us"] = (second["stop"] - release) * 1e6

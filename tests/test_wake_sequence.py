@@ -160,6 +160,34 @@ def test_whole_sequence_gives_every_figure():
     assert figures["cal_fail"] == 0
 
 
+def test_timeline_of_standby_and_wake():
+    figures = measure()
+    # request 2 ns after the edge of cycle 43, standby state from the edge of cycle 46
+    assert figures["standby_asked_us"] == pytest.approx(0.852, abs=1e-4)
+    assert figures["standby_entered_us"] == pytest.approx(0.90995, abs=1e-4)
+    assert figures["release_us"] == pytest.approx(1.052, abs=1e-4)
+    # wake state from the edge of cycle 55, 37.95 ns after the release
+    assert figures["wake_entered_after_release_us"] == pytest.approx(0.03795, abs=1e-4)
+    assert figures["relock_at_us"] == pytest.approx(1.391, abs=1e-4)
+
+
+def test_later_standby_entry_and_wake_are_seen():
+    figures = measure(standby=45, release=56, relock=73)
+    assert figures["standby_entered_us"] == pytest.approx(0.94995, abs=1e-4)
+    assert figures["release_us"] == pytest.approx(1.112, abs=1e-4)
+    assert figures["relock_at_us"] == pytest.approx(1.451, abs=1e-4)
+
+
+def test_standby_state_never_entered_fails():
+    data = sequence()
+    time = data["time"]
+    # the state's top bit held high from the request on: state 8 where standby (0) was
+    data["v(state3)"] = np.where(time > edge(43), SUPPLY, data["v(state3)"])
+    data["v(state3)"] = np.where(time > edge(55), sequence()["v(state3)"], data["v(state3)"])
+    with pytest.raises(waves.MeasureError, match="no standby state"):
+        wake_sequence.measure_run(data)
+
+
 def test_half_frequency_is_seen():
     figures = measure(output_hz=OUTPUT_HZ / 2)
     assert figures["first_frequency_mhz"] == pytest.approx(450, rel=1e-4)
