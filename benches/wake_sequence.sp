@@ -150,10 +150,12 @@ vreset reset_n 0 pwl(0 0 {release_reset} 0 {release_reset + 100p} {vdd})
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Looked at every 0.5 us from 2 us. Once the system has seen locked after the
-* standby release, the run goes on for 32 reference cycles and half of one
-* more, which take in the capture after the relock and a judged band step;
-* it stops at once in the fail state, and without relock at 18 us.
+* Looked at every 0.5 us from 2 us, where the log takes the state, band,
+* locked and VCTRL, so that a run stopped early still shows how far it got.
+* Once the system has seen locked after the standby release, the run goes on
+* for 32 reference cycles and half of one more, which take in the capture
+* after the relock and a judged band step; it stops at once in the fail
+* state, and without relock at 18 us.
 .control
 set num_threads=1
 option method=trap
@@ -176,8 +178,15 @@ stop when time > $check
 tran 20p 18.5u 0 20p
 while running > 0
   let checks = checks + 1
-  let last = time[length(time) - 1]
-  echo sequence check at $&last s
+  let final = length(time) - 1
+  let last = time[final]
+  let state_now = 8 * (v(state3)[final] gt half_supply) + 4 * (v(state2)[final] gt half_supply)
+  let state_now = state_now + 2 * (v(state1)[final] gt half_supply) + (v(state0)[final] gt half_supply)
+  let band_now = 4 * (v(band2)[final] gt half_supply) + 2 * (v(band1)[final] gt half_supply)
+  let band_now = band_now + (v(band0)[final] gt half_supply)
+  let locked_now = v(locked)[final] gt half_supply
+  let vctrl_now = v(xpll.vctrl)[final]
+  echo sequence check at $&last s state $&state_now band $&band_now locked $&locked_now vctrl $&vctrl_now
   if relock_seen > 0
     let running = 0
   else
