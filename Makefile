@@ -188,9 +188,10 @@ wake-gate-full: cosim
 # Whole sequence on transistors from reset: band search from band 4, lock,
 # capture, standby, wake with the kept codes and relock, a recorded run
 # outside CI (doc/wake.md, section 5). Its includes come from the last wake
-# bench run at the corner (make sim BENCH=wake CORNER=...). ngspice starts
-# with the kit's own start-up file, as under signoff: without it the kit's
-# cells stop on a fatal model check at ss_hot.
+# bench run at the corner (make sim BENCH=wake CORNER=...), or from another
+# run folder given as WAKE_RUN=folder. ngspice starts with the kit's own
+# start-up file, as under signoff: without it the kit's cells stop on a fatal
+# model check at ss_hot.
 SEQUENCE_RUN := $(CURDIR)/build/wake_sequence_$(CORNER)
 .PHONY: wake-sequence
 wake-sequence: cosim
