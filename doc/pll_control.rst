@@ -983,10 +983,13 @@ and the bench ``flow``; its settings and figures are in ``doc/flow.md``.
 
 The bench judges the RTL against a behavioural plant, not the transistors.
 The search and lock times in section 6.2 are those of the plant model. The
-logic runs against the transistors in the wake bench only (``d_cosim``,
-from standby exit to lock detect at tt, ``doc/wake.md``); the band search,
-the capture, the judged reload and the watchdog have not run against the
-transistor loop.
+logic runs against the transistors in the wake bench (``d_cosim``, from
+standby exit to lock detect at tt) and in one whole sequence run at tt, from
+reset through the band search, lock, capture, standby, wake and relock
+(``doc/wake.md``, section 5). There both captures returned the tap above
+VCTRL, because the capture's first strobe comes before the ladder and the
+comparator have settled. The judged reload and the watchdog have not run
+against the transistor loop.
 
 The watchdog needs the ring to keep running after the reference stops. The
 drained VCTRL slows it: in the plant at tt, N = 18, the trip in lock comes

@@ -181,11 +181,200 @@ The last three rows were run with a load of 3 to 4 on the 8 cores, from
 other runs, which moved the same decks' CPU by up to 50% between the two
 runs of the bench.
 
-## 5. Not covered
+## 5. Whole sequence on transistors
 
-Only tt is run, as the specification's row on transistors asks, and the
-clock gate bench checks the gate at every corner. The supply
-step between capture and wake (capture at 1.89 V, wake at 1.71 V) is the
-model's case and is not run on transistors. Other values of N and other kept
-codes are not run, and the kept band and code are the loop bench's at tt
-rather than a capture made in the same run.
+The whole sequence from reset was run once on transistors with pll_control
+in d_cosim, at tt (1.80 V, 27 °C) and N = 18, as a recorded run outside CI
+(`make wake-sequence CORNER=tt`, deck `benches/wake_sequence.sp`, figures
+by `measure/wake_sequence.py`). Nothing is written to the logic's
+registers. After the reset release the logic wakes, searches from band 4,
+acquires, locks and captures its own band and code. The bench's system asks
+for standby four reference edges after it first reads the locked state,
+holds it for ten reference cycles and releases it, and the logic wakes with
+the codes it captured and relocks. The run stops 32.5 reference cycles after
+the system sees locked again, which takes in the second capture.
+
+The deck was run at commit deedc5f. Its includes are the header and
+`cells.spice` of the wake bench run at tt of the same commit (`make sim
+BENCH=wake CORNER=tt`). That `cells.spice` holds the vco as Magic extracted
+it from the drawn layout, flat, with devices and capacitances only (265
+MOSFETs, 21 MIM capacitors, one poly resistor and 399 extracted capacitors,
+no wiring resistance). It holds the other eight leaf cells (pfd,
+charge_pump, loop_filter, output_buffer, divider, bias, ladder_dac and
+window_comparator) as their xschem schematic netlists, with junction areas
+and estimated wire loads, and the kit's SPICE netlists of the standard
+cells inside them. The level above is `spice/didfabricpll.spice`.
+pll_control is its RTL in Icarus, not its gate netlist, compiled with the
+ladder wait cut to one cycle (`make cosim`). The figures below are
+therefore those of the schematic with the extracted vco. The measurement
+that read them is that of commit 33d2ce8, which adds to deedc5f's the
+standby and wake entries and the times from the reset release.
+
+### 5.1 Timeline
+
+The run's events are given below, with times from the reset release (20 ns
+into the run). A state's time is the reference edge on which the logic
+enters it, a capture's is its first sample in the locked state half a cycle
+later, and locked, enable and the standby pin are timed at their own
+crossings of half the supply.
+
+| Event | Time (µs) | State |
+|---|---|---|
+| reset released | 0 | VCTRL 0 V |
+| wake (enable and precharge, band 4, tap 7) | 0.050 | |
+| search starts, dwell in band 4 | 0.450 | VCTRL 1.092 V at the divider start |
+| window check, then acceptance check in band 4 | 1.730, 2.130 | VCTRL 1.220 V, above tap 9 |
+| step to band 5, dwell | 2.530 | |
+| window check, then acceptance check in band 5 | 3.810, 4.210 | VCTRL 1.118 V, inside taps 5 to 9 |
+| search ends, acquire in band 5 | 4.610 | |
+| locked rises (lock detect) | 4.931 | |
+| first capture done | 5.420 | band 5, code 8 |
+| standby asked | 5.510 | |
+| locked falls | 5.571 | |
+| standby entered | 5.590 | enable falls at 5.591, codes held |
+| standby released | 5.710 | VCTRL 1.123 V, VREG 1.121 V |
+| wake entered | 5.770 | band 5 and code 8 reloaded |
+| divider started, acquire | 6.171 | VCTRL 1.132 V |
+| locked rises (relock) | 7.111 | |
+| second capture done | 7.600 | band 5, code 8 |
+| run stops | 7.780 | state 9 (locked), band 5 |
+
+The search stepped once, from band 4 to band 5, and accepted band 5 without
+cal_fail or a visit to the fail state. The loop had already settled during
+the dwell in band 5, so lock was detected 16 reference cycles after acquire
+began. lost_lock was never set.
+
+### 5.2 Relock, captures and clk_out
+
+The relock and the codes are given below.
+
+| Figure | Value |
+|---|---|
+| relock, standby release to lock detect | 1.401 µs (specification: at most 5 µs) |
+| wake state after the release | 0.060 µs |
+| divider start after the release | 0.461 µs |
+| first capture: band, code | 5, 8 |
+| first capture: VCTRL mean, its tap | 1.1191 V, 16.1 mV below tap 8 |
+| first capture: clk_out | 899.95 MHz |
+| band and code reloaded at wake | 5, 8 |
+| band and code held in standby | 5, 8 |
+| second capture: band, code | 5, 8 |
+| second capture: VCTRL mean, its tap | 1.1189 V, 16.6 mV below tap 8 |
+| second capture: clk_out | 899.53 MHz |
+
+clk_out through the whole run, counted as in `doc/clock_gate.md`, is given
+below.
+
+| Figure | Value |
+|---|---|
+| pulses before the first lock | 0 |
+| pulses between the standby and the relock | 0 |
+| pulses later than four periods after locked falls | 0 |
+| runts (levels under 40% of the local period) | 0 |
+| narrowest level | 49.5% of the period |
+| pulses passed while locked | 1176 |
+| gate opening, locked rising to the first clk_out edge | 2.79 ns at most |
+| gate closing, locked falling to the last clk_out edge | 2.27 ns at most |
+
+The standby lasted 0.2 µs, so VCTRL and VREG were still near their lock
+values at the release and the regulator woke onto a charged decap. The
+relock of 1.401 µs is therefore that of a short standby. The wake bench
+starts VCTRL and VREG at 0 V, the longest precharge, and its settling run
+gives 1.531 µs (Section 2, and again in the wake bench run of deedc5f in
+Section 5.3).
+
+Both captures returned code 8, the tap above VCTRL, where the logic means to
+capture the highest tap below it (tap 7 at 1.098 V). The capture's first
+strobe, at tap 8, comes three reference cycles after the DAC leaves tap 5.
+At that strobe v_dac had reached 1.1267 V of tap 8's 1.1340 V, and
+above_dac was set although VCTRL (1.1193 V) was 7.4 mV below v_dac. A
+scratch deck outside the project, with the ladder, the comparator and the
+bias cell alone at tt, gives the same. With a strobe 60 ns after the DAC
+steps from tap 5 to tap 8, above_dac is set with VCTRL at 1.1193, 1.1243 and
+1.1293 V. With the strobe 100 or 200 ns after the step, or with v_dac
+settled at tap 8, it stays clear with VCTRL at 1.1193 V, and settled it
+stays clear up to 0.4 mV below the tap. The strobe therefore comes before
+the ladder and the comparator have settled from the step. The steps that
+follow come from above (taps 12, 10 and 9) and were decided correctly. A code one tap high precharges 15 mV above the
+lock voltage on wake, which the relock above absorbs. It also narrows the
+range over which a reloaded band is kept, since a capture of 9 or more
+steps the band (`doc/pll_control.rst`, section 2.4). The capture's timing
+is not changed here.
+
+### 5.3 Runs and CPU time
+
+The runs and their CPU time (user and system, from `/usr/bin/time`) are
+given below. Other work shared the machine's 8 cores for most of the runs,
+at a load of 1 to 9, so a quiet machine takes less.
+
+| Run | Corner | Commit | Simulated (µs) | CPU (s) | Wall time |
+|---|---|---|---|---|---|
+| wake bench (`make sim BENCH=wake`): fit, settling run, transistor run, gate run | tt | deedc5f | 0.18, 1.98, 0.78, 1.26 | 72, 219, 699, 650 (1640 in all) | 28 min 2 s |
+| whole sequence (`make wake-sequence`) | tt | deedc5f | 7.80 | 7381 | 2 h 5 min 29 s |
+| wake bench, for the ss_hot includes | ss_hot | 33d2ce8 | 0.18, 4.88, 0.78, 1.72 | 56, 521, 515, 396 (1487 in all) | 24 min 59 s |
+| whole sequence, first attempt, stopped from outside the run | ss_hot | a395cb3 | 2.0 (last check) | 1641 | 27 min 25 s |
+| whole sequence, second attempt, stopped before the relock | ss_hot | a395cb3 | 10.5 (last check) | 7758 | 2 h 9 min 44 s |
+
+The sequence at tt cost 946 CPU seconds a simulated microsecond on average.
+
+The wake bench at ss_hot was run only for the includes of the sequence.
+Its decks keep band 5 and code 7 from the tt capture, which at ss_hot run
+the ring at about 576 MHz at tap 7, so its settling run relocks only after
+4.43 µs with VCTRL at 1.292 V, above tap 12, and its gate run sees no lock within its
+1.72 µs, where the measurement stops with an error. None of its figures is
+used.
+
+### 5.4 The sequence at ss_hot
+
+The sequence was also started at ss_hot (1.71 V, 125 °C) from the includes
+of that wake bench run, with the deck of commit a395cb3, which writes the
+state, band, locked and VCTRL to the log at each check. The first attempt
+ended on a termination signal from outside the run after its check at
+2 µs. The second ran for 7758 CPU seconds and was stopped at about 10.6 µs,
+in acquire after the wake, before the relock, because the CPU time did not
+allow it to finish. It wrote no waveforms, so no relock time, capture code
+or clk_out count exists for ss_hot. Its log gives the states below, one row
+for each check, with times from the start of the run.
+
+| Time (µs) | State | Band | locked | VCTRL (V) |
+|---|---|---|---|---|
+| 2.0 | window check | 4 | 0 | 1.248 |
+| 2.5 | dwell | 5 | 0 | 1.314 |
+| 3.0 | dwell | 5 | 0 | 1.297 |
+| 3.5 | window check | 5 | 0 | 1.293 |
+| 4.0 | dwell | 6 | 0 | 1.248 |
+| 4.5 | dwell | 6 | 0 | 1.164 |
+| 5.0 | dwell | 6 | 0 | 1.168 |
+| 5.5 | window check | 6 | 0 | 1.170 |
+| 6.0 | dwell | 7 | 0 | 1.119 |
+| 6.5 | dwell | 7 | 0 | 1.068 |
+| 7.0 | dwell | 7 | 0 | 1.069 |
+| 7.5 | window check | 7 | 0 | 1.070 |
+| 8.0 | acquire | 7 | 0 | 1.071 |
+| 8.5 | capture | 7 | 1 | 1.071 |
+| 9.0 | locked state, locked low for the standby | 7 | 0 | 1.071 |
+| 9.5 | wake | 7 | 0 | 1.076 |
+| 10.0 | acquire | 7 | 0 | 1.070 |
+| 10.5 | acquire | 7 | 0 | 1.071 |
+
+At ss_hot the search stepped from band 4 through bands 5 and 6 to band 7,
+the top band, and locked there with VCTRL near 1.071 V, between taps 7 and
+8 at 1.71 V (1.043 and 1.077 V). The logic therefore uses band 7 at ss_hot
+on transistors. Lock was first detected between 8.0 and 8.5 µs, the wake
+reloaded band 7, and the relock had not come by 10.5 µs. Since the standby
+was released between 9.0 and 9.5 µs, the relock at ss_hot took more than
+1.0 µs, which is all the run can say of it.
+
+## 6. Not covered
+
+The wake bench (Sections 1 to 4) runs at tt only, as the specification's
+row on transistors asks, and the clock gate bench checks the gate at every
+corner. Its kept band and code are the loop bench's at tt rather than a
+capture made in the same run. The whole sequence of Section 5 uses the
+logic's own capture and ran to its end at tt only. At ss_hot it was stopped
+before the relock (Section 5.4), and ff_cold was not run. Its standby lasted
+0.2 µs, so a standby long enough for VCTRL and VREG to discharge between a
+real capture and the wake is not run on transistors. The supply step
+between capture and wake (capture at 1.89 V, wake at 1.71 V) is the model's
+case and is not run on transistors. Other values of N are not run. The
+capture's early first strobe (Section 5.2) is not mended.
