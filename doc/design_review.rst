@@ -541,7 +541,10 @@ gives.
        relock runs on transistors with pll_control in d_cosim as a make
        target, recorded in ``doc/wake.md``.
      - Row relock_transistors (bench ``wake``, tt); ``make wake-sequence``
-       (``doc/wake.md``).
+       run once at tt, commit deedc5f: relock 1.401 µs, band 5 and code 8
+       captured and reloaded, no clk_out pulse before lock and no runt,
+       7,381 CPU s; at ss_hot stopped after the wake, before the relock,
+       as its CPU did not allow it (``doc/wake.md``, section 5).
    * - W5
      - The vco's supply rejection at ff_cold is taken while the regulator
        still settles from its enable.

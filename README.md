@@ -264,7 +264,7 @@ outcome is given below (same run).
 
 `.ci/run` of commit 4a1f6f2 on a clean clone with an empty HOME took 232.5
 CPU minutes and 51.7 minutes of wall time on 8 cores (`/usr/bin/time`) and
-exited 0, while one other ngspice run shared the machine throughout. The
+exited 0, while one or two other ngspice runs shared the machine. The
 170 CPU minutes that a 2-core machine needs are not shown met, and the item
 stands on the open list. `doc/ci_time.md` gives each bench's CPU before and
 after, the cuts made and the trials not kept.
@@ -286,8 +286,8 @@ fastest band lowest (`doc/band_ratio.md`). The logic's routed block
 Everything not met is listed in `signoff/pending`, which CI prints. The
 items are below.
 
-- CI's CPU: 232.5 CPU minutes for `.ci/run` of 4a1f6f2 beside one other
-  run, against the 170 that a 2-core machine needs; the loop bench's three
+- CI's CPU: 232.5 CPU minutes for `.ci/run` of 4a1f6f2 beside other
+  runs, against the 170 that a 2-core machine needs; the loop bench's three
   corners and the spur bench's ten mismatch samples take most of it, and
   the clk_out gate's flip-flops tax every deck of the vco and its buffer.
 - sideband_tones, the worst supply tone from 100 kHz to 100 MHz closed

@@ -504,9 +504,10 @@ schematics.
 OPEN for `didfabricpll.toml`, whose only failures, sideband_tones and the
 decap fault, are on the pending list, and SIGNOFF PASS for `vco.toml`. It
 took 13,952 CPU seconds, 232.5 CPU minutes (13,824 user and 128 system), and
-51.7 minutes of wall time. One other ngspice run, the whole-sequence wake run
-of `doc/wake.md`, section 5, shared the machine for the whole of it, so the
-machine ran up to nine simulations on its eight cores. No run with nothing
+51.7 minutes of wall time. The whole-sequence wake runs of `doc/wake.md`,
+section 5, shared the machine: at tt for its first 19 minutes and at ss_hot
+for the whole of it, so the machine ran up to ten simulations on its eight
+cores. No run with nothing
 else running was made in this release, and the row of 170 CPU minutes stands
 on the pending list as ci_cpu.
 
