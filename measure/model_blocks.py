@@ -21,9 +21,10 @@ TUNING_SETTLED = 0.005
 # r_select setting of each N, as the filter table of the architecture gives it
 SETTING = {10: 0, 11: 0, 12: 1, 13: 1, 14: 2, 15: 2, 16: 3, 17: 3, 18: 3}
 
-# The loop's band. Above it the blocks on VCTRL add a small negative
-# conductance (about -3 uS at 10 MHz), which no series RC can follow.
-FILTER_BAND = (10e3, 10e6)
+# The loop's band, above the 3.5 MHz that the rows allow a crossover. Above
+# it the vco's input adds a negative conductance rising as f^2 (-7 uS at
+# 10 MHz at ss, 1.71 V, -40 C), which no series RC can follow.
+FILTER_BAND = (10e3, 5e6)
 FILTER_FIT_ERROR = 0.05
 
 WINDOW_TAPS = (5, 12)

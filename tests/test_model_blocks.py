@@ -167,6 +167,22 @@ def test_filter_fit_refuses_a_poor_match():
         blocks.fit_filter(FREQUENCY, admittance + 2e-5)
 
 
+def test_filter_fit_leaves_out_a_negative_conductance_above_its_band():
+    resistance, c1, c2 = 28e3, 22e-12, 1.3e-12
+    # -7 uS at 10 MHz, rising as f^2, as the vco's input at ss, 1.71 V, -40 C
+    conductance = -7e-6 * (FREQUENCY / 10e6) ** 2
+    fitted, error = blocks.fit_filter(FREQUENCY, blocks.filter_admittance(FREQUENCY, resistance, c1, c2) + conductance)
+    assert error < 0.03
+    assert fitted.resistance_ohm == pytest.approx(resistance, rel=0.05)
+    assert fitted.c2_f == pytest.approx(c2, rel=0.05)
+
+
+def test_filter_fit_refuses_a_negative_conductance_inside_its_band():
+    admittance = blocks.filter_admittance(FREQUENCY, 28e3, 22e-12, 1.3e-12)
+    with pytest.raises(MeasureError):
+        blocks.fit_filter(FREQUENCY, admittance - 7e-6 * (FREQUENCY / 2.5e6) ** 2)
+
+
 def test_filter_fit_needs_points_in_its_band():
     with pytest.raises(MeasureError):
         blocks.fit_filter(FREQUENCY[:5], blocks.filter_admittance(FREQUENCY[:5], 15e3, 30e-12, 1.5e-12))
