@@ -9,7 +9,7 @@ from scipy import interpolate, optimize
 from measure import regulator as regulator_figures
 from measure import sideband
 from measure.waves import MeasureError, crossings
-from model.parameters import Band, Filter, Response
+from model.parameters import Band, Filter, PumpTracking, Response
 
 RATIOS = range(10, 19)
 BANDS = range(8)
@@ -28,6 +28,10 @@ FILTER_BAND = (10e3, 5e6)
 FILTER_FIT_ERROR = 0.05
 
 WINDOW_TAPS = (5, 12)
+PUMP_BALANCE = 0.25
+TRACKING_LEVELS = 5
+TRACKING_RATIOS = (10, 18)
+TRACKING_SPREAD = 0.02
 # latest up-current onset after the reference edge that the PFD's 1 ns late
 # skew can time, its ref gate included, before its plateau is averaged
 ONSET_LIMIT = 0.9e-9
@@ -127,8 +131,13 @@ def gain_at(band, control):
 #------------------------------------------------------------------------------
 # Pump current and ladder
 #------------------------------------------------------------------------------
-def pump_currents(figures):
-    """Up and down currents per N from pump_up_nN and pump_down_nN."""
+def pump_currents(figures, balance=PUMP_BALANCE):
+    """Up and down currents per N from pump_up_nN and pump_down_nN.
+
+    Both sides mirror one unit reference, so up and down of one N lie within
+    balance of each other; a wider gap is a deck that solved a wrong
+    operating point, not a pump.
+    """
     up, down = {}, {}
     for ratio in RATIOS:
         for name, table in ((f"pump_up_n{ratio}", up), (f"pump_down_n{ratio}", down)):
@@ -138,7 +147,43 @@ def pump_currents(figures):
             if not np.isfinite(value) or value <= 0:
                 raise MeasureError(f"{name} = {value:g} A, not a positive current")
             table[ratio] = float(value)
+        if abs(up[ratio] / down[ratio] - 1) > balance:
+            raise MeasureError(f"N = {ratio}: up {up[ratio] * 1e6:.4g} uA and down {down[ratio] * 1e6:.4g} uA "
+                               f"differ by more than {100 * balance:g}%")
     return up, down
+
+
+def tracking_levels(window, levels=TRACKING_LEVELS):
+    """VCTRL levels of the pump's tracking run, evenly from tap 5 to tap 12; the middle one is mid-window."""
+    return np.linspace(window[0], window[1], levels)
+
+
+def pump_tracking(figures, window, levels=TRACKING_LEVELS, spread=TRACKING_SPREAD):
+    """Pump current against VCTRL relative to mid-window, from pump_track_SIDE_nN_levelK.
+
+    The tracking acts on the unit reference that every N and both sides
+    mirror, so the relative curves of N = 10 and 18, up and down, must agree
+    within spread; their mean is returned.
+    """
+    vctrl = tracking_levels(window, levels)
+    middle = levels // 2
+    curves = []
+    for ratio in TRACKING_RATIOS:
+        for side in ("up", "down"):
+            names = [f"pump_track_{side}_n{ratio}_level{level}" for level in range(levels)]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise MeasureError(f"no value for {', '.join(missing)}")
+            current = np.array([figures[name] for name in names], dtype=float)
+            if not np.all(np.isfinite(current)) or np.any(current <= 0):
+                raise MeasureError(f"pump tracking at N = {ratio}, {side}: not positive currents")
+            curves.append(current / current[middle])
+    curves = np.array(curves)
+    mean = curves.mean(axis=0)
+    gap = float(np.max(np.abs(curves / mean - 1)))
+    if gap > spread:
+        raise MeasureError(f"pump tracking differs by {100 * gap:.1f}% between N and sides, over {100 * spread:g}%")
+    return PumpTracking(vctrl_v=vctrl, relative=mean, reference_v=float(vctrl[middle])), gap
 
 
 def ladder_taps(figures):

@@ -203,10 +203,12 @@ def measure_corner(bench):
     show("operating_band", band_number)
     show("operating_vctrl_v", control)
     show("operating_gain_mhz_per_v", blocks.gain_at(bands[band_number], control) / 1e6)
+    levels = blocks.tracking_levels(window)
     bench.set_point(band=band_number, vcontrol=control, ring_period=1 / CARRIER_HZ, dac_code=code,
-                    precharge_start=taps[code - 1], filter_vctrl=centre)
+                    precharge_start=taps[code - 1], filter_vctrl=centre,
+                    **{f"track_level{level}": value for level, value in enumerate(levels)})
 
-    # pump current per N, and its noise at N = 18
+    # pump current per N at mid-window, against VCTRL, and its noise at N = 18
     bench.deck("pump")
     pump_names = [f"pump_{way}_n{ratio}" for ratio in blocks.RATIOS for way in ("up", "down")]
     pump_up, pump_down = blocks.pump_currents(bench.log_figures("pump", pump_names + ["pump_off"]))
@@ -214,6 +216,13 @@ def measure_corner(bench):
         show(f"pump_up_n{ratio}_ua", pump_up[ratio] * 1e6)
         show(f"pump_down_n{ratio}_ua", pump_down[ratio] * 1e6)
     show("pump_off_pa", bench.log_figures("pump", ["pump_off"])["pump_off"] * 1e12)
+    track_names = [f"pump_track_{side}_n{ratio}_level{level}" for ratio in blocks.TRACKING_RATIOS
+                   for side in ("up", "down") for level in range(blocks.TRACKING_LEVELS)]
+    tracking, tracking_gap = blocks.pump_tracking(bench.log_figures("pump", track_names), window)
+    for level, (vctrl, relative) in enumerate(zip(tracking.vctrl_v, tracking.relative)):
+        show(f"pump_track_level{level}_v", vctrl)
+        show(f"pump_track_level{level}_relative", relative)
+    show("pump_track_spread_pct", 100 * tracking_gap)
     pump_noise = bench.data("pump_noise.dat")
 
     # loop filter per setting
@@ -357,6 +366,7 @@ def measure_corner(bench):
         dac_step_v=dac_step,
         pump_up_a=pump_up,
         pump_down_a=pump_down,
+        pump_tracking=tracking,
         filters=filters,
         setting=dict(blocks.SETTING),
         control_to_vreg=control_to_vreg,

@@ -4,7 +4,10 @@
 """Linear phase-domain loop of didfabricpll, sampled at the reference.
 
 The tri-state phase detector and pump deliver a charge I·e_k at each
-reference edge k, where e_k is the feedback edge's lag in seconds. The charge
+reference edge k, where e_k is the feedback edge's lag in seconds. The pump
+current follows VCTRL, I = I(N, V_mid)·relative(V_lock), which holds I·K
+over the corners since K rises as the lock voltage nears the ring's
+threshold. The charge
 reaches VCTRL through the series R·C1 branch with C2 in shunt,
 
     Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2))),
@@ -107,7 +110,22 @@ def check_corner(corner, ratios=RATIOS):
             raise ModelError(f"N = {ratio} uses filter setting {corner.setting[ratio]}, which is not given")
         check_filter(corner.filters[corner.setting[ratio]])
     check_response("VCTRL to VREG", corner.control_to_vreg)
+    check_tracking(corner.pump_tracking)
     return corner
+
+
+def check_tracking(tracking):
+    """A pump tracking table of rising VCTRL levels and positive relative currents, or None."""
+    if tracking is None:
+        return None
+    vctrl = finite("pump tracking VCTRL", tracking.vctrl_v, positive=True)
+    relative = finite("pump tracking current", tracking.relative, positive=True)
+    if vctrl.shape != relative.shape or vctrl.size < 2:
+        raise ModelError("pump tracking needs at least two levels, one current for each VCTRL")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ModelError("pump tracking levels must rise")
+    finite("pump tracking reference", tracking.reference_v, positive=True)
+    return tracking
 
 
 #------------------------------------------------------------------------------
@@ -281,7 +299,11 @@ def setting(corner, ratio, band_number, fit=None):
     if corner.setting[ratio] not in corner.filters:
         raise ModelError(f"N = {ratio} uses filter setting {corner.setting[ratio]}, which is not given")
     fit = fit or fit_regulator(corner.control_to_vreg)
-    return Setting(ratio, corner.reference_hz, corner.pump_up_a[ratio], corner.pump_down_a[ratio],
+
+    # pump current at the band's lock voltage, I(N, V) = I(N, V_mid)·relative(V)
+    tracking = check_tracking(corner.pump_tracking)
+    scale = 1.0 if tracking is None else float(tracking.at(Tuning(bands[band_number]).vctrl(target)))
+    return Setting(ratio, corner.reference_hz, corner.pump_up_a[ratio] * scale, corner.pump_down_a[ratio] * scale,
                    corner.filters[corner.setting[ratio]], bands[band_number], fit.pole_hz,
                    corner.loop_delay_s + fit.delay_s)
 

@@ -31,6 +31,23 @@ class Response:
 
 
 @dataclass(frozen=True)
+class PumpTracking:
+    """Pump current against VCTRL, relative to its value at reference_v.
+
+    The pump's unit reference follows VCTRL, so every N and both sides scale
+    alike: I(N, V) = I(N, reference_v)·relative(V).
+    """
+
+    vctrl_v: np.ndarray
+    relative: np.ndarray
+    reference_v: float
+
+    def at(self, vctrl):
+        """relative(V), linear between the measured levels and held at the end ones."""
+        return np.interp(vctrl, self.vctrl_v, self.relative)
+
+
+@dataclass(frozen=True)
 class Filter:
     """Series R and C1 with shunt C2, one r_select setting."""
 
@@ -75,8 +92,8 @@ class Corner:
     window_v: tuple                   # VCTRL at taps 5 and 12
     accept_v: float                   # VCTRL at tap 9, the band acceptance limit
     dac_step_v: float                 # one ladder step
-    pump_up_a: dict                   # N -> up current, pump into the filter
-    pump_down_a: dict                 # N -> down current, magnitude
+    pump_up_a: dict                   # N -> up current, pump into the filter, VCTRL at mid-window
+    pump_down_a: dict                 # N -> down current, magnitude, VCTRL at mid-window
     filters: dict                     # r_select setting 0 to 3 -> Filter
     setting: dict                     # N -> r_select setting
     control_to_vreg: Response         # VCTRL -> VREG
@@ -87,6 +104,7 @@ class Corner:
     buffer_s_per_v: float = 0.0       # output buffer delay sensitivity to VDD
     supply_to_control: Response = None  # VDD -> VCTRL through the filter and pump, if measured
     ring_supply_hz_per_v: dict = None  # band -> K_vdd, clk_out Hz per volt of VDD, VREG's share out
+    pump_tracking: PumpTracking = None  # pump current against VCTRL; None where it does not depend on it
     noise: tuple = field(default_factory=tuple)  # NoiseSource
 
     def ratios(self):

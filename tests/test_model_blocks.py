@@ -122,6 +122,68 @@ def test_missing_pump_current_fails():
         blocks.pump_currents(figures)
 
 
+@pytest.mark.parametrize("name", ["pump_up_n12", "pump_down_n12"])
+def test_pump_sides_far_apart_fail_either_way(name):
+    # a wrong operating point of the deck read 1.08 mA up against 6.3 uA down
+    figures = pump_figures()
+    figures[name] = 1.08e-3
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(figures)
+
+
+WINDOW = (1.03, 1.28)
+
+
+def tracking_figures(slope=2.0):
+    """Currents of 1 + slope·(V - V_mid) relative to mid-window, scaled by N and side."""
+    levels = blocks.tracking_levels(WINDOW)
+    figures = {}
+    for ratio in blocks.TRACKING_RATIOS:
+        for side, factor in (("up", 1.0), ("down", 1.03)):
+            for level, vctrl in enumerate(levels):
+                relative = 1 + slope * (vctrl - levels[2])
+                figures[f"pump_track_{side}_n{ratio}_level{level}"] = ratio * 0.5e-6 * factor * relative
+    return figures
+
+
+def test_tracking_levels_run_from_tap_5_to_tap_12():
+    levels = blocks.tracking_levels(WINDOW)
+    assert levels[0] == pytest.approx(1.03)
+    assert levels[2] == pytest.approx(1.155)
+    assert levels[-1] == pytest.approx(1.28)
+
+
+@pytest.mark.parametrize("slope", [2.0, -1.0])
+def test_pump_tracking_recovers_a_known_slope(slope):
+    tracking, gap = blocks.pump_tracking(tracking_figures(slope), WINDOW)
+    assert tracking.reference_v == pytest.approx(1.155)
+    assert tracking.relative[2] == pytest.approx(1.0)
+    assert tracking.at(1.28) == pytest.approx(1 + slope * 0.125)
+    assert tracking.at(1.03) == pytest.approx(1 - slope * 0.125)
+    assert gap < 1e-9
+
+
+@pytest.mark.parametrize("skewed", [(10, "up"), (18, "down")])
+def test_pump_tracking_that_differs_between_n_or_sides_fails(skewed):
+    ratio, side = skewed
+    figures = tracking_figures()
+    for level in range(blocks.TRACKING_LEVELS):
+        figures[f"pump_track_{side}_n{ratio}_level{level}"] *= 1 + 0.05 * (level - 2)
+    with pytest.raises(MeasureError):
+        blocks.pump_tracking(figures, WINDOW)
+
+
+@pytest.mark.parametrize("change", ["missing", "negative"])
+def test_garbled_pump_tracking_fails(change):
+    figures = tracking_figures()
+    if change == "missing":
+        del figures["pump_track_down_n18_level4"]
+    else:
+        figures["pump_track_up_n10_level0"] = -1e-6
+    with pytest.raises(MeasureError):
+        blocks.pump_tracking(figures, WINDOW)
+
+
 def test_ladder_window_and_step():
     taps = {f"ladder_tap{code}": 1.8 * (0.47 + 0.02 * code) for code in range(16)}
     window, accept, step = blocks.window_from_taps(blocks.ladder_taps(taps))

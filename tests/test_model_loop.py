@@ -10,7 +10,7 @@ from scipy import optimize
 
 from model import loop, sizing
 from model.loop import ModelError, Setting
-from model.parameters import Band, Filter, Response
+from model.parameters import Band, Filter, PumpTracking, Response
 
 REFERENCE = 50e6
 PERIOD = 1 / REFERENCE
@@ -150,6 +150,30 @@ def test_setting_adds_the_regulator_excess_delay_to_the_loop_delay():
         frequency, corner.control_to_vreg.gain * np.exp(-2j * np.pi * frequency * 0.8e-9)))
     assert loop.setting(slowed, 18, 5).delay_s == pytest.approx(1.8e-9, abs=2e-12)
     assert loop.setting(slowed, 18, 5).regulator_pole_hz == pytest.approx(70e6, rel=1e-3)
+
+
+def test_setting_takes_the_pump_current_at_the_lock_voltage():
+    corner = sizing.planning_corner()
+    plain = loop.setting(corner, 18, 5)
+    lock = plain.lock_v
+    tracking = PumpTracking(vctrl_v=np.array([lock - 0.1, lock + 0.1]), relative=np.array([0.5, 1.5]),
+                            reference_v=lock)
+    tracked = loop.setting(dataclasses.replace(corner, pump_tracking=tracking), 18, 5)
+    assert tracked.up_a == pytest.approx(plain.up_a)
+    assert tracked.down_a == pytest.approx(plain.down_a)
+    lower = PumpTracking(vctrl_v=tracking.vctrl_v + 0.05, relative=tracking.relative, reference_v=lock + 0.05)
+    moved = loop.setting(dataclasses.replace(corner, pump_tracking=lower), 18, 5)
+    assert moved.up_a == pytest.approx(0.75 * plain.up_a)
+    assert moved.down_a == pytest.approx(0.75 * plain.down_a)
+
+
+@pytest.mark.parametrize("vctrl, relative", [([1.2, 1.1], [1.0, 1.1]), ([1.0, 1.2], [1.0, -0.2]),
+                                             ([1.0, 1.2], [1.0, float("nan")])])
+def test_garbled_pump_tracking_is_refused(vctrl, relative):
+    tracking = PumpTracking(vctrl_v=np.array(vctrl), relative=np.array(relative), reference_v=1.1)
+    corner = dataclasses.replace(sizing.planning_corner(), pump_tracking=tracking)
+    with pytest.raises(ModelError):
+        loop.sweep(corner)
 
 
 #------------------------------------------------------------------------------

@@ -443,3 +443,41 @@ C {devices/capa.sym} 900 2250 0 0 {name=cw_quiet value=10f m=1}
 C {devices/lab_pin.sym} 900 2220 0 0 {name=l270 lab=vdd_quiet}
 C {devices/lab_pin.sym} 900 2280 0 0 {name=l271 lab=vss}
 T {wire load, estimated} 930 2295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=Mtrack L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l272 lab=track_drain}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l273 lab=track_source}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l274 lab=vctrl_filtered}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l275 lab=vss}
+T {ring's NMOS type and length, moderate inversion, so its gate voltage follows the ring's threshold} 30 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2600 0 0 {name=Rtrack W=0.69 L=227 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l276 lab=track_source}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l277 lab=track_foot}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l278 lab=vss}
+T {about 110 k of the filter R's poly, so tracking current times filter R holds} 330 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=Mtrack_enable L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2570 0 0 {name=l279 lab=track_foot}
+C {devices/lab_pin.sym} 620 2630 0 0 {name=l280 lab=vss}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l281 lab=enable}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l282 lab=vss}
+T {standby, tracking branch off} 630 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2600 0 0 {name=Mtrack_load L=2.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 2570 0 0 {name=l283 lab=vdd}
+C {devices/lab_pin.sym} 920 2630 0 0 {name=l284 lab=track_drain}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l285 lab=track_drain}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=l286 lab=vdd}
+T {wide and low threshold for headroom over the follower at 1.71 V} 930 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2600 0 0 {name=Mtrack_out L=2.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2570 0 0 {name=l287 lab=vdd}
+C {devices/lab_pin.sym} 1220 2630 0 0 {name=l288 lab=bias}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l289 lab=track_drain}
+C {devices/lab_pin.sym} 1220 2600 0 0 {name=l290 lab=vdd}
+T {matched to the load, adds the tracking current to the unit reference} 1230 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2600 0 0 {name=cw_track_source value=5f m=1}
+C {devices/lab_pin.sym} 1500 2570 0 0 {name=l291 lab=track_source}
+C {devices/lab_pin.sym} 1500 2630 0 0 {name=l292 lab=vss}
+T {wire load, estimated} 1530 2645 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2600 0 0 {name=cw_track_drain value=3f m=1}
+C {devices/lab_pin.sym} 1800 2570 0 0 {name=l293 lab=track_drain}
+C {devices/lab_pin.sym} 1800 2630 0 0 {name=l294 lab=vss}
+T {wire load, estimated} 1830 2645 0 0 0.2 0.2 {}
+T {The unit reference is the bias cell's floor plus (VCTRL - Vgs)/Rtrack from Mtrack. The ring's gain is about f/(VCTRL - V0), with V0 its threshold, which is highest at slow and cold corners and low supply, so a pump current rising with VCTRL over a threshold of the ring's kind holds the loop gain over the corners and the window.} 30 2700 0 0 0.2 0.2 {}

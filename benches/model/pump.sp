@@ -1,9 +1,10 @@
 * model bench, pump current for every ratio, up and down apart
 *------------------------------------------------------------------------------
-* pump.sp  charge pump output current against N at mid-window
+* pump.sp  charge pump current against N and VCTRL
 *------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
+.include point.spice
 
 *------------------------------------------------------------------------------
 * Parameters
@@ -11,6 +12,7 @@
 .param ratio   = 10
 .param up_on   = 1
 .param down_on = 0
+.param control = {filter_vctrl}
 
 *------------------------------------------------------------------------------
 * Circuit
@@ -22,6 +24,9 @@ xbias enable i_pump i_regulator i_comparator i_buffer vdd 0 bias
 rregulator_load  i_regulator  0 60k
 rcomparator_load i_comparator 0 60k
 rbuffer_load     i_buffer     0 60k
+* The up switches' well hangs on a filtered supply that only leaks; at tt,
+* 1.89 V, -40 C the operating point otherwise lands with it at 4e8 V.
+.nodeset v(xcharge_pump.vdd_quiet)={vdd}
 
 *------------------------------------------------------------------------------
 * Sources
@@ -30,7 +35,7 @@ rbuffer_load     i_buffer     0 60k
 * its current is the pump's output. hsense turns that current into a voltage
 * for .noise.
 vsupply   vdd 0 dc {vdd}
-vcontrol  vctrl 0 dc {0.64 * vdd} ac 1
+vcontrol  vctrl 0 dc {control} ac 1
 hsense    sense 0 vcontrol 1
 venable   enable_source 0 dc {vdd}
 renable   enable_source enable 1k
@@ -83,6 +88,41 @@ reset
 op
 let current = i(vcontrol)
 echo "pump_off = $&current"
+
+* the same currents at five levels across the window, at N = 10 and 18
+alterparam ratio = 10
+foreach level 0 1 2 3 4
+  alterparam control = {track_level$level}
+  alterparam up_on = 1
+  alterparam down_on = 0
+  reset
+  op
+  let current = i(vcontrol)
+  echo "pump_track_up_n10_level$level = $&current"
+  alterparam up_on = 0
+  alterparam down_on = 1
+  reset
+  op
+  let current = -i(vcontrol)
+  echo "pump_track_down_n10_level$level = $&current"
+end
+alterparam ratio = 18
+foreach level 0 1 2 3 4
+  alterparam control = {track_level$level}
+  alterparam up_on = 1
+  alterparam down_on = 0
+  reset
+  op
+  let current = i(vcontrol)
+  echo "pump_track_up_n18_level$level = $&current"
+  alterparam up_on = 0
+  alterparam down_on = 1
+  reset
+  op
+  let current = -i(vcontrol)
+  echo "pump_track_down_n18_level$level = $&current"
+end
+alterparam control = {filter_vctrl}
 
 * noise at N = 18 with up and down both on, as in the reset overlap
 set wr_singlescale
