@@ -76,6 +76,25 @@ def test_known_answer(case):
     assert row_cells(text, "logic_bench")[6] == "RTL"
 
 
+def test_crossings_beside_the_corners(case):
+    status, out = generate(case)
+    text = out.read_text()
+    corners = text[text.index(".. begin corners."):text.index(".. end corners.")]
+    lines = [line for line in corners.splitlines() if line.startswith("   * - ")]
+    assert [line[len("   * - "):] for line in lines] == ["Corner", "``tt``", "``ss_hot``", "Corner", "``ss_hot``",
+                                                             "``tt``", "``tt``"]
+    assert row_cells(corners, "ss_hot", 1)[1:] == ["ss", "1.71", "−40", "high", "``duty``"]
+    assert row_cells(corners, "tt", 1)[1:] == ["tt", "1.71", "−40", "typical", "``duty``"]
+    assert row_cells(corners, "tt", 2)[1:] == ["tt", "1.71", "125", "typical", "``duty``"]
+
+
+def test_crossing_of_another_setting_fails(case):
+    replace(case / "signoff" / "mini.toml", "at     = {vdd = 1.71, temp = [-40, 125]}",
+            'at     = {vdd = 1.71, cload = "1p"}')
+    status, out = generate(case)
+    assert status != 0
+
+
 def test_row_without_value_reads_not_measured(case):
     status, out = generate(case)
     text = out.read_text()

@@ -689,6 +689,40 @@ def figure_segments(run, corners, commit):
     return segments
 
 
+def passives_of(corner):
+    passives = corner.get("res", "typical")
+    if corner.get("cap", passives) != passives:
+        passives = f"R {corner.get('res', 'typical')}, C {corner.get('cap', 'typical')}"
+    return passives
+
+
+def crossings(configurations):
+    """{(corner, vdd, temp): row names} of the rows whose `at` moves a corner's supply or temperature."""
+    found = {}
+    for configuration in configurations:
+        by_name = {corner["name"]: corner for corner in configuration.corners}
+        for row in configuration.rows:
+            if not row.at:
+                continue
+            unknown = set(row.at) - {"vdd", "temp"}
+            if unknown:
+                raise DatasheetError(f"row {row.name} moves {', '.join(sorted(unknown))}, not supply or temperature")
+            for name in row.corners or configuration.corner_names():
+                if name not in by_name:
+                    raise DatasheetError(f"row {row.name} names corner {name}, which is not given")
+                corner = by_name[name]
+                settings = {"vdd": corner["vdd"], "temp": corner["temp"]}
+                for conditions in row.conditions():
+                    moved = {**settings, **dict(conditions)}
+                    if moved == settings:
+                        continue
+                    key = (name, float(moved["vdd"]), float(moved["temp"]))
+                    found.setdefault(key, [])
+                    if row.name not in found[key]:
+                        found[key].append(row.name)
+    return found
+
+
 def corner_segment(configurations):
     first = configurations[0]
     for other in configurations[1:]:
@@ -696,17 +730,28 @@ def corner_segment(configurations):
             raise DatasheetError(f"configurations {first.name} and {other.name} differ in their corners")
     lines = []
     for corner in first.corners:
-        passives = corner.get("res", "typical")
-        if corner.get("cap", passives) != passives:
-            passives = f"R {corner.get('res', 'typical')}, C {corner.get('cap', 'typical')}"
         lines.append([literal(corner["name"]), escape(corner.get("process", corner["name"])),
                       escape(f"{corner['vdd']:.2f}"), escape(plain(corner["temp"])),
-                      escape(passives)])
+                      escape(passives_of(corner))])
     intro = ("The corners at which every row is judged are given below. Resistors and capacitors "
              "follow the kit's corners of the same name.")
-    return segment("corners", [intro, ""] + list_table(
+    body = [intro, ""] + list_table(
         ["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors and capacitors"],
-        lines, [14, 12, 12, 16, 24]))
+        lines, [14, 12, 12, 16, 24])
+    by_name = {corner["name"]: corner for corner in first.corners}
+    moved = crossings(configurations)
+    if moved:
+        lines = []
+        for (name, vdd, temp), rows in sorted(moved.items(), key=lambda item: (item[0][0], item[0][2], item[0][1])):
+            corner = by_name[name]
+            lines.append([literal(name), escape(corner.get("process", name)), escape(f"{vdd:.2f}"),
+                          escape(plain(temp)), escape(passives_of(corner)),
+                          ", ".join(literal(row) for row in rows)])
+        body += ["", "The rows named below are also judged at crossings of a corner's process and passives "
+                 "with another supply or temperature of the specification's ranges.", ""] + list_table(
+            ["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors and capacitors", "Rows"],
+            lines, [12, 10, 10, 14, 18, 36])
+    return segment("corners", body)
 
 
 def failed_items(report):

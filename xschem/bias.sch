@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 300 600 0 0 {name=l49 lab=enable_b}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 340 600 0 1 {name=l51 lab=vss}
 T {standby, follower off} 360 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MP3 L=1 W=1.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MP3 L=1 W=1.48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l52 lab=i_pump}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l53 lab=pbias}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l54 lab=vdd}

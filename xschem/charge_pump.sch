@@ -449,11 +449,11 @@ C {devices/lab_pin.sym} 20 2630 0 0 {name=l273 lab=track_source}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l274 lab=vctrl_filtered}
 C {devices/lab_pin.sym} 20 2600 0 0 {name=l275 lab=vss}
 T {ring's NMOS type and length, moderate inversion, so its gate voltage follows the ring's threshold} 30 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 2600 0 0 {name=Rtrack W=0.69 L=227 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 2600 0 0 {name=Rtrack W=0.69 L=169 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 2570 0 0 {name=l276 lab=track_source}
 C {devices/lab_pin.sym} 300 2630 0 0 {name=l277 lab=track_foot}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=l278 lab=vss}
-T {about 110 k of the filter R's poly, so tracking current times filter R holds} 330 2645 0 0 0.2 0.2 {}
+T {about 80 k of the filter R's poly, so tracking current times filter R holds} 330 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=Mtrack_enable L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2570 0 0 {name=l279 lab=track_foot}
 C {devices/lab_pin.sym} 620 2630 0 0 {name=l280 lab=vss}

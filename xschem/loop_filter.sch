@@ -131,38 +131,38 @@ C {devices/lab_pin.sym} 1820 530 0 0 {name=l72 lab=vctrl}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l73 lab=precharge}
 C {devices/lab_pin.sym} 1820 500 0 0 {name=l74 lab=vss}
 T {complement half of the bypass gate} 1830 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 500 0 0 {name=C1_base model=cap_mim_m3_1 W=25 L=25 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 500 0 0 {name=C1_base model=cap_mim_m3_1 W=22.36 L=22.36 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=l75 lab=c1_top}
 C {devices/lab_pin.sym} 2100 530 0 0 {name=l76 lab=vss}
-T {19.0 pF for setting 0} 2130 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=C1_step1 model=cap_mim_m3_1 W=25 L=25 MF=3 spiceprefix=X}
+T {15.2 pF for setting 0} 2130 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=C1_step1 model=cap_mim_m3_1 W=22.36 L=22.36 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 0 720 0 0 {name=l77 lab=c1_top}
 C {devices/lab_pin.sym} 0 780 0 0 {name=l78 lab=c1_step1}
-T {adds 3.8 pF from setting 1} 30 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 750 0 0 {name=C1_step2 model=cap_mim_m3_1 W=25 L=26.3 MF=3 spiceprefix=X}
+T {adds 3.0 pF from setting 1} 30 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 750 0 0 {name=C1_step2 model=cap_mim_m3_1 W=22.36 L=23.52 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 300 720 0 0 {name=l79 lab=c1_top}
 C {devices/lab_pin.sym} 300 780 0 0 {name=l80 lab=c1_step2}
-T {adds 4.0 pF from setting 2} 330 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=C1_step3 model=cap_mim_m3_1 W=25 L=23.65 MF=3 spiceprefix=X}
+T {adds 3.2 pF from setting 2} 330 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=C1_step3 model=cap_mim_m3_1 W=22.36 L=21.15 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 600 720 0 0 {name=l81 lab=c1_top}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l82 lab=c1_step3}
-T {adds 3.6 pF for setting 3} 630 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 750 0 0 {name=C2_base model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+T {adds 2.9 pF for setting 3} 630 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 750 0 0 {name=C2_base model=cap_mim_m3_1 W=16.96 L=16.96 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 720 0 0 {name=l83 lab=vctrl}
 C {devices/lab_pin.sym} 900 780 0 0 {name=l84 lab=vss}
-T {0.95 pF for setting 0} 930 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 750 0 0 {name=C2_step1 model=cap_mim_m3_1 W=9.65 L=9.65 MF=1 spiceprefix=X}
+T {0.61 pF for setting 0; the blocks on VCTRL add about 0.14 pF, so the loop sees C1/20} 930 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 750 0 0 {name=C2_step1 model=cap_mim_m3_1 W=8.63 L=8.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 720 0 0 {name=l85 lab=vctrl}
 C {devices/lab_pin.sym} 1200 780 0 0 {name=l86 lab=c2_step1}
-T {adds 0.19 pF from setting 1} 1230 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2_step2 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+T {adds 0.15 pF from setting 1} 1230 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2_step2 model=cap_mim_m3_1 W=8.85 L=8.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 720 0 0 {name=l87 lab=vctrl}
 C {devices/lab_pin.sym} 1500 780 0 0 {name=l88 lab=c2_step2}
-T {adds 0.20 pF from setting 2} 1530 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 750 0 0 {name=C2_step3 model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
+T {adds 0.16 pF from setting 2} 1530 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 750 0 0 {name=C2_step3 model=cap_mim_m3_1 W=8.40 L=8.40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 720 0 0 {name=l89 lab=vctrl}
 C {devices/lab_pin.sym} 1800 780 0 0 {name=l90 lab=c2_step3}
-T {adds 0.18 pF for setting 3} 1830 795 0 0 0.2 0.2 {}
+T {adds 0.14 pF for setting 3} 1830 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=Mc1_step1 L=0.15 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 720 0 0 {name=l91 lab=c1_step1}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l92 lab=vss}

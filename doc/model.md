@@ -21,7 +21,7 @@ The figures that the model reads are listed below.
 | Figure | Use |
 |---|---|
 | Band tuning curves, clk_out f against VCTRL | lock voltage, K = df/dVCTRL at lock, nonlinear f(V) in the cycle simulation |
-| Pump up and down currents per N | pump gain, each side on its own |
+| Pump up and down currents per N at mid-window, and their tracking of VCTRL | pump gain at the lock voltage, each side on its own |
 | Filter R, C1, C2 per r_select setting, setting per N | Z(s), resistor noise |
 | VCTRL→VREG response | dc gain, pole and excess delay |
 | VDD→VREG response, and VDD→VCTRL where it is not already in it | supply ripple on VREG |
@@ -78,7 +78,15 @@ phase margin is 180° plus the phase of L there. The sweep covers N = 10 to
 18. At each N it takes every band whose measured curve reaches N·f_ref with
 VCTRL between taps 5 and 12, uses K at that band's lock voltage, and takes the
 up and the down current each as I, because the active side sets the gain of
-a mismatched pump. It returns the least and largest bandwidth, the least
+a mismatched pump.
+
+The pump's unit reference follows VCTRL (section 10), so every N and both
+sides scale alike, and I is taken at the band's lock voltage V,
+
+    I(N, V) = I(N, V_mid)·r(V)                                         (6)
+
+where I(N, V_mid) is the pump deck's current at mid-window and r(V) its
+measured ratio over five levels from tap 5 to tap 12, linear between them. It returns the least and largest bandwidth, the least
 margin and a row for each case.
 
 ## 3. Cycle simulation
@@ -418,8 +426,8 @@ takes from each are listed below.
 |---|---|---|
 | ladder | ladder_dac, bias | taps 5, 9 and 12, DAC step |
 | tuning | vco, output_buffer, bias, C2 | f(VCTRL) of each band at taps 5, 8.5 and 12 |
-| pump | charge_pump, bias | up and down current per N, off current, output noise at N = 18 with both sides on |
-| filter | loop_filter alone and with every block on VCTRL | R, C1, C2 per setting (C2 as the loop sees it), series noise of setting 3 |
+| pump | charge_pump, bias | up and down current per N at mid-window, off current, both at N = 10 and 18 at five levels from tap 5 to tap 12, output noise at N = 18 with both sides on |
+| filter | loop_filter alone and with every block on VCTRL | R, C1, C2 per setting (C2 as the loop sees it) fitted from 10 kHz to 5 MHz, series noise of setting 3 |
 | ring_load, regulator | vco and buffer; then every block on VCTRL as in lock | VCTRL→VREG and VDD→VREG, regulator and bias noise at VREG |
 | delay | pfd, charge_pump, loop_filter, bias | PFD onset, pulse width in lock, pulse currents |
 | isf, ring_noise | vco, buffer; ring held at 12 points of its cycle | ISF from 30 kicks of 2 fC, q_max, node noise at each point |
