@@ -242,8 +242,11 @@ foreach n 10 11 12 13 14 15 16 17 18
     end
 
     * one run; its figures go back to the constant plot, which holds the
-    * loop's state from one transient to the next
-    tran 10p 30n 0 200p
+    * loop's state from one transient to the next. Steps of up to 200 ps left
+    * the running ring's state at the pulses to the step sequence, and a
+    * cycle's charge then jumped by up to 0.5 fC between skews 5 ps apart (ss_hot,
+    * N = 17); at 30 ps it rises smoothly with the skew.
+    tran 10p 30n 0 30p
     let running = integ(i(vmeter))
     meas tran charge_start find running at=10n
     let charge = running[length(running)-1] - charge_start

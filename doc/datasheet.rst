@@ -40,14 +40,19 @@ holds the register port.
 The tri-state phase detector (pfd) drives a current-steering charge pump
 whose current is N times a unit current, which cancels the divider's 1/N
 in the loop gain. The ring's gain still grows with its frequency, so the
-loop filter, a series R and C1 with a shunt C2 of C1/20, is switched with
-N in four settings of equal R·C1, which keeps the crossover and the
-filter's zero in step. The vco holds the
+loop filter, a series R and C1 with a shunt C2 sized so that the loop sees
+C1/20 with the blocks on VCTRL, is switched with N in four settings of
+equal R·C1, which keeps the crossover and the filter's zero in step. The
+ring's gain is about f/(VCTRL − V0), with V0 its threshold, so it is
+highest at slow and cold corners and low supply; the pump's unit current
+therefore rises with VCTRL over the threshold of an LVT follower of the
+ring's kind, which holds the loop gain over the corners and the window. The vco holds the
 regulator, the ring and its band bank. The output buffer shifts the ring's
 VREG-level outputs to VDD, drives the fabric's clock into 200 fF and feeds
 a separate branch to the TSPC programmable divider. A bias cell makes the
-unit currents as Vgs over a resistor of the filter's own poly, so the pump
-current tracks the filter resistor. A 16-tap resistor ladder (ladder_dac)
+unit currents as Vgs over a resistor of the filter's own poly, and the
+pump's follower drives a resistor of the same poly, so the pump current
+tracks the filter resistor. A 16-tap resistor ladder (ladder_dac)
 gives the window thresholds and a DAC that precharges VCTRL, and two
 strobed comparators (window_comparator) tell the logic where VCTRL lies.
 
@@ -109,8 +114,9 @@ acquire without a band search. The full sequence is described in
   the ring, with its VCTRL-to-VREG pole held far above the loop bandwidth.
 - Three-stage LVT inverter ring with a 3-bit bank of seven graded MIM
   units on each node, thermometer-decoded for equal frequency steps.
-- Pump current scaled with N and a filter switched with N, for a loop
-  bandwidth and phase margin that hold over N.
+- Pump current scaled with N and following the ring's gain over VCTRL,
+  and a filter switched with N, for a loop bandwidth and phase margin that
+  hold over N, the corners and the crossings of the ranges.
 - Band search, lock and loss-of-lock detection, and capture of the band
   and the DAC code by the on-chip logic, with a register port.
 - Standby with the band and code kept, and a relock that reloads them
@@ -554,7 +560,8 @@ can leave VREG.
 The loop's bandwidth and phase margin come from the phase-domain model,
 which computes the sampled loop exactly from the block figures of the
 corner: the tuning curve of each band, the pump's up and down currents at
-each N, the filter's R, C1 and C2 as the loop sees them, the measured
+each N and their tracking of VCTRL, taken at each band's lock voltage, the
+filter's R, C1 and C2 as the loop sees them, the measured
 VCTRL-to-VREG response and the loop delay. Each row takes the worst over
 N = 10 to 18, every band that holds N times 50 MHz inside the window and
 each pump side. The relock row is the model's time from standby exit to
@@ -815,9 +822,10 @@ it was verified.
 
 - The ring's tuning exponent is higher than planned, because VREG runs
   close to the PMOS threshold, so its gain at 900 MHz is larger than the
-  loop was first sized for. The pump's unit current was reduced from the
-  model to keep the bandwidth and phase margin inside their rows
-  ("Phase-domain model", section 10).
+  loop was first sized for, and it spreads 2.2 times over the crossings of
+  the ranges. The pump's unit current follows VCTRL to hold the loop gain
+  ("Phase-domain model", section 10.1); the crossing of slow process, 1.71 V
+  and −40 °C keeps the least margin, judged by its own row.
 - The model's supply sideband takes its VDD to VREG from the vco's
   schematic, without the drawn wiring, and so reads 4 to 5.5 dB low from 5
   to 100 MHz against tone decks on the drawn vco. No closed-loop transistor
@@ -826,10 +834,15 @@ it was verified.
   the input pairs' gate-drain capacitance puts the tone on VCTRL, which the
   regulator passes to VREG. A cascode on the input pairs was not tried
   ("Ring oscillator and band bank", section 5).
-- The sideband by path and the crossings of the ranges (slow process at
-  1.71 V and −40 °C, fast process at 1.71 V and 125 °C) were measured on
-  the schematic of release 0.2 and were not run again on the drawn vco,
-  except the crossing rows of bench ``divider_low``.
+- The sideband by path and the transistor benches at the crossings of the
+  ranges (slow process at 1.71 V and −40 °C, fast process at 1.71 V and
+  125 °C) were measured on the schematic of release 0.2 and were not run
+  again on the drawn vco, except the crossing rows of bench
+  ``divider_low``. The model bench was run once at every crossing of 1.71
+  and 1.89 V with −40 and 125 °C at each process ("Phase-domain model",
+  section 10.1), and at slow process, 1.71 V and −40 °C it reads an output
+  buffer delay sensitivity of 917 ps/V, which no transistor bench has run
+  there.
 - The transistor loop is run at N = 18 only, from a preset band and VCTRL.
   Cold start, calibration and long runs use the model, and the logic's
   bench judges the RTL against a behavioural plant.
@@ -876,7 +889,8 @@ of each bench run) by ``tools/datasheet_tables.py``::
 A new run needs only that command again. The plots name their own runs.
 Each row is judged at the corners of section 6.1 unless its conditions say
 otherwise. The mismatch samples run at tt, and the crossings of the ranges
-enter the run only through the rows of bench ``divider_low``.
+enter the run only through the rows of bench ``divider_low`` and the model
+bench's rows at slow process, 1.71 V and −40 °C, listed in section 6.1.
 The datasheet is rendered by a reStructuredText processor that follows
 include directives, for example ``python3 -m docutils doc/datasheet.rst
 datasheet.html``.

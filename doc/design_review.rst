@@ -17,7 +17,8 @@ and the review of release 0.1 V1 to V9; the cases met while drawing the vco
 in release 0.3 are L1 to L7, and those of release 1.0 A1 to A3 (wake), B1
 and B2 (standby) and F1 and F2 (flow and faults). Release 1.0 was reviewed
 from its files and from cases that CI does not run, which found W1 to W13;
-releases 1.1 to 1.3 carry them. The tables give each case, its
+releases 1.1 to 1.3 carry them. W14 came from model runs at the crossings
+of the supply and temperature ranges. The tables give each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named as pending is not built yet and stands in ``signoff/pending``.
 Figures name their bench, corner and commit, and come from the schematics
@@ -605,3 +606,10 @@ gives.
      - major
      - Release 1.3.
      - Fault regulator_decap_open, a listed miss.
+   * - W14
+     - At ss, 1.71 V, −40 °C the ring's gain reaches 2.75 GHz/V and the
+       phase margin 45.2°; no crossing ran through the model.
+     - major
+     - Pump current follows VCTRL over a replica threshold; the loop sees
+       C2 = C1/20.
+     - Row phase_margin_slow_cold.

@@ -90,37 +90,23 @@ let current = i(vcontrol)
 echo "pump_off = $&current"
 
 * the same currents at five levels across the window, at N = 10 and 18
-alterparam ratio = 10
-foreach level 0 1 2 3 4
-  alterparam control = {track_level$level}
-  alterparam up_on = 1
-  alterparam down_on = 0
-  reset
-  op
-  let current = i(vcontrol)
-  echo "pump_track_up_n10_level$level = $&current"
-  alterparam up_on = 0
-  alterparam down_on = 1
-  reset
-  op
-  let current = -i(vcontrol)
-  echo "pump_track_down_n10_level$level = $&current"
-end
-alterparam ratio = 18
-foreach level 0 1 2 3 4
-  alterparam control = {track_level$level}
-  alterparam up_on = 1
-  alterparam down_on = 0
-  reset
-  op
-  let current = i(vcontrol)
-  echo "pump_track_up_n18_level$level = $&current"
-  alterparam up_on = 0
-  alterparam down_on = 1
-  reset
-  op
-  let current = -i(vcontrol)
-  echo "pump_track_down_n18_level$level = $&current"
+foreach n 10 18
+  alterparam ratio = $n
+  foreach level 0 1 2 3 4
+    alterparam control = {track_level$level}
+    alterparam up_on = 1
+    alterparam down_on = 0
+    reset
+    op
+    let current = i(vcontrol)
+    echo "pump_track_up_n{$n}_level$level = $&current"
+    alterparam up_on = 0
+    alterparam down_on = 1
+    reset
+    op
+    let current = -i(vcontrol)
+    echo "pump_track_down_n{$n}_level$level = $&current"
+  end
 end
 alterparam control = {filter_vctrl}
 

@@ -56,8 +56,8 @@ each size written beside the device. The level above them,
 | Cell | Contents | Ports |
 |---|---|---|
 | pfd | tri-state PFD of kit flip-flops, reset delay by kit delay cells, registered lock-window flag; ref and feedback through kit clock gates, everything held cleared while reset_b is low | ref feedback reset_b up up_b down down_b in_window vdd vss |
-| charge_pump | current-steering pump, I = ratio·Iu in a 5-bit binary array, dummy branch held at VCTRL by an amplifier that reads VCTRL through a 500 kΩ, 0.1 pF low-pass | up up_b down down_b ratio0…ratio4 bias enable vctrl vdd vss |
-| loop_filter | series R and C1 with shunt C2 = C1/20 in four settings, R bypass for precharge, switch wells and drivers on a filtered supply | vctrl r_select0 r_select1 precharge vdd vss |
+| charge_pump | current-steering pump, I = ratio·Iu in a 5-bit binary array, Iu a floor from bias plus (VCTRL − Vgs)/R of an LVT follower on the filter's poly so that I follows the ring's gain, dummy branch held at VCTRL by an amplifier; follower and amplifier read VCTRL through a 500 kΩ, 0.1 pF low-pass | up up_b down down_b ratio0…ratio4 bias enable vctrl vdd vss |
+| loop_filter | series R and C1 with shunt C2 in four settings, C2 sized so that the loop sees C1/20 with the blocks on VCTRL, R bypass for precharge, switch wells and drivers on a filtered supply | vctrl r_select0 r_select1 precharge vdd vss |
 | vco | regulator (sub-schematic `regulator`) and 3-stage ring with 3-bit band bank (sub-schematic `ring`); drawn in Magic by `layout/vco.tcl` | vctrl band0 band1 band2 enable bias osc osc_b vreg vdd vss |
 | output_buffer | VREG-level inverters into a ratioed level shifter for clk_out, whose foot is a glitch-free gate opened by locked (two-stage synchroniser in the ungated clock, latch open while clk_out is low), and the ungated divider branch | osc osc_b vreg enable locked clk_out clk_div vdd vss |
 | divider | TSPC 2/3 cells (sub-schematic `divider_cell`), N = 10 to 18, reset set asynchronously, retimed output | clk_div ratio0…ratio4 reset_b feedback vdd vss |
@@ -301,12 +301,19 @@ items are below.
   a clock gate is the mend (`doc/failures/standby-logic-clock.md`).
 - The decap fault is a listed miss: without its decap the regulator still
   holds the −25 dB row, since the replica loop carries the rejection.
-- The crossings at 1.71 V with −40 °C and 125 °C were not run again on the
-  drawn vco, except by the divider_low rows.
+- The model bench was run once at every crossing of 1.71 and 1.89 V with
+  −40 and 125 °C at tt, ss and ff (`doc/model.md`, section 10.1), and its
+  rows phase_margin_slow_cold and the bandwidth's two run in CI at ss,
+  1.71 V, −40 °C; the other benches were not run again at the crossings on
+  the drawn vco, except by the divider_low rows. At ss, 1.71 V, −40 °C the
+  model bench reads an output buffer delay sensitivity of 917 ps/V, which
+  puts the model's 20 MHz sideband at −23.4 dBc; the transistor sideband
+  bench was not run there, and the item is on the open list.
 - The ring's tuning exponent S is 1.7 to 2.5, not the planned 0.94 to 1.4,
-  so K_vco at 900 MHz is about 1.6 GHz/V against the planned 0.68 to
-  1.1 GHz/V; the pump's unit current was halved from the model to keep the
-  bandwidth in 1.0 to 3.5 MHz (`doc/model.md`, section 10).
+  so K_vco at 900 MHz is 1.25 to 2.75 GHz/V over the corners and crossings
+  against the planned 0.68 to 1.1 GHz/V; the pump's unit current follows
+  VCTRL over a threshold of the ring's kind to hold the loop gain
+  (`doc/model.md`, sections 10 and 10.1).
 - The jitter allocation is not kept source by source (the filter resistor's
   share is the largest), while the total holds the 12 ps row.
 - The loop and the wake were run at N = 18 only; the model covers N = 10 to

@@ -601,6 +601,99 @@ run on a patched copy at tt still gives a least bandwidth of 0.737 MHz
 against the 1.0 MHz row (unfaulted 1.355 MHz; `signoff sim`, commit
 33ee6ed, extracted vco, `doc/ci_time.md`).
 
+### 10.1 Pump current that follows the ring's gain
+
+The model bench was run once at each crossing of 1.71 and 1.89 V with
+−40 and 125 °C, at tt, ss and ff with the passives of the corner of the same
+process (`signoff sim` of bench `model` with `--at`, commit d56a6ff). At ss,
+1.71 V, −40 °C the least phase margin was 45.2° at N = 11 in band 6, with
+unity gain at 3.20 MHz, against the 50° row; every N missed. That case is
+now the project's row phase_margin_slow_cold, with the bandwidth's two rows
+beside it. At tt, 1.89 V, −40 °C the run gave no figure, because the pump
+deck had settled at a false operating point, which its failure note
+describes.
+
+The ring's frequency is close to linear in VCTRL within a band,
+f ≈ K·(VCTRL − V0), so at a given f the gain is K = f/(VCTRL − V0), where
+V0 is the ring's threshold extrapolated from its tuning curves. The window
+is ratiometric to VDD and V0 is not, so K is highest where the supply is low
+and the ring's threshold high. The bias cell's Vgs/R held the pump current
+times R within ±10% over the same runs, so the loop gain followed K alone.
+The figures of the runs of commit d56a6ff are given below (model).
+
+| Crossing | V0 (V) | Tap 5 (V) | K at 900 MHz (GHz/V) | Least margin (°) | Bandwidth (MHz) |
+|---|---|---|---|---|---|
+| ss, 1.71 V, −40 °C | 0.749 | 0.975 | 2.75 | 45.2 | 1.96 to 3.20 |
+| ss, 1.89 V, −40 °C | 0.755 | 1.077 | 2.26 | 53.5 | 1.49 to 2.61 |
+| tt, 1.71 V, −40 °C | 0.692 | 0.975 | 2.19 | 53.8 | 1.71 to 2.89 |
+| ff, 1.71 V, −40 °C | 0.630 | 0.975 | 2.14 | 58.3 | 1.61 to 2.75 |
+| ff, 1.89 V, 125 °C | 0.468 | 1.078 | 1.25 | 58.0 | 1.07 to 1.57 |
+| tt, 1.89 V, 125 °C | 0.536 | 1.078 | 1.49 | 60.6 | 1.09 to 1.51 |
+
+The pump's unit reference (the node that every unit of both sides mirrors)
+now takes, beside a floor from the bias cell of about 15% at tt, the current
+of an LVT NMOS follower at the ring's NMOS length whose gate reads VCTRL
+behind the amplifier's 500 kΩ low-pass and whose source drives Rtrack of the
+filter's poly,
+
+    I_ref = I_floor + (VCTRL − V_GS,track)/R_track                     (7)
+
+so the pump current rises with the ring's overdrive and I·K holds over the
+corners and across the window. A scratch DC run of the follower at the
+crossings put V_GS,track within −0.06 to +0.03 V of V0. The filter was
+changed with it. The blocks on VCTRL add about 0.14 pF to C2 (0.22 pF at ss,
+−40 °C), so the loop saw C1/17.5 and its pole of R with C2 sat near
+4.7 MHz at the failing case; the filter's own C2 is now sized so that the
+loop sees C1/20, and C1 is a fifth smaller (R·C1 of 0.37 µs), which moves
+the zero and that pole up together. R is unchanged.
+
+The attempts are listed below. The first was a calculation on the Corners of
+the runs above, with currents and capacitors scaled (scratch, model); the
+others are model bench runs.
+
+| Attempt | Least margin (°), crossing | Outcome |
+|---|---|---|
+| Pump current scaled to 0.75, or C1 to 0.8 with the loop's C2 at C1/20, each alone | 50.5, or 50.2 | not built: the scaled current gives 1.00 MHz at ss_hot and would put the 125 °C crossings (1.07 MHz) under the 1.0 MHz row, and the filter alone leaves 0.2° of margin at 3.47 MHz |
+| Tracking branch with a standard-threshold PMOS mirror | not run | its gate-source voltage of 1.27 V left the follower's drain at 0.53 V, so the current rose only 2% from mid-window to tap 12 (scratch DC run, tt) |
+| Tracking with an LVT mirror, floor 15%, filter unchanged (commit 6d80316) | 52.7 | met, but sideband_tones at ff_cold fell from −30.97 to −29.53 dBc, past its −30 dBc, since the band of highest K lost current |
+| The same with C1 0.8, the loop's C2 at C1/20 and 12% more current (commit 9f1e4a5) | 53.4 | kept |
+
+The figures at the corners before and after are given below (model, bench
+`model`, `signoff sim` of commits 24c8e03 and 9f1e4a5).
+
+| Corner | Least margin (°) | Bandwidth (MHz) | sideband_tones (dBc) | Jitter (ps) | Relock (µs) |
+|---|---|---|---|---|---|
+| tt | 59.0 → 60.2 | 1.35 to 2.21 → 1.90 to 2.49 | −25.44 → −25.88 | 6.40 → 6.14 | 1.38 → 1.16 |
+| ss_hot | 57.5 → 58.7 | 1.30 to 1.87 → 1.86 to 2.26 | −22.14 → −23.80 | 8.20 → 7.36 | 1.68 → 1.40 |
+| ff_cold | 60.1 → 60.8 | 1.38 to 2.29 → 1.93 to 2.60 | −30.97 → −30.36 | 4.38 → 4.05 | 1.16 → 0.98 |
+
+The crossings before and after are given below (model, `signoff sim` of
+commits d56a6ff and 9f1e4a5). ss, 1.71 V, 125 °C and ff, 1.89 V, −40 °C
+are the corners ss_hot and ff_cold.
+
+| Crossing | Least margin (°) | Bandwidth (MHz) | sideband_tones (dBc) |
+|---|---|---|---|
+| ss, 1.71 V, −40 °C | 45.2 → 53.4 | 1.96 to 3.20 → 2.28 to 3.08 | −22.45 → −22.75 |
+| ss, 1.89 V, −40 °C | 53.5 → 58.1 | 1.49 to 2.61 → 1.96 to 2.66 | −26.46 → −26.58 |
+| ss, 1.89 V, 125 °C | 59.1 → 59.7 | 1.12 to 1.64 → 1.76 to 2.17 | −21.62 → −25.59 |
+| tt, 1.71 V, −40 °C | 53.8 → 58.7 | 1.71 to 2.89 → 2.11 to 2.84 | −23.71 → −23.59 |
+| tt, 1.71 V, 125 °C | 58.7 → 59.9 | 1.18 to 1.86 → 1.80 to 2.29 | −28.52 → −29.68 |
+| tt, 1.89 V, −40 °C | no figure → 60.5 | no figure → 1.94 to 2.60 | no figure → −27.29 |
+| tt, 1.89 V, 125 °C | 60.6 → 60.8 | 1.09 to 1.51 → 1.77 to 2.15 | −23.51 → −28.04 |
+| ff, 1.71 V, −40 °C | 58.3 → 60.2 | 1.61 to 2.75 → 2.07 to 2.84 | −24.61 → −24.09 |
+| ff, 1.71 V, 125 °C | 58.7 → 60.2 | 1.21 to 1.73 → 1.81 to 2.27 | −22.52 → −26.77 |
+| ff, 1.89 V, 125 °C | 58.0 → 60.4 | 1.07 to 1.57 → 1.76 to 2.21 | −20.60 → −25.07 |
+
+Relock stays within 0.98 to 1.50 µs and the jitter within 4.05 to 7.36 ps
+over these runs. At ss, 1.71 V, −40 °C the output buffer's delay
+sensitivity reads 917 ps/V (35 ps/V at ss_hot), which puts the model's
+sideband of the 20 MHz tone at −23.4 dBc; that crossing's sideband was not
+run on transistors, and the item stands on the open list. The smaller C2
+lets the supply paths onto VCTRL move it more: the transistor sideband at
+20 MHz reads −37.4, −35.3 and −37.9 dBc at tt, ss_hot and ff_cold against
+−39.4, −36.6 and −39.7 dBc before (bench `sideband`, `signoff sim` of the
+tree of commit 9f1e4a5, extracted vco).
+
 ## 11. Plots
 
 `doc/plots/model_tuning.png` shows the tuning curves of the eight bands at the
