@@ -532,7 +532,7 @@ both window taps, and the top of the range again at tap 9.
    Tuning curves of the eight bands at the three corners, clk_out
    frequency against VCTRL, with the vco extracted. Drawn by
    ``tools/model_plots.py`` from the tuning decks of bench ``model`` in
-   CI's sign-off run of commit c5d0a7e, as the plot's title says.
+   CI's sign-off run of commit 6e91d27, as the plot's title says.
 
 6.3 Divider and output
 ----------------------
@@ -550,6 +550,16 @@ can leave VREG.
 .. include:: datasheet_tables.rst
    :start-after: .. begin didfabricpll.divider_low.
    :end-before: .. end didfabricpll.divider_low.
+
+clk_out leaves the macro through a gate that locked opens and loss of lock
+closes. Bench ``clock_gate`` runs two output buffers, with VREG at DAC taps
+5 and 9, from a clean 990 MHz clock and toggles locked at 48 phases of it,
+21 ps apart; it counts runts and pulses while the gate is closed and takes
+the least time between the gate's enable and the clock edges around it.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin didfabricpll.clock_gate.
+   :end-before: .. end didfabricpll.clock_gate.
 
 7. Loop
 =======
@@ -577,6 +587,14 @@ its lock voltage.
    :start-after: .. begin loop_by_ratio.
    :end-before: .. end loop_by_ratio.
 
+Bench ``pump`` holds VCTRL at mid-window and measures the pump's up and
+down currents at each N. The loop's bandwidth holds over N when each
+current is N/18 of that at N = 18, and the row judges the gap from it.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin didfabricpll.pump.
+   :end-before: .. end didfabricpll.pump.
+
 7.2 Lock on transistors
 -----------------------
 
@@ -587,7 +605,12 @@ reference 1 ns ahead of the divider's first edge, and runs until the last
 16 reference cycles lie within 80 ps, for 1.8 µs at most. The model, fed by block decks at the
 loop's band and lock voltage and started from the same measured errors,
 predicts the same transient, and model_agreement is the larger of the
-settling-time and overshoot gaps.
+settling-time and overshoot gaps. At ss_hot the run named below is a
+pull-in from a preset 3.6% high rather than the 1 ns step alone: the
+operating point of the band probe at tap 12 put the up switches' well in
+the charge pump at 3.9·10⁸ V and VCTRL at 2.22 V, which moved the preset
+voltage 20 mV above the lock voltage. The loop bench sets no nodeset on
+that well, and the item is on the open list.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin didfabricpll.loop.
@@ -603,7 +626,7 @@ settling-time and overshoot gaps.
    Phase error and VCTRL of every reference cycle at N = 18, transistors
    (extracted vco) against the model. Drawn by ``tools/loop_plot.py``
    (``make loop-plot``) from bench ``loop`` at tt in CI's sign-off run of
-   commit c5d0a7e.
+   commit 6e91d27.
 
 7.3 Relock from standby
 -----------------------
@@ -658,7 +681,7 @@ total at tt only.
    Closed-loop phase noise by source at tt, a model estimate from device
    noise and simulated sensitivities, with the free-running ring for
    comparison. Drawn by ``tools/model_plots.py`` from bench ``model`` at tt
-   in CI's sign-off run of commit c5d0a7e.
+   in CI's sign-off run of commit 6e91d27.
 
 8. Supply rejection and sideband
 ================================
@@ -712,6 +735,16 @@ tone decks on the drawn vco.
 .. include:: datasheet_tables.rst
    :start-after: .. begin figures.sideband.
    :end-before: .. end figures.sideband.
+
+Bench ``pushing`` measures the part of the supply pushing that bypasses the
+regulator. Two copies of the vco with their output buffers run with VCTRL
+held through the filter's passive equivalent; one copy's supply steps by
+±25 mV, the peaks of the sideband row's tone, and the other gives the
+ring's gain from VREG, so that the path through VREG is taken out.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin didfabricpll.pushing.
+   :end-before: .. end didfabricpll.pushing.
 
 9. Reference spur
 =================

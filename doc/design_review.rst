@@ -613,3 +613,9 @@ gives.
      - Pump current follows VCTRL over a replica threshold; the loop sees
        C2 = C1/20.
      - Row phase_margin_slow_cold.
+   * - W15
+     - README and datasheet tables gave the loop figures of the circuit
+       before the tracking pump and new filter.
+     - minor
+     - Tables regenerated from CI's run of 6e91d27.
+     - ``make datasheet`` on that run.

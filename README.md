@@ -17,6 +17,10 @@ is off. pll_control judges a reloaded band, gives up with cal_fail after
 three failed rounds, watches the reference with a watchdog clocked by the
 divider's output, and stops its own clock in standby through a kit clock
 gate; its standby current is simulated on the flow's gate-level netlist.
+The charge pump's unit current follows VCTRL over a threshold of the
+ring's kind, so that the loop gain holds where the ring's gain is highest;
+the crossing of slow process, 1.71 V and −40 °C, which keeps the least
+phase margin, is judged by rows of its own.
 
 The regulator, its
 replica, the decoupling MOS, the ring and the band bank are drawn as one
@@ -122,12 +126,14 @@ with junction areas from the kit's symbols and estimated wire loads, and the
 model's from the phase-domain model fed by block benches on the same
 netlists at the same corner, as the last column of each table says. Unless a
 table says otherwise they were made by CI's `signoff run` on commit
-c5d0a7e, which ended SIGNOFF OPEN for `didfabricpll.toml` (every row
-met; the one item that failed, the decap fault, is a listed miss on the
-pending list) and SIGNOFF PASS for `vco.toml`; `.ci/run` exited 0. The corners are tt (1.80 V, 27 °C), ss_hot
-(ss, 1.71 V, 125 °C, high R and C) and ff_cold (ff, 1.89 V, −40 °C, low R
-and C). The datasheet's tables (`doc/datasheet_tables.rst`) hold every row
-and printed figure of the same run.
+6e91d27, which ended SIGNOFF OPEN for `didfabricpll.toml` (its two failed
+items, sideband_tones and the decap fault, stand on the pending list) and
+SIGNOFF PASS for `vco.toml`; `.ci/run` exited 0. The corners are tt
+(1.80 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C) and ff_cold
+(ff, 1.89 V, −40 °C, low R and C); the rows named slow_cold run at ss_hot's
+process, passives and supply at −40 °C. The datasheet's tables
+(`doc/datasheet_tables.rst`) hold every row and printed figure of the same
+run.
 
 ### 4.1 Specification rows
 
@@ -136,55 +142,66 @@ below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 279.9 | 179.5 | 456.2 | oscillator | extracted vco |
-| range_high (MHz) | ≥ 900 | 1673.5 | 1156.5 | 2420.4 | oscillator | extracted vco |
+| range_low (MHz) | ≤ 500 | 279.8 | 179.4 | 456.1 | oscillator | extracted vco |
+| range_high (MHz) | ≥ 900 | 1673.0 | 1156.2 | 2419.6 | oscillator | extracted vco |
 | band_overlap (%) | ≥ 3 | 34.5 | 33.0 | 32.7 | oscillator | extracted vco |
-| supply_rejection (dB), worse tap | ≤ −25 | −33.35 | −33.09 | −33.08 | regulator | extracted vco |
-| supply_equation (dB) | ≤ 3 | 1.82 | 2.12 | 1.44 | regulator | closed form against extracted vco |
-| sideband (dBc) | ≤ −30 | −39.4 | −36.6 | −39.7 | sideband | extracted vco |
-| sideband_stretch (dBc), stretch goal | ≤ −40 | −39.4 | −36.6 | −39.7 | sideband | extracted vco |
+| supply_rejection (dB), worse tap | ≤ −25 | −32.69 | −32.72 | −32.26 | regulator | extracted vco |
+| supply_equation (dB) | ≤ 3 | 1.82 | 2.09 | 1.32 | regulator | closed form against extracted vco |
+| sideband (dBc) | ≤ −30 | −37.4 | −35.3 | −37.9 | sideband | extracted vco |
+| sideband_stretch (dBc), stretch goal | ≤ −40 | −37.4 | −35.3 | −37.9 | sideband | extracted vco |
+| sideband_tones (dBc), worst tone 1 to 100 MHz, open | ≤ −30 | −25.9 | −23.8 | −30.4 | model | model |
 | divider_ratios (miscounts) | 0 | 0 | 0 | 0 | divider | schematic |
-| reference_spur (dBc), worst N | ≤ −33 | −70.4 | −68.9 | −70.3 | spur | extracted vco |
-| reference_spur_mismatch (dBc), worst of 10 samples | ≤ −33 | −66.2 | | | spur | extracted vco |
-| bandwidth_low (MHz) | ≥ 1.0 | 1.35 | 1.30 | 1.38 | model | model |
-| bandwidth_high (MHz) | ≤ 3.5 | 2.21 | 1.87 | 2.29 | model | model |
-| phase_margin (°) | ≥ 50 | 59.1 | 57.6 | 60.2 | model | model |
-| relock (µs) | ≤ 5 | 1.38 | 1.68 | 1.16 | model | model |
-| jitter (ps rms), estimate | ≤ 12 at tt | 6.37 | 8.16 | 4.37 | model | model |
+| reference_spur (dBc), worst N | ≤ −33 | −64.0 | −65.4 | −64.1 | spur | extracted vco |
+| reference_spur_mismatch (dBc), worst of 10 samples | ≤ −33 | −60.8 | | | spur | extracted vco |
+| bandwidth_low (MHz) | ≥ 1.0 | 1.90 | 1.86 | 1.93 | model | model |
+| bandwidth_high (MHz) | ≤ 3.5 | 2.49 | 2.26 | 2.60 | model | model |
+| phase_margin (°) | ≥ 50 | 60.2 | 58.7 | 60.8 | model | model |
+| relock (µs) | ≤ 5 | 1.16 | 1.40 | 0.98 | model | model |
+| jitter (ps rms), estimate | ≤ 12 at tt | 6.14 | 7.36 | 4.05 | model | model |
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop | extracted vco |
-| model_agreement (%) | ≤ 20 | 6.1 | 8.9 | 9.2 | loop | model against extracted vco |
-| power (mW) | ≤ 14 at tt | 3.87 | | | loop | extracted vco |
-| relock_transistors (µs) | ≤ 5 at tt | 1.491 | | | wake | oscillator and divider behavioural, fitted to the extracted vco; pll_control in d_cosim |
-| standby_current (µA), stretch goal | ≤ 10 at tt | 132.7 | | | standby | extracted vco; logic a Liberty estimate |
-| logic_bench (failures), logic_cases | 0, ≥ 6 | 0 failures in 20 cases | | | logic | RTL |
+| model_agreement (%) | ≤ 20 | 4.0 | 3.7 | 6.9 | loop | model against extracted vco |
+| power (mW) | ≤ 14 at tt | 3.98 | | | loop | extracted vco |
+| relock_transistors (µs) | ≤ 5 at tt | 1.311 | | | wake | oscillator and divider behavioural, fitted to the extracted vco; pll_control in d_cosim |
+| standby_current (µA), stretch goal | ≤ 10 at tt | 4.79 | | | standby | extracted vco, other cells schematic; pll_control the flow's netlist after clock tree synthesis |
+| logic_bench (failures), logic_cases | 0, ≥ 6 | 0 failures in 27 cases | | | logic | RTL |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset | RTL |
-| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 2.624, 0.110 | | | flow | routed pll_control, slow and fast Liberty |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 2.449, 0.104 | | | flow | routed pll_control, slow and fast Liberty |
 | supply_rejection of the vco alone (dB), `signoff/vco.toml` | ≤ −25 | −34.51 | −34.89 | −31.70 | regulator | extracted vco |
 
-The project's own rows are given below, from the same run except the last.
-The first two take the bands at tap 9, the highest at which pll_control
-accepts a band. The divider_low rows run at 1.71 V and both ends of the
-temperature range at every corner (bench `divider_low`, VCTRL precharged to
-the lowest DAC tap, ring in band 7). supply_pushing_direct is the vco's
-pushing by a ±25 mV supply step with VCTRL held, less the part through
-VREG, stated at 900 MHz; a path that bypasses the regulator is allotted
-a third of the sideband row's amplitude, −40 dBc, which sets its limit. Its figures come
-from `signoff sim` of bench `pushing` at commit 49d1274, not from that run
-(`doc/ci_time.md`, section 3.7).
+The jitter row judges tt alone; its ss_hot and ff_cold figures are those
+that the model bench prints.
+
+The project's own rows are given below, from the same run. The first two
+take the bands at tap 9, the highest at which pll_control accepts a band.
+The divider_low rows run at 1.71 V and both ends of the temperature range
+at every corner (bench `divider_low`, VCTRL precharged to the lowest DAC
+tap, ring in band 7), and the table gives the worse of the two.
+supply_pushing_direct is the vco's pushing by a ±25 mV supply step with
+VCTRL held, less the part through VREG, stated at 900 MHz; a path that
+bypasses the regulator is allotted a third of the sideband row's
+amplitude, −40 dBc, which sets its limit.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
-| range_high_accept (MHz) | ≥ 900 | 1412.5 | 973.8 | 2063.4 | oscillator | extracted vco |
+| range_high_accept (MHz) | ≥ 900 | 1412.1 | 973.5 | 2062.8 | oscillator | extracted vco |
 | band_overlap_accept (%) | ≥ 3 | 12.6 | 11.2 | 11.5 | oscillator | extracted vco |
 | divider_low_vreg, clk_out_low_vreg (miscounts, missed edges) | 0 | 0 | 0 | 0 | divider_low | extracted vco |
-| supply_pushing_direct (MHz/V) | −16 to 16 | −7.19 | 0.67 | −4.54 | pushing | extracted vco |
+| clk_out_duty_low_vreg (%), 1.71 V, −40 and 125 °C | 40 to 60 | 52.3, 47.7 | 53.7, 47.8 | 50.5, 47.8 | divider_low | extracted vco |
+| clk_out_pulses_before_lock, clk_out_runts, clk_out_pulses_after_unlock | 0 | 0 | | | wake | extracted vco |
+| clk_out_gate_runts, clk_out_gate_closed | 0 | 0 | 0 | 0 | clock_gate | schematic |
+| clk_out_gate_margin (ps) | ≥ 0 | 116.4 | 141.9 | 93.7 | clock_gate | schematic |
+| supply_pushing_direct (MHz/V) | −16 to 16 | −7.16 | 0.67 | −4.57 | pushing | extracted vco |
+| pump_ratio (%) | ≤ 2 | 0.156 | 0.165 | 0.153 | pump | schematic |
+| phase_margin_slow_cold (°), ss, 1.71 V, −40 °C | ≥ 50 | | 53.4 | | model | model |
+| bandwidth_low_slow_cold (MHz), ss, 1.71 V, −40 °C | ≥ 1.0 | | 2.28 | | model | model |
+| bandwidth_high_slow_cold (MHz), ss, 1.71 V, −40 °C | ≤ 3.5 | | 3.08 | | model | model |
 
 The jitter is an estimate from simulated sensitivities (the ring's impulse
 sensitivity function from charge kicks on the extracted ring, the
 regulator's `.ac`) and device noise (`.noise` at the cycle's bias points, on
 the schematic of the ring and the regulator, since device noise is per
 device), integrated from 10 kHz to 25 MHz at 900 MHz; its reference path is
-an assumed 100 fs an edge. The row judges it at tt only.
+an assumed 100 fs an edge.
 
 ### 4.2 The loop and the model
 
@@ -201,19 +218,29 @@ given below.
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band | 5 | 6 | 3 |
-| lock time, phase error within 100 ps (µs) | 0.46 | 0.78 | 0.28 |
-| phase error, mean of the last 16 cycles (ps) | −3.9 | −33.1 | 25.7 |
-| settling to 100 ps, transistors (µs) | 0.457 | 0.771 | 0.266 |
-| settling to 100 ps, model (µs) | 0.485 | 0.797 | 0.290 |
-| overshoot, transistors (ps) | 170.0 | 167.4 | 104.8 |
-| overshoot, model (ps) | 163.0 | 152.6 | 105.0 |
-| pump's zero-skew charge (fC) | −0.428 | −0.266 | −0.593 |
-| model_error_pct | 6.1 | 8.9 | 9.2 |
+| preset clk_out frequency error (%) | 0.11 | 3.59 | 0.06 |
+| lock time, phase error within 100 ps (µs) | 0.38 | 1.42 | 0.28 |
+| phase error, mean of the last 16 cycles (ps) | −34.7 | −61.8 | −12.9 |
+| settling to 100 ps, transistors (µs) | 0.378 | 1.417 | 0.278 |
+| settling to 100 ps, model (µs) | 0.385 | 1.377 | 0.285 |
+| overshoot, transistors (ps) | 165.1 | 2522.8 | 135.4 |
+| overshoot, model (ps) | 158.6 | 2617.1 | 126.0 |
+| pump's zero-skew charge (fC) | −0.532 | −0.440 | −0.725 |
+| model_error_pct | 4.0 | 3.7 | 6.9 |
 
-The model's phase step at ff_cold rests on the pump's zero-skew charge,
-since the transistor loop's overshoot there lies a few picoseconds past the
-100 ps settling threshold; the charge deck that measures it steps 10 ps at
-most across the pump's pulses, since 40 ps steps missed a sixth of it
+At ss_hot the run is a pull-in from a preset 3.6% high (932.4 MHz), not a
+1 ns phase step alone: the operating point of the band probe at tap 12 put
+the up switches' well in the charge pump at 3.9·10⁸ V and VCTRL at 2.22 V,
+so the probe read 1478 MHz and the preset voltage came out 20 mV above the
+lock voltage (1.191 against 1.171 V). The loop bench sets no nodeset on
+that well, as the model bench's pump deck does
+(`doc/failures/model-pump-deck-operating-point.md`); the item is on the open
+list as loop_probe_operating_point. The model follows that pull-in within
+3.7%.
+
+The model's agreement rests on the pump's net charge at zero skew; the
+charge deck that measures it steps 10 ps at most across the pump's pulses,
+since 40 ps steps missed a sixth of it
 (`doc/failures/model-loop-agreement-extracted-ff-cold.md`).
 
 The wake from standby (bench `wake`, tt, N = 18, band 5 and DAC code 7 kept
@@ -221,10 +248,12 @@ through the register port) runs pll_control in d_cosim. The whole macro on
 transistors to lock detect takes about 30 CPU minutes, so the bench runs the
 split that the specification allows: a settling run with the oscillator and
 divider behavioural, fitted to the extracted vco at the corner, which gives
-relock_us = 1.491 µs, and the wake with ten reference cycles on
-transistors alone (each of its 9 whole feedback periods holds 18 clk_out cycles, and clk_out moves from 949.4 to 892.2 MHz, towards 900 MHz). `make wake-full` runs the whole macro on
-transistors to lock detect, which gave 1.511 µs (commit e6455db,
-`doc/wake.md`).
+relock_us = 1.311 µs, and the wake with ten reference cycles on
+transistors alone (each of its 9 whole feedback periods holds 18 clk_out
+cycles, and clk_out moves from 849.6 to 911.8 MHz as the loop pulls it
+through 900 MHz). `make wake-full` runs the whole macro on transistors to
+lock detect, which gave 1.511 µs (commit e6455db, `doc/wake.md`), before
+the pump current followed VCTRL; it was not run again.
 
 `doc/plots/loop_lock.png` shows the lock transient at tt, transistors
 against the model. `doc/plots/model_tuning.png` shows the tuning curves of
@@ -242,7 +271,7 @@ band decoder's path nearly opposite to it (−49.9 dBc at 88°), and the four
 blocks on VCTRL together −62.2 dBc. The model's sideband now carries the
 band decoder's path, measured by the model bench's ring supply deck with the
 regulator in place (`doc/model.md`). The model's worst tone over 1 to 100 MHz
-is −25.6 dBc at tt, near the loop's bandwidth, against the
+is −25.9 dBc at tt, at 2.19 MHz near the loop's bandwidth, against the
 row's 20 MHz tone.
 
 ### 4.4 Planted faults
@@ -254,20 +283,22 @@ outcome is given below (same run).
 
 | Fault | Row | Outcome |
 |---|---|---|
-| vco_vreg_via_missing, the three via2 between the VREG strap and the ring's bus left out (`signoff/vco.toml`) | lvs | caught: lvs fails on the vco with the ring's VREG apart from the port |
-| ring_pmos_body_vdd, the ring PMOS bodies on VDD, in the schematic and the drawing | supply_pushing_direct | caught: −82.2, −66.5 and −69.2 MHz/V at tt, ss_hot and ff_cold against −16 to 16 (unfaulted −7.2, 0.7 and −4.5; `signoff sim` of bench pushing on a patched copy of 49d1274). In this run the fault was aimed at sideband, which it failed at tt alone: −29.3 dBc against −30 (unfaulted −39.4), and −32.2 and −33.0 dBc at ss_hot and ff_cold |
-| pump_ratio_bits_swapped, weights of ratio[3] and ratio[4] exchanged | bandwidth_low | caught: least bandwidth 0.74, 0.77 and 0.81 MHz at tt, ss_hot and ff_cold against ≥ 1.0 |
-| band_search_wrong_way, band search steps the wrong way | logic_bench | caught: 80 failures in 20 cases |
-| regulator_decap_open, the decoupling MOS's gates on VSS, in the schematic and the drawing | supply_rejection | listed miss: psr_db −28.48 dB at tt and −25.41 dB at ss_hot, under the −25 dB row (the replica loop holds it); at ff_cold the faulted run gives no value, since the VCTRL to VREG response no longer falls 3 dB in the swept range |
+| vco_vreg_via_missing, the three via2 between the VREG strap and the ring's bus left out (`signoff/vco.toml`) | lvs | caught: lvs fails on the vco, 65 nets in the layout against 64 in the schematic |
+| ring_pmos_body_vdd, the ring PMOS bodies on VDD, in the schematic and the drawing | supply_pushing_direct | caught: −82.2, −66.5 and −69.3 MHz/V at tt, ss_hot and ff_cold against −16 to 16 (unfaulted −7.2, 0.7 and −4.6) |
+| pump_ratio_bits_swapped, weights of ratio[3] and ratio[4] exchanged | pump_ratio | caught: 223.9% at every corner against ≤ 2% (unfaulted 0.15 to 0.17%) |
+| band_search_wrong_way, band search steps the wrong way | logic_bench | caught: 170 failures in 27 cases |
+| regulator_decap_open, the decoupling MOS's gates on VSS, in the schematic and the drawing | supply_rejection | listed miss: psr_db −28.23 dB at tt and −25.37 dB at ss_hot, under the −25 dB row (the replica loop holds it); at ff_cold the faulted run gives no value, since the VCTRL to VREG response no longer falls 3 dB in the swept range |
 
 ### 4.5 CPU time
 
-`.ci/run` of commit 4a1f6f2 on a clean clone with an empty HOME took 232.5
-CPU minutes and 51.7 minutes of wall time on 8 cores (`/usr/bin/time`) and
-exited 0, while one or two other ngspice runs shared the machine. The
-170 CPU minutes that a 2-core machine needs are not shown met, and the item
-stands on the open list. `doc/ci_time.md` gives each bench's CPU before and
-after, the cuts made and the trials not kept.
+`.ci/run` of commit 6e91d27 on a clean clone with an empty HOME took 318.5
+CPU minutes (18,939 s user, 173 s system) and 62.2 minutes of wall time on
+8 cores (`/usr/bin/time`) with nothing else running, and exited 0. The
+spur bench took 4,606 CPU s over its 13 runs, the loop bench 4,377 s and the
+model bench 2,769 s over its four runs, the crossing's among them (each
+bench's `cpu_s`). The 170 CPU minutes that a 2-core machine needs are not
+met, and the item stands on the open list. `doc/ci_time.md` gives each
+bench's CPU in earlier runs, the cuts made and the trials not kept.
 
 ### 4.6 Layout
 
@@ -286,19 +317,22 @@ fastest band lowest (`doc/band_ratio.md`). The logic's routed block
 Everything not met is listed in `signoff/pending`, which CI prints. The
 items are below.
 
-- CI's CPU: 232.5 CPU minutes for `.ci/run` of 4a1f6f2 beside other
-  runs, against the 170 that a 2-core machine needs; the loop bench's three
-  corners and the spur bench's ten mismatch samples take most of it, and
-  the clk_out gate's flip-flops tax every deck of the vco and its buffer.
+- CI's CPU: 318.5 CPU minutes for `.ci/run` of 6e91d27 with nothing else
+  running, against the 170 that a 2-core machine needs; the spur bench's
+  runs at every N with its ten mismatch samples, the loop bench's three
+  corners and the model bench take most of it (section 4.5).
 - sideband_tones, the worst supply tone from 100 kHz to 100 MHz closed
-  loop, misses −30 dBc at tt and ss_hot (−25.4 and −22.1 dBc, model, CI run
-  of 4a1f6f2); release 1.3 carries it.
-- The stretch goals are missed: the −40 dBc sideband on the drawn vco
-  (−39.4 | −36.6 | −39.7 dBc at tt, ss_hot and ff_cold), where the regulator's own
+  loop, misses −30 dBc at tt and ss_hot (−25.9 and −23.8 dBc, model, CI run
+  of 6e91d27); release 1.3 carries it.
+- The stretch sideband of −40 dBc is missed on the drawn vco (−37.4 |
+  −35.3 | −37.9 dBc at tt, ss_hot and ff_cold), where the regulator's own
   supply path is the mend that remains (a cascode on its input pairs, not
-  tried); and the 10 µA standby current (132.7 µA at tt), nearly all of
-  it pll_control's flip-flops clocked by the reference in standby, for which
-  a clock gate is the mend (`doc/failures/standby-logic-clock.md`).
+  tried). The other stretch goal, the 10 µA standby current, is met
+  (4.79 µA at tt).
+- At ss_hot the loop bench's band probe at tap 12 started from an operating
+  point with the up switches' well at 3.9·10⁸ V, so the transistor loop
+  there pulls in from a preset 3.6% high (section 4.2); the bench sets no
+  nodeset on that well yet.
 - The decap fault is a listed miss: without its decap the regulator still
   holds the −25 dB row, since the replica loop carries the rejection.
 - The model bench was run once at every crossing of 1.71 and 1.89 V with
