@@ -291,14 +291,18 @@ outcome is given below (same run).
 
 ### 4.5 CPU time
 
-`.ci/run` of commit 6e91d27 on a clean clone with an empty HOME took 318.5
-CPU minutes (18,939 s user, 173 s system) and 62.2 minutes of wall time on
-8 cores (`/usr/bin/time`) with nothing else running, and exited 0. The
-spur bench took 4,606 CPU s over its 13 runs, the loop bench 4,377 s and the
-model bench 2,769 s over its four runs, the crossing's among them (each
-bench's `cpu_s`). The 170 CPU minutes that a 2-core machine needs are not
-met, and the item stands on the open list. `doc/ci_time.md` gives each
-bench's CPU in earlier runs, the cuts made and the trials not kept.
+`.ci/run` of commit 937e10d, whose circuits and benches are those of
+6e91d27, on a clean clone with an empty HOME took 244.9 CPU minutes
+(14,555 s user, 138 s system) and 51.1 minutes of wall time on 8 cores
+(`/usr/bin/time`) with nothing else running, and exited 0; its figures are
+those of the run of 6e91d27 to the last digit of `spec/values.csv`. The
+spur bench took 2,897 CPU s over its 13 runs, the loop bench 3,765 s and the
+model bench 2,123 s over its four runs, the crossing's among them (each
+bench's `cpu_s`). The run of 6e91d27 took 318.5 CPU minutes under the same
+conditions, every bench 1.2 to 1.6 times its figure here, so runs on this
+machine spread that much. The 170 CPU minutes that a 2-core machine needs
+are not met, and the item stands on the open list. `doc/ci_time.md` gives
+each bench's CPU in earlier runs, the cuts made and the trials not kept.
 
 ### 4.6 Layout
 
@@ -317,10 +321,11 @@ fastest band lowest (`doc/band_ratio.md`). The logic's routed block
 Everything not met is listed in `signoff/pending`, which CI prints. The
 items are below.
 
-- CI's CPU: 318.5 CPU minutes for `.ci/run` of 6e91d27 with nothing else
-  running, against the 170 that a 2-core machine needs; the spur bench's
-  runs at every N with its ten mismatch samples, the loop bench's three
-  corners and the model bench take most of it (section 4.5).
+- CI's CPU: 244.9 CPU minutes for `.ci/run` of 937e10d with nothing else
+  running (318.5 for the same circuits and benches at 6e91d27), against the
+  170 that a 2-core machine needs; the spur bench's runs at every N with
+  its ten mismatch samples, the loop bench's three corners and the model
+  bench take most of it (section 4.5).
 - sideband_tones, the worst supply tone from 100 kHz to 100 MHz closed
   loop, misses −30 dBc at tt and ss_hot (−25.9 and −23.8 dBc, model, CI run
   of 6e91d27); release 1.3 carries it.
